@@ -1,0 +1,47 @@
+clk_buf design deck: clock receivers with gate replicas of their loads
+
+vbuf vddbuf 0 {vdd}
+vbench vddbench 0 {vdd}
+
+* half-rate clock through 50 ohm per side
+vckp ckp_source 0 pulse(0.2 0.5 0 20p 20p 60p 160p)
+vckn ckn_source 0 pulse(0.5 0.2 0 20p 20p 60p 160p)
+rckp ckp_source ckinp 50
+rckn ckn_source ckinn 50
+xbuf ckinp ckinn ck0 ck180 vddbuf 0 clk_buf
+
+* ck0 carries two strongarms, 18 demux flops and 5 divider flops, ck180 two strongarms and 2 flops
+N1 0 ck0 0 0 nmos_lvt l=20n nfin=190
+N2 vddbench ck0 vddbench vddbench pmos_lvt l=20n nfin=190
+N3 0 ck180 0 0 nmos_lvt l=20n nfin=100
+N4 vddbench ck180 vddbench vddbench pmos_lvt l=20n nfin=100
+
+.ic v(ckinp)=0.2 v(ckinn)=0.5 v(xbuf.ap)=0.34 v(xbuf.an)=0.34 v(xbuf.bp)=0.34 v(xbuf.bn)=0.34
+
+.control
+tran 0.5p 6n uic
+meas tran vsupply find v(vddbuf) at=100p
+let half = vsupply/2
+meas tran input_cross when v(ckinp)=v(ckinn) rise=1 from=5n
+meas tran ck0_rise when v(ck0)=half rise=1 from=input_cross
+meas tran ck0_fall when v(ck0)=half fall=1 from=ck0_rise
+meas tran ck0_next when v(ck0)=half rise=1 from=ck0_fall
+meas tran ck180_fall when v(ck180)=half fall=1 from=input_cross
+meas tran ck180_rise when v(ck180)=half rise=1 from=ck180_fall
+meas tran ck180_next when v(ck180)=half fall=1 from=ck180_rise
+meas tran crossing when v(ck0)=v(ck180) rise=1 from=input_cross
+let period = ck0_next - ck0_rise
+let ck0_duty = (ck0_fall - ck0_rise)/period
+let ck180_duty = (ck180_next - ck180_rise)/period
+let edge_skew = ck0_rise - ck180_fall
+let phase_error = ck180_rise - ck0_rise - period/2
+let delay = ck0_rise - input_cross
+meas tran ck0_low min v(ck0) from=5n to=6n
+meas tran ck0_high max v(ck0) from=5n to=6n
+meas tran ck0_rise_time trig v(ck0) val=0.2*vsupply rise=1 from=ck0_fall targ v(ck0) val=0.8*vsupply rise=1 from=ck0_fall
+meas tran ck0_fall_time trig v(ck0) val=0.8*vsupply fall=1 from=ck0_rise targ v(ck0) val=0.2*vsupply fall=1 from=ck0_rise
+meas tran ibuf avg i(vbuf) from=ck0_rise to=ck0_rise+640p
+let buf_current = -ibuf
+print period ck0_duty ck180_duty edge_skew phase_error delay buf_current
+.endc
+.end

@@ -1,0 +1,17 @@
+import numpy as np
+
+TAPS = {7: (7, 6), 31: (31, 28)}
+
+
+def prbs(order, count, seed=None):
+    """Fibonacci PRBS bits, x^7 + x^6 + 1 or x^31 + x^28 + 1, from an all-ones register."""
+    first, second = TAPS[order]
+    state = (1 << order) - 1 if seed is None else seed
+    if state == 0:
+        raise ValueError("a PRBS register of all zeros never leaves zero")
+    bits = np.empty(count, dtype=np.int8)
+    for index in range(count):
+        bit = ((state >> (first - 1)) ^ (state >> (second - 1))) & 1
+        state = ((state << 1) | bit) & ((1 << order) - 1)
+        bits[index] = bit
+    return bits

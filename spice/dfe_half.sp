@@ -1,0 +1,24 @@
+.subckt dfe_half inp inn ck d1p d1n dp dn ep en
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 trime5 trime4 trime3 trime2 trime1 trime0
++ thr5 thr4 thr3 thr2 thr1 thr0 thr_neg nb_sum nb_ref vdd vss
+* summer, tap 2 from the own data slicer
+xsum inp inn yp yn d1p d1n dp dn
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 nb_sum vdd vss summer
+
+* data and error slicers
+xdata yp yn rdp rdn ck dp dn vdd vss strongarm
+xerror yp yn rep ren ck ep en vdd vss strongarm
+
+* references, the data slicer has no threshold
+xrefd trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 vss vss vss vss vss vss vss rdp rdn nb_ref vdd vss slicer_ref
+xrefe trime5 trime4 trime3 trime2 trime1 trime0 thr5 thr4 thr3 thr2 thr1 thr0 thr_neg rep ren nb_ref vdd vss slicer_ref
+
+* routes
+cyp yp vss 'max(0.15f, 0.2f*30)*cscale*wirescale'
+cyn yn vss 'max(0.15f, 0.2f*30)*cscale*wirescale'
+cdp dp vss 'max(0.15f, 0.2f*60)*cscale*wirescale'
+cdn dn vss 'max(0.15f, 0.2f*60)*cscale*wirescale'
+cep ep vss 'max(0.15f, 0.2f*30)*cscale*wirescale'
+cen en vss 'max(0.15f, 0.2f*30)*cscale*wirescale'
+.ends dfe_half

@@ -1,0 +1,9 @@
+.subckt gain_stage inp inn outp outn nb_gain nb_doc vdd vss
+xfirst inp inn midp midn nb_gain vdd vss gain_cell
+xsecond midp midn outp outn nb_gain vdd vss gain_cell
+xoffset outp outn inp inn nb_doc vdd vss doc
+
+* inter-cell route, 20 um each side
+cmidp midp vss 'max(0.15f, 0.2f*20)*cscale*wirescale'
+cmidn midn vss 'max(0.15f, 0.2f*20)*cscale*wirescale'
+.ends gain_stage

@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+
+from kalvex import measure
+from kalvex.prbs import prbs
+
+
+def test_prbs7_is_maximal_length():
+    bits = prbs(7, 254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert bits[:127].sum() == 64
+    for period in range(1, 127):
+        assert not np.array_equal(bits[:127], np.roll(bits[:127], period))
+
+
+def test_prbs7_known_start():
+    # x^7 + x^6 + 1 from all ones: the register shifts in zeros first
+    assert prbs(7, 12).tolist() == [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0]
+
+
+def test_prbs31_balance():
+    bits = prbs(31, 4096)
+    assert abs(int(bits.sum()) - 2048) < 128
+
+
+def test_prbs_refuses_zero_seed():
+    with pytest.raises(ValueError):
+        prbs(7, 10, seed=0)
+
+
+def test_compare_finds_latency_and_counts_errors():
+    sent = prbs(7, 300)
+    received = np.concatenate([np.zeros(5, dtype=np.int8), sent])
+    result = measure.compare(received, sent, settle=20, compared=254, search=16)
+    assert result == {"latency": 5, "errors": 0, "bits": 254}
+    received[5 + 30] ^= 1
+    received[5 + 200] ^= 1
+    received[5 + 201] = measure.UNDECIDED
+    assert measure.compare(received, sent, 20, 254, 16)["errors"] == 3
+
+
+def test_compare_never_accepts_an_inverted_stream():
+    sent = prbs(7, 300)
+    result = measure.compare(1 - sent, sent, 20, 254, 16)
+    assert result["errors"] > 100
+
+
+def test_compare_fails_on_short_or_garbled_input():
+    sent = prbs(7, 300)
+    with pytest.raises(measure.MeasurementError):
+        measure.compare(sent[:100], sent, 20, 254, 16)
+    with pytest.raises(measure.MeasurementError):
+        measure.compare(sent * 2, sent, 20, 254, 16)
+    with pytest.raises(measure.MeasurementError):
+        measure.compare([], sent, 20, 254, 16)
+
+
+def test_levels_marks_the_middle_undecided():
+    bits = measure.levels([0.0, 0.7, 0.35, 0.6, 0.1], vdd=0.7)
+    assert bits.tolist() == [0, 1, measure.UNDECIDED, 1, 0]
+    with pytest.raises(measure.MeasurementError):
+        measure.levels([0.0, np.nan], vdd=0.7)
+
+
+def test_inner_eye_known_answer():
+    bits = np.array([1, 0, 1, 1, 0, 0])
+    samples = np.array([0.10, -0.10, 0.08, 0.12, -0.05, -0.09])
+    assert measure.inner_eye(samples, bits) == pytest.approx(0.13)
+    assert measure.inner_eye(2 * samples, bits) == pytest.approx(0.26)
+    assert measure.inner_eye(samples, 1 - bits) < 0
+
+
+def test_inner_eye_fails_on_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.inner_eye([0.1, 0.2], [1, 1])
+    with pytest.raises(measure.MeasurementError):
+        measure.inner_eye([0.1], [1, 0])
+
+
+def test_worst_in_both_orders():
+    assert measure.worst([0.07, 0.05]) == 0.05
+    assert measure.worst([0.05, 0.07]) == 0.05
+    with pytest.raises(measure.MeasurementError):
+        measure.worst([])
+
+
+def test_crossings_tell_rising_from_falling():
+    time = np.linspace(0, 0.9e-9, 18001)
+    wave = np.sin(2 * np.pi * 2e9 * time)
+    rising = measure.crossings(time, wave, 0.0, rising=True)
+    falling = measure.crossings(time, wave, 0.0, rising=False)
+    assert rising == pytest.approx([5e-10], abs=1e-13)
+    assert falling == pytest.approx([2.5e-10, 7.5e-10], abs=1e-13)
+
+
+def test_sample_interpolates_and_refuses_outside():
+    time = np.array([0.0, 1.0, 2.0])
+    wave = np.array([0.0, 2.0, 0.0])
+    assert measure.sample(time, wave, [0.5, 1.5]).tolist() == [1.0, 1.0]
+    with pytest.raises(measure.MeasurementError):
+        measure.sample(time, wave, [2.5])
+    with pytest.raises(measure.MeasurementError):
+        measure.sample(time, np.array([0.0, np.nan, 0.0]), [0.5])
+    with pytest.raises(measure.MeasurementError):
+        measure.sample(time[::-1], wave, [0.5])
+
+
+def test_energy_per_bit_known_answer():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.full(time.size, 20e-3)
+    energy = measure.energy_per_bit(time, current, 0.7, 12.5e9, 1e-9, 9e-9)
+    assert energy == pytest.approx(1.12e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_per_bit(time, -current, 0.7, 12.5e9, 1e-9, 9e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.energy_per_bit(time, current, 0.7, 12.5e9, 1e-9, 11e-9)

@@ -1,0 +1,141 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} 0 -100 0 0 {name=p1 lab=inp}
+C {ipin.sym} 0 -160 0 0 {name=p2 lab=inn}
+C {opin.sym} 300 -220 0 0 {name=p3 lab=outp}
+C {opin.sym} 300 -280 0 0 {name=p4 lab=outn}
+C {ipin.sym} 0 -340 0 0 {name=p5 lab=nb}
+C {iopin.sym} 0 -400 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 0 -460 0 0 {name=p7 lab=vss}
+C {nfet.sym} 0 100 0 0 {name=N1 model=nmos_lvt l=20n nfin=33 m=3}
+T {99 fins: 3.8 uA per fin keeps gm/Id high and the tail above its vdssat} 40 145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 70 0 1 {name=l1 lab=an}
+C {lab_pin.sym} -20 100 0 0 {name=l2 lab=inp}
+C {lab_pin.sym} 20 130 0 1 {name=l3 lab=tin}
+C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vss}
+C {nfet.sym} 400 100 0 0 {name=N2 model=nmos_lvt l=20n nfin=33 m=3}
+T {99 fins: 3.8 uA per fin keeps gm/Id high and the tail above its vdssat} 440 145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 70 0 1 {name=l5 lab=ap}
+C {lab_pin.sym} 380 100 0 0 {name=l6 lab=inn}
+C {lab_pin.sym} 420 130 0 1 {name=l7 lab=tin}
+C {lab_pin.sym} 420 100 0 1 {name=l8 lab=vss}
+C {nfet.sym} 800 100 0 0 {name=N3 model=nmos_lvt l=20n nfin=27 m=8}
+T {216 fins: 0.68 mA at 3 uA per fin, low vgs leaves the tail 0.1 V at ss} 840 145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 70 0 1 {name=l9 lab=outn}
+C {lab_pin.sym} 780 100 0 0 {name=l10 lab=ap}
+C {lab_pin.sym} 820 130 0 1 {name=l11 lab=tout}
+C {lab_pin.sym} 820 100 0 1 {name=l12 lab=vss}
+C {nfet.sym} 1200 100 0 0 {name=N4 model=nmos_lvt l=20n nfin=27 m=8}
+T {216 fins: 0.68 mA at 3 uA per fin, low vgs leaves the tail 0.1 V at ss} 1240 145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 70 0 1 {name=l13 lab=outp}
+C {lab_pin.sym} 1180 100 0 0 {name=l14 lab=an}
+C {lab_pin.sym} 1220 130 0 1 {name=l15 lab=tout}
+C {lab_pin.sym} 1220 100 0 1 {name=l16 lab=vss}
+C {nfet.sym} 1600 100 0 0 {name=N5 model=nmos_lvt l=20n nfin=33 m=2}
+T {66 fins: feedback gm sets the cell gain near 4.5 dB} 1640 145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 70 0 1 {name=l17 lab=ap}
+C {lab_pin.sym} 1580 100 0 0 {name=l18 lab=outp}
+C {lab_pin.sym} 1620 130 0 1 {name=l19 lab=tfb}
+C {lab_pin.sym} 1620 100 0 1 {name=l20 lab=vss}
+C {nfet.sym} 2000 100 0 0 {name=N6 model=nmos_lvt l=20n nfin=33 m=2}
+T {66 fins: feedback gm sets the cell gain near 4.5 dB} 2040 145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 70 0 1 {name=l21 lab=an}
+C {lab_pin.sym} 1980 100 0 0 {name=l22 lab=outn}
+C {lab_pin.sym} 2020 130 0 1 {name=l23 lab=tfb}
+C {lab_pin.sym} 2020 100 0 1 {name=l24 lab=vss}
+C {nfet.sym} 0 350 0 0 {name=N7 model=nmos_lvt l=20n nfin=8 m=1}
+T {8 fins: gate on ap, in phase with outp, larger ones measured slower} 40 395 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 320 0 1 {name=l25 lab=outp}
+C {lab_pin.sym} -20 350 0 0 {name=l26 lab=ap}
+C {lab_pin.sym} 20 380 0 1 {name=l27 lab=outp}
+C {lab_pin.sym} 20 350 0 1 {name=l28 lab=vss}
+C {nfet.sym} 400 350 0 0 {name=N8 model=nmos_lvt l=20n nfin=8 m=1}
+T {8 fins: opposite connection of N7, flattens C over the swing} 440 395 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 320 0 1 {name=l29 lab=ap}
+C {lab_pin.sym} 380 350 0 0 {name=l30 lab=outp}
+C {lab_pin.sym} 420 380 0 1 {name=l31 lab=ap}
+C {lab_pin.sym} 420 350 0 1 {name=l32 lab=vss}
+C {nfet.sym} 800 350 0 0 {name=N9 model=nmos_lvt l=20n nfin=8 m=1}
+T {8 fins: gate on an, in phase with outn, larger ones measured slower} 840 395 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 320 0 1 {name=l33 lab=outn}
+C {lab_pin.sym} 780 350 0 0 {name=l34 lab=an}
+C {lab_pin.sym} 820 380 0 1 {name=l35 lab=outn}
+C {lab_pin.sym} 820 350 0 1 {name=l36 lab=vss}
+C {nfet.sym} 1200 350 0 0 {name=N10 model=nmos_lvt l=20n nfin=8 m=1}
+T {8 fins: opposite connection of N9, flattens C over the swing} 1240 395 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 320 0 1 {name=l37 lab=an}
+C {lab_pin.sym} 1180 350 0 0 {name=l38 lab=outn}
+C {lab_pin.sym} 1220 380 0 1 {name=l39 lab=an}
+C {lab_pin.sym} 1220 350 0 1 {name=l40 lab=vss}
+C {nfet.sym} 1600 350 0 0 {name=N11 model=nmos_lvt l=20n nfin=40 m=4}
+T {160 fins: 0.8 mA mirrored from nb at 4 fins per 20 uA} 1640 395 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1620 320 0 1 {name=l41 lab=tin}
+C {lab_pin.sym} 1580 350 0 0 {name=l42 lab=nb}
+C {lab_pin.sym} 1620 380 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1620 350 0 1 {name=l44 lab=vss}
+C {nfet.sym} 2000 350 0 0 {name=N12 model=nmos_lvt l=20n nfin=35 m=8}
+T {280 fins: 1.35 mA, sets I*R of 330 mV with R3 and R4} 2040 395 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 320 0 1 {name=l45 lab=tout}
+C {lab_pin.sym} 1980 350 0 0 {name=l46 lab=nb}
+C {lab_pin.sym} 2020 380 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 2020 350 0 1 {name=l48 lab=vss}
+C {nfet.sym} 0 600 0 0 {name=N13 model=nmos_lvt l=20n nfin=20 m=2}
+T {40 fins: 0.2 mA for the feedback pair} 40 645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 570 0 1 {name=l49 lab=tfb}
+C {lab_pin.sym} -20 600 0 0 {name=l50 lab=nb}
+C {lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
+C {res.sym} 400 600 0 0 {name=R1 value=290}
+T {290 ohm: 0.14 V drop holds the first-stage nodes near 0.56 V} 440 645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 570 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 400 630 0 1 {name=l54 lab=an}
+C {res.sym} 800 600 0 0 {name=R2 value=290}
+T {290 ohm: 0.14 V drop holds the first-stage nodes near 0.56 V} 840 645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 570 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 800 630 0 1 {name=l56 lab=ap}
+C {res.sym} 1200 600 0 0 {name=R3 value=245}
+T {245 ohm: tail current times R is 330 mV} 1240 645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 570 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1200 630 0 1 {name=l58 lab=outn}
+C {res.sym} 1600 600 0 0 {name=R4 value=245}
+T {245 ohm: tail current times R is 330 mV} 1640 645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1600 570 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 1600 630 0 1 {name=l60 lab=outp}
+C {wire.sym} 2000 600 0 0 {name=CW1 um=0}
+C {lab_pin.sym} 2000 570 0 1 {name=l61 lab=inp}
+C {lab_pin.sym} 2000 630 0 1 {name=l62 lab=vss}
+C {wire.sym} 0 850 0 0 {name=CW2 um=0}
+C {lab_pin.sym} 0 820 0 1 {name=l63 lab=inn}
+C {lab_pin.sym} 0 880 0 1 {name=l64 lab=vss}
+C {wire.sym} 400 850 0 0 {name=CW3 um=0}
+C {lab_pin.sym} 400 820 0 1 {name=l65 lab=outp}
+C {lab_pin.sym} 400 880 0 1 {name=l66 lab=vss}
+C {wire.sym} 800 850 0 0 {name=CW4 um=0}
+C {lab_pin.sym} 800 820 0 1 {name=l67 lab=outn}
+C {lab_pin.sym} 800 880 0 1 {name=l68 lab=vss}
+C {wire.sym} 1200 850 0 0 {name=CW5 um=0}
+C {lab_pin.sym} 1200 820 0 1 {name=l69 lab=an}
+C {lab_pin.sym} 1200 880 0 1 {name=l70 lab=vss}
+C {wire.sym} 1600 850 0 0 {name=CW6 um=0}
+C {lab_pin.sym} 1600 820 0 1 {name=l71 lab=ap}
+C {lab_pin.sym} 1600 880 0 1 {name=l72 lab=vss}
+C {wire.sym} 2000 850 0 0 {name=CW7 um=0}
+C {lab_pin.sym} 2000 820 0 1 {name=l73 lab=tin}
+C {lab_pin.sym} 2000 880 0 1 {name=l74 lab=vss}
+C {wire.sym} 0 1100 0 0 {name=CW8 um=0}
+C {lab_pin.sym} 0 1070 0 1 {name=l75 lab=tout}
+C {lab_pin.sym} 0 1130 0 1 {name=l76 lab=vss}
+C {wire.sym} 400 1100 0 0 {name=CW9 um=0}
+C {lab_pin.sym} 400 1070 0 1 {name=l77 lab=tfb}
+C {lab_pin.sym} 400 1130 0 1 {name=l78 lab=vss}
+C {wire.sym} 800 1100 0 0 {name=CW10 um=0}
+C {lab_pin.sym} 800 1070 0 1 {name=l79 lab=nb}
+C {lab_pin.sym} 800 1130 0 1 {name=l80 lab=vss}
+T {Second-order active feedback with negative Miller varactors, after 'Design of 15 Gb/s inductorless limiting amplifier} 0 -620 0 0 0.2 0.2 {}
+T {with RSSI and LOS indication in 65nm CMOS' (High Technology Letters, 2014), section 2.1. The cell is non-inverting, so each} 0 -660 0 0 0.2 0.2 {}
+T {varactor pair ties a first-stage node to the output in phase with it, where the stage gain above one makes (1 - A)C negative.} 0 -700 0 0 0.2 0.2 {}
+T {Current-source tails fit: the worst tail keeps 16 mV above vdssat at ss with full swing.} 0 -740 0 0 0.2 0.2 {}
