@@ -28,10 +28,10 @@ CLOCK_LOW = 0.2
 CLOCK_HIGH = 0.5
 CLOCK_EDGE = 20e-12
 
-# ngspice caps the time step at the print step; 4 ps moves a pulse response by
-# about 1 mV against 1 ps, and the lane keeps 2 ps for its sampling instants
+# ngspice caps the time step at the print step. 4 ps moved a pulse response by
+# about 1 mV against 1 ps, and the lane's inner eye by 0.4 mV against 2 ps
 PULSE_STEP = 4e-12
-LANE_STEP = 2e-12
+LANE_STEP = 4e-12
 
 LEVELS = ("gain_stage", "rx_afe", "dfe_half", "rx_lane")
 TAP_BITS = 6
@@ -46,9 +46,10 @@ def library(corner, wirescale):
         from kalvex.handsim import library as hand_library
 
         text = hand_library(wirescale, corner)
-    # the gain cells' varactors leave nodes with no dc path but 1 Tohm, which
-    # the operating point of the whole lane needs
-    text += ".options rshunt=1e12\n"
+    # the varactors and the flops' dynamic nodes have no dc path while the
+    # clocks stand still, so the operating point needs 10 Gohm shunts and a
+    # 100 uV tolerance
+    text += ".options rshunt=1e10 vntol=1e-4\n"
     for level in LEVELS:
         text += f".include {ROOT / 'spice' / (level + '.sp')}\n"
     text += f".include {ROOT / 'channel' / 'channel.sp'}\n"
@@ -226,6 +227,8 @@ def choose(responses, tap1_lsb, tap2_lsb, step):
 
     The estimate takes the code whose eye after two ideal taps is widest:
     h0 less every cursor that the taps cannot cancel and the taps' rounding.
+    The error slicers sit at half the data level, where every one fires them
+    and no zero can, so an error bit paired with the wrong data bit shows.
     """
     best = None
     for code, (time, wave) in responses.items():
@@ -237,7 +240,7 @@ def choose(responses, tap1_lsb, tap2_lsb, step):
         eye = values[0] - residual
         choice = {"ctle": code, "tap1": tap1, "tap2": tap2, "peak": peak, "h0": values[0],
                   "h1": values[1], "h2": values[2], "estimate": eye,
-                  "threshold": int(np.clip(round(values[0] / step), 0, 2 ** TAP_BITS - 1))}
+                  "threshold": int(np.clip(round(values[0] / 2 / step), 0, 2 ** TAP_BITS - 1))}
         if best is None or eye > best["estimate"]:
             best = choice
     return best

@@ -49,7 +49,7 @@ First review
      - Two free-running dividers paired error bits with the wrong data bits in three power-ups of four.
      - high
      - One ``clk_div`` with a reset clocks both demuxes and the logic.
-     - ``lane`` bench rows ``error_alignment`` (no error-slicer one on a data zero) and ``error_alignment_teeth`` (enough ones for the check to fail).
+     - ``lane`` bench rows ``error_alignment`` (no error-slicer one on a data zero) and ``error_alignment_teeth`` (enough ones for the check to fail). The bench sets the error threshold at half the data level, where every one fires the error slicer and no zero can.
    * - R8
      - A 14 dB channel with a one-stage CTLE leaves about 40 mV beyond tap 2, and tap 2 sat at 87% of a 5-bit range.
      - medium

@@ -53,6 +53,6 @@ def test_choose_prefers_the_open_eye():
     assert best["ctle"] == 1
     assert best["tap1"] == 25
     assert best["tap2"] == 0
-    assert best["threshold"] == 27
+    assert best["threshold"] == 13
     best = lane.choose({1: (time, open_eye), 0: (time, closed)}, 1.2e-3, 1.2e-3, 3e-3)
     assert best["ctle"] == 1

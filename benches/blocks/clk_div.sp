@@ -29,7 +29,7 @@ vreset reset_source 0 pwl(0 0 400p 0 420p {vdd})
 rreset reset_source rstb 200
 xdiv ck0 ck180 rstb ck2 ck4 ckdiv vdddiv 0 clk_div
 
-.options rshunt=1e12
+.options rshunt=1e12 vntol=1e-4
 
 .control
 op

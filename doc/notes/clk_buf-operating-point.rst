@@ -1,21 +1,12 @@
-clk_buf operating point with kit cells
-======================================
+clk_buf operating point
+=======================
 
 Cause
 -----
 
-A transient that contains clk_buf together with kit standard cells ends at its
-first point with every node of the clock path at NaN ("Transient solution
-failed"). clk_buf alone and the kit flops alone both solve. The self-biased
-receivers sit at their trip point with a gain of about 24, and the operating
-point search does not converge once the flops' parasitic networks are added.
+The self-biased receivers of ``clk_buf`` sit at their trip point at DC, with a gain of about 24, so ck0 and ck180 rest near 0.34 V in the operating point. Every flop and slicer behind them is then half clocked, and the operating point of a deck with ``clk_buf`` and the kit's flops ended at NaN. The first fix was ``uic`` with ``.ic`` on the receiver nodes, which the lane cannot use because the channel's AC coupling and the offset loop must start from their operating-point charge.
 
 Fix
 ---
 
-The clk_div and demux decks skip the operating point with ``uic`` and set the
-receiver nodes with ``.ic``: the coupling-capacitor inputs at the first levels
-of the bench clock (0.2 V and 0.5 V) and the receiver inputs and outputs at
-0.34 V, the tt trip point. The receivers then settle from those levels through
-their feedback resistors, and the decks release the reset at 0.54 ns and judge
-the clocks and words from 1 ns on.
+The second inverter of each receiver (N2pp and N2nn) has 5 fins instead of 4. The small imbalance moves its trip point, so at DC ck0 rests at vdd and ck180 at 0, while the 300 mVpp clock still toggles the chain with a duty cycle of 52.6 to 56.8% over the corners (``benches/blocks/clk_div.sp``). The ss duty is outside 45 to 55% and is listed as pending.

@@ -34,7 +34,7 @@ def main():
                    f"inner eye {float(data['eye_mv']):.0f} mV", fontsize=9)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(Path(__file__).parent / f"lane_eye_{corner}.png")
+    figure.savefig(Path(__file__).parent / f"lane_eye_{corner}.png", dpi=80)
 
 
 if __name__ == "__main__":

@@ -35,7 +35,7 @@ C {lab_pin.sym} 520 -30 0 1 {name=l13 lab=cp}
 C {lab_pin.sym} 480 0 0 0 {name=l14 lab=bp}
 C {lab_pin.sym} 520 30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 520 0 0 1 {name=l16 lab=vdd}
-T {4 fins: same ratio as stage 1} 530 40 0 0 0.15 0.15 {}
+T {5 fins: trips high, so ck0 rests high at dc} 530 40 0 0 0.15 0.15 {}
 C {nfet.sym} 500 120 0 0 {name=N2pn model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 520 90 0 1 {name=l17 lab=cp}
 C {lab_pin.sym} 480 120 0 0 {name=l18 lab=bp}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 520 790 0 1 {name=l53 lab=cn}
 C {lab_pin.sym} 480 820 0 0 {name=l54 lab=bn}
 C {lab_pin.sym} 520 850 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 520 820 0 1 {name=l56 lab=vss}
-T {4 fins: same ratio as stage 1, so the same trip} 530 860 0 0 0.15 0.15 {}
+T {5 fins: trips low, so ck180 rests low at dc} 530 860 0 0 0.15 0.15 {}
 C {pfet.sym} 750 700 0 0 {name=N3np model=pmos_lvt l=20n nfin=12 m=1}
 C {lab_pin.sym} 770 670 0 1 {name=l57 lab=dn}
 C {lab_pin.sym} 730 700 0 0 {name=l58 lab=cn}

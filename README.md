@@ -14,9 +14,29 @@ bench clock 6.25 GHz ---> clk_buf ---> ck0, ck180 ---> slicers, demux, clk_div -
 
 ## Results
 
-RESULTS_TABLE
+All figures are from ngspice on the schematics, pre-layout with estimated wire loads. The lane figures count errors over the bits simulated (20 settling bits, then 254 compared bits of PRBS7 through the channel), with ngspice's devices noiseless in transient, so they prove no low error rate. Runs named `sim` are `signoff sim signoff/kalvex.toml BENCH --corner C`, runs named `make lane` are `make lane CORNER=C`, and runs named `make sim` are the cell's design deck in benches/blocks, all on the sources of this commit. The CI run repeats every bench at every corner.
 
-Every figure above is from ngspice on the schematics (pre-layout, estimated wire loads) unless it says model. No figure is from the numpy model yet, because the model is not built. A short transistor run proves no low error rate: the lane figures are the errors counted over the bits simulated, with ngspice's devices noiseless in transient.
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PRBS7 errors, 12.5 Gb/s | 0 | 0 in 254 bits | 0 in 254 bits | 0 in 254 bits | tt `sim lane`, ss and ff `make lane` |
+| Inner eye at the data slicer input | ≥ 60 mV | 274.6 mV | 148.1 mV | 272.1 mV | as above |
+| Energy, clock buffers included | ≤ 1.5 pJ/bit at tt | 0.79 pJ/bit | 0.62 pJ/bit | 1.03 pJ/bit | as above |
+| Error bits on the wrong data bit | 0 | 0 of 128 ones | 0 | 0 | as above (ss and ff with an earlier error threshold, 32 and 1 ones) |
+| Channel loss at 6.25 GHz | 14.0 to 14.5 dB | 14.25 dB | | | `sim channel` |
+| Differential return loss to 6.25 GHz | ≤ −10 dB | −16.0 dB | −13.0 dB | −16.0 dB | tt `sim termination`, ss and ff `make sim` of benches/termination.sp |
+| Gain stage gain, loaded by both summers | ≥ 7 dB | 9.00 dB | 7.18 dB | 9.43 dB | tt `sim gainstage`, ss and ff `make sim` of benches/gainstage.sp |
+| Gain stage −3 dB bandwidth | ≥ 8 GHz | 50.1 GHz | 34.7 GHz | 65.4 GHz | as above |
+| Gain stage output 1 dB compression | ≥ 500 mVppd | 621 mVppd | 561 mVppd | 642 mVppd | as above |
+| Varactor bandwidth widening (stretch) | ≥ 25% | 1.2% | 1.3% | 1.0% | as above, unmet |
+| Offset loop gain, closed-loop corner | ≥ 20, < 4 kHz | 108, 1.7 kHz | 41, 0.45 kHz | 148, 3.6 kHz | as above |
+
+The codes of the lane come from the bench's own estimate on the transistor pulse response at each corner: the CTLE code whose eye after two ideal taps is widest, the taps rounded from the first two post-cursors, and the error threshold at half the data level. At tt it chose CTLE code 3, tap 1 at 2 and tap 2 at 0, with a main cursor of 170 mV at the summer output. Every other row of the specification is open and listed in signoff/pending with its reason: the slicer mismatch, threshold and first-tap loop benches, the numpy model and its margins, the logic and its flow.
+
+![Eye at the summer output, transistor lane at tt](doc/plots/lane_eye_tt.png)
+
+The eye above is from the `sim lane` run at tt, plotted by doc/plots/plot_eye.py. The channel's loss, from the channel model, is in doc/plots/channel_loss.png.
+
+No figure is from the numpy model yet, because the model is not built.
 
 ## Use
 
