@@ -1,5 +1,6 @@
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds the asap7 kit)
+endif
 CORNER ?= tt
 PYTHON ?= .venv/bin/python
 XSCHEM = xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'

@@ -59,7 +59,7 @@ First review
      - The CPU budget left out ``lane16``, the flow and the logic benches, and a full 128-step scan takes about 3 minutes a corner.
      - medium
      - The scan steps outward from the centre and stops two codes past the first miss. A CI run is budgeted at about 100 CPU minutes.
-     - CI's recorded run time.
+     - CI's recorded run time: about 23 minutes on 8 cores with the lane, channel, termination and gainstage benches, the lane taking 14 to 21 CPU minutes a corner. The benches still to come are not counted.
 
 Second reading
 --------------

@@ -16,7 +16,7 @@ def corners():
 def header(name, wirescale=1.0):
     """Model and parameter lines for a deck run outside signoff."""
     corner = corners()[name]
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ["PDK_ROOT"]
     lines = [
         f".include {pdk}/asap7/models/ngspice/{MODELS[corner['process']]}",
         f".temp {corner['temp']}",

@@ -8,7 +8,7 @@ class SimulationError(RuntimeError):
 
 
 def spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ["PDK_ROOT"]
     text = f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n"
     Path(folder, ".spiceinit").write_text(text)
 

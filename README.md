@@ -14,27 +14,28 @@ bench clock 6.25 GHz ---> clk_buf ---> ck0, ck180 ---> slicers, demux, clk_div -
 
 ## Results
 
-All figures are from ngspice on the schematics, pre-layout with estimated wire loads. The lane figures count errors over the bits simulated (20 settling bits, then 254 compared bits of PRBS7 through the channel), with ngspice's devices noiseless in transient, so they prove no low error rate. Runs named `sim` are `signoff sim signoff/kalvex.toml BENCH --corner C`, runs named `make lane` are `make lane CORNER=C`, and runs named `make sim` are the cell's design deck in benches/blocks, all on the sources of this commit. The CI run repeats every bench at every corner.
+All figures are from ngspice on the schematics, pre-layout with estimated wire loads, in the whole `signoff run` that `bash .ci/run` made on a clean clone of this repository (SIGNOFF OPEN, 12 of 31 specification items met, the rest pending). The lane figures count errors over the bits simulated (20 settling bits, then 254 compared bits of PRBS7 through the channel), with ngspice's devices noiseless in transient, so they prove no low error rate.
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| PRBS7 errors, 12.5 Gb/s | 0 | 0 in 254 bits | 0 in 254 bits | 0 in 254 bits | tt `sim lane`, ss and ff `make lane` |
-| Inner eye at the data slicer input | ≥ 60 mV | 274.6 mV | 148.1 mV | 272.1 mV | as above |
-| Energy, clock buffers included | ≤ 1.5 pJ/bit at tt | 0.79 pJ/bit | 0.62 pJ/bit | 1.03 pJ/bit | as above |
-| Error bits on the wrong data bit | 0 | 0 of 128 ones | 0 | 0 | as above (ss and ff with an earlier error threshold, 32 and 1 ones) |
-| Channel loss at 6.25 GHz | 14.0 to 14.5 dB | 14.25 dB | | | `sim channel` |
-| Differential return loss to 6.25 GHz | ≤ −10 dB | −16.0 dB | −13.0 dB | −16.0 dB | tt `sim termination`, ss and ff `make sim` of benches/termination.sp |
-| Gain stage gain, loaded by both summers | ≥ 7 dB | 9.00 dB | 7.18 dB | 9.43 dB | tt `sim gainstage`, ss and ff `make sim` of benches/gainstage.sp |
-| Gain stage −3 dB bandwidth | ≥ 8 GHz | 50.1 GHz | 34.7 GHz | 65.4 GHz | as above |
-| Gain stage output 1 dB compression | ≥ 500 mVppd | 621 mVppd | 561 mVppd | 642 mVppd | as above |
-| Varactor bandwidth widening (stretch) | ≥ 25% | 1.2% | 1.3% | 1.0% | as above, unmet |
-| Offset loop gain, closed-loop corner | ≥ 20, < 4 kHz | 108, 1.7 kHz | 41, 0.45 kHz | 148, 3.6 kHz | as above |
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| PRBS7 errors at 12.5 Gb/s (transistor lane) | 0 | 0 in 254 bits | 0 in 254 bits | 0 in 254 bits |
+| Inner eye at the data slicer input | ≥ 60 mV | 274.6 mV | 148.0 mV | 271.9 mV |
+| Energy, clock buffers included | ≤ 1.5 pJ/bit at tt | 0.79 pJ/bit | 0.62 pJ/bit | 1.04 pJ/bit |
+| Error-slicer ones on a data zero (own row) | 0 | 0 of 128 | 0 of 98 | 0 of 128 |
+| Channel loss at 6.25 GHz | 14.0 to 14.5 dB | 14.25 dB | | |
+| Differential return loss to 6.25 GHz | ≤ −10 dB | −16.0 dB | −13.0 dB | −16.0 dB |
+| Gain stage gain, loaded by both summers | ≥ 7 dB | 9.00 dB | 7.18 dB | 9.43 dB |
+| Gain stage −3 dB bandwidth | ≥ 8 GHz | 50.1 GHz | 34.7 GHz | 65.4 GHz |
+| Gain stage output 1 dB compression | ≥ 500 mVppd | 621 mVppd | 561 mVppd | 642 mVppd |
+| Varactor bandwidth widening (stretch, unmet) | ≥ 25% | 1.2% | 1.3% | 1.0% |
+| Offset loop gain | ≥ 20 | 108 | 41 | 148 |
+| Offset loop closed-loop corner | < 4 kHz | 1.7 kHz | 0.45 kHz | 3.6 kHz |
 
 The codes of the lane come from the bench's own estimate on the transistor pulse response at each corner: the CTLE code whose eye after two ideal taps is widest, the taps rounded from the first two post-cursors, and the error threshold at half the data level. At tt it chose CTLE code 3, tap 1 at 2 and tap 2 at 0, with a main cursor of 170 mV at the summer output. Every other row of the specification is open and listed in signoff/pending with its reason: the slicer mismatch, threshold and first-tap loop benches, the numpy model and its margins, the logic and its flow.
 
 ![Eye at the summer output, transistor lane at tt](doc/plots/lane_eye_tt.png)
 
-The eye above is from the `sim lane` run at tt, plotted by doc/plots/plot_eye.py. The channel's loss, from the channel model, is in doc/plots/channel_loss.png.
+The eye above is from a `signoff sim signoff/kalvex.toml lane --corner tt` run of the same sources, which gave the same figures as the CI run, plotted by doc/plots/plot_eye.py. The channel's loss, from the channel model, is in doc/plots/channel_loss.png.
 
 No figure is from the numpy model yet, because the model is not built.
 
@@ -51,7 +52,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 
 ## Sign-off
 
-The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list.
+The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. A whole CI run took about 23 minutes on 8 cores, most of it the lane at its three corners (14 to 21 CPU minutes each).
 
 ## Cells
 
