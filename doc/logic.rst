@@ -1,0 +1,198 @@
+Lane logic
+==========
+
+The lane logic trains the receiver, checks PRBS data and scans the vertical margin. It is synthesizable SystemVerilog in rtl/, one module a file, with ``kalvex_logic`` as the top. The demuxes deliver 8 data and 8 error bits on every ``ckdiv`` cycle (1.5625 GHz). ``deser`` captures them on the rising edge of ``ckdiv`` and joins two bytes into a 16-bit word. Every other module runs on that word at 781.25 MHz, clocked by ``ckword``, which is ``ckdiv`` divided by 2 inside ``deser``.
+
+Bit 0 of every byte and word is the earliest. Even bit positions come from the ck0 half and odd positions from the ck180 half, so slicer ``de`` and ``ee`` decisions sit at even positions and ``do`` and ``eo`` decisions at odd ones.
+
+Every code to the analog blocks comes straight from a flop clocked by ``ckword``, so no decode glitch reaches a DAC.
+
+Modules
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Module
+     - Function
+   * - ``deser``
+     - 8:16 step on ``ckdiv`` and the divide-by-2 that makes ``ckword``
+   * - ``regs``
+     - register block on a synchronous bus clocked by ``ckword``
+   * - ``sequencer``
+     - bring-up steps, their waits and time-outs, and the status code
+   * - ``offset_cal``
+     - trim search of the four slicers with ``cal`` set
+   * - ``lms``
+     - sign-sign LMS on tap 1, tap 2 and the data level
+   * - ``margin_scan``
+     - vertical scan of the error threshold with the taps frozen
+   * - ``prbs``
+     - PRBS7 and PRBS31 generator and checker with error and bit counters
+
+``kalvex_pkg`` holds the status codes, register addresses and reset values.
+
+Ports and registers
+-------------------
+
+The ports of ``kalvex_logic`` and its registers are listed in the README, under Logic.
+
+Clocks and reset
+----------------
+
+``rstb`` clears every flop at once. Its release reaches the logic in two steps. A two-flop synchronizer on ``ckdiv`` releases ``deser`` and the divider, and ``ckword`` starts on the next ``ckdiv`` edge. A second two-flop synchronizer on ``ckword`` then releases the word-clock modules. The reset order of the lane is:
+
+#. ``rstb`` is held low at power-up, and every output of the logic is at its reset value.
+#. ``rstb`` is released with the bench clock running. ``clk_div`` starts ``ckdiv`` on the third ck0 edge.
+#. The logic leaves reset two ``ckdiv`` edges and then two ``ckword`` edges later.
+
+The synchronizers also cover a ``ckdiv`` that is already running at the release, which is the order that the reset test checks first.
+
+``deser`` writes its word registers on the ``ckdiv`` edge that lowers ``ckword``. The word-clock flops capture them on the next ``ckdiv`` edge, so the words are stable for one ``ckdiv`` period on either side of the capture. The divided clock must be declared as a generated clock of ``ckdiv`` in the timing constraints.
+
+Bring-up sequence
+-----------------
+
+Software writes the CTLE code and any settings, then writes bit 0 of ``COMMAND``. The sequencer steps through the states below and restarts from ``BIAS_WAIT`` on every further start command. The status code follows the state and stays at a fault code once a step fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 74
+
+   * - Code
+     - State
+     - Action and exit
+   * - 0
+     - ``IDLE``
+     - after reset, until the first start command
+   * - 1
+     - ``BIAS_WAIT``
+     - waits ``BIAS_WAIT`` words for the bias and the offset loop
+   * - 2
+     - ``CAL_SETTLE``
+     - sets ``cal`` with the taps and threshold at zero, then waits ``CAL_WAIT`` words for the offset loop to settle on the dummy pair
+   * - 3
+     - ``CAL_SEARCH``
+     - runs the trim search, which ends in ``CAL_RELEASE``, or in a fault on a flagged slicer or after ``CAL_TIMEOUT`` words
+   * - 4
+     - ``CAL_RELEASE``
+     - releases ``cal`` and waits ``CAL_WAIT`` words for the loop to settle on the input pair
+   * - 5
+     - ``ADAPT``
+     - runs the LMS until it has settled, or faults after ``ADAPT_TIMEOUT`` words
+   * - 6
+     - ``READY``
+     - taps and level held, scan and PRBS check available
+   * - 9
+     - cal time-out
+     - the trim search ran past ``CAL_TIMEOUT``
+   * - 10
+     - cal range
+     - a slicer's offset lies beyond the trim range, and ``CAL_FLAGS`` names it
+   * - 11
+     - adapt time-out
+     - the taps and level did not settle within ``ADAPT_TIMEOUT``
+
+The waits end on their own count, so only the two searching steps can time out. On a fault ``cal`` is released, the threshold returns to the data level, and the trims and taps keep their last values.
+
+Offset calibration
+------------------
+
+With ``cal`` set the summer sees only the offset, so each slicer decides on noise about its own offset. A positive trim raises the slicer's decision point (fewer ones), and a set bit 5 makes the trim negative. The error slicers are calibrated with the threshold at zero.
+
+The four slicers are searched at once. A successive approximation over the trims −32 to 31 runs six trials, each of ``CAL_WINDOW`` words (eight decisions a slicer a word). A trial keeps its bit when the slicer gave more ones than zeros, because its decision point still lies below the offset. Two more trials at the result and one step above it then pick the trim whose share of ones is nearer 50%, so the residual is within half a step plus the counting noise. Four words are skipped after every trim change, before the count starts.
+
+A slicer is flagged when the search ends at 31 or below −31, which means that its offset lies beyond the trim range of ±31 steps. Its trim is left at the end of the range. A search of the reset window takes 2,080 words (2.7 µs).
+
+Data that leaks through the CTLE during ``cal`` widens the noise about the offset and flattens the share of ones against the trim. The 256-word window kept every trim within one step of the settled offset with a leak of up to 0.2 of the data in six seeded runs on the slow-corner channel of the logic cases.
+
+Adaptation
+----------
+
+The data level and both taps adapt by sign-sign LMS on every data one, where the error slicer sits at the data level. The error sign is +1 when the error slicer fired. Each data one votes the error sign into the level, the error sign times the previous decision (+1 for a one) into tap 1, and the error sign times the decision before that into tap 2. A tap or the level moves one code when its vote total reaches ±``LMS_STEP``, and the total then restarts.
+
+The taps are unsigned, and the summer gives y = x − w1·s1 − w2·s2 with s = +1 for a data one. A tap whose cursor has the wrong sign (or whose weight was measured with the wrong sign) is driven down and rests at 0. The level stays within 0 to 63 threshold codes.
+
+The main cursor must lie within the threshold range (63 codes, about 190 mV). A main cursor beyond it pins the level at 63 and sets bit 8 of ``STATUS``. The taps then stop short of their cursors, because every data one eventually lies above the threshold whatever the previous bits were, and the votes carry no more information. The bring-up still ends in ``READY``, so software must check the bit.
+
+The adaptation has settled when a whole ``LMS_SETTLE`` window leaves tap 1, tap 2 and the level within two codes of their values at its start. The first window after start is not judged, because the taps barely move until the level has found the data.
+
+Margin scan
+-----------
+
+The scan starts from ``READY`` on bit 1 of ``COMMAND``, with the taps frozen. It steps the error threshold outward from the centre, first above it (codes 1, 2, 3 and so on) and then below it with ``thr_neg`` set. At each code it skips four words and then counts ``SCAN_BITS`` bits. A miss is an error decision that differs from its data decision. The scan stops each sign two codes past the first code with a miss, or at code 63, and reports the last clean code, which is the code below the first miss. The threshold returns to the data level when the scan ends, and a new start command aborts it.
+
+PRBS generator and checker
+--------------------------
+
+The generator runs x^7 + x^6 + 1 or x^31 + x^28 + 1 from an all-ones register, 16 bits a word, with bit 0 the earliest. Its word is on ``pattern``, and bit 3 of ``COMMAND`` flips one bit of it for one word.
+
+The checker takes the received data, or the generator in loopback. It predicts each bit from the received bits until four words in a row (64 bits) are predicted without error, and then locks and runs its own register. A word counts toward the lock only if the received history is one that a PRBS register can hold (the last 7 bits not all zero for PRBS7, the last 31 for PRBS31), because a line stuck at zero predicts itself without error. Once locked, every wrong bit counts one error and every word counts 16 bits. A word with eight or more errors drops the lock, and a clear restarts the search and zeroes both counters.
+
+Verification
+------------
+
+The RTL is lint-clean with::
+
+    verilator --lint-only -Wall rtl/kalvex_pkg.sv rtl/deser.sv rtl/regs.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/lms.sv rtl/margin_scan.sv rtl/prbs.sv rtl/kalvex_logic.sv --top-module kalvex_logic
+
+The ``logic`` bench (benches/logic.py) builds tests/logic/logic_harness.sv around ``kalvex_logic`` in Verilator and runs the cases of tests/logic/lane_cases.py in cocotb with a fixed seed. The harness sends each word as two bytes on the falling edges of ``ckdiv``. Every word, the bench reads the codes that the logic drives, passes them with 16 transmitted bits to the model's receiver, and sends back its data and error decisions. The bench drives the register bus as software would. The waits and windows are shortened through the registers, never through the reset values, and the cases with their own model parameters read them from tests/cases/logic/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 58
+
+   * - Case
+     - Parameters
+     - Pass condition
+   * - ``prbs7_errors``
+     - slow_corner
+     - after bring-up, 9 flipped bits of a PRBS7 stream give exactly 9 errors
+   * - ``prbs31_errors``
+     - slow_corner
+     - the same with 13 flips of PRBS31
+   * - ``prbs_loopback_inject``
+     - slow_corner
+     - 5 injected generator errors give exactly 5 errors in PRBS7 and in PRBS31
+   * - ``prbs_stuck_line``
+     - slow_corner
+     - a line stuck at zero never locks the checker, in PRBS7 and in PRBS31
+   * - ``offsets_both_signs``
+     - offsets_both_signs
+     - with no data leaking during ``cal``, every trim within one step of the settled offset and of the sign expected of each slicer
+   * - ``offset_out_of_range``
+     - offset_out_of_range
+     - only ``eo`` flagged, trim at −31, status 10 and ``cal`` released
+   * - ``cal_leak``
+     - cal_leak
+     - trims within one step with 0.1 of the data leaking during ``cal``, at the reset window
+   * - ``cal_step``
+     - cal_step
+     - a 6 mV step during ``cal`` with ``loop_tau`` of 2 µs and ``CAL_WAIT`` scaled to 7,952, trims within one step of the settled offset
+   * - ``taps_converge``
+     - slow_corner
+     - with the reset LMS settings, tap 1, tap 2 and the level within two codes of h1, h2 and h0 of CTLE code 3
+   * - ``large_main_cursor``
+     - large_main_cursor
+     - with h0 at 220 mV, beyond the threshold range, the level at 63 with bit 8 of ``STATUS`` set and both taps within two codes of their cursors. This case fails (tap 1 ends at 32 against 38.3) and is kept as a listed miss.
+   * - ``wrong_sign_cursor``
+     - wrong_sign_cursor
+     - with h1 at −20 mV, tap 1 rests at 0 and tap 2 still converges
+   * - ``scan_stop_rule``
+     - slow_corner
+     - at 4,096 bits a step, codes scanned outward in each sign up to three past the last clean code, a miss at the next code and none below it, taps unchanged
+   * - ``adapt_timeout``
+     - slow_corner
+     - ``ADAPT_TIMEOUT`` of 300 words gives status 11
+   * - ``cal_timeout``
+     - slow_corner
+     - ``CAL_TIMEOUT`` of 200 words gives status 9 with ``cal`` released
+
+The slow-corner channel has h0 = 80 mV, h1 = 46 mV and h2 = 27 mV at CTLE code 3, a pre-cursor of −6 mV, tap steps of 1.2 mV and 1.5 mV rms of noise. Its CTLE code 0 is less equalized, so a CTLE register that failed to reach the model would move the taps.
+
+The ``scan`` bench (benches/scan.py) runs the block simulations of its corner through kalvex/blocks.py and takes the model's parameters from them. It trains the lane in the same harness, with the model's ``loop_tau`` and ``CAL_WAIT`` both divided by 100 and the other settings at their reset values, and then scans at 100,000 bits a step. The scanned eye height is the sum of the last clean codes above and below the centre. ``error_steps`` is the magnitude of its difference from the model's eye height at 1e-5, in threshold steps, with the model's eye taken at the tap codes that the logic found.
+
+The ``reset`` bench (benches/reset.py) compiles tests/logic/reset_tb.sv with Icarus Verilog (``-g2012``). The testbench holds ``rstb`` low with ``ckdiv`` running, releases it between clock edges, and later repeats the reset with ``ckdiv`` stopped at the release. It counts every output bit that is x or z in reset or after either release.
+
+The figures of the three benches are in the README's results, from the CI run. The ``logic`` bench takes about 30 s including its Verilator build, the ``reset`` bench about 1 s, and the ``scan`` bench 4 to 5 minutes a corner, about half of it in the block simulations. The scan's agreement with the model and the data level at full scale are described in the notes.

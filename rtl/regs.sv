@@ -1,0 +1,145 @@
+module regs
+  import kalvex_pkg::*;
+#(
+  parameter int ADDR_WIDTH = 5,
+  parameter int DATA_WIDTH = 32,
+  parameter int CTLE_WIDTH = 3,
+  parameter int CODE_WIDTH = 6
+) (
+  input  logic                  clk,
+  input  logic                  rst_n,
+
+  // bus
+  input  logic [ADDR_WIDTH-1:0] addr,
+  input  logic [DATA_WIDTH-1:0] wdata,
+  input  logic                  we,
+  output logic [DATA_WIDTH-1:0] rdata,
+
+  // commands, one clock each
+  output logic                  start,
+  output logic                  scan_start,
+  output logic                  prbs_clear,
+  output logic                  prbs_inject,
+
+  // settings
+  output logic [CTLE_WIDTH-1:0] ctle,
+  output logic                  prbs31,
+  output logic                  loopback,
+  output logic [DATA_WIDTH-1:0] bias_wait,
+  output logic [DATA_WIDTH-1:0] cal_wait,
+  output logic [DATA_WIDTH-1:0] cal_window,
+  output logic [DATA_WIDTH-1:0] cal_timeout,
+  output logic [DATA_WIDTH-1:0] lms_step,
+  output logic [DATA_WIDTH-1:0] lms_settle,
+  output logic [DATA_WIDTH-1:0] adapt_timeout,
+  output logic [CODE_WIDTH-1:0] level_init,
+  output logic [DATA_WIDTH-1:0] scan_bits,
+
+  // results
+  input  status_t               status,
+  input  logic                  scan_active,
+  input  logic                  scan_done,
+  input  logic                  prbs_locked,
+  input  logic [3:0]            cal_flags,
+  input  logic [CODE_WIDTH-1:0] trim_de,
+  input  logic [CODE_WIDTH-1:0] trim_ee,
+  input  logic [CODE_WIDTH-1:0] trim_do,
+  input  logic [CODE_WIDTH-1:0] trim_eo,
+  input  logic [CODE_WIDTH-1:0] tap1,
+  input  logic [CODE_WIDTH-1:0] tap2,
+  input  logic [CODE_WIDTH-1:0] level,
+  input  logic [CODE_WIDTH-1:0] clean_pos,
+  input  logic [CODE_WIDTH-1:0] clean_neg,
+  input  logic [CODE_WIDTH-1:0] stop_pos,
+  input  logic [CODE_WIDTH-1:0] stop_neg,
+  input  logic [DATA_WIDTH-1:0] prbs_errors,
+  input  logic [DATA_WIDTH-1:0] prbs_bits
+);
+
+  logic [DATA_WIDTH-1:0] read_value;
+
+  // writes
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start         <= 1'b0;
+      scan_start    <= 1'b0;
+      prbs_clear    <= 1'b0;
+      prbs_inject   <= 1'b0;
+      ctle          <= '0;
+      prbs31        <= 1'b0;
+      loopback      <= 1'b0;
+      bias_wait     <= DATA_WIDTH'(BIAS_WAIT_RESET);
+      cal_wait      <= DATA_WIDTH'(CAL_WAIT_RESET);
+      cal_window    <= DATA_WIDTH'(CAL_WINDOW_RESET);
+      cal_timeout   <= DATA_WIDTH'(CAL_TIMEOUT_RESET);
+      lms_step      <= DATA_WIDTH'(LMS_STEP_RESET);
+      lms_settle    <= DATA_WIDTH'(LMS_SETTLE_RESET);
+      adapt_timeout <= DATA_WIDTH'(ADAPT_TIMEOUT_RESET);
+      level_init    <= CODE_WIDTH'(LEVEL_INIT_RESET);
+      scan_bits     <= DATA_WIDTH'(SCAN_BITS_RESET);
+    end else begin
+      start       <= 1'b0;
+      scan_start  <= 1'b0;
+      prbs_clear  <= 1'b0;
+      prbs_inject <= 1'b0;
+      if (we) begin
+        case (32'(addr))
+          REG_COMMAND: begin
+            start       <= wdata[0];
+            scan_start  <= wdata[1];
+            prbs_clear  <= wdata[2];
+            prbs_inject <= wdata[3];
+          end
+          REG_CTLE:          ctle          <= wdata[CTLE_WIDTH-1:0];
+          REG_PRBS_CONTROL: begin
+            prbs31   <= wdata[0];
+            loopback <= wdata[1];
+          end
+          REG_BIAS_WAIT:     bias_wait     <= wdata;
+          REG_CAL_WAIT:      cal_wait      <= wdata;
+          REG_CAL_WINDOW:    cal_window    <= wdata;
+          REG_CAL_TIMEOUT:   cal_timeout   <= wdata;
+          REG_LMS_STEP:      lms_step      <= wdata;
+          REG_LMS_SETTLE:    lms_settle    <= wdata;
+          REG_ADAPT_TIMEOUT: adapt_timeout <= wdata;
+          REG_LEVEL_INIT:    level_init    <= wdata[CODE_WIDTH-1:0];
+          REG_SCAN_BITS:     scan_bits     <= wdata;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // reads
+  always_comb begin
+    read_value = '0;
+    case (32'(addr))
+      REG_CTLE:          read_value = DATA_WIDTH'(ctle);
+      REG_PRBS_CONTROL:  read_value = DATA_WIDTH'({loopback, prbs31});
+      REG_BIAS_WAIT:     read_value = bias_wait;
+      REG_CAL_WAIT:      read_value = cal_wait;
+      REG_CAL_WINDOW:    read_value = cal_window;
+      REG_CAL_TIMEOUT:   read_value = cal_timeout;
+      REG_LMS_STEP:      read_value = lms_step;
+      REG_LMS_SETTLE:    read_value = lms_settle;
+      REG_ADAPT_TIMEOUT: read_value = adapt_timeout;
+      REG_LEVEL_INIT:    read_value = DATA_WIDTH'(level_init);
+      REG_SCAN_BITS:     read_value = scan_bits;
+      REG_STATUS:        read_value = DATA_WIDTH'({&level, prbs_locked, scan_done, scan_active,
+                                                   status == STATUS_READY, status});
+      REG_CAL_FLAGS:     read_value = DATA_WIDTH'(cal_flags);
+      REG_TRIMS:         read_value = DATA_WIDTH'({trim_eo, trim_do, trim_ee, trim_de});
+      REG_TAPS:          read_value = DATA_WIDTH'({level, tap2, tap1});
+      REG_SCAN_RESULT:   read_value = DATA_WIDTH'({stop_neg, stop_pos, clean_neg, clean_pos});
+      REG_PRBS_ERRORS:   read_value = prbs_errors;
+      REG_PRBS_BITS:     read_value = prbs_bits;
+      default: ;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rdata <= '0;
+    else        rdata <= read_value;
+  end
+
+endmodule

@@ -1,0 +1,448 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+
+from kalvex.model import SLICERS, Receiver, load_params
+from kalvex.prbs import prbs
+
+CASES = Path(__file__).resolve().parents[1] / "cases" / "logic"
+CKDIV_PS = 640
+SEED = 7
+
+# registers
+COMMAND = 0x00
+CTLE = 0x01
+PRBS_CONTROL = 0x02
+BIAS_WAIT = 0x03
+CAL_WAIT = 0x04
+CAL_WINDOW = 0x05
+CAL_TIMEOUT = 0x06
+LMS_STEP = 0x07
+LMS_SETTLE = 0x08
+ADAPT_TIMEOUT = 0x09
+LEVEL_INIT = 0x0A
+SCAN_BITS = 0x0B
+STATUS = 0x10
+CAL_FLAGS = 0x11
+TRIMS = 0x12
+TAPS = 0x13
+SCAN_RESULT = 0x14
+PRBS_ERRORS = 0x15
+PRBS_BITS = 0x16
+
+START = 1 << 0
+SCAN = 1 << 1
+CLEAR = 1 << 2
+INJECT = 1 << 3
+
+# status codes
+READY = 6
+CAL_TIMEOUT_CODE = 9
+CAL_RANGE = 10
+ADAPT_TIMEOUT_CODE = 11
+FINAL = {READY, CAL_TIMEOUT_CODE, CAL_RANGE, ADAPT_TIMEOUT_CODE}
+
+# short windows that keep a case to seconds
+FAST = {
+    BIAS_WAIT: 16,
+    CAL_WAIT: 32,
+    CAL_WINDOW: 64,
+    CAL_TIMEOUT: 4096,
+    LMS_STEP: 32,
+    LMS_SETTLE: 1024,
+    ADAPT_TIMEOUT: 65536,
+    LEVEL_INIT: 16,
+}
+CHOSEN_CTLE = 3
+CAL_WINDOW_RESET = 256
+LMS_STEP_RESET = 64
+LMS_SETTLE_RESET = 4096
+
+# the offset loop's slowest closed-loop corner, whose five time constants set the wait's reset value
+CAL_WAIT_RESET = 1406250
+SLOW_LOOP_TAU = 1 / (2 * math.pi * 450)
+
+
+def field(value, index, width=6):
+    return (value >> (index * width)) & ((1 << width) - 1)
+
+
+def signed_code(value):
+    return -(value & 31) if value & 32 else value & 31
+
+
+def decode(packed):
+    trims = [signed_code(field(packed >> 15, index)) for index in range(4)]
+    threshold = field(packed >> 39, 0)
+    return {
+        "ctle": packed & 7,
+        "tap1": field(packed >> 3, 0),
+        "tap2": field(packed >> 3, 1),
+        "trim": dict(zip(SLICERS, trims)),
+        "threshold": -threshold if (packed >> 45) & 1 else threshold,
+        "cal": bool((packed >> 46) & 1),
+    }
+
+
+class Source:
+    """Transmitted bits, seeded random data or a pattern with chosen bits flipped."""
+
+    def __init__(self, seed):
+        self.rng = np.random.default_rng(seed)
+        self.pattern = None
+        self.position = 0
+        self.sent = 0
+        self.flips = set()
+
+    def use(self, pattern):
+        self.pattern = np.asarray(pattern, dtype=np.int8)
+        self.position = 0
+
+    def take(self, count):
+        if self.pattern is None:
+            bits = self.rng.integers(0, 2, count, dtype=np.int8)
+        else:
+            indices = (self.position + np.arange(count)) % self.pattern.size
+            bits = self.pattern[indices].copy()
+            self.position = (self.position + count) % self.pattern.size
+        for index in [flip - self.sent for flip in self.flips if 0 <= flip - self.sent < count]:
+            bits[index] ^= 1
+        self.sent += count
+        return bits
+
+
+class Lane:
+    """The logic with its slicers closed around the model, word by word."""
+
+    def __init__(self, dut, case, seed=SEED):
+        self.dut = dut
+        self.params = load_params(case if isinstance(case, Path) else CASES / f"{case}.json")
+        self.receiver = Receiver(self.params, seed=seed)
+        self.source = Source(seed + 1)
+        self.words = 0
+        self.listeners = []
+
+    async def power_up(self):
+        dut = self.dut
+        dut.rstb.value = 0
+        dut.tx_word.value = 0
+        dut.bus_addr.value = 0
+        dut.bus_wdata.value = 0
+        dut.bus_we.value = 0
+        Clock(dut.ckdiv, CKDIV_PS, unit="ps").start()
+        await ClockCycles(dut.ckdiv, 10)
+
+        # rstb released with ckdiv running
+        dut.rstb.value = 1
+        cocotb.start_soon(self.drive())
+        await ClockCycles(dut.ckword, 4)
+
+    async def drive(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.ckword)
+            codes = decode(int(dut.codes.value))
+            bits = self.source.take(16)
+            data, error = self.receiver.run(bits, codes)
+            weights = 1 << np.arange(16)
+            dut.tx_word.value = int(data @ weights) | int(error @ weights) << 16
+            self.words += 1
+            for listener in self.listeners:
+                listener(codes, data, error)
+
+    # register bus, as the product drives it on the word clock
+    async def write(self, address, value):
+        dut = self.dut
+        await FallingEdge(dut.ckword)
+        dut.bus_addr.value = address
+        dut.bus_wdata.value = value
+        dut.bus_we.value = 1
+        await FallingEdge(dut.ckword)
+        dut.bus_we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.ckword)
+        dut.bus_addr.value = address
+        await RisingEdge(dut.ckword)
+        await FallingEdge(dut.ckword)
+        return int(dut.bus_rdata.value)
+
+    async def configure(self, settings):
+        for address, value in settings.items():
+            await self.write(address, value)
+            assert await self.read(address) == value, f"register {address:#x} did not take {value}"
+
+    async def status(self):
+        return await self.read(STATUS) & 15
+
+    async def wait_for(self, condition, limit_words, poll_words=32):
+        first = self.words
+        while self.words - first < limit_words:
+            await ClockCycles(self.dut.ckword, poll_words)
+            value = await condition()
+            if value is not None:
+                return value
+        raise AssertionError(f"nothing after {limit_words} words")
+
+    async def bring_up(self, changes=None, limit_words=200000, ctle=CHOSEN_CTLE):
+        settings = dict(FAST)
+        settings.update(changes or {})
+        await self.write(CTLE, ctle)
+        await self.configure(settings)
+        await self.write(COMMAND, START)
+
+        async def finished():
+            code = await self.status()
+            return code if code in FINAL else None
+
+        return await self.wait_for(finished, limit_words)
+
+    async def trims(self):
+        value = await self.read(TRIMS)
+        return dict(zip(SLICERS, (signed_code(field(value, index)) for index in range(4))))
+
+    async def taps(self):
+        value = await self.read(TAPS)
+        return field(value, 0), field(value, 1), field(value, 2)
+
+
+def settled_offset(params):
+    return params["front_offset"] + params["cal_step"]
+
+
+def check_trims(dut, params, trims):
+    """Each trim within one step of the one that puts the slicer at 50% ones."""
+    for slicer in SLICERS:
+        exact = (settled_offset(params) - params["offset"][slicer]) / params["trim_lsb"][slicer]
+        dut._log.info(f"trim {slicer}: {trims[slicer]}, exact {exact:.2f}")
+        assert abs(trims[slicer] - exact) <= 1.0, f"trim {slicer} is {trims[slicer]}, exact {exact:.2f}"
+
+
+async def check_pattern(dut, lane, order, flips, pattern_bits):
+    await lane.write(PRBS_CONTROL, 1 if order == 31 else 0)
+    lane.source.use(pattern_bits)
+    await ClockCycles(dut.ckword, 16)
+    await lane.write(COMMAND, CLEAR)
+
+    async def locked():
+        return True if await lane.read(STATUS) & 0x80 else None
+
+    await lane.wait_for(locked, 512, poll_words=8)
+    assert await lane.read(PRBS_ERRORS) == 0
+
+    # flips well inside the counted stretch, spaced past every tap
+    first = lane.source.sent + 200
+    lane.source.flips = {first + 997 * index for index in range(flips)}
+    await ClockCycles(dut.ckword, (997 * flips + 400) // 16)
+    errors = await lane.read(PRBS_ERRORS)
+    bits = await lane.read(PRBS_BITS)
+    locked_now = await lane.read(STATUS) & 0x80
+    dut._log.info(f"PRBS{order}: {errors} errors in {bits} bits, {flips} flipped")
+    assert locked_now, "checker lost lock"
+    assert errors == flips
+    assert bits >= 997 * flips
+
+
+@cocotb.test()
+async def prbs7_errors(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    assert await lane.bring_up() == READY
+    await check_pattern(dut, lane, 7, 9, prbs(7, 127))
+
+
+@cocotb.test()
+async def prbs31_errors(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    assert await lane.bring_up() == READY
+    await check_pattern(dut, lane, 31, 13, prbs(31, 40000))
+
+
+@cocotb.test()
+async def prbs_loopback_inject(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    for control in (0, 1):
+        await lane.write(PRBS_CONTROL, 2 | control)
+        await lane.write(COMMAND, CLEAR)
+        await ClockCycles(dut.ckword, 16)
+        for _ in range(5):
+            await lane.write(COMMAND, INJECT)
+            await ClockCycles(dut.ckword, 40)
+        assert await lane.read(PRBS_ERRORS) == 5
+        assert await lane.read(PRBS_BITS) > 200 * 16
+
+
+@cocotb.test()
+async def prbs_stuck_line(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    lane.source.use([0])
+    for control in (0, 1):
+        await lane.write(PRBS_CONTROL, control)
+        await lane.write(COMMAND, CLEAR)
+        await ClockCycles(dut.ckword, 200)
+        assert not await lane.read(STATUS) & 0x80, "checker locked on a stuck line"
+        assert await lane.read(PRBS_BITS) == 0
+
+
+@cocotb.test()
+async def offsets_both_signs(dut):
+    lane = Lane(dut, "offsets_both_signs")
+    await lane.power_up()
+    assert await lane.bring_up() == READY
+    trims = await lane.trims()
+    check_trims(dut, lane.params, trims)
+    assert trims["de"] < 0 and trims["ee"] > 0 and trims["do"] > 0 and trims["eo"] < 0
+    assert await lane.read(CAL_FLAGS) == 0
+
+
+@cocotb.test()
+async def offset_out_of_range(dut):
+    lane = Lane(dut, "offset_out_of_range")
+    await lane.power_up()
+    assert await lane.bring_up() == CAL_RANGE
+    assert await lane.read(CAL_FLAGS) == 0b1000
+    trims = await lane.trims()
+    assert trims["eo"] == -31
+    assert not decode(int(dut.codes.value))["cal"], "cal still set after the fault"
+
+
+@cocotb.test()
+async def cal_leak(dut):
+    lane = Lane(dut, "cal_leak")
+    await lane.power_up()
+    assert await lane.bring_up({CAL_WINDOW: CAL_WINDOW_RESET}) == READY
+    check_trims(dut, lane.params, await lane.trims())
+
+
+@cocotb.test()
+async def cal_step(dut):
+    lane = Lane(dut, "cal_step")
+    await lane.power_up()
+    assert await lane.read(CAL_WAIT) == CAL_WAIT_RESET
+
+    # the wait keeps its five time constants when loop_tau is scaled down
+    wait = round(CAL_WAIT_RESET * lane.params["loop_tau"] / SLOW_LOOP_TAU)
+    assert await lane.bring_up({CAL_WAIT: wait}) == READY
+    check_trims(dut, lane.params, await lane.trims())
+
+
+@cocotb.test()
+async def taps_converge(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+
+    # the adaptation's own reset values, with the waits short
+    assert await lane.bring_up({LMS_STEP: LMS_STEP_RESET, LMS_SETTLE: LMS_SETTLE_RESET}) == READY
+    tap1, tap2, level = await lane.taps()
+    h = lane.params["cursors"][CHOSEN_CTLE]
+    pre = lane.params["pre"]
+    expected = (h[pre + 1] / lane.params["tap_lsb"][0], h[pre + 2] / lane.params["tap_lsb"][1],
+                h[pre] / lane.params["threshold_lsb"])
+    dut._log.info(f"tap1 {tap1}, tap2 {tap2}, level {level}; expected {expected}")
+    codes = decode(int(dut.codes.value))
+    assert (codes["tap1"], codes["tap2"], codes["threshold"]) == (tap1, tap2, level)
+    for found, exact in zip((tap1, tap2, level), expected):
+        assert abs(found - exact) <= 2
+
+
+@cocotb.test()
+async def large_main_cursor(dut):
+    lane = Lane(dut, "large_main_cursor")
+    await lane.power_up()
+    assert await lane.bring_up() == READY
+    tap1, tap2, level = await lane.taps()
+    h = lane.params["cursors"][CHOSEN_CTLE]
+    pre = lane.params["pre"]
+    dut._log.info(f"tap1 {tap1}, tap2 {tap2}, level {level}")
+
+    # the level stops at full scale and says so, while the taps still find their cursors
+    assert level == 63
+    assert await lane.read(STATUS) & 0x100
+    assert abs(tap1 - h[pre + 1] / lane.params["tap_lsb"][0]) <= 2
+    assert abs(tap2 - h[pre + 2] / lane.params["tap_lsb"][1]) <= 2
+
+
+@cocotb.test()
+async def wrong_sign_cursor(dut):
+    lane = Lane(dut, "wrong_sign_cursor")
+    await lane.power_up()
+    assert await lane.bring_up() == READY
+    tap1, tap2, _ = await lane.taps()
+    h = lane.params["cursors"][CHOSEN_CTLE]
+    dut._log.info(f"tap1 {tap1}, tap2 {tap2}")
+    assert tap1 == 0
+    assert abs(tap2 - h[lane.params["pre"] + 2] / lane.params["tap_lsb"][1]) <= 2
+
+
+@cocotb.test()
+async def scan_stop_rule(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    assert await lane.bring_up() == READY
+    taps_before = await lane.read(TAPS)
+    await lane.write(SCAN_BITS, 4096)
+
+    steps = []
+    misses = {}
+    scanning = False
+
+    def record(codes, data, error):
+        threshold = codes["threshold"]
+        if not scanning or codes["cal"]:
+            return
+        if not steps or steps[-1] != threshold:
+            steps.append(threshold)
+        misses[threshold] = misses.get(threshold, 0) + int(np.count_nonzero(data != error))
+
+    lane.listeners.append(record)
+    await lane.write(COMMAND, SCAN)
+    scanning = True
+
+    async def scan_done():
+        return True if await lane.read(STATUS) & 0x40 else None
+
+    await lane.wait_for(scan_done, 40000, poll_words=16)
+    scanning = False
+    result = await lane.read(SCAN_RESULT)
+    clean_pos, clean_neg, stop_pos, stop_neg = (field(result, index) for index in range(4))
+    dut._log.info(f"clean +{clean_pos} -{clean_neg}, stopped at +{stop_pos} -{stop_neg}")
+    dut._log.info(f"misses by code: {misses}")
+
+    # outward from the centre in each sign, two codes past the first miss
+    level = field(taps_before, 2)
+    while steps and steps[0] == level:
+        steps.pop(0)
+    while steps and steps[-1] == level:
+        steps.pop()
+    scanned = steps
+    assert scanned == list(range(1, stop_pos + 1)) + [-code for code in range(1, stop_neg + 1)], scanned
+    assert stop_pos == clean_pos + 3 and stop_neg == clean_neg + 3
+    for sign, clean in ((1, clean_pos), (-1, clean_neg)):
+        assert clean > 0
+        assert misses[sign * (clean + 1)] > 0
+        assert all(misses[sign * code] == 0 for code in range(1, clean + 1))
+    assert await lane.read(TAPS) == taps_before, "taps moved during the scan"
+
+
+@cocotb.test()
+async def adapt_timeout(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    assert await lane.bring_up({ADAPT_TIMEOUT: 300}) == ADAPT_TIMEOUT_CODE
+
+
+@cocotb.test()
+async def cal_timeout(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    assert await lane.bring_up({CAL_TIMEOUT: 200}) == CAL_TIMEOUT_CODE
+    assert not decode(int(dut.codes.value))["cal"], "cal still set after the time-out"
