@@ -1,0 +1,90 @@
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kalvex import blocks, measure, model, ngspice  # noqa: E402
+
+
+def report(params, figures):
+    """Figures as `name = number`, in the units of the specification's rows."""
+    lines = [
+        f"vertical_margin_mv = {1e3 * figures['vertical_margin']:.2f}",
+        f"timing_margin_ui = {figures['timing_margin']:.3f}",
+        f"wander_mv = {1e3 * figures['wander']:.3f}",
+        f"eye_peak_distortion_mv = {1e3 * figures['peak_distortion_eye']:.2f}",
+        f"eye_1e5_mv = {1e3 * figures['eye_1e5']:.2f}",
+        f"eye_1e12_mv = {1e3 * figures['eye_1e12']:.2f}",
+        f"cursor_h0_mv = {1e3 * figures['h0']:.2f}",
+        f"cursor_h1_mv = {1e3 * figures['h1']:.2f}",
+        f"cursor_h2_mv = {1e3 * figures['h2']:.2f}",
+        f"tap1_code = {figures['tap1']}",
+        f"tap2_code = {figures['tap2']}",
+        f"tap_code_range = {model.TAP_CODES - 1}",
+        f"tap1_range_pct = {100 * figures['tap1'] / (model.TAP_CODES - 1):.1f}",
+        f"tap2_range_pct = {100 * figures['tap2'] / (model.TAP_CODES - 1):.1f}",
+        f"ctle_code = {params['ctle']}",
+        f"sampling_phase_ps = {1e12 * params['phase']:.2f}",
+        f"coupling_wander_mv_rms = {1e3 * figures['coupling_wander_rms']:.3f}",
+        f"loop_wander_mv_rms = {1e3 * figures['loop_wander_rms']:.3f}",
+        f"tap1_lsb_mv = {1e3 * params['tap_lsb'][0]:.4f}",
+        f"tap2_lsb_mv = {1e3 * params['tap_lsb'][1]:.4f}",
+        f"threshold_lsb_mv = {1e3 * params['threshold_lsb']:.4f}",
+        f"trim_lsb_mv = {1e3 * params['trim_lsb']['de']:.4f}",
+        f"slicer_offset_mv = {1e3 * params['offset']['de']:.4f}",
+        f"slicer_sensitivity_mv = {1e3 * params['sensitivity']:.4f}",
+        f"front_offset_mv = {1e3 * params['front_offset']:.4f}",
+        f"cal_step_mv = {1e3 * params['cal_step']:.4f}",
+        f"cal_jump_mv = {1e3 * params['cal_jump']:.3f}",
+        f"cal_leak = {params['cal_leak']:.5f}",
+        f"loop_tau_us = {1e6 * params['loop_tau']:.2f}",
+        f"coupling_corner_khz = {1e-3 * params['coupling_corner']:.3f}",
+        f"loop_corner_khz = {1e-3 * params['loop_corner']:.3f}",
+        f"clock_spacing_ps = {1e12 * params['spacing']:.2f}",
+    ]
+    return "\n".join(lines)
+
+
+def run(corner, wirescale):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "budget" / corner))
+    folder.mkdir(parents=True, exist_ok=True)
+    params = blocks.simulate(corner, folder, wirescale)
+    (folder / "params.json").write_text(json.dumps(params, indent=1))
+    figures = model.margins(params)
+
+    # bathtub for the plot, kept in the run folder only
+    np.savez_compressed(folder / "bathtub.npz", phases=figures["phases"], bathtub=figures["bathtub"],
+                        ui=params["ui"], phase=params["phase"], corner=corner, ctle=params["ctle"],
+                        timing_margin=figures["timing_margin"], vertical_margin=figures["vertical_margin"],
+                        run=str(folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder),
+                        wirescale=wirescale)
+    print(f"numpy model at {corner} on block simulations of the same corner (estimate), with {1e3 * params['noise_rms']:.1f}"
+          f" mV rms noise, {1e12 * params['jitter_rms']:.1f} ps rms jitter and the wander of the AC coupling and offset"
+          " loop, less the slicer's sensitivity")
+    print("tap codes are the measured post-cursors over the signed tap steps, rounded and clipped to 0..63,"
+          " until the lane trains them through the logic")
+    print(report(params, figures))
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "ss"))
+    parser.add_argument("--wirescale", type=float, default=1.0)
+    args = parser.parse_args()
+    try:
+        status = run(args.corner, args.wirescale)
+    except (ngspice.SimulationError, measure.MeasurementError, OSError, ValueError, KeyError) as error:
+        print(f"budget bench failed: {error}", file=sys.stderr)
+        status = 1
+    raise SystemExit(status)
+
+
+if __name__ == "__main__":
+    main()

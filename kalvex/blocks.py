@@ -1,0 +1,483 @@
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from kalvex import corners, measure, model, ngspice
+
+ROOT = corners.ROOT
+UI = 80e-12
+LEVELS = ("gain_stage", "rx_afe", "dfe_half", "rx_lane")
+TAP_BITS = 6
+
+# bench transmitter: 450 mVppd into a matched load is 225 mV of EMF per side
+AMPLITUDE = 0.225
+RAMP = 25e-12 / 0.6
+
+# ngspice caps the time step at the print step, and 4 ps moved a pulse response by about 1 mV against 1 ps
+PULSE_STEP = 4e-12
+PULSE_START = 0.5e-9
+PULSE_STOP = 3.5e-9
+
+# one mismatch draw on the CTLE's input and dummy pairs, 160 fins each
+MISMATCH_SEED = 1
+MISMATCH_SIGMA = 15e-3
+CTLE_PAIRS = {"n1": 160, "n2": 160, "n28": 160, "n29": 160}
+
+# cursors kept around the main one
+PRE = 3
+POST = 28
+
+# slicer inputs for the offset and sensitivity search, alternating in sign so every cycle toggles the latch
+SLICER_LEVELS = (0.01e-3, 0.02e-3, 0.05e-3, 0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3)
+SLICER_PERIOD = 160e-12
+DECISION_TIME = 75e-12
+
+# the CTLE has settled this long after cal switches
+SWITCH_SETTLED = 20e-9
+
+NOISE_RMS = 1.5e-3
+JITTER_RMS = 1e-12
+
+
+def library(corner, wirescale=1.0):
+    """Models, corner and every cell, from signoff when it runs the bench, else by hand."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        text = f".include {header}\n.include {netlist}\n.param wirescale={wirescale}\n"
+    else:
+        from kalvex.handsim import library as hand_library
+
+        text = hand_library(wirescale, corner)
+    # the varactors have no dc path while the clocks stand still, so the
+    # operating point needs 10 Gohm shunts and a 100 uV tolerance
+    text += ".options rshunt=1e10 vntol=1e-4\n"
+    for level in LEVELS:
+        text += f".include {ROOT / 'spice' / (level + '.sp')}\n"
+    text += f".include {ROOT / 'channel' / 'channel.sp'}\n"
+    return text
+
+
+def pwl(name, plus, minus, points):
+    pairs = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+    words = pairs.split(" ")
+    lines = [" ".join(words[index:index + 16]) for index in range(0, len(words), 16)]
+    return f"{name} {plus} {minus} PWL(" + "\n+ ".join(lines) + ")\n"
+
+
+def read_table(path, stop):
+    """Columns of a wrdata file, which must reach the end of the transient."""
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasurementError(f"{path} was not written")
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 10:
+        raise measure.MeasurementError(f"{path} holds no usable table")
+    if data[-1, 0] < 0.999 * stop:
+        raise measure.MeasurementError(f"{path} ends at {data[-1, 0]:.3e} s, before {stop:.3e} s")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def printed(log, names):
+    """Figures that a deck printed as `name = number`, every one of them required."""
+    values = {}
+    for line in log.splitlines():
+        if "=" not in line:
+            continue
+        name, _, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value.split()[0])
+        except (ValueError, IndexError):
+            continue
+    missing = [name for name in names if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise measure.MeasurementError(f"the run printed no {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def supplies():
+    return "vdd vdd 0 {vdd}\nvbg vbg_source 0 0.4\nrbg vbg_source vbg 1k\n" \
+           "xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd 0 rx_bias\n"
+
+
+def codes(value, width):
+    return " ".join("vdd" if (value >> bit) & 1 else "0" for bit in range(width - 1, -1, -1))
+
+
+def weights(library_text, folder):
+    """Signed tap weights, threshold step and trim step, from one operating point.
+
+    Tap k moves the summer output by -w_k for s = +1 (dXp high), so w_k is
+    positive when the tap cancels a positive post-cursor. The threshold and
+    trim steps are refp - refn per code, positive when a positive code raises
+    the decision point.
+    """
+    deck = ["tap, threshold and trim weights\n", library_text, supplies(), "vcm cm 0 0.5\n"]
+    full = codes(32, TAP_BITS)
+    off = codes(0, TAP_BITS)
+    for tap in ("tap1", "tap2"):
+        for sign, feedback in (("up", "vdd 0"), ("down", "0 vdd")):
+            d1 = feedback if tap == "tap1" else "0 vdd"
+            d2 = feedback if tap == "tap2" else "0 vdd"
+            taps = f"{full} {off}" if tap == "tap1" else f"{off} {full}"
+            deck.append(f"x{tap}{sign} cm cm {tap}{sign}p {tap}{sign}n {d1} {d2} {taps} nb_sum vdd 0 summer\n")
+    references = {"thresholdup": (off, full, "0"), "thresholddown": (off, full, "vdd"),
+                  "trimup": ("0 " + codes(16, 5), off, "0"), "trimdown": ("vdd " + codes(16, 5), off, "0")}
+    for name, (trim, threshold, negative) in references.items():
+        deck.append(f"x{name} {trim} {threshold} {negative} {name}p {name}n nb_ref vdd 0 slicer_ref\n")
+    names = ["tap1up", "tap1down", "tap2up", "tap2down", *references]
+    deck.append(".control\nop\n")
+    deck += [f"let {name} = v({name}p)-v({name}n)\n" for name in names]
+    deck.append(f"print {' '.join(names)}\n.endc\n.end\n")
+    values = printed(ngspice.run("".join(deck), folder), names)
+    return {
+        "tap_lsb": [(values["tap1down"] - values["tap1up"]) / 64, (values["tap2down"] - values["tap2up"]) / 64],
+        "threshold_lsb": (values["thresholdup"] - values["thresholddown"]) / 64,
+        "trim_lsb": (values["trimup"] - values["trimdown"]) / 32,
+    }
+
+
+def pulse_responses(library_text, folder, vdd, ctle_codes, cal=False):
+    """Summer output for one transmitted UI at each CTLE code, less its level before the pulse.
+
+    The taps are at zero and the summer is loaded by its two slicers, held
+    in reset with a fixed reference. With `cal` the CTLE's dummy pair takes
+    the current, so only the data that leaks past it is left.
+    """
+    points = [(0.0, 0.0), (PULSE_START, 0.0), (PULSE_START + RAMP, AMPLITUDE), (PULSE_START + UI, AMPLITUDE),
+              (PULSE_START + UI + RAMP, 0.0)]
+    deck = ["pulse response\n", library_text, supplies()]
+    deck.append(pwl("vtxp", "txe_p", "0", points))
+    deck.append(pwl("vtxn", "txe_n", "0", [(time, -value) for time, value in points]))
+    deck.append("rtxp txe_p txp 50\nrtxn txe_n txn 50\nxchannel txp txn padp padn channel\n")
+    deck.append("vcode2 c2 0 0\nvcode1 c1 0 0\nvcode0 c0 0 0\n")
+    deck.append(f"xafe padp padn sp sn c2 c1 c0 {'vdd' if cal else '0'} nb_ctle nb_gain nb_doc vdd 0 rx_afe\n")
+    zeros = " ".join(["0"] * 12)
+    deck.append("vref ref 0 0.5\n")
+    deck.append(f"xsum sp sn yp yn 0 vdd 0 vdd {zeros} nb_sum vdd 0 summer\n")
+    deck.append("xdata yp yn ref ref 0 dp dn vdd 0 strongarm\nxerror yp yn ref ref 0 ep en vdd 0 strongarm\n")
+    deck.append(".control\nset wr_singlescale\nset wr_vecnames\n")
+    for code in ctle_codes:
+        for bit, name in ((4, "vcode2"), (2, "vcode1"), (1, "vcode0")):
+            deck.append(f"alter {name} dc = {vdd if code & bit else 0}\n")
+        deck.append(f"tran {PULSE_STEP:.1e} {PULSE_STOP:.4e}\n")
+        deck.append(f"wrdata pulse{code}.txt v(yp) v(yn)\n")
+    deck.append(".endc\n.end\n")
+    ngspice.run("".join(deck), folder)
+    responses = {}
+    for code in ctle_codes:
+        table = read_table(Path(folder) / f"pulse{code}.txt", PULSE_STOP)
+        time = table["time"] - PULSE_START
+        wave = table["v(yp)"] - table["v(yn)"]
+        responses[code] = (time, wave - wave[time < 0].mean())
+    return responses
+
+
+def uniform(time, wave, step=1e-12):
+    """A pulse response resampled on an even time step from its own start."""
+    grid = np.arange(0.0, time[-1], step)
+    return step, measure.sample(time, wave, grid)
+
+
+def leak_share(normal, leaked):
+    """Share of the data that passes during cal, from the cursors with cal released and set.
+
+    The leaked pulse comes through gate-drain coupling and need not be a
+    scaled copy of the normal one. The share is the ratio of the cursors'
+    root sum of squares, which keeps the spread of the leaked data, with
+    the sign of their correlation.
+    """
+    normal = np.asarray(normal, dtype=float)
+    leaked = np.asarray(leaked, dtype=float)
+    if normal.shape != leaked.shape or normal.ndim != 1 or normal.size < 2:
+        raise measure.MeasurementError("the cursors with and without cal differ in shape or are too few")
+    if not np.all(np.isfinite(normal)) or not np.all(np.isfinite(leaked)):
+        raise measure.MeasurementError("the cursors with and without cal are not finite")
+    size = np.linalg.norm(normal)
+    if not size > 0:
+        raise measure.MeasurementError("the pulse response without cal is flat, so no share can be taken")
+    sign = -1.0 if normal @ leaked < 0 else 1.0
+    return float(sign * np.linalg.norm(leaked) / size)
+
+
+def cal_leak(library_text, folder, vdd, params):
+    """Leak share at the chosen CTLE code and sampling phase, from one pulse response with cal set."""
+    code = params["ctle"]
+    time, wave = pulse_responses(library_text, folder, vdd, [code], cal=True)[code]
+    step, leaked = uniform(time, wave)
+    normal = params["cursors"][str(code)]
+    pre = params["pre"]
+    post = len(normal) - pre - 1
+    return leak_share(normal, model.cursors(step, leaked, params["phase"], params["ui"], pre, post))
+
+
+def coupling_corner(library_text, folder):
+    """Low -3 dB corner of the channel's AC coupling, into the termination and CTLE input."""
+    deck = ["channel ac coupling\n", library_text, supplies()]
+    deck.append("vtxp txe_p 0 dc 0 ac 0.5\nvtxn txe_n 0 dc 0 ac -0.5\nrtxp txe_p txp 50\nrtxn txe_n txn 50\n")
+    deck.append("xchannel txp txn padp padn channel\nxterm padp padn inp inn vdd 0 rx_term\n")
+    deck.append("xctle inp inn cp cn 0 0 0 0 nb_ctle vdd 0 ctle\nrloadp vdd cp 1e6\nrloadn vdd cn 1e6\n")
+    deck.append(".control\nac dec 40 100 1e7\nlet response = db(v(inp)-v(inn))\n"
+                "meas ac reference find response at=1e6\nlet edge = reference - 3\n"
+                "meas ac coupling_corner when response=edge rise=1\nprint coupling_corner\n.endc\n.end\n")
+    return printed(ngspice.run("".join(deck), folder), ["coupling_corner"])["coupling_corner"]
+
+
+def mismatch():
+    """delvtrand of the CTLE's input and dummy pairs, from one seeded draw."""
+    rng = np.random.default_rng(MISMATCH_SEED)
+    return {device: float(rng.normal(0.0, MISMATCH_SIGMA / math.sqrt(fins))) for device, fins in CTLE_PAIRS.items()}
+
+
+def offset_deck(library_text, shifts, analyses):
+    deck = ["offset loop\n", library_text, supplies()]
+    deck.append("vcal cal 0 0\n")
+    deck.append("vpadp padp_source 0 0.5\nvpadn padn_source 0 0.5\nrpadp padp_source padp 50\nrpadn padn_source padn 50\n")
+    deck.append("xafe padp padn sp sn 0 0 0 cal nb_ctle nb_gain nb_doc vdd 0 rx_afe\n")
+    zeros = " ".join(["0"] * 12)
+    deck.append("vref ref 0 0.5\n")
+    deck.append(f"xsum sp sn yp yn 0 vdd 0 vdd {zeros} nb_sum vdd 0 summer\n")
+    deck.append("xdata yp yn ref ref 0 dp dn vdd 0 strongarm\nxerror yp yn ref ref 0 ep en vdd 0 strongarm\n")
+    deck.append(".control\n")
+    deck += [f"alter @n.xafe.xctle.{device}[delvtrand] = {value:.6e}\n" for device, value in shifts.items()]
+    deck.append(analyses)
+    deck.append(".endc\n.end\n")
+    return "".join(deck)
+
+
+def offset_loop(library_text, folder, vdd):
+    """Offset at the summer output with cal released and set, the loop's closed-loop corner and filter state."""
+    shifts = mismatch()
+    analyses = (
+        "op\nlet front_offset = v(yp)-v(yn)\nlet filter_p = v(xafe.xgain.xoffset.fp)\n"
+        "let filter_n = v(xafe.xgain.xoffset.fn)\nprint front_offset filter_p filter_n\n"
+        "ac dec 40 10 1e9\nlet response = db(v(yp)-v(yn))\n"
+        "meas ac reference find response at=1e8\nlet edge = reference - 3\n"
+        "meas ac loop_corner when response=edge rise=1\nprint loop_corner\n"
+        f"alter vcal dc = {vdd}\nop\nlet cal_offset = v(yp)-v(yn)\nprint cal_offset\n"
+    )
+    deck = offset_deck(library_text, shifts, analyses).replace(
+        "vpadp padp_source 0 0.5", "vpadp padp_source 0 dc 0.5 ac 0.5").replace(
+        "vpadn padn_source 0 0.5", "vpadn padn_source 0 dc 0.5 ac -0.5")
+    values = printed(ngspice.run(deck, folder), ["front_offset", "filter_p", "filter_n", "loop_corner", "cal_offset"])
+    values["mismatch"] = shifts
+    return values
+
+
+def cal_settling(library_text, folder, vdd, loop):
+    """Summer output after cal is set: the offset right after the switch, and the loop's settling time.
+
+    The run starts with cal set and the loop's filter capacitors held at
+    their voltages with cal released, which is the state that the switch
+    finds. Switching cal inside the run stalled it on the bias loop.
+    """
+    stop = 8 / (2 * math.pi * loop["loop_corner"])
+    step = stop / 1600
+    held = (f".ic v(xafe.xgain.xoffset.fp)={loop['filter_p']:.9g} "
+            f"v(xafe.xgain.xoffset.fn)={loop['filter_n']:.9g}\n")
+    analyses = ("set wr_singlescale\nset wr_vecnames\n"
+                f"tran 1e-11 {stop:.4e} 0 {step:.3e}\nwrdata settling.txt v(yp) v(yn)\n")
+    deck = offset_deck(library_text, mismatch(), analyses).replace("vcal cal 0 0\n", f"vcal cal 0 {vdd}\n{held}")
+    ngspice.run(deck, folder)
+    table = read_table(Path(folder) / "settling.txt", stop)
+    return settling(table["time"], table["v(yp)"] - table["v(yn)"], loop["cal_offset"])
+
+
+def settling(time, offset, final):
+    """Offset just after the switch and the time for its distance from the final value to fall by e.
+
+    The CTLE settles within a few ns, so the offset 20 ns after the switch
+    is taken as the step that the loop then removes.
+    """
+    time = np.asarray(time, dtype=float)
+    offset = np.asarray(offset, dtype=float)
+    if time.size != offset.size or time.size < 10 or not np.all(np.isfinite(offset)):
+        raise measure.MeasurementError("the settling run is too short or not finite")
+    if time[-1] <= SWITCH_SETTLED:
+        raise measure.MeasurementError("the settling run ends before the CTLE has settled")
+    jump = float(measure.sample(time, offset, [SWITCH_SETTLED])[0])
+    distance = np.abs(offset - final)
+    limit = abs(jump - final) * math.exp(-1)
+    if not limit > 0:
+        raise measure.MeasurementError("the offset does not move when cal changes")
+    after = time >= SWITCH_SETTLED
+    inside = np.nonzero(distance[after] <= limit)[0]
+    if inside.size == 0:
+        raise measure.MeasurementError("the offset loop did not settle within the run")
+    index = np.nonzero(after)[0][inside[0]]
+    tau = float(np.interp(limit, [distance[index], distance[index - 1]], [time[index], time[index - 1]]))
+    return {"jump": jump, "loop_tau": tau}
+
+
+def slicer(library_text, folder, vdd):
+    """Data slicer offset with no mismatch, and the smallest input that it resolves in 75 ps.
+
+    The slicer is loaded by both tap pairs of a summer and its route, and
+    takes its reference from a slicer_ref at code zero. The input goes
+    through 200 ohm a side, the summer's output resistance.
+    """
+    levels = []
+    for level in SLICER_LEVELS:
+        levels += [level, -level]
+    first = 200e-12
+    points_plus, points_minus = [(0.0, 0.0)], [(0.0, 0.0)]
+    for index, level in enumerate(levels):
+        edge = first + index * SLICER_PERIOD
+        for time in (edge - SLICER_PERIOD / 2 + 10e-12, edge + SLICER_PERIOD / 2):
+            points_plus.append((time, level / 2))
+            points_minus.append((time, -level / 2))
+    stop = first + len(levels) * SLICER_PERIOD
+    off = " ".join(["0"] * 12)
+    deck = ["slicer offset and sensitivity\n", library_text, supplies(), "vcm cm 0 0.5\n"]
+    deck.append(pwl("vinp", "sourcep", "cm", points_plus) + pwl("vinn", "sourcen", "cm", points_minus))
+    deck.append("rinp sourcep inp 200\nrinn sourcen inn 200\n")
+    deck.append(f"vclock clock_source 0 pulse(0 {{vdd}} {first - 7.5e-12:.4e} 15p 15p 65p {SLICER_PERIOD:.4e})\n")
+    deck.append("rclock clock_source ck 100\n")
+    deck.append(f"xref {off} 0 refp refn nb_ref vdd 0 slicer_ref\n")
+    deck.append("xslicer inp inn refp refn ck qp qn vdd 0 strongarm\n")
+    deck.append(f"xload cm cm loadp loadn qp qn qp qn {' '.join(['vdd'] * 12)} nb_sum vdd 0 summer\n")
+    deck.append("croutep qp 0 'max(0.15f, 0.2f*60)*cscale*wirescale'\n")
+    deck.append("crouten qn 0 'max(0.15f, 0.2f*60)*cscale*wirescale'\n")
+    deck.append(".control\nset wr_singlescale\nset wr_vecnames\n"
+                f"tran 0.25p {stop:.4e}\nwrdata slicer.txt v(inp) v(inn) v(xslicer.outp) v(xslicer.outn)\n"
+                ".endc\n.end\n")
+    ngspice.run("".join(deck), folder)
+    table = read_table(Path(folder) / "slicer.txt", stop)
+    edges = first + np.arange(len(levels)) * SLICER_PERIOD
+    time = table["time"]
+    inputs = measure.sample(time, table["v(inp)"] - table["v(inn)"], edges)
+    latch = measure.sample(time, table["v(xslicer.outp)"] - table["v(xslicer.outn)"], edges + DECISION_TIME)
+    return slicer_figures(inputs, latch, vdd)
+
+
+def slicer_figures(inputs, latch, vdd):
+    """Offset as the middle of the bracket where decisions change sign, and the smallest resolved input.
+
+    A decision is the sign of the latch split 75 ps after the clock edge.
+    An input is resolved when the split stands 80% of the supply on the
+    right side, and the sensitivity is the smallest resolved input above
+    every unresolved one.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    latch = np.asarray(latch, dtype=float)
+    if inputs.size != latch.size or inputs.size < 4:
+        raise measure.MeasurementError("slicer samples differ in length or are too few")
+    if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(latch)):
+        raise measure.MeasurementError("slicer samples are not finite")
+    order = np.argsort(inputs)
+    decisions = latch[order] > 0
+    change = np.nonzero(np.diff(decisions.astype(int)))[0]
+    if decisions.all() or not decisions.any():
+        raise measure.MeasurementError("every decision has one sign, so the offset lies outside the search")
+    if change.size != 1 or decisions[0]:
+        raise measure.MeasurementError("decisions do not change sign once across the input levels")
+    offset = (inputs[order][change[0]] + inputs[order][change[0] + 1]) / 2
+    size = np.abs(inputs - offset)
+    resolved = np.sign(inputs - offset) * latch > 0.8 * vdd
+    floor = size[~resolved].max() if (~resolved).any() else 0.0
+    candidates = size[resolved & (size > floor)]
+    if candidates.size == 0:
+        raise measure.MeasurementError("the slicer resolved no input in time")
+    return {"offset": float(offset), "sensitivity": float(candidates.min())}
+
+
+def clock_spacing(library_text, folder, vdd):
+    """Mean time from each ck0 rising edge to the next ck180 rising edge."""
+    stop = 6e-9
+    deck = ["clock spacing\n", library_text]
+    deck.append("vbuf vddbuf 0 {vdd}\nvbench vddbench 0 {vdd}\n")
+    deck.append("vckp ckp_source 0 pulse(0.2 0.5 0 20p 20p 60p 160p)\n"
+                "vckn ckn_source 0 pulse(0.5 0.2 0 20p 20p 60p 160p)\n"
+                "rckp ckp_source ckinp 50\nrckn ckn_source ckinn 50\n")
+    deck.append("xbuf ckinp ckinn ck0 ck180 vddbuf 0 clk_buf\n")
+    # gate replicas: ck0 carries two strongarms, 18 demux flops and 5 divider flops, ck180 two strongarms and 2 flops
+    deck.append("nload0n 0 ck0 0 0 nmos_lvt l=20n nfin=190\nnload0p vddbench ck0 vddbench vddbench pmos_lvt l=20n nfin=190\n"
+                "nload180n 0 ck180 0 0 nmos_lvt l=20n nfin=100\n"
+                "nload180p vddbench ck180 vddbench vddbench pmos_lvt l=20n nfin=100\n")
+    deck.append("cck0 ck0 0 'max(0.15f, 0.2f*100)*cscale*wirescale'\n"
+                "cck180 ck180 0 'max(0.15f, 0.2f*100)*cscale*wirescale'\n")
+    deck.append(".ic v(ckinp)=0.2 v(ckinn)=0.5 v(xbuf.ap)=0.34 v(xbuf.an)=0.34 v(xbuf.bp)=0.34 v(xbuf.bn)=0.34\n")
+    deck.append(".control\nset wr_singlescale\nset wr_vecnames\n"
+                f"tran 0.5p {stop:.3e} uic\nwrdata clock.txt v(ck0) v(ck180)\n.endc\n.end\n")
+    ngspice.run("".join(deck), folder)
+    table = read_table(Path(folder) / "clock.txt", stop)
+    ck0 = measure.crossings(table["time"], table["v(ck0)"], vdd / 2, rising=True)
+    ck180 = measure.crossings(table["time"], table["v(ck180)"], vdd / 2, rising=True)
+    return spacing(ck0[ck0 > 3e-9], ck180)
+
+
+def spacing(ck0, ck180):
+    """Mean delay from each ck0 rising edge to the first ck180 rising edge after it."""
+    ck0 = np.asarray(ck0, dtype=float)
+    ck180 = np.asarray(ck180, dtype=float)
+    delays = []
+    for edge in ck0:
+        later = ck180[ck180 > edge]
+        if later.size:
+            delays.append(later[0] - edge)
+    if len(delays) < 3:
+        raise measure.MeasurementError("too few clock edges to measure the spacing")
+    return float(np.mean(delays))
+
+
+def simulate(corner, folder, wirescale=1.0):
+    """Every block simulation of the model at one corner, and the parameters built from them."""
+    folder = Path(folder)
+    vdd = float(os.environ.get("SIGNOFF_VDD", corners.corners()[corner]["vdd"]))
+    text = library(corner, wirescale)
+
+    steps = weights(text, folder / "weights")
+    responses = pulse_responses(text, folder / "pulse", vdd, range(8))
+    coupling = coupling_corner(text, folder / "coupling")
+    loop = offset_loop(text, folder / "offset", vdd)
+    cal = cal_settling(text, folder / "settling", vdd, loop)
+    decision = slicer(text, folder / "slicer", vdd)
+    clock = clock_spacing(text, folder / "clock", vdd)
+
+    pulse = {}
+    for code, (time, wave) in responses.items():
+        step, values = uniform(time, wave)
+        pulse[str(code)] = {"step": step, "wave": values.tolist()}
+    blocks = {
+        "ui": UI, "pulse": pulse, "tap_lsb": steps["tap_lsb"], "threshold_lsb": steps["threshold_lsb"],
+        "trim_lsb": {name: steps["trim_lsb"] for name in model.SLICERS},
+        "offset": {name: decision["offset"] for name in model.SLICERS},
+        "sensitivity": decision["sensitivity"], "front_offset": loop["front_offset"],
+        "cal_step": loop["cal_offset"] - loop["front_offset"], "loop_tau": cal["loop_tau"],
+        # the leak needs the chosen code and phase, so it is measured once they are known
+        "cal_jump": cal["jump"] - loop["front_offset"], "cal_leak": 0.0,
+        "coupling_corner": coupling, "loop_corner": loop["loop_corner"], "spacing": clock,
+        "mismatch": loop["mismatch"], "noise_rms": NOISE_RMS, "jitter_rms": JITTER_RMS, "corner": corner,
+    }
+    params = model.parameters(blocks, PRE, POST)
+    params["cal_leak"] = cal_leak(text, folder / "leak", vdd, params)
+    model.check_params(params)
+    return params
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--wirescale", type=float, default=1.0)
+    parser.add_argument("--output", type=Path)
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "blocks" / args.corner))
+    try:
+        params = simulate(args.corner, folder, args.wirescale)
+    except (ngspice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
+        print(f"block simulations failed: {error}", file=sys.stderr)
+        raise SystemExit(1)
+    output = args.output or folder / "params.json"
+    output.write_text(json.dumps(params, indent=1))
+    print(f"parameters written to {output}")
+
+
+if __name__ == "__main__":
+    main()
