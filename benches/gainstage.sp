@@ -1,131 +1,126 @@
-gain stage loaded by both summers
+gain stage in the lane's path, loaded by both dfe halves
 .param wirescale=1
 .include $ROOT/spice/gain_stage.sp
+.include $ROOT/spice/rx_afe.sp
+.include $ROOT/spice/dfe_half.sp
 vdd vdd 0 {vdd}
 
-* bias
-ibgain vdd nbg {20u/rscale}
-nbgain nbg nbg 0 0 nmos_lvt l=20n nfin=4
-ibdoc vdd nbd {20u/rscale}
-nbdoc nbd nbd 0 0 nmos_lvt l=20n nfin=4
+* bandgap input through 1 kohm, as in the lane
+vbg vbg_source 0 0.4
+rbg vbg_source vbg 1k
+xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd 0 rx_bias
 
-* ctle thevenin output, 205 ohm per side
-vctle ctle 0 0.51
-vls ls 0 0.2
+* bench transmitter, 50 ohm per side, module coupling capacitors
+* the ramp is slow against the stage and fast against the offset loop, so it traces the
+* stage's transfer curve with the loop closed
+vtxp txe_p 0 dc 0 ac 0.5 pwl(0 0 0.2n 0 1.2n -0.5 21.2n 0.5)
+vtxn txe_n 0 dc 0 ac -0.5 pwl(0 0 0.2n 0 1.2n 0.5 21.2n -0.5)
+rtxp txe_p txp 50
+rtxn txe_n txn 50
+cacp txp padp 100n
+cacn txn padn 100n
 
-* closed loop with a 10 mV input offset
-vsig sig ctle dc 0 ac 1
-voffset sigp sig dc 10m
-rsp sigp inp '205*rscale'
-rsn ctle inn '205*rscale'
-xstage inp inn outp outn nbg nbd vdd 0 gain_stage
-nsumpa vdd outp ls 0 nmos_lvt l=20n nfin=24
-nsumpb vdd outp ls 0 nmos_lvt l=20n nfin=24
-nsumna vdd outn ls 0 nmos_lvt l=20n nfin=24
-nsumnb vdd outn ls 0 nmos_lvt l=20n nfin=24
-croutep outp 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-crouten outn 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
+* code 0 has the most low-frequency gain, so the ramp reaches the furthest into compression
+xafe padp padn sp sn 0 0 0 0 nb_ctle nb_gain nb_doc vdd 0 rx_afe
 
-* loop opened at the sense inputs, same 10 mV offset
-voffseto sigo ctle dc 10m
-rspo sigo inpo '205*rscale'
-rsno ctle inno '205*rscale'
-xfirsto inpo inno midpo midno nbg vdd 0 gain_cell
-xsecondo midpo midno outpo outno nbg vdd 0 gain_cell
-xoffseto senseo senseo inpo inno nbd vdd 0 doc
-cmidpo midpo 0 'max(0.15f, 0.2f*20)*cscale*wirescale'
-cmidno midno 0 'max(0.15f, 0.2f*20)*cscale*wirescale'
-nsumpo vdd outpo ls 0 nmos_lvt l=20n nfin=48
-nsumno vdd outno ls 0 nmos_lvt l=20n nfin=48
-cwirepo outpo 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-cwireno outno 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-vsenseo senseo 0 {vdd-0.165}
+* both halves with their slicers in reset and the taps cleared
+xeven sp sn 0 odp odn edp edn eep een
++ 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 nb_sum nb_ref vdd 0 dfe_half
+xodd sp sn 0 edp edn odp odn eop eon
++ 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 nb_sum nb_ref vdd 0 dfe_half
 
-* loop opened, no offset, swept for compression and tail headroom
-vsweep sweep ctle dc 0
-esweepn sweepn ctle sweep ctle -1
-rspw sweep inpw '205*rscale'
-rsnw sweepn innw '205*rscale'
-xfirstw inpw innw midpw midnw nbg vdd 0 gain_cell
-xsecondw midpw midnw outpw outnw nbg vdd 0 gain_cell
-xoffsetw sensew sensew inpw innw nbd vdd 0 doc
-cmidpw midpw 0 'max(0.15f, 0.2f*20)*cscale*wirescale'
-cmidnw midnw 0 'max(0.15f, 0.2f*20)*cscale*wirescale'
-nsumpw vdd outpw ls 0 nmos_lvt l=20n nfin=48
-nsumnw vdd outnw ls 0 nmos_lvt l=20n nfin=48
-cwirepw outpw 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-cwirenw outnw 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-vsensew sensew 0 {vdd-0.165}
+* routes as in the lane
+csp sp 0 'max(0.15f, 0.2f*60)*cscale*wirescale'
+csn sn 0 'max(0.15f, 0.2f*60)*cscale*wirescale'
+cnbctle nb_ctle 0 'max(0.15f, 0.2f*100)*cscale*wirescale'
+cnbgain nb_gain 0 'max(0.15f, 0.2f*100)*cscale*wirescale'
+cnbdoc nb_doc 0 'max(0.15f, 0.2f*100)*cscale*wirescale'
+cnbsum nb_sum 0 'max(0.15f, 0.2f*150)*cscale*wirescale'
+cnbref nb_ref 0 'max(0.15f, 0.2f*150)*cscale*wirescale'
 
-* varactor cells leave an internal node without a path at the all-zero first guess, so the
-* direct operating-point attempt is skipped for gmin stepping
-.options noopiter rshunt=1e12
+* the varactors and the slicers' latches have no dc path at the all-zero first guess
+.options noopiter rshunt=1e10
 
 .control
-save all @n.xfirstw.n11[vdssat] @n.xfirstw.n12[vdssat] @n.xfirstw.n13[vdssat]
-+ @n.xsecondw.n11[vdssat] @n.xsecondw.n12[vdssat] @n.xsecondw.n13[vdssat]
-+ @n.xoffsetw.n9[vdssat] @n.xoffsetw.n10[vdssat] @n.xoffsetw.n11[vdssat] @n.xoffsetw.n12[vdssat]
-op
-let closed_offset = v(outp)-v(outn)
-let open_offset = v(outpo)-v(outno)
-let loop_gain = open_offset/closed_offset - 1
-let output_offset_mv = 1000*closed_offset
-print loop_gain output_offset_mv
+save all
++ @n.xafe.xgain.xfirst.n11[vdssat] @n.xafe.xgain.xfirst.n12[vdssat] @n.xafe.xgain.xfirst.n13[vdssat]
++ @n.xafe.xgain.xsecond.n11[vdssat] @n.xafe.xgain.xsecond.n12[vdssat] @n.xafe.xgain.xsecond.n13[vdssat]
++ @n.xafe.xgain.xoffset.n9[vdssat] @n.xafe.xgain.xoffset.n10[vdssat] @n.xafe.xgain.xoffset.n11[vdssat]
++ @n.xafe.xgain.xoffset.n12[vdssat] @n.xafe.xgain.xoffset.n13[vdssat]
 
-* full-swing sweep, 0.5 V differential at the source
-dc vsweep -0.25 0.25 2.5m
-let vin = 2*v(sweep, ctle)
-let vout = v(outpw)-v(outnw)
+* gain at the stage pins, and the loop seen from the ctle input
+* the path gain at 1 Hz is its mid-band gain divided by one plus the loop gain
+ac dec 20 1 1e11
+let stage = db((v(sp)-v(sn))/(v(xafe.cp)-v(xafe.cn)))
+let path = db((v(sp)-v(sn))/(v(xafe.inp)-v(xafe.inn)))
+meas ac gain_db find stage at=1e8
+let edge = gain_db - 3
+meas ac high_corner when stage=edge fall=last
+let bandwidth_ghz = high_corner/1e9
+meas ac path_dc find path at=1
+meas ac path_mid find path at=1e7
+let loop_gain = 10^((path_mid - path_dc)/20) - 1
+let path_edge = path_mid - 3
+meas ac low_corner when path=path_edge rise=1
+let loop_corner_khz = low_corner/1e3
+print gain_db bandwidth_ghz loop_gain loop_corner_khz
+
+* transfer curve on the ramp, both sides
+tran 10p 21.2n
+let vin = v(xafe.cp)-v(xafe.cn)
+let vout = v(sp)-v(sn)
 let slope = deriv(vout)/deriv(vin)
-meas dc small_gain find slope at=0
-let ratio = vout/(small_gain*vin + 1e-9)
-meas dc compression_input when ratio=0.891 cross=last
-meas dc compression_output find vout at=compression_input
-let compression_mvppd = 2000*compression_output
-let first_in = v(xfirstw.tin)-@n.xfirstw.n11[vdssat]
-let first_out = v(xfirstw.tout)-@n.xfirstw.n12[vdssat]
-let first_feedback = v(xfirstw.tfb)-@n.xfirstw.n13[vdssat]
-let second_in = v(xsecondw.tin)-@n.xsecondw.n11[vdssat]
-let second_out = v(xsecondw.tout)-@n.xsecondw.n12[vdssat]
-let second_feedback = v(xsecondw.tfb)-@n.xsecondw.n13[vdssat]
-let doc_first = v(xoffsetw.ta)-@n.xoffsetw.n9[vdssat]
-let doc_second = v(xoffsetw.tb)-@n.xoffsetw.n10[vdssat]
-let doc_third = v(xoffsetw.tc)-@n.xoffsetw.n11[vdssat]
-let doc_subtract = v(xoffsetw.ts)-@n.xoffsetw.n12[vdssat]
-let worst = vecmin(first_in)
-let worst = min(worst, vecmin(first_out))
-let worst = min(worst, vecmin(first_feedback))
-let worst = min(worst, vecmin(second_in))
-let worst = min(worst, vecmin(second_out))
-let worst = min(worst, vecmin(second_feedback))
-let worst = min(worst, vecmin(doc_first))
-let worst = min(worst, vecmin(doc_second))
-let worst = min(worst, vecmin(doc_third))
-let worst = min(worst, vecmin(doc_subtract))
-let tail_headroom_mv = 1000*worst
+meas tran small_gain find slope when vin=0 from=1.5n
+let ratio = vout/(small_gain*vin)
+meas tran negative_in find vin when ratio=0.891 rise=1 from=1.5n
+meas tran negative_out find vout when ratio=0.891 rise=1 from=1.5n
+meas tran positive_in find vin when ratio=0.891 fall=last from=1.5n
+meas tran positive_out find vout when ratio=0.891 fall=last from=1.5n
+let compression_mvppd = 2000*min(-negative_out, positive_out)
+
+* tail headroom up to the compression point on either side
+let inside = (vin ge negative_in) * (vin le positive_in)
+let first_in = v(xafe.xgain.xfirst.tin)-@n.xafe.xgain.xfirst.n11[vdssat]
+let first_out = v(xafe.xgain.xfirst.tout)-@n.xafe.xgain.xfirst.n12[vdssat]
+let first_feedback = v(xafe.xgain.xfirst.tfb)-@n.xafe.xgain.xfirst.n13[vdssat]
+let second_in = v(xafe.xgain.xsecond.tin)-@n.xafe.xgain.xsecond.n11[vdssat]
+let second_out = v(xafe.xgain.xsecond.tout)-@n.xafe.xgain.xsecond.n12[vdssat]
+let second_feedback = v(xafe.xgain.xsecond.tfb)-@n.xafe.xgain.xsecond.n13[vdssat]
+let doc_first = v(xafe.xgain.xoffset.ta)-@n.xafe.xgain.xoffset.n9[vdssat]
+let doc_second = v(xafe.xgain.xoffset.tb)-@n.xafe.xgain.xoffset.n10[vdssat]
+let doc_third = v(xafe.xgain.xoffset.tc)-@n.xafe.xgain.xoffset.n11[vdssat]
+let doc_subtract_p = v(xafe.xgain.xoffset.tsp)-@n.xafe.xgain.xoffset.n12[vdssat]
+let doc_subtract_n = v(xafe.xgain.xoffset.tsn)-@n.xafe.xgain.xoffset.n13[vdssat]
+let tail_headroom_mv = 1e6
+foreach tail first_in first_out first_feedback second_in second_out second_feedback doc_first doc_second doc_third doc_subtract_p doc_subtract_n
+  let headroom_{$tail}_mv = 1000*vecmin($tail + 1 - inside)
+  print headroom_{$tail}_mv
+  let tail_headroom_mv = min(tail_headroom_mv, headroom_{$tail}_mv)
+end
 print compression_mvppd tail_headroom_mv
 
-ac dec 20 100 1e11
-let response = db(v(outp)-v(outn))
-meas ac gain_db find response at=1e8
-let edge = gain_db - 3
-meas ac low_corner when response=edge rise=1
-meas ac high_corner when response=edge fall=last
-let bandwidth_ghz = high_corner/1e9
-let low_corner_khz = low_corner/1e3
-print bandwidth_ghz low_corner_khz
+* output offset for a 10 mV threshold shift on one input device
+alter @n.xafe.xgain.xfirst.n1[delvtrand] = 0.01
+op
+let output_offset_mv = 1000*(v(sp)-v(sn))
+print output_offset_mv
+alter @n.xafe.xgain.xfirst.n1[delvtrand] = 0
 
 * varactors cut to one fin
-alter @n.xstage.xfirst.n7[nfin] = 1
-alter @n.xstage.xfirst.n8[nfin] = 1
-alter @n.xstage.xfirst.n9[nfin] = 1
-alter @n.xstage.xfirst.n10[nfin] = 1
-alter @n.xstage.xsecond.n7[nfin] = 1
-alter @n.xstage.xsecond.n8[nfin] = 1
-alter @n.xstage.xsecond.n9[nfin] = 1
-alter @n.xstage.xsecond.n10[nfin] = 1
+alter @n.xafe.xgain.xfirst.n7[nfin] = 1
+alter @n.xafe.xgain.xfirst.n8[nfin] = 1
+alter @n.xafe.xgain.xfirst.n9[nfin] = 1
+alter @n.xafe.xgain.xfirst.n10[nfin] = 1
+alter @n.xafe.xgain.xsecond.n7[nfin] = 1
+alter @n.xafe.xgain.xsecond.n8[nfin] = 1
+alter @n.xafe.xgain.xsecond.n9[nfin] = 1
+alter @n.xafe.xgain.xsecond.n10[nfin] = 1
 ac dec 20 1e8 1e11
-let bare = db(v(outp)-v(outn))
+let bare = db((v(sp)-v(sn))/(v(xafe.cp)-v(xafe.cn)))
 meas ac bare_gain find bare at=1e8
 let bare_edge = bare_gain - 3
 meas ac bare_corner when bare=bare_edge fall=last

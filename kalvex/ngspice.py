@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 from pathlib import Path
 
@@ -35,3 +36,12 @@ def run(deck, folder, timeout=3600):
         if marker in log:
             raise SimulationError(f"ngspice reported '{marker}', see {folder / 'run.log'}")
     return log
+
+
+def cpu_seconds():
+    """CPU seconds of this process and every simulation it has run."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total

@@ -19,10 +19,12 @@ N4 vddbench ck180 vddbench vddbench pmos_lvt l=20n nfin=100
 .ic v(ckinp)=0.2 v(ckinn)=0.5 v(xbuf.ap)=0.34 v(xbuf.an)=0.34 v(xbuf.bp)=0.34 v(xbuf.bn)=0.34
 
 .control
-tran 0.5p 6n uic
+* the receivers' bias settles with 50 kohm and 50 fF over several ns, so the
+* clock is measured after 11 ns
+tran 0.5p 12n uic
 meas tran vsupply find v(vddbuf) at=100p
 let half = vsupply/2
-meas tran input_cross when v(ckinp)=v(ckinn) rise=1 from=5n
+meas tran input_cross when v(ckinp)=v(ckinn) rise=1 from=11n
 meas tran ck0_rise when v(ck0)=half rise=1 from=input_cross
 meas tran ck0_fall when v(ck0)=half fall=1 from=ck0_rise
 meas tran ck0_next when v(ck0)=half rise=1 from=ck0_fall
@@ -34,14 +36,15 @@ let period = ck0_next - ck0_rise
 let ck0_duty = (ck0_fall - ck0_rise)/period
 let ck180_duty = (ck180_next - ck180_rise)/period
 let edge_skew = ck0_rise - ck180_fall
-let phase_error = ck180_rise - ck0_rise - period/2
+let ck180_after_ck0 = ck180_rise - ck0_rise
+let phase_error = ck180_after_ck0 - period/2
 let delay = ck0_rise - input_cross
-meas tran ck0_low min v(ck0) from=5n to=6n
-meas tran ck0_high max v(ck0) from=5n to=6n
+meas tran ck0_low min v(ck0) from=11n to=12n
+meas tran ck0_high max v(ck0) from=11n to=12n
 meas tran ck0_rise_time trig v(ck0) val=0.2*vsupply rise=1 from=ck0_fall targ v(ck0) val=0.8*vsupply rise=1 from=ck0_fall
 meas tran ck0_fall_time trig v(ck0) val=0.8*vsupply fall=1 from=ck0_rise targ v(ck0) val=0.2*vsupply fall=1 from=ck0_rise
 meas tran ibuf avg i(vbuf) from=ck0_rise to=ck0_rise+640p
 let buf_current = -ibuf
-print period ck0_duty ck180_duty edge_skew phase_error delay buf_current
+print period ck0_duty ck180_duty ck180_after_ck0 edge_skew phase_error delay buf_current
 .endc
 .end

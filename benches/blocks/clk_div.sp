@@ -24,21 +24,25 @@ N6 vddbench ck4 vddbench vddbench pmos_lvt l=20n nfin=64
 N7 0 ckdiv 0 0 nmos_lvt l=20n nfin=20
 N8 vddbench ckdiv vddbench vddbench pmos_lvt l=20n nfin=20
 
-* reset from the logic, released at 0.4 ns
-vreset reset_source 0 pwl(0 0 400p 0 420p {vdd})
+* reset from the logic, released after five ck0 edges. The flops leave the
+* operating point in any state and reach the reset state only on the second
+* ck0 rising edge, so it is read just before the release.
+vreset reset_source 0 pwl(0 0 800p 0 820p {vdd})
 rreset reset_source rstb 200
 xdiv ck0 ck180 rstb ck2 ck4 ckdiv vdddiv 0 clk_div
 
-.options rshunt=1e12 vntol=1e-4
+* the dynamic flop nodes have no dc path but leakage, which at ss and 0 C is
+* too small for the operating point with 1 Tohm shunts
+.options rshunt=1e10 vntol=1e-4
 
 .control
 op
-tran 0.5p 3n
+tran 0.5p 8n
 meas tran vsupply find v(vddbench) at=100p
 let half = vsupply/2
-meas tran ck2_in_reset find v(ck2) at=350p
-meas tran ck4_in_reset find v(ck4) at=350p
-meas tran ckdiv_in_reset find v(ckdiv) at=350p
+meas tran ck2_in_reset find v(ck2) at=750p
+meas tran ck4_in_reset find v(ck4) at=750p
+meas tran ckdiv_in_reset find v(ckdiv) at=750p
 meas tran reset_release when v(rstb)=half rise=1
 meas tran ck4_first when v(ck4)=half fall=1 from=reset_release
 meas tran ck4_rise when v(ck4)=half rise=2 from=reset_release
@@ -49,10 +53,14 @@ meas tran ck2_rise when v(ck2)=half rise=1 from=ck4_rise
 meas tran ck2_next when v(ck2)=half rise=2 from=ck4_rise
 meas tran ck2_fall when v(ck2)=half fall=1 from=ck2_rise
 meas tran ck0_before when v(ck0)=half rise=1 from=ck4_rise-160p
-meas tran ck0_high when v(ck0)=half fall=1 from=ck0_before
-meas tran ck0_next when v(ck0)=half rise=2 from=ck4_rise-160p
-let ck0_period = ck0_next - ck0_before
-let ck0_duty = (ck0_high - ck0_before)/ck0_period
+
+* the receivers' bias settles with 50 kohm and 50 fF over several ns, and the
+* duty with it, so ck0 is measured after 7 ns
+meas tran ck0_settled when v(ck0)=half rise=1 from=7n
+meas tran ck0_high when v(ck0)=half fall=1 from=ck0_settled
+meas tran ck0_next when v(ck0)=half rise=1 from=ck0_high
+let ck0_period = ck0_next - ck0_settled
+let ck0_duty = (ck0_high - ck0_settled)/ck0_period
 let ck4_period = ck4_next - ck4_rise
 let ck2_period = ck2_next - ck2_rise
 let ck4_duty = (ck4_fall - ck4_rise)/ck4_period

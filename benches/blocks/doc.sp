@@ -1,79 +1,58 @@
 offset loop design deck
-.include ../../../../spice/gain_stage.sp
 vdd vdd 0 {vdd}
 
 * bias
-ibgain vdd nbg {20u/rscale}
-nbgain nbg nbg 0 0 nmos_lvt l=20n nfin=4
-ibdoc vdd nbd {20u/rscale}
-nbdoc nbd nbd 0 0 nmos_lvt l=20n nfin=4
+ibias vdd nb {20u/rscale}
+nbias nb nb 0 0 nmos_lvt l=20n nfin=4
 
-* ctle thevenin output, 205 ohm per side, 0.5 V common mode with the loop current drawn
-vctle ctle 0 0.51
-vsig sig ctle dc 0 ac 1
-voffset sigp sig dc 10m
-rcp sigp inp '205*rscale'
-rcn ctle inn '205*rscale'
+* sense inputs at the gain-stage output common mode
+vsensecm sennc 0 {vdd-0.165}
+vsense senp sennc dc 0 ac 1
+vsensen senn sennc dc 0
 
-* closed loop
-xstage inp inn outp outn nbg nbd vdd 0 gain_stage
-nlpa vdd outp ls 0 nmos_lvt l=20n nfin=24
-nlpb vdd outp ls 0 nmos_lvt l=20n nfin=24
-nlna vdd outn ls 0 nmos_lvt l=20n nfin=24
-nlnb vdd outn ls 0 nmos_lvt l=20n nfin=24
-cwp outp 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-cwn outn 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-vls ls 0 0.2
+* ctle load replica, 190 ohm per side
+rlp vdd loadp '190*rscale'
+rln vdd loadn '190*rscale'
+vmp loadp outp 0
+vmn loadn outn 0
 
-* loop opened at the sense inputs
-voffsetb sigb ctle dc 10m
-rcpb sigb inpb '205*rscale'
-rcnb ctle innb '205*rscale'
-xfirstb inpb innb midpb midnb nbg vdd 0 gain_cell
-xsecondb midpb midnb outpb outnb nbg vdd 0 gain_cell
-xoffsetb senpb sennb inpb innb nbd vdd 0 doc
-cmidpb midpb 0 'max(0.15f, 0.2f*20)*cscale*wirescale'
-cmidnb midnb 0 'max(0.15f, 0.2f*20)*cscale*wirescale'
-nlpc vdd outpb ls 0 nmos_lvt l=20n nfin=24
-nlpd vdd outpb ls 0 nmos_lvt l=20n nfin=24
-nlnc vdd outnb ls 0 nmos_lvt l=20n nfin=24
-nlnd vdd outnb ls 0 nmos_lvt l=20n nfin=24
-cwpb outpb 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-cwnb outnb 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-
-* sense inputs held at the output common mode
-vsense senpb sennb dc 0
-vsensecm sennb 0 {vdd-0.165}
-
-.options noopiter rshunt=1e12
+x1 senp senn outp outn nb vdd 0 doc
 
 .control
 op
-let doc_current_ma = 1000*(@n.xstage.xoffset.n9[ids]+@n.xstage.xoffset.n10[ids]+@n.xstage.xoffset.n11[ids]+@n.xstage.xoffset.n12[ids])
-let subtract_p_ua = 1e6*@n.xstage.xoffset.n7[ids]
-let subtract_n_ua = 1e6*@n.xstage.xoffset.n8[ids]
-let input_cm = (v(inp)+v(inn))/2
-let output_cm = (v(outp)+v(outn))/2
-let closed_offset_mv = 1000*(v(outp)-v(outn))
-let open_offset_mv = 1000*(v(outpb)-v(outnb))
-let loop_gain = open_offset_mv/closed_offset_mv - 1
-let filter_cm = (v(xstage.xoffset.fp)+v(xstage.xoffset.fn))/2
-let subtract_tail_mv = 1000*(v(xstage.xoffset.ts)-@n.xstage.xoffset.n12[vdssat])
-print doc_current_ma subtract_p_ua subtract_n_ua input_cm output_cm filter_cm subtract_tail_mv
-print closed_offset_mv open_offset_mv loop_gain
+let doc_current_ua = 1e6*(@n.x1.n9[ids]+@n.x1.n10[ids]+@n.x1.n11[ids]+@n.x1.n12[ids]+@n.x1.n13[ids])
+let diode_ua = -1e6*@n.x1.n14[ids]
+let bleed_ua = -1e6*@n.x1.n20[ids]
+let first_cm = (v(x1.an)+v(x1.ap))/2
+let third_cm = (v(x1.cn)+v(x1.cp))/2
+let filter_cm = (v(x1.fp)+v(x1.fn))/2
+let tail_first_mv = 1000*(v(x1.ta)-@n.x1.n9[vdssat])
+let tail_third_mv = 1000*(v(x1.tc)-@n.x1.n11[vdssat])
+let tail_subtract_mv = 1000*(v(x1.tsp)-@n.x1.n12[vdssat])
+print doc_current_ua diode_ua bleed_ua first_cm third_cm filter_cm
+print tail_first_mv tail_third_mv tail_subtract_mv
 
-* loop gain as the slope from sense input to gain-stage output
-dc vsense -2m 2m 1m
-let slope = deriv(v(outpb)-v(outnb))
-meas dc loop_slope find slope at=0
-let loop_gain_slope = -loop_slope
-print loop_gain_slope
+* stage gains above the filter pole, where the sense input is the only drive
+ac dec 20 1 1e10
+let first = db(v(x1.an)-v(x1.ap))
+let second = db((v(x1.bp)-v(x1.bn))/(v(x1.an)-v(x1.ap)))
+let third = db((v(x1.cp)-v(x1.cn))/(v(x1.bp)-v(x1.bn)))
+let amplifier = db(v(x1.cp)-v(x1.cn))
+let overall = db(i(vmp)-i(vmn))
+meas ac first_gain_db find first at=1e6
+meas ac second_gain_db find second at=1e6
+meas ac third_gain_db find third at=1e6
+meas ac amplifier_gain_db find amplifier at=1e6
+meas ac transconductance_db find overall at=1
+let edge = transconductance_db - 3
+meas ac filter_pole_hz when overall=edge fall=1
+let subtract_gm_us = 1e6*10^(transconductance_db/20)/10^(amplifier_gain_db/20)
+print first_gain_db second_gain_db third_gain_db amplifier_gain_db subtract_gm_us filter_pole_hz
 
-ac dec 20 1 1e11
-let response = db(v(outp)-v(outn))
-meas ac midband_db find response at=1e8
-let low_edge = midband_db - 3
-meas ac low_corner_hz when response=low_edge rise=1
-meas ac high_corner_hz when response=low_edge fall=last
+* correction range, output current against a static sense offset
+dc vsense -20m 20m 1m
+let correction_ua = 1e6*(i(vmp)-i(vmn))
+meas dc range_negative_ua find correction_ua at=-20m
+meas dc range_positive_ua find correction_ua at=20m
 .endc
 .end

@@ -13,14 +13,11 @@ rsp sp inp1 '200*rscale'
 rsn sn inn1 '200*rscale'
 x1 inp1 inn1 outp1 outn1 nb vdd 0 gain_cell
 
-* summer replica load of one cell
-nl1a vdd outp1 ls 0 nmos_lvt l=20n nfin=24
-nl1b vdd outp1 ls 0 nmos_lvt l=20n nfin=24
-nl1c vdd outn1 ls 0 nmos_lvt l=20n nfin=24
-nl1d vdd outn1 ls 0 nmos_lvt l=20n nfin=24
-cw1p outp1 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-cw1n outn1 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-vls ls 0 0.2
+* both summers load the cell, taps cleared
+xsum1a outp1 outn1 y1ap y1an 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 nb vdd 0 summer
+xsum1b outp1 outn1 y1bp y1bn 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 nb vdd 0 summer
+cw1p outp1 0 'max(0.15f, 0.2f*60)*cscale*wirescale'
+cw1n outn1 0 'max(0.15f, 0.2f*60)*cscale*wirescale'
 
 * two cells in cascade
 rcp sp inp2 '200*rscale'
@@ -30,13 +27,11 @@ x3 midp midn outp2 outn2 nb vdd 0 gain_cell
 cwmp midp 0 'max(0.15f, 0.2f*20)*cscale*wirescale'
 cwmn midn 0 'max(0.15f, 0.2f*20)*cscale*wirescale'
 
-* summer replica load of the cascade
-nl2a vdd outp2 ls 0 nmos_lvt l=20n nfin=24
-nl2b vdd outp2 ls 0 nmos_lvt l=20n nfin=24
-nl2c vdd outn2 ls 0 nmos_lvt l=20n nfin=24
-nl2d vdd outn2 ls 0 nmos_lvt l=20n nfin=24
-cw2p outp2 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
-cw2n outn2 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
+* both summers load the cascade
+xsum2a outp2 outn2 y2ap y2an 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 nb vdd 0 summer
+xsum2b outp2 outn2 y2bp y2bn 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 nb vdd 0 summer
+cw2p outp2 0 'max(0.15f, 0.2f*60)*cscale*wirescale'
+cw2n outn2 0 'max(0.15f, 0.2f*60)*cscale*wirescale'
 
 * the varactor-only cells leave an internal node floating at the all-zero first guess, so the
 * direct operating-point attempt is skipped for gmin stepping
@@ -44,7 +39,8 @@ cw2n outn2 0 'max(0.15f, 0.2f*40)*cscale*wirescale'
 
 .control
 op
-let cell_current_ma = -i(vdd)*1000/3
+* ids is given per unit of m, so each tail is scaled by its own m
+let cell_current_ma = 1000*(4*@n.x1.n11[ids]+8*@n.x1.n12[ids]+2*@n.x1.n13[ids])
 let output_cm = (v(outp1)+v(outn1))/2
 let first_cm = (v(x1.ap)+v(x1.an))/2
 let load_ir_mv = 2000*(v(vdd)-output_cm)

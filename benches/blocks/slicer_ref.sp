@@ -52,6 +52,8 @@ let cm_mV = 1000*(v(refp) + v(refn))/2
 print supply_uA cm_mV
 print v(xref.unit) v(xref.unitgate) v(xref.mirror)
 
+* the strongarm's reference pair passes about 0.9 of refp - refn to its
+* input, so a threshold step reads 3.37 mV here and a trim step 2.25 mV
 * threshold dac, both signs
 foreach sign 0 1
   alterparam neg = $sign
@@ -140,12 +142,6 @@ foreach sign 0 1
     if $code = 31
       echo trim5_$sign: code31_mV = $&diff
       set full31 = $&diff
-    end
-    if $code = 32
-      echo trim5_$sign: code32_mV = $&diff
-    end
-    if $code = 63
-      echo trim5_$sign: code63_mV = $&diff
     end
   end
   let step = $previous/31

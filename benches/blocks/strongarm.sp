@@ -30,16 +30,29 @@ vrefn rsrcn rcm pwl(0 0 2410p 0 2420p -10m 2730p -10m 2740p 10m)
 rrefp rsrcp refp 200
 rrefn rsrcn refn 200
 
-* tap gates of the summers and the demux flop
-cloadp qp 0 7f
-cloadn qn 0 7f
+* loads of a data slicer in the lane: route between the halves, tap 1 of the
+* other summer, tap 2 of its own, both at full scale, and a demux flop on qp
+croutep qp 0 'max(0.15f, 0.2f*60)*cscale*wirescale'
+crouten qn 0 'max(0.15f, 0.2f*60)*cscale*wirescale'
+* on their own supply, so that i(vdd) stays the slicer's
+vload vload 0 {vdd}
+ibias vload nb {20u/rscale}
+nbias nb nb 0 0 nmos_lvt l=20n nfin=4
+vsumcm sumcm 0 0.5
+xother sumcm sumcm otherp othern qp qn 0 vload
++ vload vload vload vload vload vload vload vload vload vload vload vload nb vload 0 summer
+xown sumcm sumcm ownp ownn vload 0 qp qn
++ vload vload vload vload vload vload vload vload vload vload vload vload nb vload 0 summer
+xflop qp 0 ck 0 0 0 w7 w6 w5 w4 w3 w2 w1 w0 vload 0 demux
+* the flop nodes have no dc path with these clocks, so the operating point needs shunts
+.options rshunt=1e10
 
 .control
 * negative entries are bracketed because compose reads "15 -15" as one difference
 compose level values (-100) 15 (-15) 100 (-100) 2 (-2) 1 (-1) 0.5 (-0.5) 0.2 (-0.2) 0.1 (-0.1) 10 30 (-10) (-30)
 compose threshold values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 20 20 (-20) (-20)
 
-foreach common 0.5 0.45 0.55
+foreach common 0.5 0.45 0.55 0.6
   alter vcm dc = $common
   tran 0.25p 3040p
 
@@ -52,6 +65,7 @@ foreach common 0.5 0.45 0.55
   let smallest = 1000
   let failures = 0
   let wrong = 0
+  let settled = 1
   let k = 1
   while k lt 19
     let edge = k + 1
@@ -86,7 +100,9 @@ foreach common 0.5 0.45 0.55
       let qp_ref20_in30 = qpk gt half
     end
 
-    * every cycle below 15 toggles the latch
+    * every cycle below 15 toggles the latch. The worst delay counts a cycle
+    * only if it and the one before were resolved at 75 ps, because otherwise
+    * the outputs may not cross at all
     if k lt 15
       meas tran tqp when v(qp)=$&half td=$&window
       meas tran tqn when v(qn)=$&half td=$&window
@@ -102,10 +118,11 @@ foreach common 0.5 0.45 0.55
           let latch_15mv = latch
         end
       end
-      if delay gt delay_worst
+      if good and settled and (delay gt delay_worst)
         let delay_worst = delay
       end
     end
+    let settled = good
     let k = k + 1
   end
 

@@ -129,7 +129,9 @@ meas ac bw3db_source_hz when gain_source_db=$&edge_source fall=1
 let input_ratio = abs((v(inp) - v(inn))/v(vd))
 meas ac bw_input_hz when input_ratio=0.7071 fall=1
 
-* 1 db compression against the input at the pins
+* 1 db compression against the input at the pins, taps cleared
+save all @n.xsum.n1[vdssat] @n.xsum.n2[vdssat] @n.xsum.n3[vdssat] @n.xsum.n4[vdssat]
++ @n.xsum.n36[vdssat] @n.xsum.n68[vdssat]
 dc vstep 0.01 0.8 0.005
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
@@ -143,9 +145,31 @@ print vin_1db_mvppd vout_1db_mvppd
 meas dc compression_at_450 find compression when vin=0.225
 meas dc tail_vds_min_sp min v(xsum.sp) from=0.01 to=0.45
 meas dc tail_vds_min_sn min v(xsum.sn) from=0.01 to=0.45
+let main_margin = 1000*min(v(outn) - v(xsum.sp) - @n.xsum.n1[vdssat], v(outp) - v(xsum.sn) - @n.xsum.n2[vdssat])
+let tail_margin = 1000*min(v(xsum.sp) - @n.xsum.n3[vdssat], v(xsum.sn) - @n.xsum.n4[vdssat])
+meas dc main_pair_margin_mv find main_margin when vin=0.225
+meas dc main_tail_margin_mv find tail_margin when vin=0.225
+
+* both taps at full scale into the output that the input pulls down, up to
+* 450 mVppd at the output, for the lowest output and each device's margin
+alterparam code1 = 63
+alterparam code2 = 63
+alterparam d1lvl = 0
+alterparam d2lvl = 0
+reset
+dc vstep 0 0.3 0.0025
+let vout = v(outp) - v(outn)
+let lowest = 1000*v(outn)
+let main_margin = 1000*(v(outn) - v(xsum.sp) - @n.xsum.n1[vdssat])
+let tail_margin = 1000*min(v(xsum.sp) - @n.xsum.n3[vdssat], v(xsum.sn) - @n.xsum.n4[vdssat])
+let tap_margin = 1000*min(v(xsum.tap1_cell5) - @n.xsum.n36[vdssat], v(xsum.tap2_cell5) - @n.xsum.n68[vdssat])
+meas dc lowest_output_mv find lowest when vout=0.225
+meas dc main_pair_margin_taps_mv find main_margin when vout=0.225
+meas dc main_tail_margin_taps_mv find tail_margin when vout=0.225
+meas dc tap_tail_margin_mv find tap_margin when vout=0.225
 
 * tap-1 settling after a d1 edge with tap1 at 63
-alterparam code1 = 63
+alterparam code2 = 0
 alterparam d1lvl = 0
 reset
 tran 0.25p 600p

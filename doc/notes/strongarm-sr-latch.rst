@@ -9,3 +9,4 @@ The NAND pair was replaced by a latch in which both outputs are driven at once.
 A 1 fin keeper holds the result while both latch outputs are precharged.
 The pull-down nmos devices are wider than the pull-ups because their gates arrive one inverter later.
 This brought ck to q at 15 mV down to 35 ps at tt, of which about 11 ps is spent in the output latch.
+The output devices were later widened for the lane's real load and the pull-ups moved behind a second inverter (see StrongARM output load).

@@ -13,11 +13,11 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
 C {cap.sym} 0 0 0 0 {name=C1 value=50f}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=ckinp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ap}
-T {100 fF: 20x the receiver gate, high-pass near 0.4 GHz} 30 40 0 0 0.15 0.15 {}
+T {50 fF: 10x the receiver gate, high-pass near 1.6 GHz} 30 40 0 0 0.15 0.15 {}
 C {res.sym} 100 0 0 0 {name=R1 value=50k}
 C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=bp}
 C {lab_pin.sym} 100 30 0 0 {name=l4 lab=ap}
-T {100k: biases the input at its trip point, little gain lost} 130 40 0 0 0.15 0.15 {}
+T {50k: biases the input at its trip point, little gain lost} 130 40 0 0 0.15 0.15 {}
 C {pfet.sym} 250 0 0 0 {name=N1pp model=pmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 270 -30 0 1 {name=l5 lab=bp}
 C {lab_pin.sym} 230 0 0 0 {name=l6 lab=ap}
@@ -69,11 +69,11 @@ T {36 fins: 45 fF load in about 15 ps} 1030 160 0 0 0.15 0.15 {}
 C {cap.sym} 0 700 0 0 {name=C2 value=50f}
 C {lab_pin.sym} 0 670 0 0 {name=l37 lab=ckinn}
 C {lab_pin.sym} 0 730 0 0 {name=l38 lab=an}
-T {100 fF: 20x the receiver gate, high-pass near 0.4 GHz} 30 740 0 0 0.15 0.15 {}
+T {50 fF: 10x the receiver gate, high-pass near 1.6 GHz} 30 740 0 0 0.15 0.15 {}
 C {res.sym} 100 700 0 0 {name=R2 value=50k}
 C {lab_pin.sym} 100 670 0 0 {name=l39 lab=bn}
 C {lab_pin.sym} 100 730 0 0 {name=l40 lab=an}
-T {100k: biases the input at its trip point, little gain lost} 130 740 0 0 0.15 0.15 {}
+T {50k: biases the input at its trip point, little gain lost} 130 740 0 0 0.15 0.15 {}
 C {pfet.sym} 250 700 0 0 {name=N1np model=pmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 270 670 0 1 {name=l41 lab=bn}
 C {lab_pin.sym} 230 700 0 0 {name=l42 lab=an}

@@ -36,13 +36,13 @@ C {lab_pin.sym} 1180 100 0 0 {name=l14 lab=an}
 C {lab_pin.sym} 1220 130 0 1 {name=l15 lab=tout}
 C {lab_pin.sym} 1220 100 0 1 {name=l16 lab=vss}
 C {nfet.sym} 1600 100 0 0 {name=N5 model=nmos_lvt l=20n nfin=33 m=2}
-T {66 fins: feedback gm sets the cell gain near 4.5 dB} 1640 145 0 0 0.15 0.15 {}
+T {66 fins: feedback gm sets the cell gain near 5 dB at tt} 1640 145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 70 0 1 {name=l17 lab=ap}
 C {lab_pin.sym} 1580 100 0 0 {name=l18 lab=outp}
 C {lab_pin.sym} 1620 130 0 1 {name=l19 lab=tfb}
 C {lab_pin.sym} 1620 100 0 1 {name=l20 lab=vss}
 C {nfet.sym} 2000 100 0 0 {name=N6 model=nmos_lvt l=20n nfin=33 m=2}
-T {66 fins: feedback gm sets the cell gain near 4.5 dB} 2040 145 0 0 0.15 0.15 {}
+T {66 fins: feedback gm sets the cell gain near 5 dB at tt} 2040 145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 70 0 1 {name=l21 lab=an}
 C {lab_pin.sym} 1980 100 0 0 {name=l22 lab=outn}
 C {lab_pin.sym} 2020 130 0 1 {name=l23 lab=tfb}
@@ -83,8 +83,8 @@ C {lab_pin.sym} 2020 320 0 1 {name=l45 lab=tout}
 C {lab_pin.sym} 1980 350 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 2020 380 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2020 350 0 1 {name=l48 lab=vss}
-C {nfet.sym} 0 600 0 0 {name=N13 model=nmos_lvt l=20n nfin=20 m=2}
-T {40 fins: 0.2 mA for the feedback pair} 40 645 0 0 0.15 0.15 {}
+C {nfet.sym} 0 600 0 0 {name=N13 model=nmos_lvt l=20n nfin=17 m=2}
+T {34 fins: 0.17 mA for the feedback pair, less feedback keeps 1 dB of gain margin when hot} 40 645 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=tfb}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=nb}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
@@ -138,4 +138,4 @@ C {lab_pin.sym} 800 1130 0 1 {name=l80 lab=vss}
 T {Second-order active feedback with negative Miller varactors, after 'Design of 15 Gb/s inductorless limiting amplifier} 0 -620 0 0 0.2 0.2 {}
 T {with RSSI and LOS indication in 65nm CMOS' (High Technology Letters, 2014), section 2.1. The cell is non-inverting, so each} 0 -660 0 0 0.2 0.2 {}
 T {varactor pair ties a first-stage node to the output in phase with it, where the stage gain above one makes (1 - A)C negative.} 0 -700 0 0 0.2 0.2 {}
-T {Current-source tails fit: the worst tail keeps 16 mV above vdssat at ss with full swing.} 0 -740 0 0 0.2 0.2 {}
+T {Current-source tails fit: with full swing at the compression point the input tail keeps 38 mV above vdssat at ss.} 0 -740 0 0 0.2 0.2 {}

@@ -22,14 +22,14 @@ C {opin.sym} -400 560 0 0 {name=p15 lab=refn}
 C {ipin.sym} -400 600 0 0 {name=p16 lab=nb}
 C {iopin.sym} -400 640 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -400 680 0 0 {name=p18 lab=vss}
-C {res.sym} 0 0 0 0 {name=R1 value=1650.0 m=1}
+C {res.sym} 0 0 0 0 {name=R1 value=1830.0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=refp}
-T {1650 ohm: 0.5 mV per unit fin, 330 mV at the full 0.2 mA} 40 10 0 0 0.15 0.15 {}
-C {res.sym} 300 0 0 0 {name=R2 value=1650.0 m=1}
+T {1830 ohm: 0.55 mV per unit fin, which the reference pair passes at about 0.9, so 3 mV a threshold step at the slicer input} 40 10 0 0 0.15 0.15 {}
+C {res.sym} 300 0 0 0 {name=R2 value=1830.0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=refn}
-T {1650 ohm: matches R1} 340 10 0 0 0.15 0.15 {}
+T {1830 ohm: matches R1} 340 10 0 0 0.15 0.15 {}
 C {cap.sym} 150 100 0 0 {name=C1 value=100f m=1}
 C {lab_pin.sym} 150 70 0 0 {name=l5 lab=refp}
 C {lab_pin.sym} 150 130 0 0 {name=l6 lab=refn}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 620 470 0 1 {name=l19 lab=unit}
 C {lab_pin.sym} 580 500 0 0 {name=l20 lab=unitgate}
 C {lab_pin.sym} 620 530 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l22 lab=vss}
-T {26 fins: unit gate for 0.5 mV per fin across R1, set by measurement} 650 510 0 0 0.15 0.15 {}
+T {26 fins: unit gate for 0.3 uA a fin, set by measurement} 650 510 0 0 0.15 0.15 {}
 C {nfet.sym} 900 300 0 0 {name=N5 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 920 270 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l24 lab=unit}
@@ -74,18 +74,18 @@ C {cap.sym} 1200 300 0 0 {name=C2 value=200f m=1}
 C {lab_pin.sym} 1200 270 0 0 {name=l31 lab=unit}
 C {lab_pin.sym} 1200 330 0 0 {name=l32 lab=vss}
 T {200 fF: makes node unit the dominant pole of the loop} 1240 310 0 0 0.15 0.15 {}
-C {nfet.sym} 0 700 0 0 {name=N7 model=nmos_lvt l=20n nfin=85 m=1}
+C {nfet.sym} 0 700 0 0 {name=N7 model=nmos_lvt l=20n nfin=21 m=1}
 C {lab_pin.sym} 20 670 0 1 {name=l33 lab=refp}
 C {lab_pin.sym} -20 700 0 0 {name=l34 lab=unitgate}
 C {lab_pin.sym} 20 730 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 700 0 1 {name=l36 lab=vss}
-T {85 fins: puts the common mode on the summer output} 50 710 0 0 0.15 0.15 {}
-C {nfet.sym} 300 700 0 0 {name=N8 model=nmos_lvt l=20n nfin=85 m=1}
+T {21 fins: puts the common mode on the summer output} 50 710 0 0 0.15 0.15 {}
+C {nfet.sym} 300 700 0 0 {name=N8 model=nmos_lvt l=20n nfin=21 m=1}
 C {lab_pin.sym} 320 670 0 1 {name=l37 lab=refn}
 C {lab_pin.sym} 280 700 0 0 {name=l38 lab=unitgate}
 C {lab_pin.sym} 320 730 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 320 700 0 1 {name=l40 lab=vss}
-T {85 fins: matches the other side} 350 710 0 0 0.15 0.15 {}
+T {21 fins: matches the other side} 350 710 0 0 0.15 0.15 {}
 C {pfet.sym} 1600 0 0 0 {name=N9 model=pmos_lvt l=20n nfin=128 m=1}
 C {lab_pin.sym} 1620 -30 0 1 {name=l41 lab=thr_signed}
 C {lab_pin.sym} 1580 0 0 0 {name=l42 lab=thr_neg}
@@ -500,12 +500,12 @@ C {lab_pin.sym} 3380 400 0 0 {name=l314 lab=trim0}
 C {lab_pin.sym} 3420 430 0 1 {name=l315 lab=refp}
 C {lab_pin.sym} 3420 400 0 1 {name=l316 lab=vdd}
 T {1 fin: parks half the cell on refp} 3450 410 0 0 0.15 0.15 {}
-C {nfet.sym} 3300 600 0 0 {name=N67 model=nmos_lvt l=20n nfin=1 m=1}
+C {nfet.sym} 3300 600 0 0 {name=N67 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 3320 570 0 1 {name=l317 lab=trim0_a}
 C {lab_pin.sym} 3280 600 0 0 {name=l318 lab=unitgate}
 C {lab_pin.sym} 3320 630 0 1 {name=l319 lab=vss}
 C {lab_pin.sym} 3320 600 0 1 {name=l320 lab=vss}
-T {1 fin: half of weight 1} 3350 610 0 0 0.15 0.15 {}
+T {2 fins: half of weight 1, about 2 mV a trim step at the slicer input so 31 steps cover the pair mismatch} 3350 610 0 0 0.15 0.15 {}
 C {wire.sym} 3500 600 0 0 {name=CW23 um=0}
 C {lab_pin.sym} 3500 570 0 0 {name=l321 lab=trim0_a}
 C {lab_pin.sym} 3500 630 0 0 {name=l322 lab=vss}
@@ -521,12 +521,12 @@ C {lab_pin.sym} 3780 400 0 0 {name=l328 lab=trim0}
 C {lab_pin.sym} 3820 430 0 1 {name=l329 lab=refn}
 C {lab_pin.sym} 3820 400 0 1 {name=l330 lab=vdd}
 T {1 fin: parks half the cell on refn} 3850 410 0 0 0.15 0.15 {}
-C {nfet.sym} 3700 600 0 0 {name=N70 model=nmos_lvt l=20n nfin=1 m=1}
+C {nfet.sym} 3700 600 0 0 {name=N70 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 3720 570 0 1 {name=l331 lab=trim0_b}
 C {lab_pin.sym} 3680 600 0 0 {name=l332 lab=unitgate}
 C {lab_pin.sym} 3720 630 0 1 {name=l333 lab=vss}
 C {lab_pin.sym} 3720 600 0 1 {name=l334 lab=vss}
-T {1 fin: half of weight 1} 3750 610 0 0 0.15 0.15 {}
+T {2 fins: half of weight 1} 3750 610 0 0 0.15 0.15 {}
 C {wire.sym} 3900 600 0 0 {name=CW24 um=0}
 C {lab_pin.sym} 3900 570 0 0 {name=l335 lab=trim0_b}
 C {lab_pin.sym} 3900 630 0 0 {name=l336 lab=vss}
@@ -545,45 +545,45 @@ T {1 fin: static code inverter, no speed needed} 4150 560 0 0 0.15 0.15 {}
 C {wire.sym} 4400 400 0 0 {name=CW25 um=0}
 C {lab_pin.sym} 4400 370 0 0 {name=l345 lab=trim0_n}
 C {lab_pin.sym} 4400 430 0 0 {name=l346 lab=vss}
-C {pfet.sym} 3200 900 0 0 {name=N73 model=pmos_lvt l=20n nfin=1 m=1}
+C {pfet.sym} 3200 900 0 0 {name=N73 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 3220 870 0 1 {name=l347 lab=trim1_a}
 C {lab_pin.sym} 3180 900 0 0 {name=l348 lab=trim1_n}
 C {lab_pin.sym} 3220 930 0 1 {name=l349 lab=trim_signed}
 C {lab_pin.sym} 3220 900 0 1 {name=l350 lab=vdd}
-T {1 fin: half the cell width keeps its VDS near the reference} 3250 910 0 0 0.15 0.15 {}
-C {pfet.sym} 3400 900 0 0 {name=N74 model=pmos_lvt l=20n nfin=1 m=1}
+T {2 fins: half the cell width keeps its VDS near the reference} 3250 910 0 0 0.15 0.15 {}
+C {pfet.sym} 3400 900 0 0 {name=N74 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 3420 870 0 1 {name=l351 lab=trim1_a}
 C {lab_pin.sym} 3380 900 0 0 {name=l352 lab=trim1}
 C {lab_pin.sym} 3420 930 0 1 {name=l353 lab=refp}
 C {lab_pin.sym} 3420 900 0 1 {name=l354 lab=vdd}
-T {1 fin: parks half the cell on refp} 3450 910 0 0 0.15 0.15 {}
-C {nfet.sym} 3300 1100 0 0 {name=N75 model=nmos_lvt l=20n nfin=2 m=1}
+T {2 fins: parks half the cell on refp} 3450 910 0 0 0.15 0.15 {}
+C {nfet.sym} 3300 1100 0 0 {name=N75 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 3320 1070 0 1 {name=l355 lab=trim1_a}
 C {lab_pin.sym} 3280 1100 0 0 {name=l356 lab=unitgate}
 C {lab_pin.sym} 3320 1130 0 1 {name=l357 lab=vss}
 C {lab_pin.sym} 3320 1100 0 1 {name=l358 lab=vss}
-T {2 fins: half of weight 2} 3350 1110 0 0 0.15 0.15 {}
+T {4 fins: half of weight 2} 3350 1110 0 0 0.15 0.15 {}
 C {wire.sym} 3500 1100 0 0 {name=CW26 um=0}
 C {lab_pin.sym} 3500 1070 0 0 {name=l359 lab=trim1_a}
 C {lab_pin.sym} 3500 1130 0 0 {name=l360 lab=vss}
-C {pfet.sym} 3600 900 0 0 {name=N76 model=pmos_lvt l=20n nfin=1 m=1}
+C {pfet.sym} 3600 900 0 0 {name=N76 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 3620 870 0 1 {name=l361 lab=trim1_b}
 C {lab_pin.sym} 3580 900 0 0 {name=l362 lab=trim1_n}
 C {lab_pin.sym} 3620 930 0 1 {name=l363 lab=trim_signed}
 C {lab_pin.sym} 3620 900 0 1 {name=l364 lab=vdd}
-T {1 fin: half the cell width keeps its VDS near the reference} 3650 910 0 0 0.15 0.15 {}
-C {pfet.sym} 3800 900 0 0 {name=N77 model=pmos_lvt l=20n nfin=1 m=1}
+T {2 fins: half the cell width keeps its VDS near the reference} 3650 910 0 0 0.15 0.15 {}
+C {pfet.sym} 3800 900 0 0 {name=N77 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 3820 870 0 1 {name=l365 lab=trim1_b}
 C {lab_pin.sym} 3780 900 0 0 {name=l366 lab=trim1}
 C {lab_pin.sym} 3820 930 0 1 {name=l367 lab=refn}
 C {lab_pin.sym} 3820 900 0 1 {name=l368 lab=vdd}
-T {1 fin: parks half the cell on refn} 3850 910 0 0 0.15 0.15 {}
-C {nfet.sym} 3700 1100 0 0 {name=N78 model=nmos_lvt l=20n nfin=2 m=1}
+T {2 fins: parks half the cell on refn} 3850 910 0 0 0.15 0.15 {}
+C {nfet.sym} 3700 1100 0 0 {name=N78 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 3720 1070 0 1 {name=l369 lab=trim1_b}
 C {lab_pin.sym} 3680 1100 0 0 {name=l370 lab=unitgate}
 C {lab_pin.sym} 3720 1130 0 1 {name=l371 lab=vss}
 C {lab_pin.sym} 3720 1100 0 1 {name=l372 lab=vss}
-T {2 fins: half of weight 2} 3750 1110 0 0 0.15 0.15 {}
+T {4 fins: half of weight 2} 3750 1110 0 0 0.15 0.15 {}
 C {wire.sym} 3900 1100 0 0 {name=CW27 um=0}
 C {lab_pin.sym} 3900 1070 0 0 {name=l373 lab=trim1_b}
 C {lab_pin.sym} 3900 1130 0 0 {name=l374 lab=vss}
@@ -602,45 +602,45 @@ T {1 fin: static code inverter, no speed needed} 4150 1060 0 0 0.15 0.15 {}
 C {wire.sym} 4400 900 0 0 {name=CW28 um=0}
 C {lab_pin.sym} 4400 870 0 0 {name=l383 lab=trim1_n}
 C {lab_pin.sym} 4400 930 0 0 {name=l384 lab=vss}
-C {pfet.sym} 3200 1400 0 0 {name=N81 model=pmos_lvt l=20n nfin=2 m=1}
+C {pfet.sym} 3200 1400 0 0 {name=N81 model=pmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 3220 1370 0 1 {name=l385 lab=trim2_a}
 C {lab_pin.sym} 3180 1400 0 0 {name=l386 lab=trim2_n}
 C {lab_pin.sym} 3220 1430 0 1 {name=l387 lab=trim_signed}
 C {lab_pin.sym} 3220 1400 0 1 {name=l388 lab=vdd}
-T {2 fins: half the cell width keeps its VDS near the reference} 3250 1410 0 0 0.15 0.15 {}
-C {pfet.sym} 3400 1400 0 0 {name=N82 model=pmos_lvt l=20n nfin=2 m=1}
+T {4 fins: half the cell width keeps its VDS near the reference} 3250 1410 0 0 0.15 0.15 {}
+C {pfet.sym} 3400 1400 0 0 {name=N82 model=pmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 3420 1370 0 1 {name=l389 lab=trim2_a}
 C {lab_pin.sym} 3380 1400 0 0 {name=l390 lab=trim2}
 C {lab_pin.sym} 3420 1430 0 1 {name=l391 lab=refp}
 C {lab_pin.sym} 3420 1400 0 1 {name=l392 lab=vdd}
-T {2 fins: parks half the cell on refp} 3450 1410 0 0 0.15 0.15 {}
-C {nfet.sym} 3300 1600 0 0 {name=N83 model=nmos_lvt l=20n nfin=4 m=1}
+T {4 fins: parks half the cell on refp} 3450 1410 0 0 0.15 0.15 {}
+C {nfet.sym} 3300 1600 0 0 {name=N83 model=nmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 3320 1570 0 1 {name=l393 lab=trim2_a}
 C {lab_pin.sym} 3280 1600 0 0 {name=l394 lab=unitgate}
 C {lab_pin.sym} 3320 1630 0 1 {name=l395 lab=vss}
 C {lab_pin.sym} 3320 1600 0 1 {name=l396 lab=vss}
-T {4 fins: half of weight 4} 3350 1610 0 0 0.15 0.15 {}
+T {8 fins: half of weight 4} 3350 1610 0 0 0.15 0.15 {}
 C {wire.sym} 3500 1600 0 0 {name=CW29 um=0}
 C {lab_pin.sym} 3500 1570 0 0 {name=l397 lab=trim2_a}
 C {lab_pin.sym} 3500 1630 0 0 {name=l398 lab=vss}
-C {pfet.sym} 3600 1400 0 0 {name=N84 model=pmos_lvt l=20n nfin=2 m=1}
+C {pfet.sym} 3600 1400 0 0 {name=N84 model=pmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 3620 1370 0 1 {name=l399 lab=trim2_b}
 C {lab_pin.sym} 3580 1400 0 0 {name=l400 lab=trim2_n}
 C {lab_pin.sym} 3620 1430 0 1 {name=l401 lab=trim_signed}
 C {lab_pin.sym} 3620 1400 0 1 {name=l402 lab=vdd}
-T {2 fins: half the cell width keeps its VDS near the reference} 3650 1410 0 0 0.15 0.15 {}
-C {pfet.sym} 3800 1400 0 0 {name=N85 model=pmos_lvt l=20n nfin=2 m=1}
+T {4 fins: half the cell width keeps its VDS near the reference} 3650 1410 0 0 0.15 0.15 {}
+C {pfet.sym} 3800 1400 0 0 {name=N85 model=pmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 3820 1370 0 1 {name=l403 lab=trim2_b}
 C {lab_pin.sym} 3780 1400 0 0 {name=l404 lab=trim2}
 C {lab_pin.sym} 3820 1430 0 1 {name=l405 lab=refn}
 C {lab_pin.sym} 3820 1400 0 1 {name=l406 lab=vdd}
-T {2 fins: parks half the cell on refn} 3850 1410 0 0 0.15 0.15 {}
-C {nfet.sym} 3700 1600 0 0 {name=N86 model=nmos_lvt l=20n nfin=4 m=1}
+T {4 fins: parks half the cell on refn} 3850 1410 0 0 0.15 0.15 {}
+C {nfet.sym} 3700 1600 0 0 {name=N86 model=nmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 3720 1570 0 1 {name=l407 lab=trim2_b}
 C {lab_pin.sym} 3680 1600 0 0 {name=l408 lab=unitgate}
 C {lab_pin.sym} 3720 1630 0 1 {name=l409 lab=vss}
 C {lab_pin.sym} 3720 1600 0 1 {name=l410 lab=vss}
-T {4 fins: half of weight 4} 3750 1610 0 0 0.15 0.15 {}
+T {8 fins: half of weight 4} 3750 1610 0 0 0.15 0.15 {}
 C {wire.sym} 3900 1600 0 0 {name=CW30 um=0}
 C {lab_pin.sym} 3900 1570 0 0 {name=l411 lab=trim2_b}
 C {lab_pin.sym} 3900 1630 0 0 {name=l412 lab=vss}
@@ -659,45 +659,45 @@ T {1 fin: static code inverter, no speed needed} 4150 1560 0 0 0.15 0.15 {}
 C {wire.sym} 4400 1400 0 0 {name=CW31 um=0}
 C {lab_pin.sym} 4400 1370 0 0 {name=l421 lab=trim2_n}
 C {lab_pin.sym} 4400 1430 0 0 {name=l422 lab=vss}
-C {pfet.sym} 3200 1900 0 0 {name=N89 model=pmos_lvt l=20n nfin=4 m=1}
+C {pfet.sym} 3200 1900 0 0 {name=N89 model=pmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 3220 1870 0 1 {name=l423 lab=trim3_a}
 C {lab_pin.sym} 3180 1900 0 0 {name=l424 lab=trim3_n}
 C {lab_pin.sym} 3220 1930 0 1 {name=l425 lab=trim_signed}
 C {lab_pin.sym} 3220 1900 0 1 {name=l426 lab=vdd}
-T {4 fins: half the cell width keeps its VDS near the reference} 3250 1910 0 0 0.15 0.15 {}
-C {pfet.sym} 3400 1900 0 0 {name=N90 model=pmos_lvt l=20n nfin=4 m=1}
+T {8 fins: half the cell width keeps its VDS near the reference} 3250 1910 0 0 0.15 0.15 {}
+C {pfet.sym} 3400 1900 0 0 {name=N90 model=pmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 3420 1870 0 1 {name=l427 lab=trim3_a}
 C {lab_pin.sym} 3380 1900 0 0 {name=l428 lab=trim3}
 C {lab_pin.sym} 3420 1930 0 1 {name=l429 lab=refp}
 C {lab_pin.sym} 3420 1900 0 1 {name=l430 lab=vdd}
-T {4 fins: parks half the cell on refp} 3450 1910 0 0 0.15 0.15 {}
-C {nfet.sym} 3300 2100 0 0 {name=N91 model=nmos_lvt l=20n nfin=8 m=1}
+T {8 fins: parks half the cell on refp} 3450 1910 0 0 0.15 0.15 {}
+C {nfet.sym} 3300 2100 0 0 {name=N91 model=nmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 3320 2070 0 1 {name=l431 lab=trim3_a}
 C {lab_pin.sym} 3280 2100 0 0 {name=l432 lab=unitgate}
 C {lab_pin.sym} 3320 2130 0 1 {name=l433 lab=vss}
 C {lab_pin.sym} 3320 2100 0 1 {name=l434 lab=vss}
-T {8 fins: half of weight 8} 3350 2110 0 0 0.15 0.15 {}
+T {16 fins: half of weight 8} 3350 2110 0 0 0.15 0.15 {}
 C {wire.sym} 3500 2100 0 0 {name=CW32 um=0}
 C {lab_pin.sym} 3500 2070 0 0 {name=l435 lab=trim3_a}
 C {lab_pin.sym} 3500 2130 0 0 {name=l436 lab=vss}
-C {pfet.sym} 3600 1900 0 0 {name=N92 model=pmos_lvt l=20n nfin=4 m=1}
+C {pfet.sym} 3600 1900 0 0 {name=N92 model=pmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 3620 1870 0 1 {name=l437 lab=trim3_b}
 C {lab_pin.sym} 3580 1900 0 0 {name=l438 lab=trim3_n}
 C {lab_pin.sym} 3620 1930 0 1 {name=l439 lab=trim_signed}
 C {lab_pin.sym} 3620 1900 0 1 {name=l440 lab=vdd}
-T {4 fins: half the cell width keeps its VDS near the reference} 3650 1910 0 0 0.15 0.15 {}
-C {pfet.sym} 3800 1900 0 0 {name=N93 model=pmos_lvt l=20n nfin=4 m=1}
+T {8 fins: half the cell width keeps its VDS near the reference} 3650 1910 0 0 0.15 0.15 {}
+C {pfet.sym} 3800 1900 0 0 {name=N93 model=pmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 3820 1870 0 1 {name=l441 lab=trim3_b}
 C {lab_pin.sym} 3780 1900 0 0 {name=l442 lab=trim3}
 C {lab_pin.sym} 3820 1930 0 1 {name=l443 lab=refn}
 C {lab_pin.sym} 3820 1900 0 1 {name=l444 lab=vdd}
-T {4 fins: parks half the cell on refn} 3850 1910 0 0 0.15 0.15 {}
-C {nfet.sym} 3700 2100 0 0 {name=N94 model=nmos_lvt l=20n nfin=8 m=1}
+T {8 fins: parks half the cell on refn} 3850 1910 0 0 0.15 0.15 {}
+C {nfet.sym} 3700 2100 0 0 {name=N94 model=nmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 3720 2070 0 1 {name=l445 lab=trim3_b}
 C {lab_pin.sym} 3680 2100 0 0 {name=l446 lab=unitgate}
 C {lab_pin.sym} 3720 2130 0 1 {name=l447 lab=vss}
 C {lab_pin.sym} 3720 2100 0 1 {name=l448 lab=vss}
-T {8 fins: half of weight 8} 3750 2110 0 0 0.15 0.15 {}
+T {16 fins: half of weight 8} 3750 2110 0 0 0.15 0.15 {}
 C {wire.sym} 3900 2100 0 0 {name=CW33 um=0}
 C {lab_pin.sym} 3900 2070 0 0 {name=l449 lab=trim3_b}
 C {lab_pin.sym} 3900 2130 0 0 {name=l450 lab=vss}
@@ -716,45 +716,45 @@ T {1 fin: static code inverter, no speed needed} 4150 2060 0 0 0.15 0.15 {}
 C {wire.sym} 4400 1900 0 0 {name=CW34 um=0}
 C {lab_pin.sym} 4400 1870 0 0 {name=l459 lab=trim3_n}
 C {lab_pin.sym} 4400 1930 0 0 {name=l460 lab=vss}
-C {pfet.sym} 3200 2400 0 0 {name=N97 model=pmos_lvt l=20n nfin=8 m=1}
+C {pfet.sym} 3200 2400 0 0 {name=N97 model=pmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 3220 2370 0 1 {name=l461 lab=trim4_a}
 C {lab_pin.sym} 3180 2400 0 0 {name=l462 lab=trim4_n}
 C {lab_pin.sym} 3220 2430 0 1 {name=l463 lab=trim_signed}
 C {lab_pin.sym} 3220 2400 0 1 {name=l464 lab=vdd}
-T {8 fins: half the cell width keeps its VDS near the reference} 3250 2410 0 0 0.15 0.15 {}
-C {pfet.sym} 3400 2400 0 0 {name=N98 model=pmos_lvt l=20n nfin=8 m=1}
+T {16 fins: half the cell width keeps its VDS near the reference} 3250 2410 0 0 0.15 0.15 {}
+C {pfet.sym} 3400 2400 0 0 {name=N98 model=pmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 3420 2370 0 1 {name=l465 lab=trim4_a}
 C {lab_pin.sym} 3380 2400 0 0 {name=l466 lab=trim4}
 C {lab_pin.sym} 3420 2430 0 1 {name=l467 lab=refp}
 C {lab_pin.sym} 3420 2400 0 1 {name=l468 lab=vdd}
-T {8 fins: parks half the cell on refp} 3450 2410 0 0 0.15 0.15 {}
-C {nfet.sym} 3300 2600 0 0 {name=N99 model=nmos_lvt l=20n nfin=16 m=1}
+T {16 fins: parks half the cell on refp} 3450 2410 0 0 0.15 0.15 {}
+C {nfet.sym} 3300 2600 0 0 {name=N99 model=nmos_lvt l=20n nfin=32 m=1}
 C {lab_pin.sym} 3320 2570 0 1 {name=l469 lab=trim4_a}
 C {lab_pin.sym} 3280 2600 0 0 {name=l470 lab=unitgate}
 C {lab_pin.sym} 3320 2630 0 1 {name=l471 lab=vss}
 C {lab_pin.sym} 3320 2600 0 1 {name=l472 lab=vss}
-T {16 fins: half of weight 16} 3350 2610 0 0 0.15 0.15 {}
+T {32 fins: half of weight 16} 3350 2610 0 0 0.15 0.15 {}
 C {wire.sym} 3500 2600 0 0 {name=CW35 um=0}
 C {lab_pin.sym} 3500 2570 0 0 {name=l473 lab=trim4_a}
 C {lab_pin.sym} 3500 2630 0 0 {name=l474 lab=vss}
-C {pfet.sym} 3600 2400 0 0 {name=N100 model=pmos_lvt l=20n nfin=8 m=1}
+C {pfet.sym} 3600 2400 0 0 {name=N100 model=pmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 3620 2370 0 1 {name=l475 lab=trim4_b}
 C {lab_pin.sym} 3580 2400 0 0 {name=l476 lab=trim4_n}
 C {lab_pin.sym} 3620 2430 0 1 {name=l477 lab=trim_signed}
 C {lab_pin.sym} 3620 2400 0 1 {name=l478 lab=vdd}
-T {8 fins: half the cell width keeps its VDS near the reference} 3650 2410 0 0 0.15 0.15 {}
-C {pfet.sym} 3800 2400 0 0 {name=N101 model=pmos_lvt l=20n nfin=8 m=1}
+T {16 fins: half the cell width keeps its VDS near the reference} 3650 2410 0 0 0.15 0.15 {}
+C {pfet.sym} 3800 2400 0 0 {name=N101 model=pmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 3820 2370 0 1 {name=l479 lab=trim4_b}
 C {lab_pin.sym} 3780 2400 0 0 {name=l480 lab=trim4}
 C {lab_pin.sym} 3820 2430 0 1 {name=l481 lab=refn}
 C {lab_pin.sym} 3820 2400 0 1 {name=l482 lab=vdd}
-T {8 fins: parks half the cell on refn} 3850 2410 0 0 0.15 0.15 {}
-C {nfet.sym} 3700 2600 0 0 {name=N102 model=nmos_lvt l=20n nfin=16 m=1}
+T {16 fins: parks half the cell on refn} 3850 2410 0 0 0.15 0.15 {}
+C {nfet.sym} 3700 2600 0 0 {name=N102 model=nmos_lvt l=20n nfin=32 m=1}
 C {lab_pin.sym} 3720 2570 0 1 {name=l483 lab=trim4_b}
 C {lab_pin.sym} 3680 2600 0 0 {name=l484 lab=unitgate}
 C {lab_pin.sym} 3720 2630 0 1 {name=l485 lab=vss}
 C {lab_pin.sym} 3720 2600 0 1 {name=l486 lab=vss}
-T {16 fins: half of weight 16} 3750 2610 0 0 0.15 0.15 {}
+T {32 fins: half of weight 16} 3750 2610 0 0 0.15 0.15 {}
 C {wire.sym} 3900 2600 0 0 {name=CW36 um=0}
 C {lab_pin.sym} 3900 2570 0 0 {name=l487 lab=trim4_b}
 C {lab_pin.sym} 3900 2630 0 0 {name=l488 lab=vss}

@@ -91,50 +91,50 @@ C {lab_pin.sym} 1580 200 0 0 {name=l49 lab=ck}
 C {lab_pin.sym} 1620 170 0 1 {name=l50 lab=xp}
 C {lab_pin.sym} 1620 230 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1620 200 0 1 {name=l52 lab=vdd}
-C {pfet.sym} 1860 200 0 0 {name=Nsetinvp model=pmos_lvt l=20n nfin=6 m=1}
-T {6 fins: drives the 16 fin qn pull-down} 1820 250 0 0 0.15 0.15 {}
+C {pfet.sym} 1860 200 0 0 {name=Nsetinvp model=pmos_lvt l=20n nfin=14 m=1}
+T {14 fins: skewed high so set rises early as outn falls} 1820 250 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1840 200 0 0 {name=l53 lab=outn}
 C {lab_pin.sym} 1880 170 0 1 {name=l54 lab=set}
 C {lab_pin.sym} 1880 230 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1880 200 0 1 {name=l56 lab=vdd}
-C {nfet.sym} 300 400 0 0 {name=Nsetinvn model=nmos_lvt l=20n nfin=4 m=1}
-T {4 fins: discharges set when outn rises in reset} 260 450 0 0 0.15 0.15 {}
+C {nfet.sym} 300 400 0 0 {name=Nsetinvn model=nmos_lvt l=20n nfin=6 m=1}
+T {6 fins: clears set early in precharge, so its fall no longer pulls on outn at the next edge} 260 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 280 400 0 0 {name=l57 lab=outn}
 C {lab_pin.sym} 320 370 0 1 {name=l58 lab=set}
 C {lab_pin.sym} 320 430 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l60 lab=vss}
-C {pfet.sym} 560 400 0 0 {name=Nresetinvp model=pmos_lvt l=20n nfin=6 m=1}
-T {6 fins: matches Nsetinvp} 520 450 0 0 0.15 0.15 {}
+C {pfet.sym} 560 400 0 0 {name=Nresetinvp model=pmos_lvt l=20n nfin=14 m=1}
+T {14 fins: matches Nsetinvp} 520 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 400 0 0 {name=l61 lab=outp}
 C {lab_pin.sym} 580 370 0 1 {name=l62 lab=reset}
 C {lab_pin.sym} 580 430 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 580 400 0 1 {name=l64 lab=vdd}
-C {nfet.sym} 820 400 0 0 {name=Nresetinvn model=nmos_lvt l=20n nfin=4 m=1}
-T {4 fins: matches Nsetinvn} 780 450 0 0 0.15 0.15 {}
+C {nfet.sym} 820 400 0 0 {name=Nresetinvn model=nmos_lvt l=20n nfin=6 m=1}
+T {6 fins: matches Nsetinvn} 780 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 400 0 0 {name=l65 lab=outp}
 C {lab_pin.sym} 840 370 0 1 {name=l66 lab=reset}
 C {lab_pin.sym} 840 430 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 840 400 0 1 {name=l68 lab=vss}
-C {pfet.sym} 1080 400 0 0 {name=Nqpup model=pmos_lvt l=20n nfin=12 m=1}
-T {12 fins: raises qp into 11 fF well inside the ck high phase} 1040 450 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1060 400 0 0 {name=l69 lab=outn}
+C {pfet.sym} 1080 400 0 0 {name=Nqpup model=pmos_lvt l=20n nfin=48 m=1}
+T {48 fins: raises qp into the 32 fF of route, tap gates and demux at ss} 1040 450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1060 400 0 0 {name=l69 lab=setb}
 C {lab_pin.sym} 1100 370 0 1 {name=l70 lab=qp}
 C {lab_pin.sym} 1100 430 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1100 400 0 1 {name=l72 lab=vdd}
-C {nfet.sym} 1340 400 0 0 {name=Nqpdown model=nmos_lvt l=20n nfin=16 m=1}
-T {16 fins: gate arrives one inverter late, so made wider} 1300 450 0 0 0.15 0.15 {}
+C {nfet.sym} 1340 400 0 0 {name=Nqpdown model=nmos_lvt l=20n nfin=32 m=1}
+T {32 fins: lowers qp into the same load, one stage after outp} 1300 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 400 0 0 {name=l73 lab=reset}
 C {lab_pin.sym} 1360 370 0 1 {name=l74 lab=qp}
 C {lab_pin.sym} 1360 430 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1360 400 0 1 {name=l76 lab=vss}
-C {pfet.sym} 1600 400 0 0 {name=Nqnup model=pmos_lvt l=20n nfin=12 m=1}
-T {12 fins: matches Nqpup} 1560 450 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1580 400 0 0 {name=l77 lab=outp}
+C {pfet.sym} 1600 400 0 0 {name=Nqnup model=pmos_lvt l=20n nfin=48 m=1}
+T {48 fins: matches Nqpup} 1560 450 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1580 400 0 0 {name=l77 lab=resetb}
 C {lab_pin.sym} 1620 370 0 1 {name=l78 lab=qn}
 C {lab_pin.sym} 1620 430 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1620 400 0 1 {name=l80 lab=vdd}
-C {nfet.sym} 1860 400 0 0 {name=Nqndown model=nmos_lvt l=20n nfin=16 m=1}
-T {16 fins: matches Nqpdown} 1820 450 0 0 0.15 0.15 {}
+C {nfet.sym} 1860 400 0 0 {name=Nqndown model=nmos_lvt l=20n nfin=32 m=1}
+T {32 fins: matches Nqpdown} 1820 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1840 400 0 0 {name=l81 lab=set}
 C {lab_pin.sym} 1880 370 0 1 {name=l82 lab=qn}
 C {lab_pin.sym} 1880 430 0 1 {name=l83 lab=vss}
@@ -206,3 +206,33 @@ C {wire.sym} 1860 800 0 0 {name=CW14 um=20}
 C {lab_pin.sym} 1860 770 0 0 {name=l127 lab=qn}
 C {lab_pin.sym} 1860 830 0 0 {name=l128 lab=vss}
 T {ck from the clock buffer 10 um, qp and qn to summer and demux 20 um} 300 880 0 0 0.15 0.15 {}
+C {pfet.sym} 300 1000 0 0 {name=Nsetbufp model=pmos_lvt l=20n nfin=4 m=1}
+T {4 fins: returns setb high during precharge, no speed needed} 260 1050 0 0 0.15 0.15 {}
+C {lab_pin.sym} 280 1000 0 0 {name=l200 lab=set}
+C {lab_pin.sym} 320 970 0 1 {name=l201 lab=setb}
+C {lab_pin.sym} 320 1030 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 320 1000 0 1 {name=l203 lab=vdd}
+C {nfet.sym} 560 1000 0 0 {name=Nsetbufn model=nmos_lvt l=20n nfin=12 m=1}
+T {12 fins: skewed low so setb turns Nqpup on one stage after set} 520 1050 0 0 0.15 0.15 {}
+C {lab_pin.sym} 540 1000 0 0 {name=l204 lab=set}
+C {lab_pin.sym} 580 970 0 1 {name=l205 lab=setb}
+C {lab_pin.sym} 580 1030 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 580 1000 0 1 {name=l207 lab=vss}
+C {pfet.sym} 820 1000 0 0 {name=Nresetbufp model=pmos_lvt l=20n nfin=4 m=1}
+T {4 fins: matches Nsetbufp} 780 1050 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 1000 0 0 {name=l208 lab=reset}
+C {lab_pin.sym} 840 970 0 1 {name=l209 lab=resetb}
+C {lab_pin.sym} 840 1030 0 1 {name=l210 lab=vdd}
+C {lab_pin.sym} 840 1000 0 1 {name=l211 lab=vdd}
+C {nfet.sym} 1080 1000 0 0 {name=Nresetbufn model=nmos_lvt l=20n nfin=12 m=1}
+T {12 fins: matches Nsetbufn} 1040 1050 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1060 1000 0 0 {name=l212 lab=reset}
+C {lab_pin.sym} 1100 970 0 1 {name=l213 lab=resetb}
+C {lab_pin.sym} 1100 1030 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 1100 1000 0 1 {name=l215 lab=vss}
+C {wire.sym} 1340 1000 0 0 {name=CW15 um=0}
+C {lab_pin.sym} 1340 970 0 0 {name=l216 lab=setb}
+C {lab_pin.sym} 1340 1030 0 0 {name=l217 lab=vss}
+C {wire.sym} 1460 1000 0 0 {name=CW16 um=0}
+C {lab_pin.sym} 1460 970 0 0 {name=l218 lab=resetb}
+C {lab_pin.sym} 1460 1030 0 0 {name=l219 lab=vss}

@@ -27,51 +27,51 @@ C {ipin.sym} -400 760 0 0 {name=p20 lab=tap2_0}
 C {ipin.sym} -400 800 0 0 {name=p21 lab=nb}
 C {iopin.sym} -400 840 0 0 {name=p22 lab=vdd}
 C {iopin.sym} -400 880 0 0 {name=p23 lab=vss}
-T {main pair: split tail sources joined by R3 set unity gain, each tail stays above VDS 0.18 V over the input swing} 0 -150 0 0 0.15 0.15 {}
+T {main pair: split tail sources joined by R3 set unity gain and stay in saturation over the input swing} 0 -150 0 0 0.15 0.15 {}
 C {res.sym} 0 0 0 0 {name=R1 value=137 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=outp}
-T {137 ohm: I*R 337 mV at 2.46 mA, tap LSB 1.25 mV} 40 10 0 0 0.15 0.15 {}
+T {137 ohm: 268 mV of main-pair I*R at 1.96 mA, tap 1 LSB 1.25 mV} 40 10 0 0 0.15 0.15 {}
 C {res.sym} 300 0 0 0 {name=R2 value=137 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=outn}
 T {137 ohm: matches R1} 340 10 0 0 0.15 0.15 {}
-C {nfet.sym} 0 200 0 0 {name=N1 model=nmos_lvt l=20n nfin=192 m=1}
+C {nfet.sym} 0 200 0 0 {name=N1 model=nmos_lvt l=20n nfin=224 m=1}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=sp}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {192 fins: gm 10 mS at 0.66 mA, VGS 0.31 V} 50 210 0 0 0.15 0.15 {}
-C {nfet.sym} 300 200 0 0 {name=N2 model=nmos_lvt l=20n nfin=192 m=1}
+T {224 fins: low VGS at 0.98 mA, so the tails stay in saturation with passives at 0.8} 50 210 0 0 0.15 0.15 {}
+C {nfet.sym} 300 200 0 0 {name=N2 model=nmos_lvt l=20n nfin=224 m=1}
 C {lab_pin.sym} 320 170 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} 280 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 320 230 0 1 {name=l11 lab=sn}
 C {lab_pin.sym} 320 200 0 1 {name=l12 lab=vss}
-T {192 fins: matches N1} 350 210 0 0 0.15 0.15 {}
-C {res.sym} 150 300 0 0 {name=R3 value=80 m=1}
+T {224 fins: matches N1} 350 210 0 0 0.15 0.15 {}
+C {res.sym} 150 300 0 0 {name=R3 value=130 m=1}
 C {lab_pin.sym} 150 270 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 150 330 0 0 {name=l14 lab=sn}
-T {80 ohm: degenerates gm 10 mS to unity gain} 190 310 0 0 0.15 0.15 {}
-C {nfet.sym} 0 400 0 0 {name=N3 model=nmos_lvt l=20n nfin=136 m=1}
+T {130 ohm: degenerates the main pair to unity gain and a 1 dB point near 500 mVppd} 190 310 0 0 0.15 0.15 {}
+C {nfet.sym} 0 400 0 0 {name=N3 model=nmos_lvt l=20n nfin=216 m=1}
 C {lab_pin.sym} 20 370 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} -20 400 0 0 {name=l16 lab=nb}
 C {lab_pin.sym} 20 430 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 20 400 0 1 {name=l18 lab=vss}
-T {136 fins: 0.66 mA from nb at VDS 0.19 V} 50 410 0 0 0.15 0.15 {}
-C {nfet.sym} 300 400 0 0 {name=N4 model=nmos_lvt l=20n nfin=136 m=1}
+T {216 fins: 0.98 mA from nb, in saturation up to 450 mVppd at every corner} 50 410 0 0 0.15 0.15 {}
+C {nfet.sym} 300 400 0 0 {name=N4 model=nmos_lvt l=20n nfin=216 m=1}
 C {lab_pin.sym} 320 370 0 1 {name=l19 lab=sn}
 C {lab_pin.sym} 280 400 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} 320 430 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l22 lab=vss}
-T {136 fins: matches N3} 350 410 0 0 0.15 0.15 {}
+T {216 fins: matches N3} 350 410 0 0 0.15 0.15 {}
 C {nfet.sym} 600 200 0 0 {name=N5 model=nmos_lvt l=20n nfin=48 m=1}
-C {lab_pin.sym} 620 170 0 1 {name=l23 lab=outp}
+C {lab_pin.sym} 620 170 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 620 230 0 1 {name=l25 lab=dump}
 C {lab_pin.sym} 620 200 0 1 {name=l26 lab=vss}
-T {48 fins: up to 1.1 mA of cleared tap current, split evenly} 650 210 0 0 0.15 0.15 {}
+T {48 fins: returns cleared tap current to vdd, so idle DAC current spends none of the load I*R} 650 210 0 0 0.15 0.15 {}
 C {nfet.sym} 900 200 0 0 {name=N6 model=nmos_lvt l=20n nfin=48 m=1}
-C {lab_pin.sym} 920 170 0 1 {name=l27 lab=outn}
+C {lab_pin.sym} 920 170 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 880 200 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 920 230 0 1 {name=l29 lab=dump}
 C {lab_pin.sym} 920 200 0 1 {name=l30 lab=vss}
@@ -307,13 +307,13 @@ C {lab_pin.sym} 2400 2480 0 0 {name=l182 lab=vss}
 C {wire.sym} 2300 -100 0 0 {name=CW13 um=2}
 C {lab_pin.sym} 2300 -130 0 0 {name=l183 lab=tap1s}
 C {lab_pin.sym} 2300 -70 0 0 {name=l184 lab=vss}
-C {nfet.sym} 2800 0 0 0 {name=N39 model=nmos_lvt l=20n nfin=64 m=1}
+C {nfet.sym} 2800 0 0 0 {name=N39 model=nmos_lvt l=20n nfin=32 m=1}
 C {lab_pin.sym} 2820 -30 0 1 {name=l185 lab=outp}
 C {lab_pin.sym} 2780 0 0 0 {name=l186 lab=d2p}
 C {lab_pin.sym} 2820 30 0 1 {name=l187 lab=tap2s}
 C {lab_pin.sym} 2820 0 0 1 {name=l188 lab=vss}
-T {64 fins: VGS 0.40 V at 0.55 mA holds tap source near 0.3 V} 2850 10 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 0 0 0 {name=N40 model=nmos_lvt l=20n nfin=64 m=1}
+T {32 fins: half the tap 1 current at the same VGS, so the tap source stays near 0.3 V} 2850 10 0 0 0.15 0.15 {}
+C {nfet.sym} 3100 0 0 0 {name=N40 model=nmos_lvt l=20n nfin=32 m=1}
 C {lab_pin.sym} 3120 -30 0 1 {name=l189 lab=outn}
 C {lab_pin.sym} 3080 0 0 0 {name=l190 lab=d2n}
 C {lab_pin.sym} 3120 30 0 1 {name=l191 lab=tap2s}
@@ -324,19 +324,19 @@ C {lab_pin.sym} 2820 170 0 1 {name=l193 lab=tap2s}
 C {lab_pin.sym} 2780 200 0 0 {name=l194 lab=tap2_0}
 C {lab_pin.sym} 2820 230 0 1 {name=l195 lab=tap2_cell0}
 C {lab_pin.sym} 2820 200 0 1 {name=l196 lab=vss}
-T {1 fin: code switch, half the tail width} 2850 210 0 0 0.15 0.15 {}
+T {1 fin: code switch, as wide as its tail} 2850 210 0 0 0.15 0.15 {}
 C {nfet.sym} 3100 200 0 0 {name=N42 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 3120 170 0 1 {name=l197 lab=dump}
 C {lab_pin.sym} 3080 200 0 0 {name=l198 lab=tap2_0_n}
 C {lab_pin.sym} 3120 230 0 1 {name=l199 lab=tap2_cell0}
 C {lab_pin.sym} 3120 200 0 1 {name=l200 lab=vss}
 T {1 fin: matches the other switch} 3150 210 0 0 0.15 0.15 {}
-C {nfet.sym} 2950 350 0 0 {name=N43 model=nmos_lvt l=20n nfin=2 m=1}
+C {nfet.sym} 2950 350 0 0 {name=N43 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 2970 320 0 1 {name=l201 lab=tap2_cell0}
 C {lab_pin.sym} 2930 350 0 0 {name=l202 lab=nb}
 C {lab_pin.sym} 2970 380 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 2970 350 0 1 {name=l204 lab=vss}
-T {2 fins: 1 LSB of 1.25 mV from nb} 3000 360 0 0 0.15 0.15 {}
+T {1 fin: 1 LSB of 0.62 mV from nb} 3000 360 0 0 0.15 0.15 {}
 C {pfet.sym} 3500 200 0 0 {name=N44 model=pmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 3520 170 0 1 {name=l205 lab=tap2_0_n}
 C {lab_pin.sym} 3480 200 0 0 {name=l206 lab=tap2_0}
@@ -355,24 +355,24 @@ C {lab_pin.sym} 3800 230 0 0 {name=l214 lab=vss}
 C {wire.sym} 3900 200 0 0 {name=CW15 um=0}
 C {lab_pin.sym} 3900 170 0 0 {name=l215 lab=tap2_0_n}
 C {lab_pin.sym} 3900 230 0 0 {name=l216 lab=vss}
-C {nfet.sym} 2800 650 0 0 {name=N46 model=nmos_lvt l=20n nfin=2 m=1}
+C {nfet.sym} 2800 650 0 0 {name=N46 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 2820 620 0 1 {name=l217 lab=tap2s}
 C {lab_pin.sym} 2780 650 0 0 {name=l218 lab=tap2_1}
 C {lab_pin.sym} 2820 680 0 1 {name=l219 lab=tap2_cell1}
 C {lab_pin.sym} 2820 650 0 1 {name=l220 lab=vss}
-T {2 fins: code switch, half the tail width} 2850 660 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 650 0 0 {name=N47 model=nmos_lvt l=20n nfin=2 m=1}
+T {1 fin: code switch, half the tail width} 2850 660 0 0 0.15 0.15 {}
+C {nfet.sym} 3100 650 0 0 {name=N47 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 3120 620 0 1 {name=l221 lab=dump}
 C {lab_pin.sym} 3080 650 0 0 {name=l222 lab=tap2_1_n}
 C {lab_pin.sym} 3120 680 0 1 {name=l223 lab=tap2_cell1}
 C {lab_pin.sym} 3120 650 0 1 {name=l224 lab=vss}
-T {2 fins: matches the other switch} 3150 660 0 0 0.15 0.15 {}
-C {nfet.sym} 2950 800 0 0 {name=N48 model=nmos_lvt l=20n nfin=4 m=1}
+T {1 fin: matches the other switch} 3150 660 0 0 0.15 0.15 {}
+C {nfet.sym} 2950 800 0 0 {name=N48 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 2970 770 0 1 {name=l225 lab=tap2_cell1}
 C {lab_pin.sym} 2930 800 0 0 {name=l226 lab=nb}
 C {lab_pin.sym} 2970 830 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 2970 800 0 1 {name=l228 lab=vss}
-T {4 fins: 2 LSB of 1.25 mV from nb} 3000 810 0 0 0.15 0.15 {}
+T {2 fins: 2 LSB of 0.62 mV from nb} 3000 810 0 0 0.15 0.15 {}
 C {pfet.sym} 3500 650 0 0 {name=N49 model=pmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 3520 620 0 1 {name=l229 lab=tap2_1_n}
 C {lab_pin.sym} 3480 650 0 0 {name=l230 lab=tap2_1}
@@ -391,24 +391,24 @@ C {lab_pin.sym} 3800 680 0 0 {name=l238 lab=vss}
 C {wire.sym} 3900 650 0 0 {name=CW17 um=0}
 C {lab_pin.sym} 3900 620 0 0 {name=l239 lab=tap2_1_n}
 C {lab_pin.sym} 3900 680 0 0 {name=l240 lab=vss}
-C {nfet.sym} 2800 1100 0 0 {name=N51 model=nmos_lvt l=20n nfin=4 m=1}
+C {nfet.sym} 2800 1100 0 0 {name=N51 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 2820 1070 0 1 {name=l241 lab=tap2s}
 C {lab_pin.sym} 2780 1100 0 0 {name=l242 lab=tap2_2}
 C {lab_pin.sym} 2820 1130 0 1 {name=l243 lab=tap2_cell2}
 C {lab_pin.sym} 2820 1100 0 1 {name=l244 lab=vss}
-T {4 fins: code switch, half the tail width} 2850 1110 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 1100 0 0 {name=N52 model=nmos_lvt l=20n nfin=4 m=1}
+T {2 fins: code switch, half the tail width} 2850 1110 0 0 0.15 0.15 {}
+C {nfet.sym} 3100 1100 0 0 {name=N52 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 3120 1070 0 1 {name=l245 lab=dump}
 C {lab_pin.sym} 3080 1100 0 0 {name=l246 lab=tap2_2_n}
 C {lab_pin.sym} 3120 1130 0 1 {name=l247 lab=tap2_cell2}
 C {lab_pin.sym} 3120 1100 0 1 {name=l248 lab=vss}
-T {4 fins: matches the other switch} 3150 1110 0 0 0.15 0.15 {}
-C {nfet.sym} 2950 1250 0 0 {name=N53 model=nmos_lvt l=20n nfin=8 m=1}
+T {2 fins: matches the other switch} 3150 1110 0 0 0.15 0.15 {}
+C {nfet.sym} 2950 1250 0 0 {name=N53 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 2970 1220 0 1 {name=l249 lab=tap2_cell2}
 C {lab_pin.sym} 2930 1250 0 0 {name=l250 lab=nb}
 C {lab_pin.sym} 2970 1280 0 1 {name=l251 lab=vss}
 C {lab_pin.sym} 2970 1250 0 1 {name=l252 lab=vss}
-T {8 fins: 4 LSB of 1.25 mV from nb} 3000 1260 0 0 0.15 0.15 {}
+T {4 fins: 4 LSB of 0.62 mV from nb} 3000 1260 0 0 0.15 0.15 {}
 C {pfet.sym} 3500 1100 0 0 {name=N54 model=pmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 3520 1070 0 1 {name=l253 lab=tap2_2_n}
 C {lab_pin.sym} 3480 1100 0 0 {name=l254 lab=tap2_2}
@@ -427,24 +427,24 @@ C {lab_pin.sym} 3800 1130 0 0 {name=l262 lab=vss}
 C {wire.sym} 3900 1100 0 0 {name=CW19 um=0}
 C {lab_pin.sym} 3900 1070 0 0 {name=l263 lab=tap2_2_n}
 C {lab_pin.sym} 3900 1130 0 0 {name=l264 lab=vss}
-C {nfet.sym} 2800 1550 0 0 {name=N56 model=nmos_lvt l=20n nfin=8 m=1}
+C {nfet.sym} 2800 1550 0 0 {name=N56 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 2820 1520 0 1 {name=l265 lab=tap2s}
 C {lab_pin.sym} 2780 1550 0 0 {name=l266 lab=tap2_3}
 C {lab_pin.sym} 2820 1580 0 1 {name=l267 lab=tap2_cell3}
 C {lab_pin.sym} 2820 1550 0 1 {name=l268 lab=vss}
-T {8 fins: code switch, half the tail width} 2850 1560 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 1550 0 0 {name=N57 model=nmos_lvt l=20n nfin=8 m=1}
+T {4 fins: code switch, half the tail width} 2850 1560 0 0 0.15 0.15 {}
+C {nfet.sym} 3100 1550 0 0 {name=N57 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 3120 1520 0 1 {name=l269 lab=dump}
 C {lab_pin.sym} 3080 1550 0 0 {name=l270 lab=tap2_3_n}
 C {lab_pin.sym} 3120 1580 0 1 {name=l271 lab=tap2_cell3}
 C {lab_pin.sym} 3120 1550 0 1 {name=l272 lab=vss}
-T {8 fins: matches the other switch} 3150 1560 0 0 0.15 0.15 {}
-C {nfet.sym} 2950 1700 0 0 {name=N58 model=nmos_lvt l=20n nfin=16 m=1}
+T {4 fins: matches the other switch} 3150 1560 0 0 0.15 0.15 {}
+C {nfet.sym} 2950 1700 0 0 {name=N58 model=nmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 2970 1670 0 1 {name=l273 lab=tap2_cell3}
 C {lab_pin.sym} 2930 1700 0 0 {name=l274 lab=nb}
 C {lab_pin.sym} 2970 1730 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 2970 1700 0 1 {name=l276 lab=vss}
-T {16 fins: 8 LSB of 1.25 mV from nb} 3000 1710 0 0 0.15 0.15 {}
+T {8 fins: 8 LSB of 0.62 mV from nb} 3000 1710 0 0 0.15 0.15 {}
 C {pfet.sym} 3500 1550 0 0 {name=N59 model=pmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 3520 1520 0 1 {name=l277 lab=tap2_3_n}
 C {lab_pin.sym} 3480 1550 0 0 {name=l278 lab=tap2_3}
@@ -463,24 +463,24 @@ C {lab_pin.sym} 3800 1580 0 0 {name=l286 lab=vss}
 C {wire.sym} 3900 1550 0 0 {name=CW21 um=0}
 C {lab_pin.sym} 3900 1520 0 0 {name=l287 lab=tap2_3_n}
 C {lab_pin.sym} 3900 1580 0 0 {name=l288 lab=vss}
-C {nfet.sym} 2800 2000 0 0 {name=N61 model=nmos_lvt l=20n nfin=16 m=1}
+C {nfet.sym} 2800 2000 0 0 {name=N61 model=nmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 2820 1970 0 1 {name=l289 lab=tap2s}
 C {lab_pin.sym} 2780 2000 0 0 {name=l290 lab=tap2_4}
 C {lab_pin.sym} 2820 2030 0 1 {name=l291 lab=tap2_cell4}
 C {lab_pin.sym} 2820 2000 0 1 {name=l292 lab=vss}
-T {16 fins: code switch, half the tail width} 2850 2010 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 2000 0 0 {name=N62 model=nmos_lvt l=20n nfin=16 m=1}
+T {8 fins: code switch, half the tail width} 2850 2010 0 0 0.15 0.15 {}
+C {nfet.sym} 3100 2000 0 0 {name=N62 model=nmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 3120 1970 0 1 {name=l293 lab=dump}
 C {lab_pin.sym} 3080 2000 0 0 {name=l294 lab=tap2_4_n}
 C {lab_pin.sym} 3120 2030 0 1 {name=l295 lab=tap2_cell4}
 C {lab_pin.sym} 3120 2000 0 1 {name=l296 lab=vss}
-T {16 fins: matches the other switch} 3150 2010 0 0 0.15 0.15 {}
-C {nfet.sym} 2950 2150 0 0 {name=N63 model=nmos_lvt l=20n nfin=32 m=1}
+T {8 fins: matches the other switch} 3150 2010 0 0 0.15 0.15 {}
+C {nfet.sym} 2950 2150 0 0 {name=N63 model=nmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 2970 2120 0 1 {name=l297 lab=tap2_cell4}
 C {lab_pin.sym} 2930 2150 0 0 {name=l298 lab=nb}
 C {lab_pin.sym} 2970 2180 0 1 {name=l299 lab=vss}
 C {lab_pin.sym} 2970 2150 0 1 {name=l300 lab=vss}
-T {32 fins: 16 LSB of 1.25 mV from nb} 3000 2160 0 0 0.15 0.15 {}
+T {16 fins: 16 LSB of 0.62 mV from nb} 3000 2160 0 0 0.15 0.15 {}
 C {pfet.sym} 3500 2000 0 0 {name=N64 model=pmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 3520 1970 0 1 {name=l301 lab=tap2_4_n}
 C {lab_pin.sym} 3480 2000 0 0 {name=l302 lab=tap2_4}
@@ -499,24 +499,24 @@ C {lab_pin.sym} 3800 2030 0 0 {name=l310 lab=vss}
 C {wire.sym} 3900 2000 0 0 {name=CW23 um=0}
 C {lab_pin.sym} 3900 1970 0 0 {name=l311 lab=tap2_4_n}
 C {lab_pin.sym} 3900 2030 0 0 {name=l312 lab=vss}
-C {nfet.sym} 2800 2450 0 0 {name=N66 model=nmos_lvt l=20n nfin=32 m=1}
+C {nfet.sym} 2800 2450 0 0 {name=N66 model=nmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 2820 2420 0 1 {name=l313 lab=tap2s}
 C {lab_pin.sym} 2780 2450 0 0 {name=l314 lab=tap2_5}
 C {lab_pin.sym} 2820 2480 0 1 {name=l315 lab=tap2_cell5}
 C {lab_pin.sym} 2820 2450 0 1 {name=l316 lab=vss}
-T {32 fins: code switch, half the tail width} 2850 2460 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 2450 0 0 {name=N67 model=nmos_lvt l=20n nfin=32 m=1}
+T {16 fins: code switch, half the tail width} 2850 2460 0 0 0.15 0.15 {}
+C {nfet.sym} 3100 2450 0 0 {name=N67 model=nmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 3120 2420 0 1 {name=l317 lab=dump}
 C {lab_pin.sym} 3080 2450 0 0 {name=l318 lab=tap2_5_n}
 C {lab_pin.sym} 3120 2480 0 1 {name=l319 lab=tap2_cell5}
 C {lab_pin.sym} 3120 2450 0 1 {name=l320 lab=vss}
-T {32 fins: matches the other switch} 3150 2460 0 0 0.15 0.15 {}
-C {nfet.sym} 2950 2600 0 0 {name=N68 model=nmos_lvt l=20n nfin=64 m=1}
+T {16 fins: matches the other switch} 3150 2460 0 0 0.15 0.15 {}
+C {nfet.sym} 2950 2600 0 0 {name=N68 model=nmos_lvt l=20n nfin=32 m=1}
 C {lab_pin.sym} 2970 2570 0 1 {name=l321 lab=tap2_cell5}
 C {lab_pin.sym} 2930 2600 0 0 {name=l322 lab=nb}
 C {lab_pin.sym} 2970 2630 0 1 {name=l323 lab=vss}
 C {lab_pin.sym} 2970 2600 0 1 {name=l324 lab=vss}
-T {64 fins: 32 LSB of 1.25 mV from nb} 3000 2610 0 0 0.15 0.15 {}
+T {32 fins: 32 LSB of 0.62 mV from nb} 3000 2610 0 0 0.15 0.15 {}
 C {pfet.sym} 3500 2450 0 0 {name=N69 model=pmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 3520 2420 0 1 {name=l325 lab=tap2_5_n}
 C {lab_pin.sym} 3480 2450 0 0 {name=l326 lab=tap2_5}

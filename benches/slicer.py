@@ -1,0 +1,634 @@
+import argparse
+import math
+import os
+import re
+import selectors
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kalvex import corners, measure, ngspice  # noqa: E402
+
+SEEDS = tuple(range(1, 21))
+SIGMA_ONE_FIN = 15e-3
+TRIM_LIMIT = 31
+SESSIONS = 2
+
+# one clock edge from the operating point; the split of the latch nodes is read
+# early, while it is still nearly linear in the input, and late, when its sign
+# is the decision
+CLOCK_START = 10e-12
+CLOCK_EDGE = 15e-12
+EARLY = 40e-12
+LATE = 75e-12
+STEP = 2e-12
+
+TOLERANCE = 40e-6
+NEAR = 0.1e-3
+RANGE = 0.25
+EVALUATIONS = 40
+
+
+class Session:
+    """One ngspice process in pipe mode, kept for every run of one deck."""
+
+    def __init__(self, deck, folder, timeout=600):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        ngspice.spiceinit(self.folder)
+        (self.folder / "run.sp").write_text(deck)
+        self.timeout = timeout
+        self.count = 0
+        self.pending = ""
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.selector = selectors.DefaultSelector()
+        self.selector.register(self.process.stdout, selectors.EVENT_READ)
+        self.send([])
+
+    def send(self, lines):
+        self.count += 1
+        marker = f"finished_{self.count}"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise ngspice.SimulationError(f"ngspice has ended, see {self.folder / 'run.log'}") from None
+        deadline = time.monotonic() + self.timeout
+        while not self.answered(marker):
+            if not self.selector.select(max(0.0, deadline - time.monotonic())):
+                raise ngspice.SimulationError(f"ngspice gave no answer in {self.timeout} s")
+            chunk = os.read(self.process.stdout.fileno(), 65536)
+            if not chunk:
+                raise ngspice.SimulationError(f"ngspice has ended, see {self.folder / 'run.log'}")
+            text = chunk.decode(errors="replace")
+            self.log.write(text)
+            self.pending += text
+        lines = self.pending.splitlines(keepends=True)
+        index = [line.strip() for line in lines].index(marker)
+        output = lines[:index]
+        self.pending = "".join(lines[index + 1:])
+        text = "".join(output)
+        for word in ("Timestep too small", "aborted", "Error", "error:"):
+            if word in text:
+                self.log.flush()
+                raise ngspice.SimulationError(f"ngspice reported '{word}', see {self.folder / 'run.log'}")
+        return text
+
+    def answered(self, marker):
+        lines = self.pending.splitlines(keepends=True)
+        return any(line.strip() == marker for line in lines if line.endswith("\n"))
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def values(text, names):
+    """Figures printed as `name = number` by meas, print or echo."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise measure.MeasurementError(f"'{line.strip()}' holds no number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasurementError(f"no figure printed for {', '.join(missing)}")
+    for name, value in found.items():
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"{name} is not finite")
+    return found
+
+
+def statements(netlist, cell):
+    """Lines of one subcircuit, continuation lines joined."""
+    lines = []
+    inside = False
+    for raw in netlist.splitlines():
+        line = raw.rstrip()
+        head = line.lower().split()
+        if not inside:
+            if len(head) >= 2 and head[0] == ".subckt" and head[1] == cell:
+                inside = True
+                lines.append(line)
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif head and head[0].startswith(".ends"):
+            lines.append(line)
+            return lines
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    raise measure.MeasurementError(f"netlist holds no complete subcircuit {cell}")
+
+
+def devices(lines):
+    """Name and total fin count of every transistor of a subcircuit."""
+    found = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if words[0][0].upper() not in "MN":
+            continue
+        fins = re.search(r"\bnfin=([0-9.]+)", line, re.IGNORECASE)
+        multiplier = re.search(r"\bm=([0-9.]+)", line, re.IGNORECASE)
+        if not fins:
+            raise measure.MeasurementError(f"device {words[0]} has no nfin")
+        count = float(fins.group(1)) * (float(multiplier.group(1)) if multiplier else 1.0)
+        if count <= 0:
+            raise measure.MeasurementError(f"device {words[0]} has {count} fins")
+        found.append((words[0], count))
+    if not found:
+        raise measure.MeasurementError(f"subcircuit {lines[0].split()[1]} holds no transistor")
+    return found
+
+
+def shifts(fins, seed):
+    """Threshold shifts of one sample, 15 mV for one fin over the root of the fin count."""
+    generator = np.random.Generator(np.random.PCG64(seed))
+    return generator.standard_normal(len(fins)) * SIGMA_ONE_FIN / np.sqrt(np.asarray(fins, dtype=float))
+
+
+def mismatched(lines, name, draws):
+    """A renamed copy of a subcircuit with one delvtrand on every transistor."""
+    count = sum(1 for line in lines[1:-1] if line.split()[0][0].upper() in "MN")
+    if count != len(draws):
+        raise measure.MeasurementError(f"{len(draws)} draws for {count} devices")
+    words = lines[0].split()
+    text = [" ".join([words[0], name] + words[2:])]
+    index = 0
+    for line in lines[1:-1]:
+        if line.split()[0][0].upper() in "MN":
+            line = f"{line} delvtrand={draws[index]:.6e}"
+            index += 1
+        text.append(line)
+    text.append(f".ends {name}")
+    return "\n".join(text) + "\n"
+
+
+def library(corner):
+    """Header and cells from signoff, or the hand-run equivalents."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if header and netlist:
+        text = f".include {header}\n.include {netlist}\n.param wirescale=1\n"
+        cells = Path(netlist).read_text()
+    else:
+        text = corners.header(corner)
+        cells = ""
+        for cell in ("strongarm", "slicer_ref", "rx_bias", "summer"):
+            path = ROOT / "build" / "xschem" / f"{cell}.spice"
+            text += f".include {path}\n"
+            cells += path.read_text()
+    return text, cells
+
+
+def source(library_text, folder):
+    """Common mode and differential output resistance of the summer, taps cleared."""
+    zeros = " ".join(["0"] * 12)
+    deck = (
+        "summer output\n" + library_text
+        + "vdd vdd 0 {vdd}\nvbg vbg_source 0 0.4\nrbg vbg_source vbg 1k\nvcm cm 0 0.5\n"
+        + "xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd 0 rx_bias\n"
+        + f"xsum cm cm yp yn vdd 0 vdd 0 {zeros} nb_sum vdd 0 summer\n"
+        + "itest yn yp dc 0\n"
+        + ".control\nop\nlet common = (v(yp) + v(yn)) / 2\nprint common\n"
+        + "tf v(yp,yn) itest\nlet resistance = transfer_function\nprint resistance\n.endc\n.end\n"
+    )
+    log = ngspice.run(deck, folder)
+    found = values(log, ("common", "resistance"))
+    if not 0.2 < found["common"] < 0.7 or not 50 < found["resistance"] < 2000:
+        raise measure.MeasurementError(
+            f"summer output at {found['common']:.3f} V and {found['resistance']:.0f} ohm is not credible")
+    return found["common"], found["resistance"] / 2
+
+
+def device(name, drain, gate, source, bulk, model, fins):
+    junction = f"{fins} * 1.458e-15"
+    perimeter = f"{fins} * 54e-9 + 108e-9"
+    return (f"{name} {drain} {gate} {source} {bulk} {model} l=20n nfin={fins}"
+            f" asej='{junction}' adej='{junction}' psej='{perimeter}' pdej='{perimeter}'\n")
+
+
+def deck(title, library_text, strongarm, slicer_ref, common, resistance, data=True):
+    """One slicer fed like the summer output and loaded like the data or error slicer of the lane."""
+    refs = " ".join([f"trim{bit}" for bit in range(5, -1, -1)] + [f"thr{bit}" for bit in range(5, -1, -1)])
+    lines = [f"{title}\n", library_text, ".option noopiter noinit reltol=1e-5\n"]
+    lines.append("vdd vdd 0 {vdd}\nvbg vbg_source 0 0.4\nrbg vbg_source vbg 1k\n")
+    lines.append("xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd 0 rx_bias\n")
+    lines.append(f"xref {refs} thr_neg refp refn nb_ref vdd 0 {slicer_ref}\n")
+    lines.append(f"xslicer inp inn refp refn ck qp qn vdd 0 {strongarm}\n")
+
+    # codes, altered between runs
+    for bit in range(6):
+        lines.append(f"vtrim{bit} trim{bit} 0 dc 0\nvthr{bit} thr{bit} 0 dc 0\n")
+    lines.append("vthr_neg thr_neg 0 dc 0\n")
+
+    # summer output and its route
+    lines.append(f"vcm cm 0 dc {common:.6f}\n")
+    lines.append("vinp sourcep cm dc 0\nvinn sourcen cm dc 0\n")
+    lines.append(f"rinp sourcep inp {resistance:.3f}\nrinn sourcen inn {resistance:.3f}\n")
+    lines.append("cinp inp 0 '6f*cscale*wirescale'\ncinn inn 0 '6f*cscale*wirescale'\n")
+
+    # clock through 100 ohm with 15 ps edges
+    lines.append(f"vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_START:.3e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} 65p 160p)\n")
+    lines.append("rclock clock_source ck 100\n")
+
+    # data slicer: 60 um of route, both summers' 64-fin tap-pair gates and a demux flop on qp
+    # error slicer: 30 um of route and a demux flop on qp
+    if data:
+        lines.append("cqp qp 0 '12f*cscale*wirescale'\ncqn qn 0 '12f*cscale*wirescale'\n")
+        for tap in ("ntap1", "ntap2"):
+            lines.append(device(f"{tap}p", "tapd", "qp", "taps", "0", "nmos_lvt", 64))
+            lines.append(device(f"{tap}n", "tapd", "qn", "taps", "0", "nmos_lvt", 64))
+        lines.append("rtapd vdd tapd '137*rscale'\nrtaps taps 0 '400*rscale'\n")
+    else:
+        lines.append("cqp qp 0 '6f*cscale*wirescale'\ncqn qn 0 '6f*cscale*wirescale'\n")
+    lines.append(device("nflopp", "flop", "qp", "vdd", "vdd", "pmos_lvt", 2))
+    lines.append(device("nflopn", "flop", "qp", "0", "0", "nmos_lvt", 2))
+
+    # the output latch holds its last bit through the clock's low phase, but
+    # from the operating point it would start balanced and resolve at random
+    # during the decision, which moved the decision point by millivolts
+    lines.append(".param previous=0\n.ic v(qp)={previous*vdd} v(qn)={(1-previous)*vdd}\n")
+    lines.append(".end\n")
+    return "".join(lines)
+
+
+class Slicer:
+    """Decisions of one slicer deck, with the input differential and codes altered."""
+
+    def __init__(self, session, vdd):
+        self.session = session
+        self.vdd = vdd
+        self.evaluations = 0
+        self.trace = open(session.folder / "decisions.txt", "w")
+        self.trace.write("trim threshold input_mV early_V late_V\n")
+        self.trim = self.threshold = 0
+        self.state = 0
+        self.retries = 0
+
+    def previous(self, bit):
+        """Output latch state left by the previous decision; the codes are set again after the reset."""
+        if bit != self.state:
+            self.session.send([f"alterparam previous={bit}", "reset"])
+            self.state = bit
+            self.codes(self.trim, self.threshold)
+
+    def codes(self, trim_code=None, threshold_code=None):
+        lines = []
+        if trim_code is not None:
+            if abs(trim_code) > TRIM_LIMIT:
+                raise ValueError(f"trim {trim_code} is beyond {TRIM_LIMIT} steps")
+            for bit in range(5):
+                lines.append(f"alter vtrim{bit} dc = {self.vdd if (abs(trim_code) >> bit) & 1 else 0}")
+            lines.append(f"alter vtrim5 dc = {self.vdd if trim_code < 0 else 0}")
+            self.trim = trim_code
+        if threshold_code is not None:
+            if abs(threshold_code) > 63:
+                raise ValueError(f"threshold {threshold_code} is beyond 63 steps")
+            for bit in range(6):
+                lines.append(f"alter vthr{bit} dc = {self.vdd if (abs(threshold_code) >> bit) & 1 else 0}")
+            lines.append(f"alter vthr_neg dc = {self.vdd if threshold_code < 0 else 0}")
+            self.threshold = threshold_code
+        self.session.send(lines)
+
+    def __call__(self, differential):
+        self.evaluations += 1
+
+        # gmin stepping fails now and then at ff on one exact input, so a
+        # failed run is repeated 1 uV either side, far inside the tolerance
+        for nudge in (0.0, 1e-6, -1e-6):
+            try:
+                return self.decide(differential + nudge)
+            except ngspice.SimulationError as error:
+                if "Timestep too small" not in str(error) or nudge < 0:
+                    raise
+                self.retries += 1
+
+    def decide(self, differential):
+        text = self.session.send([
+            f"alter vinp dc = {differential / 2:.9e}",
+            f"alter vinn dc = {-differential / 2:.9e}",
+            f"tran {STEP:.3e} {LATE + STEP:.4e}",
+            "let split = v(xslicer.outp) - v(xslicer.outn)",
+            f"meas tran early find split at={EARLY:.4e}",
+            f"meas tran late find split at={LATE:.4e}",
+            "destroy all",
+        ])
+        found = values(text, ("early", "late"))
+        self.trace.write(f"{self.trim} {self.threshold} {1e3 * differential:.6f} {found['early']:.6e} {found['late']:.6e}\n")
+        self.trace.flush()
+        return found["early"], found["late"]
+
+
+def flip(evaluate, guess=0.0, step=1e-3, tolerance=TOLERANCE, limit=RANGE, evaluations=EVALUATIONS, around=None):
+    """Input differential at which the decision turns from zero to one.
+
+    evaluate(v) gives the latch split early and late after the clock edge. The
+    sign of the late split is the decision, which must rise with v. A secant on
+    the early split, which stays nearly linear over tens of millivolts, finds
+    the flip to about 0.1 mV. Illinois regula falsi on the late split then
+    closes a bracket around it. Where the flip is already known to within
+    `around`, a bracket of that width is tried first.
+    """
+    state = {"runs": 0, "below": None, "above": None}
+
+    def probe(value):
+        if abs(value) > limit:
+            raise measure.MeasurementError(f"no decision flip within {1e3 * limit:.0f} mV")
+        if state["runs"] >= evaluations:
+            raise measure.MeasurementError(f"no flip to {1e6 * tolerance:.0f} uV in {evaluations} runs")
+        state["runs"] += 1
+        early, late = evaluate(value)
+        if not (math.isfinite(early) and math.isfinite(late)):
+            raise measure.MeasurementError(f"split at {value:.6e} V is not finite")
+        point = (value, early, late)
+        if late > 0:
+            if state["above"] is None or value < state["above"][0]:
+                state["above"] = point
+        elif state["below"] is None or value > state["below"][0]:
+            state["below"] = point
+        below, above = state["below"], state["above"]
+        if below is not None and above is not None and above[0] <= below[0]:
+            raise measure.MeasurementError("the decision does not rise with the input")
+        return early, late
+
+    reach = 0.25e-3
+    if around is not None:
+        probe(guess - around)
+        probe(guess + around)
+        if state["below"] is not None and state["above"] is not None:
+            return illinois(probe, state, tolerance)
+
+    # secant on the early split
+    previous = guess
+    early_previous, late = probe(previous)
+    value = previous - math.copysign(step, early_previous)
+    early, late = probe(value)
+    last_width = math.inf
+    while True:
+        below, above = state["below"], state["above"]
+        if below is not None and above is not None:
+            # inside a bracket: regula falsi on the early split, halving it
+            # whenever the last step did not
+            width = above[0] - below[0]
+            if width <= 4 * reach:
+                break
+            slow = width > 0.5 * last_width
+            last_width = width
+            if below[1] < 0 < above[1] and not slow:
+                target = below[0] + width * (-below[1]) / (above[1] - below[1])
+            else:
+                target = below[0] + width / 2
+            target = min(max(target, below[0] + 0.05 * width), above[0] - 0.05 * width)
+        else:
+            slope = (early - early_previous) / (value - previous)
+            jump = 16 * max(step, abs(value - previous))
+            target = value - early / slope if slope > 0 else value - math.copysign(jump, early)
+            target = min(max(target, value - jump), value + jump)
+        if abs(target - value) <= 0.05e-3:
+            break
+        previous, early_previous = value, early
+        value = target
+        early, late = probe(value)
+
+    # bracket around the secant's answer
+    while True:
+        below, above = state["below"], state["above"]
+        if below is not None and above is not None and above[0] - below[0] <= 4 * reach:
+            break
+        if late > 0:
+            candidate = value - reach
+            if below is not None:
+                candidate = max(candidate, below[0])
+        else:
+            candidate = value + reach
+            if above is not None:
+                candidate = min(candidate, above[0])
+        reach *= 2
+        probe(candidate)
+
+    return illinois(probe, state, tolerance)
+
+
+def illinois(probe, state, tolerance):
+    """Regula falsi on the late split inside a bracket, halving the weight of an end kept twice."""
+    weight_below = weight_above = 1.0
+    last = None
+    while state["above"][0] - state["below"][0] > tolerance:
+        below, above = state["below"], state["above"]
+        low, high = below[2] * weight_below, above[2] * weight_above
+        value = below[0] + (above[0] - below[0]) * (-low) / (high - low)
+        margin = 0.01 * (above[0] - below[0])
+        value = min(max(value, below[0] + margin), above[0] - margin)
+        _, late = probe(value)
+        side = "above" if late > 0 else "below"
+        if side == last:
+            if side == "above":
+                weight_below *= 0.5
+            else:
+                weight_above *= 0.5
+        else:
+            weight_below = weight_above = 1.0
+        last = side
+
+    below, above = state["below"], state["above"]
+    return below[0] + (above[0] - below[0]) * (-below[2]) / (above[2] - below[2])
+
+
+def trim_search(decides_one, limit=TRIM_LIMIT):
+    """Bracketing codes of the flip at zero input, by binary search as the calibration does.
+
+    decides_one(code) is true when the slicer decides one at zero input, which
+    means its decision point lies below zero and a higher code is wanted.
+    Codes beyond the range come back as None.
+    """
+    low, high = -limit - 1, limit + 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if decides_one(middle):
+            low = middle
+        else:
+            high = middle
+    return (low if low >= -limit else None), (high if high <= limit else None)
+
+
+def nearest(flips, window):
+    """Code whose decision point lies nearest zero, the lower code on a tie.
+
+    Each code maps to its flip after a one. The flip after a zero lies the
+    window below it, and with zero input between the two the slicer
+    alternates, which the calibration reads as 50% ones, so the code whose
+    window is centred nearest zero is kept.
+    """
+    if not flips:
+        raise measure.MeasurementError("no residual to choose from")
+    return min(sorted(flips), key=lambda code: abs(flips[code] - window / 2))
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise measure.MeasurementError("no value to take the worst of")
+    return max(values, key=abs)
+
+
+def summary(samples):
+    """Figures of a mismatch run.
+
+    A sample's offset is the middle of its two decision points at trim zero.
+    Its residual is the decision point farther from zero at the chosen code.
+    """
+    if not samples:
+        raise measure.MeasurementError("no sample to summarize")
+    offsets = np.array([sum(sample["before"]) / 2 for sample in samples], dtype=float)
+    residuals = np.array([worst(sample["after"]) for sample in samples], dtype=float)
+    hysteresis = np.array([sample["before"][1] - sample["before"][0] for sample in samples], dtype=float)
+    if not all(np.all(np.isfinite(array)) for array in (offsets, residuals, hysteresis)):
+        raise measure.MeasurementError("a sample holds a figure that is not finite")
+    return {
+        "samples": len(samples),
+        "offset_before_trim_mv": 1e3 * float(np.max(np.abs(offsets))),
+        "offset_sigma_mv": 1e3 * float(np.std(offsets, ddof=1)) if len(samples) > 1 else 0.0,
+        "residual_offset_mv": 1e3 * float(np.max(np.abs(residuals))),
+        "out_of_range": int(sum(1 for sample in samples if sample["out_of_range"])),
+        "hysteresis_mv": 1e3 * float(worst(hysteresis)),
+    }
+
+
+def measure_sample(seed, base, cells, common, resistance, folder, vdd):
+    try:
+        return sample_figures(seed, base, cells, common, resistance, folder, vdd)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"seed {seed}: {error}") from None
+
+
+def decision_points(slicer, guess, spread):
+    """Flips after a zero and after a one, in the state order that saves a reset."""
+    points = {}
+    first = 1 if slicer.state == 1 else 0
+    slicer.previous(first)
+    points[first] = flip(slicer, guess=guess + (spread / 2 if first else -spread / 2))
+    slicer.previous(1 - first)
+    points[1 - first] = flip(slicer, guess=points[first] + (-spread if first else spread), around=NEAR)
+    return points[0], points[1]
+
+
+def sample_figures(seed, base, cells, common, resistance, folder, vdd):
+    strongarm = statements(cells, "strongarm")
+    slicer_ref = statements(cells, "slicer_ref")
+    names = devices(strongarm) + devices(slicer_ref)
+    draws = shifts([fins for _, fins in names], seed)
+    split = len(devices(strongarm))
+    text = base + mismatched(strongarm, "strongarm_sample", draws[:split])
+    text += mismatched(slicer_ref, "slicer_ref_sample", draws[split:])
+    with Session(deck(f"slicer seed {seed}", text, "strongarm_sample", "slicer_ref_sample", common, resistance),
+                 folder) as session:
+        slicer = Slicer(session, vdd)
+        before = decision_points(slicer, 0.0, 0.0)
+        spread = before[1] - before[0]
+
+        # search after a one, so a code counts as low only when the slicer never leaves one
+        slicer.previous(1)
+
+        def decides_one(code):
+            slicer.codes(trim_code=code)
+            return slicer(0.0)[1] > 0
+
+        low, high = trim_search(decides_one)
+        flips = {}
+        for code, guess in ((high, 0.5e-3), (low, -0.5e-3)):
+            if code is not None:
+                slicer.codes(trim_code=code)
+                flips[code] = flip(slicer, guess=guess + spread / 2)
+        chosen = nearest(flips, spread)
+        slicer.codes(trim_code=chosen)
+        slicer.previous(0)
+        after = (flip(slicer, guess=flips[chosen] - spread, around=NEAR), flips[chosen])
+        step = flips[high] - flips[low] if low is not None and high is not None else float("nan")
+        return {"seed": seed, "before": before, "code": chosen, "after": after,
+                "out_of_range": low is None or high is None, "step": step,
+                "evaluations": slicer.evaluations, "retries": slicer.retries, "devices": len(names)}
+
+
+def run(corner):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "slicer" / "bench" / corner))
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", corners.corners()[corner]["vdd"]))
+    base, cells = library(corner)
+    common, resistance = source(base, folder / "source")
+
+    with ThreadPoolExecutor(max_workers=SESSIONS) as pool:
+        jobs = [pool.submit(measure_sample, seed, base, cells, common, resistance, folder / f"seed{seed}", vdd)
+                for seed in SEEDS]
+        try:
+            samples = [job.result() for job in jobs]
+        except Exception:
+            for job in jobs:
+                job.cancel()
+            raise
+
+    figures = summary(samples)
+    steps = [sample["step"] for sample in samples if math.isfinite(sample["step"])]
+    print(f"summer output {1e3 * common:.1f} mV common mode, {resistance:.1f} ohm a side")
+    print(f"{samples[0]['devices']} devices drawn a sample, {SIGMA_ONE_FIN * 1e3:.0f} mV for one fin")
+    print("seed  offset_mV  window_mV  code  after_zero_mV  after_one_mV  runs")
+    for sample in samples:
+        flag = "  out of range" if sample["out_of_range"] else ""
+        before, after = sample["before"], sample["after"]
+        print(f"{sample['seed']:4d}  {1e3 * sum(before) / 2:9.3f}  {1e3 * (before[1] - before[0]):9.3f}"
+              f"  {sample['code']:4d}  {1e3 * after[0]:13.3f}  {1e3 * after[1]:12.3f}"
+              f"  {sample['evaluations']:4d}{flag}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    if steps:
+        print(f"trim_step_mean_mv = {1e3 * float(np.mean(steps)):.4f}")
+        print(f"trim_step_min_mv = {1e3 * float(np.min(steps)):.4f}")
+        print(f"trim_step_max_mv = {1e3 * float(np.max(steps)):.4f}")
+    print(f"summer_common_mode_mv = {1e3 * common:.2f}")
+    print(f"decisions = {sum(sample['evaluations'] for sample in samples)}")
+    print(f"repeated_runs = {sum(sample['retries'] for sample in samples)}")
+    print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    args = parser.parse_args()
+    try:
+        status = run(args.corner)
+    except (ngspice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
+        print(f"slicer bench failed: {error}", file=sys.stderr)
+        status = 1
+    raise SystemExit(status)
+
+
+if __name__ == "__main__":
+    main()
