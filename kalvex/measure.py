@@ -38,31 +38,35 @@ def align(received, sent, settle, compared, search):
 
     Bit i of the received stream is compared with bit i - latency of the sent
     one. Only a latency up to `search` is tried, and an inverted stream is
-    never taken as a match.
+    never taken as a match. A window that runs past the end of either stream
+    is compared as far as it goes, and each bit it lacks ranks as an error.
+    Returns the latency, the errors and the bits actually compared.
     """
     received = _bits(received, "received bits", undecided=True)
     sent = _bits(sent, "sent bits")
+    reference = sent[settle:settle + compared]
     best = None
     for latency in range(search + 1):
         start = settle + latency
-        if start + compared > received.size:
-            break
         window = received[start:start + compared]
-        reference = sent[settle:settle + compared]
-        errors = int(np.count_nonzero(window != reference))
-        if best is None or errors < best[1]:
-            best = (latency, errors)
+        length = min(window.size, reference.size)
+        if length == 0:
+            break
+        errors = int(np.count_nonzero(window[:length] != reference[:length]))
+        rank = errors + compared - length
+        if best is None or rank < best[0]:
+            best = (rank, latency, errors, length)
     if best is None:
         raise MeasurementError(
-            f"{received.size} received bits are too few for {settle} settling and {compared} compared bits"
+            f"{received.size} received bits leave none to compare after {settle} settling bits"
         )
-    return best
+    return best[1], best[2], best[3]
 
 
 def compare(received, sent, settle, compared, search):
-    """Errors over the compared bits, at the best latency."""
-    latency, errors = align(received, sent, settle, compared, search)
-    return {"latency": latency, "errors": errors, "bits": compared}
+    """Errors over the compared bits at the best latency, and how many bits were compared."""
+    latency, errors, bits = align(received, sent, settle, compared, search)
+    return {"latency": latency, "errors": errors, "bits": bits}
 
 
 def sample(time, wave, instants):
@@ -133,3 +137,57 @@ def energy_per_bit(time, current, vdd, bit_rate, start, stop):
     if average <= 0:
         raise MeasurementError("the supply delivers no current; check the sign")
     return average * vdd / bit_rate
+
+
+def half_eyes(instants, values, halves, sent, settle, compared, search):
+    """Inner eye of each half over the compared window.
+
+    The samples of both halves are put in time order and decided at zero.
+    The decisions are aligned to the sent bits, and every sample in the
+    compared window is paired with the bit that was sent for it. The halves
+    must alternate, so a lost or doubled clock edge fails the measurement.
+    """
+    instants = np.asarray(instants, dtype=float)
+    values = np.asarray(values, dtype=float)
+    halves = np.asarray(halves)
+    if not instants.size or instants.ndim != 1 or values.shape != instants.shape or halves.shape != instants.shape:
+        raise MeasurementError("sample instants, values and halves differ in shape or are empty")
+    if not (np.all(np.isfinite(instants)) and np.all(np.isfinite(values))):
+        raise MeasurementError("samples hold values that are not finite")
+    order = np.argsort(instants, kind="stable")
+    instants, values, halves = instants[order], values[order], halves[order]
+    names = sorted(set(halves.tolist()))
+    if len(names) != 2:
+        raise MeasurementError(f"samples come from {len(names)} halves, not two")
+    if np.any(halves[1:] == halves[:-1]):
+        raise MeasurementError("the two halves do not alternate")
+    decided = (values > 0).astype(np.int8)
+    sent = _bits(sent, "sent bits")
+    offset, errors, bits = align(decided, sent, settle, compared, search)
+    first = settle + offset
+    if bits < compared or first + compared >= instants.size:
+        raise MeasurementError(f"samples cover {bits} of {compared} compared bits, with none after them")
+    window = slice(first, first + compared)
+    reference = sent[settle:settle + compared]
+    eyes = {name: inner_eye(values[window][halves[window] == name], reference[halves[window] == name])
+            for name in names}
+    return {"offset": offset, "errors": errors, "eyes": eyes, "worst": worst(eyes.values()),
+            "start": float(instants[first]), "stop": float(instants[first + compared])}
+
+
+def misplaced_errors(data, errors, start, compared):
+    """Error-slicer ones in a window, and those paired with a data bit that is not one.
+
+    An error bit that is neither level counts as misplaced.
+    """
+    data = _bits(data, "data bits", undecided=True)
+    errors = _bits(errors, "error bits", undecided=True)
+    if start < 0 or start + compared > min(data.size, errors.size):
+        raise MeasurementError(
+            f"the window of {compared} bits at {start} runs past {data.size} data and {errors.size} error bits"
+        )
+    data = data[start:start + compared]
+    errors = errors[start:start + compared]
+    ones = int(np.count_nonzero(errors == 1))
+    misplaced = int(np.count_nonzero((errors == UNDECIDED) | ((errors == 1) & (data != 1))))
+    return ones, misplaced

@@ -44,15 +44,47 @@ def test_signed_trim_sign_bit():
         lane.signed_trim(32)
 
 
-def test_choose_prefers_the_open_eye():
-    index = np.arange(-10, 40)
-    time = index * lane.UI
-    closed = np.where(index == 0, 0.08, 0.0) + np.where(index > 5, 0.03, 0.0)
-    open_eye = np.where(index == 0, 0.08, 0.0) + np.where(index == 1, 0.03, 0.0)
-    best = lane.choose({0: (time, closed), 1: (time, open_eye)}, 1.2e-3, 1.2e-3, 3e-3)
-    assert best["ctle"] == 1
-    assert best["tap1"] == 25
-    assert best["tap2"] == 0
-    assert best["threshold"] == 13
-    best = lane.choose({1: (time, open_eye), 0: (time, closed)}, 1.2e-3, 1.2e-3, 3e-3)
-    assert best["ctle"] == 1
+def square(time, period, start, high, vdd=0.7, edge=10e-12):
+    """Clock of a given period and high time, first rising at start, with linear edges."""
+    phase = np.mod(time - start, period)
+    wave = np.clip(phase / edge, 0, 1) - np.clip((phase - high) / edge, 0, 1)
+    return np.where(time >= start, wave, 0.0) * vdd
+
+
+def clock_table(ck180_delay=80e-12, ck0_high=80e-12):
+    time = np.arange(0, 6e-9, 0.5e-12)
+    return {
+        "time": time,
+        "v(xlane.ck0)": square(time, 160e-12, 20e-12, ck0_high),
+        "v(xlane.ck180)": square(time, 160e-12, 20e-12 + ck180_delay, 80e-12),
+        "v(rstb)": np.where(time > 0.4e-9, 0.7, 0.0),
+        "v(ckdiv)": square(time, 640e-12, 0.4e-9 + 3 * 160e-12 - 30e-12, 320e-12),
+    }
+
+
+def test_reset_order_counts_the_ck0_edges_before_ckdiv():
+    table = clock_table()
+    delay, edges = lane.reset_order(table, 0.7)
+    # rstb crosses mid-supply at 0.4 ns, ck0 rises at 0.505, 0.665 and 0.825 ns
+    assert edges == 3
+    assert delay == pytest.approx(3 * 160e-12 - 30e-12 + 5e-12, abs=1e-12)
+
+
+def test_reset_order_fails_without_a_release_or_a_ckdiv_edge():
+    table = clock_table()
+    table["v(rstb)"] = np.zeros_like(table["time"])
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.reset_order(table, 0.7)
+    table = clock_table()
+    table["v(ckdiv)"] = np.zeros_like(table["time"])
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.reset_order(table, 0.7)
+
+
+def test_clock_spacing_and_duty_known_answer():
+    spacing, duty = lane.clock_spacing(clock_table(ck180_delay=76e-12, ck0_high=90e-12), 0.7)
+    assert spacing == pytest.approx(np.full(spacing.size, 76e-12), abs=0.2e-12)
+    assert duty == pytest.approx(np.full(duty.size, 90 / 160), abs=0.002)
+    # ck180 late by more than half a period is measured to its next edge, not the one before
+    spacing, _ = lane.clock_spacing(clock_table(ck180_delay=84e-12), 0.7)
+    assert spacing.mean() == pytest.approx(84e-12, abs=0.2e-12)

@@ -45,10 +45,19 @@ def test_compare_never_accepts_an_inverted_stream():
     assert result["errors"] > 100
 
 
+def test_compare_counts_the_bits_it_compared():
+    sent = prbs(7, 300)
+    assert measure.compare(sent[:100], sent, 20, 254, 16)["bits"] == 80
+    result = measure.compare(np.concatenate([[0, 0], sent[:150]]), sent, 20, 254, 16)
+    assert result["bits"] == 130
+    assert result["latency"] == 2
+    assert result["errors"] == 0
+
+
 def test_compare_fails_on_short_or_garbled_input():
     sent = prbs(7, 300)
     with pytest.raises(measure.MeasurementError):
-        measure.compare(sent[:100], sent, 20, 254, 16)
+        measure.compare(sent[:20], sent, 20, 254, 16)
     with pytest.raises(measure.MeasurementError):
         measure.compare(sent * 2, sent, 20, 254, 16)
     with pytest.raises(measure.MeasurementError):
@@ -114,3 +123,103 @@ def test_energy_per_bit_known_answer():
         measure.energy_per_bit(time, -current, 0.7, 12.5e9, 1e-9, 9e-9)
     with pytest.raises(measure.MeasurementError):
         measure.energy_per_bit(time, current, 0.7, 12.5e9, 1e-9, 11e-9)
+
+
+UI = 80e-12
+
+
+def made_up_samples(sent, latency, first, even_level, odd_level):
+    """Slicer samples of a sent stream, halves alternating, each half with its own level."""
+    count = sent.size + latency
+    instants = (np.arange(count) + 0.5) * UI
+    names = np.array(["even", "odd"] if first == "even" else ["odd", "even"])
+    halves = names[np.arange(count) % 2]
+    values = np.zeros(count)
+    for index in range(latency, count):
+        level = even_level if halves[index] == "even" else odd_level
+        values[index] = level if sent[index - latency] else -level
+    return instants, values, halves
+
+
+@pytest.mark.parametrize("first", ["even", "odd"])
+def test_half_eyes_known_answer_in_both_half_orders(first):
+    sent = prbs(7, 300)
+    instants, values, halves = made_up_samples(sent, 3, first, 0.10, 0.10)
+    result = measure.half_eyes(instants, values, halves, sent, 20, 254, 16)
+    assert result["offset"] == 3
+    assert result["errors"] == 0
+    assert result["eyes"] == {"even": pytest.approx(0.20), "odd": pytest.approx(0.20)}
+    assert result["start"] == pytest.approx(23.5 * UI)
+    assert result["stop"] == pytest.approx(277.5 * UI)
+
+
+@pytest.mark.parametrize("first", ["even", "odd"])
+def test_half_eyes_takes_the_worse_half_in_both_orders(first):
+    sent = prbs(7, 300)
+    instants, values, halves = made_up_samples(sent, 1, first, 0.05, 0.09)
+    result = measure.half_eyes(instants, values, halves, sent, 20, 254, 16)
+    assert result["worst"] == pytest.approx(0.10)
+    assert result["eyes"]["odd"] == pytest.approx(0.18)
+    instants, values, halves = made_up_samples(sent, 1, first, 0.09, 0.05)
+    result = measure.half_eyes(instants, values, halves, sent, 20, 254, 16)
+    assert result["worst"] == pytest.approx(0.10)
+    assert result["eyes"]["even"] == pytest.approx(0.18)
+
+
+def test_half_eyes_pairs_each_sample_with_its_own_bit():
+    sent = prbs(7, 300)
+    instants, values, halves = made_up_samples(sent, 2, "even", 0.10, 0.10)
+    values[2 + 100] = 0.02 if sent[100] else -0.02
+    result = measure.half_eyes(instants, values, halves, sent, 20, 254, 16)
+    assert result["worst"] == pytest.approx(0.12)
+    values[2 + 100] *= -1
+    result = measure.half_eyes(instants, values, halves, sent, 20, 254, 16)
+    assert result["errors"] == 1
+    assert result["worst"] == pytest.approx(0.08)
+
+
+def test_half_eyes_fails_on_garbled_or_missing_samples():
+    sent = prbs(7, 300)
+    instants, values, halves = made_up_samples(sent, 2, "even", 0.10, 0.10)
+    doubled = halves.copy()
+    doubled[50] = doubled[49]
+    with pytest.raises(measure.MeasurementError):
+        measure.half_eyes(instants, values, doubled, sent, 20, 254, 16)
+    with pytest.raises(measure.MeasurementError):
+        measure.half_eyes(instants, values, np.full(halves.size, "even"), sent, 20, 254, 16)
+    with pytest.raises(measure.MeasurementError):
+        measure.half_eyes(instants[:200], values[:200], halves[:200], sent, 20, 254, 16)
+    with pytest.raises(measure.MeasurementError):
+        measure.half_eyes(instants, values[:-1], halves, sent, 20, 254, 16)
+    broken = values.copy()
+    broken[60] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.half_eyes(instants, broken, halves, sent, 20, 254, 16)
+    with pytest.raises(measure.MeasurementError):
+        measure.half_eyes([], [], [], sent, 20, 254, 16)
+
+
+def test_misplaced_errors_on_aligned_and_shifted_error_streams():
+    data = prbs(7, 300)
+    errors = data.copy()
+    assert measure.misplaced_errors(data, errors, 20, 254) == (int(data[20:274].sum()), 0)
+    shifted = np.roll(errors, 1)
+    ones, misplaced = measure.misplaced_errors(data, shifted, 20, 254)
+    assert ones == int(shifted[20:274].sum())
+    expected = int(np.count_nonzero((shifted[20:274] == 1) & (data[20:274] == 0)))
+    assert misplaced == expected
+    assert 50 < misplaced < ones
+    # the window starts where it is told, not at the first bit
+    assert measure.misplaced_errors(data, shifted, 0, 10)[1] != measure.misplaced_errors(data, shifted, 20, 10)[1]
+
+
+def test_misplaced_errors_counts_undecided_and_fails_on_missing_input():
+    data = np.array([1, 1, 0, 0, 1])
+    errors = np.array([1, measure.UNDECIDED, 0, 0, 0])
+    assert measure.misplaced_errors(data, errors, 0, 5) == (1, 1)
+    with pytest.raises(measure.MeasurementError):
+        measure.misplaced_errors(data, errors[:3], 0, 5)
+    with pytest.raises(measure.MeasurementError):
+        measure.misplaced_errors(data, np.array([1, 2, 0, 0, 0]), 0, 5)
+    with pytest.raises(measure.MeasurementError):
+        measure.misplaced_errors(data, [], 0, 5)

@@ -4,9 +4,116 @@ Lane CPU time
 Cause
 -----
 
-The first pulse-response runs took 45 CPU seconds a CTLE code. The transient print step of 1 ps also capped the time step, the load was a whole DFE half with two ``slicer_ref`` cells of 104 devices each, and most of the time went into evaluating BSIM-CMG devices.
+The first pulse-response runs took 45 CPU seconds a CTLE code. The transient print step of 1 ps also capped the time step, the load was a whole DFE half with two ``slicer_ref`` cells of 104 devices each, and most of the time went into evaluating BSIM-CMG devices. Those runs now take about 3 s a code.
+
+With a 4 ps step the whole lane bench then took 482 CPU seconds at tt on a lightly loaded machine, against 14 to 21 CPU minutes a corner in the CI run on 8 cores. The tt run split as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU seconds at tt
+   * - tap and threshold weights
+     - 1.3
+   * - pulse responses, eight CTLE codes
+     - 24.7
+   * - clock arrival (operating point and 1.6 ns)
+     - 51.1
+   * - lane operating point
+     - 29
+   * - lane transient, 341 UI
+     - 374
+
+A 100-bit lane run at tt (56 bits compared, CTLE code 3, tap 1 at 2) shows where the transient's time goes. With the 4 ps cap ngspice took 3821 time points, a mean step of 2.7 ps, with 3.4 Newton iterations each. Loading the devices took 86% of the transient and the matrix factor and solve 9%, so a faster solver could save little. Of the lane's 1146 devices, 416 are in the four ``slicer_ref`` cells, which hold still during the run, and 372 in the demuxes and the divider. The operating point fails gmin stepping and needs source stepping, about 30 s in each of the two runs that compute it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step cap
+     - Time points
+     - Transient CPU s
+     - Even eye (mV)
+     - Odd eye (mV)
+   * - 2 ps
+     - 6309
+     - 204.9
+     - 305.10
+     - 322.63
+   * - 4 ps
+     - 3821
+     - 139.1
+     - 305.17
+     - 322.43
+   * - 6 ps
+     - 3034
+     - 116.2
+     - 302.51
+     - 320.85
+   * - 8 ps
+     - 2625
+     - 97.9
+     - 302.17
+     - 319.97
+
+The CPU time of a run also grows with the load on the machine. The same pulse runs took 24.7 s on a lightly loaded machine and 39.1 s with about seven other simulations running.
 
 Fix
 ---
 
-The pulse runs load the summer with its two slicers held in reset and a fixed reference, and use a 4 ps step, which moved the pulse response by about 1 mV against 1 ps. The lane uses a 4 ps step as well, which moved the inner eye by 0.4 mV against 2 ps in a 60-bit run at tt. A pulse run now takes about 9 s a code, and the whole lane bench 14 minutes at tt. Fewer devices in ``slicer_ref`` would cut it further.
+The lane decks start the operating point with source stepping (``.options noopiter gminsteps=0``), which finds the same point as before (ck0, ck180 and ckdiv equal to seven digits) in 2.0 CPU seconds at tt instead of 29 s, and in 2.4 s at ss and 1.7 s at ff. The transmitter sends 26 bits after the compared window instead of 40, which still leaves the demux words beyond the last compared bit, and the clock-arrival run stops at 1.2 ns.
+
+A longer time step was tried and dropped. The same 100-bit run, repeated after the summer and slicer changes with about eight simulations sharing the machine, gave the figures below. An 8 ps cap with ``trtol=14`` saved 28% of the transient for about 1% of the eye, but the whole lane then stopped at ff with a time step too small at the clock input (0.75 ns into the run). A 16 ps cap, and an 8 ps cap with the idle time before the pattern cut from 2 ns to 1.2 ns, stopped the same way at tt. The lane stays at 4 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - Transient CPU s
+     - Even eye (mV)
+     - Odd eye (mV)
+   * - 4 ps
+     - 3821
+     - 172.8
+     - 376.14
+     - 418.57
+   * - 8 ps
+     - 2650
+     - 135.9
+     - 371.61
+     - 413.97
+   * - 8 ps, ``trtol=14``
+     - 2579
+     - 124.1
+     - 371.91
+     - 414.46
+
+The whole bench with these changes, run by ``signoff sim`` one corner at a time while about eight simulations shared the machine, gave the figures below. They remain above the 8 CPU minutes planned for a corner. The rise over the 482 s measured before comes from the summer and slicer changes made meanwhile and from the load on the machine, which together took the 100-bit run's transient at 4 ps from 139.1 s to 172.8 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Eye (mV)
+     - Energy (pJ/bit)
+     - Transient CPU s a bit
+     - Bench CPU s
+   * - tt
+     - 0 in 254
+     - 361.44
+     - 0.8393
+     - 1.952
+     - 659.2
+   * - ss
+     - 0 in 254
+     - 233.18
+     - 0.6607
+     - 2.274
+     - 746.0
+   * - ff
+     - 0 in 254
+     - 398.81
+     - 1.1036
+     - 2.312
+     - 760.4
