@@ -6,10 +6,12 @@ PYTHON ?= .venv/bin/python
 XSCHEM = xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 KIT_NETLIST = $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.sp
 
+RTL = $(addprefix rtl/,kalvex_pkg.sv deser.sv regs.sv sequencer.sv offset_cal.sv lms.sv margin_scan.sv prbs.sv kalvex_logic.sv)
+
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist sim lane test clean
+.PHONY: netlist sim lane budget bist lint test clean
 
 netlist: $(NETLISTS) build/kit/stdcells.sp
 
@@ -35,7 +37,17 @@ sim: netlist $(PYTHON)
 lane: netlist $(PYTHON)
 	$(PYTHON) benches/lane.py --corner $(CORNER)
 
-test: netlist $(PYTHON)
+budget: netlist $(PYTHON)
+	$(PYTHON) benches/budget.py --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
+
+lint:
+	verilator --lint-only -Wall $(RTL) --top-module kalvex_logic
+
+bist: netlist $(PYTHON)
+	$(PYTHON) benches/logic.py
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/scan.py
+
+test: netlist lint $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending

@@ -24,7 +24,7 @@ First review
      - A fixed bias current against ±20% resistors moves every I·R product, so the 3.0 mV threshold step leaves 2.7 to 3.3 mV at ss and ff.
      - high
      - ``rx_bias`` makes each swing-defining current as vbg across a replica resistor.
-     - ``threshold`` and ``gainstage`` rows at ss and ff (benches pending).
+     - ``threshold`` and ``gainstage`` rows at ss and ff.
    * - R3
      - A 200 mV headroom rule saturated every stage at 400 mVppd, below the 500 mVppd compression row.
      - high
@@ -39,12 +39,12 @@ First review
      - The wander allowance counted one edge of the eye and added the two high-passes in quadrature, so a 20 kHz loop costs about 1.6 mV.
      - high
      - The loop's closed-loop corner stays below 4 kHz at every corner, and the ``wander`` row counts only what the loop adds.
-     - ``wander`` row of the ``budget`` bench (model pending).
+     - ``wander`` row of the ``budget`` bench.
    * - R6
      - Shorting the summer inputs during calibration leaked data at ±21 to ±38 mV, and the trims never saw the offsets before the summer.
      - high
      - ``cal`` steers the CTLE current into a dummy pair at the input common mode, so no signal passes and the offset loop keeps running.
-     - CTLE design deck printing the data left at its output during ``cal``; ``logic`` case with data present during calibration (logic pending).
+     - CTLE design deck printing the data left at its output during ``cal``; the block simulations measure the share that leaks (``cal_leak``); ``logic`` case ``cal_leak``.
    * - R7
      - Two free-running dividers paired error bits with the wrong data bits in three power-ups of four.
      - high
@@ -54,7 +54,7 @@ First review
      - A 14 dB channel with a one-stage CTLE leaves about 40 mV beyond tap 2, and tap 2 sat at 87% of a 5-bit range.
      - medium
      - The budget carries 40 mV of residual ISI, and both taps have 6 bits covering 1.5 times their expected cursor.
-     - ``lane`` bench prints the cursors and the tap codes it chose; ``budget`` bench pending.
+     - ``budget`` bench prints the cursors and the tap codes against their range; ``lane`` prints the trained codes.
    * - R9
      - The CPU budget left out ``lane16``, the flow and the logic benches, and a full 128-step scan takes about 3 minutes a corner.
      - medium
@@ -76,15 +76,95 @@ Second reading
    * - S1
      - Setting ``cal`` swaps the CTLE's input pair for the dummy pair, whose own mismatch steps the offset at the slicer by several mV. The offset loop removes the step with a time constant of 64 to 92 µs, while a trim search ends in about 21 µs, so the trims absorb a step that later goes away.
      - high
-     - The sequencer waits five of the slowest loop time constants (0.5 ms) after setting ``cal`` and again after releasing it, and the model used by the logic bench carries the offset step and the loop's settling.
-     - ``logic`` case with the offset step (logic and model pending).
+     - The sequencer waits five of the slowest loop time constants (1.8 ms at the 0.45 kHz corner of the slow corner) after setting ``cal`` and again after releasing it, and the model used by the logic bench carries the offset step and the loop's settling.
+     - ``logic`` case ``cal_step``. The block simulations found the settling slower than the small-signal loop (a jump of 8.8 to 16.3 mV decaying with 229 to 541 µs), so the wait is now 1.8 ms, a register whose reset value is that figure, and the model carries the jump.
    * - S2
      - No launch edge was defined between the demux outputs and the logic, so the deserializer could capture mixed words.
      - high
      - ``dout`` and ``eout`` change on the falling edge of ``ckdiv`` and are captured on its rising edge. The flow's input delays are to come from the transistor demux at each corner.
-     - ``lane`` bench captures the words on the rising edge of ``ckdiv`` and compares them; flow constraints pending.
+     - ``lane`` bench captures the words on the rising edge of ``ckdiv`` and compares them; the flow's constraints are not built yet (``flow_input_delays``).
    * - S3
      - Trim polarity was undefined, so a calibration search could run to the wrong end and flag a good slicer.
      - high
      - A positive threshold raises the slicer's decision point (fewer ones). ``trim5`` is the sign (set for a negative trim) and ``thr_neg`` the threshold's sign. The model is to take signed trim weights from the slicer simulation.
-     - ``slicer_ref`` design deck prints the reference for both signs; ``logic`` case with offsets of both signs (logic pending).
+     - ``slicer_ref`` design deck prints the reference for both signs; ``logic`` case ``offsets_both_signs``.
+
+Review of the first lane
+------------------------
+
+The lane that first carried PRBS7 at tt, ss and ff was read again as a design review: every leaf cell's netlist, the levels above it, the benches and their run folders, and one CI run. The table keeps its findings and what the design does about each. A finding whose repair is not complete stands on the pending list under the key named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The gain-stage bench loaded each output with an eighth of the real summers and slicers, from an ideal bias and a fixed input. With the real load at ss the bandwidth fell from 34.7 to 28.1 GHz and the gain to 7.11 dB.
+     - high
+     - The bench drives the stage through ``rx_term`` and ``ctle`` from a 50 Ω source, biases it from ``rx_bias`` and loads each output with two ``dfe_half`` levels as the lane wires them. The gain cell's feedback tail went from 40 to 34 fins, for 8.2 dB at ss.
+     - ``gainstage`` rows ``gain``, ``bandwidth`` and ``compression`` at every corner; the crossed corners by hand.
+   * - L2
+     - Each data slicer output carries about 27 fF, and the first-tap loop took about 95 ps at ss against 80 ps.
+     - high
+     - The StrongARM's output stage was resized (48-fin pull-ups and 32-fin pull-downs driven from buffered set and reset nodes), and its design deck carries the real load.
+     - ``dfe`` bench, ``tap1_loop`` row at every corner (0.82 UI at ss). The StrongARM alone is still slower than its own 35 ps plan (``strongarm_speed_ss``).
+   * - L3
+     - Each slicer's offset sigma is about 11 mV while the trim spans ±31 mV, so a 20-seed run of four slicers puts one out of range about a third of the time.
+     - high
+     - The trim step of ``slicer_ref`` is about 2 mV at the slicer input (±63 mV). The measured offset sigma is 14 mV.
+     - ``slicer`` bench, 20 seeds at every corner: rows ``residual_offset``, ``mismatch_samples`` and the project's own ``trim_out_of_range``.
+   * - L4
+     - The summer was 1 dB compressed at about 300 mVppd, because the cleared tap current spent half of its I·R.
+     - high
+     - Cleared tap current goes to the supply instead of the loads, tap 2 covers 1.5 times its cursor (about 0.62 mV a step), and the main pair and tails were widened. The summer deck gives its 1 dB point at 500 to 504 mVppd.
+     - summer design deck at every corner and crossing; ``model_agreement`` in the ``lane`` bench. Both taps at full scale still push the main pair out of saturation (``summer_main_pair_taps``).
+   * - L5
+     - The varactors sit on a node that does not set the bandwidth, so they widen it by about 1.4%.
+     - medium
+     - Not repaired yet.
+     - ``varactor_widening`` (stretch), printed by the ``gainstage`` bench.
+   * - L6
+     - The offset loop's gain and corner and each tail's headroom were printed but gated nothing.
+     - medium
+     - The project's own rows ``offset_loop_gain`` (at least 20), ``offset_loop_corner`` (below 4 kHz) and ``tail_headroom`` (at least 0).
+     - ``gainstage`` bench at every corner.
+   * - L7
+     - The offset loop's gain came from weak-inversion stages whose gain fell with temperature, which forced 100 MΩ and 88 pF per side.
+     - medium
+     - The DC amplifier's gain is set by a fin ratio of diode and common-mode loads (43 to 44 dB at every corner), and the low-pass is 56 MΩ and 60 pF per side. The gain cells' own temperature coefficient still spreads the loop gain from 28 to 42.
+     - ``gainstage`` own rows at every corner; crossed corners by hand (23 to 50).
+   * - L8
+     - The lane's codes came from its own estimate, tap 2 was 0 at every corner, and the taps have no sign for a negative cursor.
+     - high
+     - The ``lane`` bench trains its codes with the logic on the model of its corner (offset calibration, then sign-sign LMS) and samples at the model's best phase. A tap whose cursor is negative rests at code 0, which leaves that cursor uncancelled.
+     - ``lane`` bench prints the trained codes and ``model_error_pct``; ``logic`` case ``wrong_sign_cursor``.
+   * - L9
+     - The lane reported a constant 254 bits, and its eye, misplaced-error and energy steps had no tests.
+     - medium
+     - The bench counts the bits compared. The three steps are measurement functions with known-answer tests.
+     - pytest (tests/test_measure.py).
+   * - L10
+     - The divider's reset needs three running ck0 edges, so logic clocked from ckdiv cannot release it.
+     - medium
+     - The bench releases rstb with the clock running, and the logic takes its own reset through synchronizers on ckdiv and on its word clock.
+     - ``lane`` prints the first ckdiv edge after rstb and the ck0 edges before it; ``reset`` bench in Icarus.
+   * - L11
+     - The lane cost 14 to 21 CPU minutes a corner.
+     - medium
+     - Source stepping starts the operating point (29 s to 2 s) and the tail is shorter. Device evaluation is 86% of the transient, so a corner still takes 11 to 13 CPU minutes.
+     - ``lane`` prints ``cpu_seconds_per_bit`` and ``cpu_seconds``; still open (``lane_cpu_time``).
+   * - L12
+     - ``clk_buf`` comments gave sizes that are not drawn, and the model had no even-odd clock spacing.
+     - low
+     - Comments mended. The block simulations measure the ck0 to ck180 spacing, and the model samples the odd half at that spacing.
+     - ``budget`` and ``scan`` benches print ``clock_spacing_ps``.
+   * - L13
+     - The flops' dynamic nodes float while the clock stands still, so the lane needs 10 GΩ shunts and a 100 µV tolerance.
+     - medium
+     - Three keeper sets were tried. None let the lane's operating point converge without the shunts, and those that toggle slow ck4 by 28 to 49 ps at ss.
+     - still open (``flop_keepers``).

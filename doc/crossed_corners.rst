@@ -1,0 +1,79 @@
+Crossed corners
+===============
+
+The locked corners pair slow transistors with a hot, low supply and fast transistors with a cold, high one. The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them by hand, outside CI, with a corner header of the same form as signoff's. The figures are from those hand runs on the cells as they stood before the final summer and StrongARM changes where noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 10 8 18
+
+   * - Crossing
+     - Models
+     - VDD
+     - Temp
+     - rscale, cscale
+   * - slow and cold
+     - ss
+     - 0.665 V
+     - 0 °C
+     - 1.2
+   * - fast and hot at low supply
+     - ff
+     - 0.665 V
+     - 95 °C
+     - 0.8
+   * - passives high
+     - tt
+     - 0.70 V
+     - 25 °C
+     - 1.2
+   * - passives low
+     - tt
+     - 0.70 V
+     - 25 °C
+     - 0.8
+
+The clock cells were also run with ss models and passives at 0.8 and with ff models and passives at 1.2.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Block
+     - Bench
+     - Result at the crossings
+   * - ``rx_term``
+     - design deck
+     - works; the termination is 40 or 60 Ω per side, the passive spread itself
+   * - ``rx_bias``
+     - design deck
+     - current within 1.6% of vbg/R, phase margin about 90°
+   * - ``ctle``
+     - design deck
+     - works, but code 7 peaks at 4.5, 9.1, 4.7 and 9.0 GHz, outside 6 to 8 GHz (listed as ``ctle_peak_corners``). Data left during ``cal`` is 1.3 to 4.2 mVppd against 1.2 at tt.
+   * - ``gain_cell``, ``doc``
+     - ``gainstage`` bench
+     - every row met: gain 8.1 to 11.7 dB, bandwidth 31 to 41 GHz, compression 569 to 645 mVppd, loop gain 23 to 50, loop corner 1.7 to 2.4 kHz, tail headroom at least 28 mV. A first ratio-set DC amplifier left its tails 12 mV out of saturation at slow and cold and was mended (doc/notes/doc-slow-cold-headroom.rst).
+   * - ``summer``
+     - design deck
+     - 1 dB compression at 485 to 518 mVppd. With passives low the main tails first sat 2.5 mV out of saturation, mended by a wider main pair.
+   * - ``strongarm``
+     - design deck
+     - clock to q at 15 mV from 32.9 ps (fast and hot) to 46.4 ps (slow and cold); at slow and cold inputs of 0.2 mV and below are unresolved after 75 ps
+   * - ``slicer_ref``
+     - design deck and ``threshold`` bench
+     - threshold step at the slicer input 2.80 to 3.12 mV, DNL at most 0.017 LSB; slow and cold is 0.10 mV inside the 2.7 mV limit. The ``slicer`` mismatch bench was not run at the crossings.
+   * - ``clk_buf``
+     - design deck
+     - works at all six
+   * - ``clk_div``
+     - design deck
+     - its operating point failed at slow and cold with a 1 TΩ shunt, mended with 10 GΩ as the lane uses; then works at all six, ck4 high in reset everywhere
+   * - ``demux``
+     - design deck
+     - 0 word errors at five; at slow and cold it stops 16 ps in with a time step too small, and with gear integration it gives one error-demux bit error (listed as ``demux_slow_cold``)
+
+The ``lane``, ``dfe``, ``slicer``, ``budget`` and ``scan`` benches were not run at the crossings.
