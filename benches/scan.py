@@ -1,5 +1,4 @@
 import json
-import math
 import os
 import sys
 from pathlib import Path
@@ -8,16 +7,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 
-from kalvex import blocks, measure, model, ngspice  # noqa: E402
+from kalvex import blocks, measure, model, ngspice, training  # noqa: E402
 from logic_runner import run  # noqa: E402
 
 PROBABILITY = 1e-5
-
-# The offset loop's time constant is divided by this for the logic run, and the
-# cal wait with it, so the bring-up keeps its five time constants in seconds of CPU.
-LOOP_SCALE = 100
-CAL_WAIT_RESET = 1406250
-SLOW_LOOP_TAU = 1 / (2 * math.pi * 450)
 
 
 def scanned_codes(result):
@@ -109,9 +102,9 @@ def main():
     (folder / "params.json").write_text(json.dumps(params, indent=1))
 
     scaled = dict(params)
-    scaled["loop_tau"] = params["loop_tau"] / LOOP_SCALE
+    scaled["loop_tau"] = params["loop_tau"] / training.LOOP_SCALE
     (folder / "logic_params.json").write_text(json.dumps(scaled, indent=1))
-    cal_wait = math.ceil(CAL_WAIT_RESET * scaled["loop_tau"] / SLOW_LOOP_TAU)
+    cal_wait = training.cal_wait(scaled["loop_tau"])
     output = folder / "scan_result.json"
     output.unlink(missing_ok=True)
     os.environ["KALVEX_SCAN_PARAMS"] = str(folder / "logic_params.json")

@@ -9,8 +9,9 @@ from kalvex import model
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "tests" / "logic"
 
-# The offset loop's time constant is divided by this for the logic run, and the
-# cal wait with it, as in the scan bench.
+# The offset loop's time constant is divided by this for every logic run on the
+# model, and the cal wait with it, so a bring-up keeps its five time constants
+# in seconds of CPU.
 LOOP_SCALE = 100
 CAL_WAIT_RESET = 1406250
 SLOW_LOOP_TAU = 1 / (2 * math.pi * 450)
