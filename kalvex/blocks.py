@@ -149,31 +149,32 @@ def pulse_responses(library_text, folder, vdd, ctle_codes, cal=False):
 
     The taps are at zero and the summer is loaded by its two slicers, held
     in reset with a fixed reference. With `cal` the CTLE's dummy pair takes
-    the current, so only the data that leaks past it is left.
+    the current, so only the data that leaks past it is left. Each code is a
+    deck of its own, because ngspice died by a signal in the fifth of eight
+    transients run from one session.
     """
     points = [(0.0, 0.0), (PULSE_START, 0.0), (PULSE_START + RAMP, AMPLITUDE), (PULSE_START + UI, AMPLITUDE),
               (PULSE_START + UI + RAMP, 0.0)]
-    deck = ["pulse response\n", library_text, supplies()]
-    deck.append(pwl("vtxp", "txe_p", "0", points))
-    deck.append(pwl("vtxn", "txe_n", "0", [(time, -value) for time, value in points]))
-    deck.append("rtxp txe_p txp 50\nrtxn txe_n txn 50\nxchannel txp txn padp padn channel\n")
-    deck.append("vcode2 c2 0 0\nvcode1 c1 0 0\nvcode0 c0 0 0\n")
-    deck.append(f"xafe padp padn sp sn c2 c1 c0 {'vdd' if cal else '0'} nb_ctle nb_gain nb_doc vdd 0 rx_afe\n")
-    zeros = " ".join(["0"] * 12)
-    deck.append("vref ref 0 0.5\n")
-    deck.append(f"xsum sp sn yp yn 0 vdd 0 vdd {zeros} nb_sum vdd 0 summer\n")
-    deck.append("xdata yp yn ref ref 0 dp dn vdd 0 strongarm\nxerror yp yn ref ref 0 ep en vdd 0 strongarm\n")
-    deck.append(".control\nset wr_singlescale\nset wr_vecnames\n")
-    for code in ctle_codes:
-        for bit, name in ((4, "vcode2"), (2, "vcode1"), (1, "vcode0")):
-            deck.append(f"alter {name} dc = {vdd if code & bit else 0}\n")
-        deck.append(f"tran {PULSE_STEP:.1e} {PULSE_STOP:.4e}\n")
-        deck.append(f"wrdata pulse{code}.txt v(yp) v(yn)\n")
-    deck.append(".endc\n.end\n")
-    ngspice.run("".join(deck), folder)
     responses = {}
     for code in ctle_codes:
-        table = read_table(Path(folder) / f"pulse{code}.txt", PULSE_STOP)
+        deck = ["pulse response\n", library_text, supplies()]
+        deck.append(pwl("vtxp", "txe_p", "0", points))
+        deck.append(pwl("vtxn", "txe_n", "0", [(time, -value) for time, value in points]))
+        deck.append("rtxp txe_p txp 50\nrtxn txe_n txn 50\nxchannel txp txn padp padn channel\n")
+        for bit, name in ((4, "vcode2 c2"), (2, "vcode1 c1"), (1, "vcode0 c0")):
+            deck.append(f"{name} 0 {vdd if code & bit else 0}\n")
+        deck.append(f"xafe padp padn sp sn c2 c1 c0 {'vdd' if cal else '0'} nb_ctle nb_gain nb_doc vdd 0 rx_afe\n")
+        zeros = " ".join(["0"] * 12)
+        deck.append("vref ref 0 0.5\n")
+        deck.append(f"xsum sp sn yp yn 0 vdd 0 vdd {zeros} nb_sum vdd 0 summer\n")
+        deck.append("xdata yp yn ref ref 0 dp dn vdd 0 strongarm\nxerror yp yn ref ref 0 ep en vdd 0 strongarm\n")
+        deck.append(".control\nset wr_singlescale\nset wr_vecnames\n")
+        deck.append(f"tran {PULSE_STEP:.1e} {PULSE_STOP:.4e}\n")
+        deck.append(f"wrdata pulse{code}.txt v(yp) v(yn)\n")
+        deck.append(".endc\n.end\n")
+        code_folder = Path(folder) / f"code{code}"
+        ngspice.run("".join(deck), code_folder)
+        table = read_table(code_folder / f"pulse{code}.txt", PULSE_STOP)
         time = table["time"] - PULSE_START
         wave = table["v(yp)"] - table["v(yn)"]
         responses[code] = (time, wave - wave[time < 0].mean())

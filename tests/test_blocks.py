@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -159,11 +160,15 @@ def test_pulse_responses_are_read_per_code(monkeypatch, tmp_path):
     written = [4, 5]
 
     def run(deck, folder):
-        assert "alter vcode2 dc = 0.7" in deck and "alter vcode0 dc = 0" in deck
+        code = int(Path(folder).name.removeprefix("code"))
+        levels = {4: ("0.7", "0", "0"), 5: ("0.7", "0", "0.7")}[code]
+        for name, level in zip(("vcode2 c2", "vcode1 c1", "vcode0 c0"), levels):
+            assert f"{name} 0 {level}" in deck
+        Path(folder).mkdir(parents=True, exist_ok=True)
         time = np.arange(0, blocks.PULSE_STOP + 1e-12, 4e-12)
-        for code in written:
+        if code in written:
             wave = np.where(np.abs(time - 1.1e-9) < 40e-12, 0.1 * code, 0.0) + 0.003
-            write_table(tmp_path / f"pulse{code}.txt", ["time", "v(yp)", "v(yn)"],
+            write_table(Path(folder) / f"pulse{code}.txt", ["time", "v(yp)", "v(yn)"],
                         zip(time, 0.5 + wave / 2, 0.5 - wave / 2))
         return ""
 
@@ -173,7 +178,7 @@ def test_pulse_responses_are_read_per_code(monkeypatch, tmp_path):
     assert time[0] == pytest.approx(-blocks.PULSE_START)
     assert wave.max() == pytest.approx(0.5)
     assert wave[time < 0].mean() == pytest.approx(0.0, abs=1e-12)
-    (tmp_path / "pulse4.txt").unlink()
+    (tmp_path / "code4" / "pulse4.txt").unlink()
     written.remove(4)
     with pytest.raises(measure.MeasurementError):
         blocks.pulse_responses("", tmp_path, 0.7, [4, 5])
