@@ -54,8 +54,9 @@ def library(corner, wirescale=1.0):
         from kalvex.handsim import library as hand_library
 
         text = hand_library(wirescale, corner)
-    # the varactors have no dc path while the clocks stand still, so the
-    # operating point needs 10 Gohm shunts and a 100 uV tolerance
+    # the varactors' inner nodes, and the flops' dynamic nodes while the clocks
+    # stand still, have no dc path, so the operating point needs 10 Gohm shunts
+    # and a 100 uV tolerance
     text += ".options rshunt=1e10 vntol=1e-4\n"
     for level in LEVELS:
         text += f".include {ROOT / 'spice' / (level + '.sp')}\n"
