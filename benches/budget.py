@@ -9,11 +9,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kalvex import blocks, measure, model, ngspice  # noqa: E402
+from kalvex import blocks, measure, model, ngspice, training  # noqa: E402
 
 
-def report(params, figures):
+def report(params, figures, codes):
     """Figures as `name = number`, in the units of the specification's rows."""
+    estimate = model.tap_codes([figures["h0"], figures["h1"], figures["h2"]], 0, params["tap_lsb"])
     lines = [
         f"vertical_margin_mv = {1e3 * figures['vertical_margin']:.2f}",
         f"timing_margin_ui = {figures['timing_margin']:.3f}",
@@ -29,6 +30,11 @@ def report(params, figures):
         f"tap_code_range = {model.TAP_CODES - 1}",
         f"tap1_range_pct = {100 * figures['tap1'] / (model.TAP_CODES - 1):.1f}",
         f"tap2_range_pct = {100 * figures['tap2'] / (model.TAP_CODES - 1):.1f}",
+        f"tap1_cursor_code = {estimate[0]}",
+        f"tap2_cursor_code = {estimate[1]}",
+        f"level_code = {codes['level']}",
+        f"level_full_scale = {1 if codes['status'] & training.LEVEL_FULL_SCALE else 0}",
+        *(f"trim_{slicer}_code = {codes['trim'][slicer]}" for slicer in model.SLICERS),
         f"ctle_code = {params['ctle']}",
         f"sampling_phase_ps = {1e12 * params['phase']:.2f}",
         f"coupling_wander_mv_rms = {1e3 * figures['coupling_wander_rms']:.3f}",
@@ -37,6 +43,8 @@ def report(params, figures):
         f"tap2_lsb_mv = {1e3 * params['tap_lsb'][1]:.4f}",
         f"threshold_lsb_mv = {1e3 * params['threshold_lsb']:.4f}",
         f"trim_lsb_mv = {1e3 * params['trim_lsb']['de']:.4f}",
+        f"threshold_ratio = {params['threshold_ratio']:.4f}",
+        f"trim_ratio = {params['trim_ratio']:.4f}",
         f"slicer_offset_mv = {1e3 * params['offset']['de']:.4f}",
         f"slicer_sensitivity_mv = {1e3 * params['sensitivity']:.4f}",
         f"front_offset_mv = {1e3 * params['front_offset']:.4f}",
@@ -56,20 +64,30 @@ def run(corner, wirescale):
     folder.mkdir(parents=True, exist_ok=True)
     params = blocks.simulate(corner, folder, wirescale)
     (folder / "params.json").write_text(json.dumps(params, indent=1))
-    figures = model.margins(params)
+
+    # taps at the codes that the logic trains on the model of this corner
+    codes = training.train(params, folder / "training")
+    figures = model.margins(params, taps=[codes["tap1"], codes["tap2"]])
 
     # bathtub for the plot, kept in the run folder only
     np.savez_compressed(folder / "bathtub.npz", phases=figures["phases"], bathtub=figures["bathtub"],
                         ui=params["ui"], phase=params["phase"], corner=corner, ctle=params["ctle"],
                         timing_margin=figures["timing_margin"], vertical_margin=figures["vertical_margin"],
+                        tap1=figures["tap1"], tap2=figures["tap2"],
                         run=str(folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder),
                         wirescale=wirescale)
     print(f"numpy model at {corner} on block simulations of the same corner (estimate), with {1e3 * params['noise_rms']:.1f}"
           f" mV rms noise, {1e12 * params['jitter_rms']:.1f} ps rms jitter and the wander of the AC coupling and offset"
           " loop, less the slicer's sensitivity")
-    print("tap codes are the measured post-cursors over the signed tap steps, rounded and clipped to 0..63,"
-          " until the lane trains them through the logic")
-    print(report(params, figures))
+    print(f"tap codes {codes['tap1']} and {codes['tap2']} were trained by the logic in Verilator on the model's slicer"
+          f" decisions at this corner, offset calibration and then sign-sign LMS at CTLE code {codes['ctle']}, as in the"
+          " lane bench. Each tap weight keeps its measured sign.")
+    print("cursor codes are the post-cursors over the tap steps, rounded and clipped, for comparison only")
+    print(f"threshold and trim steps are taken from decision points of the error slicer at full-scale codes, driven"
+          f" like the summer output, and are {100 * params['threshold_ratio']:.1f}% and {100 * params['trim_ratio']:.1f}%"
+          " of refp - refn")
+    print(report(params, figures, codes))
+    print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     return 0
 
 
@@ -80,7 +98,8 @@ def main():
     args = parser.parse_args()
     try:
         status = run(args.corner, args.wirescale)
-    except (ngspice.SimulationError, measure.MeasurementError, OSError, ValueError, KeyError) as error:
+    except (ngspice.SimulationError, measure.MeasurementError, training.TrainingError, OSError, ValueError,
+            KeyError) as error:
         print(f"budget bench failed: {error}", file=sys.stderr)
         status = 1
     raise SystemExit(status)

@@ -1,7 +1,11 @@
 import json
+import math
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -11,16 +15,56 @@ from kalvex import blocks, measure, model, ngspice, training  # noqa: E402
 from logic_runner import run  # noqa: E402
 
 PROBABILITY = 1e-5
+CODES = 63
+TALLY_FULL = 65535
+# clean steps below the first miss that join the fit
+CLEAN_IN_FIT = 4
+STEEPEST = 30.0
+
+
+def edge_code(clean, stop, misses, bits, probability=PROBABILITY):
+    """Threshold code at which the miss rate reaches the probability, from one sign of the scan.
+
+    The miss count grows about exponentially with the code near the eye's
+    edge, so lambda(k) = exp(a + b k) is fitted by maximum likelihood to the
+    Poisson counts of the last clean steps (zero) and the steps from the
+    first miss to the stop. The edge is where lambda reaches bits times the
+    probability, which the last clean code alone reads half a step low on
+    average and more where the first miss comes early.
+    """
+    if not 0 < clean < CODES or stop != min(clean + 3, CODES):
+        raise ValueError(f"a scan that stops at {stop} with {clean} clean has no edge to fit")
+    counts = [int(count) for count in misses[:stop - clean]]
+    if len(counts) != stop - clean or counts[0] < 1 or min(counts) < 0:
+        raise ValueError(f"miss counts {misses} do not fit a first miss at code {clean + 1}")
+    if max(counts) >= TALLY_FULL:
+        raise ValueError(f"a miss count saturated in {misses}")
+    low = max(clean - CLEAN_IN_FIT + 1, 1)
+    x = np.arange(low, stop + 1, dtype=float)
+    y = np.concatenate([np.zeros(clean + 1 - low), counts]).astype(float)
+
+    # the profile likelihood in b is concave, its slope falls through zero once
+    def slope(b):
+        weights = np.exp(b * (x - x.max()))
+        return float(np.dot(y, x) - y.sum() * np.dot(weights, x) / weights.sum())
+
+    b = STEEPEST if slope(STEEPEST) > 0 else brentq(slope, 1e-6, STEEPEST)
+    a = math.log(y.sum()) - b * x.max() - math.log(float(np.exp(b * (x - x.max())).sum()))
+    return (math.log(bits * probability) - a) / b
 
 
 def scanned_codes(result):
-    """Eye height in threshold codes, as the span of clean codes on both sides of the centre."""
-    for key in ("clean_pos", "clean_neg", "stop_pos", "stop_neg"):
+    """Eye height in threshold codes, the fitted edges of both signs added."""
+    for key in ("bits", "clean_pos", "clean_neg", "stop_pos", "stop_neg"):
         if not isinstance(result.get(key), int):
+            raise ValueError(f"the scan result lacks {key}")
+    for key in ("misses_pos", "misses_neg"):
+        if not isinstance(result.get(key), list) or not all(isinstance(count, int) for count in result[key]):
             raise ValueError(f"the scan result lacks {key}")
     if result["clean_pos"] == 0 or result["clean_neg"] == 0:
         raise ValueError("the scan found no clean code on one side, so the eye is closed")
-    return result["clean_pos"] + result["clean_neg"]
+    return (edge_code(result["clean_pos"], result["stop_pos"], result["misses_pos"], result["bits"])
+            + edge_code(result["clean_neg"], result["stop_neg"], result["misses_neg"], result["bits"]))
 
 
 def trained(params, taps):
@@ -47,8 +91,9 @@ def explain(params, result):
     return "\n".join([
         f"scan: receiver view on the model's parameters, CTLE code {params['ctle']}, taps frozen at the"
         f" trained codes {result['tap1']} and {result['tap2']}, threshold stepped outward from code 0 in each sign,"
-        f" a code clean when no error decision differs from its data decision over {result['bits']} bits of"
-        " both halves, height as the last clean code of each sign added",
+        f" misses (error decision unlike its data decision) counted over {result['bits']} bits of both halves a"
+        f" step, each sign's edge where a Poisson fit of the misses from {CLEAN_IN_FIT} clean steps below the"
+        f" first miss to the stop reaches {PROBABILITY:g} of the bits, height as both edges added",
         f"scan: even half sampled at {1e12 * even:.2f} ps and odd half at {1e12 * odd:.2f} ps (phase plus"
         f" ck0 to ck180 spacing less one UI), each with its own cursors, {1e3 * params['noise_rms']:.1f} mV rms"
         f" noise and {1e12 * params['jitter_rms']:.1f} ps rms jitter through its pulse slopes",
@@ -76,6 +121,9 @@ def report(params, result):
         f"model_odd_height_mv = {odd * lsb * 1e3:.2f}",
         f"scan_clean_pos = {result['clean_pos']}",
         f"scan_clean_neg = {result['clean_neg']}",
+        f"scan_last_clean_height_mv = {(result['clean_pos'] + result['clean_neg']) * lsb * 1e3:.2f}",
+        *[f"scan_misses_{sign}_{past} = {count}" for sign in ("pos", "neg")
+          for past, count in enumerate(result[f"misses_{sign}"])],
         f"scan_tap1_code = {result['tap1']}",
         f"scan_tap2_code = {result['tap2']}",
         f"scan_level_code = {result['level']}",

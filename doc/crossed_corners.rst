@@ -59,7 +59,7 @@ Results
      - every row met: gain 8.1 to 11.7 dB, bandwidth 31 to 41 GHz, compression 569 to 645 mVppd, loop gain 23 to 50, loop corner 1.7 to 2.4 kHz, tail headroom at least 28 mV. A first ratio-set DC amplifier left its tails 12 mV out of saturation at slow and cold and was mended (doc/notes/doc-slow-cold-headroom.rst).
    * - ``summer``
      - design deck
-     - 1 dB compression at 485 to 518 mVppd. With passives low the main tails first sat 2.5 mV out of saturation, mended by a wider main pair.
+     - with the degeneration that sets the gain to about 0.57 (R3 at 390 Ω), gain -4.6 to -5.2 dB and 1 dB compression at 867 to 919 mVppd in. At 450 mVppd in the main tails leave saturation at the peaks by up to 28 mV (passives low), with the gain within 0.1 dB of its small-signal value. Both taps at full scale adding to 450 mVppd out leave the main pair 54 mV out of saturation at fast and hot (listed as ``summer_main_pair_taps``). Earlier, with unity gain, compression was at 485 to 518 mVppd and a wider main pair mended the tails at passives low.
    * - ``strongarm``
      - design deck
      - clock to q at 15 mV from 32.9 ps (fast and hot) to 46.4 ps (slow and cold); at slow and cold inputs of 0.2 mV and below are unresolved after 75 ps

@@ -168,3 +168,38 @@ The lane that first carried PRBS7 at tt, ss and ff was read again as a design re
      - medium
      - Three keeper sets were tried. None let the lane's operating point converge without the shunts, and those that toggle slow ck4 by 28 to 49 ps at ss.
      - still open (``flop_keepers``).
+
+Findings of the trained lane
+----------------------------
+
+Training the lane with the logic on the model exposed faults that the reviews had not found. They are kept here in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The plan's unity-gain summer after a gain stage of 10 to 11 dB put the main cursor at 248 mV at tt and ff, beyond the threshold DAC's 63 steps of 3 mV, so the data level pinned at code 63 and the taps lost their reference.
+     - high
+     - The summer's degeneration sets its gain to about 0.66 with the loads, output common mode and tap step unchanged. Lowering the loads instead raised the common mode and cut the threshold step to 2.55 mV (doc/notes/summer-threshold-range.rst).
+     - ``lane`` and ``budget`` print the trained level and ``level_full_scale``; ``threshold`` rows at every corner; ``logic`` keeps the case ``large_main_cursor`` as a listed miss.
+   * - T2
+     - The scan read each sign's edge as its last clean code, which lies on average 0.7 steps inside the model's edge at 1e-5, so the height read 1.3 to 1.6 steps low and exceeded two steps at a corner with a chance of 0.25 to 0.43.
+     - high
+     - The scan reports the misses of the first missed code and the two codes past it, and the bench fits the miss rate's exponential rise over those codes and four clean ones to find where it reaches 1e-5.
+     - ``scan`` rows at every corner; ``logic`` case ``scan_stop_rule`` checks the reported counts; pytest on the fit; benches/scan_odds.py gives the chance of a miss from a scan run.
+   * - T3
+     - The model took the threshold and trim steps as refp - refn, while the StrongARM's reference pair passes 0.86 to 0.90 of it, so the model's steps were about 10% high.
+     - medium
+     - The block simulations find the slicer's decision points at the full-scale codes of both DACs, as the ``threshold`` bench does (doc/notes/model-reference-ratio.rst).
+     - ``budget`` prints ``threshold_ratio`` and ``trim_ratio``; pytest on the step arithmetic.
+   * - T4
+     - The budget took its tap codes as the cursors over the tap steps, clipped at zero, so a tap fed back the wrong way showed only its uncancelled cursor, while sign-sign LMS drives such a tap to full scale.
+     - medium
+     - The ``budget`` bench trains the codes with the logic on the model, as the lane does (doc/notes/budget-trained-codes.rst).
+     - ``budget`` prints the trained codes.

@@ -121,7 +121,7 @@ The adaptation has settled when a whole ``LMS_SETTLE`` window leaves tap 1, tap 
 Margin scan
 -----------
 
-The scan starts from ``READY`` on bit 1 of ``COMMAND``, with the taps frozen. It steps the error threshold outward from the centre, first above it (codes 1, 2, 3 and so on) and then below it with ``thr_neg`` set. At each code it skips four words and then counts ``SCAN_BITS`` bits. A miss is an error decision that differs from its data decision. The scan stops each sign two codes past the first code with a miss, or at code 63, and reports the last clean code, which is the code below the first miss. The threshold returns to the data level when the scan ends, and a new start command aborts it.
+The scan starts from ``READY`` on bit 1 of ``COMMAND``, with the taps frozen. It steps the error threshold outward from the centre, first above it (codes 1, 2, 3 and so on) and then below it with ``thr_neg`` set. At each code it skips four words and then counts ``SCAN_BITS`` bits. A miss is an error decision that differs from its data decision. The scan stops each sign two codes past the first code with a miss, or at code 63, and reports the last clean code, which is the code below the first miss, and the misses counted at the first missed code and the two codes past it (``SCAN_MISSES_POS``, ``SCAN_MISSES_NEG`` and ``SCAN_MISSES_LAST``, 16 bits each, saturating). The threshold returns to the data level when the scan ends, and a new start command aborts it.
 
 PRBS generator and checker
 --------------------------
@@ -181,7 +181,7 @@ The ``logic`` bench (benches/logic.py) builds tests/logic/logic_harness.sv aroun
      - with h1 at −20 mV, tap 1 rests at 0 and tap 2 still converges
    * - ``scan_stop_rule``
      - slow_corner
-     - at 4,096 bits a step, codes scanned outward in each sign up to three past the last clean code, a miss at the next code and none below it, taps unchanged
+     - at 4,096 bits a step, codes scanned outward in each sign up to three past the last clean code, a miss at the next code and none below it, taps unchanged, and each reported miss count within 128 below the misses that the bench counts at that code (the scan skips the words in flight)
    * - ``adapt_timeout``
      - slow_corner
      - ``ADAPT_TIMEOUT`` of 300 words gives status 11
@@ -191,7 +191,7 @@ The ``logic`` bench (benches/logic.py) builds tests/logic/logic_harness.sv aroun
 
 The slow-corner channel has h0 = 80 mV, h1 = 46 mV and h2 = 27 mV at CTLE code 3, a pre-cursor of −6 mV, tap steps of 1.2 mV and 1.5 mV rms of noise. Its CTLE code 0 is less equalized, so a CTLE register that failed to reach the model would move the taps.
 
-The ``scan`` bench (benches/scan.py) runs the block simulations of its corner through kalvex/blocks.py and takes the model's parameters from them. It trains the lane in the same harness, with the model's ``loop_tau`` and ``CAL_WAIT`` both divided by 100 and the other settings at their reset values, and then scans at 100,000 bits a step. The scanned eye height is the sum of the last clean codes above and below the centre. ``error_steps`` is the magnitude of its difference from the model's eye height at 1e-5, in threshold steps, with the model's eye taken at the tap codes that the logic found.
+The ``scan`` bench (benches/scan.py) runs the block simulations of its corner through kalvex/blocks.py and takes the model's parameters from them. It trains the lane in the same harness, with the model's ``loop_tau`` and ``CAL_WAIT`` both divided by 100 and the other settings at their reset values, and then scans at 100,000 bits a step. The scanned eye height is the sum of the edges of both signs. Each edge is the code at which a log-linear fit of the miss counts reaches one miss in the bits of a step, a rate of 1e-5. The fit is a Poisson maximum likelihood over four clean codes below the first miss (zero misses each) and the three codes from the first miss. The last clean code alone reads 1.3 to 1.6 steps below the model's eye on average, as the note on the scan's edge reading shows. ``error_steps`` is the magnitude of its difference from the model's eye height at 1e-5, in threshold steps, with the model's eye taken at the tap codes that the logic found.
 
 The ``reset`` bench (benches/reset.py) compiles tests/logic/reset_tb.sv with Icarus Verilog (``-g2012``). The testbench holds ``rstb`` low with ``ckdiv`` running, releases it between clock edges, and later repeats the reset with ``ckdiv`` stopped at the release. It counts every output bit that is x or z in reset or after either release.
 

@@ -1,4 +1,6 @@
 import argparse
+import functools
+import importlib.util
 import json
 import math
 import os
@@ -40,20 +42,28 @@ DECISION_TIME = 75e-12
 # the CTLE has settled this long after cal switches
 SWITCH_SETTLED = 20e-9
 
+# full-scale codes whose decision points give the threshold and trim steps
+THRESHOLD_CODE = 63
+TRIM_CODE = 31
+
 NOISE_RMS = 1.5e-3
 JITTER_RMS = 1e-12
 
 
-def library(corner, wirescale=1.0):
+def cells(corner, wirescale=1.0):
     """Models, corner and every cell, from signoff when it runs the bench, else by hand."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
-        text = f".include {header}\n.include {netlist}\n.param wirescale={wirescale}\n"
-    else:
-        from kalvex.handsim import library as hand_library
+        return f".include {header}\n.include {netlist}\n.param wirescale={wirescale}\n"
+    from kalvex.handsim import library as hand_library
 
-        text = hand_library(wirescale, corner)
+    return hand_library(wirescale, corner)
+
+
+def library(corner, wirescale=1.0):
+    """The cells with the levels above them and the channel, and the options that the larger decks need."""
+    text = cells(corner, wirescale)
     # the varactors' inner nodes, and the flops' dynamic nodes while the clocks
     # stand still, have no dc path, so the operating point needs 10 Gohm shunts
     # and a 100 uV tolerance
@@ -113,14 +123,12 @@ def codes(value, width):
 
 
 def weights(library_text, folder):
-    """Signed tap weights, threshold step and trim step, from one operating point.
+    """Signed tap weights from one operating point.
 
     Tap k moves the summer output by -w_k for s = +1 (dXp high), so w_k is
-    positive when the tap cancels a positive post-cursor. The threshold and
-    trim steps are refp - refn per code, positive when a positive code raises
-    the decision point.
+    positive when the tap cancels a positive post-cursor.
     """
-    deck = ["tap, threshold and trim weights\n", library_text, supplies(), "vcm cm 0 0.5\n"]
+    deck = ["tap weights\n", library_text, supplies(), "vcm cm 0 0.5\n"]
     full = codes(32, TAP_BITS)
     off = codes(0, TAP_BITS)
     for tap in ("tap1", "tap2"):
@@ -129,20 +137,80 @@ def weights(library_text, folder):
             d2 = feedback if tap == "tap2" else "0 vdd"
             taps = f"{full} {off}" if tap == "tap1" else f"{off} {full}"
             deck.append(f"x{tap}{sign} cm cm {tap}{sign}p {tap}{sign}n {d1} {d2} {taps} nb_sum vdd 0 summer\n")
-    references = {"thresholdup": (off, full, "0"), "thresholddown": (off, full, "vdd"),
-                  "trimup": ("0 " + codes(16, 5), off, "0"), "trimdown": ("vdd " + codes(16, 5), off, "0")}
-    for name, (trim, threshold, negative) in references.items():
-        deck.append(f"x{name} {trim} {threshold} {negative} {name}p {name}n nb_ref vdd 0 slicer_ref\n")
-    names = ["tap1up", "tap1down", "tap2up", "tap2down", *references]
+    names = ["tap1up", "tap1down", "tap2up", "tap2down"]
     deck.append(".control\nop\n")
     deck += [f"let {name} = v({name}p)-v({name}n)\n" for name in names]
     deck.append(f"print {' '.join(names)}\n.endc\n.end\n")
     values = printed(ngspice.run("".join(deck), folder), names)
-    return {
-        "tap_lsb": [(values["tap1down"] - values["tap1up"]) / 64, (values["tap2down"] - values["tap2up"]) / 64],
-        "threshold_lsb": (values["thresholdup"] - values["thresholddown"]) / 64,
-        "trim_lsb": (values["trimup"] - values["trimdown"]) / 32,
-    }
+    return {"tap_lsb": [(values["tap1down"] - values["tap1up"]) / 64, (values["tap2down"] - values["tap2up"]) / 64]}
+
+
+@functools.cache
+def slicer_bench():
+    """benches/slicer.py, whose slicer deck, session and flip search the steps below share."""
+    spec = importlib.util.spec_from_file_location("kalvex_slicer_bench", ROOT / "benches" / "slicer.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def decision_points(cells_text, folder, vdd):
+    """refp - refn and the decision point at the slicer input at both full-scale threshold and trim codes.
+
+    The error slicer deck of the threshold bench is used, with the summer's
+    own output common mode and resistance as the driver. Every decision
+    point is the flip after a zero, so the latch's hysteresis drops out of
+    each step.
+    """
+    bench = slicer_bench()
+    common, resistance = bench.source(cells_text, Path(folder) / "source")
+    text = bench.deck("threshold and trim steps at the slicer input", cells_text, "strongarm", "slicer_ref",
+                      common, resistance, data=False)
+    references, flips = {}, {}
+    ratio = 1.0
+    with bench.Session(text, Path(folder) / "slicer") as session:
+        slicer = bench.Slicer(session, vdd)
+        for kind, full in (("threshold", THRESHOLD_CODE), ("trim", TRIM_CODE)):
+            for code in (full, -full):
+                slicer.codes(trim_code=code if kind == "trim" else 0, threshold_code=code if kind == "threshold" else 0)
+                found = session.send(["op", "let difference = v(refp) - v(refn)", "print difference", "destroy all"])
+                reference = bench.values(found, ("difference",))["difference"]
+                references[kind, code] = reference
+
+                # each search starts from the share of refp - refn found so far, and a negative
+                # code first tries a narrow bracket there, because the pair is symmetric
+                around = bench.NEAR if code < 0 else None
+                flips[kind, code] = bench.flip(slicer, guess=ratio * reference, around=around)
+                if reference:
+                    ratio = flips[kind, code] / reference
+    return {"references": references, "flips": flips, "decisions": slicer.evaluations,
+            "common": common, "resistance": resistance}
+
+
+def referred_steps(references, flips, threshold_code=THRESHOLD_CODE, trim_code=TRIM_CODE):
+    """Threshold and trim steps at the slicer input, and the share of refp - refn that reaches it.
+
+    Each step is the span of decision points between the two full-scale
+    codes of one DAC over the codes between them, the mean step of both
+    signs. A step keeps its measured sign.
+    """
+    result = {}
+    for kind, code in (("threshold", threshold_code), ("trim", trim_code)):
+        ends = [(kind, code), (kind, -code)]
+        for key in ends:
+            for name, table in (("decision point", flips), ("reference", references)):
+                if key not in table:
+                    raise measure.MeasurementError(f"no {name} at {kind} code {key[1]}")
+                value = table[key]
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise measure.MeasurementError(f"{name} at {kind} code {key[1]} is not a finite number")
+        span = references[ends[0]] - references[ends[1]]
+        if not abs(span) > 0:
+            raise measure.MeasurementError(f"refp - refn does not move between {kind} codes {code} and {-code}")
+        step = (flips[ends[0]] - flips[ends[1]]) / (2 * code)
+        result[f"{kind}_lsb"] = step
+        result[f"{kind}_ratio"] = step * 2 * code / span
+    return result
 
 
 def pulse_responses(library_text, folder, vdd, ctle_codes, cal=False):
@@ -436,6 +504,8 @@ def simulate(corner, folder, wirescale=1.0):
     text = library(corner, wirescale)
 
     steps = weights(text, folder / "weights")
+    points = decision_points(cells(corner, wirescale), folder / "steps", vdd)
+    referred = referred_steps(points["references"], points["flips"])
     responses = pulse_responses(text, folder / "pulse", vdd, range(8))
     coupling = coupling_corner(text, folder / "coupling")
     loop = offset_loop(text, folder / "offset", vdd)
@@ -448,8 +518,9 @@ def simulate(corner, folder, wirescale=1.0):
         step, values = uniform(time, wave)
         pulse[str(code)] = {"step": step, "wave": values.tolist()}
     blocks = {
-        "ui": UI, "pulse": pulse, "tap_lsb": steps["tap_lsb"], "threshold_lsb": steps["threshold_lsb"],
-        "trim_lsb": {name: steps["trim_lsb"] for name in model.SLICERS},
+        "ui": UI, "pulse": pulse, "tap_lsb": steps["tap_lsb"], "threshold_lsb": referred["threshold_lsb"],
+        "trim_lsb": {name: referred["trim_lsb"] for name in model.SLICERS},
+        "threshold_ratio": referred["threshold_ratio"], "trim_ratio": referred["trim_ratio"],
         "offset": {name: decision["offset"] for name in model.SLICERS},
         "sensitivity": decision["sensitivity"], "front_offset": loop["front_offset"],
         "cal_step": loop["cal_offset"] - loop["front_offset"], "loop_tau": cal["loop_tau"],

@@ -440,6 +440,16 @@ class Budget:
         self.weights = [code * lsb for code, lsb in zip(self.codes, self.params["tap_lsb"])]
         return self.codes
 
+    def hold(self, codes):
+        """Taps held at given codes, such as those that the logic trained, each weight with its measured sign."""
+        codes = list(codes)
+        if len(codes) != 2 or any(isinstance(code, bool) or not isinstance(code, (int, np.integer))
+                                  or not 0 <= code < TAP_CODES for code in codes):
+            raise ParameterError(f"tap codes must be two whole numbers 0..{TAP_CODES - 1}, not {codes!r}")
+        self.codes = [int(code) for code in codes]
+        self.weights = [code * lsb for code, lsb in zip(self.codes, self.params["tap_lsb"])]
+        return self.codes
+
     def half_errors(self, phase, thresholds):
         """Error probability at each threshold, even half then odd half."""
         found = []
@@ -539,12 +549,19 @@ def wander_loss(budget, phase, amplitude, taus, probability):
         budget.noise_rms = noise
 
 
-def margins(params, offset_allowance=10e-3):
-    """The link budget at the parameters' own CTLE code and phase."""
+def margins(params, offset_allowance=10e-3, taps=None):
+    """The link budget at the parameters' own CTLE code and phase.
+
+    The taps are held at the given codes, or else at the post-cursors over
+    the tap steps, rounded and clipped.
+    """
     params = check_params(params)
     code, phase = params["ctle"], params["phase"]
     budget = Budget(params, code)
-    budget.taps(phase)
+    if taps is None:
+        budget.taps(phase)
+    else:
+        budget.hold(taps)
     step, wave = pulses(params)[code]
     amplitude = wave.sum() * step / params["ui"]
     coupling = 1 / (2 * math.pi * params["coupling_corner"])

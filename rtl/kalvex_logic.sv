@@ -57,6 +57,7 @@ module kalvex_logic
 
   logic                  scan_active, scan_done, scan_negative;
   logic [CODE_WIDTH-1:0] scan_code, clean_pos, clean_neg, stop_pos, stop_neg;
+  logic [2:0][15:0]      tally_pos, tally_neg;
 
   logic                  prbs_locked;
   logic [DATA_WIDTH-1:0] prbs_errors, prbs_bits;
@@ -90,7 +91,7 @@ module kalvex_logic
     .status(sequence_status), .scan_active, .scan_done, .prbs_locked, .cal_flags,
     .trim_de(trim[0]), .trim_ee(trim[1]), .trim_do(trim[2]), .trim_eo(trim[3]),
     .tap1(tap1_code), .tap2(tap2_code), .level,
-    .clean_pos, .clean_neg, .stop_pos, .stop_neg,
+    .clean_pos, .clean_neg, .stop_pos, .stop_neg, .tally_pos, .tally_neg,
     .prbs_errors, .prbs_bits
   );
 
@@ -120,7 +121,7 @@ module kalvex_logic
     .clk(ckword), .rst_n(word_rst_n), .start(scan_start), .abort(!ready), .bits_per_step(scan_bits),
     .data_word, .error_word,
     .active(scan_active), .done(scan_done), .code(scan_code), .negative(scan_negative),
-    .clean_pos, .clean_neg, .stop_pos, .stop_neg
+    .clean_pos, .clean_neg, .stop_pos, .stop_neg, .tally_pos, .tally_neg
   );
 
   prbs #(.WORD(WORD), .COUNT_WIDTH(DATA_WIDTH)) prbs (

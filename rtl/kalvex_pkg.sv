@@ -33,6 +33,9 @@ package kalvex_pkg;
   localparam int unsigned REG_SCAN_RESULT   = 'h14;
   localparam int unsigned REG_PRBS_ERRORS   = 'h15;
   localparam int unsigned REG_PRBS_BITS     = 'h16;
+  localparam int unsigned REG_SCAN_MISSES_POS  = 'h17;
+  localparam int unsigned REG_SCAN_MISSES_NEG  = 'h18;
+  localparam int unsigned REG_SCAN_MISSES_LAST = 'h19;
 
   // reset values, in word clocks unless named otherwise
   localparam int unsigned BIAS_WAIT_RESET     = 7813;

@@ -3,7 +3,8 @@ module margin_scan #(
   parameter int CODE_WIDTH   = 6,
   parameter int COUNT_WIDTH  = 32,
   parameter int SETTLE_WORDS = 4,
-  parameter int PAST_MISS    = 2
+  parameter int PAST_MISS    = 2,
+  parameter int TALLY_WIDTH  = 16
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -19,10 +20,13 @@ module margin_scan #(
   output logic [CODE_WIDTH-1:0]  clean_pos,
   output logic [CODE_WIDTH-1:0]  clean_neg,
   output logic [CODE_WIDTH-1:0]  stop_pos,
-  output logic [CODE_WIDTH-1:0]  stop_neg
+  output logic [CODE_WIDTH-1:0]  stop_neg,
+  output logic [PAST_MISS:0][TALLY_WIDTH-1:0] tally_pos,
+  output logic [PAST_MISS:0][TALLY_WIDTH-1:0] tally_neg
 );
 
   localparam int MISS_WIDTH = $clog2(WORD + 1);
+  localparam int PAST_BITS  = $clog2(PAST_MISS + 1);
   localparam logic [CODE_WIDTH-1:0] CODE_MAX = '1;
   localparam int SETTLE_BITS = $clog2(SETTLE_WORDS + 1);
   localparam logic [SETTLE_BITS-1:0] SETTLE_LAST = SETTLE_BITS'(SETTLE_WORDS);
@@ -37,6 +41,9 @@ module margin_scan #(
   logic                              step_missed;
   logic [CODE_WIDTH-1:0]             miss_code;
   logic [CODE_WIDTH-1:0]             clean;
+  logic [COUNT_WIDTH-1:0]            step_misses;
+  logic [TALLY_WIDTH-1:0]            tally;
+  logic [CODE_WIDTH-1:0]             past;
 
   // a miss is an error decision that differs from its data decision
   always_comb begin
@@ -46,9 +53,14 @@ module margin_scan #(
   end
 
   assign step_end    = settle_count == SETTLE_LAST && bit_count + COUNT_WIDTH'(WORD) >= bits_per_step;
-  assign step_missed = misses + COUNT_WIDTH'(word_misses) != '0;
+  assign step_misses = misses + COUNT_WIDTH'(word_misses);
+  assign step_missed = step_misses != '0;
   assign miss_code   = missed ? first_miss : code;
   assign clean       = (missed || step_missed) ? miss_code - 1'b1 : code;
+  assign past        = code - miss_code;
+
+  // misses of the first missed step and the steps past it, saturating
+  assign tally = step_misses > COUNT_WIDTH'({TALLY_WIDTH{1'b1}}) ? '1 : step_misses[TALLY_WIDTH-1:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -60,6 +72,8 @@ module margin_scan #(
       clean_neg    <= '0;
       stop_pos     <= '0;
       stop_neg     <= '0;
+      tally_pos    <= '0;
+      tally_neg    <= '0;
       bit_count    <= '0;
       misses       <= '0;
       settle_count <= '0;
@@ -74,6 +88,8 @@ module margin_scan #(
       done         <= 1'b0;
       code         <= CODE_WIDTH'(1);
       negative     <= 1'b0;
+      tally_pos    <= '0;
+      tally_neg    <= '0;
       bit_count    <= '0;
       misses       <= '0;
       settle_count <= '0;
@@ -94,6 +110,10 @@ module margin_scan #(
         if (step_missed && !missed) begin
           missed     <= 1'b1;
           first_miss <= code;
+        end
+        if ((missed || step_missed) && past <= CODE_WIDTH'(PAST_MISS)) begin
+          if (negative) tally_neg[past[PAST_BITS-1:0]] <= tally;
+          else          tally_pos[past[PAST_BITS-1:0]] <= tally;
         end
 
         // stop two codes past the first miss, or at full scale

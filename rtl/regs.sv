@@ -4,7 +4,8 @@ module regs
   parameter int ADDR_WIDTH = 5,
   parameter int DATA_WIDTH = 32,
   parameter int CTLE_WIDTH = 3,
-  parameter int CODE_WIDTH = 6
+  parameter int CODE_WIDTH = 6,
+  parameter int TALLY_WIDTH = 16
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -52,6 +53,8 @@ module regs
   input  logic [CODE_WIDTH-1:0] clean_neg,
   input  logic [CODE_WIDTH-1:0] stop_pos,
   input  logic [CODE_WIDTH-1:0] stop_neg,
+  input  logic [2:0][TALLY_WIDTH-1:0] tally_pos,
+  input  logic [2:0][TALLY_WIDTH-1:0] tally_neg,
   input  logic [DATA_WIDTH-1:0] prbs_errors,
   input  logic [DATA_WIDTH-1:0] prbs_bits
 );
@@ -133,6 +136,9 @@ module regs
       REG_SCAN_RESULT:   read_value = DATA_WIDTH'({stop_neg, stop_pos, clean_neg, clean_pos});
       REG_PRBS_ERRORS:   read_value = prbs_errors;
       REG_PRBS_BITS:     read_value = prbs_bits;
+      REG_SCAN_MISSES_POS:  read_value = DATA_WIDTH'({tally_pos[1], tally_pos[0]});
+      REG_SCAN_MISSES_NEG:  read_value = DATA_WIDTH'({tally_neg[1], tally_neg[0]});
+      REG_SCAN_MISSES_LAST: read_value = DATA_WIDTH'({tally_neg[2], tally_pos[2]});
       default: ;
     endcase
   end

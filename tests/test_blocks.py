@@ -40,11 +40,9 @@ def test_read_table_needs_the_whole_run(tmp_path):
         blocks.read_table(path, 1e-12)
 
 
-def fake_weights(monkeypatch, tap1, tap2, threshold, trim):
-    """An operating point log for given signed weights, as the summer and slicer_ref would print it."""
-    values = {"tap1up": -32 * tap1, "tap1down": 32 * tap1, "tap2up": -32 * tap2, "tap2down": 32 * tap2,
-              "thresholdup": 32 * threshold, "thresholddown": -32 * threshold, "trimup": 16 * trim,
-              "trimdown": -16 * trim}
+def fake_weights(monkeypatch, tap1, tap2):
+    """An operating point log for given signed tap weights, as the summer would print it."""
+    values = {"tap1up": -32 * tap1, "tap1down": 32 * tap1, "tap2up": -32 * tap2, "tap2down": 32 * tap2}
     decks = []
 
     def run(deck, folder):
@@ -56,30 +54,130 @@ def fake_weights(monkeypatch, tap1, tap2, threshold, trim):
 
 
 def test_weights_keep_their_measured_sign(monkeypatch):
-    decks = fake_weights(monkeypatch, 1.2e-3, -1.25e-3, 3e-3, 1e-3)
-    steps = blocks.weights("", "unused")
-    assert steps["tap_lsb"] == pytest.approx([1.2e-3, -1.25e-3])
-    assert steps["threshold_lsb"] == pytest.approx(3e-3)
-    assert steps["trim_lsb"] == pytest.approx(1e-3)
-    fake_weights(monkeypatch, -1.2e-3, 1.25e-3, -3e-3, -1e-3)
-    steps = blocks.weights("", "unused")
-    assert steps["tap_lsb"] == pytest.approx([-1.2e-3, 1.25e-3])
-    assert steps["threshold_lsb"] == pytest.approx(-3e-3)
-    assert steps["trim_lsb"] == pytest.approx(-1e-3)
+    decks = fake_weights(monkeypatch, 1.2e-3, -1.25e-3)
+    assert blocks.weights("", "unused")["tap_lsb"] == pytest.approx([1.2e-3, -1.25e-3])
+    fake_weights(monkeypatch, -1.2e-3, 1.25e-3)
+    assert blocks.weights("", "unused")["tap_lsb"] == pytest.approx([-1.2e-3, 1.25e-3])
 
     # tap 1 at code 32 with d1p high, tap 2 off
     line = next(line for line in decks[0].splitlines() if line.startswith("xtap1up "))
     words = line.split()
     assert words[5:9] == ["vdd", "0", "0", "vdd"]
     assert words[9:21] == ["vdd"] + ["0"] * 11
-    line = next(line for line in decks[0].splitlines() if line.startswith("xtrimdown "))
-    assert line.split()[1:7] == ["vdd", "vdd", "0", "0", "0", "0"]
 
 
 def test_weights_fail_on_a_missing_figure(monkeypatch):
     monkeypatch.setattr(blocks.ngspice, "run", lambda deck, folder: "tap1up = 1e-3\n")
     with pytest.raises(measure.MeasurementError):
         blocks.weights("", "unused")
+
+
+def ends(threshold, trim):
+    """Values at both full-scale codes of each DAC."""
+    return {("threshold", 63): threshold[0], ("threshold", -63): threshold[1],
+            ("trim", 31): trim[0], ("trim", -31): trim[1]}
+
+
+def test_referred_steps_of_known_decision_points():
+    # 90% of the threshold reference and 80% of the trim reference reach the input, 0.2 mV of offset
+    references = ends((0.21, -0.21), (0.0682, -0.0682))
+    flips = {key: (0.9 if key[0] == "threshold" else 0.8) * value + 0.2e-3 for key, value in references.items()}
+    steps = blocks.referred_steps(references, flips)
+    assert steps["threshold_lsb"] == pytest.approx(3.0e-3)
+    assert steps["trim_lsb"] == pytest.approx(1.76e-3)
+    assert steps["threshold_ratio"] == pytest.approx(0.9)
+    assert steps["trim_ratio"] == pytest.approx(0.8)
+
+    # a DAC wired the other way keeps its sign, the ratio too
+    swapped = ends((flips["threshold", -63], flips["threshold", 63]), (flips["trim", 31], flips["trim", -31]))
+    steps = blocks.referred_steps(references, swapped)
+    assert steps["threshold_lsb"] == pytest.approx(-3.0e-3)
+    assert steps["threshold_ratio"] == pytest.approx(-0.9)
+    assert steps["trim_lsb"] == pytest.approx(1.76e-3)
+
+
+@pytest.mark.parametrize("broken", [
+    {"drop": ("trim", -31)}, {"flips": ("threshold", 63), "value": math.nan},
+    {"references": ("trim", 31), "value": "0.07"}, {"references": ("trim", 31), "value": -0.0682},
+])
+def test_referred_steps_fail_on_missing_or_garbled_points(broken):
+    references = ends((0.21, -0.21), (0.0682, -0.0682))
+    flips = ends((0.19, -0.19), (0.055, -0.055))
+    if "drop" in broken:
+        del flips[broken["drop"]]
+    else:
+        table = references if "references" in broken else flips
+        table[broken.get("references", broken.get("flips"))] = broken["value"]
+    with pytest.raises(measure.MeasurementError):
+        blocks.referred_steps(references, flips)
+
+
+class FakeBench:
+    """The slicer bench's interface around an ideal slicer whose decision point is a share of each DAC's reference."""
+
+    NEAR = 0.1e-3
+
+    def __init__(self):
+        self.codes = {"trim": 0, "threshold": 0}
+        self.sent = []
+        bench = self
+
+        class Session:
+            def __init__(self, deck, folder):
+                self.folder = folder
+
+            def send(self, lines):
+                bench.sent.append(lines)
+                return f"difference = {bench.reference():.9e}\n"
+
+            def __enter__(self):
+                return self
+
+            def __exit__(self, *exception):
+                return False
+
+        class Slicer:
+            evaluations = 7
+
+            def __init__(self, session, vdd):
+                pass
+
+            def codes(self, trim_code=None, threshold_code=None):
+                bench.codes = {"trim": trim_code, "threshold": threshold_code}
+
+        self.Session = Session
+        self.Slicer = Slicer
+        self.values = blocks.slicer_bench().values
+
+    def reference(self):
+        return 3.3e-3 * self.codes["threshold"] + 2.2e-3 * self.codes["trim"]
+
+    def source(self, text, folder):
+        return 0.55, 100.0
+
+    def deck(self, *args, data=True):
+        assert not data
+        return "deck"
+
+    def flip(self, slicer, guess=0.0, around=None):
+        return 0.3e-3 + 0.9 * 3.3e-3 * self.codes["threshold"] + 0.8 * 2.2e-3 * self.codes["trim"]
+
+
+def test_decision_points_set_each_dac_alone(monkeypatch, tmp_path):
+    fake = FakeBench()
+    monkeypatch.setattr(blocks, "slicer_bench", lambda: fake)
+    points = blocks.decision_points("", tmp_path, 0.7)
+    assert points["references"] == pytest.approx(ends((0.2079, -0.2079), (0.0682, -0.0682)))
+    steps = blocks.referred_steps(points["references"], points["flips"])
+    assert steps["threshold_lsb"] == pytest.approx(0.9 * 3.3e-3)
+    assert steps["trim_lsb"] == pytest.approx(0.8 * 2.2e-3)
+    assert (points["common"], points["resistance"], points["decisions"]) == (0.55, 100.0, 7)
+
+
+def test_slicer_bench_is_the_bench_module():
+    bench = blocks.slicer_bench()
+    assert bench.TOLERANCE == 40e-6
+    assert callable(bench.flip) and callable(bench.deck) and callable(bench.source)
 
 
 def test_settling_of_a_jump_and_decay():

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.stats import norm
 
-from kalvex import model
+from kalvex import model, training
 from kalvex.model import Receiver, load_params
 from kalvex.prbs import prbs
 
@@ -548,6 +548,35 @@ def test_margins_of_a_known_pulse():
     assert model.margins(wrong)["vertical_margin"] < figures["vertical_margin"] - 50e-3
 
 
+def test_margins_hold_trained_tap_codes():
+    wave = triangle() + 0.3 * triangle(peak_time=560e-12)
+    params = model.parameters(budget_params({0: wave}), 2, 9, search=8)
+    figures = model.margins(params, taps=[0, 25])
+    assert (figures["tap1"], figures["tap2"]) == (0, 25)
+    assert figures["peak_distortion_eye"] == pytest.approx(2 * (0.1 - 0.0), abs=3e-3)
+    assert figures["vertical_margin"] == pytest.approx(model.margins(params)["vertical_margin"])
+
+    # tap 2 held short of its cursor leaves 30 - 10 * 1.2 mV
+    assert model.margins(params, taps=[0, 10])["peak_distortion_eye"] == pytest.approx(2 * (0.1 - 0.018), abs=3e-3)
+
+    # tap 1 wired the wrong way and trained to full scale adds 63 steps that the clipped estimate leaves out
+    wrong = model.parameters(budget_params({0: wave}, tap_lsb=(-1.2e-3, 1.2e-3)), 2, 9, search=8)
+    clipped = model.margins(wrong)
+    held = model.margins(wrong, taps=[63, 25])
+    assert clipped["tap1"] == 0 and held["tap1"] == 63
+    assert clipped["peak_distortion_eye"] == pytest.approx(0.2, abs=3e-3)
+    assert held["peak_distortion_eye"] == pytest.approx(2 * (0.1 - 63 * 1.2e-3), abs=3e-3)
+    assert held["vertical_margin"] < clipped["vertical_margin"] - 100e-3
+
+
+@pytest.mark.parametrize("taps", [[64, 0], [-1, 0], [1.5, 0], [True, 0], [0], [0, 1, 2], None])
+def test_hold_refuses_codes_outside_the_dac(taps):
+    params = model.parameters(budget_params({0: triangle()}), 2, 9, search=8)
+    budget = model.Budget(model.check_params(params), 0)
+    with pytest.raises((model.ParameterError, TypeError)):
+        budget.hold(taps)
+
+
 def test_margins_refuse_missing_figures():
     params = model.parameters(budget_params({0: triangle()}), 2, 9, search=8)
     for key in ("pulse", "loop_corner", "spacing"):
@@ -608,19 +637,80 @@ def budget_bench():
     return bench
 
 
-def test_budget_report_scales_every_figure():
+def trained_codes(tap1, tap2, level=40):
+    """Codes as kalvex.training.train gives them."""
+    return {"ctle": 0, "tap1": tap1, "tap2": tap2, "level": level, "threshold": level // 2, "status": 0x16,
+            "trim": {slicer: 0 for slicer in model.SLICERS}, "trace": []}
+
+
+def report_params(tap_lsb=(1.2e-3, 1.2e-3)):
     wave = triangle() + 0.3 * triangle(peak_time=560e-12)
-    params = model.parameters(budget_params({0: wave}), 2, 9, search=8)
-    params.update({"cal_jump": 0.012, "loop_tau": 300e-6})
-    figures = model.margins(params)
-    text = budget_bench().report(model.check_params(params), figures)
+    params = model.parameters(budget_params({0: wave}, tap_lsb=tap_lsb), 2, 9, search=8)
+    params.update({"cal_jump": 0.012, "loop_tau": 300e-6, "threshold_ratio": 0.9, "trim_ratio": 0.8})
+    return params
+
+
+def test_budget_report_scales_every_figure():
+    params = report_params()
+    figures = model.margins(params, taps=[3, 20])
+    text = budget_bench().report(model.check_params(params), figures, trained_codes(3, 20, level=41))
     values = dict(line.split(" = ") for line in text.splitlines())
     assert float(values["vertical_margin_mv"]) == pytest.approx(1e3 * figures["vertical_margin"], abs=0.01)
     assert float(values["timing_margin_ui"]) == pytest.approx(figures["timing_margin"], abs=1e-3)
     assert float(values["wander_mv"]) == pytest.approx(1e3 * figures["wander"], abs=1e-3)
-    assert int(values["tap2_code"]) == 25 and int(values["tap_code_range"]) == 63
+    assert (int(values["tap1_code"]), int(values["tap2_code"])) == (3, 20)
+    assert (int(values["tap1_cursor_code"]), int(values["tap2_cursor_code"])) == (0, 25)
+    assert int(values["tap_code_range"]) == 63 and int(values["level_code"]) == 41
+    assert int(values["level_full_scale"]) == 0 and int(values["trim_eo_code"]) == 0
+    assert float(values["threshold_ratio"]) == pytest.approx(0.9) and float(values["trim_ratio"]) == pytest.approx(0.8)
     assert float(values["loop_tau_us"]) == pytest.approx(300.0)
     assert float(values["clock_spacing_ps"]) == pytest.approx(80.0)
+
+
+def run_budget_bench(monkeypatch, tmp_path, params, train):
+    bench = budget_bench()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.blocks, "simulate", lambda corner, folder, wirescale: params)
+    monkeypatch.setattr(bench.training, "train", train)
+    monkeypatch.setattr("sys.argv", ["budget.py", "--corner", "ss"])
+    with pytest.raises(SystemExit) as stop:
+        bench.main()
+    return stop.value.code
+
+
+def printed_values(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_budget_bench_holds_the_trained_taps(monkeypatch, tmp_path, capsys):
+    # tap 1 wired the wrong way trains to full scale, which the clipped estimate would leave at 0
+    params = report_params(tap_lsb=(-1.2e-3, 1.2e-3))
+    folders = []
+
+    def train(given, folder):
+        folders.append(Path(folder))
+        assert given is params
+        return trained_codes(63, 25)
+
+    assert run_budget_bench(monkeypatch, tmp_path, params, train) == 0
+    assert folders == [tmp_path / "training"]
+    output = capsys.readouterr().out
+    values = printed_values(output)
+    assert int(values["tap1_code"]) == 63 and int(values["tap1_cursor_code"]) == 0
+    held = model.margins(params, taps=[63, 25])
+    assert float(values["vertical_margin_mv"]) == pytest.approx(1e3 * held["vertical_margin"], abs=0.01)
+    assert float(values["vertical_margin_mv"]) < 1e3 * model.margins(params)["vertical_margin"] - 100
+    assert "trained by the logic" in output
+    assert (tmp_path / "params.json").is_file()
+    assert int(np.load(tmp_path / "bathtub.npz")["tap1"]) == 63
+
+
+def test_budget_bench_fails_when_training_fails(monkeypatch, tmp_path, capsys):
+    def train(given, folder):
+        raise training.TrainingError("bring-up ended in status 3")
+
+    assert run_budget_bench(monkeypatch, tmp_path, report_params(), train) == 1
+    assert "status 3" in capsys.readouterr().err
 
 
 def test_budget_bench_fails_when_a_simulation_fails(monkeypatch, tmp_path, capsys):

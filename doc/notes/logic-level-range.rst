@@ -11,4 +11,4 @@ Case ``large_main_cursor`` of the ``logic`` bench (model only, no corner) has h0
 Fix
 ---
 
-None in the logic, which cannot move the threshold beyond its DAC. Bit 8 of ``STATUS`` now reports a level at full scale, so software can see that the taps may be short. The main cursor at the slicer input must stay below the threshold full scale at every corner, by the CTLE code and the gain before the summer or by a larger threshold step. The case stays in the bench as a listed miss until the lane meets that.
+None in the logic, which cannot move the threshold beyond its DAC. Bit 8 of ``STATUS`` now reports a level at full scale, so software can see that the taps may be short. The main cursor at the slicer input must stay below the threshold full scale at every corner, by the CTLE code and the gain before the summer or by a larger threshold step. The summer's gain was then lowered to about 0.57 (note "Summer gain against the threshold range"), and the trained levels of the lane are now 45 to 53 at tt, ss and ff. The case stays in the bench as a listed miss, because its main cursor lies beyond the full scale by construction and no logic can train a level there. The ``logic`` bench prints it on every run and counts it apart from the failures.

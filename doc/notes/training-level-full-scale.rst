@@ -35,4 +35,4 @@ In these runs the pinned level did not visibly cost the taps. At tt tap 1 ended 
 Fix
 ---
 
-None in the training, which reports the level that the logic found and the status word with bit 8. The lane's error threshold is set at half the trained level (code 31 at tt and ff), which still lies far below every data one. The main cursor must be brought within the threshold range at every corner, as the note "Logic data level beyond the threshold range" states.
+None in the training, which reports the level that the logic found and the status word with bit 8. The lane's error threshold is set at half the trained level (code 31 at tt and ff), which still lies far below every data one. The main cursor was brought within the threshold range by the summer's gain (note "Summer gain against the threshold range"). The ``lane`` bench's hand runs at tt, ss and ff then trained levels of 53, 45 and 51, with bit 8 of ``STATUS`` clear.

@@ -34,6 +34,9 @@ TAPS = 0x13
 SCAN_RESULT = 0x14
 PRBS_ERRORS = 0x15
 PRBS_BITS = 0x16
+SCAN_MISSES_POS = 0x17
+SCAN_MISSES_NEG = 0x18
+SCAN_MISSES_LAST = 0x19
 
 START = 1 << 0
 SCAN = 1 << 1
@@ -66,6 +69,16 @@ LMS_SETTLE_RESET = 4096
 # the offset loop's slowest closed-loop corner, whose five time constants set the wait's reset value
 CAL_WAIT_RESET = 1406250
 SLOW_LOOP_TAU = 1 / (2 * math.pi * 450)
+
+
+async def scan_tallies(lane):
+    """Misses of the first missed step and the two steps past it, positive sign then negative."""
+    first_pos = await lane.read(SCAN_MISSES_POS)
+    first_neg = await lane.read(SCAN_MISSES_NEG)
+    last = await lane.read(SCAN_MISSES_LAST)
+    positive = [field(first_pos, 0, 16), field(first_pos, 1, 16), field(last, 0, 16)]
+    negative = [field(first_neg, 0, 16), field(first_neg, 1, 16), field(last, 1, 16)]
+    return positive, negative
 
 
 def field(value, index, width=6):
@@ -431,6 +444,15 @@ async def scan_stop_rule(dut):
         assert misses[sign * (clean + 1)] > 0
         assert all(misses[sign * code] == 0 for code in range(1, clean + 1))
     assert await lane.read(TAPS) == taps_before, "taps moved during the scan"
+
+    # the tallies skip the words in flight after each threshold change
+    tallies = await scan_tallies(lane)
+    dut._log.info(f"tallies +{tallies[0]} -{tallies[1]}")
+    for sign, clean, counts in ((1, clean_pos, tallies[0]), (-1, clean_neg, tallies[1])):
+        assert counts[0] > 0
+        for past, count in enumerate(counts):
+            seen = misses[sign * (clean + 1 + past)]
+            assert seen - 128 <= count <= seen, (sign, past, count, seen)
 
 
 @cocotb.test()

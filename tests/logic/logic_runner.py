@@ -1,6 +1,7 @@
 import re
 import sys
 from pathlib import Path
+from xml.etree import ElementTree
 
 import cocotb_tools.runner
 from cocotb_tools.check_results import get_results
@@ -57,6 +58,19 @@ def run(folder, module="lane_cases", testcase=None, extra_sources=()):
         log_file=folder / "sim.log",
     )
     return get_results(results)
+
+
+def outcomes(folder):
+    """Whether each case of the last run passed, by name, from its results file."""
+    results = Path(folder) / "results.xml"
+    tree = ElementTree.parse(results)
+    found = {}
+    for case in tree.iter("testcase"):
+        name = case.get("name")
+        if not name or name in found:
+            raise ValueError(f"{results} names a case twice or not at all")
+        found[name] = case.find("failure") is None and case.find("error") is None
+    return found
 
 
 if __name__ == "__main__":

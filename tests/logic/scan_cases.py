@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import ClockCycles
 
 from lane_cases import (ADAPT_TIMEOUT, CAL_WAIT, CAL_WINDOW, COMMAND, LMS_SETTLE, LMS_STEP, READY, SCAN,
-                        SCAN_BITS, SCAN_RESULT, STATUS, TAPS, Lane, field)
+                        SCAN_BITS, SCAN_RESULT, STATUS, TAPS, Lane, field, scan_tallies)
 
 SCAN_BITS_RESET = 100000
 
@@ -35,11 +35,13 @@ async def margin_scan_eye(dut):
     await ClockCycles(dut.ckword, 2)
     result = await lane.read(SCAN_RESULT)
     trims = await lane.trims()
+    tallies = await scan_tallies(lane)
     summary = {
         "bits": await lane.read(SCAN_BITS),
         "tap1": field(taps, 0), "tap2": field(taps, 1), "level": field(taps, 2),
         "clean_pos": field(result, 0), "clean_neg": field(result, 1),
-        "stop_pos": field(result, 2), "stop_neg": field(result, 3), "trims": trims,
+        "stop_pos": field(result, 2), "stop_neg": field(result, 3),
+        "misses_pos": tallies[0], "misses_neg": tallies[1], "trims": trims,
     }
     dut._log.info(f"scan result {summary}")
     Path(settings["output"]).write_text(json.dumps(summary))

@@ -110,6 +110,34 @@ def test_logic_bench_prints_failures(monkeypatch, tmp_path, capsys):
     logic = bench("logic")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     count = len(logic.case_names())
+    names = logic.case_names()
+    failed = [name for name in names if name not in logic.LISTED_MISSES][:2]
     monkeypatch.setattr(logic, "run", lambda folder: (count, 2))
+    monkeypatch.setattr(logic, "outcomes", lambda folder: {name: name not in failed for name in names})
     logic.main()
-    assert capsys.readouterr().out.splitlines() == [f"cases = {count}", "failures = 2"]
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-3:] == [f"cases = {count}", "failures = 2", "listed_misses_failed = 0"]
+    assert [line for line in lines if line.endswith(" failed")] == [f"logic: case {name} failed" for name in failed]
+
+
+def test_logic_bench_counts_a_listed_miss_apart(monkeypatch, tmp_path, capsys):
+    logic = bench("logic")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = logic.case_names()
+    listed = next(iter(logic.LISTED_MISSES))
+    monkeypatch.setattr(logic, "run", lambda folder: (len(names), 1))
+    monkeypatch.setattr(logic, "outcomes", lambda folder: {name: name != listed for name in names})
+    logic.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2:] == ["failures = 0", "listed_misses_failed = 1"]
+    assert any(line.startswith(f"logic: listed miss {listed} failed") for line in lines)
+
+
+def test_logic_bench_fails_when_counts_disagree(monkeypatch, tmp_path):
+    logic = bench("logic")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = logic.case_names()
+    monkeypatch.setattr(logic, "run", lambda folder: (len(names), 3))
+    monkeypatch.setattr(logic, "outcomes", lambda folder: {name: True for name in names})
+    with pytest.raises(SystemExit):
+        logic.main()

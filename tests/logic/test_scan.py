@@ -38,17 +38,56 @@ def params(main=0.1, post=0.03):
     return model.check_params(raw_params(main, post))
 
 
+def decade_misses():
+    """Misses ten times larger a step, one per step's bits at the last clean code."""
+    return [10, 100, 1000]
+
+
+def scanned(positive, negative, **changes):
+    table = {"bits": 100000, "clean_pos": positive, "clean_neg": negative, "stop_pos": positive + 3,
+             "stop_neg": negative + 3, "misses_pos": decade_misses(), "misses_neg": decade_misses()}
+    table.update(changes)
+    return table
+
+
 def test_scanned_height_adds_both_sides():
     scan = scan_bench()
-    assert scan.scanned_codes({"clean_pos": 20, "clean_neg": 17, "stop_pos": 23, "stop_neg": 20}) == 37
+    assert scan.scanned_codes(scanned(20, 17)) == pytest.approx(37, abs=0.1)
+    assert scan.scanned_codes(scanned(17, 20)) == pytest.approx(37, abs=0.1)
 
 
-@pytest.mark.parametrize("result", [{"clean_pos": 20, "clean_neg": 17, "stop_pos": 23},
-                                    {"clean_pos": 0, "clean_neg": 17, "stop_pos": 3, "stop_neg": 20},
-                                    {"clean_pos": "20", "clean_neg": 17, "stop_pos": 23, "stop_neg": 20}])
+@pytest.mark.parametrize("result", [{"stop_neg": None}, {"clean_pos": 0, "stop_pos": 3},
+                                    {"clean_pos": "20"}, {"misses_neg": None}, {"misses_pos": [0, 100, 1000]},
+                                    {"misses_pos": [10, 100, 65535]}, {"stop_pos": 24}])
 def test_scan_result_that_is_cut_or_closed_fails(result):
+    broken = {key: value for key, value in scanned(20, 17, **result).items() if value is not None}
     with pytest.raises(ValueError):
-        scan_bench().scanned_codes(result)
+        scan_bench().scanned_codes(broken)
+
+
+def test_edge_of_a_known_exponential_rate():
+    # 5, 50 and 501 misses put a rate of 1e-5 at code 40.3
+    assert scan_bench().edge_code(40, 43, [5, 50, 501], 100000) == pytest.approx(40.3, abs=0.05)
+
+
+def test_edge_follows_the_rate_not_the_first_miss():
+    scan = scan_bench()
+    early = scan.edge_code(38, 41, [1, 3, 12], 100000)
+    late = scan.edge_code(38, 41, [40, 300, 2000], 100000)
+    assert 39.0 < early < 40.5
+    assert 37.0 < late < 39.0
+
+
+def test_edge_scales_with_the_bits_of_a_step():
+    scan = scan_bench()
+    assert scan.edge_code(30, 33, decade_misses(), 100000) == pytest.approx(30.0, abs=0.1)
+    # the same counts over twice the bits are half the rate, so 1e-5 lies further out
+    assert scan.edge_code(30, 33, decade_misses(), 200000) == pytest.approx(30.0 + np.log10(2), abs=0.1)
+
+
+def test_scan_at_full_scale_has_no_edge():
+    with pytest.raises(ValueError):
+        scan_bench().edge_code(63, 63, [], 100000)
 
 
 def test_model_height_with_the_post_cursor_cancelled():
@@ -62,7 +101,7 @@ def test_model_height_keeps_the_post_cursor_without_taps():
 
 def result(**changes):
     table = {"bits": 100000, "tap1": 25, "tap2": 0, "level": 33, "clean_pos": 33, "clean_neg": 32,
-             "stop_pos": 36, "stop_neg": 35}
+             "stop_pos": 36, "stop_neg": 35, "misses_pos": decade_misses(), "misses_neg": decade_misses()}
     table.update(changes)
     return table
 
@@ -75,11 +114,12 @@ def figures(text):
 def test_report_states_both_eyes_and_their_difference():
     text = scan_bench().report(raw_params(), result())
     values = figures(text)
-    # 65 clean codes of 3 mV against the model's 200 mV
-    assert values["scan_height_mv"] == pytest.approx(195.0)
+    # edges at the last clean codes, 65 codes of 3 mV against the model's 200 mV
+    assert values["scan_height_mv"] == pytest.approx(195.0, abs=0.2)
     assert values["model_height_mv"] == pytest.approx(200.0, abs=1.0)
     assert values["error_steps"] == pytest.approx(5 / 3, abs=0.3)
     assert values["scan_bits_per_step"] == 100000
+    assert values["scan_misses_pos_2"] == 1000 and values["scan_misses_neg_0"] == 10
     assert "worse of the two halves" in text and "100000 bits of both halves" in text
 
 

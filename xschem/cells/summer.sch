@@ -27,11 +27,11 @@ C {ipin.sym} -400 760 0 0 {name=p20 lab=tap2_0}
 C {ipin.sym} -400 800 0 0 {name=p21 lab=nb}
 C {iopin.sym} -400 840 0 0 {name=p22 lab=vdd}
 C {iopin.sym} -400 880 0 0 {name=p23 lab=vss}
-T {main pair: split tail sources joined by R3 set unity gain and stay in saturation over the input swing} 0 -150 0 0 0.15 0.15 {}
+T {main pair: split tail sources joined by R3 set the gain, linear to about 870 mVppd in} 0 -150 0 0 0.15 0.15 {}
 C {res.sym} 0 0 0 0 {name=R1 value=137 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=outp}
-T {137 ohm: 268 mV of main-pair I*R at 1.96 mA, tap 1 LSB 1.25 mV} 40 10 0 0 0.15 0.15 {}
+T {137 ohm: 268 mV of main-pair I*R at 1.96 mA, tap 1 LSB 1.25 mV, output common mode kept where the slicer's reference pair passes 0.9 of the threshold} 40 10 0 0 0.15 0.15 {}
 C {res.sym} 300 0 0 0 {name=R2 value=137 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=outn}
@@ -48,10 +48,10 @@ C {lab_pin.sym} 280 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 320 230 0 1 {name=l11 lab=sn}
 C {lab_pin.sym} 320 200 0 1 {name=l12 lab=vss}
 T {224 fins: matches N1} 350 210 0 0 0.15 0.15 {}
-C {res.sym} 150 300 0 0 {name=R3 value=130 m=1}
+C {res.sym} 150 300 0 0 {name=R3 value=390 m=1}
 C {lab_pin.sym} 150 270 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 150 330 0 0 {name=l14 lab=sn}
-T {130 ohm: degenerates the main pair to unity gain and a 1 dB point near 500 mVppd} 190 310 0 0 0.15 0.15 {}
+T {390 ohm: gain of 0.55, so the main cursor of every CTLE code stays below 53 threshold steps} 190 310 0 0 0.15 0.15 {}
 C {nfet.sym} 0 400 0 0 {name=N3 model=nmos_lvt l=20n nfin=216 m=1}
 C {lab_pin.sym} 20 370 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} -20 400 0 0 {name=l16 lab=nb}

@@ -165,6 +165,9 @@ Addresses are word addresses on the 32-bit bus. A write takes effect on the risi
 | 0x14 | `SCAN_RESULT` | R | 0 | last clean code above the centre in bits 5:0 and below it in bits 11:6, last code scanned above and below in bits 17:12 and 23:18 |
 | 0x15 | `PRBS_ERRORS` | R | 0 | checker errors since the last clear, saturating |
 | 0x16 | `PRBS_BITS` | R | 0 | bits compared since the last clear, saturating |
+| 0x17 | `SCAN_MISSES_POS` | R | 0 | misses counted at the first missed code above the centre in bits 15:0 and at the code after it in bits 31:16, saturating |
+| 0x18 | `SCAN_MISSES_NEG` | R | 0 | the same below the centre |
+| 0x19 | `SCAN_MISSES_LAST` | R | 0 | misses at the last code scanned, above the centre in bits 15:0 and below it in bits 31:16, saturating |
 
 The `CAL_WAIT` reset value is five of the slowest small-signal time constants of the offset loop, whose closed-loop corner is 0.45 kHz at the slow corner. The block simulations find the large-signal settling slower when `cal` switches (541 µs to 1/e of an 8.8 mV jump at ss), and against that the wait is 3.3 time constants, which leaves about 0.3 mV. A bench that scales the model's `loop_tau` down must scale `CAL_WAIT` in the same proportion.
 
