@@ -57,6 +57,7 @@ save all
 ac dec 20 1 1e11
 let stage = db((v(sp)-v(sn))/(v(xafe.cp)-v(xafe.cn)))
 let path = db((v(sp)-v(sn))/(v(xafe.inp)-v(xafe.inn)))
+wrdata ac_varactors.txt stage
 meas ac gain_db find stage at=1e8
 let edge = gain_db - 3
 meas ac high_corner when stage=edge fall=last
@@ -121,6 +122,7 @@ alter @n.xafe.xgain.xsecond.n9[nfin] = 1
 alter @n.xafe.xgain.xsecond.n10[nfin] = 1
 ac dec 20 1e8 1e11
 let bare = db((v(sp)-v(sn))/(v(xafe.cp)-v(xafe.cn)))
+wrdata ac_bare.txt bare
 meas ac bare_gain find bare at=1e8
 let bare_edge = bare_gain - 3
 meas ac bare_corner when bare=bare_edge fall=last
