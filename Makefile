@@ -11,7 +11,7 @@ RTL = $(addprefix rtl/,kalvex_pkg.sv deser.sv regs.sv sequencer.sv offset_cal.sv
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist sim lane budget bist lint test clean
+.PHONY: netlist sim lane budget bist lint datasheet test clean
 
 netlist: $(NETLISTS) build/kit/stdcells.sp
 
@@ -39,6 +39,9 @@ lane: netlist $(PYTHON)
 
 budget: netlist $(PYTHON)
 	$(PYTHON) benches/budget.py --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
+
+datasheet: $(PYTHON)
+	$(PYTHON) -m kalvex.datasheet
 
 lint:
 	verilator --lint-only -Wall $(RTL) --top-module kalvex_logic

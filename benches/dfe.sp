@@ -1,8 +1,6 @@
 first-tap loop of the dfe with the lane's own loads
 .param wirescale=1
 .include $ROOT/spice/dfe_half.sp
-* the flops of the divider and demuxes have no dc path while the clocks stand still
-.options rshunt=1e10 vntol=1e-4
 
 vdd vdd 0 {vdd}
 

@@ -44,6 +44,23 @@ LANE_OPTIONS = ".options noopiter gminsteps=0\n"
 
 TAP_BITS = 6
 
+# the ammeter in each leaf cell's supply, by cell, as the levels in spice/ name them
+SUPPLIES = {
+    "rx_term": ["xlane.xafe.vsupply_term"],
+    "rx_bias": ["xlane.vsupply_bias"],
+    "ctle": ["xlane.xafe.vsupply_ctle"],
+    "gain_cell": ["xlane.xafe.xgain.vsupply_first", "xlane.xafe.xgain.vsupply_second"],
+    "doc": ["xlane.xafe.xgain.vsupply_offset"],
+    "summer": ["xlane.xeven.vsupply_sum", "xlane.xodd.vsupply_sum"],
+    "strongarm": ["xlane.xeven.vsupply_data", "xlane.xeven.vsupply_error",
+                  "xlane.xodd.vsupply_data", "xlane.xodd.vsupply_error"],
+    "slicer_ref": ["xlane.xeven.vsupply_refd", "xlane.xeven.vsupply_refe",
+                   "xlane.xodd.vsupply_refd", "xlane.xodd.vsupply_refe"],
+    "clk_buf": ["xlane.vsupply_clock"],
+    "clk_div": ["xlane.vsupply_divider"],
+    "demux": ["xlane.vsupply_data", "xlane.vsupply_error"],
+}
+
 
 def transmitter(bits, start):
     """Differential EMF points of NRZ bits with linear edges, zero before start."""
@@ -128,6 +145,7 @@ def lane(library_text, folder, vdd, codes, delay, bits):
     probes = ["v(xlane.xeven.yp)", "v(xlane.xeven.yn)", "v(xlane.xodd.yp)", "v(xlane.xodd.yn)",
               "v(xlane.ck0)", "v(xlane.ck180)", "v(ckdiv)", "v(rstb)", "i(vdd)"]
     probes += [f"v(dout{bit})" for bit in range(8)] + [f"v(eout{bit})" for bit in range(8)]
+    probes += [f"i(v.{path})" for paths in SUPPLIES.values() for path in paths]
     deck.append(".control\nset wr_singlescale\nset wr_vecnames\n"
                 f"tran {LANE_STEP:.1e} {stop:.4e}\nwrdata lane.txt {' '.join(probes)}\n"
                 "rusage trantime\n.endc\n.end\n")
@@ -181,6 +199,28 @@ def reset_order(table, vdd):
     return ckdiv[0] - release[0], edges
 
 
+def energy_split(table, vdd, bit_rate, start, stop):
+    """Average supply current and energy per bit of each cell, its instances summed."""
+    split = {}
+    for cell, paths in SUPPLIES.items():
+        energy = 0.0
+        for path in paths:
+            column = f"i(v.{path})"
+            if column not in table:
+                raise measure.MeasurementError(f"the lane table has no column {column}")
+            energy += measure.energy_per_bit(table["time"], table[column], vdd, bit_rate, start, stop)
+        split[cell] = {"current": energy * bit_rate / vdd, "energy": energy}
+    return split
+
+
+def split_error_pct(split, energy):
+    """How far the cells' energies fall from the lane's total, in percent of it."""
+    if energy <= 0:
+        raise measure.MeasurementError("the lane's energy per bit is not positive")
+    total = sum(share["energy"] for share in split.values())
+    return 100 * abs(total - energy) / energy
+
+
 def clock_spacing(table, vdd):
     """Delay from each ck0 rise to the next ck180 rise, and the ck0 duty cycle, after reset."""
     time = table["time"]
@@ -227,6 +267,7 @@ def run(corner, wirescale):
     instants, values, halves = slicer_samples(table, vdd)
     eye = measure.half_eyes(instants, values, halves, bits, SETTLE, COMPARED, SEARCH)
     energy = measure.energy_per_bit(table["time"], -table["i(vdd)"], vdd, 1 / UI, eye["start"], eye["stop"])
+    split = energy_split(table, vdd, 1 / UI, eye["start"], eye["stop"])
 
     # the model's noiseless eye on the same bits, codes and phase
     model_eye = model.model_eye(params, bits, codes, params["phase"], SETTLE, COMPARED)
@@ -281,6 +322,12 @@ def run(corner, wirescale):
     print(f"ck180_after_ck0_min_ps = {1e12 * spacing.min():.2f}")
     print(f"ck180_after_ck0_max_ps = {1e12 * spacing.max():.2f}")
     print(f"ck0_duty_pct = {100 * duty.mean():.2f}")
+    for cell, share in split.items():
+        print(f"current_{cell}_ma = {1e3 * share['current']:.4f}")
+    for cell, share in split.items():
+        print(f"energy_{cell}_pj_per_bit = {1e12 * share['energy']:.5f}")
+    print(f"energy_split_sum_pj_per_bit = {1e12 * sum(share['energy'] for share in split.values()):.4f}")
+    print(f"energy_split_error_pct = {split_error_pct(split, energy):.3f}")
     print(f"cpu_seconds_per_bit = {transient / bits.size:.3f}")
     print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     return 0

@@ -71,9 +71,9 @@ Results
      - works at all six
    * - ``clk_div``
      - design deck
-     - its operating point failed at slow and cold with a 1 TΩ shunt, mended with 10 GΩ as the lane uses; then works at all six, ck4 high in reset everywhere
+     - with the static flops, works at all six with no shunt, ck4 high in reset everywhere and a 641 ps period. The TSPC flops before them needed a 10 GΩ shunt at slow and cold.
    * - ``demux``
      - design deck
-     - 0 word errors at five; at slow and cold it stops 16 ps in with a time step too small, and with gear integration it gives one error-demux bit error (listed as ``demux_slow_cold``)
+     - with the static flops, 0 word errors at all six with the default integration and no shunt. The TSPC flops before them stopped 16 ps in at slow and cold with a time step too small.
 
 The ``lane``, ``dfe``, ``slicer``, ``budget`` and ``scan`` benches were not run at the crossings.

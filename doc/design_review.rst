@@ -166,8 +166,8 @@ The lane that first carried PRBS7 at tt, ss and ff was read again as a design re
    * - L13
      - The flops' dynamic nodes float while the clock stands still, so the lane needs 10 GΩ shunts and a 100 µV tolerance.
      - medium
-     - Three keeper sets were tried. None let the lane's operating point converge without the shunts, and those that toggle slow ck4 by 28 to 49 ps at ss.
-     - still open (``flop_keepers``).
+     - Three keeper sets were tried, and none let the lane's operating point converge without the shunts. ``clk_div`` and both demuxes now use static master-slave flops with clocked feedback, and the lane converges by source stepping in 1.2 to 2.8 CPU seconds with no shunt and no tolerance option. The lane has 23% more devices and its transient takes about 31% more CPU time (doc/notes/demux-flop-keepers.rst).
+     - ``lane`` at every corner, whose decks carry no rshunt option; ``dfe`` bench.
 
 Findings of the trained lane
 ----------------------------

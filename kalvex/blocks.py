@@ -64,10 +64,6 @@ def cells(corner, wirescale=1.0):
 def library(corner, wirescale=1.0):
     """The cells with the levels above them and the channel, and the options that the larger decks need."""
     text = cells(corner, wirescale)
-    # the varactors' inner nodes, and the flops' dynamic nodes while the clocks
-    # stand still, have no dc path, so the operating point needs 10 Gohm shunts
-    # and a 100 uV tolerance
-    text += ".options rshunt=1e10 vntol=1e-4\n"
     for level in LEVELS:
         text += f".include {ROOT / 'spice' / (level + '.sp')}\n"
     text += f".include {ROOT / 'channel' / 'channel.sp'}\n"

@@ -2,17 +2,24 @@
 + tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
 + trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 trime5 trime4 trime3 trime2 trime1 trime0
 + thr5 thr4 thr3 thr2 thr1 thr0 thr_neg nb_sum nb_ref vdd vss
+* supply of each cell through its own ammeter
+vsupply_sum vdd vdd_sum 0
+vsupply_data vdd vdd_data 0
+vsupply_error vdd vdd_error 0
+vsupply_refd vdd vdd_refd 0
+vsupply_refe vdd vdd_refe 0
+
 * summer, tap 2 from the own data slicer
 xsum inp inn yp yn d1p d1n dp dn
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 nb_sum vdd vss summer
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 nb_sum vdd_sum vss summer
 
 * data and error slicers
-xdata yp yn rdp rdn ck dp dn vdd vss strongarm
-xerror yp yn rep ren ck ep en vdd vss strongarm
+xdata yp yn rdp rdn ck dp dn vdd_data vss strongarm
+xerror yp yn rep ren ck ep en vdd_error vss strongarm
 
 * references, the data slicer has no threshold
-xrefd trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 vss vss vss vss vss vss vss rdp rdn nb_ref vdd vss slicer_ref
-xrefe trime5 trime4 trime3 trime2 trime1 trime0 thr5 thr4 thr3 thr2 thr1 thr0 thr_neg rep ren nb_ref vdd vss slicer_ref
+xrefd trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 vss vss vss vss vss vss vss rdp rdn nb_ref vdd_refd vss slicer_ref
+xrefe trime5 trime4 trime3 trime2 trime1 trime0 thr5 thr4 thr3 thr2 thr1 thr0 thr_neg rep ren nb_ref vdd_refe vss slicer_ref
 
 * routes
 cyp yp vss 'max(0.15f, 0.2f*30)*cscale*wirescale'

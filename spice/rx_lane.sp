@@ -3,10 +3,17 @@
 + trimde5 trimde4 trimde3 trimde2 trimde1 trimde0 trimee5 trimee4 trimee3 trimee2 trimee1 trimee0 trimdo5 trimdo4 trimdo3 trimdo2 trimdo1 trimdo0 trimeo5 trimeo4 trimeo3 trimeo2 trimeo1 trimeo0
 + thr5 thr4 thr3 thr2 thr1 thr0 thr_neg
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout7 eout6 eout5 eout4 eout3 eout2 eout1 eout0 ckdiv vdd vss
-xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd vss rx_bias
+* supply of each cell through its own ammeter
+vsupply_bias vdd vdd_bias 0
+vsupply_clock vdd vdd_clock 0
+vsupply_divider vdd vdd_divider 0
+vsupply_data vdd vdd_data 0
+vsupply_error vdd vdd_error 0
+
+xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd_bias vss rx_bias
 xafe padp padn sp sn code2 code1 code0 cal nb_ctle nb_gain nb_doc vdd vss rx_afe
-xclock ckinp ckinn ck0 ck180 vdd vss clk_buf
-xdivider ck0 ck180 rstb ck2 ck4 ckdiv vdd vss clk_div
+xclock ckinp ckinn ck0 ck180 vdd_clock vss clk_buf
+xdivider ck0 ck180 rstb ck2 ck4 ckdiv vdd_divider vss clk_div
 
 * even half samples on ck0 and takes tap 1 from the odd data slicer
 xeven sp sn ck0 odp odn edp edn eep een
@@ -19,8 +26,8 @@ xodd sp sn ck180 edp edn odp odn eop eon
 + thr5 thr4 thr3 thr2 thr1 thr0 thr_neg nb_sum nb_ref vdd vss dfe_half
 
 * one divider clocks both demuxes, so each error bit stays with its data bit
-xdata edp odp ck0 ck180 ck2 ck4 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdd vss demux
-xerror eep eop ck0 ck180 ck2 ck4 eout7 eout6 eout5 eout4 eout3 eout2 eout1 eout0 vdd vss demux
+xdata edp odp ck0 ck180 ck2 ck4 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vdd_data vss demux
+xerror eep eop ck0 ck180 ck2 ck4 eout7 eout6 eout5 eout4 eout3 eout2 eout1 eout0 vdd_error vss demux
 
 * routes
 csp sp vss 'max(0.15f, 0.2f*60)*cscale*wirescale'

@@ -88,3 +88,90 @@ def test_clock_spacing_and_duty_known_answer():
     # ck180 late by more than half a period is measured to its next edge, not the one before
     spacing, _ = lane.clock_spacing(clock_table(ck180_delay=84e-12), 0.7)
     assert spacing.mean() == pytest.approx(84e-12, abs=0.2e-12)
+
+
+def supply_table(currents, total=None):
+    """Lane table with a constant current in each cell ammeter, and 5 mA everywhere before 1 ns."""
+    time = np.linspace(0, 4e-9, 401)
+    table = {"time": time}
+    for path, current in currents.items():
+        table[f"i(v.{path})"] = np.where(time < 1e-9, 5e-3, current)
+    drawn = sum(table[f"i(v.{path})"] for path in currents)
+    table["i(vdd)"] = -drawn if total is None else np.full(time.size, -total)
+    return table
+
+
+def every_supply(current=1e-3):
+    return {path: current for paths in lane.SUPPLIES.values() for path in paths}
+
+
+def test_energy_split_known_answer():
+    currents = every_supply()
+    currents["xlane.xafe.xgain.vsupply_first"] = 2e-3
+    currents["xlane.xafe.xgain.vsupply_second"] = 3e-3
+    split = lane.energy_split(supply_table(currents), 0.7, 12.5e9, 1e-9, 4e-9)
+    assert split["gain_cell"]["current"] == pytest.approx(5e-3)
+    assert split["strongarm"]["current"] == pytest.approx(4e-3)
+    assert split["rx_bias"]["current"] == pytest.approx(1e-3)
+    # 1 mA at 0.7 V and 12.5 Gb/s is 56 fJ a bit
+    assert split["rx_bias"]["energy"] == pytest.approx(56e-15)
+    assert split["gain_cell"]["energy"] == pytest.approx(5 * 56e-15)
+
+
+def test_energy_split_sums_instances_in_either_order():
+    first = every_supply()
+    first["xlane.vsupply_data"], first["xlane.vsupply_error"] = 1e-3, 4e-3
+    second = every_supply()
+    second["xlane.vsupply_data"], second["xlane.vsupply_error"] = 4e-3, 1e-3
+    for currents in (first, second):
+        split = lane.energy_split(supply_table(currents), 0.7, 12.5e9, 1e-9, 4e-9)
+        assert split["demux"]["current"] == pytest.approx(5e-3)
+        assert split["clk_div"]["current"] == pytest.approx(1e-3)
+
+
+def test_energy_split_counts_the_window_only():
+    split = lane.energy_split(supply_table(every_supply(2e-3)), 0.7, 12.5e9, 0.0, 0.9e-9)
+    assert split["ctle"]["current"] == pytest.approx(5e-3)
+    split = lane.energy_split(supply_table(every_supply(2e-3)), 0.7, 12.5e9, 1e-9, 4e-9)
+    assert split["ctle"]["current"] == pytest.approx(2e-3)
+
+
+def test_energy_split_closes_on_the_lane_total():
+    table = supply_table(every_supply())
+    split = lane.energy_split(table, 0.7, 12.5e9, 1e-9, 4e-9)
+    energy = lane.measure.energy_per_bit(table["time"], -table["i(vdd)"], 0.7, 12.5e9, 1e-9, 4e-9)
+    assert lane.split_error_pct(split, energy) == pytest.approx(0.0, abs=1e-9)
+    # a supply current that no ammeter sees shows as the missing share
+    cells = sum(len(paths) for paths in lane.SUPPLIES.values())
+    table = supply_table(every_supply(), total=1.25 * cells * 1e-3)
+    energy = lane.measure.energy_per_bit(table["time"], -table["i(vdd)"], 0.7, 12.5e9, 1e-9, 4e-9)
+    assert lane.split_error_pct(split, energy) == pytest.approx(20.0)
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.split_error_pct(split, 0.0)
+
+
+def test_energy_split_fails_on_a_missing_or_dead_ammeter():
+    table = supply_table(every_supply())
+    del table["i(v.xlane.xafe.vsupply_ctle)"]
+    with pytest.raises(lane.measure.MeasurementError, match="vsupply_ctle"):
+        lane.energy_split(table, 0.7, 12.5e9, 1e-9, 4e-9)
+    currents = every_supply()
+    currents["xlane.vsupply_clock"] = 0.0
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.energy_split(supply_table(currents), 0.7, 12.5e9, 1e-9, 4e-9)
+
+
+def test_every_cell_of_the_lane_has_an_ammeter():
+    cells = {"rx_term", "rx_bias", "ctle", "gain_cell", "doc", "summer", "strongarm", "slicer_ref",
+             "clk_buf", "clk_div", "demux"}
+    assert set(lane.SUPPLIES) == cells
+    text = "".join((lane.ROOT / "spice" / f"{level}.sp").read_text().lower()
+                   for level in ("rx_lane", "rx_afe", "gain_stage", "dfe_half"))
+    names = {path.split(".")[-1] for paths in lane.SUPPLIES.values() for path in paths}
+    for name in names:
+        assert f"\n{name} vdd " in text
+    # no leaf cell takes the bare supply, which would leave its current out of the split
+    instances = [line.split() for line in text.replace("\n+", " ").splitlines()]
+    supplies = [words[-3] for words in instances if words and words[-1] in cells]
+    assert len(supplies) == 15
+    assert all(supply.startswith("vdd_") for supply in supplies)

@@ -11,10 +11,10 @@ rckn ckn_source ckinn 50
 xbuf ckinp ckinn ck0 ck180 vddbuf 0 clk_buf
 
 * ck0 carries two strongarms, 18 demux flops and 5 divider flops, ck180 two strongarms and 2 flops
-N1 0 ck0 0 0 nmos_lvt l=20n nfin=190
-N2 vddbench ck0 vddbench vddbench pmos_lvt l=20n nfin=190
-N3 0 ck180 0 0 nmos_lvt l=20n nfin=100
-N4 vddbench ck180 vddbench vddbench pmos_lvt l=20n nfin=100
+N1 0 ck0 0 0 nmos_lvt l=20n nfin=174
+N2 vddbench ck0 vddbench vddbench pmos_lvt l=20n nfin=174
+N3 0 ck180 0 0 nmos_lvt l=20n nfin=102
+N4 vddbench ck180 vddbench vddbench pmos_lvt l=20n nfin=102
 
 .ic v(ckinp)=0.2 v(ckinn)=0.5 v(xbuf.ap)=0.34 v(xbuf.an)=0.34 v(xbuf.bp)=0.34 v(xbuf.bn)=0.34
 

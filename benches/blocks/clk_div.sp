@@ -18,9 +18,9 @@ N2 vddbench ck0 vddbench vddbench pmos_lvt l=20n nfin=120
 N3 0 ck180 0 0 nmos_lvt l=20n nfin=90
 N4 vddbench ck180 vddbench vddbench pmos_lvt l=20n nfin=90
 
-* ck4 drives 16 word flop clocks, ckdiv a logic clock tree input
-N5 0 ck4 0 0 nmos_lvt l=20n nfin=64
-N6 vddbench ck4 vddbench vddbench pmos_lvt l=20n nfin=64
+* ck4 drives 16 word flop clocks and two ck4b inverters, ckdiv a logic clock tree input
+N5 0 ck4 0 0 nmos_lvt l=20n nfin=60
+N6 vddbench ck4 vddbench vddbench pmos_lvt l=20n nfin=60
 N7 0 ckdiv 0 0 nmos_lvt l=20n nfin=20
 N8 vddbench ckdiv vddbench vddbench pmos_lvt l=20n nfin=20
 
@@ -30,10 +30,6 @@ N8 vddbench ckdiv vddbench vddbench pmos_lvt l=20n nfin=20
 vreset reset_source 0 pwl(0 0 800p 0 820p {vdd})
 rreset reset_source rstb 200
 xdiv ck0 ck180 rstb ck2 ck4 ckdiv vdddiv 0 clk_div
-
-* the dynamic flop nodes have no dc path but leakage, which at ss and 0 C is
-* too small for the operating point with 1 Tohm shunts
-.options rshunt=1e10 vntol=1e-4
 
 .control
 op

@@ -113,10 +113,6 @@ xload_error_2 error_q2 vddbench logic_input
 xload_error_1 error_q1 vddbench logic_input
 xload_error_0 error_q0 vddbench logic_input
 
-* the operating point fails with rshunt=1e12 once both demuxes are in, because
-* the dynamic flop nodes have no dc path but leakage, so they get 10 Gohm
-.options rshunt=1e10 vntol=1e-4
-
 .control
 op
 tran 0.5p 6.8n

@@ -44,8 +44,6 @@ xother sumcm sumcm otherp othern qp qn 0 vload
 xown sumcm sumcm ownp ownn vload 0 qp qn
 + vload vload vload vload vload vload vload vload vload vload vload vload nb vload 0 summer
 xflop qp 0 ck 0 0 0 w7 w6 w5 w4 w3 w2 w1 w0 vload 0 demux
-* the flop nodes have no dc path with these clocks, so the operating point needs shunts
-.options rshunt=1e10
 
 .control
 * negative entries are bracketed because compose reads "15 -15" as one difference

@@ -14,7 +14,9 @@ Fix
 ---
 
 The ck4 register is clocked by ck0. The same delay now puts the ck4 rising
-edge between the shift register changes. In the demux deck at tt the word
-register sees its data settle 55 ps before ck4 and change again 102 ps after
-it. ck4 follows ck0 by 51.6 ps at tt, 76.8 ps at ss and 37.0 ps at ff in the clk_div deck. The capture time follows the buffer delay, so a change to the
-ck4 buffer or its load must be checked with the demux deck.
+edge between the shift register changes. With the static flops, the word
+register in the demux deck sees its data settle 33.8 ps before ck4 and change
+again 126.2 ps after it at tt (55 and 102 ps with the TSPC flops), and 23.5 ps
+before it at ff. ck4 follows ck0 by 52.0 ps at tt, 77.5 ps at ss and 37.4 ps at
+ff in the clk_div deck. The capture time follows the buffer delay, so a change
+to the ck4 buffer or its load must be checked with the demux deck.

@@ -9,4 +9,4 @@ The first ``demux`` and ``clk_div`` were built from the kit's standard cells (DF
 Fix
 ---
 
-Both cells use the project's own true single-phase clocked flops, drawn with the project's devices: 9 transistors for a plain flop and 11 for one with reset. The demux has 161 devices and the divider 50. ``benches/blocks/demux.sp`` runs both demuxes from one ``clk_div`` with PRBS7 and gives no word error at tt, ss and ff. q0 is always an odd-half bit and q7 an even-half bit. This departs from the architecture, which names the kit's cells, and the change has not had a review of its own, so it stands on the pending list.
+Both cells use flops of the project's own, drawn with the project's devices. They were true single-phase clocked flops of 9 transistors (11 with reset) and are now static master-slave flops of 16 (see the note on the flop keepers). The demux has 278 devices and the divider 88. ``benches/blocks/demux.sp`` runs both demuxes from one ``clk_div`` with PRBS7 and gives no word error at tt, ss and ff. q0 is always an odd-half bit and q7 an even-half bit. This departs from the architecture, which names the kit's cells, and the change has not had a review of its own, so it stands on the pending list.

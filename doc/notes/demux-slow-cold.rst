@@ -11,4 +11,32 @@ The ``clk_div`` deck's operating point failed with its 1 TΩ shunts. The ``demux
 Fix
 ---
 
-The ``clk_div`` deck uses the same 10 GΩ shunts as the ``demux`` deck and the lane, and then runs at all six crossings with ck4 high in reset and a 641 ps ck4 period. The ``demux`` failure at slow and cold is open. It belongs with the flops' dynamic nodes (see the note on the flop keepers), and it is listed as pending.
+The ``clk_div`` deck first used the same 10 GΩ shunts as the ``demux`` deck and the lane, and then ran at all six crossings, while the ``demux`` failure at slow and cold stayed open.
+
+Both cells now use static flops (see the note on the flop keepers), and both decks run at all six crossings with no shunts and the default integration. ``clk_div`` rests with ck4 high in reset and has a 641 ps ck4 period at each of them. The demux gives no word error at any crossing, and the word register's data settles before ck4 by the margins below (hand runs, one deck at a time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Data settled before ck4 (ps)
+     - Data changing again after ck4 (ps)
+   * - slow and cold
+     - 48.2
+     - 111.8
+   * - fast and hot at 0.665 V
+     - 27.8
+     - 132.2
+   * - tt, passives at 1.2
+     - 37.9
+     - 122.1
+   * - tt, passives at 0.8
+     - 29.9
+     - 130.1
+   * - ss, passives at 0.8
+     - 41.4
+     - 118.6
+   * - ff, passives at 1.2
+     - 29.2
+     - 130.8
+

@@ -117,3 +117,5 @@ The whole bench with these changes, run by ``signoff sim`` one corner at a time 
      - 1.1036
      - 2.312
      - 760.4
+
+The static flops that replaced the TSPC flops in ``clk_div`` and both demuxes take the lane from 1162 to 1434 devices, so that its operating point converges without shunts (note "Keepers on the TSPC flops"). A 100-bit run at tt took 31% more transient CPU time with them. The whole lane bench then took 859, 862 and 865 CPU seconds at tt, ss and ff (``signoff sim build/lead/kalvex.toml lane --corner CORNER``, three corners side by side with about six other simulations on the machine), against the 480 s aimed at.

@@ -1,0 +1,1 @@
+cd /work/tiny && bash -e -o pipefail -c '.venv/bin/python benches/budget.py'
