@@ -11,7 +11,7 @@ RTL = $(addprefix rtl/,kalvex_pkg.sv deser.sv regs.sv sequencer.sv offset_cal.sv
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist sim lane budget bist lint datasheet test clean
+.PHONY: netlist sim lane budget bist lint wireload datasheet test clean
 
 netlist: $(NETLISTS) build/kit/stdcells.sp
 
@@ -39,6 +39,37 @@ lane: netlist $(PYTHON)
 
 budget: netlist $(PYTHON)
 	$(PYTHON) benches/budget.py --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
+
+WIRELOAD_CORNER = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
+WIRELOAD_CONFIG ?= signoff/kalvex.toml
+WIRELOAD_NETLISTS ?= build/xschem
+WIRELOAD_RUNS ?= build/wireload
+WIRELOAD_NOMINAL = $(WIRELOAD_RUNS)/$(WIRELOAD_CORNER)_wirescale1
+WIRELOAD_DOUBLED = $(WIRELOAD_RUNS)/$(WIRELOAD_CORNER)_wirescale2
+WIRELOAD_FAILURES = $(WIRELOAD_RUNS)/$(WIRELOAD_CORNER)_failures.txt
+WIRELOAD_COMMAND = make wireload CORNER=$(WIRELOAD_CORNER) WIRELOAD_CONFIG=$(WIRELOAD_CONFIG) WIRELOAD_NETLISTS=$(WIRELOAD_NETLISTS) WIRELOAD_RUNS=$(WIRELOAD_RUNS)
+
+# the lane and budget benches set wirescale after signoff's header, so at 2 they
+# run inside the wireload bench, while the dfe and gainstage decks take --at.
+# both scales run side by side, and every step runs and records its failure, so the
+# table keeps what was measured
+wireload: netlist $(PYTHON)
+	@mkdir -p $(WIRELOAD_RUNS)
+	@rm -f $(WIRELOAD_FAILURES)
+	sed 's|^schematic = .*|schematic = "$(WIRELOAD_NETLISTS)/{cell}.spice"|' $(WIRELOAD_CONFIG) > $(WIRELOAD_RUNS)/kalvex.toml
+	(signoff sim $(WIRELOAD_RUNS)/kalvex.toml lane budget dfe gainstage --corner $(WIRELOAD_CORNER) -j 2 \
+		--out $(WIRELOAD_NOMINAL) || echo "signoff sim at wirescale 1" >> $(WIRELOAD_FAILURES)) & \
+	(signoff sim $(WIRELOAD_RUNS)/kalvex.toml wireload dfe gainstage --corner $(WIRELOAD_CORNER) --at wirescale=2 -j 1 \
+		--out $(WIRELOAD_DOUBLED) || echo "signoff sim at wirescale 2" >> $(WIRELOAD_FAILURES)) & \
+	wait
+	$(PYTHON) -m kalvex.wireload --corner $(WIRELOAD_CORNER) --command "$(WIRELOAD_COMMAND)" \
+		--nominal $(WIRELOAD_NOMINAL) --doubled $(WIRELOAD_DOUBLED) --output doc/wireload.md \
+		|| echo "table" >> $(WIRELOAD_FAILURES)
+	$(PYTHON) doc/plots/plot_eye.py $(WIRELOAD_NOMINAL)/spec/lane/$(WIRELOAD_CORNER) \
+		|| echo "eye plot at wirescale 1" >> $(WIRELOAD_FAILURES)
+	$(PYTHON) doc/plots/plot_eye.py $(WIRELOAD_DOUBLED)/spec/wireload/$(WIRELOAD_CORNER)_wirescale_2.0/lane \
+		|| echo "eye plot at wirescale 2" >> $(WIRELOAD_FAILURES)
+	@if test -s $(WIRELOAD_FAILURES); then echo "make wireload failed in:"; cat $(WIRELOAD_FAILURES); exit 1; fi
 
 datasheet: $(PYTHON)
 	$(PYTHON) -m kalvex.datasheet

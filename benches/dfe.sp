@@ -61,15 +61,17 @@ ron oddn on 200
 .control
 set num_threads=1
 
-* summer output at the even edges for two held inputs, for its gain and offset
-tran 0.5p 1.0n
+* summer output at the even edges for two held inputs, for its gain and offset.
+* clk_buf starts from its dc rest, so with doubled wire loads the fourth ck0
+* edge comes near 1.3 ns. The transients run 0.6 ns longer to take it
+tran 0.5p 1.6n
 let half = v(vdd)[0] / 2
 let yeven = v(xeven.yp) - v(xeven.yn)
 meas tran tlow when v(ck0)=$&half rise=4
 meas tran ylow find yeven at=tlow
 set ylow = "$&ylow"
 alter vlevel dc = 0.10
-tran 0.5p 1.0n
+tran 0.5p 1.6n
 let half = v(vdd)[0] / 2
 let yeven = v(xeven.yp) - v(xeven.yn)
 meas tran thigh when v(ck0)=$&half rise=4
@@ -84,7 +86,7 @@ echo "summer_gain = $&gain"
 * plus and minus 15 mV at the even edges, two of each in turn
 alter vlevel dc = $&centre
 alter @vpattern[pulse] = [ $&low $&amplitude $&shift 5p 5p 315p 640p ]
-tran 0.5p 3.0n
+tran 0.5p 3.6n
 
 let half = v(vdd)[0] / 2
 let yeven = v(xeven.yp) - v(xeven.yn)

@@ -33,6 +33,13 @@ CLOCK_LOW = 0.2
 CLOCK_HIGH = 0.5
 CLOCK_EDGE = 20e-12
 
+# the receivers of clk_buf start from their dc bias, so the clock run reads ck0
+# over a few periods after the data would start, once the buffer has settled.
+# ck0 drifting by more than ARRIVAL_SPREAD over those periods fails the bench
+ARRIVAL_START = IDLE
+ARRIVAL_PERIODS = 4
+ARRIVAL_SPREAD = 1e-12
+
 # ngspice caps the time step at the print step. 4 ps moved the lane's inner eye
 # by 0.4 mV against 2 ps. An 8 ps step saved 21% but stopped with a time step
 # too small at ff
@@ -123,17 +130,35 @@ def lane_instance(codes):
     return "\n+ ".join(lines) + "\n"
 
 
-def clock_arrival(library_text, folder):
-    """First rising crossing of ck0 inside the lane with no clock delay, data held still."""
+def settled_arrival(time, wave, vdd, start):
+    """Mean of the ck0 rising edges after start, referred to the first of them, and their spread."""
+    edges = measure.crossings(time, wave, vdd / 2, rising=True)
+    edges = edges[edges > start]
+    if edges.size < 2:
+        raise measure.MeasurementError(f"ck0 rose {edges.size} times after {1e9 * start:.2f} ns, not twice or more")
+    cycles = np.round((edges - edges[0]) / (2 * UI))
+    if np.any(np.diff(cycles) != 1):
+        raise measure.MeasurementError("ck0 skipped or added an edge in the clock run")
+    offsets = edges - edges[0] - 2 * UI * cycles
+    return edges[0] + offsets.mean(), offsets.max() - offsets.min()
+
+
+def clock_arrival(library_text, folder, vdd):
+    """Settled ck0 arrival inside the lane with no clock delay, data held still."""
+    stop = ARRIVAL_START + (ARRIVAL_PERIODS + 0.5) * 2 * UI
     deck = ["clock arrival\n", library_text, LANE_OPTIONS]
     deck.append(source_lines([(0.0, 0.0)], 0.0))
     deck.append(lane_instance({"ctle": 0, "tap1": 0, "tap2": 0, "threshold": 0,
                                "trim": {"de": 0, "ee": 0, "do": 0, "eo": 0}}))
-    deck.append(".control\nset wr_singlescale\nset wr_vecnames\ntran 2p 1.2n\n"
-                "wrdata clock.txt v(xlane.ck0)\n.endc\n.end\n")
+    deck.append(".control\nset wr_singlescale\nset wr_vecnames\n"
+                f"tran 2p {stop:.4e}\nwrdata clock.txt v(xlane.ck0)\n.endc\n.end\n")
     ngspice.run("".join(deck), folder)
-    table = read_table(Path(folder) / "clock.txt", 1.2e-9)
-    return table
+    table = read_table(Path(folder) / "clock.txt", stop)
+    arrival, spread = settled_arrival(table["time"], table["v(xlane.ck0)"], vdd, ARRIVAL_START)
+    if spread > ARRIVAL_SPREAD:
+        raise measure.MeasurementError(
+            f"ck0 moved {1e12 * spread:.2f} ps over the clock run's last edges, clk_buf has not settled")
+    return arrival, spread
 
 
 def lane(library_text, folder, vdd, codes, delay, bits):
@@ -247,12 +272,8 @@ def run(corner, wirescale):
     codes = training.train(params, folder / "training")
 
     # sampling phase: ck0 on the model's best phase
-    clock = clock_arrival(text, folder / "clock")
-    arrival = measure.crossings(clock["time"], clock["v(xlane.ck0)"], vdd / 2, rising=True)
-    arrival = arrival[arrival > RESET]
-    if arrival.size == 0:
-        raise measure.MeasurementError("ck0 never rose in the clock run")
-    delay = (IDLE + params["phase"] - arrival[0]) % UI
+    arrival, spread = clock_arrival(text, folder / "clock", vdd)
+    delay = (IDLE + params["phase"] - arrival) % UI
 
     bits = prbs(7, SETTLE + COMPARED + TAIL_BITS)
     table, transient = lane(text, folder / "lane", vdd, codes, delay, bits)
@@ -316,6 +337,7 @@ def run(corner, wirescale):
     print(f"model_eye_mv = {1e3 * model_eye:.2f}")
     print(f"model_error_pct = {model_error:.2f}")
     print(f"clock_delay_ps = {1e12 * delay:.2f}")
+    print(f"ck0_arrival_spread_ps = {1e12 * spread:.3f}")
     print(f"rstb_to_ckdiv_ps = {1e12 * reset_delay:.1f}")
     print(f"ck0_edges_to_ckdiv = {reset_edges}")
     print(f"ck180_after_ck0_ps = {1e12 * spacing.mean():.2f}")
@@ -336,7 +358,7 @@ def run(corner, wirescale):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--wirescale", type=float, default=1.0)
+    parser.add_argument("--wirescale", type=float, default=float(os.environ.get("SIGNOFF_WIRESCALE", 1.0)))
     args = parser.parse_args()
     try:
         status = run(args.corner, args.wirescale)

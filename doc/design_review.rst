@@ -203,3 +203,33 @@ Training the lane with the logic on the model exposed faults that the reviews ha
      - medium
      - The ``budget`` bench trains the codes with the logic on the model, as the lane does (doc/notes/budget-trained-codes.rst).
      - ``budget`` prints the trained codes.
+   * - T5
+     - The block simulations took the pulse responses with one summer on the gain stage, while the lane carries both DFE halves and their routes, so the model's pulses were early and tall. Once the lane sampled where it aimed, the model's eye stood 20.02% above the lane's at tt.
+     - high
+     - Both summers, their slicers and the lane's routes load the gain stage in the pulse and offset-loop simulations (doc/notes/model-pulse-load.rst). The lane's eye still peaks about 10 ps after the model's best phase at tt.
+     - ``model_agreement`` at every corner; ``model_phase_offset`` on the pending list.
+
+Doubled wire loads
+------------------
+
+Running the lane and the benches with every wire load doubled, as the layout step of this IP, exposed these faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - ``clk_buf``'s receivers settled over about 3.6 ns at ss and its drivers could not swing ck0 fully, so ck0 drifted by up to 39 ps after the lane bench read its arrival, ck0 was high 38.5% of the period at doubled loads, and the lane made 122 errors there.
+     - high
+     - Smaller coupling capacitors and feedback resistors, a balanced second stage and larger drivers settle the buffer within 0.5 ns. The lane bench reads ck0's arrival from four settled edges and fails if they spread by more than 1 ps (doc/notes/clk_buf-settling.rst).
+     - ``lane`` prints ``ck0_arrival_spread_ps``; ``wireload`` bench at ss.
+   * - W2
+     - At doubled loads the first-tap loop took 88.2 ps at ss, 1.10 UI, and the ``dfe`` bench's first transients ended before ck0 had started.
+     - high
+     - The StrongARM's output drivers and set and reset inverters were doubled, which gives 0.989 UI at doubled loads and 0.777 UI at wirescale 1 at ss, and the bench's transients were lengthened (doc/notes/strongarm-wireload-loop.rst).
+     - ``dfe`` bench at every corner; ``make wireload`` at ss.

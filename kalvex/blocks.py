@@ -209,11 +209,28 @@ def referred_steps(references, flips, threshold_code=THRESHOLD_CODE, trim_code=T
     return result
 
 
+def summer_loads():
+    """Both summers on the gain stage's output with the lane's routes, each loaded by its two slicers.
+
+    The slicers are held in reset with a fixed reference and the taps are at
+    zero. The even summer's output (yp, yn) is the one that is measured.
+    """
+    zeros = " ".join(["0"] * 12)
+    route = "'max(0.15f, 0.2f*{length})*cscale*wirescale'"
+    text = f"csp sp 0 {route.format(length=60)}\ncsn sn 0 {route.format(length=60)}\n"
+    for half in ("", "_odd"):
+        text += (f"xsum{half} sp sn yp{half} yn{half} 0 vdd 0 vdd {zeros} nb_sum vdd 0 summer\n"
+                 f"xdata{half} yp{half} yn{half} ref ref 0 dp{half} dn{half} vdd 0 strongarm\n"
+                 f"xerror{half} yp{half} yn{half} ref ref 0 ep{half} en{half} vdd 0 strongarm\n"
+                 f"cyp{half} yp{half} 0 {route.format(length=30)}\ncyn{half} yn{half} 0 {route.format(length=30)}\n")
+    return text
+
+
 def pulse_responses(library_text, folder, vdd, ctle_codes, cal=False):
     """Summer output for one transmitted UI at each CTLE code, less its level before the pulse.
 
-    The taps are at zero and the summer is loaded by its two slicers, held
-    in reset with a fixed reference. With `cal` the CTLE's dummy pair takes
+    The gain stage carries both summers and the lane's routes, as in the
+    lane (see `summer_loads`). With `cal` the CTLE's dummy pair takes
     the current, so only the data that leaks past it is left. Each code is a
     deck of its own, because ngspice died by a signal in the fifth of eight
     transients run from one session.
@@ -229,10 +246,8 @@ def pulse_responses(library_text, folder, vdd, ctle_codes, cal=False):
         for bit, name in ((4, "vcode2 c2"), (2, "vcode1 c1"), (1, "vcode0 c0")):
             deck.append(f"{name} 0 {vdd if code & bit else 0}\n")
         deck.append(f"xafe padp padn sp sn c2 c1 c0 {'vdd' if cal else '0'} nb_ctle nb_gain nb_doc vdd 0 rx_afe\n")
-        zeros = " ".join(["0"] * 12)
         deck.append("vref ref 0 0.5\n")
-        deck.append(f"xsum sp sn yp yn 0 vdd 0 vdd {zeros} nb_sum vdd 0 summer\n")
-        deck.append("xdata yp yn ref ref 0 dp dn vdd 0 strongarm\nxerror yp yn ref ref 0 ep en vdd 0 strongarm\n")
+        deck.append(summer_loads())
         deck.append(".control\nset wr_singlescale\nset wr_vecnames\n")
         deck.append(f"tran {PULSE_STEP:.1e} {PULSE_STOP:.4e}\n")
         deck.append(f"wrdata pulse{code}.txt v(yp) v(yn)\n")
@@ -307,10 +322,8 @@ def offset_deck(library_text, shifts, analyses):
     deck.append("vcal cal 0 0\n")
     deck.append("vpadp padp_source 0 0.5\nvpadn padn_source 0 0.5\nrpadp padp_source padp 50\nrpadn padn_source padn 50\n")
     deck.append("xafe padp padn sp sn 0 0 0 cal nb_ctle nb_gain nb_doc vdd 0 rx_afe\n")
-    zeros = " ".join(["0"] * 12)
     deck.append("vref ref 0 0.5\n")
-    deck.append(f"xsum sp sn yp yn 0 vdd 0 vdd {zeros} nb_sum vdd 0 summer\n")
-    deck.append("xdata yp yn ref ref 0 dp dn vdd 0 strongarm\nxerror yp yn ref ref 0 ep en vdd 0 strongarm\n")
+    deck.append(summer_loads())
     deck.append(".control\n")
     deck += [f"alter @n.xafe.xctle.{device}[delvtrand] = {value:.6e}\n" for device, value in shifts.items()]
     deck.append(analyses)

@@ -175,3 +175,112 @@ def test_every_cell_of_the_lane_has_an_ammeter():
     supplies = [words[-3] for words in instances if words and words[-1] in cells]
     assert len(supplies) == 15
     assert all(supply.startswith("vdd_") for supply in supplies)
+
+
+def clock_edges(start=20e-12, drift=0.0, stop=3e-9, high=60e-12):
+    """ck0 of 160 ps period whose rising edge slips by drift every period."""
+    time = np.arange(0, stop, 0.25e-12)
+    wave = np.zeros_like(time)
+    edge, cycle = start, 0
+    while edge < stop:
+        wave = np.maximum(wave, square(time, 1.0, edge, high) * ((time >= edge) & (time < edge + 160e-12)))
+        cycle += 1
+        edge = start + cycle * (160e-12 + drift)
+    return time, wave
+
+
+def test_settled_arrival_known_answer():
+    time, wave = clock_edges(start=37e-12)
+    arrival, spread = lane.settled_arrival(time, wave, 0.7, 2e-9)
+    # rising edges at 37 ps + k 160 ps, mid-supply halfway up a 10 ps ramp
+    assert arrival == pytest.approx(37e-12 + 13 * 160e-12 + 5e-12, abs=0.1e-12)
+    assert spread == pytest.approx(0.0, abs=0.05e-12)
+
+
+def test_settled_arrival_follows_a_later_clock_and_ignores_falling_edges():
+    early, _ = lane.settled_arrival(*clock_edges(start=30e-12), 0.7, 2e-9)
+    late, _ = lane.settled_arrival(*clock_edges(start=40e-12), 0.7, 2e-9)
+    assert late - early == pytest.approx(10e-12, abs=0.1e-12)
+    # a 60 ps high time puts the falling edges 60 ps after the rising ones
+    short, _ = lane.settled_arrival(*clock_edges(start=30e-12, high=100e-12), 0.7, 2e-9)
+    assert short == pytest.approx(early, abs=0.1e-12)
+
+
+def test_settled_arrival_reads_the_edges_after_start_only():
+    time, wave = clock_edges(start=20e-12, stop=3e-9)
+    # a clock that settles late: edges before 2 ns moved 30 ps earlier
+    early = time < 1.9e-9
+    shifted = np.interp(time + 30e-12, time, wave)
+    wave = np.where(early, shifted, wave)
+    arrival, spread = lane.settled_arrival(time, wave, 0.7, 2e-9)
+    assert arrival == pytest.approx(20e-12 + 13 * 160e-12 + 5e-12, abs=0.1e-12)
+    assert spread == pytest.approx(0.0, abs=0.05e-12)
+
+
+def test_settled_arrival_spread_of_a_drifting_clock():
+    # 0.5 ps later every period: six edges from 2 ns to 3 ns spread by 2.5 ps
+    time, wave = clock_edges(start=20e-12, drift=0.5e-12)
+    edges = lane.measure.crossings(time, wave, 0.35, rising=True)
+    edges = edges[edges > 2e-9]
+    arrival, spread = lane.settled_arrival(time, wave, 0.7, 2e-9)
+    assert spread == pytest.approx(0.5e-12 * (edges.size - 1), abs=0.05e-12)
+    assert arrival == pytest.approx(edges[0] + 0.5 * spread, abs=0.05e-12)
+    # the same drift the other way gives the same spread, the mean now before the first edge's slot
+    time, wave = clock_edges(start=60e-12, drift=-0.5e-12)
+    edges = lane.measure.crossings(time, wave, 0.35, rising=True)
+    edges = edges[edges > 2e-9]
+    arrival, spread = lane.settled_arrival(time, wave, 0.7, 2e-9)
+    assert spread == pytest.approx(0.5e-12 * (edges.size - 1), abs=0.05e-12)
+    assert arrival == pytest.approx(edges[0] - 0.5 * spread, abs=0.05e-12)
+
+
+def test_settled_arrival_fails_without_edges_or_with_a_missing_one():
+    time, wave = clock_edges()
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.settled_arrival(time, np.zeros_like(wave), 0.7, 2e-9)
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.settled_arrival(time, wave, 0.7, 2.9e-9)
+    gap = (time > 2.41e-9) & (time < 2.5e-9)
+    with pytest.raises(lane.measure.MeasurementError, match="skipped"):
+        lane.settled_arrival(time, np.where(gap, 0.0, wave), 0.7, 2e-9)
+
+
+def fake_clock_run(monkeypatch, drift):
+    def run(deck, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        stop = float(deck.split("tran 2p ")[1].split()[0])
+        time, wave = clock_edges(start=25e-12, drift=drift, stop=stop + 1e-12)
+        np.savetxt(folder / "clock.txt", np.column_stack([time, wave]), header="time v(xlane.ck0)", comments="")
+        return ""
+
+    monkeypatch.setattr(lane.ngspice, "run", run)
+
+
+def test_clock_arrival_runs_past_the_settled_edges(monkeypatch, tmp_path):
+    fake_clock_run(monkeypatch, 0.0)
+    arrival, spread = lane.clock_arrival("", tmp_path, 0.7)
+    assert arrival > lane.ARRIVAL_START
+    assert arrival == pytest.approx(25e-12 + 13 * 160e-12 + 5e-12, abs=0.1e-12)
+    assert spread < 0.05e-12
+
+
+def test_clock_arrival_fails_while_ck0_still_drifts(monkeypatch, tmp_path):
+    fake_clock_run(monkeypatch, 0.4e-12)
+    with pytest.raises(lane.measure.MeasurementError, match="not settled"):
+        lane.clock_arrival("", tmp_path, 0.7)
+
+
+def test_clock_arrival_fails_on_a_short_or_missing_table(monkeypatch, tmp_path):
+    def run(deck, folder):
+        time, wave = clock_edges(stop=1.2e-9)
+        np.savetxt(Path(folder) / "clock.txt", np.column_stack([time, wave]), header="time v(xlane.ck0)",
+                   comments="")
+        return ""
+
+    monkeypatch.setattr(lane.ngspice, "run", run)
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.clock_arrival("", tmp_path, 0.7)
+    monkeypatch.setattr(lane.ngspice, "run", lambda deck, folder: "")
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.clock_arrival("", tmp_path / "empty", 0.7)

@@ -3,9 +3,10 @@ clk_buf design deck: clock receivers with gate replicas of their loads
 vbuf vddbuf 0 {vdd}
 vbench vddbench 0 {vdd}
 
-* half-rate clock through 50 ohm per side
+* half-rate clock through 50 ohm per side. Both sides rest low through the
+* operating point and ckinn starts one UI later, as in the lane
 vckp ckp_source 0 pulse(0.2 0.5 0 20p 20p 60p 160p)
-vckn ckn_source 0 pulse(0.5 0.2 0 20p 20p 60p 160p)
+vckn ckn_source 0 pulse(0.2 0.5 80p 20p 20p 60p 160p)
 rckp ckp_source ckinp 50
 rckn ckn_source ckinn 50
 xbuf ckinp ckinn ck0 ck180 vddbuf 0 clk_buf
@@ -16,22 +17,37 @@ N2 vddbench ck0 vddbench vddbench pmos_lvt l=20n nfin=174
 N3 0 ck180 0 0 nmos_lvt l=20n nfin=102
 N4 vddbench ck180 vddbench vddbench pmos_lvt l=20n nfin=102
 
-.ic v(ckinp)=0.2 v(ckinn)=0.5 v(xbuf.ap)=0.34 v(xbuf.an)=0.34 v(xbuf.bp)=0.34 v(xbuf.bn)=0.34
+* routes to the slicers, demuxes and divider, as the lane level draws them
+cck0 ck0 0 'max(0.15f, 0.2f*100)*cscale*wirescale'
+cck180 ck180 0 'max(0.15f, 0.2f*100)*cscale*wirescale'
 
 .control
-* the receivers' bias settles with 50 kohm and 50 fF over several ns, so the
-* clock is measured after 11 ns
-tran 0.5p 12n uic
+tran 0.5p 8n
 meas tran vsupply find v(vddbuf) at=100p
 let half = vsupply/2
-meas tran input_cross when v(ckinp)=v(ckinn) rise=1 from=11n
+
+* ck0 delay after the clock starts
+meas tran cross_500p when v(ckinp)=v(ckinn) rise=1 from=0.5n
+meas tran rise_500p when v(ck0)=half rise=1 from=cross_500p
+meas tran cross_1n when v(ckinp)=v(ckinn) rise=1 from=1n
+meas tran rise_1n when v(ck0)=half rise=1 from=cross_1n
+meas tran cross_2n when v(ckinp)=v(ckinn) rise=1 from=2n
+meas tran rise_2n when v(ck0)=half rise=1 from=cross_2n
+meas tran cross_3n6 when v(ckinp)=v(ckinn) rise=1 from=3.6n
+meas tran rise_3n6 when v(ck0)=half rise=1 from=cross_3n6
+let delay_500p = rise_500p - cross_500p
+let delay_1n = rise_1n - cross_1n
+let delay_2n = rise_2n - cross_2n
+let delay_3n6 = rise_3n6 - cross_3n6
+
+* settled clock
+meas tran input_cross when v(ckinp)=v(ckinn) rise=1 from=7n
 meas tran ck0_rise when v(ck0)=half rise=1 from=input_cross
 meas tran ck0_fall when v(ck0)=half fall=1 from=ck0_rise
 meas tran ck0_next when v(ck0)=half rise=1 from=ck0_fall
 meas tran ck180_fall when v(ck180)=half fall=1 from=input_cross
 meas tran ck180_rise when v(ck180)=half rise=1 from=ck180_fall
 meas tran ck180_next when v(ck180)=half fall=1 from=ck180_rise
-meas tran crossing when v(ck0)=v(ck180) rise=1 from=input_cross
 let period = ck0_next - ck0_rise
 let ck0_duty = (ck0_fall - ck0_rise)/period
 let ck180_duty = (ck180_next - ck180_rise)/period
@@ -39,12 +55,14 @@ let edge_skew = ck0_rise - ck180_fall
 let ck180_after_ck0 = ck180_rise - ck0_rise
 let phase_error = ck180_after_ck0 - period/2
 let delay = ck0_rise - input_cross
-meas tran ck0_low min v(ck0) from=11n to=12n
-meas tran ck0_high max v(ck0) from=11n to=12n
+let delay_drift = delay - delay_1n
+meas tran ck0_low min v(ck0) from=7n to=8n
+meas tran ck0_high max v(ck0) from=7n to=8n
 meas tran ck0_rise_time trig v(ck0) val=0.2*vsupply rise=1 from=ck0_fall targ v(ck0) val=0.8*vsupply rise=1 from=ck0_fall
 meas tran ck0_fall_time trig v(ck0) val=0.8*vsupply fall=1 from=ck0_rise targ v(ck0) val=0.2*vsupply fall=1 from=ck0_rise
 meas tran ibuf avg i(vbuf) from=ck0_rise to=ck0_rise+640p
 let buf_current = -ibuf
-print period ck0_duty ck180_duty ck180_after_ck0 edge_skew phase_error delay buf_current
+print delay_500p delay_1n delay_2n delay_3n6 delay delay_drift
+print period ck0_duty ck180_duty ck180_after_ck0 edge_skew phase_error buf_current
 .endc
 .end

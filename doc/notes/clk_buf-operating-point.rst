@@ -9,12 +9,12 @@ The self-biased receivers of ``clk_buf`` sit at their trip point at DC, with a g
 Fix
 ---
 
-The second inverter of each receiver (N2pp and N2nn) has 5 fins instead of 4. The small imbalance moves its trip point, so at DC ck0 rests at vdd and ck180 at 0, while the 300 mVpp clock still toggles the chain.
+The second inverter of each receiver (N2pp and N2nn) has 5 fins instead of 4. The small imbalance moves its trip point, so at DC ck0 rests at vdd and ck180 at 0, while the 300 mVpp clock still toggles the chain. The second inverters are now 9 fins against 8 (see clk_buf settling), which keeps the same rest state at every corner with less duty skew.
 
 Duty cycle
 ----------
 
-The ``clk_div`` deck first gave ck0 high 56.8% of the period at ss, and the ``clk_buf`` deck ck180 high 45.8%. Both were read while the receivers' bias was still settling. Once the input swings rail to rail, the coupling capacitor charges through the whole 50 kΩ feedback resistor, not its Miller-divided value, and 50 kΩ with 50 fF is 2.5 ns at tt and 3.6 ns at ss. In the ``clk_div`` deck at ss, ck0 is high 55.7% of the period at 2.2 ns, 52.5% at 4 ns and 50.9% at 7 ns. The decks now read the clock after 7 ns (``clk_div``) and 11 ns (``clk_buf``).
+The ``clk_div`` deck first gave ck0 high 56.8% of the period at ss, and the ``clk_buf`` deck ck180 high 45.8%. Both were read while the receivers' bias was still settling. Once the input swings rail to rail, the coupling capacitor charges through the whole 50 kΩ feedback resistor, not its Miller-divided value, and 50 kΩ with 50 fF is 2.5 ns at tt and 3.6 ns at ss. In the ``clk_div`` deck at ss, ck0 is high 55.7% of the period at 2.2 ns, 52.5% at 4 ns and 50.9% at 7 ns. The decks then read the clock after 7 ns (``clk_div``) and 11 ns (``clk_buf``). The receivers now settle within 0.5 ns, as clk_buf settling describes.
 
 The 5-fin imbalance adds about 2 points of the early figure. With both second inverters at 4 fins and a resistor from cp to vdd and from cn to vss to set the rest state, ck0 still rests at vdd and ck180 at 0 at ss, and ck0 is high 55.7% (100 kΩ) and 57.6% (30 kΩ) of the period at 2.2 ns, against 56.8% for the 5-fin buffer. The resistors were not adopted.
 

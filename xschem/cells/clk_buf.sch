@@ -10,14 +10,14 @@ C {opin.sym} -400 80 0 0 {name=p3 lab=ck0}
 C {opin.sym} -400 120 0 0 {name=p4 lab=ck180}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {cap.sym} 0 0 0 0 {name=C1 value=50f}
+C {cap.sym} 0 0 0 0 {name=C1 value=10f}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=ckinp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ap}
-T {50 fF: 10x the receiver gate, high-pass near 1.6 GHz} 30 40 0 0 0.15 0.15 {}
-C {res.sym} 100 0 0 0 {name=R1 value=50k}
+T {10 fF: several times the receiver gate, small so the bias settles fast} 30 40 0 0 0.15 0.15 {}
+C {res.sym} 100 0 0 0 {name=R1 value=20k}
 C {lab_pin.sym} 100 -30 0 0 {name=l3 lab=bp}
 C {lab_pin.sym} 100 30 0 0 {name=l4 lab=ap}
-T {50k: biases the input at its trip point, little gain lost} 130 40 0 0 0.15 0.15 {}
+T {20k: trip-point bias, settles with 10 fF in under 0.5 ns at ss} 130 40 0 0 0.15 0.15 {}
 C {pfet.sym} 250 0 0 0 {name=N1pp model=pmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 270 -30 0 1 {name=l5 lab=bp}
 C {lab_pin.sym} 230 0 0 0 {name=l6 lab=ap}
@@ -30,50 +30,50 @@ C {lab_pin.sym} 230 120 0 0 {name=l10 lab=ap}
 C {lab_pin.sym} 270 150 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 270 120 0 1 {name=l12 lab=vss}
 T {4 fins: equal to pfet, trip near 0.34 V} 280 160 0 0 0.15 0.15 {}
-C {pfet.sym} 500 0 0 0 {name=N2pp model=pmos_lvt l=20n nfin=5 m=1}
+C {pfet.sym} 500 0 0 0 {name=N2pp model=pmos_lvt l=20n nfin=9 m=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l13 lab=cp}
 C {lab_pin.sym} 480 0 0 0 {name=l14 lab=bp}
 C {lab_pin.sym} 520 30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 520 0 0 1 {name=l16 lab=vdd}
-T {5 fins: trips high, so ck0 rests high at dc} 530 40 0 0 0.15 0.15 {}
-C {nfet.sym} 500 120 0 0 {name=N2pn model=nmos_lvt l=20n nfin=4 m=1}
+T {9 fins: one over the nfet, so ck0 rests high at dc with little duty skew} 530 40 0 0 0.15 0.15 {}
+C {nfet.sym} 500 120 0 0 {name=N2pn model=nmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 520 90 0 1 {name=l17 lab=cp}
 C {lab_pin.sym} 480 120 0 0 {name=l18 lab=bp}
 C {lab_pin.sym} 520 150 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 520 120 0 1 {name=l20 lab=vss}
-T {4 fins: same ratio as stage 1, so the same trip} 530 160 0 0 0.15 0.15 {}
-C {pfet.sym} 750 0 0 0 {name=N3pp model=pmos_lvt l=20n nfin=12 m=1}
+T {8 fins: fanout of about 3 into stage 3} 530 160 0 0 0.15 0.15 {}
+C {pfet.sym} 750 0 0 0 {name=N3pp model=pmos_lvt l=20n nfin=24 m=1}
 C {lab_pin.sym} 770 -30 0 1 {name=l21 lab=dp}
 C {lab_pin.sym} 730 0 0 0 {name=l22 lab=cp}
 C {lab_pin.sym} 770 30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 770 0 0 1 {name=l24 lab=vdd}
-T {12 fins: fanout of 3 into the driver} 780 40 0 0 0.15 0.15 {}
-C {nfet.sym} 750 120 0 0 {name=N3pn model=nmos_lvt l=20n nfin=12 m=1}
+T {24 fins: fanout of about 4 into the driver} 780 40 0 0 0.15 0.15 {}
+C {nfet.sym} 750 120 0 0 {name=N3pn model=nmos_lvt l=20n nfin=20 m=1}
 C {lab_pin.sym} 770 90 0 1 {name=l25 lab=dp}
 C {lab_pin.sym} 730 120 0 0 {name=l26 lab=cp}
 C {lab_pin.sym} 770 150 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 770 120 0 1 {name=l28 lab=vss}
-T {12 fins: fanout of 3 into the driver} 780 160 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 0 0 0 {name=N4pp model=pmos_lvt l=20n nfin=36 m=1}
+T {20 fins: weaker than the pfet to match its edges} 780 160 0 0 0.15 0.15 {}
+C {pfet.sym} 1000 0 0 0 {name=N4pp model=pmos_lvt l=20n nfin=96 m=1}
 C {lab_pin.sym} 1020 -30 0 1 {name=l29 lab=ck0}
 C {lab_pin.sym} 980 0 0 0 {name=l30 lab=dp}
 C {lab_pin.sym} 1020 30 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1020 0 0 1 {name=l32 lab=vdd}
-T {36 fins: 45 fF load in about 15 ps} 1030 40 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 120 0 0 {name=N4pn model=nmos_lvt l=20n nfin=36 m=1}
+T {96 fins: full swing at ss with doubled wires, 28 ps edges} 1030 40 0 0 0.15 0.15 {}
+C {nfet.sym} 1000 120 0 0 {name=N4pn model=nmos_lvt l=20n nfin=72 m=1}
 C {lab_pin.sym} 1020 90 0 1 {name=l33 lab=ck0}
 C {lab_pin.sym} 980 120 0 0 {name=l34 lab=dp}
 C {lab_pin.sym} 1020 150 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 1020 120 0 1 {name=l36 lab=vss}
-T {36 fins: 45 fF load in about 15 ps} 1030 160 0 0 0.15 0.15 {}
-C {cap.sym} 0 700 0 0 {name=C2 value=50f}
+T {72 fins: pull-down edge equal to the pfet's} 1030 160 0 0 0.15 0.15 {}
+C {cap.sym} 0 700 0 0 {name=C2 value=10f}
 C {lab_pin.sym} 0 670 0 0 {name=l37 lab=ckinn}
 C {lab_pin.sym} 0 730 0 0 {name=l38 lab=an}
-T {50 fF: 10x the receiver gate, high-pass near 1.6 GHz} 30 740 0 0 0.15 0.15 {}
-C {res.sym} 100 700 0 0 {name=R2 value=50k}
+T {10 fF: several times the receiver gate, small so the bias settles fast} 30 740 0 0 0.15 0.15 {}
+C {res.sym} 100 700 0 0 {name=R2 value=20k}
 C {lab_pin.sym} 100 670 0 0 {name=l39 lab=bn}
 C {lab_pin.sym} 100 730 0 0 {name=l40 lab=an}
-T {50k: biases the input at its trip point, little gain lost} 130 740 0 0 0.15 0.15 {}
+T {20k: trip-point bias, settles with 10 fF in under 0.5 ns at ss} 130 740 0 0 0.15 0.15 {}
 C {pfet.sym} 250 700 0 0 {name=N1np model=pmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 270 670 0 1 {name=l41 lab=bn}
 C {lab_pin.sym} 230 700 0 0 {name=l42 lab=an}
@@ -86,42 +86,42 @@ C {lab_pin.sym} 230 820 0 0 {name=l46 lab=an}
 C {lab_pin.sym} 270 850 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 270 820 0 1 {name=l48 lab=vss}
 T {4 fins: equal to pfet, trip near 0.34 V} 280 860 0 0 0.15 0.15 {}
-C {pfet.sym} 500 700 0 0 {name=N2np model=pmos_lvt l=20n nfin=4 m=1}
+C {pfet.sym} 500 700 0 0 {name=N2np model=pmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 520 670 0 1 {name=l49 lab=cn}
 C {lab_pin.sym} 480 700 0 0 {name=l50 lab=bn}
 C {lab_pin.sym} 520 730 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 520 700 0 1 {name=l52 lab=vdd}
-T {4 fins: same ratio as stage 1} 530 740 0 0 0.15 0.15 {}
-C {nfet.sym} 500 820 0 0 {name=N2nn model=nmos_lvt l=20n nfin=5 m=1}
+T {8 fins: fanout of about 3 into stage 3} 530 740 0 0 0.15 0.15 {}
+C {nfet.sym} 500 820 0 0 {name=N2nn model=nmos_lvt l=20n nfin=9 m=1}
 C {lab_pin.sym} 520 790 0 1 {name=l53 lab=cn}
 C {lab_pin.sym} 480 820 0 0 {name=l54 lab=bn}
 C {lab_pin.sym} 520 850 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 520 820 0 1 {name=l56 lab=vss}
-T {5 fins: trips low, so ck180 rests low at dc} 530 860 0 0 0.15 0.15 {}
-C {pfet.sym} 750 700 0 0 {name=N3np model=pmos_lvt l=20n nfin=12 m=1}
+T {9 fins: one over the pfet, so ck180 rests low at dc with little duty skew} 530 860 0 0 0.15 0.15 {}
+C {pfet.sym} 750 700 0 0 {name=N3np model=pmos_lvt l=20n nfin=24 m=1}
 C {lab_pin.sym} 770 670 0 1 {name=l57 lab=dn}
 C {lab_pin.sym} 730 700 0 0 {name=l58 lab=cn}
 C {lab_pin.sym} 770 730 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 770 700 0 1 {name=l60 lab=vdd}
-T {12 fins: fanout of 3 into the driver} 780 740 0 0 0.15 0.15 {}
-C {nfet.sym} 750 820 0 0 {name=N3nn model=nmos_lvt l=20n nfin=12 m=1}
+T {24 fins: fanout of about 4 into the driver} 780 740 0 0 0.15 0.15 {}
+C {nfet.sym} 750 820 0 0 {name=N3nn model=nmos_lvt l=20n nfin=20 m=1}
 C {lab_pin.sym} 770 790 0 1 {name=l61 lab=dn}
 C {lab_pin.sym} 730 820 0 0 {name=l62 lab=cn}
 C {lab_pin.sym} 770 850 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 770 820 0 1 {name=l64 lab=vss}
-T {12 fins: fanout of 3 into the driver} 780 860 0 0 0.15 0.15 {}
-C {pfet.sym} 1000 700 0 0 {name=N4np model=pmos_lvt l=20n nfin=36 m=1}
+T {20 fins: weaker than the pfet to match its edges} 780 860 0 0 0.15 0.15 {}
+C {pfet.sym} 1000 700 0 0 {name=N4np model=pmos_lvt l=20n nfin=96 m=1}
 C {lab_pin.sym} 1020 670 0 1 {name=l65 lab=ck180}
 C {lab_pin.sym} 980 700 0 0 {name=l66 lab=dn}
 C {lab_pin.sym} 1020 730 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1020 700 0 1 {name=l68 lab=vdd}
-T {36 fins: 45 fF load in about 15 ps} 1030 740 0 0 0.15 0.15 {}
-C {nfet.sym} 1000 820 0 0 {name=N4nn model=nmos_lvt l=20n nfin=36 m=1}
+T {96 fins: full swing at ss with doubled wires, 28 ps edges} 1030 740 0 0 0.15 0.15 {}
+C {nfet.sym} 1000 820 0 0 {name=N4nn model=nmos_lvt l=20n nfin=72 m=1}
 C {lab_pin.sym} 1020 790 0 1 {name=l69 lab=ck180}
 C {lab_pin.sym} 980 820 0 0 {name=l70 lab=dn}
 C {lab_pin.sym} 1020 850 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1020 820 0 1 {name=l72 lab=vss}
-T {36 fins: 45 fF load in about 15 ps} 1030 860 0 0 0.15 0.15 {}
+T {72 fins: pull-down edge equal to the pfet's} 1030 860 0 0 0.15 0.15 {}
 C {pfet.sym} 250 1500 0 0 {name=N5p model=pmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 270 1470 0 1 {name=l73 lab=cn}
 C {lab_pin.sym} 230 1500 0 0 {name=l74 lab=cp}

@@ -115,26 +115,26 @@ C {lab_pin.sym} 800 400 0 0 {name=l65 lab=outp}
 C {lab_pin.sym} 840 370 0 1 {name=l66 lab=reset}
 C {lab_pin.sym} 840 430 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 840 400 0 1 {name=l68 lab=vss}
-C {pfet.sym} 1080 400 0 0 {name=Nqpup model=pmos_lvt l=20n nfin=48 m=1}
-T {48 fins: raises qp into the 32 fF of route, tap gates and demux at ss} 1040 450 0 0 0.15 0.15 {}
+C {pfet.sym} 1080 400 0 0 {name=Nqpup model=pmos_lvt l=20n nfin=96 m=1}
+T {96 fins: raises qp into 32 fF of route, tap gates and demux at ss, 51 fF with doubled wire loads} 1040 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1060 400 0 0 {name=l69 lab=setb}
 C {lab_pin.sym} 1100 370 0 1 {name=l70 lab=qp}
 C {lab_pin.sym} 1100 430 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 1100 400 0 1 {name=l72 lab=vdd}
-C {nfet.sym} 1340 400 0 0 {name=Nqpdown model=nmos_lvt l=20n nfin=32 m=1}
-T {32 fins: lowers qp into the same load, one stage after outp} 1300 450 0 0 0.15 0.15 {}
+C {nfet.sym} 1340 400 0 0 {name=Nqpdown model=nmos_lvt l=20n nfin=64 m=1}
+T {64 fins: lowers qp into the same load, one stage after outp} 1300 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1320 400 0 0 {name=l73 lab=reset}
 C {lab_pin.sym} 1360 370 0 1 {name=l74 lab=qp}
 C {lab_pin.sym} 1360 430 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1360 400 0 1 {name=l76 lab=vss}
-C {pfet.sym} 1600 400 0 0 {name=Nqnup model=pmos_lvt l=20n nfin=48 m=1}
-T {48 fins: matches Nqpup} 1560 450 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 400 0 0 {name=Nqnup model=pmos_lvt l=20n nfin=96 m=1}
+T {96 fins: matches Nqpup} 1560 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1580 400 0 0 {name=l77 lab=resetb}
 C {lab_pin.sym} 1620 370 0 1 {name=l78 lab=qn}
 C {lab_pin.sym} 1620 430 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1620 400 0 1 {name=l80 lab=vdd}
-C {nfet.sym} 1860 400 0 0 {name=Nqndown model=nmos_lvt l=20n nfin=32 m=1}
-T {32 fins: matches Nqpdown} 1820 450 0 0 0.15 0.15 {}
+C {nfet.sym} 1860 400 0 0 {name=Nqndown model=nmos_lvt l=20n nfin=64 m=1}
+T {64 fins: matches Nqpdown} 1820 450 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1840 400 0 0 {name=l81 lab=set}
 C {lab_pin.sym} 1880 370 0 1 {name=l82 lab=qn}
 C {lab_pin.sym} 1880 430 0 1 {name=l83 lab=vss}
@@ -206,26 +206,26 @@ C {wire.sym} 1860 800 0 0 {name=CW14 um=20}
 C {lab_pin.sym} 1860 770 0 0 {name=l127 lab=qn}
 C {lab_pin.sym} 1860 830 0 0 {name=l128 lab=vss}
 T {ck from the clock buffer 10 um, qp and qn to summer and demux 20 um} 300 880 0 0 0.15 0.15 {}
-C {pfet.sym} 300 1000 0 0 {name=Nsetbufp model=pmos_lvt l=20n nfin=4 m=1}
-T {4 fins: returns setb high during precharge, no speed needed} 260 1050 0 0 0.15 0.15 {}
+C {pfet.sym} 300 1000 0 0 {name=Nsetbufp model=pmos_lvt l=20n nfin=8 m=1}
+T {8 fins: returns setb high during precharge, no speed needed, a third of Nsetbufn} 260 1050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 280 1000 0 0 {name=l200 lab=set}
 C {lab_pin.sym} 320 970 0 1 {name=l201 lab=setb}
 C {lab_pin.sym} 320 1030 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 320 1000 0 1 {name=l203 lab=vdd}
-C {nfet.sym} 560 1000 0 0 {name=Nsetbufn model=nmos_lvt l=20n nfin=12 m=1}
-T {12 fins: skewed low so setb turns Nqpup on one stage after set} 520 1050 0 0 0.15 0.15 {}
+C {nfet.sym} 560 1000 0 0 {name=Nsetbufn model=nmos_lvt l=20n nfin=24 m=1}
+T {24 fins: skewed low so setb turns the 96-fin Nqpup on one stage after set} 520 1050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 540 1000 0 0 {name=l204 lab=set}
 C {lab_pin.sym} 580 970 0 1 {name=l205 lab=setb}
 C {lab_pin.sym} 580 1030 0 1 {name=l206 lab=vss}
 C {lab_pin.sym} 580 1000 0 1 {name=l207 lab=vss}
-C {pfet.sym} 820 1000 0 0 {name=Nresetbufp model=pmos_lvt l=20n nfin=4 m=1}
-T {4 fins: matches Nsetbufp} 780 1050 0 0 0.15 0.15 {}
+C {pfet.sym} 820 1000 0 0 {name=Nresetbufp model=pmos_lvt l=20n nfin=8 m=1}
+T {8 fins: matches Nsetbufp} 780 1050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 1000 0 0 {name=l208 lab=reset}
 C {lab_pin.sym} 840 970 0 1 {name=l209 lab=resetb}
 C {lab_pin.sym} 840 1030 0 1 {name=l210 lab=vdd}
 C {lab_pin.sym} 840 1000 0 1 {name=l211 lab=vdd}
-C {nfet.sym} 1080 1000 0 0 {name=Nresetbufn model=nmos_lvt l=20n nfin=12 m=1}
-T {12 fins: matches Nsetbufn} 1040 1050 0 0 0.15 0.15 {}
+C {nfet.sym} 1080 1000 0 0 {name=Nresetbufn model=nmos_lvt l=20n nfin=24 m=1}
+T {24 fins: matches Nsetbufn} 1040 1050 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1060 1000 0 0 {name=l212 lab=reset}
 C {lab_pin.sym} 1100 970 0 1 {name=l213 lab=resetb}
 C {lab_pin.sym} 1100 1030 0 1 {name=l214 lab=vss}

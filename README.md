@@ -93,10 +93,12 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 | `make lane CORNER=ss` | the `lane` bench at one corner, printing the trained codes and errors over bits simulated |
 | `make budget CORNER=ss` | block simulations and the model's peak-distortion eye, statistical eye and margins |
 | `make bist CORNER=ss` | the logic's own cases, then the PRBS checker and margin scan in Verilator with cocotb on the model |
+| `make wireload CORNER=ss` | the lane, budget, dfe and gainstage benches at `wirescale` 1 and 2, and doc/wireload.md, the table of each figure's change |
+| `make datasheet` | doc/datasheet.md from the report of the last whole `signoff run` and doc/wireload.md |
 | `make lint` | Verilator's lint of the RTL |
 | `make sim DECK=... CORNER=...` | one design deck of benches/blocks by hand |
 
-`.ci/run` calls `make test`, the project's test command. The tools `ngspice`, `xschem`, `verilator`, `iverilog` and `signoff` and the ASAP7 kit under `$PDK_ROOT` must be on the machine. `make wireload` and `make datasheet` are not built yet.
+`.ci/run` calls `make test`, the project's test command. The tools `ngspice`, `xschem`, `verilator`, `iverilog` and `signoff` and the ASAP7 kit under `$PDK_ROOT` must be on the machine.
 
 ## Sign-off
 
@@ -113,12 +115,12 @@ Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's
 | `ctle` | source-degenerated pair with a 3-bit code, and a dummy pair that takes the current during `cal` |
 | `gain_cell` | active-feedback cell with cross-coupled varactor pairs |
 | `doc` | DC amplifier whose gain is set by a fin ratio, 56 MΩ and 60 pF low-pass per side, and subtracting pair of the offset loop |
-| `summer` | main pair and two 6-bit tap DACs into one load pair; the cleared tap current goes to the supply |
+| `summer` | main pair degenerated to a gain of about 0.57, so every CTLE code's main cursor stays within the error threshold's range, and two 6-bit tap DACs into one load pair; the cleared tap current goes to the supply |
 | `strongarm` | StrongARM latch with a reference pair, an SR latch and buffered output drivers for the tap load |
 | `slicer_ref` | signed trim and threshold DACs into a resistor pair |
 | `clk_buf` | self-biased receivers and inverter chains for ck0 and ck180 |
-| `clk_div` | divide-by-2 and divide-by-4 with reset, clocking both demuxes |
-| `demux` | 2:8 deserializer |
+| `clk_div` | divide-by-2 and divide-by-4 with reset, of static master-slave flops, clocking both demuxes |
+| `demux` | 2:8 deserializer of static master-slave flops, so no node floats while the clocks stand still |
 
 ## Logic
 
