@@ -17,35 +17,35 @@ The lane trains itself as the product will. Logic on the same die (`kalvex_logic
 
 ## Results
 
-All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of this repository, which ended in SIGNOFF OPEN with 27 of 35 specification items met and every other item on the pending list. "Schematic" figures are ngspice on the schematics, pre-layout with estimated wire loads. "Model" figures are the numpy model on block simulations of the same corner, estimates that assume 1.5 mV rms noise at the slicer and 1 ps rms random jitter. "Logic" figures are the RTL in Verilator or Icarus. The lane counts errors over the bits that it compares (20 settling bits, then 254 bits of PRBS7 through the channel), and ngspice's devices are noiseless in transient, so it proves no low error rate.
+All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 34656b6 with an empty HOME. It ended in SIGNOFF OPEN with 39 of 45 specification items met. The six open items are the rows of the logic's OpenROAD flow, which is not built yet and stands on the pending list. doc/datasheet.md collects every figure of the same run (`make datasheet`), with each cell's supply current and energy at tt.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 12.5 Gb/s, typical corner (transistors) | ≤ 0 errors | schematic | 0 errors |  |  | met |
 | PRBS7 errors at 12.5 Gb/s at every corner (transistors) | ≤ 0 errors | schematic | 0 errors | 0 errors | 0 errors | met |
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
-| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 378 mV | 290 mV | 378 mV | met |
-| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.84 pJ/bit |  |  | met |
-| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 8.04 % | 2.55 % | 9.89 % | met |
+| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 231 mV | 177 mV | 246 mV | met |
+| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.8548 pJ/bit |  |  | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 12.87 % | 7.14 % | 1.49 % | met |
 | PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic |  |  |  | stretch |
 | Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.24 dB | 8.215 dB | 10.76 dB | met |
-| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 35.76 GHz | 23.77 GHz | 48.05 GHz | met |
+| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 38.94 GHz | 25.7 GHz | 52.76 GHz | met |
 | Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 626 mVppd | 568 mVppd | 647 mVppd | met |
-| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 1.51 % | 1.419 % | 1.441 % | stretch |
+| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 1.385 % | 1.294 % | 1.145 % | stretch |
 | Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.01 dB | -13.03 dB | -15.97 dB | met |
 | Channel differential insertion loss at 6.25 GHz, pads excluded | ≥ 14 and ≤ 14.5 dB | schematic | 14.25 dB |  |  | met |
-| Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.789 mV | 0.9815 mV | 1.64 mV | met |
+| Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.756 mV | 0.911 mV | 1.583 mV | met |
 | Seeded mismatch samples in the slicer run | ≥ 20 samples | schematic | 20 samples | 20 samples | 20 samples | met |
-| Worst slicer offset before trim, over the mismatch run | printed  | schematic | 33.16 mV | 32.89 mV | 33.41 mV | stretch |
-| Standard deviation of slicer offset before trim | printed  | schematic | 14.1 mV | 14.09 mV | 14.23 mV | stretch |
+| Worst slicer offset before trim, over the mismatch run | printed  | schematic | 33.15 mV | 32.88 mV | 33.4 mV | stretch |
+| Standard deviation of slicer offset before trim | printed  | schematic | 14.07 mV | 14.05 mV | 14.19 mV | stretch |
 | Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.034 mV | 3.078 mV | met |
-| Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0164 LSB | 0.0096 LSB | 0.0387 LSB | met |
-| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5467 UI | 0.8165 UI | 0.3985 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 329 mV | 203 mV | 360 mV | met |
-| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.718 UI | 0.61 UI | 0.769 UI | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.593 mV | 0.289 mV | 0.763 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model and logic | 1.24 steps | 2.19 steps | 2.31 steps | open |
-| Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic on the model | 1 failures |  |  | open |
+| Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
+| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5059 UI | 0.7186 UI | 0.3826 UI | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 209 mV | 132 mV | 209 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.73 UI | 0.634 UI | 0.759 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.289 mV | 0.129 mV | 0.301 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model and logic | 0.35 steps | 0.38 steps | 0.57 steps | met |
+| Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic on the model | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic on the model | 14 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic |  |  |  | not built |
@@ -56,28 +56,42 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic |  |  |  | not built |
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
+| Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
 | Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20  | schematic | 41.29 | 27.71 | 42.18 | met |
 | Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.022 kHz | 0.9565 kHz | 3.222 kHz | met |
 | Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 71.88 mV | 37.85 mV | 105 mV | met |
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
+| PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
+| Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
+| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 183 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 4.86 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 116 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.605 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.123 mV |  | met |
+| Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
+| Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
 
-The open rows are on the pending list with their reasons. The scan reads its last clean code 1.3 to 1.6 steps below the model's eye at 1e-5 on average, so ss and ff exceed two steps. The logic bench keeps one listed miss, `large_main_cursor`, a main cursor beyond the error threshold's full scale. The lane shows the same problem at tt and ff, described below.
+The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst).
 
 ### Training
 
 Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run trained these codes:
 
-| Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h0, h1, h2 at the slicer (model) | Model eye | Lane eye |
-|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 6 | 0 | 63, at full scale | 0, 0, 0, 0 | 251, 7.8, −13.7 mV | 408 mV | 378 mV |
-| ss | 4 | 31 | 0 | 59 | 0, 0, 0, 0 | 194, 44.1, −9.5 mV | 297 mV | 290 mV |
-| ff | 6 | 0 | 0 | 63, at full scale | 0, 0, 0, 0 | 249, −5.7, −16.4 mV | 416 mV | 378 mV |
+| Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h0, h1, h2 at the slicer (model) | Model eye | Lane eye | Model error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 | 0 | 0 | 53 | 0, 0, 0, 0 | 160, -0.3, -11.3 mV | 261 mV | 231 mV | 12.87% |
+| ss | 6 | 19 | 0 | 43 | 1, 1, 0, 0 | 130, 24.4, -11.2 mV | 189 mV | 177 mV | 7.14% |
+| ff | 7 | 0 | 0 | 51 | 0, 0, 0, 0 | 156, -8.4, -11.3 mV | 250 mV | 246 mV | 1.49% |
 
-The second post-cursor is negative at every corner and the taps are unsigned, so tap 2 rests at 0, and so does tap 1 at ff. The trims are 0 because the lane has no mismatch, and the slicer offset of the block simulations is within 0.2 mV. At tt and ff the main cursor (about 250 mV) is beyond the error threshold's full scale of 63 steps, so the data level pins at 63 and `STATUS` bit 8 is set. The lane's gain must come down before the data level and the margin scan can reach the eye's top at those corners. The training trace at ss is in doc/plots/training_ss.png and the model's bathtub at ss in doc/plots/bathtub_ss.png. Both come from a `signoff sim signoff/kalvex.toml budget --corner ss` run of the same sources, the trace from training by hand on the parameters that run wrote, as their titles say.
+The second post-cursor is negative at every corner and the taps are unsigned, so tap 2 rests at 0, and so does tap 1 at tt and ff. The summer's gain of about 0.57 keeps every CTLE code's main cursor within the error threshold's range, so the data level trains below full scale at every corner (doc/notes/summer-threshold-range.rst). The slicer offsets of the block simulations are within 0.2 mV, so the trims are 0 or 1.
+
+The plots come from the CI run's folders, copied to build/ci/spec, each drawn by its script in doc/plots: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), and the gain stage's response with and without its varactors at ss (gainstage_ss.png). The channel's loss, from the channel model, is in channel_loss.png.
 
 ![Eye at the summer output, transistor lane at tt](doc/plots/lane_eye_tt.png)
 
-The eye above is from a `signoff sim signoff/kalvex.toml lane --corner tt` run of the same sources, which gave the same figures as the CI run, plotted by doc/plots/plot_eye.py. The channel's loss, from the channel model, is in doc/plots/channel_loss.png.
+### Wire loads
+
+No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its rows above hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its run on the sources of commit 34656b6 gave no error at either scale, a lane eye of 176.6 and 183.0 mV, a vertical margin of 132.1 and 115.7 mV, a timing margin of 0.634 and 0.605 UI, a first-tap loop of 0.719 and 0.891 UI, and a gain-stage bandwidth of 25.7 and 19.6 GHz. The eyes at ss at both scales are doc/plots/lane_eye_ss.png and lane_eye_ss_wirescale2.png. The repairs that doubled loads called for (the clock buffer's settling and the StrongARM's output drivers) are in the design review table.
 
 ## Use
 
@@ -102,7 +116,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 
 ## Sign-off
 
-The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. A whole CI run took about 15 minutes on 8 cores, most of it the lane at its three corners (about 12 CPU minutes each, block simulations and training included).
+The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took about 35 minutes on 8 cores, 30 minutes of it in the specification's benches, against the specification's aim of 30 minutes. The lane takes 16 to 18 CPU minutes a corner on a loaded machine, block simulations and training included, and the wire-load lane at ss as long again (`lane_cpu_time` on the pending list).
 
 ## Cells
 
@@ -175,7 +189,7 @@ The `CAL_WAIT` reset value is five of the slowest small-signal time constants of
 
 ## Model
 
-kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations at a corner in ngspice and writes its parameters: the pulse response at the slicer input for every CTLE code, the signed tap, threshold and trim steps, the slicer's offset and sensitivity, the AC coupling's and the offset loop's corners, the offset jump and settling when `cal` changes, the data left during `cal`, and the ck0 to ck180 spacing. The model picks the CTLE code and phase of the widest eye at 1e-12, and gives the peak-distortion eye, the statistical eye with 1.5 mV rms noise and 1 ps rms jitter, the bathtub, the margins and the wander. Its slicer view gives each bit's data and error decisions, bit by bit, to the logic benches. Every weight keeps the sign that it was measured with.
+kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations at a corner in ngspice and writes its parameters: the pulse response at the slicer input for every CTLE code with both summers on the gain stage, the signed tap steps, the threshold and trim steps at the slicer input (from the error slicer's decision points at full-scale codes), the slicer's offset and sensitivity, the AC coupling's and the offset loop's corners, the offset jump and settling when `cal` changes, the data left during `cal`, and the ck0 to ck180 spacing. The model picks the CTLE code and phase of the widest eye at 1e-12, and gives the peak-distortion eye, the statistical eye with 1.5 mV rms noise and 1 ps rms jitter, the bathtub, the margins and the wander. Its slicer view gives each bit's data and error decisions, bit by bit, to the logic benches. Every weight keeps the sign that it was measured with.
 
 ## Conventions
 
@@ -196,8 +210,8 @@ kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations 
 | spice/ | hand-written levels above the leaf cells |
 | channel/ | the channel netlist, generated by `python -m kalvex.channel` |
 | benches/ | signoff benches; benches/blocks holds each cell's design deck, run by `make sim DECK=... CORNER=...` |
-| kalvex/ | channel model, numpy model, block simulations, training, PRBS, measurement code and the ngspice runner |
+| kalvex/ | channel model, numpy model, block simulations, training, PRBS, measurement code, the ngspice runner, and the generators of doc/wireload.md and doc/datasheet.md |
 | rtl/ | the logic, one SystemVerilog module a file |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review table, notes on each design failure and the plots |
+| doc/ | design review table, notes on each design failure, the plots, and the generated doc/wireload.md and doc/datasheet.md |
 | tests/ | pytest tests, and tests/logic with the cocotb and Icarus benches of the logic; tests/cases holds inputs the project writes itself |

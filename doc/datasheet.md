@@ -1,0 +1,210 @@
+<!-- written by make datasheet (python -m kalvex.datasheet) from one signoff run; edit the generator, not this file -->
+
+# Kalvex datasheet
+
+Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, pre-layout at transistor level. The results and the supply currents below come from one whole sign-off run, named under Run. Schematic figures are ngspice on the schematics with estimated wire loads. Model figures are the numpy model on block simulations of the same corner, estimates that assume 1.5 mV rms noise at the slicer and 1 ps rms random jitter. Logic figures are the RTL in Verilator or Icarus. The lane counts errors over the bits that it compares, and ngspice's devices are noiseless in transient, so no low error rate is proven.
+
+## Run
+
+| Item | Value |
+|---|---|
+| Command | `signoff run signoff/kalvex.toml` |
+| signoff | 1.6c |
+| Commit | 34656b6adb11b8168495e0c35749d7e04eccd1a2 |
+| Verdict | SIGNOFF OPEN |
+| Rows met | 39 of 45, and 4 stretch rows |
+
+| Bench | Corners | Command |
+|---|---|---|
+| `lane` | ff, ss, tt | `.venv/bin/python benches/lane.py` |
+| `channel` | tt | `.venv/bin/python benches/channel.py` |
+| `termination` | ff, ss, tt | `ngspice -b benches/termination.sp` |
+| `gainstage` | ff, ss, tt | `ngspice -b benches/gainstage.sp` |
+| `budget` | ff, ss, tt | `.venv/bin/python benches/budget.py` |
+| `logic` | tt | `.venv/bin/python benches/logic.py` |
+| `reset` | tt | `.venv/bin/python benches/reset.py` |
+| `scan` | ff, ss, tt | `.venv/bin/python benches/scan.py` |
+| `slicer` | ff, ss, tt | `.venv/bin/python benches/slicer.py` |
+| `threshold` | ff, ss, tt | `.venv/bin/python benches/threshold.py` |
+| `dfe` | ff, ss, tt | `ngspice -b benches/dfe.sp` |
+| `wireload` | ss | `.venv/bin/python benches/wireload.py` |
+
+## Results
+
+| Row | Limit | From | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| PRBS7 errors at 12.5 Gb/s, typical corner (transistors) | ≤ 0 errors | schematic | 0 errors |  |  | met |
+| PRBS7 errors at 12.5 Gb/s at every corner (transistors) | ≤ 0 errors | schematic | 0 errors | 0 errors | 0 errors | met |
+| Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
+| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 231.5 mV | 176.6 mV | 246 mV | met |
+| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.8548 pJ/bit |  |  | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 12.87 % | 7.14 % | 1.49 % | met |
+| PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic |  |  |  | not measured (stretch) |
+| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.24 dB | 8.215 dB | 10.76 dB | met |
+| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 38.94 GHz | 25.7 GHz | 52.76 GHz | met |
+| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 626.1 mVppd | 568.1 mVppd | 647.3 mVppd | met |
+| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 1.385 % | 1.294 % | 1.145 % | missed (stretch) |
+| Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.01 dB | -13.03 dB | -15.97 dB | met |
+| Channel differential insertion loss at 6.25 GHz, pads excluded | ≥ 14 and ≤ 14.5 dB | schematic | 14.25 dB |  |  | met |
+| Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.756 mV | 0.911 mV | 1.583 mV | met |
+| Seeded mismatch samples in the slicer run | ≥ 20 samples | schematic | 20 samples | 20 samples | 20 samples | met |
+| Worst slicer offset before trim, over the mismatch run | printed | schematic | 33.15 mV | 32.88 mV | 33.4 mV | measured (stretch) |
+| Standard deviation of slicer offset before trim | printed | schematic | 14.07 mV | 14.05 mV | 14.19 mV | measured (stretch) |
+| Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.034 mV | 3.078 mV | met |
+| Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
+| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5059 UI | 0.7186 UI | 0.3826 UI | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 209.2 mV | 132.1 mV | 209 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.73 UI | 0.634 UI | 0.759 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.289 mV | 0.129 mV | 0.301 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.35 steps | 0.38 steps | 0.57 steps | met |
+| Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
+| Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 14 cases |  |  | met |
+| Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
+| Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic |  |  |  | not measured, pending |
+| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not measured, pending |
+| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not measured, pending |
+| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not measured, pending |
+| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not measured, pending |
+| On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic |  |  |  | not measured, pending |
+| Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
+| Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
+| Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
+| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 41.29 | 27.71 | 42.18 | met |
+| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.022 kHz | 0.9565 kHz | 3.222 kHz | met |
+| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 71.88 mV | 37.85 mV | 105.3 mV | met |
+| Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
+| PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
+| Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
+| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 183 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 4.86 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 115.7 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.605 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.123 mV |  | met |
+| Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
+| Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
+
+## Supply current by block
+
+Every leaf cell instance in the transistor lane draws its supply through its own 0 V source, and each current is averaged over the compared bits of the lane at tt. A cell is charged with the current at its own supply pin, so the current of the offset loop's subtracting pair, whose drains sum into the CTLE load, is counted with `ctle`. Instances of one cell are summed. The cells' energies differ from the lane's by 0 %.
+
+| Cell | Current (mA) | Energy (pJ/bit) | Share of the lane's energy |
+|---|---|---|---|
+| `rx_term` | 0.05 | 0.0028 | 0.3 % |
+| `rx_bias` | 0.1372 | 0.00768 | 0.9 % |
+| `ctle` | 2.049 | 0.1147 | 13.4 % |
+| `gain_cell` | 4.555 | 0.2551 | 29.8 % |
+| `doc` | 0.1191 | 0.00667 | 0.8 % |
+| `summer` | 5.736 | 0.3212 | 37.6 % |
+| `strongarm` | 0.5974 | 0.03346 | 3.9 % |
+| `slicer_ref` | 0.8793 | 0.04924 | 5.8 % |
+| `clk_buf` | 0.786 | 0.04402 | 5.1 % |
+| `clk_div` | 0.1254 | 0.00702 | 0.8 % |
+| `demux` | 0.2285 | 0.0128 | 1.5 % |
+| lane | 15.26 | 0.8548 | 100 % |
+
+## Wire loads
+
+The lane and the model's budget are run again by `make wireload` with every wire load doubled. The table is that of doc/wireload.md.
+
+| Figure | From | Unit | wirescale 1 | wirescale 2 | Change |
+|---|---|---|---|---|---|
+| PRBS7 errors over the compared bits | schematic | errors | 0 | 0 | +0 |
+| Bits compared after settling | schematic | bits | 254 | 254 | +0 |
+| Inner eye height at the data slicer input | schematic | mV | 176.57 | 183.02 | +6.45 (+3.7%) |
+| Model eye on the lane's bits and codes | model | mV | 189.17 | 174.12 | -15.05 (-8.0%) |
+| Model eye height against the lane's | model against schematic | % | 7.14 | 4.86 | -2.28 |
+| Energy per bit with clock buffers | schematic | pJ/bit | 0.6774 | 0.7218 | +0.0444 (+6.6%) |
+| Error-slicer ones paired with a data zero | schematic | bits | 0 | 0 | +0 |
+| Error-slicer ones in the compared window | schematic | bits | 128 | 128 | +0 |
+| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 132.09 | 115.66 | -16.43 (-12.4%) |
+| Timing margin, eye width at 1e-12 | model | UI | 0.634 | 0.605 | -0.029 (-4.6%) |
+| Eye height lost to PRBS31 wander | model | mV | 0.129 | 0.123 | -0.006 (-4.7%) |
+| First-tap loop, 15 mV overdrive | schematic | UI | 0.7186 | 0.89051 | +0.1719 (+23.9%) |
+| First-tap loop, 15 mV overdrive | schematic | ps | 57.488 | 71.241 | +13.75 (+23.9%) |
+| Gain stage -3 dB bandwidth | schematic | GHz | 25.701 | 19.561 | -6.139 (-23.9%) |
+| Gain stage low-frequency gain | schematic | dB | 8.2153 | 8.2153 | -4.4e-05 (-0.0%) |
+| CTLE code | logic on the model |  | 6 | 6 | +0 |
+| Tap 1 code | logic on the model |  | 19 | 23 | +4 |
+| Tap 2 code | logic on the model |  | 0 | 0 | +0 |
+| Data level code | logic on the model |  | 43 | 41 | -2 |
+| Error threshold code | logic on the model |  | 21 | 20 | -1 |
+| Trim de | logic on the model |  | 1 | 0 | -1 |
+| Trim ee | logic on the model |  | 1 | 0 | -1 |
+| Trim do | logic on the model |  | 0 | 0 | +0 |
+| Trim eo | logic on the model |  | 0 | 0 | +0 |
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `ckdiv` | in | divided clock from `clk_div`, 1.5625 GHz |
+| `rstb` | in | reset, low at power-up, asynchronous |
+| `dout[7:0]`, `eout[7:0]` | in | data and error bits, changing on the falling edge of `ckdiv` |
+| `bus_addr[4:0]`, `bus_wdata[31:0]`, `bus_we` | in | register bus, sampled on the rising edge of `ckword` |
+| `bus_rdata[31:0]` | out | read data, registered, valid one `ckword` cycle after the address |
+| `ckword` | out | word clock, 781.25 MHz, which also clocks the register bus |
+| `ctle[2:0]` | out | CTLE code |
+| `tap1[5:0]`, `tap2[5:0]` | out | DFE tap codes, unsigned |
+| `trim_de`, `trim_ee`, `trim_do`, `trim_eo` (each `[5:0]`) | out | slicer trims, sign and magnitude, bit 5 set for a negative trim |
+| `thr[5:0]`, `thr_neg` | out | error-slicer threshold magnitude and sign |
+| `cal` | out | steers the CTLE current into its dummy pair during offset calibration |
+| `status[3:0]` | out | status code of the sequencer |
+| `pattern[15:0]` | out | PRBS generator word, bit 0 earliest |
+
+## Registers
+
+| Address | Name | Access | Reset | Contents |
+|---|---|---|---|---|
+| 0x00 | `COMMAND` | W | 0 | bit 0 starts the bring-up, bit 1 starts a margin scan, bit 2 clears the PRBS checker and its counters, bit 3 flips one generator bit. Each bit acts for one cycle and reads as 0. |
+| 0x01 | `CTLE` | RW | 0 | CTLE code in bits 2:0 |
+| 0x02 | `PRBS_CONTROL` | RW | 0 | bit 0 selects PRBS31 (else PRBS7), bit 1 loops the generator into the checker |
+| 0x03 | `BIAS_WAIT` | RW | 7,813 (10 µs) | wait after start, before `cal` is set |
+| 0x04 | `CAL_WAIT` | RW | 1,406,250 (1.8 ms) | wait after setting `cal` and again after releasing it |
+| 0x05 | `CAL_WINDOW` | RW | 256 | words counted at each trim trial |
+| 0x06 | `CAL_TIMEOUT` | RW | 65,536 | longest trim search |
+| 0x07 | `LMS_STEP` | RW | 64 | net votes for one code step of a tap or the level, at most 262,144 |
+| 0x08 | `LMS_SETTLE` | RW | 4,096 | words in one settling window of the adaptation |
+| 0x09 | `ADAPT_TIMEOUT` | RW | 1,048,576 | longest adaptation |
+| 0x0A | `LEVEL_INIT` | RW | 16 | data level at the start of adaptation, in threshold codes |
+| 0x0B | `SCAN_BITS` | RW | 100,000 | bits counted at each scan step |
+| 0x10 | `STATUS` | R | 0 | bits 3:0 status code, bit 4 ready, bit 5 scan running, bit 6 scan done, bit 7 checker locked, bit 8 data level at full scale |
+| 0x11 | `CAL_FLAGS` | R | 0 | out-of-range flags of `de`, `ee`, `do` and `eo` in bits 0 to 3 |
+| 0x12 | `TRIMS` | R | 0 | trims of `de`, `ee`, `do` and `eo` in bits 5:0, 11:6, 17:12 and 23:18, as on the ports |
+| 0x13 | `TAPS` | R | 0 | tap 1 in bits 5:0, tap 2 in bits 11:6, data level in bits 17:12 |
+| 0x14 | `SCAN_RESULT` | R | 0 | last clean code above the centre in bits 5:0 and below it in bits 11:6, last code scanned above and below in bits 17:12 and 23:18 |
+| 0x15 | `PRBS_ERRORS` | R | 0 | checker errors since the last clear, saturating |
+| 0x16 | `PRBS_BITS` | R | 0 | bits compared since the last clear, saturating |
+| 0x17 | `SCAN_MISSES_POS` | R | 0 | misses counted at the first missed code above the centre in bits 15:0 and at the code after it in bits 31:16, saturating |
+| 0x18 | `SCAN_MISSES_NEG` | R | 0 | the same below the centre |
+| 0x19 | `SCAN_MISSES_LAST` | R | 0 | misses at the last code scanned, above the centre in bits 15:0 and below it in bits 31:16, saturating |
+
+## Pending
+
+Every item that is not met or not built stands on the pending list with its reason, as it is at the time of writing.
+
+| Item | Reason |
+|---|---|
+| `kalvex:spec:route_violations` | the logic's OpenROAD flow is not built yet |
+| `kalvex:spec:setup_slack_slow` | the logic's OpenROAD flow is not built yet |
+| `kalvex:spec:hold_slack_slow` | the logic's OpenROAD flow is not built yet |
+| `kalvex:spec:setup_slack_fast` | the logic's OpenROAD flow is not built yet |
+| `kalvex:spec:hold_slack_fast` | the logic's OpenROAD flow is not built yet |
+| `kalvex:spec:flow_derate` | the logic's OpenROAD flow is not built yet |
+| `flow_input_delays` | the flow's input delays on dout and eout are to come from the transistor demux at each corner (launch on the falling edge of ckdiv) |
+| `bench_lane16` | lane at 16 Gb/s not built |
+| `fault_tap1_polarity` | planted fault in a circuit (tap 1 fed back with the wrong polarity, moving vertical_margin) not built |
+| `fault_circuit_second` | second planted circuit fault not built |
+| `fault_lms_sign` | planted logic fault (sign slip in the LMS update) not built |
+| `fault_flow` | planted fault in the logic's layout flow not built |
+| `los_detector` | later work: loss-of-signal detector from full-wave rectifiers on the gain cells |
+| `cdr` | later work: CDR with a phase interpolator and timing scan |
+| `crossed_corners` | run by hand at slow and cold, fast and hot at 0.665 V, and passives at 1.2 and 0.8 for every cell's design deck or shortest bench; the dfe, slicer and lane benches were not run at the crossings, and ctle fails one case listed in its own row |
+| `demux_review` | demux and clk_div use the project's own static master-slave flops instead of the kit's standard cells that the architecture names (CPU time); that change has had no review of its own |
+| `strongarm_speed_ss` | clock to both outputs at 15 mV was 49.9 ps at ss before the output drivers were doubled (strongarm deck not rerun since) (50.9 ps at a 0.45 V common mode) with the lane's own 32 fF load, against the 35 ps of the timing plan; the tap-1 loop still closes in 62.1 ps (dfe bench, hand run at ss) |
+| `ctle_peak_corners` | CTLE code 7 peaks at 4.2 GHz at ss and 9.7 GHz at ff, and at 4.5, 9.1, 4.7 and 9.0 GHz at the four crossings, outside 6 to 8 GHz, because the zero follows rscale times cscale |
+| `gain_cell_common_mode` | gain-cell output common mode is 0.534 V at tt, not 0.45 to 0.50 V, because vdd less half of an I.R of 330 mV cannot go lower with resistor loads |
+| `lane_cpu_time` | the lane bench takes 855 to 997 CPU s a corner (signoff sim runs at tt, ss and ff and the wireload bench at ss, block simulations and training included, with six to nine simulations on the machine) against 480 s; device evaluation is 86% of the transient, the static flops that let the lane converge without shunts add 31% to it, and an 8 ps step failed at ff |
+| `strongarm_small_input_ss` | at ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck) |
+| `summer_main_pair_taps` | with both taps at full scale adding to the input and 450 mVppd out, which needs about 800 mVppd in at the summer's gain of 0.57, the summer's main pair is 35 mV (ss) and 54 mV (ff models, 0.665 V, 95 degC) below its saturation voltage (summer design deck) |
+| `negative_post_cursors` | h2 is negative at every corner (-11 to -14 mV at the trained CTLE codes) and h1 at ff, while the taps are unsigned, so tap 2 rests at 0 everywhere and those cursors stay uncancelled; the CTLE code is chosen on the model's eye with that tap range |
+| `model_phase_offset` | the lane's eye peaks about 10 ps after the model's best phase at tt (hand reading of the lane's eye.npz against the model with both summers on the gain stage), because the block simulations hold the slicers in reset and the taps still, while the lane's slicers clock and kick back and its taps switch with the data |
