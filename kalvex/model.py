@@ -361,14 +361,17 @@ def eye_width(phases, errors, probability):
     return _opening(np.asarray(phases, dtype=float), np.asarray(errors, dtype=float), probability)
 
 
-def _opening(axis, errors, probability):
-    if axis.size != errors.size or axis.size < 3 or not np.all(np.diff(axis) > 0):
+def eye_edges(axis, errors, probability):
+    """Both edges of the opening around the best point where the error probability is at most p, or None if closed."""
+    axis = np.asarray(axis, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if axis.shape != errors.shape or axis.size < 3 or not np.all(np.diff(axis) > 0):
         raise ParameterError("an eye needs an increasing axis and one error figure at each point")
     if not np.all(np.isfinite(errors)) or (errors < 0).any():
         raise ParameterError("error probabilities must be finite and not negative")
     best = int(np.argmin(errors))
     if errors[best] > probability:
-        return 0.0
+        return None
     logs = np.log10(np.maximum(errors, 1e-300))
     target = math.log10(probability)
     edges = []
@@ -379,9 +382,14 @@ def _opening(axis, errors, probability):
         if not 0 <= index + direction < axis.size:
             raise ParameterError("the eye reaches the end of its axis, so its edge is not found")
         outside = index + direction
-        edges.append(np.interp(target, [logs[index], logs[outside]], [axis[index], axis[outside]])
-                     if logs[outside] != logs[index] else axis[index])
-    return float(edges[1] - edges[0])
+        edges.append(float(np.interp(target, [logs[index], logs[outside]], [axis[index], axis[outside]])
+                           if logs[outside] != logs[index] else axis[index]))
+    return edges[0], edges[1]
+
+
+def _opening(axis, errors, probability):
+    edges = eye_edges(axis, errors, probability)
+    return 0.0 if edges is None else edges[1] - edges[0]
 
 
 def wander_rms(amplitude, ui, tau):

@@ -8,7 +8,6 @@ params.json and scan_result.json.
 import argparse
 import importlib.util
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -61,29 +60,10 @@ def pooled_errors(params, taps, codes):
 
 def eye_edges(thresholds, errors, probability):
     """Lower and upper thresholds at which the error probability rises through the probability, about the best one."""
-    thresholds = np.asarray(thresholds, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if thresholds.shape != errors.shape or thresholds.size < 3 or not np.all(np.diff(thresholds) > 0):
-        raise ValueError("edges need increasing thresholds and one error figure at each")
-    if not np.all(np.isfinite(errors)) or (errors < 0).any():
-        raise ValueError("error probabilities must be finite and not negative")
-    best = int(np.argmin(errors))
-    if errors[best] > probability:
+    edges = model.eye_edges(thresholds, errors, probability)
+    if edges is None:
         raise ValueError(f"the eye is closed at {probability:g}")
-
-    logs = np.log10(np.maximum(errors, 1e-300))
-    target = math.log10(probability)
-    edges = []
-    for direction in (-1, 1):
-        index = best
-        while 0 <= index + direction < thresholds.size and errors[index + direction] <= probability:
-            index += direction
-        outside = index + direction
-        if not 0 <= outside < thresholds.size:
-            raise ValueError("the eye reaches the end of the thresholds, so its edge is not found")
-        edges.append(float(np.interp(target, [logs[index], logs[outside]], [thresholds[index], thresholds[outside]])
-                           if logs[outside] != logs[index] else thresholds[index]))
-    return edges[0], edges[1]
+    return edges
 
 
 def model_edges(params, taps, probability=scan.PROBABILITY):
