@@ -28,14 +28,18 @@ IDLE = 2e-9
 # and ckdiv first rises on the third ck0 edge after the release
 RESET = 0.8e-9
 
-# bench clock, each side through 50 ohm
-CLOCK_LOW = 0.2
-CLOCK_HIGH = 0.5
-CLOCK_EDGE = 20e-12
+# bench clock, each side through 50 ohm: a 6.25 GHz sine of 0.6 Vppd about
+# 0.35 V, as a clock generator or a CML clock tree gives it. A sine sets no
+# breakpoints; the 20 ps trapezoid it replaced set four a period, each of
+# which cut the time step to a few attoseconds, and they made half of the
+# lane's time points. ck0 arrives within 0.4 ps of where the trapezoid put it
+CLOCK_MID = 0.35
+CLOCK_AMPLITUDE = 0.15
 
 # the receivers of clk_buf start from their dc bias, so the clock run reads ck0
 # over a few periods after the data would start, once the buffer has settled.
-# ck0 drifting by more than ARRIVAL_SPREAD over those periods fails the bench
+# ck0 drifting by more than ARRIVAL_SPREAD over those periods fails the bench.
+# It runs at the lane's own time step: 2 ps put ck0 0.44 ps earlier at tt
 ARRIVAL_START = IDLE
 ARRIVAL_PERIODS = 4
 ARRIVAL_SPREAD = 1e-12
@@ -70,20 +74,29 @@ SUPPLIES = {
 
 
 def transmitter(bits, start):
-    """Differential EMF points of NRZ bits with linear edges, zero before start."""
+    """Differential EMF points of NRZ bits with linear edges, zero before start.
+
+    Every point of a PWL source is a breakpoint where ngspice cuts its time
+    step, so points stand only where an edge starts or ends.
+    """
     points = [(0.0, 0.0), (start, 0.0)]
     level = 0.0
     for index, bit in enumerate(bits):
         target = AMPLITUDE if bit else -AMPLITUDE
         edge = start + index * UI
         if target != level:
+            if points[-1][0] < edge:
+                points.append((edge, level))
             points.append((edge + RAMP, target))
             level = target
-        points.append((edge + UI, level))
+    points.append((start + len(bits) * UI, level))
     return points
 
 
 def source_lines(points, delay):
+    """Transmitter, channel and bench clock; ckinp rises through its middle at delay."""
+    frequency = 1 / (2 * UI)
+    phase = -360 * frequency * delay
     plus = [(time, value) for time, value in points]
     minus = [(time, -value) for time, value in points]
     vdd = "{vdd}"
@@ -92,10 +105,8 @@ def source_lines(points, delay):
         + pwl("vtxn", "txe_n", "0", minus)
         + "rtxp txe_p txp 50\nrtxn txe_n txn 50\n"
         + "xchannel txp txn padp padn channel\n"
-        + f"vckp cke_p 0 PULSE({CLOCK_LOW} {CLOCK_HIGH} {delay:.4e} {CLOCK_EDGE} {CLOCK_EDGE}"
-        + f" {UI - CLOCK_EDGE:.4e} {2 * UI:.4e})\n"
-        + f"vckn cke_n 0 PULSE({CLOCK_LOW} {CLOCK_HIGH} {delay + UI:.4e} {CLOCK_EDGE} {CLOCK_EDGE}"
-        + f" {UI - CLOCK_EDGE:.4e} {2 * UI:.4e})\n"
+        + f"vckp cke_p 0 SIN({CLOCK_MID} {CLOCK_AMPLITUDE} {frequency:.6e} 0 0 {phase:.4f})\n"
+        + f"vckn cke_n 0 SIN({CLOCK_MID} {-CLOCK_AMPLITUDE} {frequency:.6e} 0 0 {phase:.4f})\n"
         + "rckp cke_p ckinp 50\nrckn cke_n ckinn 50\n"
         + "vbg vbg_source 0 0.4\nrbg vbg_source vbg 1k\n"
         + f"vreset reset_source 0 PWL(0 0 {RESET:.4e} 0 {RESET + 20e-12:.4e} {vdd})\n"
@@ -151,7 +162,7 @@ def clock_arrival(library_text, folder, vdd):
     deck.append(lane_instance({"ctle": 0, "tap1": 0, "tap2": 0, "threshold": 0,
                                "trim": {"de": 0, "ee": 0, "do": 0, "eo": 0}}))
     deck.append(".control\nset wr_singlescale\nset wr_vecnames\n"
-                f"tran 2p {stop:.4e}\nwrdata clock.txt v(xlane.ck0)\n.endc\n.end\n")
+                f"tran {LANE_STEP:.1e} {stop:.4e}\nwrdata clock.txt v(xlane.ck0)\n.endc\n.end\n")
     ngspice.run("".join(deck), folder)
     table = read_table(Path(folder) / "clock.txt", stop)
     arrival, spread = settled_arrival(table["time"], table["v(xlane.ck0)"], vdd, ARRIVAL_START)
@@ -268,15 +279,20 @@ def run(corner, wirescale):
     text = blocks.library(corner, wirescale)
 
     # codes trained by the logic on the model of this corner
+    start = ngspice.cpu_seconds()
     params = blocks.simulate(corner, folder / "blocks", wirescale)
+    after_blocks = ngspice.cpu_seconds()
     codes = training.train(params, folder / "training")
+    after_training = ngspice.cpu_seconds()
 
     # sampling phase: ck0 on the model's best phase
     arrival, spread = clock_arrival(text, folder / "clock", vdd)
     delay = (IDLE + params["phase"] - arrival) % UI
+    after_clock = ngspice.cpu_seconds()
 
     bits = prbs(7, SETTLE + COMPARED + TAIL_BITS)
     table, transient = lane(text, folder / "lane", vdd, codes, delay, bits)
+    after_lane = ngspice.cpu_seconds()
 
     # bits through the demux
     data = words(table, vdd, "dout")
@@ -351,6 +367,10 @@ def run(corner, wirescale):
     print(f"energy_split_sum_pj_per_bit = {1e12 * sum(share['energy'] for share in split.values()):.4f}")
     print(f"energy_split_error_pct = {split_error_pct(split, energy):.3f}")
     print(f"cpu_seconds_per_bit = {transient / bits.size:.3f}")
+    print(f"cpu_blocks_seconds = {after_blocks - start:.1f}")
+    print(f"cpu_training_seconds = {after_training - after_blocks:.1f}")
+    print(f"cpu_clock_seconds = {after_clock - after_training:.1f}")
+    print(f"cpu_lane_seconds = {after_lane - after_clock:.1f}")
     print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     return 0
 

@@ -249,7 +249,7 @@ def fake_clock_run(monkeypatch, drift):
     def run(deck, folder):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        stop = float(deck.split("tran 2p ")[1].split()[0])
+        stop = float(deck.split(f"tran {lane.LANE_STEP:.1e} ")[1].split()[0])
         time, wave = clock_edges(start=25e-12, drift=drift, stop=stop + 1e-12)
         np.savetxt(folder / "clock.txt", np.column_stack([time, wave]), header="time v(xlane.ck0)", comments="")
         return ""
@@ -284,3 +284,32 @@ def test_clock_arrival_fails_on_a_short_or_missing_table(monkeypatch, tmp_path):
     monkeypatch.setattr(lane.ngspice, "run", lambda deck, folder: "")
     with pytest.raises(lane.measure.MeasurementError):
         lane.clock_arrival("", tmp_path / "empty", 0.7)
+
+
+def test_transmitter_points_only_at_edges():
+    # every PWL point is a breakpoint that cuts ngspice's time step, so a run
+    # of equal bits adds none
+    points = lane.transmitter([1, 1, 1, 1, 0, 0, 0, 1], start=1e-9)
+    value = [point[1] for point in points]
+    flat = [index for index in range(1, len(value) - 1) if value[index - 1] == value[index] == value[index + 1]]
+    assert flat == []
+    assert len(points) == 2 + 1 + 2 + 2 + 1
+
+
+def test_bench_clock_sets_no_breakpoints():
+    text = lane.source_lines([(0.0, 0.0), (1e-9, 0.0)], 20e-12)
+    clocks = [line for line in text.splitlines() if line.startswith(("vckp", "vckn"))]
+    assert len(clocks) == 2
+    assert all("SIN(" in line and "PULSE" not in line for line in clocks)
+
+
+def test_bench_clock_rises_through_its_middle_at_the_delay():
+    delay = 23e-12
+    text = lane.source_lines([(0.0, 0.0), (1e-9, 0.0)], delay)
+    words = next(line for line in text.splitlines() if line.startswith("vckp")).split("(")[1].rstrip(")").split()
+    mid, amplitude, frequency, _, _, phase = (float(word) for word in words)
+    time = np.linspace(0, 2 * lane.UI, 20001)
+    wave = mid + amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase))
+    rising = time[1:][(wave[:-1] < mid) & (wave[1:] >= mid)]
+    assert rising[0] == pytest.approx(delay, abs=0.05e-12)
+    assert frequency == pytest.approx(1 / (2 * lane.UI))

@@ -119,3 +119,74 @@ The whole bench with these changes, run by ``signoff sim`` one corner at a time 
      - 760.4
 
 The static flops that replaced the TSPC flops in ``clk_div`` and both demuxes take the lane from 1162 to 1434 devices, so that its operating point converges without shunts (note "Keepers on the TSPC flops"). A 100-bit run at tt took 31% more transient CPU time with them. The whole lane bench then took 859, 862 and 865 CPU seconds at tt, ss and ff (``signoff sim build/lead/kalvex.toml lane --corner CORNER``, three corners side by side with about six other simulations on the machine), against the 480 s aimed at.
+
+Breakpoints of the bench sources
+--------------------------------
+
+Cause
+~~~~~
+
+The time points of the CI run's lane at tt (20299 in 26.2 ns, a mean step of 1.29 ps against the 4 ps cap) bunch at four phases of the 160 ps clock period, about 2780 points in each 5 ps bin against about 140 elsewhere. Those phases are the corners of the bench clock's two 20 ps trapezoids. Each corner of a PULSE source is a breakpoint, ngspice cuts the step there, and the two sources' corners that should coincide differ by rounding, so the step fell to about 1e-16 s and took some twenty steps to grow back. More than half of the lane's time points went there. The transmitter's PWL also set a point at the end of every bit, edge or not.
+
+Fix
+~~~
+
+The bench clock is a 6.25 GHz sine of the same levels, each side through 50 ohm as before, which sets no breakpoints and is what a clock generator or a CML clock tree delivers. The transmitter's PWL has points only where an edge starts or ends. A 100-bit lane at tt (the CI run's own deck, cut to 10 ns, three runs side by side) gave the figures below; ck0 moved by 0.12 to 0.36 ps and the even samples by 0.59 mV at most, against the trapezoid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench sources
+     - Time points
+     - Transient CPU s
+   * - trapezoid clock, PWL point every bit
+     - 7683
+     - 310.8
+   * - sine clock
+     - 2965
+     - 157.8
+   * - sine clock, PWL points at edges only
+     - 2815
+     - 141.6
+
+With the sine clock the 4 ps cap binds almost everywhere (22.5 points a UI against 20), so a longer cap is what would cut further. 6 ps saved 11% and 8 ps 17% of the transient, against 4 ps moving ck0 by up to 0.6 and 1.3 ps and the samples by up to 1.2 and 2.3 mV; 8 ps stopped again at ff with a time step too small at the channel (1.59 ns into the run). The cap stays at 4 ps.
+
+The clock-arrival run now uses the lane's 4 ps step (2 ps put ck0 0.44 ps earlier, and took 40% more CPU time), and the slicer's offset and sensitivity run 1 ps instead of 0.25 ps (the same figures to four digits at tt, in 55% of the CPU time). Starting the data at 1.2 ns instead of 2 ns was tried and dropped: it saved about 14 s but lost 1.8 mV of eye at tt and 2.7 mV at ff, with no cause found.
+
+The whole lane bench (``signoff sim signoff/kalvex.toml lane --corner CORNER --out build/lane_CORNER``) then split as below, with two lanes side by side on the machine for the first row and three for the others (data starting at 1.2 ns in those). The CPU time of a run grows with the load, so the same deck costs more in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Block simulations s
+     - Training s
+     - Clock arrival s
+     - Lane transient s
+     - Bench CPU s
+   * - tt, clock run at 2 ps, slicer at 0.25 ps
+     - 161.6
+     - 30.0
+     - 49.5
+     - 389.7
+     - 631.2
+   * - tt
+     - 147.0
+     - 39.7
+     - 30.8
+     - 438.8
+     - 656.8
+   * - ss
+     - 118.9
+     - 42.7
+     - 28.7
+     - 399.3
+     - 590.1
+   * - ff
+     - 143.5
+     - 35.8
+     - 37.2
+     - 439.7
+     - 656.8
+
+The bench prints these four parts as ``cpu_blocks_seconds``, ``cpu_training_seconds``, ``cpu_clock_seconds`` and ``cpu_lane_seconds``. The lane stays above the 8 CPU minutes aimed at a corner: the transient alone is 6.5 to 7.3 minutes at the 4 ps cap with 1434 devices, of which the four ``slicer_ref`` cells (416) hold still.
