@@ -8,13 +8,13 @@ Every estimated wire capacitance of the cells and benches scales with `wirescale
 |---|---|---|---|---|---|
 | PRBS7 errors over the compared bits | schematic | errors | 0 | 0 | +0 |
 | Bits compared after settling | schematic | bits | 254 | 254 | +0 |
-| Inner eye height at the data slicer input | schematic | mV | 176.57 | 183.02 | +6.45 (+3.7%) |
+| Inner eye height at the data slicer input | schematic | mV | 176.18 | 182.93 | +6.75 (+3.8%) |
 | Model eye on the lane's bits and codes | model | mV | 189.17 | 174.12 | -15.05 (-8.0%) |
-| Model eye height against the lane's | model against schematic | % | 7.14 | 4.86 | -2.28 |
-| Energy per bit with clock buffers | schematic | pJ/bit | 0.6774 | 0.7218 | +0.0444 (+6.6%) |
+| Model eye height against the lane's | model against schematic | % | 7.38 | 4.82 | -2.56 |
+| Energy per bit with clock buffers | schematic | pJ/bit | 0.6776 | 0.722 | +0.0444 (+6.6%) |
 | Error-slicer ones paired with a data zero | schematic | bits | 0 | 0 | +0 |
 | Error-slicer ones in the compared window | schematic | bits | 128 | 128 | +0 |
-| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 132.09 | 115.66 | -16.43 (-12.4%) |
+| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 131.79 | 115.66 | -16.13 (-12.2%) |
 | Timing margin, eye width at 1e-12 | model | UI | 0.634 | 0.605 | -0.029 (-4.6%) |
 | Eye height lost to PRBS31 wander | model | mV | 0.129 | 0.123 | -0.006 (-4.7%) |
 | First-tap loop, 15 mV overdrive | schematic | UI | 0.7186 | 0.89051 | +0.1719 (+23.9%) |
