@@ -1,14 +1,13 @@
 import argparse
-import csv
 import hashlib
-import io
 import json
-import math
 import re
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from kalvex import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -64,20 +63,10 @@ def configuration(path, root, seen=None):
 
 def values(path):
     """Each row's value at each corner, from the run's values.csv."""
-    table = {}
-    reader = csv.DictReader(io.StringIO(read(path, "the run's values.csv")))
-    missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or [])
-    if missing:
-        raise DatasheetError(f"{path} has no column {', '.join(sorted(missing))}")
-    for line in reader:
-        try:
-            value = float(line["value"])
-        except (TypeError, ValueError):
-            raise DatasheetError(f"{path}: {line['row']} at {line['where']} is {line['value']!r}") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}: {line['row']} at {line['where']} is {line['value']}")
-        table[(line["row"], line["where"])] = value
-    return table
+    try:
+        return measure.run_values(path, columns=("row", "where", "value", "unit"))
+    except measure.MeasurementError as error:
+        raise DatasheetError(f"the run's values.csv: {error}") from None
 
 
 def markdown_table(lines):

@@ -1,3 +1,7 @@
+import csv
+import math
+from pathlib import Path
+
 import numpy as np
 
 
@@ -191,3 +195,25 @@ def misplaced_errors(data, errors, start, compared):
     ones = int(np.count_nonzero(errors == 1))
     misplaced = int(np.count_nonzero((errors == UNDECIDED) | ((errors == 1) & (data != 1))))
     return ones, misplaced
+
+
+def run_values(path, columns=("row", "where", "value")):
+    """Each row's value at each place of a signoff run's values.csv, keyed by (row, where)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    table = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = set(columns) - set(reader.fieldnames or [])
+        if missing:
+            raise MeasurementError(f"{path} has no column {', '.join(sorted(missing))}")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise MeasurementError(f"{path}: {line['row']} at {line['where']} is {line['value']!r}") from None
+            if not math.isfinite(value):
+                raise MeasurementError(f"{path}: {line['row']} at {line['where']} is {line['value']}")
+            table[(line["row"], line["where"])] = value
+    return table

@@ -1,10 +1,11 @@
 import argparse
-import csv
 import math
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from kalvex import measure
 
 DOUBLED = 2.0
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
@@ -99,19 +100,11 @@ def read_rows(folder, place):
     path = Path(folder) / "spec" / "values.csv"
     if not path.exists():
         raise WireloadError(f"run {folder} has no spec/values.csv")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise WireloadError(f"{path} has no row, where and value columns")
-        rows = {}
-        for line in reader:
-            if line["where"] != place:
-                continue
-            try:
-                rows[line["row"]] = float(line["value"])
-            except (TypeError, ValueError):
-                raise WireloadError(f"{path} holds {line['row']} = {line['value']!r}, not a number") from None
-    return rows
+    try:
+        table = measure.run_values(path)
+    except measure.MeasurementError as error:
+        raise WireloadError(str(error)) from None
+    return {row: value for (row, where), value in table.items() if where == place}
 
 
 def run_folder(folder, bench, place):

@@ -223,3 +223,23 @@ def test_misplaced_errors_counts_undecided_and_fails_on_missing_input():
         measure.misplaced_errors(data, np.array([1, 2, 0, 0, 0]), 0, 5)
     with pytest.raises(measure.MeasurementError):
         measure.misplaced_errors(data, [], 0, 5)
+
+
+def test_run_values_reads_each_row_at_each_place(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit\neye_height,ss,176.18,mV\neye_height,tt,229.6,mV\nerrors,ss,0,errors\n")
+    table = measure.run_values(path, columns=("row", "where", "value", "unit"))
+    assert table == {("eye_height", "ss"): 176.18, ("eye_height", "tt"): 229.6, ("errors", "ss"): 0.0}
+
+
+def test_run_values_fails_on_a_missing_file_column_or_number(tmp_path):
+    path = tmp_path / "values.csv"
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        measure.run_values(path)
+    path.write_text("row,where,value\neye_height,ss,176.18\n")
+    with pytest.raises(measure.MeasurementError, match="unit"):
+        measure.run_values(path, columns=("row", "where", "value", "unit"))
+    for bad in ("nan", "inf", "wide", ""):
+        path.write_text(f"row,where,value\neye_height,ss,{bad}\n")
+        with pytest.raises(measure.MeasurementError, match="eye_height at ss"):
+            measure.run_values(path)
