@@ -11,7 +11,7 @@ RTL = $(addprefix rtl/,kalvex_pkg.sv deser.sv regs.sv sequencer.sv offset_cal.sv
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist sim lane budget bist lint wireload datasheet test clean
+.PHONY: netlist sim lane lane16 budget bist lint wireload datasheet test clean
 
 netlist: $(NETLISTS) build/kit/stdcells.sp
 
@@ -36,6 +36,9 @@ sim: netlist $(PYTHON)
 
 lane: netlist $(PYTHON)
 	$(PYTHON) benches/lane.py --corner $(CORNER)
+
+lane16: netlist $(PYTHON)
+	$(PYTHON) benches/lane.py --corner tt --rate 16e9
 
 budget: netlist $(PYTHON)
 	$(PYTHON) benches/budget.py --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)

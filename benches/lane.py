@@ -9,10 +9,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kalvex import blocks, corners, measure, model, ngspice, training  # noqa: E402
-from kalvex.blocks import pwl, read_table  # noqa: E402
+from kalvex.blocks import RATE, UI, bit_time, pwl, read_table  # noqa: E402
 from kalvex.prbs import prbs  # noqa: E402
 
-UI = 80e-12
 SETTLE = 20
 COMPARED = 254
 SEARCH = 64
@@ -28,7 +27,7 @@ IDLE = 2e-9
 # and ckdiv first rises on the third ck0 edge after the release
 RESET = 0.8e-9
 
-# bench clock, each side through 50 ohm: a 6.25 GHz sine of 0.6 Vppd about
+# bench clock, each side through 50 ohm: a sine at half the bit rate (6.25 GHz) of 0.6 Vppd about
 # 0.35 V, as a clock generator or a CML clock tree gives it. A sine sets no
 # breakpoints; the 20 ps trapezoid it replaced set four a period, each of
 # which cut the time step to a few attoseconds, and they made half of the
@@ -73,7 +72,7 @@ SUPPLIES = {
 }
 
 
-def transmitter(bits, start):
+def transmitter(bits, start, ui=UI):
     """Differential EMF points of NRZ bits with linear edges, zero before start.
 
     Every point of a PWL source is a breakpoint where ngspice cuts its time
@@ -83,19 +82,19 @@ def transmitter(bits, start):
     level = 0.0
     for index, bit in enumerate(bits):
         target = AMPLITUDE if bit else -AMPLITUDE
-        edge = start + index * UI
+        edge = start + index * ui
         if target != level:
             if points[-1][0] < edge:
                 points.append((edge, level))
             points.append((edge + RAMP, target))
             level = target
-    points.append((start + len(bits) * UI, level))
+    points.append((start + len(bits) * ui, level))
     return points
 
 
-def source_lines(points, delay):
+def source_lines(points, delay, ui=UI):
     """Transmitter, channel and bench clock; ckinp rises through its middle at delay."""
-    frequency = 1 / (2 * UI)
+    frequency = 1 / (2 * ui)
     phase = -360 * frequency * delay
     plus = [(time, value) for time, value in points]
     minus = [(time, -value) for time, value in points]
@@ -141,43 +140,43 @@ def lane_instance(codes):
     return "\n+ ".join(lines) + "\n"
 
 
-def settled_arrival(time, wave, vdd, start):
+def settled_arrival(time, wave, vdd, start, ui=UI):
     """Mean of the ck0 rising edges after start, referred to the first of them, and their spread."""
     edges = measure.crossings(time, wave, vdd / 2, rising=True)
     edges = edges[edges > start]
     if edges.size < 2:
         raise measure.MeasurementError(f"ck0 rose {edges.size} times after {1e9 * start:.2f} ns, not twice or more")
-    cycles = np.round((edges - edges[0]) / (2 * UI))
+    cycles = np.round((edges - edges[0]) / (2 * ui))
     if np.any(np.diff(cycles) != 1):
         raise measure.MeasurementError("ck0 skipped or added an edge in the clock run")
-    offsets = edges - edges[0] - 2 * UI * cycles
+    offsets = edges - edges[0] - 2 * ui * cycles
     return edges[0] + offsets.mean(), offsets.max() - offsets.min()
 
 
-def clock_arrival(library_text, folder, vdd):
+def clock_arrival(library_text, folder, vdd, ui=UI):
     """Settled ck0 arrival inside the lane with no clock delay, data held still."""
-    stop = ARRIVAL_START + (ARRIVAL_PERIODS + 0.5) * 2 * UI
+    stop = ARRIVAL_START + (ARRIVAL_PERIODS + 0.5) * 2 * ui
     deck = ["clock arrival\n", library_text, LANE_OPTIONS]
-    deck.append(source_lines([(0.0, 0.0)], 0.0))
+    deck.append(source_lines([(0.0, 0.0)], 0.0, ui))
     deck.append(lane_instance({"ctle": 0, "tap1": 0, "tap2": 0, "threshold": 0,
                                "trim": {"de": 0, "ee": 0, "do": 0, "eo": 0}}))
     deck.append(".control\nset wr_singlescale\nset wr_vecnames\n"
                 f"tran {LANE_STEP:.1e} {stop:.4e}\nwrdata clock.txt v(xlane.ck0)\n.endc\n.end\n")
     ngspice.run("".join(deck), folder)
     table = read_table(Path(folder) / "clock.txt", stop)
-    arrival, spread = settled_arrival(table["time"], table["v(xlane.ck0)"], vdd, ARRIVAL_START)
+    arrival, spread = settled_arrival(table["time"], table["v(xlane.ck0)"], vdd, ARRIVAL_START, ui)
     if spread > ARRIVAL_SPREAD:
         raise measure.MeasurementError(
             f"ck0 moved {1e12 * spread:.2f} ps over the clock run's last edges, clk_buf has not settled")
     return arrival, spread
 
 
-def lane(library_text, folder, vdd, codes, delay, bits):
+def lane(library_text, folder, vdd, codes, delay, bits, ui=UI):
     """Lane waveforms and the CPU seconds of the transient, operating point excluded."""
     deck = ["transistor lane\n", library_text, LANE_OPTIONS]
-    deck.append(source_lines(transmitter(bits, IDLE), delay))
+    deck.append(source_lines(transmitter(bits, IDLE, ui), delay, ui))
     deck.append(lane_instance(codes))
-    stop = IDLE + (len(bits) + 2) * UI
+    stop = IDLE + (len(bits) + 2) * ui
     probes = ["v(xlane.xeven.yp)", "v(xlane.xeven.yn)", "v(xlane.xodd.yp)", "v(xlane.xodd.yn)",
               "v(xlane.ck0)", "v(xlane.ck180)", "v(ckdiv)", "v(rstb)", "i(vdd)"]
     probes += [f"v(dout{bit})" for bit in range(8)] + [f"v(eout{bit})" for bit in range(8)]
@@ -272,26 +271,28 @@ def clock_spacing(table, vdd):
     return spacing, duty
 
 
-def run(corner, wirescale):
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane" / corner))
+def run(corner, wirescale, rate=RATE):
+    ui = bit_time(rate)
+    hand = ROOT / "build" / "lane" / (corner if rate == RATE else f"{corner}_{rate / 1e9:g}g")
+    folder = Path(os.environ.get("SIGNOFF_DIR", hand))
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", corners.corners()[corner]["vdd"]))
     text = blocks.library(corner, wirescale)
 
     # codes trained by the logic on the model of this corner
     start = ngspice.cpu_seconds()
-    params = blocks.simulate(corner, folder / "blocks", wirescale)
+    params = blocks.simulate(corner, folder / "blocks", wirescale, rate)
     after_blocks = ngspice.cpu_seconds()
     codes = training.train(params, folder / "training")
     after_training = ngspice.cpu_seconds()
 
     # sampling phase: ck0 on the model's best phase
-    arrival, spread = clock_arrival(text, folder / "clock", vdd)
-    delay = (IDLE + params["phase"] - arrival) % UI
+    arrival, spread = clock_arrival(text, folder / "clock", vdd, ui)
+    delay = (IDLE + params["phase"] - arrival) % ui
     after_clock = ngspice.cpu_seconds()
 
     bits = prbs(7, SETTLE + COMPARED + TAIL_BITS)
-    table, transient = lane(text, folder / "lane", vdd, codes, delay, bits)
+    table, transient = lane(text, folder / "lane", vdd, codes, delay, bits, ui)
     after_lane = ngspice.cpu_seconds()
 
     # bits through the demux
@@ -303,8 +304,8 @@ def run(corner, wirescale):
     # eye at the data slicer inputs, energy over the same bits
     instants, values, halves = slicer_samples(table, vdd)
     eye = measure.half_eyes(instants, values, halves, bits, SETTLE, COMPARED, SEARCH)
-    energy = measure.energy_per_bit(table["time"], -table["i(vdd)"], vdd, 1 / UI, eye["start"], eye["stop"])
-    split = energy_split(table, vdd, 1 / UI, eye["start"], eye["stop"])
+    energy = measure.energy_per_bit(table["time"], -table["i(vdd)"], vdd, 1 / ui, eye["start"], eye["stop"])
+    split = energy_split(table, vdd, 1 / ui, eye["start"], eye["stop"])
 
     # the model's noiseless eye on the same bits, codes and phase
     model_eye = model.model_eye(params, bits, codes, params["phase"], SETTLE, COMPARED)
@@ -379,9 +380,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--wirescale", type=float, default=float(os.environ.get("SIGNOFF_WIRESCALE", 1.0)))
+    parser.add_argument("--rate", type=float, default=RATE, help="bit rate in bit/s")
     args = parser.parse_args()
     try:
-        status = run(args.corner, args.wirescale)
+        status = run(args.corner, args.wirescale, args.rate)
     except (ngspice.SimulationError, measure.MeasurementError, training.TrainingError, OSError,
             ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)

@@ -12,6 +12,7 @@ import numpy as np
 from kalvex import corners, measure, model, ngspice
 
 ROOT = corners.ROOT
+RATE = 12.5e9
 UI = 80e-12
 LEVELS = ("gain_stage", "rx_afe", "dfe_half", "rx_lane")
 TAP_BITS = 6
@@ -36,8 +37,9 @@ POST = 28
 
 # slicer inputs for the offset and sensitivity search, alternating in sign so every cycle toggles the latch
 SLICER_LEVELS = (0.01e-3, 0.02e-3, 0.05e-3, 0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3)
-SLICER_PERIOD = 160e-12
-DECISION_TIME = 75e-12
+# the slicer clock is flat high for a UI less its 15 ps edge, and the latch is read 5 ps before the clock's midfall
+SLICER_EDGE = 15e-12
+DECISION_MARGIN = 5e-12
 # 1 ps gave the offset and sensitivity of 0.25 ps to four digits at tt in 40% of the CPU time
 SLICER_STEP = 1e-12
 
@@ -50,6 +52,17 @@ TRIM_CODE = 31
 
 NOISE_RMS = 1.5e-3
 JITTER_RMS = 1e-12
+
+
+def bit_time(rate):
+    """UI of a bit rate in bit/s, or ValueError for a rate that is not a positive finite number."""
+    if isinstance(rate, bool) or not isinstance(rate, (int, float)) or not math.isfinite(rate) or not rate > 0:
+        raise ValueError(f"the bit rate must be a positive number of bit/s, not {rate!r}")
+    return 1 / rate
+
+
+def picoseconds(time):
+    return f"{round(time * 1e12, 3):g}p"
 
 
 def cells(corner, wirescale=1.0):
@@ -228,7 +241,7 @@ def summer_loads():
     return text
 
 
-def pulse_responses(library_text, folder, vdd, ctle_codes, cal=False):
+def pulse_responses(library_text, folder, vdd, ctle_codes, cal=False, ui=UI):
     """Summer output for one transmitted UI at each CTLE code, less its level before the pulse.
 
     The gain stage carries both summers and the lane's routes, as in the
@@ -237,8 +250,8 @@ def pulse_responses(library_text, folder, vdd, ctle_codes, cal=False):
     deck of its own, because ngspice died by a signal in the fifth of eight
     transients run from one session.
     """
-    points = [(0.0, 0.0), (PULSE_START, 0.0), (PULSE_START + RAMP, AMPLITUDE), (PULSE_START + UI, AMPLITUDE),
-              (PULSE_START + UI + RAMP, 0.0)]
+    points = [(0.0, 0.0), (PULSE_START, 0.0), (PULSE_START + RAMP, AMPLITUDE), (PULSE_START + ui, AMPLITUDE),
+              (PULSE_START + ui + RAMP, 0.0)]
     responses = {}
     for code in ctle_codes:
         deck = ["pulse response\n", library_text, supplies()]
@@ -293,7 +306,7 @@ def leak_share(normal, leaked):
 def cal_leak(library_text, folder, vdd, params):
     """Leak share at the chosen CTLE code and sampling phase, from one pulse response with cal set."""
     code = params["ctle"]
-    time, wave = pulse_responses(library_text, folder, vdd, [code], cal=True)[code]
+    time, wave = pulse_responses(library_text, folder, vdd, [code], cal=True, ui=params["ui"])[code]
     step, leaked = uniform(time, wave)
     normal = params["cursors"][str(code)]
     pre = params["pre"]
@@ -397,29 +410,31 @@ def settling(time, offset, final):
     return {"jump": jump, "loop_tau": tau}
 
 
-def slicer(library_text, folder, vdd):
-    """Data slicer offset with no mismatch, and the smallest input that it resolves in 75 ps.
+def slicer(library_text, folder, vdd, ui=UI):
+    """Data slicer offset with no mismatch, and the smallest input that it resolves in a UI less 5 ps.
 
     The slicer is loaded by both tap pairs of a summer and its route, and
     takes its reference from a slicer_ref at code zero. The input goes
     through 200 ohm a side, the summer's output resistance.
     """
+    period = 2 * ui
     levels = []
     for level in SLICER_LEVELS:
         levels += [level, -level]
     first = 200e-12
     points_plus, points_minus = [(0.0, 0.0)], [(0.0, 0.0)]
     for index, level in enumerate(levels):
-        edge = first + index * SLICER_PERIOD
-        for time in (edge - SLICER_PERIOD / 2 + 10e-12, edge + SLICER_PERIOD / 2):
+        edge = first + index * period
+        for time in (edge - period / 2 + 10e-12, edge + period / 2):
             points_plus.append((time, level / 2))
             points_minus.append((time, -level / 2))
-    stop = first + len(levels) * SLICER_PERIOD
+    stop = first + len(levels) * period
     off = " ".join(["0"] * 12)
     deck = ["slicer offset and sensitivity\n", library_text, supplies(), "vcm cm 0 0.5\n"]
     deck.append(pwl("vinp", "sourcep", "cm", points_plus) + pwl("vinn", "sourcen", "cm", points_minus))
     deck.append("rinp sourcep inp 200\nrinn sourcen inn 200\n")
-    deck.append(f"vclock clock_source 0 pulse(0 {{vdd}} {first - 7.5e-12:.4e} 15p 15p 65p {SLICER_PERIOD:.4e})\n")
+    width = picoseconds(ui - SLICER_EDGE)
+    deck.append(f"vclock clock_source 0 pulse(0 {{vdd}} {first - 7.5e-12:.4e} 15p 15p {width} {period:.4e})\n")
     deck.append("rclock clock_source ck 100\n")
     deck.append(f"xref {off} 0 refp refn nb_ref vdd 0 slicer_ref\n")
     deck.append("xslicer inp inn refp refn ck qp qn vdd 0 strongarm\n")
@@ -431,17 +446,18 @@ def slicer(library_text, folder, vdd):
                 ".endc\n.end\n")
     ngspice.run("".join(deck), folder)
     table = read_table(Path(folder) / "slicer.txt", stop)
-    edges = first + np.arange(len(levels)) * SLICER_PERIOD
+    edges = first + np.arange(len(levels)) * period
     time = table["time"]
     inputs = measure.sample(time, table["v(inp)"] - table["v(inn)"], edges)
-    latch = measure.sample(time, table["v(xslicer.outp)"] - table["v(xslicer.outn)"], edges + DECISION_TIME)
+    latch = measure.sample(time, table["v(xslicer.outp)"] - table["v(xslicer.outn)"],
+                           edges + ui - DECISION_MARGIN)
     return slicer_figures(inputs, latch, vdd)
 
 
 def slicer_figures(inputs, latch, vdd):
     """Offset as the middle of the bracket where decisions change sign, and the smallest resolved input.
 
-    A decision is the sign of the latch split 75 ps after the clock edge.
+    A decision is the sign of the latch split a UI less 5 ps after the clock edge.
     An input is resolved when the split stands 80% of the supply on the
     right side, and the sensitivity is the smallest resolved input above
     every unresolved one.
@@ -469,13 +485,15 @@ def slicer_figures(inputs, latch, vdd):
     return {"offset": float(offset), "sensitivity": float(candidates.min())}
 
 
-def clock_spacing(library_text, folder, vdd):
-    """Mean time from each ck0 rising edge to the next ck180 rising edge."""
+def clock_spacing(library_text, folder, vdd, ui=UI):
+    """Mean time from each ck0 rising edge to the next ck180 rising edge, clock at half the bit rate."""
     stop = 6e-9
+    width = picoseconds(ui - 20e-12)
+    period = picoseconds(2 * ui)
     deck = ["clock spacing\n", library_text]
     deck.append("vbuf vddbuf 0 {vdd}\nvbench vddbench 0 {vdd}\n")
-    deck.append("vckp ckp_source 0 pulse(0.2 0.5 0 20p 20p 60p 160p)\n"
-                "vckn ckn_source 0 pulse(0.5 0.2 0 20p 20p 60p 160p)\n"
+    deck.append(f"vckp ckp_source 0 pulse(0.2 0.5 0 20p 20p {width} {period})\n"
+                f"vckn ckn_source 0 pulse(0.5 0.2 0 20p 20p {width} {period})\n"
                 "rckp ckp_source ckinp 50\nrckn ckn_source ckinn 50\n")
     deck.append("xbuf ckinp ckinn ck0 ck180 vddbuf 0 clk_buf\n")
     # gate replicas: ck0 carries two strongarms, 18 demux flops and 5 divider flops, ck180 two strongarms and 2 flops
@@ -508,8 +526,9 @@ def spacing(ck0, ck180):
     return float(np.mean(delays))
 
 
-def simulate(corner, folder, wirescale=1.0):
-    """Every block simulation of the model at one corner, and the parameters built from them."""
+def simulate(corner, folder, wirescale=1.0, rate=RATE):
+    """Every block simulation of the model at one corner and bit rate, and the parameters built from them."""
+    ui = bit_time(rate)
     folder = Path(folder)
     vdd = float(os.environ.get("SIGNOFF_VDD", corners.corners()[corner]["vdd"]))
     text = library(corner, wirescale)
@@ -517,19 +536,19 @@ def simulate(corner, folder, wirescale=1.0):
     steps = weights(text, folder / "weights")
     points = decision_points(cells(corner, wirescale), folder / "steps", vdd)
     referred = referred_steps(points["references"], points["flips"])
-    responses = pulse_responses(text, folder / "pulse", vdd, range(8))
+    responses = pulse_responses(text, folder / "pulse", vdd, range(8), ui=ui)
     coupling = coupling_corner(text, folder / "coupling")
     loop = offset_loop(text, folder / "offset", vdd)
     cal = cal_settling(text, folder / "settling", vdd, loop)
-    decision = slicer(text, folder / "slicer", vdd)
-    clock = clock_spacing(text, folder / "clock", vdd)
+    decision = slicer(text, folder / "slicer", vdd, ui)
+    clock = clock_spacing(text, folder / "clock", vdd, ui)
 
     pulse = {}
     for code, (time, wave) in responses.items():
         step, values = uniform(time, wave)
         pulse[str(code)] = {"step": step, "wave": values.tolist()}
     blocks = {
-        "ui": UI, "pulse": pulse, "tap_lsb": steps["tap_lsb"], "threshold_lsb": referred["threshold_lsb"],
+        "ui": ui, "pulse": pulse, "tap_lsb": steps["tap_lsb"], "threshold_lsb": referred["threshold_lsb"],
         "trim_lsb": {name: referred["trim_lsb"] for name in model.SLICERS},
         "threshold_ratio": referred["threshold_ratio"], "trim_ratio": referred["trim_ratio"],
         "offset": {name: decision["offset"] for name in model.SLICERS},
@@ -550,11 +569,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--wirescale", type=float, default=1.0)
+    parser.add_argument("--rate", type=float, default=RATE)
     parser.add_argument("--output", type=Path)
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "blocks" / args.corner))
     try:
-        params = simulate(args.corner, folder, args.wirescale)
+        params = simulate(args.corner, folder, args.wirescale, args.rate)
     except (ngspice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
         print(f"block simulations failed: {error}", file=sys.stderr)
         raise SystemExit(1)

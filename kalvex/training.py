@@ -16,6 +16,9 @@ LOOP_SCALE = 100
 CAL_WAIT_RESET = 1406250
 SLOW_LOOP_TAU = 1 / (2 * math.pi * 450)
 
+# the reset values count words of 16 bits at 12.5 Gb/s, so a word is shorter at a higher rate
+RESET_UI = 80e-12
+
 # bus reads of the taps during adaptation, one every this many words
 TRACE_WORDS = 128
 
@@ -44,9 +47,11 @@ def checked(params):
     return params
 
 
-def cal_wait(loop_tau):
-    """CAL_WAIT in words that keeps the reset value's five time constants for a loop of loop_tau."""
-    return math.ceil(CAL_WAIT_RESET * loop_tau / SLOW_LOOP_TAU)
+def cal_wait(loop_tau, ui=RESET_UI):
+    """CAL_WAIT in words that keeps the reset value's five time constants for a loop of loop_tau at a UI of ui."""
+    if not ui > 0:
+        raise ValueError(f"the UI must be positive, not {ui!r}")
+    return math.ceil(CAL_WAIT_RESET * loop_tau / SLOW_LOOP_TAU * (RESET_UI / ui))
 
 
 def codes(summary):
@@ -108,7 +113,7 @@ def train(params, folder):
     scaled = dict(params)
     scaled["loop_tau"] = params["loop_tau"] / LOOP_SCALE
     (folder / "logic_params.json").write_text(json.dumps(scaled, indent=1))
-    wait = cal_wait(scaled["loop_tau"])
+    wait = cal_wait(scaled["loop_tau"], params["ui"])
     output = folder / "training.json"
     output.unlink(missing_ok=True)
     settings = {

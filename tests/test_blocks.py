@@ -311,14 +311,14 @@ def test_cal_leak_sets_cal_at_the_chosen_code(monkeypatch, tmp_path):
     wave = 0.1 * np.clip(1 - np.abs(time - 400e-12) / 80e-12, 0.0, None)
     calls = []
 
-    def responses(text, folder, vdd, codes, cal=False):
-        calls.append((list(codes), cal))
+    def responses(text, folder, vdd, codes, cal=False, ui=None):
+        calls.append((list(codes), cal, ui))
         return {code: (time, 0.004 * wave) for code in codes}
 
     monkeypatch.setattr(blocks, "pulse_responses", responses)
-    params = {"ctle": 5, "pre": 1, "phase": 400e-12, "ui": 80e-12, "cursors": {"5": [0.0, 0.1, 0.0]}}
+    params = {"ctle": 5, "pre": 1, "phase": 400e-12, "ui": 62.5e-12, "cursors": {"5": [0.021875, 0.1, 0.021875]}}
     assert blocks.cal_leak("", tmp_path, 0.7, params) == pytest.approx(0.004, rel=1e-3)
-    assert calls == [([5], True)]
+    assert calls == [([5], True, 62.5e-12)]
 
 
 def test_pulse_deck_sets_cal_on_the_afe(monkeypatch, tmp_path):
@@ -334,3 +334,170 @@ def test_pulse_deck_sets_cal_on_the_afe(monkeypatch, tmp_path):
             blocks.pulse_responses("", tmp_path, 0.7, [3], cal=cal)
     afe = [next(line for line in deck.splitlines() if line.startswith("xafe ")).split() for deck in decks]
     assert afe[0][8] == "0" and afe[1][8] == "vdd"
+
+
+# bit rate
+
+
+def test_bit_time_of_a_rate():
+    assert blocks.bit_time(16e9) == pytest.approx(62.5e-12, rel=1e-12)
+    assert blocks.bit_time(blocks.RATE) == blocks.UI
+    assert blocks.bit_time(10e9) == pytest.approx(100e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("rate", [0, -16e9, math.nan, math.inf, "16e9", None, True])
+def test_bit_time_refuses_a_rate_that_is_not_a_positive_number(rate):
+    with pytest.raises(ValueError):
+        blocks.bit_time(rate)
+
+
+def recorded_decks(monkeypatch):
+    decks = []
+
+    def run(deck, folder):
+        decks.append(deck)
+        raise blocks.ngspice.SimulationError("stop")
+
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    return decks
+
+
+def pwl_points(deck, name):
+    text = deck.split(f"{name} ", 1)[1].split("PWL(", 1)[1].split(")", 1)[0]
+    values = [float(word) for word in text.replace("\n+", " ").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def pulse_arguments(deck, name):
+    line = next(line for line in deck.splitlines() if line.startswith(name + " "))
+    return line.split("pulse(", 1)[1].rstrip(")").split()
+
+
+def test_pulse_lasts_one_ui_at_either_rate(monkeypatch, tmp_path):
+    decks = recorded_decks(monkeypatch)
+    for ui in (80e-12, 62.5e-12):
+        with pytest.raises(blocks.ngspice.SimulationError):
+            blocks.pulse_responses("", tmp_path, 0.7, [3], ui=ui)
+    for deck, ui in zip(decks, (80e-12, 62.5e-12)):
+        time, value = pwl_points(deck, "vtxp")
+        high = time[np.isclose(value, blocks.AMPLITUDE)]
+        assert high[0] == pytest.approx(blocks.PULSE_START + blocks.RAMP, abs=1e-16)
+        assert high[-1] - high[0] + blocks.RAMP == pytest.approx(ui, abs=1e-16)
+        assert time[-1] == pytest.approx(blocks.PULSE_START + ui + blocks.RAMP, abs=1e-16)
+
+
+def test_slicer_clock_and_inputs_follow_the_rate(monkeypatch, tmp_path):
+    decks = recorded_decks(monkeypatch)
+    for ui in (80e-12, 62.5e-12):
+        with pytest.raises(blocks.ngspice.SimulationError):
+            blocks.slicer("", tmp_path, 0.7, ui)
+    nominal, fast = (pulse_arguments(deck, "vclock") for deck in decks)
+    assert nominal[3:] == ["15p", "15p", "65p", "1.6000e-10"]
+    assert fast[3:] == ["15p", "15p", "47.5p", "1.2500e-10"]
+    time, value = pwl_points(decks[1], "vinp")
+    # the input changes once a clock period, 10 ps long, half a period before each clock edge
+    assert np.diff(time[1::2]) == pytest.approx(np.full(time[1::2].size - 1, 125e-12), abs=1e-16)
+    assert time[1] == pytest.approx(200e-12 - 62.5e-12 + 10e-12, abs=1e-16)
+
+
+def fake_slicer_run(monkeypatch, ui, offset=0.0):
+    """A slicer whose latch holds its decision only from 10 ps before to 1 ps after a UI less 5 ps."""
+    def run(deck, folder):
+        levels = []
+        for level in blocks.SLICER_LEVELS:
+            levels += [level, -level]
+        edges = 200e-12 + np.arange(len(levels)) * 2 * ui
+        stop = edges[-1] + 2 * ui
+        time = np.arange(0.0, stop + 0.5e-12, 0.5e-12)
+        index = np.clip(np.searchsorted(edges, time + 2 * ui / 2, side="right") - 1, 0, len(levels) - 1)
+        inputs = np.array(levels)[index]
+        after = time - edges[index]
+        held = (after > ui - blocks.DECISION_MARGIN - 10e-12) & (after < ui - blocks.DECISION_MARGIN + 1e-12)
+        latch = np.where(held, np.sign(inputs - offset) * VDD, 0.0)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        write_table(Path(folder) / "slicer.txt", ["time", "v(inp)", "v(inn)", "v(xslicer.outp)", "v(xslicer.outn)"],
+                    zip(time, inputs / 2, -inputs / 2, latch / 2, -latch / 2))
+        return ""
+
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+
+
+def test_slicer_reads_its_decision_a_ui_less_5_ps_after_the_edge(monkeypatch, tmp_path):
+    for ui in (80e-12, 62.5e-12):
+        fake_slicer_run(monkeypatch, ui, offset=0.03e-3)
+        figures = blocks.slicer("", tmp_path / f"{ui:.3e}", VDD, ui)
+        assert figures["offset"] == pytest.approx(0.035e-3, abs=1e-9)
+        assert figures["sensitivity"] == pytest.approx(0.015e-3, abs=1e-9)
+
+
+def test_slicer_read_at_the_nominal_time_fails_at_16_gbps(monkeypatch, tmp_path):
+    # the 16 Gb/s latch has reset again 75 ps after the edge
+    fake_slicer_run(monkeypatch, 62.5e-12)
+    with pytest.raises(measure.MeasurementError):
+        blocks.slicer("", tmp_path, VDD, 80e-12)
+
+
+def test_clock_spacing_deck_runs_the_clock_at_half_the_rate(monkeypatch, tmp_path):
+    decks = recorded_decks(monkeypatch)
+    for ui in (80e-12, 62.5e-12, 50e-12):
+        with pytest.raises(blocks.ngspice.SimulationError):
+            blocks.clock_spacing("", tmp_path, 0.7, ui)
+    expected = (["60p", "160p"], ["42.5p", "125p"], ["30p", "100p"])
+    for deck, (width, period) in zip(decks, expected):
+        for name in ("vckp", "vckn"):
+            assert pulse_arguments(deck, name)[3:] == ["20p", "20p", width, period]
+
+
+def stubbed_blocks(monkeypatch):
+    """Every block simulation replaced by a stub that records the UI that it was given."""
+    given = {}
+
+    def record(name, value):
+        def stub(text, folder, vdd, ui=None):
+            given[name] = ui
+            return value
+        return stub
+
+    time = np.arange(0, 3e-9, 1e-12)
+    monkeypatch.setattr(blocks, "library", lambda corner, wirescale=1.0: "")
+    monkeypatch.setattr(blocks, "cells", lambda corner, wirescale=1.0: "")
+    monkeypatch.setattr(blocks, "weights", lambda text, folder: {"tap_lsb": [1e-3, 0.5e-3]})
+    monkeypatch.setattr(blocks, "decision_points", lambda text, folder, vdd: {"references": {}, "flips": {}})
+    monkeypatch.setattr(blocks, "referred_steps", lambda references, flips: {
+        "threshold_lsb": 3e-3, "trim_lsb": 2e-3, "threshold_ratio": 0.5, "trim_ratio": 0.5})
+    monkeypatch.setattr(blocks, "pulse_responses", lambda text, folder, vdd, codes, cal=False, ui=None: (
+        given.setdefault("pulse", ui), {code: (time, np.zeros_like(time)) for code in codes})[1])
+    monkeypatch.setattr(blocks, "coupling_corner", lambda text, folder: 1e5)
+    monkeypatch.setattr(blocks, "offset_loop", lambda text, folder, vdd: {
+        "front_offset": 0.0, "cal_offset": 1e-3, "loop_corner": 2e3, "mismatch": {}})
+    monkeypatch.setattr(blocks, "cal_settling", lambda text, folder, vdd, loop: {"jump": 0.0, "loop_tau": 1e-4})
+    monkeypatch.setattr(blocks, "slicer", record("slicer", {"offset": 0.0, "sensitivity": 1e-4}))
+    monkeypatch.setattr(blocks, "clock_spacing", record("clock", 62.5e-12))
+
+    def parameters(raw, pre, post):
+        given["params"] = raw["ui"]
+        raise measure.MeasurementError("stop")
+
+    monkeypatch.setattr(blocks.model, "parameters", parameters)
+    return given
+
+
+def test_simulate_runs_every_block_at_the_rate(monkeypatch, tmp_path):
+    given = stubbed_blocks(monkeypatch)
+    with pytest.raises(measure.MeasurementError, match="stop"):
+        blocks.simulate("tt", tmp_path, rate=16e9)
+    assert given == pytest.approx({"pulse": 62.5e-12, "slicer": 62.5e-12, "clock": 62.5e-12, "params": 62.5e-12},
+                                  rel=1e-12)
+    given.clear()
+    with pytest.raises(measure.MeasurementError, match="stop"):
+        blocks.simulate("tt", tmp_path)
+    assert given == {"pulse": blocks.UI, "slicer": blocks.UI, "clock": blocks.UI, "params": blocks.UI}
+
+
+@pytest.mark.parametrize("rate", [0, -12.5e9, math.nan, "fast"])
+def test_simulate_refuses_a_bad_rate_before_any_run(monkeypatch, tmp_path, rate):
+    given = stubbed_blocks(monkeypatch)
+    monkeypatch.setattr(blocks.ngspice, "run", lambda deck, folder: pytest.fail("a deck was run"))
+    with pytest.raises(ValueError, match="bit rate"):
+        blocks.simulate("tt", tmp_path, rate=rate)
+    assert given == {}

@@ -313,3 +313,124 @@ def test_bench_clock_rises_through_its_middle_at_the_delay():
     rising = time[1:][(wave[:-1] < mid) & (wave[1:] >= mid)]
     assert rising[0] == pytest.approx(delay, abs=0.05e-12)
     assert frequency == pytest.approx(1 / (2 * lane.UI))
+
+
+# bit rate
+
+FAST = 62.5e-12
+
+
+def test_transmitter_bits_last_one_ui_at_16_gbps():
+    points = lane.transmitter([1, 1, 0, 1], start=1e-9, ui=FAST)
+    time = np.array([point[0] for point in points])
+    value = np.array([point[1] for point in points])
+    assert np.interp(1e-9 + 1.9 * FAST, time, value) == pytest.approx(lane.AMPLITUDE)
+    assert np.interp(1e-9 + 2.9 * FAST, time, value) == pytest.approx(-lane.AMPLITUDE)
+    assert np.interp(1e-9 + 3.9 * FAST, time, value) == pytest.approx(lane.AMPLITUDE)
+    # the zero starts at its own edge, 2 UI of 62.5 ps in, and the ramp keeps its 25 ps from 20 to 80%
+    falling = [point for point in points if point[0] == pytest.approx(1e-9 + 2 * FAST)]
+    assert falling == [pytest.approx((1e-9 + 2 * FAST, lane.AMPLITUDE))]
+    assert time[-1] == pytest.approx(1e-9 + 4 * FAST)
+
+
+def sine_clocks(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(("vckp", "vckn")):
+            found[line.split()[0]] = [float(word) for word in line.split("(")[1].rstrip(")").split()]
+    return found
+
+
+@pytest.mark.parametrize("ui, frequency", [(80e-12, 6.25e9), (FAST, 8e9), (100e-12, 5e9)])
+def test_bench_clock_runs_at_half_the_bit_rate(ui, frequency):
+    delay = 17e-12
+    clocks = sine_clocks(lane.source_lines([(0.0, 0.0), (1e-9, 0.0)], delay, ui))
+    assert set(clocks) == {"vckp", "vckn"}
+    for words in clocks.values():
+        assert words[2] == pytest.approx(frequency, rel=1e-6)
+    mid, amplitude, _, _, _, phase = clocks["vckp"]
+    assert clocks["vckn"][1] == -amplitude
+    time = np.linspace(0, 2 * ui, 20001)
+    wave = mid + amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase))
+    rising = time[1:][(wave[:-1] < mid) & (wave[1:] >= mid)]
+    assert rising[0] == pytest.approx(delay, abs=0.05e-12)
+
+
+def test_clock_arrival_at_16_gbps(monkeypatch, tmp_path):
+    def run(deck, folder):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        assert "8.000000e+09" in deck
+        stop = float(deck.split(f"tran {lane.LANE_STEP:.1e} ")[1].split()[0])
+        assert stop == pytest.approx(lane.ARRIVAL_START + (lane.ARRIVAL_PERIODS + 0.5) * 2 * FAST)
+        time = np.arange(0, stop + 1e-12, 0.25e-12)
+        np.savetxt(folder / "clock.txt", np.column_stack([time, square(time, 2 * FAST, 25e-12, FAST)]),
+                   header="time v(xlane.ck0)", comments="")
+        return ""
+
+    monkeypatch.setattr(lane.ngspice, "run", run)
+    arrival, spread = lane.clock_arrival("", tmp_path, 0.7, FAST)
+    # first rising edge after 2 ns: 25 ps + 16 periods of 125 ps, mid-supply halfway up the ramp
+    assert arrival == pytest.approx(25e-12 + 16 * 125e-12 + 5e-12, abs=0.1e-12)
+    assert spread < 0.05e-12
+
+
+def test_settled_arrival_takes_the_clock_period_from_the_ui():
+    time = np.arange(0, 3e-9, 0.25e-12)
+    wave = square(time, 2 * FAST, 30e-12, FAST)
+    arrival, _ = lane.settled_arrival(time, wave, 0.7, 2e-9, FAST)
+    assert arrival == pytest.approx(30e-12 + 16 * 125e-12 + 5e-12, abs=0.1e-12)
+    # a 125 ps clock read as a 160 ps one skips edges
+    with pytest.raises(lane.measure.MeasurementError, match="skipped"):
+        lane.settled_arrival(time, wave, 0.7, 2e-9)
+
+
+def test_lane_deck_runs_the_bits_at_the_rate(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder):
+        decks.append(deck)
+        raise lane.ngspice.SimulationError("stop")
+
+    monkeypatch.setattr(lane.ngspice, "run", run)
+    codes = {"ctle": 5, "tap1": 0, "tap2": 0, "threshold": 20, "trim": {"de": 0, "ee": 0, "do": 0, "eo": 0}}
+    bits = np.array([1, 0] * 50)
+    for ui in (80e-12, FAST):
+        with pytest.raises(lane.ngspice.SimulationError):
+            lane.lane("", tmp_path, 0.7, codes, 10e-12, bits, ui)
+    for deck, ui in zip(decks, (80e-12, FAST)):
+        stop = float(deck.split(f"tran {lane.LANE_STEP:.1e} ")[1].split()[0])
+        assert stop == pytest.approx(lane.IDLE + 102 * ui, rel=1e-4)
+        assert sine_clocks(deck)["vckp"][2] == pytest.approx(1 / (2 * ui), rel=1e-6)
+
+
+@pytest.mark.parametrize("rate", [0.0, -16e9, float("nan"), float("inf")])
+def test_run_refuses_a_bad_rate_before_any_simulation(monkeypatch, tmp_path, rate):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(lane.blocks, "simulate", lambda *args, **keywords: pytest.fail("blocks were simulated"))
+    with pytest.raises(ValueError, match="bit rate"):
+        lane.run("tt", 1.0, rate)
+
+
+def test_main_passes_the_rate_and_fails_on_a_bad_one(monkeypatch, capsys):
+    given = []
+    monkeypatch.setattr(lane, "run", lambda corner, wirescale, rate: given.append((corner, wirescale, rate)) or 0)
+    monkeypatch.setattr(lane.sys, "argv", ["lane.py", "--corner", "tt", "--rate", "16e9"])
+    with pytest.raises(SystemExit) as stop:
+        lane.main()
+    assert stop.value.code == 0
+    assert given == [("tt", 1.0, 16e9)]
+    monkeypatch.setattr(lane.sys, "argv", ["lane.py", "--corner", "tt"])
+    with pytest.raises(SystemExit):
+        lane.main()
+    assert given[-1] == ("tt", 1.0, 12.5e9)
+
+    # the real run refuses a rate that is not positive, and argparse one that is no number
+    monkeypatch.undo()
+    for words, code in ((["--rate=-16e9"], 1), (["--rate", "0"], 1), (["--rate", "nan"], 1),
+                        (["--rate", "16G"], 2)):
+        monkeypatch.setattr(lane.sys, "argv", ["lane.py", "--corner", "tt", *words])
+        with pytest.raises(SystemExit) as stop:
+            lane.main()
+        assert stop.value.code == code, words
+    assert "bit rate" in capsys.readouterr().err

@@ -154,3 +154,33 @@ def test_run_that_writes_no_summary_raises(monkeypatch, tmp_path):
     with pytest.raises(training.TrainingError, match="failed"):
         training.train(case("slow_corner"), tmp_path)
     assert training.SETTINGS not in os.environ
+
+
+def test_cal_wait_counts_shorter_words_at_a_higher_rate():
+    # a word of 16 bits is 1 ns at 16 Gb/s against 1.28 ns at 12.5 Gb/s
+    assert training.cal_wait(training.SLOW_LOOP_TAU, 62.5e-12) == math.ceil(training.CAL_WAIT_RESET * 1.28)
+    assert training.cal_wait(training.SLOW_LOOP_TAU / 100, 62.5e-12) == math.ceil(training.CAL_WAIT_RESET * 0.0128)
+    assert training.cal_wait(training.SLOW_LOOP_TAU, 160e-12) == math.ceil(training.CAL_WAIT_RESET / 2)
+    assert training.cal_wait(training.SLOW_LOOP_TAU, 80e-12) == training.CAL_WAIT_RESET
+    for ui in (0.0, -62.5e-12, math.nan):
+        with pytest.raises(ValueError):
+            training.cal_wait(training.SLOW_LOOP_TAU, ui)
+
+
+def test_training_waits_for_the_loop_at_the_rate_of_the_parameters(monkeypatch, tmp_path):
+    waits = {}
+
+    def crash(folder, module):
+        settings = json.loads(Path(os.environ[training.SETTINGS]).read_text())
+        waits[ui] = settings["cal_wait"]
+        raise RuntimeError("stop")
+
+    monkeypatch.setattr(logic_runner, "run", crash)
+    for ui in (80e-12, 62.5e-12):
+        params = case("slow_corner")
+        params["ui"] = ui
+        with pytest.raises(training.TrainingError):
+            training.train(params, tmp_path / f"{ui:.3e}")
+    loop_tau = case("slow_corner")["loop_tau"] / training.LOOP_SCALE
+    assert waits[80e-12] == training.cal_wait(loop_tau)
+    assert waits[62.5e-12] == math.ceil(training.CAL_WAIT_RESET * loop_tau / training.SLOW_LOOP_TAU * 1.28)
