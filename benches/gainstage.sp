@@ -109,17 +109,21 @@ alter @n.xafe.xgain.xfirst.n1[delvtrand] = 0.01
 op
 let output_offset_mv = 1000*(v(sp)-v(sn))
 print output_offset_mv
+
+* the loop gain above is read from magnitudes, so a loop fed back with the wrong
+* sign still shows one; the share of the offset removed tells them apart
+let offset_removed_pct = 100*(1 - abs(output_offset_mv)/(10*10^(ac1.gain_db/20)))
+print offset_removed_pct
 alter @n.xafe.xgain.xfirst.n1[delvtrand] = 0
 
-* varactors cut to one fin
-alter @n.xafe.xgain.xfirst.n7[nfin] = 1
-alter @n.xafe.xgain.xfirst.n8[nfin] = 1
-alter @n.xafe.xgain.xfirst.n9[nfin] = 1
-alter @n.xafe.xgain.xfirst.n10[nfin] = 1
-alter @n.xafe.xgain.xsecond.n7[nfin] = 1
-alter @n.xafe.xgain.xsecond.n8[nfin] = 1
-alter @n.xafe.xgain.xsecond.n9[nfin] = 1
-alter @n.xafe.xgain.xsecond.n10[nfin] = 1
+* varactors cut to one fin, with the junctions of one fin
+foreach varactor xfirst.n7 xfirst.n8 xfirst.n9 xfirst.n10 xsecond.n7 xsecond.n8 xsecond.n9 xsecond.n10
+  alter @n.xafe.xgain.{$varactor}[nfin] = 1
+  alter @n.xafe.xgain.{$varactor}[asej] = 1.458e-15
+  alter @n.xafe.xgain.{$varactor}[adej] = 1.458e-15
+  alter @n.xafe.xgain.{$varactor}[psej] = 162e-9
+  alter @n.xafe.xgain.{$varactor}[pdej] = 162e-9
+end
 ac dec 20 1e8 1e11
 let bare = db((v(sp)-v(sn))/(v(xafe.cp)-v(xafe.cn)))
 wrdata ac_bare.txt bare

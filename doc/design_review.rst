@@ -126,8 +126,8 @@ The lane that first carried PRBS7 at tt, ss and ff was read again as a design re
    * - L5
      - The varactors sit on a node that does not set the bandwidth, so they widen it by about 1.4%.
      - medium
-     - Not repaired yet.
-     - ``varactor_widening`` (stretch), printed by the ``gainstage`` bench.
+     - The gain cells were resized so that the first-stage node sets the bandwidth and the output pair's transconductance stands well above the other conductances, with 80-fin varactors that cancel about a quarter of that node. Against cells with no varactors they widen the stage by 24.8%, 20.3% and 27.4% at tt, ss and ff; 104 fins peaked the response by 1.2 to 1.5 dB (doc/notes/gain_cell-varactor-widening.rst).
+     - ``varactor_widening`` (stretch), printed by the ``gainstage`` bench, whose bare response now cuts the varactors' junctions too; still short of 25% at tt and ss (``varactor_widening_stretch``).
    * - L6
      - The offset loop's gain and corner and each tail's headroom were printed but gated nothing.
      - medium

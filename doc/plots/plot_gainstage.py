@@ -76,7 +76,7 @@ def main():
         inset.plot(high / 1e9, edge, marker="o", color=colour, markersize=4)
         inset.axvline(high / 1e9, color=colour, linestyle=":", linewidth=0.8)
 
-    # the two curves lie within a few percent, so the corners are shown enlarged
+    # corners enlarged, so a small widening still shows
     low, high = min(point for point, _ in corners), max(point for point, _ in corners)
     inset.set_xlim(low / 1.1e9, high * 1.1 / 1e9)
     inset.set_ylim(corners[0][1] - 1, corners[0][1] + 1)

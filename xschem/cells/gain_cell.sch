@@ -11,68 +11,68 @@ C {opin.sym} 300 -280 0 0 {name=p4 lab=outn}
 C {ipin.sym} 0 -340 0 0 {name=p5 lab=nb}
 C {iopin.sym} 0 -400 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 -460 0 0 {name=p7 lab=vss}
-C {nfet.sym} 0 100 0 0 {name=N1 model=nmos_lvt l=20n nfin=33 m=3}
-T {99 fins: 3.8 uA per fin keeps gm/Id high and the tail above its vdssat} 40 145 0 0 0.15 0.15 {}
+C {nfet.sym} 0 100 0 0 {name=N1 model=nmos_lvt l=20n nfin=40 m=1}
+T {40 fins: a small pair sets the cell gain and loads the CTLE lightly, 4.5 uA per fin keeps the tail above its vdssat} 40 145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 70 0 1 {name=l1 lab=an}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 130 0 1 {name=l3 lab=tin}
 C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vss}
-C {nfet.sym} 400 100 0 0 {name=N2 model=nmos_lvt l=20n nfin=33 m=3}
-T {99 fins: 3.8 uA per fin keeps gm/Id high and the tail above its vdssat} 440 145 0 0 0.15 0.15 {}
+C {nfet.sym} 400 100 0 0 {name=N2 model=nmos_lvt l=20n nfin=40 m=1}
+T {40 fins: a small pair sets the cell gain and loads the CTLE lightly, 4.5 uA per fin keeps the tail above its vdssat} 440 145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 70 0 1 {name=l5 lab=ap}
 C {lab_pin.sym} 380 100 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 420 130 0 1 {name=l7 lab=tin}
 C {lab_pin.sym} 420 100 0 1 {name=l8 lab=vss}
-C {nfet.sym} 800 100 0 0 {name=N3 model=nmos_lvt l=20n nfin=27 m=8}
-T {216 fins: 0.68 mA at 3 uA per fin, low vgs leaves the tail 0.1 V at ss} 840 145 0 0 0.15 0.15 {}
+C {nfet.sym} 800 100 0 0 {name=N3 model=nmos_lvt l=20n nfin=27 m=14}
+T {378 fins: 1.9 uA per fin for high gm/Id, so the second-stage gain near 3 multiplies the varactors} 840 145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 70 0 1 {name=l9 lab=outn}
 C {lab_pin.sym} 780 100 0 0 {name=l10 lab=ap}
 C {lab_pin.sym} 820 130 0 1 {name=l11 lab=tout}
 C {lab_pin.sym} 820 100 0 1 {name=l12 lab=vss}
-C {nfet.sym} 1200 100 0 0 {name=N4 model=nmos_lvt l=20n nfin=27 m=8}
-T {216 fins: 0.68 mA at 3 uA per fin, low vgs leaves the tail 0.1 V at ss} 1240 145 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 100 0 0 {name=N4 model=nmos_lvt l=20n nfin=27 m=14}
+T {378 fins: 1.9 uA per fin for high gm/Id, so the second-stage gain near 3 multiplies the varactors} 1240 145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 70 0 1 {name=l13 lab=outp}
 C {lab_pin.sym} 1180 100 0 0 {name=l14 lab=an}
 C {lab_pin.sym} 1220 130 0 1 {name=l15 lab=tout}
 C {lab_pin.sym} 1220 100 0 1 {name=l16 lab=vss}
-C {nfet.sym} 1600 100 0 0 {name=N5 model=nmos_lvt l=20n nfin=33 m=2}
-T {66 fins: feedback gm sets the cell gain near 5 dB at tt} 1640 145 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 100 0 0 {name=N5 model=nmos_lvt l=20n nfin=28 m=1}
+T {28 fins: light feedback leaves the first-stage node slowest, where the varactors act} 1640 145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 70 0 1 {name=l17 lab=ap}
 C {lab_pin.sym} 1580 100 0 0 {name=l18 lab=outp}
 C {lab_pin.sym} 1620 130 0 1 {name=l19 lab=tfb}
 C {lab_pin.sym} 1620 100 0 1 {name=l20 lab=vss}
-C {nfet.sym} 2000 100 0 0 {name=N6 model=nmos_lvt l=20n nfin=33 m=2}
-T {66 fins: feedback gm sets the cell gain near 5 dB at tt} 2040 145 0 0 0.15 0.15 {}
+C {nfet.sym} 2000 100 0 0 {name=N6 model=nmos_lvt l=20n nfin=28 m=1}
+T {28 fins: light feedback leaves the first-stage node slowest, where the varactors act} 2040 145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 70 0 1 {name=l21 lab=an}
 C {lab_pin.sym} 1980 100 0 0 {name=l22 lab=outn}
 C {lab_pin.sym} 2020 130 0 1 {name=l23 lab=tfb}
 C {lab_pin.sym} 2020 100 0 1 {name=l24 lab=vss}
-C {nfet.sym} 0 350 0 0 {name=N7 model=nmos_lvt l=20n nfin=8 m=1}
-T {8 fins: gate on ap, in phase with outp, larger ones measured slower} 40 395 0 0 0.15 0.15 {}
+C {nfet.sym} 0 350 0 0 {name=N7 model=nmos_lvt l=20n nfin=80 m=1}
+T {80 fins: gate on ap, in phase with outp, cancels about a quarter of the first-stage node} 40 395 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 320 0 1 {name=l25 lab=outp}
 C {lab_pin.sym} -20 350 0 0 {name=l26 lab=ap}
 C {lab_pin.sym} 20 380 0 1 {name=l27 lab=outp}
 C {lab_pin.sym} 20 350 0 1 {name=l28 lab=vss}
-C {nfet.sym} 400 350 0 0 {name=N8 model=nmos_lvt l=20n nfin=8 m=1}
-T {8 fins: opposite connection of N7, flattens C over the swing} 440 395 0 0 0.15 0.15 {}
+C {nfet.sym} 400 350 0 0 {name=N8 model=nmos_lvt l=20n nfin=80 m=1}
+T {80 fins: opposite connection of N7, flattens C over the swing} 440 395 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 320 0 1 {name=l29 lab=ap}
 C {lab_pin.sym} 380 350 0 0 {name=l30 lab=outp}
 C {lab_pin.sym} 420 380 0 1 {name=l31 lab=ap}
 C {lab_pin.sym} 420 350 0 1 {name=l32 lab=vss}
-C {nfet.sym} 800 350 0 0 {name=N9 model=nmos_lvt l=20n nfin=8 m=1}
-T {8 fins: gate on an, in phase with outn, larger ones measured slower} 840 395 0 0 0.15 0.15 {}
+C {nfet.sym} 800 350 0 0 {name=N9 model=nmos_lvt l=20n nfin=80 m=1}
+T {80 fins: gate on an, in phase with outn, cancels about a quarter of the first-stage node} 840 395 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 320 0 1 {name=l33 lab=outn}
 C {lab_pin.sym} 780 350 0 0 {name=l34 lab=an}
 C {lab_pin.sym} 820 380 0 1 {name=l35 lab=outn}
 C {lab_pin.sym} 820 350 0 1 {name=l36 lab=vss}
-C {nfet.sym} 1200 350 0 0 {name=N10 model=nmos_lvt l=20n nfin=8 m=1}
-T {8 fins: opposite connection of N9, flattens C over the swing} 1240 395 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 350 0 0 {name=N10 model=nmos_lvt l=20n nfin=80 m=1}
+T {80 fins: opposite connection of N9, flattens C over the swing} 1240 395 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 320 0 1 {name=l37 lab=an}
 C {lab_pin.sym} 1180 350 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1220 380 0 1 {name=l39 lab=an}
 C {lab_pin.sym} 1220 350 0 1 {name=l40 lab=vss}
-C {nfet.sym} 1600 350 0 0 {name=N11 model=nmos_lvt l=20n nfin=40 m=4}
-T {160 fins: 0.8 mA mirrored from nb at 4 fins per 20 uA} 1640 395 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 350 0 0 {name=N11 model=nmos_lvt l=20n nfin=36 m=2}
+T {72 fins: 0.36 mA mirrored from nb at 4 fins per 20 uA} 1640 395 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 320 0 1 {name=l41 lab=tin}
 C {lab_pin.sym} 1580 350 0 0 {name=l42 lab=nb}
 C {lab_pin.sym} 1620 380 0 1 {name=l43 lab=vss}
@@ -83,18 +83,18 @@ C {lab_pin.sym} 2020 320 0 1 {name=l45 lab=tout}
 C {lab_pin.sym} 1980 350 0 0 {name=l46 lab=nb}
 C {lab_pin.sym} 2020 380 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2020 350 0 1 {name=l48 lab=vss}
-C {nfet.sym} 0 600 0 0 {name=N13 model=nmos_lvt l=20n nfin=17 m=2}
-T {34 fins: 0.17 mA for the feedback pair, less feedback keeps 1 dB of gain margin when hot} 40 645 0 0 0.15 0.15 {}
+C {nfet.sym} 0 600 0 0 {name=N13 model=nmos_lvt l=20n nfin=16 m=1}
+T {16 fins: 80 uA for the feedback pair, sets the cell gain near 5 dB at tt} 40 645 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=tfb}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=nb}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
-C {res.sym} 400 600 0 0 {name=R1 value=290}
-T {290 ohm: 0.14 V drop holds the first-stage nodes near 0.56 V} 440 645 0 0 0.15 0.15 {}
+C {res.sym} 400 600 0 0 {name=R1 value=650}
+T {650 ohm: 0.14 V drop at 0.22 mA a side, and the slow node that the varactors cancel} 440 645 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 570 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 400 630 0 1 {name=l54 lab=an}
-C {res.sym} 800 600 0 0 {name=R2 value=290}
-T {290 ohm: 0.14 V drop holds the first-stage nodes near 0.56 V} 840 645 0 0 0.15 0.15 {}
+C {res.sym} 800 600 0 0 {name=R2 value=650}
+T {650 ohm: 0.14 V drop at 0.22 mA a side, and the slow node that the varactors cancel} 840 645 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 570 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 800 630 0 1 {name=l56 lab=ap}
 C {res.sym} 1200 600 0 0 {name=R3 value=245}
@@ -136,6 +136,7 @@ C {wire.sym} 800 1100 0 0 {name=CW10 um=0}
 C {lab_pin.sym} 800 1070 0 1 {name=l79 lab=nb}
 C {lab_pin.sym} 800 1130 0 1 {name=l80 lab=vss}
 T {Second-order active feedback with negative Miller varactors, after 'Design of 15 Gb/s inductorless limiting amplifier} 0 -620 0 0 0.2 0.2 {}
-T {with RSSI and LOS indication in 65nm CMOS' (High Technology Letters, 2014), section 2.1. The cell is non-inverting, so each} 0 -660 0 0 0.2 0.2 {}
-T {varactor pair ties a first-stage node to the output in phase with it, where the stage gain above one makes (1 - A)C negative.} 0 -700 0 0 0.2 0.2 {}
-T {Current-source tails fit: with full swing at the compression point the input tail keeps 38 mV above vdssat at ss.} 0 -740 0 0 0.2 0.2 {}
+T {with RSSI and LOS indication in 65nm CMOS' (High Technology Letters, 2014), section 2.1. Each varactor pair ties a first-stage} 0 -660 0 0 0.2 0.2 {}
+T {node to the output in phase with it, across the second stage, whose gain near 3 makes (1 - A)C negative on the first-stage node.} 0 -700 0 0 0.2 0.2 {}
+T {A large first-stage load and light feedback make that node set the cell's bandwidth, so the varactors widen it by about a third.} 0 -740 0 0 0.2 0.2 {}
+T {Current-source tails fit: with full swing at the compression point the input tail keeps 31 mV above vdssat at ss.} 0 -780 0 0 0.2 0.2 {}
