@@ -11,7 +11,7 @@ RTL = $(addprefix rtl/,kalvex_pkg.sv deser.sv regs.sv sequencer.sv offset_cal.sv
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist sim lane lane16 budget bist lint wireload datasheet test clean
+.PHONY: netlist sim lane lane16 budget bist flow lint wireload datasheet test clean
 
 netlist: $(NETLISTS) build/kit/stdcells.sp
 
@@ -39,6 +39,12 @@ lane: netlist $(PYTHON)
 
 lane16: netlist $(PYTHON)
 	$(PYTHON) benches/lane.py --corner tt --rate 16e9
+
+# the logic through the stock OpenROAD flow, timed at the slow and fast corners;
+# about 45 minutes, so it runs here and not in CI
+flow: $(PYTHON)
+	$(PYTHON) benches/flow.py
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} doc/plots/plot_layout.py build/flow/bench/orfs
 
 budget: netlist $(PYTHON)
 	$(PYTHON) benches/budget.py --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)

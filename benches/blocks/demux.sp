@@ -1,5 +1,8 @@
 demux design deck: data and error demuxes behind clk_buf and clk_div
 
+* wire loads at their drawn estimate; signoff's --at sets other scales
+.param wirescale=1
+
 * supplies, one per block
 vbuf vddbuf 0 {vdd}
 vdiv vdddiv 0 {vdd}
@@ -208,6 +211,61 @@ let latency_q0 = 720p + ck4_after_ck0 + q_after_ck4
 let latency_q7 = 160p + ck4_after_ck0 + q_after_ck4
 print de_after_ck0 do_after_ck180 ck4_after_ck0 shift_after_ck0 q_after_ck4
 print word_setup_window word_hold_window latency_q0 latency_q7
+
+* launch of the word outputs after the falling edge of ckdiv, over every bit
+* that changes in words 2 to 9. A bit is timed only where its level differs on
+* both sides of the window, so no crossing measure can fail.
+let dout_launch_min = 1
+let dout_launch_max = -1
+let dout_launch_edges = 0
+let n = 2
+while n <= 9
+  meas tran capture when v(ck4)=half rise=$&n
+  meas tran ckdiv_fall when v(ckdiv)=half fall=1 from=capture-100p
+  let bit = 0
+  while bit <= 7
+    meas tran level_before find v(data_q$&bit) at=ckdiv_fall-200p
+    meas tran level_after find v(data_q$&bit) at=ckdiv_fall+300p
+    if abs(level_after - level_before) > half
+      meas tran change when v(data_q$&bit)=half cross=1 from=ckdiv_fall-200p
+      let d = change - ckdiv_fall
+      let dout_launch_min = min(dout_launch_min, d)
+      let dout_launch_max = max(dout_launch_max, d)
+      let dout_launch_edges = dout_launch_edges + 1
+    end
+    let bit = bit + 1
+  end
+  let n = n + 1
+end
+
+let eout_launch_min = 1
+let eout_launch_max = -1
+let eout_launch_edges = 0
+let n = 2
+while n <= 9
+  meas tran capture when v(ck4)=half rise=$&n
+  meas tran ckdiv_fall when v(ckdiv)=half fall=1 from=capture-100p
+  let bit = 0
+  while bit <= 7
+    meas tran level_before find v(error_q$&bit) at=ckdiv_fall-200p
+    meas tran level_after find v(error_q$&bit) at=ckdiv_fall+300p
+    if abs(level_after - level_before) > half
+      meas tran change when v(error_q$&bit)=half cross=1 from=ckdiv_fall-200p
+      let d = change - ckdiv_fall
+      let eout_launch_min = min(eout_launch_min, d)
+      let eout_launch_max = max(eout_launch_max, d)
+      let eout_launch_edges = eout_launch_edges + 1
+    end
+    let bit = bit + 1
+  end
+  let n = n + 1
+end
+let dout_launch_min_ps = dout_launch_min*1e12
+let dout_launch_max_ps = dout_launch_max*1e12
+let eout_launch_min_ps = eout_launch_min*1e12
+let eout_launch_max_ps = eout_launch_max*1e12
+print dout_launch_min_ps dout_launch_max_ps dout_launch_edges
+print eout_launch_min_ps eout_launch_max_ps eout_launch_edges
 
 * supply currents over the word window
 meas tran iclock avg i(vbuf) from=2n to=6.4n

@@ -1,0 +1,16 @@
+#!/bin/sh
+# runs the stock flow on the logic; the folder under build/ is the first argument
+set -e
+cd "$(dirname "$0")/.."
+work=${1:-build/flow/run}
+case $work in
+  /*) ;;
+  *) work=$PWD/$work ;;
+esac
+mkdir -p "$work"
+
+# yosys's abc hangs with a long TMPDIR or a dumb terminal
+export TMPDIR=/tmp TERM=${TERM:-xterm}
+[ "$TERM" = dumb ] && export TERM=xterm
+
+exec make -C "$FLOW_HOME" DESIGN_CONFIG="$PWD/flow/config.mk" WORK_HOME="$work" NUM_CORES=2
