@@ -8,25 +8,25 @@ Every estimated wire capacitance of the cells and benches scales with `wirescale
 |---|---|---|---|---|---|
 | PRBS7 errors over the compared bits | schematic | errors | 0 | 0 | +0 |
 | Bits compared after settling | schematic | bits | 254 | 254 | +0 |
-| Inner eye height at the data slicer input | schematic | mV | 176.18 | 182.93 | +6.75 (+3.8%) |
-| Model eye on the lane's bits and codes | model | mV | 189.17 | 174.12 | -15.05 (-8.0%) |
-| Model eye height against the lane's | model against schematic | % | 7.38 | 4.82 | -2.56 |
-| Energy per bit with clock buffers | schematic | pJ/bit | 0.6776 | 0.722 | +0.0444 (+6.6%) |
+| Inner eye height at the data slicer input | schematic | mV | 203.24 | 197.87 | -5.37 (-2.6%) |
+| Model eye on the lane's bits and codes | model | mV | 189.18 | 177.18 | -12 (-6.3%) |
+| Model eye height against the lane's | model against schematic | % | 6.91 | 10.45 | +3.54 |
+| Energy per bit with clock buffers | schematic | pJ/bit | 0.6344 | 0.6784 | +0.044 (+6.9%) |
 | Error-slicer ones paired with a data zero | schematic | bits | 0 | 0 | +0 |
 | Error-slicer ones in the compared window | schematic | bits | 128 | 128 | +0 |
-| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 131.79 | 115.66 | -16.13 (-12.2%) |
-| Timing margin, eye width at 1e-12 | model | UI | 0.634 | 0.605 | -0.029 (-4.6%) |
-| Eye height lost to PRBS31 wander | model | mV | 0.129 | 0.123 | -0.006 (-4.7%) |
+| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 122.66 | 109.61 | -13.05 (-10.6%) |
+| Timing margin, eye width at 1e-12 | model | UI | 0.597 | 0.524 | -0.073 (-12.2%) |
+| Eye height lost to PRBS31 wander | model | mV | 0.152 | 0.135 | -0.017 (-11.2%) |
 | First-tap loop, 15 mV overdrive | schematic | UI | 0.7186 | 0.89051 | +0.1719 (+23.9%) |
 | First-tap loop, 15 mV overdrive | schematic | ps | 57.488 | 71.241 | +13.75 (+23.9%) |
-| Gain stage -3 dB bandwidth | schematic | GHz | 25.701 | 19.561 | -6.139 (-23.9%) |
-| Gain stage low-frequency gain | schematic | dB | 8.2153 | 8.2153 | -4.4e-05 (-0.0%) |
-| CTLE code | logic on the model |  | 6 | 6 | +0 |
-| Tap 1 code | logic on the model |  | 19 | 23 | +4 |
+| Gain stage -3 dB bandwidth | schematic | GHz | 15.87 | 13.992 | -1.878 (-11.8%) |
+| Gain stage low-frequency gain | schematic | dB | 8.7788 | 8.7788 | +2.4e-05 (+0.0%) |
+| CTLE code | logic on the model |  | 4 | 5 | +1 |
+| Tap 1 code | logic on the model |  | 25 | 40 | +15 |
 | Tap 2 code | logic on the model |  | 0 | 0 | +0 |
-| Data level code | logic on the model |  | 43 | 41 | -2 |
+| Data level code | logic on the model |  | 42 | 40 | -2 |
 | Error threshold code | logic on the model |  | 21 | 20 | -1 |
-| Trim de | logic on the model |  | 1 | 0 | -1 |
-| Trim ee | logic on the model |  | 1 | 0 | -1 |
-| Trim do | logic on the model |  | 0 | 0 | +0 |
-| Trim eo | logic on the model |  | 0 | 0 | +0 |
+| Trim de | logic on the model |  | 0 | 0 | +0 |
+| Trim ee | logic on the model |  | 0 | 0 | +0 |
+| Trim do | logic on the model |  | 1 | 1 | +0 |
+| Trim eo | logic on the model |  | 1 | 1 | +0 |
