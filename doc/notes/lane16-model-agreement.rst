@@ -130,3 +130,5 @@ Fix
 ---
 
 None. The row at 16 Gb/s is a stretch row and is met, and no circuit was changed for it. The model's pulse responses are right for one bit, so the model picks the CTLE code and phase from a response that the lane follows only at small swings. The lane's own eye, read from its stored summer outputs, is highest within 2.5 ps of the sampling edge (142.8 mV at the edge, 141.7 and 140.5 mV 2.5 ps before and after it).
+
+The figures above come from the gain cells of the first sizing. With the resized gain cells (note "Varactor bandwidth widening"), the ``lane16`` bench of the CI run of commit 64adb35 made no error in 254 compared bits at tt, with a lane eye of 164.03 mV against the model's 191.56 mV, an agreement of 16.78%, at CTLE code 4 and tap 1 at 14.

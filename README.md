@@ -17,61 +17,65 @@ The lane trains itself as the product will. Logic on the same die (`kalvex_logic
 
 ## Results
 
-All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 34656b6 with an empty HOME. It ended in SIGNOFF OPEN with 39 of 45 specification items met. The six open items are the rows of the logic's OpenROAD flow, which is not built yet and stands on the pending list. doc/datasheet.md collects every figure of the same run (`make datasheet`), with each cell's supply current and energy at tt.
+All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 64adb35 with an empty HOME, in 1768 s on 8 cores. It ended in SIGNOFF OPEN with 41 of 47 specification items met, and the faults check caught all three planted faults. The six open items are the rows of the logic's OpenROAD flow, which runs as `make flow` and not in CI, because it takes about 46 minutes and the word logic does not close timing yet (see Logic layout below). doc/datasheet.md collects every figure of the same run (`make datasheet`), with each cell's supply current and energy at tt.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 12.5 Gb/s, typical corner (transistors) | ≤ 0 errors | schematic | 0 errors |  |  | met |
 | PRBS7 errors at 12.5 Gb/s at every corner (transistors) | ≤ 0 errors | schematic | 0 errors | 0 errors | 0 errors | met |
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
-| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 231 mV | 177 mV | 246 mV | met |
-| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.8548 pJ/bit |  |  | met |
-| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 12.87 % | 7.14 % | 1.49 % | met |
-| PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic |  |  |  | stretch |
-| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.24 dB | 8.215 dB | 10.76 dB | met |
-| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 38.94 GHz | 25.7 GHz | 52.76 GHz | met |
-| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 626 mVppd | 568 mVppd | 647 mVppd | met |
-| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 1.385 % | 1.294 % | 1.145 % | stretch |
+| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 236 mV | 203 mV | 272 mV | met |
+| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7993 pJ/bit |  |  | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 8.6 % | 6.91 % | 9.35 % | met |
+| PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic | 0 errors |  |  | met (stretch) |
+| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.58 dB | 8.779 dB | 11.03 dB | met |
+| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 23.08 GHz | 15.87 GHz | 30.28 GHz | met |
+| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 652 mVppd | 604 mVppd | 669 mVppd | met |
+| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 24.81 % | 20.31 % | 27.41 % | missed (stretch) |
 | Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.01 dB | -13.03 dB | -15.97 dB | met |
 | Channel differential insertion loss at 6.25 GHz, pads excluded | ≥ 14 and ≤ 14.5 dB | schematic | 14.25 dB |  |  | met |
 | Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.756 mV | 0.911 mV | 1.583 mV | met |
 | Seeded mismatch samples in the slicer run | ≥ 20 samples | schematic | 20 samples | 20 samples | 20 samples | met |
-| Worst slicer offset before trim, over the mismatch run | printed  | schematic | 33.15 mV | 32.88 mV | 33.4 mV | stretch |
-| Standard deviation of slicer offset before trim | printed  | schematic | 14.07 mV | 14.05 mV | 14.19 mV | stretch |
+| Worst slicer offset before trim, over the mismatch run | printed  | schematic | 33.15 mV | 32.88 mV | 33.4 mV | printed |
+| Standard deviation of slicer offset before trim | printed  | schematic | 14.07 mV | 14.05 mV | 14.19 mV | printed |
 | Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.034 mV | 3.078 mV | met |
 | Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
 | First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5059 UI | 0.7186 UI | 0.3826 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 209 mV | 132 mV | 209 mV | met |
-| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.73 UI | 0.634 UI | 0.759 UI | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.289 mV | 0.129 mV | 0.301 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model and logic | 0.35 steps | 0.38 steps | 0.57 steps | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 194 mV | 123 mV | 201 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.729 UI | 0.597 UI | 0.77 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.279 mV | 0.152 mV | 0.375 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model and logic | 0.24 steps | 0.39 steps | 0.22 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic on the model | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic on the model | 14 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
-| Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic |  |  |  | not built |
-| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not built |
-| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not built |
-| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not built |
-| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not built |
-| On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic |  |  |  | not built |
+| Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic |  |  |  | open, `make flow` only |
+| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | open, `make flow` only |
+| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | open, `make flow` only |
+| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | open, `make flow` only |
+| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | open, `make flow` only |
+| On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic |  |  |  | open, `make flow` only |
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
-| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20  | schematic | 41.29 | 27.71 | 42.18 | met |
-| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.022 kHz | 0.9565 kHz | 3.222 kHz | met |
-| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 71.88 mV | 37.85 mV | 105 mV | met |
+| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20  | schematic | 43.02 | 29.64 | 43.59 | met |
+| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.109 kHz | 1.019 kHz | 3.333 kHz | met |
+| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.52 % | 96.38 % | 97.56 % | met |
+| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 65.68 mV | 31.08 mV | 99.23 mV | met |
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
-| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 183 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 4.86 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 116 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.605 UI |  | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.123 mV |  | met |
+| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 198 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 10.45 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 110 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.524 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.135 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
+| Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
+| Error-slicer ones paired with a data zero after the demux at 16 Gb/s (own row) | ≤ 0 bits | schematic | 0 bits |  |  | met (stretch) |
+| Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
-The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst).
+The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). The varactors widen the gain stage by 24.8%, 20.3% and 27.4% at tt, ss and ff against cells without them, short of the 25% stretch goal at tt and ss (doc/notes/gain_cell-varactor-widening.rst).
 
 ### Training
 
@@ -79,11 +83,11 @@ Each corner's `lane` run simulates the blocks, builds the model and trains the c
 
 | Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h0, h1, h2 at the slicer (model) | Model eye | Lane eye | Model error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5 | 0 | 0 | 53 | 0, 0, 0, 0 | 160, -0.3, -11.3 mV | 261 mV | 231 mV | 12.87% |
-| ss | 6 | 19 | 0 | 43 | 1, 1, 0, 0 | 130, 24.4, -11.2 mV | 189 mV | 177 mV | 7.14% |
-| ff | 7 | 0 | 0 | 51 | 0, 0, 0, 0 | 156, -8.4, -11.3 mV | 250 mV | 246 mV | 1.49% |
+| tt | 4 | 2 | 0 | 52 | 0, 0, 0, 0 | 158, 1.5, -6.9 mV | 256 mV | 236 mV | 8.60% |
+| ss | 4 | 25 | 0 | 42 | 0, 0, 1, 1 | 126, 32.2, -5.8 mV | 189 mV | 203 mV | 6.91% |
+| ff | 6 | 0 | 0 | 52 | 0, 0, 0, 0 | 161, -15.2, -6.3 mV | 246 mV | 272 mV | 9.35% |
 
-The second post-cursor is negative at every corner and the taps are unsigned, so tap 2 rests at 0, and so does tap 1 at tt and ff. The summer's gain of about 0.57 keeps every CTLE code's main cursor within the error threshold's range, so the data level trains below full scale at every corner (doc/notes/summer-threshold-range.rst). The slicer offsets of the block simulations are within 0.2 mV, so the trims are 0 or 1.
+The second post-cursor is negative at every corner and the taps are unsigned, so tap 2 rests at 0, and so does tap 1 at ff, where the first post-cursor is negative too. The summer's gain of about 0.57 keeps every CTLE code's main cursor within the error threshold's range, so the data level trains below full scale at every corner (doc/notes/summer-threshold-range.rst). The slicer offsets of the block simulations are within 0.2 mV, so the trims are 0 or 1.
 
 The plots come from the CI run's folders, copied to build/ci/spec, each drawn by its script in doc/plots: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), and the gain stage's response with and without its varactors at ss (gainstage_ss.png). The channel's loss, from the channel model, is in channel_loss.png.
 
@@ -91,7 +95,15 @@ The plots come from the CI run's folders, copied to build/ci/spec, each drawn by
 
 ### Wire loads
 
-No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its rows above hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its run on the sources of commit 34656b6 gave no error at either scale, a lane eye of 176.6 and 183.0 mV, a vertical margin of 132.1 and 115.7 mV, a timing margin of 0.634 and 0.605 UI, a first-tap loop of 0.719 and 0.891 UI, and a gain-stage bandwidth of 25.7 and 19.6 GHz. The eyes at ss at both scales are doc/plots/lane_eye_ss.png and lane_eye_ss_wirescale2.png. The repairs that doubled loads called for (the clock buffer's settling and the StrongARM's output drivers) are in the design review table.
+No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its rows above hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its run on a clean clone of commit 335c5c3, whose sources the CI run shares, gave no error at either scale, a lane eye of 203.2 and 197.9 mV, a vertical margin of 122.7 and 109.6 mV, a timing margin of 0.597 and 0.524 UI, a first-tap loop of 0.719 and 0.891 UI, and a gain-stage bandwidth of 15.9 and 14.0 GHz. The eyes at ss at both scales are doc/plots/lane_eye_ss.png and lane_eye_ss_wirescale2.png. The repairs that doubled loads called for (the clock buffer's settling and the StrongARM's output drivers) are in the design review table.
+
+### 16 Gb/s
+
+The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run it made no error in 254 compared bits, with an eye of 164 mV, trained CTLE code 4 and tap 1 at 14. The model's eye is 16.78% above the lane's there, and no row holds the model at that rate (`model_phase_offset` on the pending list).
+
+### Logic layout
+
+`make flow` runs the logic through the stock OpenROAD flow for ASAP7 (flow/), with ckdiv at 640 ps, the word clock at 1280 ps, a 5% derate and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. The demux bench in CI holds those input delays: its launch after the fall of ckdiv must stay inside the table flow/demux_launch.txt that the constraints read. A hand run of the flow routed 14,339 cells with no violation (doc/plots/flow_layout.png), but the word logic misses setup by 3.28 ns at the slow corner and 1.24 ns at the fast one, and hold by 0.32 and 0.16 ns, because its 16-bit vote and ones chains and 32-bit add-compares are single-cycle paths between ckdiv and the word clock (doc/notes/flow-word-logic-timing.rst). The run took 46 minutes and 87 CPU minutes, so the flow stays out of CI until the word logic is pipelined.
 
 ## Use
 
@@ -107,6 +119,8 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 | `make lane CORNER=ss` | the `lane` bench at one corner, printing the trained codes and errors over bits simulated |
 | `make budget CORNER=ss` | block simulations and the model's peak-distortion eye, statistical eye and margins |
 | `make bist CORNER=ss` | the logic's own cases, then the PRBS checker and margin scan in Verilator with cocotb on the model |
+| `make lane16` | the `lane16` bench, the lane at 16 Gb/s at tt |
+| `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners, and doc/plots/flow_layout.png (about 46 minutes) |
 | `make wireload CORNER=ss` | the lane, budget, dfe and gainstage benches at `wirescale` 1 and 2, and doc/wireload.md, the table of each figure's change |
 | `make datasheet` | doc/datasheet.md from the report of the last whole `signoff run` and doc/wireload.md |
 | `make lint` | Verilator's lint of the RTL |
@@ -116,7 +130,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 
 ## Sign-off
 
-The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took about 35 minutes on 8 cores, 30 minutes of it in the specification's benches, against the specification's aim of 30 minutes. The lane takes 16 to 18 CPU minutes a corner on a loaded machine, block simulations and training included, and the wire-load lane at ss as long again (`lane_cpu_time` on the pending list).
+The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 1768 s (29.5 minutes) on 8 cores, 1397 s of it in the specification's benches and 279 s in the faults check, against the specification's aim of 30 minutes. The lane takes 612 to 675 CPU seconds a corner in CI, block simulations and training included, against the 8 minutes planned (`lane_cpu_time` on the pending list).
 
 ## Cells
 
@@ -127,7 +141,7 @@ Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's
 | `rx_term` | 50 Ω per side to a decoupled 0.5 V centre tap, 150 fF of pad and ESD per side, 40 Ω secondary ESD resistors |
 | `rx_bias` | reference current vbg / 20 kΩ, mirrored into one gate voltage per block |
 | `ctle` | source-degenerated pair with a 3-bit code, and a dummy pair that takes the current during `cal` |
-| `gain_cell` | active-feedback cell with cross-coupled varactor pairs |
+| `gain_cell` | active-feedback cell with 80-fin cross-coupled varactor pairs across its second stage, which cancel a quarter of the first-stage node that sets the bandwidth |
 | `doc` | DC amplifier whose gain is set by a fin ratio, 56 MΩ and 60 pF low-pass per side, and subtracting pair of the offset loop |
 | `summer` | main pair degenerated to a gain of about 0.57, so every CTLE code's main cursor stays within the error threshold's range, and two 6-bit tap DACs into one load pair; the cleared tap current goes to the supply |
 | `strongarm` | StrongARM latch with a reference pair, an SR latch and buffered output drivers for the tap load |

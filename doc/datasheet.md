@@ -10,9 +10,9 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 |---|---|
 | Command | `signoff run signoff/kalvex.toml` |
 | signoff | 1.6c |
-| Commit | 34656b6adb11b8168495e0c35749d7e04eccd1a2 |
+| Commit | 64adb35eadeae66603b1a615d5b8522a5ca2fa7c |
 | Verdict | SIGNOFF OPEN |
-| Rows met | 39 of 45, and 4 stretch rows |
+| Rows met | 41 of 47, and 6 stretch rows |
 
 | Bench | Corners | Command |
 |---|---|---|
@@ -28,6 +28,8 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | `threshold` | ff, ss, tt | `.venv/bin/python benches/threshold.py` |
 | `dfe` | ff, ss, tt | `ngspice -b benches/dfe.sp` |
 | `wireload` | ss | `.venv/bin/python benches/wireload.py` |
+| `lane16` | tt | `.venv/bin/python benches/lane.py --rate 16e9` |
+| `demux` | ff, ss, tt | `.venv/bin/python flow/launch_check.py` |
 
 ## Results
 
@@ -36,14 +38,14 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | PRBS7 errors at 12.5 Gb/s, typical corner (transistors) | ≤ 0 errors | schematic | 0 errors |  |  | met |
 | PRBS7 errors at 12.5 Gb/s at every corner (transistors) | ≤ 0 errors | schematic | 0 errors | 0 errors | 0 errors | met |
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
-| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 231.5 mV | 176.6 mV | 246 mV | met |
-| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.8548 pJ/bit |  |  | met |
-| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 12.87 % | 7.14 % | 1.49 % | met |
-| PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic |  |  |  | not measured (stretch) |
-| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.24 dB | 8.215 dB | 10.76 dB | met |
-| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 38.94 GHz | 25.7 GHz | 52.76 GHz | met |
-| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 626.1 mVppd | 568.1 mVppd | 647.3 mVppd | met |
-| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 1.385 % | 1.294 % | 1.145 % | missed (stretch) |
+| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 235.8 mV | 203.2 mV | 271.6 mV | met |
+| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7993 pJ/bit |  |  | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 8.6 % | 6.91 % | 9.35 % | met |
+| PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic | 0 errors |  |  | met (stretch) |
+| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.58 dB | 8.779 dB | 11.03 dB | met |
+| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 23.08 GHz | 15.87 GHz | 30.28 GHz | met |
+| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 651.5 mVppd | 603.9 mVppd | 669.2 mVppd | met |
+| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 24.81 % | 20.31 % | 27.41 % | missed (stretch) |
 | Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.01 dB | -13.03 dB | -15.97 dB | met |
 | Channel differential insertion loss at 6.25 GHz, pads excluded | ≥ 14 and ≤ 14.5 dB | schematic | 14.25 dB |  |  | met |
 | Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.756 mV | 0.911 mV | 1.583 mV | met |
@@ -53,10 +55,10 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.034 mV | 3.078 mV | met |
 | Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
 | First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5059 UI | 0.7186 UI | 0.3826 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 209.2 mV | 132.1 mV | 209 mV | met |
-| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.73 UI | 0.634 UI | 0.759 UI | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.289 mV | 0.129 mV | 0.301 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.35 steps | 0.38 steps | 0.57 steps | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 194.5 mV | 122.7 mV | 200.9 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.729 UI | 0.597 UI | 0.77 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.279 mV | 0.152 mV | 0.375 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.24 steps | 0.39 steps | 0.22 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 14 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
@@ -69,19 +71,23 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
-| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 41.29 | 27.71 | 42.18 | met |
-| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.022 kHz | 0.9565 kHz | 3.222 kHz | met |
-| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 71.88 mV | 37.85 mV | 105.3 mV | met |
+| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 43.02 | 29.64 | 43.59 | met |
+| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.109 kHz | 1.019 kHz | 3.333 kHz | met |
+| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.52 % | 96.38 % | 97.56 % | met |
+| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 65.68 mV | 31.08 mV | 99.23 mV | met |
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
-| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 183 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 4.86 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 115.7 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.605 UI |  | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.123 mV |  | met |
+| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 197.9 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 10.45 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 109.6 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.524 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.135 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
+| Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
+| Error-slicer ones paired with a data zero after the demux at 16 Gb/s (own row) | ≤ 0 bits | schematic | 0 bits |  |  | met (stretch) |
+| Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
 ## Supply current by block
 
@@ -89,18 +95,18 @@ Every leaf cell instance in the transistor lane draws its supply through its own
 
 | Cell | Current (mA) | Energy (pJ/bit) | Share of the lane's energy |
 |---|---|---|---|
-| `rx_term` | 0.05 | 0.0028 | 0.3 % |
-| `rx_bias` | 0.1372 | 0.00768 | 0.9 % |
-| `ctle` | 2.049 | 0.1147 | 13.4 % |
-| `gain_cell` | 4.555 | 0.2551 | 29.8 % |
+| `rx_term` | 0.05 | 0.0028 | 0.4 % |
+| `rx_bias` | 0.1372 | 0.00768 | 1.0 % |
+| `ctle` | 2.049 | 0.1147 | 14.4 % |
+| `gain_cell` | 3.577 | 0.2003 | 25.1 % |
 | `doc` | 0.1191 | 0.00667 | 0.8 % |
-| `summer` | 5.736 | 0.3212 | 37.6 % |
-| `strongarm` | 0.5974 | 0.03346 | 3.9 % |
-| `slicer_ref` | 0.8793 | 0.04924 | 5.8 % |
-| `clk_buf` | 0.786 | 0.04402 | 5.1 % |
-| `clk_div` | 0.1254 | 0.00702 | 0.8 % |
-| `demux` | 0.2285 | 0.0128 | 1.5 % |
-| lane | 15.26 | 0.8548 | 100 % |
+| `summer` | 5.722 | 0.3204 | 40.1 % |
+| `strongarm` | 0.5969 | 0.03342 | 4.2 % |
+| `slicer_ref` | 0.8793 | 0.04924 | 6.2 % |
+| `clk_buf` | 0.7893 | 0.0442 | 5.5 % |
+| `clk_div` | 0.1254 | 0.00702 | 0.9 % |
+| `demux` | 0.2285 | 0.0128 | 1.6 % |
+| lane | 14.27 | 0.7993 | 100 % |
 
 ## Wire loads
 
@@ -110,28 +116,28 @@ The lane and the model's budget are run again by `make wireload` with every wire
 |---|---|---|---|---|---|
 | PRBS7 errors over the compared bits | schematic | errors | 0 | 0 | +0 |
 | Bits compared after settling | schematic | bits | 254 | 254 | +0 |
-| Inner eye height at the data slicer input | schematic | mV | 176.57 | 183.02 | +6.45 (+3.7%) |
-| Model eye on the lane's bits and codes | model | mV | 189.17 | 174.12 | -15.05 (-8.0%) |
-| Model eye height against the lane's | model against schematic | % | 7.14 | 4.86 | -2.28 |
-| Energy per bit with clock buffers | schematic | pJ/bit | 0.6774 | 0.7218 | +0.0444 (+6.6%) |
+| Inner eye height at the data slicer input | schematic | mV | 203.24 | 197.87 | -5.37 (-2.6%) |
+| Model eye on the lane's bits and codes | model | mV | 189.18 | 177.18 | -12 (-6.3%) |
+| Model eye height against the lane's | model against schematic | % | 6.91 | 10.45 | +3.54 |
+| Energy per bit with clock buffers | schematic | pJ/bit | 0.6344 | 0.6784 | +0.044 (+6.9%) |
 | Error-slicer ones paired with a data zero | schematic | bits | 0 | 0 | +0 |
 | Error-slicer ones in the compared window | schematic | bits | 128 | 128 | +0 |
-| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 132.09 | 115.66 | -16.43 (-12.4%) |
-| Timing margin, eye width at 1e-12 | model | UI | 0.634 | 0.605 | -0.029 (-4.6%) |
-| Eye height lost to PRBS31 wander | model | mV | 0.129 | 0.123 | -0.006 (-4.7%) |
+| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 122.66 | 109.61 | -13.05 (-10.6%) |
+| Timing margin, eye width at 1e-12 | model | UI | 0.597 | 0.524 | -0.073 (-12.2%) |
+| Eye height lost to PRBS31 wander | model | mV | 0.152 | 0.135 | -0.017 (-11.2%) |
 | First-tap loop, 15 mV overdrive | schematic | UI | 0.7186 | 0.89051 | +0.1719 (+23.9%) |
 | First-tap loop, 15 mV overdrive | schematic | ps | 57.488 | 71.241 | +13.75 (+23.9%) |
-| Gain stage -3 dB bandwidth | schematic | GHz | 25.701 | 19.561 | -6.139 (-23.9%) |
-| Gain stage low-frequency gain | schematic | dB | 8.2153 | 8.2153 | -4.4e-05 (-0.0%) |
-| CTLE code | logic on the model |  | 6 | 6 | +0 |
-| Tap 1 code | logic on the model |  | 19 | 23 | +4 |
+| Gain stage -3 dB bandwidth | schematic | GHz | 15.87 | 13.992 | -1.878 (-11.8%) |
+| Gain stage low-frequency gain | schematic | dB | 8.7788 | 8.7788 | +2.4e-05 (+0.0%) |
+| CTLE code | logic on the model |  | 4 | 5 | +1 |
+| Tap 1 code | logic on the model |  | 25 | 40 | +15 |
 | Tap 2 code | logic on the model |  | 0 | 0 | +0 |
-| Data level code | logic on the model |  | 43 | 41 | -2 |
+| Data level code | logic on the model |  | 42 | 40 | -2 |
 | Error threshold code | logic on the model |  | 21 | 20 | -1 |
-| Trim de | logic on the model |  | 1 | 0 | -1 |
-| Trim ee | logic on the model |  | 1 | 0 | -1 |
-| Trim do | logic on the model |  | 0 | 0 | +0 |
-| Trim eo | logic on the model |  | 0 | 0 | +0 |
+| Trim de | logic on the model |  | 0 | 0 | +0 |
+| Trim ee | logic on the model |  | 0 | 0 | +0 |
+| Trim do | logic on the model |  | 1 | 1 | +0 |
+| Trim eo | logic on the model |  | 1 | 1 | +0 |
 
 ## Ports
 
@@ -184,18 +190,13 @@ Every item that is not met or not built stands on the pending list with its reas
 
 | Item | Reason |
 |---|---|
-| `kalvex:spec:route_violations` | the logic's OpenROAD flow is not built yet |
-| `kalvex:spec:setup_slack_slow` | the logic's OpenROAD flow is not built yet |
-| `kalvex:spec:hold_slack_slow` | the logic's OpenROAD flow is not built yet |
-| `kalvex:spec:setup_slack_fast` | the logic's OpenROAD flow is not built yet |
-| `kalvex:spec:hold_slack_fast` | the logic's OpenROAD flow is not built yet |
-| `kalvex:spec:flow_derate` | the logic's OpenROAD flow is not built yet |
-| `flow_input_delays` | the flow's input delays on dout and eout are to come from the transistor demux at each corner (launch on the falling edge of ckdiv) |
-| `bench_lane16` | lane at 16 Gb/s not built |
-| `fault_tap1_polarity` | planted fault in a circuit (tap 1 fed back with the wrong polarity, moving vertical_margin) not built |
-| `fault_circuit_second` | second planted circuit fault not built |
-| `fault_lms_sign` | planted logic fault (sign slip in the LMS update) not built |
-| `fault_flow` | planted fault in the logic's layout flow not built |
+| `kalvex:spec:route_violations` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run routed with 0 violations |
+| `kalvex:spec:setup_slack_slow` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run gave -3279.4 ps, because the word logic has single-cycle 16-bit vote and ones chains and 32-bit add-compares fed across the 640 ps window from ckdiv to the word clock, and the RTL needs pipelining (doc/notes/flow-word-logic-timing.rst) |
+| `kalvex:spec:hold_slack_slow` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run gave -320.1 ps, because the word clock reaches its registers about 600 ps after ckdiv, so the RTL needs one clock with an enable or a retimed word stage |
+| `kalvex:spec:setup_slack_fast` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run gave -1235.9 ps, for the cause of setup_slack_slow |
+| `kalvex:spec:hold_slack_fast` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run gave -161.1 ps, for the cause of hold_slack_slow |
+| `kalvex:spec:flow_derate` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run applied and read back a 5% derate |
+| `fault_flow` | planted fault in the flow's constraints (ckdiv period loosened to 700 ps, failing the ckdiv period row) is written but waits for the flow bench to run in CI; OpenSTA read the loosened period back from a patched copy's constraints |
 | `los_detector` | later work: loss-of-signal detector from full-wave rectifiers on the gain cells |
 | `cdr` | later work: CDR with a phase interpolator and timing scan |
 | `crossed_corners` | run by hand at slow and cold, fast and hot at 0.665 V, and passives at 1.2 and 0.8 for every cell's design deck or shortest bench; the dfe, slicer and lane benches were not run at the crossings, and ctle fails one case listed in its own row |
@@ -203,8 +204,10 @@ Every item that is not met or not built stands on the pending list with its reas
 | `strongarm_speed_ss` | clock to both outputs at 15 mV was 49.9 ps at ss before the output drivers were doubled (strongarm deck not rerun since) (50.9 ps at a 0.45 V common mode) with the lane's own 32 fF load, against the 35 ps of the timing plan; the tap-1 loop still closes in 62.1 ps (dfe bench, hand run at ss) |
 | `ctle_peak_corners` | CTLE code 7 peaks at 4.2 GHz at ss and 9.7 GHz at ff, and at 4.5, 9.1, 4.7 and 9.0 GHz at the four crossings, outside 6 to 8 GHz, because the zero follows rscale times cscale |
 | `gain_cell_common_mode` | gain-cell output common mode is 0.534 V at tt, not 0.45 to 0.50 V, because vdd less half of an I.R of 330 mV cannot go lower with resistor loads |
-| `lane_cpu_time` | the lane bench takes 855 to 997 CPU s a corner (signoff sim runs at tt, ss and ff and the wireload bench at ss, block simulations and training included, with six to nine simulations on the machine) against 480 s; device evaluation is 86% of the transient, the static flops that let the lane converge without shunts add 31% to it, and an 8 ps step failed at ff |
+| `lane_cpu_time` | the lane bench took 590 to 657 CPU s a corner in hand runs with three lanes side by side, against 480 s (1063, 983 and 1106 s in the last CI run before the bench clock became a sine); the transient alone takes 390 to 440 s at the 4 ps cap, which binds almost everywhere, and a 6 or 8 ps cap moved the samples by 1.2 or 2.3 mV and 8 ps failed at ff |
+| `ci_time` | the whole CI run took about 35 minutes on 8 cores with the wireload bench (30 minutes in the specification's benches), against the aim of 30 minutes; the lane's cost is to be cut (lane_cpu_time) |
 | `strongarm_small_input_ss` | at ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck) |
 | `summer_main_pair_taps` | with both taps at full scale adding to the input and 450 mVppd out, which needs about 800 mVppd in at the summer's gain of 0.57, the summer's main pair is 35 mV (ss) and 54 mV (ff models, 0.665 V, 95 degC) below its saturation voltage (summer design deck) |
 | `negative_post_cursors` | h2 is negative at every corner (-11 to -14 mV at the trained CTLE codes) and h1 at ff, while the taps are unsigned, so tap 2 rests at 0 everywhere and those cursors stay uncancelled; the CTLE code is chosen on the model's eye with that tap range |
-| `model_phase_offset` | the lane's eye peaks about 10 ps after the model's best phase at tt (hand reading of the lane's eye.npz against the model with both summers on the gain stage), because the block simulations hold the slicers in reset and the taps still, while the lane's slicers clock and kick back and its taps switch with the data |
+| `model_phase_offset` | the lane's eye peaks about 10 ps after the model's best phase at tt; with PRBS data the lane's cursors match the model's pulse 8 to 9 ps early at 12.5 and 16 Gb/s, while one bit through the whole lane matches the block pulse responses within 1 mV; at 16 Gb/s the model's eye is 40.36% above the lane's (200.42 against 142.79 mV at tt, hand run), and no row holds the model at that rate |
+| `varactor_widening_stretch` | the varactors widen the gain stage by 24.8%, 20.3% and 27.4% at tt, ss and ff against cells with no varactors (gainstage bench, hand runs), against the stretch goal of 25%; 104-fin varactors peaked the response by 1.2 to 1.5 dB, so 80 fins stay |
