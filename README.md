@@ -95,7 +95,7 @@ The plots come from the CI run's folders, copied to build/ci/spec, each drawn by
 
 ### Wire loads
 
-No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its rows above hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its run on a clean clone of commit 335c5c3, whose sources the CI run shares, gave no error at either scale, a lane eye of 203.2 and 197.9 mV, a vertical margin of 122.7 and 109.6 mV, a timing margin of 0.597 and 0.524 UI, a first-tap loop of 0.719 and 0.891 UI, and a gain-stage bandwidth of 15.9 and 14.0 GHz. The eyes at ss at both scales are doc/plots/lane_eye_ss.png and lane_eye_ss_wirescale2.png. The repairs that doubled loads called for (the clock buffer's settling and the StrongARM's output drivers) are in the design review table.
+No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its rows above hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its run on a clean clone of commit 335c5c3, whose cells and lane, budget, dfe and gainstage benches the CI run shares, gave no error at either scale, a lane eye of 203.2 and 197.9 mV, a vertical margin of 122.7 and 109.6 mV, a timing margin of 0.597 and 0.524 UI, a first-tap loop of 0.719 and 0.891 UI, and a gain-stage bandwidth of 15.9 and 14.0 GHz. The eyes at ss at both scales are doc/plots/lane_eye_ss.png and lane_eye_ss_wirescale2.png. The repairs that doubled loads called for (the clock buffer's settling and the StrongARM's output drivers) are in the design review table.
 
 ### 16 Gb/s
 
