@@ -13,7 +13,7 @@ from kalvex import corners, measure, model, ngspice
 
 ROOT = corners.ROOT
 RATE = 12.5e9
-UI = 80e-12
+UI = 1 / RATE
 LEVELS = ("gain_stage", "rx_afe", "dfe_half", "rx_lane")
 TAP_BITS = 6
 

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from kalvex import model
+from kalvex import blocks, model
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "tests" / "logic"
@@ -17,7 +17,7 @@ CAL_WAIT_RESET = 1406250
 SLOW_LOOP_TAU = 1 / (2 * math.pi * 450)
 
 # the reset values count words of 16 bits at 12.5 Gb/s, so a word is shorter at a higher rate
-RESET_UI = 80e-12
+RESET_UI = blocks.UI
 
 # bus reads of the taps during adaptation, one every this many words
 TRACE_WORDS = 128
