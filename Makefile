@@ -6,7 +6,7 @@ PYTHON ?= .venv/bin/python
 XSCHEM = xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 KIT_NETLIST = $(PDK_ROOT)/asap7/netlist/asap7sc7p5t_28_L.sp
 
-RTL = $(addprefix rtl/,kalvex_pkg.sv deser.sv regs.sv sequencer.sv offset_cal.sv lms.sv margin_scan.sv prbs.sv kalvex_logic.sv)
+RTL = $(addprefix rtl/,kalvex_pkg.sv clock_gate.sv deser.sv regs.sv sequencer.sv offset_cal.sv lms.sv margin_scan.sv prbs.sv kalvex_logic.sv)
 
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -40,8 +40,7 @@ lane: netlist $(PYTHON)
 lane16: netlist $(PYTHON)
 	$(PYTHON) benches/lane.py --corner tt --rate 16e9
 
-# the logic through the stock OpenROAD flow, timed at the slow and fast corners;
-# about 45 minutes, so it runs here and not in CI
+# the flow bench of CI by hand, and the routed layout's picture
 flow: $(PYTHON)
 	$(PYTHON) benches/flow.py
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} doc/plots/plot_layout.py build/flow/bench/orfs

@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import os
@@ -19,6 +20,7 @@ SCRIPT = FLOW / "run.sh"
 CONFIG = FLOW / "config.mk"
 SDC = FLOW / "kalvex.sdc"
 RESULTS = Path("results/asap7/kalvex/base")
+SYNTHESIS_NETLIST = "1_2_yosys.v"
 LOGS = Path("logs/asap7/kalvex/base")
 DESIGN = "kalvex_logic"
 
@@ -183,18 +185,45 @@ def library_files(variable, work):
     return files
 
 
-def timing_script(libraries, results, constraints):
+def count(log, name):
+    """The one 'name = integer' line of the timing log."""
+    found = re.findall(rf"^{name} = (\d+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} lines of {name}, expected 1")
+    return int(found[0])
+
+
+def path_depth(log):
+    """Cells between the start and end points of the setup path with the least slack in the timing log."""
+    paths = []
+    for match in re.finditer(r"^Startpoint: .*?^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)", log, re.MULTILINE | re.DOTALL):
+        path = match.group(0)
+        if not re.search(r"^Path Type: max\s*$", path, re.MULTILINE):
+            continue
+        ends = re.findall(r"^(?:Startpoint|Endpoint): (\S+)", path, re.MULTILINE)
+        pins = re.findall(r"[v^] (\S+)/\w+ \((\S+)\)\s*$", path, re.MULTILINE)
+        if len(ends) != 2 or not pins or "data arrival time" not in path:
+            raise ValueError("a setup path without its start, end, cell pins or arrival time")
+        cells = [instance for instance in dict.fromkeys(name for name, _ in pins) if instance not in ends]
+        paths.append((finite(match.group(1), "path slack"), len(cells)))
+    if not paths:
+        raise ValueError("no whole setup path in the timing log")
+    return min(paths)[1]
+
+
+def timing_script(libraries, netlist, parasitics, constraints):
     lines = [f"read_liberty {name}" for name in libraries]
+    lines += [f"read_verilog {netlist}", f"link_design {DESIGN}"]
+    if parasitics:
+        lines += [f"read_spef {parasitics}", "set ::clock_tree_built 1"]
     lines += [
-        f"read_verilog {results / '6_final.v'}",
-        f"link_design {DESIGN}",
-        f"read_spef {results / '6_final.spef'}",
-        "set ::clock_tree_built 1",
         "set sta_recovery_removal_checks_enabled 1",
         f"read_sdc {SDC}",
         "report_units",
         "report_clock_properties",
         f"write_sdc -no_timestamp {constraints}",
+        'puts "cells = [llength [get_cells *]]"',
+        'puts "flops = [llength [all_registers]]"',
         "report_worst_slack -max -digits 3",
         "report_worst_slack -min -digits 3",
         "report_checks -path_delay max -digits 3",
@@ -204,15 +233,19 @@ def timing_script(libraries, results, constraints):
     return "\n".join(lines) + "\n"
 
 
-def time_corner(name, work, folder):
+def time_corner(name, work, folder, synthesis=False):
+    """OpenSTA on the routed netlist with its parasitics, or on the synthesised one with ideal clocks."""
     variable, demux_corner = CORNERS[name]
     results = work / RESULTS
-    for view in ("6_final.v", "6_final.spef"):
+    views = [SYNTHESIS_NETLIST] if synthesis else ["6_final.v", "6_final.spef"]
+    for view in views:
         if not (results / view).is_file():
             raise RuntimeError(f"the flow left no {results / view}")
     script = folder / f"sta_{name}.tcl"
     constraints = folder / f"constraints_{name}.sdc"
-    script.write_text(timing_script(library_files(variable, work), results, constraints))
+    parasitics = None if synthesis else results / "6_final.spef"
+    netlist = results / views[0]
+    script.write_text(timing_script(library_files(variable, work), netlist, parasitics, constraints))
     environment = dict(os.environ, KALVEX_FLOW_DIR=str(FLOW), KALVEX_CORNER=demux_corner)
     try:
         run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True,
@@ -229,8 +262,13 @@ def time_corner(name, work, folder):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--synthesis", action="store_true",
+                        help="stop after synthesis and read the constraints on the synthesised netlist")
+    synthesis = parser.parse_args().synthesis
+
     folder = os.environ.get("SIGNOFF_DIR")
-    folder = Path(folder) if folder else ROOT / "build" / "flow" / "bench"
+    folder = Path(folder) if folder else ROOT / "build" / "flow" / ("constraints" if synthesis else "bench")
     folder.mkdir(parents=True, exist_ok=True)
     work = folder / "orfs"
     for tool in ("make", "sta", "openroad", "yosys"):
@@ -240,8 +278,9 @@ def main():
         sys.exit("FLOW_HOME is not set")
 
     start = time.monotonic()
+    targets = ["synth"] if synthesis else []
     with open(folder / "flow.log", "w") as log:
-        flow = subprocess.run([str(SCRIPT), str(work)], stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
+        flow = subprocess.run([str(SCRIPT), str(work), *targets], stdout=log, stderr=subprocess.STDOUT, cwd=ROOT)
     wall = time.monotonic() - start
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"flow took {wall:.0f} s wall and {usage.ru_utime + usage.ru_stime:.0f} s CPU", file=sys.stderr)
@@ -249,16 +288,22 @@ def main():
         sys.exit(f"the flow stopped with exit code {flow.returncode}, see {folder / 'flow.log'}")
 
     try:
-        metrics = (work / LOGS / "5_2_route.json").read_text()
-        figures = {"route_violations": route_violations(metrics)}
+        figures = {}
+        if not synthesis:
+            metrics = (work / LOGS / "5_2_route.json").read_text()
+            figures["route_violations"] = route_violations(metrics)
         table = table_rows((FLOW / "demux_launch.txt").read_text())
         periods = {}
         derates = []
         for name in CORNERS:
-            log, constraints = time_corner(name, work, folder)
+            log, constraints = time_corner(name, work, folder, synthesis)
             units(log)
-            figures[f"setup_slack_{name}_ps"] = worst_slack(log, "max")
-            figures[f"hold_slack_{name}_ps"] = worst_slack(log, "min")
+            if not synthesis:
+                figures[f"setup_slack_{name}_ps"] = worst_slack(log, "max")
+                figures[f"hold_slack_{name}_ps"] = worst_slack(log, "min")
+                figures[f"path_depth_{name}"] = path_depth(log)
+                figures["cells"] = count(log, "cells")
+                figures["flops"] = count(log, "flops")
             derates.append(derate_pct(constraints))
             corner_periods = clock_periods(log)
             for clock in ("ckdiv", "ckword"):
@@ -283,6 +328,7 @@ def main():
     except (OSError, ValueError, RuntimeError) as error:
         sys.exit(str(error))
 
+    figures["wall_s"] = round(wall)
     for name, value in figures.items():
         print(f"{name} = {value:g}")
 

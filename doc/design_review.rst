@@ -233,3 +233,83 @@ Running the lane and the benches with every wire load doubled, as the layout ste
      - high
      - The StrongARM's output drivers and set and reset inverters were doubled, which gives 0.989 UI at doubled loads and 0.777 UI at wirescale 1 at ss, and the bench's transients were lengthened (doc/notes/strongarm-wireload-loop.rst).
      - ``dfe`` bench at every corner; ``make wireload`` at ss.
+
+Review of the trained lane
+--------------------------
+
+The lane that trains itself and meets every locked row but the flow's was read again as a design review: every leaf cell's netlist, the levels, the lane's run folders at tt, ss and ff, the RTL with its cases, the flow scripts and notes, and the model with the training and measurement code, over one clean-clone CI run. Block decks were re-run by hand where a finding needed a figure. The table keeps its findings and what the design does about each, and a finding whose repair is not built yet stands on the pending list under the key named in its last column. The findings are numbered D so that they stand apart from the project's own T and W findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Every path from ``deser``'s word into a word register had one ckdiv period (640 ps), and the worst took 103 cells and 4.87 ns at the slow corner (the ``lms`` vote chain into its 20-bit add and compare). The platform's adder map built ripple chains, all 1,300 flops were asynchronous-reset flops (127 ps clock to Q, a third of the area), and the two clock trees made hold checks that can never occur.
+     - high
+     - Every flop runs on ckdiv. The word logic runs on gated copies of ckdiv (the kit's integrated clock gate, one per module) that pulse only on the edges that raise ckword, and ``deser`` loads its word on those same edges, so the paths between word registers are two-cycle paths in the constraints. Votes, ones and misses are counted into registers and summed in the next word, the accumulators are compared in the word after, codes step from registered flags, settings and counts are no wider than their use, and only the synchronizers, ``deser``, the sequencer and the output codes keep an asynchronous reset. The flow's adder map is switched off so that yosys and abc build fast adders.
+     - the flow bench in CI (route violations, setup and hold slack at the slow and fast corners, wall time, cells, flops and the worst path's depth), and the constraints bench's period rows with the planted fault ``flow_period``
+   * - D2
+     - ``prbs`` keeps one history for both orders and never reseeds it. A switch from PRBS31 to PRBS7 at a word whose bits 30 to 24 are zero (about 1% of words, and the first after reset) leaves the generator at zero until reset, and the checker never locks.
+     - high
+     - Every write of the PRBS control and every clear will load the generator with all ones.
+     - not built yet; pending as ``review_d2``
+   * - D3
+     - The bit count saturates after 0.34 s while the error count runs on, and words seen while unlocked are neither counted nor flagged, so a slip relocks and leaves no trace.
+     - medium
+     - The bit count will be 48 bits wide, both counts will be latched on read, the error count will freeze when the bit count saturates, and a sticky bit will record a lost lock.
+     - not built yet; pending as ``review_d3``
+   * - D4
+     - Loop settings are used live and never range-checked. ``LMS_SETTLE`` at 0 reports settled within three words with the taps at 0, ``LMS_STEP`` at 0 runs tap 1, tap 2 and the level to 27, 48 and 42 in 200 words of random data, and a lower ``CAL_WINDOW`` written during a trial compares a long count with the new half.
+     - medium
+     - Settings will be latched at start, with the step clamped to at least 1 and the windows to at least 16.
+     - not built yet; pending as ``review_d4``
+   * - D5
+     - With no data ones no code moves, so ADAPT reports READY on a dead input (all-zero words settle by 8,300 words with the taps at 0 and the level at 16), and a line stuck high drives every code to 63 and settles.
+     - medium
+     - A window will be judged only when it held enough data ones and the error slicer fired on 10 to 90% of them, and the input will be flagged otherwise.
+     - not built yet; pending as ``review_d5``
+   * - D6
+     - The gain stage runs at its 1 dB compression point on data, with 650 mVppd out at tt against a 1 dB point of 652 mVppd and the second cell limiting near ±330 mV. The model superposes a pulse taken on an idle line, so its cursors are wrong at data swing. A least-squares fit to a PRBS7 run of the same deck at tt gives h(-1), h0, h1 and h2 of 2.3, 157.5, 18.5 and -3.9 mV, against the model's 11.2, 158.2, 1.5 and -6.9 mV. Tap 1 trains to 2 where 14 would open the eye from 236 to 268 mV, the model's best phase is 10 ps early, and at 16 Gb/s the model is 16.8% high.
+     - high
+     - The chain will stay linear up to the summer at the lane's swing, with the gain stage at least 3 dB below its 1 dB compression point on data. Each code's cursors will come from a PRBS run of the block deck at the bench's swing, and the fit's residual will be carried as a deterministic term.
+     - not built yet; pending as ``review_d6``
+   * - D7
+     - The CTLE's tails leave saturation at ss (127.7 mV across them against 129.6 mV needed), and their output resistance of 520 to 810 Ω, below R3/2, swamps the degeneration. Code 7 peaks 9.0, 12.3 and 14.2 dB at ss, tt and ff against about 21 dB with ideal tails. At ss the whole code range moves the DC gain by 1.2 dB, and h1 stays above 26 mV at every code.
+     - high
+     - The tails will be given headroom (the termination's centre tap near 0.8 of VDD, or an input pair of lower VGS), the output common mode restored and the zero placed again.
+     - not built yet; pending as ``review_d7``
+   * - D8
+     - The offset loop's 56 MΩ and 60 pF per side cannot be built. A 60 pF MOS capacitor would leak 0.16 to 0.4 µA, which is volts across 56 MΩ, and 56 MΩ is about 100,000 squares of resistor. The loop and wander rows rest on these ideal values.
+     - medium
+     - A loop that can be built will take its place, either digital (a comparator, an accumulator in the logic and a current DAC at the subtractor) or an active integrator with a Miller-multiplied capacitor, with no resistor above 2 MΩ and no capacitor above 10 pF per side.
+     - not built yet; pending as ``review_d8``
+   * - D9
+     - Each summer sends its cleared tap current to the supply, 1.76 mA in the two, which is 12% of the lane and 0.099 pJ/bit at tt. Tap 2 rests at 0, so its 0.63 mA is always spent, and the data slicers' threshold DACs are tied off but still biased (about 113 µA each).
+     - medium
+     - Unit sources that are not in use will be switched off, since the codes are static while data runs, and the data slicers' threshold DACs will be removed, with the summer's linearity and the tap-1 loop unchanged.
+     - not built yet; pending as ``review_d9``
+   * - D10
+     - ``clk_buf`` makes ck0 and ck180 in separate single-ended chains. At ss, 3 ps of skew and 100 mV against 150 mV of amplitude on ckinn move ck180 from 80.6 to 85.0 ps after ck0, while the tap-1 loop at ss with doubled wire loads has 8.8 ps to spare.
+     - medium
+     - One differential receiver with coupled phase outputs, or a skew trim on ck180, will hold the spacing.
+     - not built yet; pending as ``review_d10``
+   * - D11
+     - The model's noise and jitter are literals (1.5 mV and 1 ps) at every corner and wire scale, and the slicer's sensitivity is the step of the test grid. A noise analysis at ss gives 1.71 mV rms at the summer output. At 3 mV and 2 ps the margins at tt would fall from 194.5 mV and 0.729 UI to 165.6 mV and 0.601 UI.
+     - medium
+     - Noise will come from ngspice noise analyses at each corner of the front end and summer, with the slicer's input-referred noise found by a seeded method, and jitter from the noise of ``clk_buf``. The model will stop with an error when no test level is unresolved.
+     - not built yet; pending as ``review_d11``
+   * - D12
+     - The datasheet and README label the wire-load model figures (vertical margin, eye width, wander, model agreement) as schematic. The pulse window stops at 28 post-cursors and leaves about 1.5 mV of tail of one sign, which is about 3 mV of eye at 1e-12.
+     - low
+     - Each row's source will be taken from the configuration, and the pulse window will run until the cursors fall below 0.05 mV.
+     - not built yet; pending as ``review_d12``
+   * - D13
+     - The reset test checks only for unknown outputs at four instants, never the reset values or the release order, and the logic bench passes with 8 of its 14 cases.
+     - medium
+     - The reset test will check each output's reset value and the start of ckword after release, and the logic bench will require every case.
+     - not built yet; pending as ``review_d13``

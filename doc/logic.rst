@@ -1,11 +1,11 @@
 Lane logic
 ==========
 
-The lane logic trains the receiver, checks PRBS data and scans the vertical margin. It is synthesizable SystemVerilog in rtl/, one module a file, with ``kalvex_logic`` as the top. The demuxes deliver 8 data and 8 error bits on every ``ckdiv`` cycle (1.5625 GHz). ``deser`` captures them on the rising edge of ``ckdiv`` and joins two bytes into a 16-bit word. Every other module runs on that word at 781.25 MHz, clocked by ``ckword``, which is ``ckdiv`` divided by 2 inside ``deser``.
+The lane logic trains the receiver, checks PRBS data and scans the vertical margin. It is synthesizable SystemVerilog in rtl/, one module a file, with ``kalvex_logic`` as the top. The demuxes deliver 8 data and 8 error bits on every ``ckdiv`` cycle (1.5625 GHz). ``deser`` captures them on the rising edge of ``ckdiv`` and joins two bytes into a 16-bit word. Every other module runs on that word at 781.25 MHz. Every flop is clocked by ``ckdiv``, and the word logic loads only on the edges that raise ``ckword``, which is ``ckdiv`` divided by 2 inside ``deser``.
 
 Bit 0 of every byte and word is the earliest. Even bit positions come from the ck0 half and odd positions from the ck180 half, so slicer ``de`` and ``ee`` decisions sit at even positions and ``do`` and ``eo`` decisions at odd ones.
 
-Every code to the analog blocks comes straight from a flop clocked by ``ckword``, so no decode glitch reaches a DAC.
+Every code to the analog blocks comes straight from a flop, so no decode glitch reaches a DAC.
 
 Modules
 -------
@@ -17,9 +17,9 @@ Modules
    * - Module
      - Function
    * - ``deser``
-     - 8:16 step on ``ckdiv`` and the divide-by-2 that makes ``ckword``
+     - 8:16 step on ``ckdiv``, the divide-by-2 that makes ``ckword``, and the word enable
    * - ``regs``
-     - register block on a synchronous bus clocked by ``ckword``
+     - register block on a synchronous bus, sampled on the rising edge of ``ckword``
    * - ``sequencer``
      - bring-up steps, their waits and time-outs, and the status code
    * - ``offset_cal``
@@ -41,15 +41,17 @@ The ports of ``kalvex_logic`` and its registers are listed in the README, under 
 Clocks and reset
 ----------------
 
-``rstb`` clears every flop at once. Its release reaches the logic in two steps. A two-flop synchronizer on ``ckdiv`` releases ``deser`` and the divider, and ``ckword`` starts on the next ``ckdiv`` edge. A second two-flop synchronizer on ``ckword`` then releases the word-clock modules. The reset order of the lane is:
+The logic has one clock, ``ckdiv``. ``deser`` toggles ``ckword`` and its complement ``word_en`` on every ``ckdiv`` edge. The word registers load only when the enable is high, on the edges that raise ``ckword``, and ``deser`` loads its word registers on those same edges, so every path between word registers has two ``ckdiv`` periods (1.28 ns). The timing constraints declare these paths as two-cycle paths, and ``ckword`` is a generated clock only at its port, where it times the register bus and the codes. Each module takes its own copy of the enable from a flop that toggles in step with ``word_en``, because one enable net into every word register would have to reach about 1,300 flops within a single ``ckdiv`` period.
+
+``deser`` joins the byte captured on the edge that raises ``ckword`` with the one captured on the next edge, and passes the word on at the following enabled edge. A word therefore reaches the word logic two word periods after its first byte left the demux.
+
+``rstb`` clears every flop that has an asynchronous reset at once. Its release reaches the logic in two steps. A two-flop synchronizer on ``ckdiv`` releases ``deser``, the divider and the enable copies, and ``ckword`` starts on the next ``ckdiv`` edge. A second two-flop synchronizer, loaded on the enabled edges, then releases the word logic. The sequencer and the output codes take that release as an asynchronous reset. The other word registers take a registered copy of it as a synchronous reset, which is applied on every ``ckdiv`` edge and is held while ``ckword`` stands still in reset, so it needs no running word clock. The reset order of the lane is:
 
 #. ``rstb`` is held low at power-up, and every output of the logic is at its reset value.
 #. ``rstb`` is released with the bench clock running. ``clk_div`` starts ``ckdiv`` on the third ck0 edge.
-#. The logic leaves reset two ``ckdiv`` edges and then two ``ckword`` edges later.
+#. The logic leaves reset two ``ckdiv`` edges and then two enabled edges later.
 
 The synchronizers also cover a ``ckdiv`` that is already running at the release, which is the order that the reset test checks first.
-
-``deser`` writes its word registers on the ``ckdiv`` edge that lowers ``ckword``. The word-clock flops capture them on the next ``ckdiv`` edge, so the words are stable for one ``ckdiv`` period on either side of the capture. The divided clock must be declared as a generated clock of ``ckdiv`` in the timing constraints.
 
 Bring-up sequence
 -----------------
@@ -101,16 +103,16 @@ Offset calibration
 
 With ``cal`` set the summer sees only the offset, so each slicer decides on noise about its own offset. A positive trim raises the slicer's decision point (fewer ones), and a set bit 5 makes the trim negative. The error slicers are calibrated with the threshold at zero.
 
-The four slicers are searched at once. A successive approximation over the trims −32 to 31 runs six trials, each of ``CAL_WINDOW`` words (eight decisions a slicer a word). A trial keeps its bit when the slicer gave more ones than zeros, because its decision point still lies below the offset. Two more trials at the result and one step above it then pick the trim whose share of ones is nearer 50%, so the residual is within half a step plus the counting noise. Four words are skipped after every trim change, before the count starts.
+The four slicers are searched at once. A successive approximation over the trims −32 to 31 runs six trials, each of ``CAL_WINDOW`` words (eight decisions a slicer a word). A trial keeps its bit when the slicer gave more ones than zeros, because its decision point still lies below the offset. Two more trials at the result and one step above it then pick the trim whose share of ones is nearer 50%, so the residual is within half a step plus the counting noise. Six words are skipped after every trim change, before the count starts: four are still in the output flops, ``deser`` and the count's own register, and two more allow for the DAC and the demux. The counts are compared with half the window in the word after the window, and the next trial is set in the word after that.
 
-A slicer is flagged when the search ends at 31 or below −31, which means that its offset lies beyond the trim range of ±31 steps. Its trim is left at the end of the range. A search of the reset window takes 2,080 words (2.7 µs).
+A slicer is flagged when the search ends at 31 or below −31, which means that its offset lies beyond the trim range of ±31 steps. Its trim is left at the end of the range. A search of the reset window takes 2,112 words (2.7 µs).
 
 Data that leaks through the CTLE during ``cal`` widens the noise about the offset and flattens the share of ones against the trim. The 256-word window kept every trim within one step of the settled offset with a leak of up to 0.2 of the data in six seeded runs on the slow-corner channel of the logic cases.
 
 Adaptation
 ----------
 
-The data level and both taps adapt by sign-sign LMS on every data one, where the error slicer sits at the data level. The error sign is +1 when the error slicer fired. Each data one votes the error sign into the level, the error sign times the previous decision (+1 for a one) into tap 1, and the error sign times the decision before that into tap 2. A tap or the level moves one code when its vote total reaches ±``LMS_STEP``, and the total then restarts.
+The data level and both taps adapt by sign-sign LMS on every data one, where the error slicer sits at the data level. The error sign is +1 when the error slicer fired. Each data one votes the error sign into the level, the error sign times the previous decision (+1 for a one) into tap 1, and the error sign times the decision before that into tap 2. The votes of a word are counted in the word after it. A tap or the level moves one code in the word after its vote total reaches ±``LMS_STEP``, and the total then restarts from the votes of that word.
 
 The taps are unsigned, and the summer gives y = x − w1·s1 − w2·s2 with s = +1 for a data one. A tap whose cursor has the wrong sign (or whose weight was measured with the wrong sign) is driven down and rests at 0. The level stays within 0 to 63 threshold codes.
 
@@ -121,21 +123,21 @@ The adaptation has settled when a whole ``LMS_SETTLE`` window leaves tap 1, tap 
 Margin scan
 -----------
 
-The scan starts from ``READY`` on bit 1 of ``COMMAND``, with the taps frozen. It steps the error threshold outward from the centre, first above it (codes 1, 2, 3 and so on) and then below it with ``thr_neg`` set. At each code it skips four words and then counts ``SCAN_BITS`` bits. A miss is an error decision that differs from its data decision. The scan stops each sign two codes past the first code with a miss, or at code 63, and reports the last clean code, which is the code below the first miss, and the misses counted at the first missed code and the two codes past it (``SCAN_MISSES_POS``, ``SCAN_MISSES_NEG`` and ``SCAN_MISSES_LAST``, 16 bits each, saturating). The threshold returns to the data level when the scan ends, and a new start command aborts it.
+The scan starts from ``READY`` on bit 1 of ``COMMAND``, with the taps frozen. It steps the error threshold outward from the centre, first above it (codes 1, 2, 3 and so on) and then below it with ``thr_neg`` set. At each code it skips six words, as the calibration does, counts the words that hold at least ``SCAN_BITS`` bits, and decides in the next word. A miss is an error decision that differs from its data decision. The scan stops each sign two codes past the first code with a miss, or at code 63, and reports the last clean code, which is the code below the first miss, and the misses counted at the first missed code and the two codes past it (``SCAN_MISSES_POS``, ``SCAN_MISSES_NEG`` and ``SCAN_MISSES_LAST``, 16 bits each, saturating). The threshold returns to the data level when the scan ends, and a new start command aborts it.
 
 PRBS generator and checker
 --------------------------
 
 The generator runs x^7 + x^6 + 1 or x^31 + x^28 + 1 from an all-ones register, 16 bits a word, with bit 0 the earliest. Its word is on ``pattern``, and bit 3 of ``COMMAND`` flips one bit of it for one word.
 
-The checker takes the received data, or the generator in loopback. It predicts each bit from the received bits until four words in a row (64 bits) are predicted without error, and then locks and runs its own register. A word counts toward the lock only if the received history is one that a PRBS register can hold (the last 7 bits not all zero for PRBS7, the last 31 for PRBS31), because a line stuck at zero predicts itself without error. Once locked, every wrong bit counts one error and every word counts 16 bits. A word with eight or more errors drops the lock, and a clear restarts the search and zeroes both counters.
+The checker takes the received data, or the generator in loopback. It predicts each bit from the received bits until four words in a row (64 bits) are predicted without error, and then locks and runs its own register. A word counts toward the lock only if the received history is one that a PRBS register can hold (the last 7 bits not all zero for PRBS7, the last 31 for PRBS31), because a line stuck at zero predicts itself without error. Once locked, every wrong bit counts one error and every word counts 16 bits. A word with eight or more errors drops the lock in the word after it, which is not counted, and a clear restarts the search and zeroes both counters. The counts lag the checker by one word.
 
 Verification
 ------------
 
 The RTL is lint-clean with::
 
-    verilator --lint-only -Wall rtl/kalvex_pkg.sv rtl/deser.sv rtl/regs.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/lms.sv rtl/margin_scan.sv rtl/prbs.sv rtl/kalvex_logic.sv --top-module kalvex_logic
+    verilator --lint-only -Wall rtl/kalvex_pkg.sv rtl/clock_gate.sv rtl/deser.sv rtl/regs.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/lms.sv rtl/margin_scan.sv rtl/prbs.sv rtl/kalvex_logic.sv --top-module kalvex_logic
 
 The ``logic`` bench (benches/logic.py) builds tests/logic/logic_harness.sv around ``kalvex_logic`` in Verilator and runs the cases of tests/logic/lane_cases.py in cocotb with a fixed seed. The harness sends each word as two bytes on the falling edges of ``ckdiv``. Every word, the bench reads the codes that the logic drives, passes them with 16 transmitted bits to the model's receiver, and sends back its data and error decisions. The bench drives the register bus as software would. The waits and windows are shortened through the registers, never through the reset values, and the cases with their own model parameters read them from tests/cases/logic/.
 

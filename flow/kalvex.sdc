@@ -4,24 +4,36 @@ set ckdiv_period 640
 set ckword_period 1280
 
 # clocks
+# Every flop runs on ckdiv or on a gated copy of it. ckword leaves on its
+# port as the clock of the register bus and the codes, and clocks no flop
+# inside.
 create_clock -name ckdiv -period $ckdiv_period [get_ports ckdiv]
-
-# The word clock is generated on ckword_root, a gate that the flow puts after
-# the divider flop (post_synth.tcl), because the tree builder fails on a
-# generated clock at a divider's own output. Before that gate exists, the
-# synthesised netlist has it on the cell that drives the ckword port.
-set word_pin [get_pins -quiet ckword_root/Y]
-if {![llength $word_pin]} {
-  if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-    error "ckword_root is missing from the built netlist"
-  }
-  set word_pin [get_pins -of_objects [get_nets ckword] -filter "direction == output"]
-}
-create_generated_clock -name ckword -source [get_ports ckdiv] -divide_by 2 $word_pin
+create_generated_clock -name ckword -source [get_ports ckdiv] -divide_by 2 [get_ports ckword]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
+
+# word registers
+# They load only on the edges that raise ckword, through the clock gates or
+# through word_en in deser, so paths between them have two ckdiv periods. The
+# flops of the reset synchronizer on ckdiv, of the divider and of the two byte
+# stages in deser load on every edge and keep single-cycle paths.
+set every_edge {^(div_reset|deser\.(ckword|word_en|data_low|data_high|error_low|error_high))\M}
+set word_registers {}
+set edge_registers 0
+foreach register [all_registers -edge_triggered] {
+  if {[regexp $every_edge [get_full_name $register]]} {
+    incr edge_registers
+  } else {
+    lappend word_registers $register
+  }
+}
+if {$edge_registers != 36 || [llength $word_registers] < 1000} {
+  error "found $edge_registers flops that load on every edge, expected 36, and [llength $word_registers] word registers"
+}
+set_multicycle_path -setup 2 -from $word_registers -to $word_registers
+set_multicycle_path -hold 1 -from $word_registers -to $word_registers
 
 # on-chip variation
 set_timing_derate -early 0.95
@@ -77,15 +89,21 @@ set_input_delay -clock ckdiv -max [expr {0.4 * $ckdiv_period}] [get_ports rstb]
 set_input_delay -clock ckdiv -min 0 [get_ports rstb]
 set_false_path -hold -from [get_ports rstb]
 
-# register bus, from 20% to 40% of the word period after the word clock edge
+# register bus, from 20% to 40% of the word period after the word clock edge,
+# captured by word registers one word period later
 set bus_inputs [get_ports {bus_addr[*] bus_wdata[*] bus_we}]
 set_input_delay -clock ckword -max [expr {0.4 * $ckword_period}] $bus_inputs
 set_input_delay -clock ckword -min [expr {0.2 * $ckword_period}] $bus_inputs
+set_multicycle_path -setup -end 2 -from [get_clocks ckword] -to [get_clocks ckdiv]
+set_multicycle_path -hold -end 1 -from [get_clocks ckword] -to [get_clocks ckdiv]
 
-# outputs, due 40% of the period before the next edge of their clock
+# outputs, due 40% of the period before the next edge of their clock; the
+# word registers launch them on the ckdiv edge that raises ckword
 set word_outputs [all_outputs]
 set word_outputs [lsearch -all -inline -not -exact $word_outputs [get_ports ckword]]
 set_output_delay -clock ckword -max [expr {0.4 * $ckword_period}] $word_outputs
 set_output_delay -clock ckword -min 0 $word_outputs
+set_multicycle_path -setup -start 2 -from [get_clocks ckdiv] -to [get_clocks ckword]
+set_multicycle_path -hold -start 1 -from [get_clocks ckdiv] -to [get_clocks ckword]
 set_output_delay -clock ckdiv -max [expr {0.4 * $ckdiv_period}] [get_ports ckword]
 set_output_delay -clock ckdiv -min 0 [get_ports ckword]

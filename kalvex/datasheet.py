@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ("rx_term", "rx_bias", "ctle", "gain_cell", "doc", "summer", "strongarm", "slicer_ref",
          "clk_buf", "clk_div", "demux")
-SOURCES = {"budget": "model", "scan": "model", "logic": "logic", "reset": "logic", "flow": "layout of the logic"}
+SOURCES = {"budget": "model", "scan": "model", "logic": "logic", "reset": "logic", "flow": "layout of the logic",
+           "constraints": "constraints of the logic"}
 COMPARISONS = {"model_agreement": "model against schematic"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 HEADING = re.compile(r"^(#+)\s")

@@ -37,6 +37,9 @@ module kalvex_logic
   logic [1:0]            word_reset;
   logic                  div_rst_n;
   logic                  word_rst_n;
+  logic                  word_clear_n;
+  logic                  word_en;
+  logic [6:0]            word_clock;
 
   logic [WORD-1:0]       data_word;
   logic [WORD-1:0]       error_word;
@@ -44,8 +47,10 @@ module kalvex_logic
   logic                  start, scan_start, prbs_clear, prbs_inject;
   logic [CTLE_WIDTH-1:0] ctle_code;
   logic                  prbs31, loopback;
-  logic [DATA_WIDTH-1:0] bias_wait, cal_wait, cal_window, cal_timeout;
-  logic [DATA_WIDTH-1:0] lms_step, lms_settle, adapt_timeout, scan_bits;
+  logic [WAIT_WIDTH-1:0]   bias_wait, cal_wait, cal_timeout, adapt_timeout;
+  logic [WINDOW_WIDTH-1:0] cal_window, lms_settle;
+  logic [STEP_WIDTH-1:0]   lms_step;
+  logic [SCAN_WIDTH-1:0]   scan_bits;
   logic [CODE_WIDTH-1:0] level_init;
 
   status_t               sequence_status;
@@ -62,27 +67,45 @@ module kalvex_logic
   logic                  prbs_locked;
   logic [DATA_WIDTH-1:0] prbs_errors, prbs_bits;
 
-  // resets, asserted with rstb and released on each clock in turn
+  // Every flop runs on ckdiv or a gated copy of it. The word logic loads only
+  // on the edges that raise ckword, so its paths have two ckdiv periods.
+
+  // resets, asserted with rstb and released first on ckdiv, then on word_en
   always_ff @(posedge ckdiv or negedge rstb) begin
     if (!rstb) div_reset <= '0;
     else       div_reset <= {div_reset[0], 1'b1};
   end
   assign div_rst_n = div_reset[1];
 
-  always_ff @(posedge ckword or negedge div_rst_n) begin
-    if (!div_rst_n) word_reset <= '0;
-    else            word_reset <= {word_reset[0], 1'b1};
+  // Each module runs on its own gated copy of ckdiv, which pulses only on the
+  // edges that raise ckword. The gates keep word_en out of the data paths,
+  // where synthesis would otherwise fold it into long adder and compare chains
+  // with a single ckdiv period to settle.
+  for (genvar index = 0; index < 7; index++) begin : gates
+    clock_gate gate (.clk(ckdiv), .enable(word_en), .gated(word_clock[index]));
+  end
+
+  // The sequencer and the output codes take the word reset asynchronously,
+  // the rest synchronously from a copy of the second stage.
+  always_ff @(posedge ckdiv or negedge div_rst_n) begin
+    if (!div_rst_n) begin
+      word_reset   <= '0;
+      word_clear_n <= 1'b0;
+    end else if (word_en) begin
+      word_reset   <= {word_reset[0], 1'b1};
+      word_clear_n <= word_reset[0];
+    end
   end
   assign word_rst_n = word_reset[1];
 
   deser #(.LANES(LANES)) deser (
-    .ckdiv, .rst_n(div_rst_n), .dout, .eout, .ckword, .data_word, .error_word
+    .ckdiv, .rst_n(div_rst_n), .dout, .eout, .ckword, .word_en, .data_word, .error_word
   );
 
   regs #(
     .ADDR_WIDTH(ADDR_WIDTH), .DATA_WIDTH(DATA_WIDTH), .CTLE_WIDTH(CTLE_WIDTH), .CODE_WIDTH(CODE_WIDTH)
   ) regs (
-    .clk(ckword), .rst_n(word_rst_n),
+    .clk(word_clock[0]), .rst_n(word_clear_n),
     .addr(bus_addr), .wdata(bus_wdata), .we(bus_we), .rdata(bus_rdata),
     .start, .scan_start, .prbs_clear, .prbs_inject,
     .ctle(ctle_code), .prbs31, .loopback,
@@ -95,44 +118,44 @@ module kalvex_logic
     .prbs_errors, .prbs_bits
   );
 
-  sequencer #(.COUNT_WIDTH(DATA_WIDTH)) sequencer (
-    .clk(ckword), .rst_n(word_rst_n), .start,
+  sequencer sequencer (
+    .clk(word_clock[1]), .rst_n(word_rst_n), .start,
     .bias_wait, .cal_wait, .cal_timeout, .adapt_timeout,
     .cal_done, .cal_range(cal_flags != '0), .adapt_settled,
     .cal(cal_request), .cal_run, .adapt_init, .adapt_run, .ready,
     .status(sequence_status)
   );
 
-  offset_cal #(.WORD(WORD), .TRIM_WIDTH(CODE_WIDTH), .COUNT_WIDTH(DATA_WIDTH)) offset_cal (
-    .clk(ckword), .rst_n(word_rst_n), .run(cal_run), .window(cal_window),
+  offset_cal #(.WORD(WORD), .TRIM_WIDTH(CODE_WIDTH)) offset_cal (
+    .clk(word_clock[2]), .rst_n(word_clear_n), .run(cal_run), .window(cal_window),
     .data_word, .error_word,
     .trim_de(trim[0]), .trim_ee(trim[1]), .trim_do(trim[2]), .trim_eo(trim[3]),
     .flags(cal_flags), .done(cal_done)
   );
 
-  lms #(.WORD(WORD), .TAP_WIDTH(CODE_WIDTH), .COUNT_WIDTH(DATA_WIDTH)) lms (
-    .clk(ckword), .rst_n(word_rst_n), .init(adapt_init), .run(adapt_run),
+  lms #(.WORD(WORD), .TAP_WIDTH(CODE_WIDTH)) lms (
+    .clk(word_clock[3]), .rst_n(word_clear_n), .init(adapt_init), .run(adapt_run),
     .step(lms_step), .settle_window(lms_settle), .level_init,
     .data_word, .error_word,
     .tap1(tap1_code), .tap2(tap2_code), .level, .settled(adapt_settled)
   );
 
-  margin_scan #(.WORD(WORD), .CODE_WIDTH(CODE_WIDTH), .COUNT_WIDTH(DATA_WIDTH)) margin_scan (
-    .clk(ckword), .rst_n(word_rst_n), .start(scan_start), .abort(!ready), .bits_per_step(scan_bits),
-    .data_word, .error_word,
+  margin_scan #(.WORD(WORD), .CODE_WIDTH(CODE_WIDTH)) margin_scan (
+    .clk(word_clock[4]), .rst_n(word_clear_n), .start(scan_start), .abort(!ready),
+    .bits_per_step(scan_bits), .data_word, .error_word,
     .active(scan_active), .done(scan_done), .code(scan_code), .negative(scan_negative),
     .clean_pos, .clean_neg, .stop_pos, .stop_neg, .tally_pos, .tally_neg
   );
 
   prbs #(.WORD(WORD), .COUNT_WIDTH(DATA_WIDTH)) prbs (
-    .clk(ckword), .rst_n(word_rst_n), .prbs31, .loopback,
+    .clk(word_clock[5]), .rst_n(word_clear_n), .prbs31, .loopback,
     .clear(prbs_clear), .inject(prbs_inject), .data_word,
     .pattern, .locked(prbs_locked), .errors(prbs_errors), .bits(prbs_bits)
   );
 
   // Codes to the analog blocks come straight from flops, so no decode glitch
   // reaches a DAC. Taps and threshold sit at zero while cal is set.
-  always_ff @(posedge ckword or negedge word_rst_n) begin
+  always_ff @(posedge word_clock[6] or negedge word_rst_n) begin
     if (!word_rst_n) begin
       ctle    <= '0;
       tap1    <= '0;

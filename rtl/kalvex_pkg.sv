@@ -37,6 +37,12 @@ package kalvex_pkg;
   localparam int unsigned REG_SCAN_MISSES_NEG  = 'h18;
   localparam int unsigned REG_SCAN_MISSES_LAST = 'h19;
 
+  // setting widths, each the least that holds its largest useful value
+  localparam int WAIT_WIDTH   = 24;
+  localparam int WINDOW_WIDTH = 16;
+  localparam int STEP_WIDTH   = 20;
+  localparam int SCAN_WIDTH   = 24;
+
   // reset values, in word clocks unless named otherwise
   localparam int unsigned BIAS_WAIT_RESET     = 7813;
   localparam int unsigned CAL_WAIT_RESET      = 1406250;

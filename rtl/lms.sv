@@ -1,135 +1,145 @@
-module lms #(
+module lms
+  import kalvex_pkg::*;
+#(
   parameter int WORD        = 16,
   parameter int TAP_WIDTH   = 6,
-  parameter int COUNT_WIDTH = 32,
   parameter int ACC_WIDTH   = 20,
   parameter int SETTLE_BAND = 2
 ) (
-  input  logic                   clk,
-  input  logic                   rst_n,
-  input  logic                   init,
-  input  logic                   run,
-  input  logic [COUNT_WIDTH-1:0] step,
-  input  logic [COUNT_WIDTH-1:0] settle_window,
-  input  logic [TAP_WIDTH-1:0]   level_init,
-  input  logic [WORD-1:0]        data_word,
-  input  logic [WORD-1:0]        error_word,
-  output logic [TAP_WIDTH-1:0]   tap1,
-  output logic [TAP_WIDTH-1:0]   tap2,
-  output logic [TAP_WIDTH-1:0]   level,
-  output logic                   settled
+  input  logic                    clk,
+  input  logic                    rst_n,
+  input  logic                    init,
+  input  logic                    run,
+  input  logic [STEP_WIDTH-1:0]   step,
+  input  logic [WINDOW_WIDTH-1:0] settle_window,
+  input  logic [TAP_WIDTH-1:0]    level_init,
+  input  logic [WORD-1:0]         data_word,
+  input  logic [WORD-1:0]         error_word,
+  output logic [TAP_WIDTH-1:0]    tap1,
+  output logic [TAP_WIDTH-1:0]    tap2,
+  output logic [TAP_WIDTH-1:0]    level,
+  output logic                    settled
 );
 
   localparam int VOTE_WIDTH = $clog2(WORD) + 2;
+  localparam int COUNT_BITS = $clog2(WORD + 1);
   localparam logic [TAP_WIDTH-1:0] TAP_MAX = '1;
-  localparam logic signed [ACC_WIDTH-1:0] STEP_MAX = ACC_WIDTH'(1 << (ACC_WIDTH - 2));
+  localparam logic [STEP_WIDTH-1:0] STEP_MAX = STEP_WIDTH'(1 << (ACC_WIDTH - 2));
 
-  logic signed [VOTE_WIDTH-1:0] vote1, vote2, vote_level;
-  logic signed [ACC_WIDTH-1:0]  acc1, acc2, acc_level;
-  logic signed [ACC_WIDTH-1:0]  next1, next2, next_level;
-  logic signed [ACC_WIDTH-1:0]  limit;
-  logic [1:0]                   previous;
-  logic [WORD+1:0]              decisions;
-  logic [COUNT_WIDTH-1:0]       window_count;
-  logic [TAP_WIDTH-1:0]         snap1, snap2, snap_level;
-  logic                         armed;
+  logic [WORD+1:0]               decisions;
+  logic [COUNT_BITS-1:0]         ones, agree1, agree2, fired;
+  logic signed [VOTE_WIDTH-1:0]  vote1, vote2, vote_level;
+  logic [1:0]                    previous;
+  logic signed [ACC_WIDTH-1:0]   acc1, acc2, acc_level;
+  logic signed [ACC_WIDTH-1:0]   limit, limit_neg;
+  logic                          up1, down1, up2, down2, up_level, down_level;
+  logic                          step1, step2, step_level;
+  logic [WINDOW_WIDTH-1:0]       window, window_left;
+  logic [TAP_WIDTH-1:0]          snap1, snap2, snap_level;
+  logic                          armed;
 
   // sign-sign votes from data ones only, since the error slicer sits at +level
   assign decisions = {data_word, previous};
 
   always_comb begin
-    vote1      = '0;
-    vote2      = '0;
-    vote_level = '0;
+    ones   = '0;
+    agree1 = '0;
+    agree2 = '0;
+    fired  = '0;
     for (int index = 0; index < WORD; index++) begin
-      if (data_word[index]) begin
-        vote_level = vote_level + (error_word[index] ? 1 : -1);
-        vote1 = vote1 + ((error_word[index] == decisions[index+1]) ? 1 : -1);
-        vote2 = vote2 + ((error_word[index] == decisions[index]) ? 1 : -1);
-      end
+      ones   = ones + COUNT_BITS'(data_word[index]);
+      fired  = fired + COUNT_BITS'(data_word[index] & error_word[index]);
+      agree1 = agree1 + COUNT_BITS'(data_word[index] & (error_word[index] == decisions[index+1]));
+      agree2 = agree2 + COUNT_BITS'(data_word[index] & (error_word[index] == decisions[index]));
     end
   end
-
-  // a step beyond the accumulators is clipped so that they cannot wrap
-  assign limit      = step >= COUNT_WIDTH'(STEP_MAX) ? STEP_MAX : ACC_WIDTH'(step);
-  assign next1      = acc1 + ACC_WIDTH'(vote1);
-  assign next2      = acc2 + ACC_WIDTH'(vote2);
-  assign next_level = acc_level + ACC_WIDTH'(vote_level);
 
   function automatic logic near(logic [TAP_WIDTH-1:0] value, logic [TAP_WIDTH-1:0] snap);
     return (value > snap ? value - snap : snap - value) <= TAP_WIDTH'(SETTLE_BAND);
   endfunction
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // a code moves one word after its total crosses the step, and the total restarts
+  assign step1      = up1 || down1;
+  assign step2      = up2 || down2;
+  assign step_level = up_level || down_level;
+
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
-      previous     <= '0;
-      acc1         <= '0;
-      acc2         <= '0;
-      acc_level    <= '0;
-      tap1         <= '0;
-      tap2         <= '0;
-      level        <= '0;
-      window_count <= '0;
-      snap1        <= '0;
-      snap2        <= '0;
-      snap_level   <= '0;
-      armed        <= 1'b0;
-      settled      <= 1'b0;
+      previous    <= '0;
+      vote1       <= '0;
+      vote2       <= '0;
+      vote_level  <= '0;
+      acc1        <= '0;
+      acc2        <= '0;
+      acc_level   <= '0;
+      limit       <= '0;
+      limit_neg   <= '0;
+      {up1, down1, up2, down2, up_level, down_level} <= '0;
+      tap1        <= '0;
+      tap2        <= '0;
+      level       <= '0;
+      window      <= '0;
+      window_left <= '0;
+      snap1       <= '0;
+      snap2       <= '0;
+      snap_level  <= '0;
+      armed       <= 1'b0;
+      settled     <= 1'b0;
     end else begin
-      previous <= data_word[WORD-1:WORD-2];
+      // votes of this word, summed in the next
+      previous   <= data_word[WORD-1:WORD-2];
+      vote1      <= 2 * VOTE_WIDTH'(agree1) - VOTE_WIDTH'(ones);
+      vote2      <= 2 * VOTE_WIDTH'(agree2) - VOTE_WIDTH'(ones);
+      vote_level <= 2 * VOTE_WIDTH'(fired) - VOTE_WIDTH'(ones);
 
       if (init) begin
-        acc1         <= '0;
-        acc2         <= '0;
-        acc_level    <= '0;
-        tap1         <= '0;
-        tap2         <= '0;
-        level        <= level_init;
-        window_count <= '0;
-        snap1        <= '0;
-        snap2        <= '0;
-        snap_level   <= level_init;
-        armed        <= 1'b0;
-        settled      <= 1'b0;
+        // a step beyond the accumulators is clipped so that they cannot wrap
+        limit       <= ACC_WIDTH'(step >= STEP_MAX ? STEP_MAX : step);
+        limit_neg   <= -ACC_WIDTH'(step >= STEP_MAX ? STEP_MAX : step);
+        window      <= settle_window;
+        window_left <= settle_window;
+        acc1        <= '0;
+        acc2        <= '0;
+        acc_level   <= '0;
+        {up1, down1, up2, down2, up_level, down_level} <= '0;
+        tap1        <= '0;
+        tap2        <= '0;
+        level       <= level_init;
+        snap1       <= '0;
+        snap2       <= '0;
+        snap_level  <= level_init;
+        armed       <= 1'b0;
+        settled     <= 1'b0;
       end else if (run) begin
+        acc1      <= (step1 ? '0 : acc1) + ACC_WIDTH'(vote1);
+        acc2      <= (step2 ? '0 : acc2) + ACC_WIDTH'(vote2);
+        acc_level <= (step_level ? '0 : acc_level) + ACC_WIDTH'(vote_level);
+
+        up1        <= !step1 && acc1 >= limit;
+        down1      <= !step1 && acc1 <= limit_neg;
+        up2        <= !step2 && acc2 >= limit;
+        down2      <= !step2 && acc2 <= limit_neg;
+        up_level   <= !step_level && acc_level >= limit;
+        down_level <= !step_level && acc_level <= limit_neg;
+
         // taps are unsigned and rest at zero against a cursor of the wrong sign
-        acc1 <= next1;
-        if (next1 >= limit) begin
-          acc1 <= '0;
-          if (tap1 != TAP_MAX) tap1 <= tap1 + 1'b1;
-        end else if (next1 <= -limit) begin
-          acc1 <= '0;
-          if (tap1 != '0) tap1 <= tap1 - 1'b1;
-        end
-
-        acc2 <= next2;
-        if (next2 >= limit) begin
-          acc2 <= '0;
-          if (tap2 != TAP_MAX) tap2 <= tap2 + 1'b1;
-        end else if (next2 <= -limit) begin
-          acc2 <= '0;
-          if (tap2 != '0) tap2 <= tap2 - 1'b1;
-        end
-
-        acc_level <= next_level;
-        if (next_level >= limit) begin
-          acc_level <= '0;
-          if (level != TAP_MAX) level <= level + 1'b1;
-        end else if (next_level <= -limit) begin
-          acc_level <= '0;
-          if (level != '0) level <= level - 1'b1;
-        end
+        if (up1 && tap1 != TAP_MAX)         tap1  <= tap1 + 1'b1;
+        if (down1 && tap1 != '0)            tap1  <= tap1 - 1'b1;
+        if (up2 && tap2 != TAP_MAX)         tap2  <= tap2 + 1'b1;
+        if (down2 && tap2 != '0)            tap2  <= tap2 - 1'b1;
+        if (up_level && level != TAP_MAX)   level <= level + 1'b1;
+        if (down_level && level != '0)      level <= level - 1'b1;
 
         // Settled once a whole window leaves every code within the band. The
         // first window is skipped because the taps barely move until the level
         // has found the data.
-        window_count <= window_count + 1'b1;
-        if (window_count + 1'b1 >= settle_window) begin
-          window_count <= '0;
-          snap1        <= tap1;
-          snap2        <= tap2;
-          snap_level   <= level;
-          armed        <= 1'b1;
+        window_left <= window_left - 1'b1;
+        if (window_left <= WINDOW_WIDTH'(1)) begin
+          window_left <= window;
+          snap1       <= tap1;
+          snap2       <= tap2;
+          snap_level  <= level;
+          armed       <= 1'b1;
           if (armed && near(tap1, snap1) && near(tap2, snap2) && near(level, snap_level))
             settled <= 1'b1;
         end

@@ -1,8 +1,9 @@
-module margin_scan #(
+module margin_scan
+  import kalvex_pkg::*;
+#(
   parameter int WORD         = 16,
   parameter int CODE_WIDTH   = 6,
-  parameter int COUNT_WIDTH  = 32,
-  parameter int SETTLE_WORDS = 4,
+  parameter int SETTLE_WORDS = 6,
   parameter int PAST_MISS    = 2,
   parameter int TALLY_WIDTH  = 16
 ) (
@@ -10,7 +11,7 @@ module margin_scan #(
   input  logic                   rst_n,
   input  logic                   start,
   input  logic                   abort,
-  input  logic [COUNT_WIDTH-1:0] bits_per_step,
+  input  logic [SCAN_WIDTH-1:0]  bits_per_step,
   input  logic [WORD-1:0]        data_word,
   input  logic [WORD-1:0]        error_word,
   output logic                   active,
@@ -25,25 +26,35 @@ module margin_scan #(
   output logic [PAST_MISS:0][TALLY_WIDTH-1:0] tally_neg
 );
 
-  localparam int MISS_WIDTH = $clog2(WORD + 1);
-  localparam int PAST_BITS  = $clog2(PAST_MISS + 1);
+  localparam int MISS_WIDTH  = $clog2(WORD + 1);
+  localparam int WORD_SHIFT  = $clog2(WORD);
+  localparam int STEP_WORDS  = SCAN_WIDTH - WORD_SHIFT + 1;
+  localparam int PAST_BITS   = $clog2(PAST_MISS + 1);
   localparam logic [CODE_WIDTH-1:0] CODE_MAX = '1;
   localparam int SETTLE_BITS = $clog2(SETTLE_WORDS + 1);
-  localparam logic [SETTLE_BITS-1:0] SETTLE_LAST = SETTLE_BITS'(SETTLE_WORDS);
 
-  logic [COUNT_WIDTH-1:0]            bit_count;
-  logic [COUNT_WIDTH-1:0]            misses;
+  // each step settles, counts its words, then decides
+  typedef enum logic [1:0] {
+    SETTLE,
+    COUNT,
+    DECIDE
+  } step_t;
+
+  step_t                             step;
+  logic [STEP_WORDS-1:0]             step_words, words_left;
+  logic [SCAN_WIDTH:0]               misses;
   logic [MISS_WIDTH-1:0]             word_misses;
-  logic [SETTLE_BITS-1:0]            settle_count;
+  logic [MISS_WIDTH-1:0]             sampled;
+  logic [SETTLE_BITS-1:0]            settle_left;
   logic                              missed;
   logic [CODE_WIDTH-1:0]             first_miss;
-  logic                              step_end;
   logic                              step_missed;
   logic [CODE_WIDTH-1:0]             miss_code;
   logic [CODE_WIDTH-1:0]             clean;
-  logic [COUNT_WIDTH-1:0]            step_misses;
   logic [TALLY_WIDTH-1:0]            tally;
   logic [CODE_WIDTH-1:0]             past;
+  logic [SCAN_WIDTH:0]               padded_bits;
+  logic [STEP_WORDS-1:0]             start_words;
 
   // a miss is an error decision that differs from its data decision
   always_comb begin
@@ -52,17 +63,19 @@ module margin_scan #(
       word_misses = word_misses + MISS_WIDTH'(data_word[index] ^ error_word[index]);
   end
 
-  assign step_end    = settle_count == SETTLE_LAST && bit_count + COUNT_WIDTH'(WORD) >= bits_per_step;
-  assign step_misses = misses + COUNT_WIDTH'(word_misses);
-  assign step_missed = step_misses != '0;
+  // a step holds the words that carry at least its bits
+  assign padded_bits = {1'b0, bits_per_step} + (SCAN_WIDTH + 1)'(WORD - 1);
+  assign start_words = STEP_WORDS'(padded_bits >> WORD_SHIFT);
+
+  assign step_missed = misses != '0;
   assign miss_code   = missed ? first_miss : code;
   assign clean       = (missed || step_missed) ? miss_code - 1'b1 : code;
   assign past        = code - miss_code;
 
   // misses of the first missed step and the steps past it, saturating
-  assign tally = step_misses > COUNT_WIDTH'({TALLY_WIDTH{1'b1}}) ? '1 : step_misses[TALLY_WIDTH-1:0];
+  assign tally = misses > (SCAN_WIDTH + 1)'({TALLY_WIDTH{1'b1}}) ? '1 : misses[TALLY_WIDTH-1:0];
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       active       <= 1'b0;
       done         <= 1'b0;
@@ -74,67 +87,85 @@ module margin_scan #(
       stop_neg     <= '0;
       tally_pos    <= '0;
       tally_neg    <= '0;
-      bit_count    <= '0;
+      step         <= SETTLE;
+      step_words   <= '0;
+      words_left   <= '0;
       misses       <= '0;
-      settle_count <= '0;
+      sampled      <= '0;
+      settle_left  <= '0;
       missed       <= 1'b0;
       first_miss   <= '0;
-    end else if (abort) begin
-      active       <= 1'b0;
-      code         <= '0;
-      negative     <= 1'b0;
-    end else if (start) begin
-      active       <= 1'b1;
-      done         <= 1'b0;
-      code         <= CODE_WIDTH'(1);
-      negative     <= 1'b0;
-      tally_pos    <= '0;
-      tally_neg    <= '0;
-      bit_count    <= '0;
-      misses       <= '0;
-      settle_count <= '0;
-      missed       <= 1'b0;
-    end else if (active) begin
-      // skip the words still in flight after a threshold change
-      if (settle_count != SETTLE_LAST) begin
-        settle_count <= settle_count + 1'b1;
-      end else begin
-        bit_count <= bit_count + COUNT_WIDTH'(WORD);
-        misses    <= misses + COUNT_WIDTH'(word_misses);
-      end
+    end else begin
+      sampled <= word_misses;
 
-      if (step_end) begin
-        bit_count    <= '0;
-        misses       <= '0;
-        settle_count <= '0;
-        if (step_missed && !missed) begin
-          missed     <= 1'b1;
-          first_miss <= code;
-        end
-        if ((missed || step_missed) && past <= CODE_WIDTH'(PAST_MISS)) begin
-          if (negative) tally_neg[past[PAST_BITS-1:0]] <= tally;
-          else          tally_pos[past[PAST_BITS-1:0]] <= tally;
-        end
-
-        // stop two codes past the first miss, or at full scale
-        if (((missed || step_missed) && code == miss_code + CODE_WIDTH'(PAST_MISS)) || code == CODE_MAX) begin
-          missed <= 1'b0;
-          if (!negative) begin
-            clean_pos <= clean;
-            stop_pos  <= code;
-            negative  <= 1'b1;
-            code      <= CODE_WIDTH'(1);
-          end else begin
-            clean_neg <= clean;
-            stop_neg  <= code;
-            active    <= 1'b0;
-            done      <= 1'b1;
-            code      <= '0;
-            negative  <= 1'b0;
+      if (abort) begin
+        active     <= 1'b0;
+        code       <= '0;
+        negative   <= 1'b0;
+      end else if (start) begin
+        active      <= 1'b1;
+        done        <= 1'b0;
+        code        <= CODE_WIDTH'(1);
+        negative    <= 1'b0;
+        tally_pos   <= '0;
+        tally_neg   <= '0;
+        step        <= SETTLE;
+        step_words  <= start_words;
+        words_left  <= start_words;
+        misses      <= '0;
+        settle_left <= SETTLE_BITS'(SETTLE_WORDS);
+        missed      <= 1'b0;
+      end else if (active) begin
+        case (step)
+          // skip the words in flight, as the trim search does
+          SETTLE: begin
+            settle_left <= settle_left - 1'b1;
+            if (settle_left <= SETTLE_BITS'(1)) step <= COUNT;
           end
-        end else begin
-          code <= code + 1'b1;
-        end
+
+          COUNT: begin
+            misses     <= misses + (SCAN_WIDTH + 1)'(sampled);
+            words_left <= words_left - 1'b1;
+            if (words_left <= STEP_WORDS'(1)) step <= DECIDE;
+          end
+
+          DECIDE: begin
+            step        <= SETTLE;
+            settle_left <= SETTLE_BITS'(SETTLE_WORDS);
+            words_left  <= step_words;
+            misses      <= '0;
+            if (step_missed && !missed) begin
+              missed     <= 1'b1;
+              first_miss <= code;
+            end
+            if ((missed || step_missed) && past <= CODE_WIDTH'(PAST_MISS)) begin
+              if (negative) tally_neg[past[PAST_BITS-1:0]] <= tally;
+              else          tally_pos[past[PAST_BITS-1:0]] <= tally;
+            end
+
+            // stop two codes past the first miss, or at full scale
+            if (((missed || step_missed) && code == miss_code + CODE_WIDTH'(PAST_MISS)) || code == CODE_MAX) begin
+              missed <= 1'b0;
+              if (!negative) begin
+                clean_pos <= clean;
+                stop_pos  <= code;
+                negative  <= 1'b1;
+                code      <= CODE_WIDTH'(1);
+              end else begin
+                clean_neg <= clean;
+                stop_neg  <= code;
+                active    <= 1'b0;
+                done      <= 1'b1;
+                code      <= '0;
+                negative  <= 1'b0;
+              end
+            end else begin
+              code <= code + 1'b1;
+            end
+          end
+
+          default: ;
+        endcase
       end
     end
   end

@@ -1,32 +1,33 @@
-module offset_cal #(
+module offset_cal
+  import kalvex_pkg::*;
+#(
   parameter int WORD         = 16,
   parameter int TRIM_WIDTH   = 6,
-  parameter int COUNT_WIDTH  = 32,
-  parameter int SETTLE_WORDS = 4
+  parameter int SETTLE_WORDS = 6
 ) (
-  input  logic                   clk,
-  input  logic                   rst_n,
-  input  logic                   run,
-  input  logic [COUNT_WIDTH-1:0] window,
-  input  logic [WORD-1:0]        data_word,
-  input  logic [WORD-1:0]        error_word,
-  output logic [TRIM_WIDTH-1:0]  trim_de,
-  output logic [TRIM_WIDTH-1:0]  trim_ee,
-  output logic [TRIM_WIDTH-1:0]  trim_do,
-  output logic [TRIM_WIDTH-1:0]  trim_eo,
-  output logic [3:0]             flags,
-  output logic                   done
+  input  logic                    clk,
+  input  logic                    rst_n,
+  input  logic                    run,
+  input  logic [WINDOW_WIDTH-1:0] window,
+  input  logic [WORD-1:0]         data_word,
+  input  logic [WORD-1:0]         error_word,
+  output logic [TRIM_WIDTH-1:0]   trim_de,
+  output logic [TRIM_WIDTH-1:0]   trim_ee,
+  output logic [TRIM_WIDTH-1:0]   trim_do,
+  output logic [TRIM_WIDTH-1:0]   trim_eo,
+  output logic [3:0]              flags,
+  output logic                    done
 );
 
   localparam int SLICERS = 4;
   localparam int HALF = WORD / 2;
   localparam int SAMPLE_WIDTH = $clog2(HALF + 1);
+  localparam int ONES_WIDTH = WINDOW_WIDTH + $clog2(HALF);
   localparam int INDEX_WIDTH = $clog2(TRIM_WIDTH);
   localparam logic signed [TRIM_WIDTH:0] TRIM_MAX = (TRIM_WIDTH+1)'((1 << (TRIM_WIDTH - 1)) - 1);
   localparam logic signed [TRIM_WIDTH:0] TRIM_ZERO = (TRIM_WIDTH+1)'(1 << (TRIM_WIDTH - 1));
   localparam logic [TRIM_WIDTH-1:0] CODE_HIGH = '1;
   localparam int SETTLE_BITS = $clog2(SETTLE_WORDS + 1);
-  localparam logic [SETTLE_BITS-1:0] SETTLE_LAST = SETTLE_BITS'(SETTLE_WORDS);
 
   typedef enum logic [1:0] {
     IDLE,
@@ -35,20 +36,31 @@ module offset_cal #(
     ROUND_HIGH
   } phase_t;
 
+  // a trial settles, counts its window, weighs the counts, then decides
+  typedef enum logic [1:0] {
+    SETTLE,
+    COUNT,
+    WEIGH,
+    DECIDE
+  } step_t;
+
   phase_t                        phase;
+  step_t                         step;
   logic                          running;
   logic [INDEX_WIDTH-1:0]        bit_index;
-  logic [COUNT_WIDTH-1:0]        word_count;
-  logic [SETTLE_BITS-1:0]        settle_count;
+  logic [WINDOW_WIDTH-1:0]       window_words, words_left;
+  logic [ONES_WIDTH-1:0]         half_count;
+  logic [SETTLE_BITS-1:0]        settle_left;
 
   // search state, one entry a slicer in the order de, ee, do, eo
   logic [TRIM_WIDTH-1:0]         code [SLICERS];
   logic signed [TRIM_WIDTH:0]    trial [SLICERS];
-  logic [COUNT_WIDTH-1:0]        ones [SLICERS];
-  logic [COUNT_WIDTH-1:0]        ones_low [SLICERS];
   logic [SAMPLE_WIDTH-1:0]       word_ones [SLICERS];
-  logic [COUNT_WIDTH-1:0]        half_count;
-  logic                          window_end;
+  logic [SAMPLE_WIDTH-1:0]       sampled [SLICERS];
+  logic [ONES_WIDTH-1:0]         ones [SLICERS];
+  logic                          above [SLICERS];
+  logic [ONES_WIDTH-1:0]         miss [SLICERS];
+  logic [ONES_WIDTH-1:0]         miss_low [SLICERS];
 
   // ones a word, even bits from the ck0 half
   always_comb begin
@@ -61,11 +73,8 @@ module offset_cal #(
     end
   end
 
-  assign half_count = window * COUNT_WIDTH'(HALF / 2);
-  assign window_end = settle_count == SETTLE_LAST && word_count + 1'b1 >= window;
-
-  function automatic logic [COUNT_WIDTH-1:0] distance(logic [COUNT_WIDTH-1:0] count,
-                                                      logic [COUNT_WIDTH-1:0] half);
+  function automatic logic [ONES_WIDTH-1:0] distance(logic [ONES_WIDTH-1:0] count,
+                                                     logic [ONES_WIDTH-1:0] half);
     return count > half ? count - half : half - count;
   endfunction
 
@@ -86,33 +95,43 @@ module offset_cal #(
     return $signed({1'b0, value}) - TRIM_ZERO;
   endfunction
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       phase        <= IDLE;
+      step         <= SETTLE;
       running      <= 1'b0;
       bit_index    <= '0;
-      word_count   <= '0;
-      settle_count <= '0;
+      window_words <= '0;
+      words_left   <= '0;
+      half_count   <= '0;
+      settle_left  <= '0;
       flags        <= '0;
       done         <= 1'b0;
       for (int slicer = 0; slicer < SLICERS; slicer++) begin
         code[slicer]     <= '0;
         trial[slicer]    <= '0;
+        sampled[slicer]  <= '0;
         ones[slicer]     <= '0;
-        ones_low[slicer] <= '0;
+        above[slicer]    <= 1'b0;
+        miss[slicer]     <= '0;
+        miss_low[slicer] <= '0;
       end
     end else begin
       running <= run;
+      for (int slicer = 0; slicer < SLICERS; slicer++) sampled[slicer] <= word_ones[slicer];
 
       if (!run) begin
         phase <= IDLE;
         done  <= 1'b0;
       end else if (!running) begin
-        // first trial of the search at zero trim
+        // first trial of the search at zero trim, with the window latched
         phase        <= SEARCH;
+        step         <= SETTLE;
         bit_index    <= INDEX_WIDTH'(TRIM_WIDTH - 1);
-        word_count   <= '0;
-        settle_count <= '0;
+        window_words <= window;
+        words_left   <= window;
+        half_count   <= ONES_WIDTH'(window) * ONES_WIDTH'(HALF / 2);
+        settle_left  <= SETTLE_BITS'(SETTLE_WORDS);
         flags        <= '0;
         for (int slicer = 0; slicer < SLICERS; slicer++) begin
           code[slicer]  <= '0;
@@ -120,64 +139,79 @@ module offset_cal #(
           ones[slicer]  <= '0;
         end
       end else if (phase != IDLE) begin
-        // skip the words still in flight after a trim change
-        if (settle_count != SETTLE_LAST) begin
-          settle_count <= settle_count + 1'b1;
-        end else begin
-          word_count <= word_count + 1'b1;
-          for (int slicer = 0; slicer < SLICERS; slicer++)
-            ones[slicer] <= ones[slicer] + COUNT_WIDTH'(word_ones[slicer]);
-        end
+        case (step)
+          // Skip the words still in flight after a trim change: four through
+          // the output flops, deser and the count's own register, and two
+          // more for the DAC and the demux.
+          SETTLE: begin
+            settle_left <= settle_left - 1'b1;
+            if (settle_left <= SETTLE_BITS'(1)) step <= COUNT;
+          end
 
-        if (window_end) begin
-          word_count   <= '0;
-          settle_count <= '0;
-          for (int slicer = 0; slicer < SLICERS; slicer++) ones[slicer] <= '0;
+          COUNT: begin
+            for (int slicer = 0; slicer < SLICERS; slicer++)
+              ones[slicer] <= ones[slicer] + ONES_WIDTH'(sampled[slicer]);
+            words_left <= words_left - 1'b1;
+            if (words_left <= WINDOW_WIDTH'(1)) step <= WEIGH;
+          end
 
-          case (phase)
-            SEARCH: begin
-              for (int slicer = 0; slicer < SLICERS; slicer++) begin
-                logic [TRIM_WIDTH-1:0] kept;
-                kept = code[slicer];
-                // more ones than zeros: the decision point is still low, so keep the bit
-                if (ones[slicer] + COUNT_WIDTH'(word_ones[slicer]) > half_count)
-                  kept[bit_index] = 1'b1;
-                code[slicer] <= kept;
-                if (bit_index != 0)
-                  trial[slicer] <= signed_trim(kept | (TRIM_WIDTH'(1) << (bit_index - 1'b1)));
-                else
-                  trial[slicer] <= clamp(signed_trim(kept));
-              end
-              if (bit_index != 0) begin
-                bit_index <= bit_index - 1'b1;
-              end else begin
-                phase <= ROUND_LOW;
-              end
+          WEIGH: begin
+            for (int slicer = 0; slicer < SLICERS; slicer++) begin
+              above[slicer] <= ones[slicer] > half_count;
+              miss[slicer]  <= distance(ones[slicer], half_count);
             end
+            step <= DECIDE;
+          end
 
-            ROUND_LOW: begin
-              for (int slicer = 0; slicer < SLICERS; slicer++) begin
-                ones_low[slicer] <= ones[slicer] + COUNT_WIDTH'(word_ones[slicer]);
-                flags[slicer]    <= code[slicer] == '0 || code[slicer] == CODE_HIGH;
-                trial[slicer]    <= clamp(signed_trim(code[slicer]) + 1'b1);
+          DECIDE: begin
+            step         <= SETTLE;
+            settle_left  <= SETTLE_BITS'(SETTLE_WORDS);
+            words_left   <= window_words;
+            for (int slicer = 0; slicer < SLICERS; slicer++) ones[slicer] <= '0;
+
+            case (phase)
+              SEARCH: begin
+                for (int slicer = 0; slicer < SLICERS; slicer++) begin
+                  logic [TRIM_WIDTH-1:0] kept;
+                  kept = code[slicer];
+                  // more ones than zeros: the decision point is still low, so keep the bit
+                  if (above[slicer]) kept[bit_index] = 1'b1;
+                  code[slicer] <= kept;
+                  if (bit_index != 0)
+                    trial[slicer] <= signed_trim(kept | (TRIM_WIDTH'(1) << (bit_index - 1'b1)));
+                  else
+                    trial[slicer] <= clamp(signed_trim(kept));
+                end
+                if (bit_index != 0) begin
+                  bit_index <= bit_index - 1'b1;
+                end else begin
+                  phase <= ROUND_LOW;
+                end
               end
-              phase <= ROUND_HIGH;
-            end
 
-            ROUND_HIGH: begin
-              for (int slicer = 0; slicer < SLICERS; slicer++) begin
-                logic [COUNT_WIDTH-1:0] ones_high;
-                ones_high = ones[slicer] + COUNT_WIDTH'(word_ones[slicer]);
-                if (flags[slicer] || distance(ones_low[slicer], half_count) <= distance(ones_high, half_count))
-                  trial[slicer] <= clamp(signed_trim(code[slicer]));
+              ROUND_LOW: begin
+                for (int slicer = 0; slicer < SLICERS; slicer++) begin
+                  miss_low[slicer] <= miss[slicer];
+                  flags[slicer]    <= code[slicer] == '0 || code[slicer] == CODE_HIGH;
+                  trial[slicer]    <= clamp(signed_trim(code[slicer]) + 1'b1);
+                end
+                phase <= ROUND_HIGH;
               end
-              phase <= IDLE;
-              done  <= 1'b1;
-            end
 
-            default: ;
-          endcase
-        end
+              ROUND_HIGH: begin
+                for (int slicer = 0; slicer < SLICERS; slicer++)
+                  if (flags[slicer] || miss_low[slicer] <= miss[slicer])
+                    trial[slicer] <= clamp(signed_trim(code[slicer]));
+                phase <= IDLE;
+                done  <= 1'b1;
+              end
+
+              default: ;
+            endcase
+          end
+
+          default: ;
+        endcase
       end
     end
   end

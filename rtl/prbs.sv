@@ -32,7 +32,13 @@ module prbs #(
   logic                          seeded;
   logic [WORD-1:0]               expected;
   logic [ERROR_WIDTH-1:0]        word_errors;
+  logic                          any_error;
+  logic                          lost;
   logic [LOCK_BITS-1:0]          clean_words;
+  logic [ERROR_WIDTH-1:0]        counted_errors;
+  logic                          counted_word;
+  logic [COUNT_WIDTH:0]          errors_sum;
+  logic [COUNT_WIDTH:0]          bits_sum;
 
   // The history is held in time order with bit 0 the oldest. For PRBS7 the
   // later bits of a word depend on earlier bits of the same word, so the loop
@@ -53,7 +59,7 @@ module prbs #(
   // generator, with one bit flipped at the output on inject
   assign generated = next_word(generator_history, prbs31);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       generator_history <= '1;
       pattern           <= '0;
@@ -78,46 +84,56 @@ module prbs #(
     for (int index = 0; index < WORD; index++)
       word_errors = word_errors + ERROR_WIDTH'(expected[index] ^ received[index]);
   end
+  assign any_error = expected != received;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // a word with too many errors drops the lock in the next word, uncounted
+  assign lost = counted_word && 32'(counted_errors) >= LOSS_ERRORS;
+
+  // a locked word's errors and bits are added to the counts in the next word
+  assign errors_sum = {1'b0, errors} + (COUNT_WIDTH + 1)'(counted_errors);
+  assign bits_sum   = {1'b0, bits} + (COUNT_WIDTH + 1)'(counted_word ? WORD : 0);
+
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       received_history  <= '0;
       reference_history <= '0;
       locked            <= 1'b0;
       clean_words       <= '0;
+      counted_errors    <= '0;
+      counted_word      <= 1'b0;
       errors            <= '0;
       bits              <= '0;
     end else begin
       received_history <= received_next;
+      counted_errors   <= '0;
+      counted_word     <= 1'b0;
 
       if (clear) begin
         locked      <= 1'b0;
         clean_words <= '0;
         errors      <= '0;
         bits        <= '0;
-      end else if (!locked) begin
-        if (word_errors != '0 || !seeded) begin
-          clean_words <= '0;
-        end else if (clean_words == LOCK_LAST) begin
-          locked            <= 1'b1;
-          reference_history <= received_next;
-        end else begin
-          clean_words <= clean_words + 1'b1;
-        end
       end else begin
-        reference_history <= advance(reference_history, expected);
-        if (32'(word_errors) >= LOSS_ERRORS) begin
+        errors <= errors_sum[COUNT_WIDTH] ? COUNT_MAX : errors_sum[COUNT_WIDTH-1:0];
+        bits   <= bits_sum[COUNT_WIDTH] ? COUNT_MAX : bits_sum[COUNT_WIDTH-1:0];
+
+        if (!locked) begin
+          if (any_error || !seeded) begin
+            clean_words <= '0;
+          end else if (clean_words == LOCK_LAST) begin
+            locked            <= 1'b1;
+            reference_history <= received_next;
+          end else begin
+            clean_words <= clean_words + 1'b1;
+          end
+        end else if (lost) begin
           locked      <= 1'b0;
           clean_words <= '0;
+        end else begin
+          reference_history <= advance(reference_history, expected);
+          counted_errors    <= word_errors;
+          counted_word      <= 1'b1;
         end
-        if (errors <= COUNT_MAX - COUNT_WIDTH'(word_errors))
-          errors <= errors + COUNT_WIDTH'(word_errors);
-        else
-          errors <= COUNT_MAX;
-        if (bits <= COUNT_MAX - COUNT_WIDTH'(WORD))
-          bits <= bits + COUNT_WIDTH'(WORD);
-        else
-          bits <= COUNT_MAX;
       end
     end
   end

@@ -12,7 +12,10 @@ module regs
 
   // bus
   input  logic [ADDR_WIDTH-1:0] addr,
+  /* verilator lint_off UNUSEDSIGNAL */
+  // no setting is wider than 24 bits, so the top byte is never written
   input  logic [DATA_WIDTH-1:0] wdata,
+  /* verilator lint_on UNUSEDSIGNAL */
   input  logic                  we,
   output logic [DATA_WIDTH-1:0] rdata,
 
@@ -26,15 +29,15 @@ module regs
   output logic [CTLE_WIDTH-1:0] ctle,
   output logic                  prbs31,
   output logic                  loopback,
-  output logic [DATA_WIDTH-1:0] bias_wait,
-  output logic [DATA_WIDTH-1:0] cal_wait,
-  output logic [DATA_WIDTH-1:0] cal_window,
-  output logic [DATA_WIDTH-1:0] cal_timeout,
-  output logic [DATA_WIDTH-1:0] lms_step,
-  output logic [DATA_WIDTH-1:0] lms_settle,
-  output logic [DATA_WIDTH-1:0] adapt_timeout,
-  output logic [CODE_WIDTH-1:0] level_init,
-  output logic [DATA_WIDTH-1:0] scan_bits,
+  output logic [WAIT_WIDTH-1:0]   bias_wait,
+  output logic [WAIT_WIDTH-1:0]   cal_wait,
+  output logic [WINDOW_WIDTH-1:0] cal_window,
+  output logic [WAIT_WIDTH-1:0]   cal_timeout,
+  output logic [STEP_WIDTH-1:0]   lms_step,
+  output logic [WINDOW_WIDTH-1:0] lms_settle,
+  output logic [WAIT_WIDTH-1:0]   adapt_timeout,
+  output logic [CODE_WIDTH-1:0]   level_init,
+  output logic [SCAN_WIDTH-1:0]   scan_bits,
 
   // results
   input  status_t               status,
@@ -62,7 +65,7 @@ module regs
   logic [DATA_WIDTH-1:0] read_value;
 
   // writes
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk) begin
     if (!rst_n) begin
       start         <= 1'b0;
       scan_start    <= 1'b0;
@@ -71,15 +74,15 @@ module regs
       ctle          <= '0;
       prbs31        <= 1'b0;
       loopback      <= 1'b0;
-      bias_wait     <= DATA_WIDTH'(BIAS_WAIT_RESET);
-      cal_wait      <= DATA_WIDTH'(CAL_WAIT_RESET);
-      cal_window    <= DATA_WIDTH'(CAL_WINDOW_RESET);
-      cal_timeout   <= DATA_WIDTH'(CAL_TIMEOUT_RESET);
-      lms_step      <= DATA_WIDTH'(LMS_STEP_RESET);
-      lms_settle    <= DATA_WIDTH'(LMS_SETTLE_RESET);
-      adapt_timeout <= DATA_WIDTH'(ADAPT_TIMEOUT_RESET);
+      bias_wait     <= WAIT_WIDTH'(BIAS_WAIT_RESET);
+      cal_wait      <= WAIT_WIDTH'(CAL_WAIT_RESET);
+      cal_window    <= WINDOW_WIDTH'(CAL_WINDOW_RESET);
+      cal_timeout   <= WAIT_WIDTH'(CAL_TIMEOUT_RESET);
+      lms_step      <= STEP_WIDTH'(LMS_STEP_RESET);
+      lms_settle    <= WINDOW_WIDTH'(LMS_SETTLE_RESET);
+      adapt_timeout <= WAIT_WIDTH'(ADAPT_TIMEOUT_RESET);
       level_init    <= CODE_WIDTH'(LEVEL_INIT_RESET);
-      scan_bits     <= DATA_WIDTH'(SCAN_BITS_RESET);
+      scan_bits     <= SCAN_WIDTH'(SCAN_BITS_RESET);
     end else begin
       start       <= 1'b0;
       scan_start  <= 1'b0;
@@ -98,15 +101,15 @@ module regs
             prbs31   <= wdata[0];
             loopback <= wdata[1];
           end
-          REG_BIAS_WAIT:     bias_wait     <= wdata;
-          REG_CAL_WAIT:      cal_wait      <= wdata;
-          REG_CAL_WINDOW:    cal_window    <= wdata;
-          REG_CAL_TIMEOUT:   cal_timeout   <= wdata;
-          REG_LMS_STEP:      lms_step      <= wdata;
-          REG_LMS_SETTLE:    lms_settle    <= wdata;
-          REG_ADAPT_TIMEOUT: adapt_timeout <= wdata;
+          REG_BIAS_WAIT:     bias_wait     <= wdata[WAIT_WIDTH-1:0];
+          REG_CAL_WAIT:      cal_wait      <= wdata[WAIT_WIDTH-1:0];
+          REG_CAL_WINDOW:    cal_window    <= wdata[WINDOW_WIDTH-1:0];
+          REG_CAL_TIMEOUT:   cal_timeout   <= wdata[WAIT_WIDTH-1:0];
+          REG_LMS_STEP:      lms_step      <= wdata[STEP_WIDTH-1:0];
+          REG_LMS_SETTLE:    lms_settle    <= wdata[WINDOW_WIDTH-1:0];
+          REG_ADAPT_TIMEOUT: adapt_timeout <= wdata[WAIT_WIDTH-1:0];
           REG_LEVEL_INIT:    level_init    <= wdata[CODE_WIDTH-1:0];
-          REG_SCAN_BITS:     scan_bits     <= wdata;
+          REG_SCAN_BITS:     scan_bits     <= wdata[SCAN_WIDTH-1:0];
           default: ;
         endcase
       end
@@ -119,15 +122,15 @@ module regs
     case (32'(addr))
       REG_CTLE:          read_value = DATA_WIDTH'(ctle);
       REG_PRBS_CONTROL:  read_value = DATA_WIDTH'({loopback, prbs31});
-      REG_BIAS_WAIT:     read_value = bias_wait;
-      REG_CAL_WAIT:      read_value = cal_wait;
-      REG_CAL_WINDOW:    read_value = cal_window;
-      REG_CAL_TIMEOUT:   read_value = cal_timeout;
-      REG_LMS_STEP:      read_value = lms_step;
-      REG_LMS_SETTLE:    read_value = lms_settle;
-      REG_ADAPT_TIMEOUT: read_value = adapt_timeout;
+      REG_BIAS_WAIT:     read_value = DATA_WIDTH'(bias_wait);
+      REG_CAL_WAIT:      read_value = DATA_WIDTH'(cal_wait);
+      REG_CAL_WINDOW:    read_value = DATA_WIDTH'(cal_window);
+      REG_CAL_TIMEOUT:   read_value = DATA_WIDTH'(cal_timeout);
+      REG_LMS_STEP:      read_value = DATA_WIDTH'(lms_step);
+      REG_LMS_SETTLE:    read_value = DATA_WIDTH'(lms_settle);
+      REG_ADAPT_TIMEOUT: read_value = DATA_WIDTH'(adapt_timeout);
       REG_LEVEL_INIT:    read_value = DATA_WIDTH'(level_init);
-      REG_SCAN_BITS:     read_value = scan_bits;
+      REG_SCAN_BITS:     read_value = DATA_WIDTH'(scan_bits);
       REG_STATUS:        read_value = DATA_WIDTH'({&level, prbs_locked, scan_done, scan_active,
                                                    status == STATUS_READY, status});
       REG_CAL_FLAGS:     read_value = DATA_WIDTH'(cal_flags);
@@ -143,9 +146,9 @@ module regs
     endcase
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) rdata <= '0;
-    else        rdata <= read_value;
+  always_ff @(posedge clk) begin
+    if (!rst_n)  rdata <= '0;
+    else         rdata <= read_value;
   end
 
 endmodule

@@ -1,15 +1,13 @@
 module sequencer
   import kalvex_pkg::*;
-#(
-  parameter int COUNT_WIDTH = 32
-) (
+(
   input  logic                   clk,
   input  logic                   rst_n,
   input  logic                   start,
-  input  logic [COUNT_WIDTH-1:0] bias_wait,
-  input  logic [COUNT_WIDTH-1:0] cal_wait,
-  input  logic [COUNT_WIDTH-1:0] cal_timeout,
-  input  logic [COUNT_WIDTH-1:0] adapt_timeout,
+  input  logic [WAIT_WIDTH-1:0]  bias_wait,
+  input  logic [WAIT_WIDTH-1:0]  cal_wait,
+  input  logic [WAIT_WIDTH-1:0]  cal_timeout,
+  input  logic [WAIT_WIDTH-1:0]  adapt_timeout,
   input  logic                   cal_done,
   input  logic                   cal_range,
   input  logic                   adapt_settled,
@@ -33,7 +31,7 @@ module sequencer
   } state_t;
 
   state_t                 state;
-  logic [COUNT_WIDTH-1:0] timer;
+  logic [WAIT_WIDTH-1:0]  timer;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

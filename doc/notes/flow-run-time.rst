@@ -9,4 +9,4 @@ The flow's run on ``kalvex_logic`` (14,339 cells after synthesis, 16,688 after p
 Fix
 ---
 
-Each repair after placement stops after 200 iterations (``flow/repair_bound.tcl``), and the TNS phase repairs the worst 5% of endpoints. The flow does not fit the CI budget yet. Once the word logic closes, the repairs end early, and the floorplan's utilization must be chosen again for a detailed routing that converges in a few iterations.
+Each repair after placement stops after 200 iterations (``flow/repair_bound.tcl``), and the TNS phase repairs the worst 5% of endpoints. Once the word logic closed (doc/notes/flow-word-logic-timing.rst), the repairs ended early and the flow went into CI. The floorplan was widened to 30% utilization and a placement density of 0.50, and the flow runs on four threads. A hand run of the ``flow`` bench then took 2,093 s of wall time and 6,457 CPU seconds, of which detailed routing took 1,408 s for four iterations from 2,743 violations to none. The clock-tree step's hold repair added 1,463 buffers, because both corners share one session and the word clock at its port takes its latency through the divider at the slow corner at both, so the fast corner's hold checks of the outputs see a clock about 200 ps late. The bench's own timing, one corner at a time, does not see that. The flow still does not fit the 30-minute aim, and ``ci_time`` on the pending list says so.

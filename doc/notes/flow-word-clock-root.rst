@@ -10,3 +10,5 @@ Fix
 ---
 
 ``flow/post_synth.tcl`` places an AND2x2 gate with both inputs on the divider's output instead of a buffer, moves the clock loads behind it and reads the constraints again, so ckword is generated on ``ckword_root/Y``. The tree builder takes the gate's output net as the root of the word clock's own tree.
+
+The gate was removed again when the word logic moved onto ``ckdiv`` with gated copies of it (doc/notes/flow-word-logic-timing.rst). ``ckword`` now clocks no flop inside the logic, so there is no tree to build for it.

@@ -15,4 +15,8 @@ On the routed layout, each corner timed alone in OpenSTA with its own demux inpu
 Fix
 ---
 
-No constraint can remove either failure, and the floorplan does not bear on them. The RTL needs a word register stage behind ``deser``, vote and ones counts summed as balanced trees and registered, and the wide add-and-compare steps split over two word clocks. The word logic is better clocked by ckdiv with ckword as an enable, so that one tree serves both and the word paths become two-cycle paths. Either change adds latency to the calibration, adaptation, scan and PRBS loops, so it must be made together with the logic bench's cases. It is not made yet, and the flow's slack rows stand on the pending list.
+The word logic was rebuilt for one clock. Every flop runs on ``ckdiv``, and the word modules run on gated copies of it that pulse on the edges that raise ``ckword`` (doc/notes/flow-word-enable-fanout.rst). ``deser`` now loads its word on those same edges, so the constraints declare every path between word registers a two-cycle path, and ``ckword`` is a generated clock only at its port, for the register bus and the codes. No second clock tree is built, and the hold checks between the two clocks are gone.
+
+The arithmetic was split over words. ``lms`` counts its agreements and data ones into registers and forms the votes from them in the next word, and each accumulator is compared with the latched step in the word after it, so a code steps from a registered flag. ``offset_cal`` and ``margin_scan`` count ones and misses a word into a register, add them in the next word, and compare the whole count with its limit in a word of its own. ``prbs`` locks on any mismatch in the word, drops the lock on the registered error count of the word before, and adds to its counts one word late. Windows and waits count down from latched values instead of comparing a count with a setting, and settings and counts are no wider than their use. Only the synchronizers, ``deser``, the sequencer and the output codes keep an asynchronous reset. The platform's adder map was switched off (doc/notes/flow-adder-chains.rst).
+
+The added words of latency are absorbed by the settling words of the calibration and the scan, which went from four to six words, and the logic bench passes every case that it passed before.

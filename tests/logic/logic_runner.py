@@ -9,7 +9,7 @@ from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
-SOURCES = ["kalvex_pkg.sv", "deser.sv", "regs.sv", "sequencer.sv", "offset_cal.sv", "lms.sv",
+SOURCES = ["kalvex_pkg.sv", "clock_gate.sv", "deser.sv", "regs.sv", "sequencer.sv", "offset_cal.sv", "lms.sv",
            "margin_scan.sv", "prbs.sv", "kalvex_logic.sv"]
 HARNESS = HERE / "logic_harness.sv"
 SEED = 20261219

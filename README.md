@@ -172,7 +172,7 @@ The logic is described in doc/logic.rst: its modules, the reset order, the bring
 
 ### Registers
 
-Addresses are word addresses on the 32-bit bus. A write takes effect on the rising edge of `ckword` with `bus_we` high. Writing a register that is not listed has no effect, and reading one returns zero. Waits and time-outs count `ckword` cycles (1.28 ns).
+Addresses are word addresses on the 32-bit bus. A write takes effect on the rising edge of `ckword` with `bus_we` high. Writing a register that is not listed has no effect, and reading one returns zero. Waits and time-outs count `ckword` cycles (1.28 ns). The waits, time-outs and `SCAN_BITS` hold 24 bits, `LMS_STEP` 20 bits, and `CAL_WINDOW` and `LMS_SETTLE` 16 bits. Higher bits of a write are dropped and read back as zero.
 
 | Address | Name | Access | Reset | Contents |
 |---|---|---|---|---|
