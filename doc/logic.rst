@@ -18,6 +18,8 @@ Modules
      - Function
    * - ``deser``
      - 8:16 step on ``ckdiv``, the divide-by-2 that makes ``ckword``, and the word enable
+   * - ``clock_gate``
+     - the kit's integrated clock gate in synthesis, a latch and an AND gate in simulation
    * - ``regs``
      - register block on a synchronous bus, sampled on the rising edge of ``ckword``
    * - ``sequencer``
@@ -41,11 +43,11 @@ The ports of ``kalvex_logic`` and its registers are listed in the README, under 
 Clocks and reset
 ----------------
 
-The logic has one clock, ``ckdiv``. ``deser`` toggles ``ckword`` and its complement ``word_en`` on every ``ckdiv`` edge. The word registers load only when the enable is high, on the edges that raise ``ckword``, and ``deser`` loads its word registers on those same edges, so every path between word registers has two ``ckdiv`` periods (1.28 ns). The timing constraints declare these paths as two-cycle paths, and ``ckword`` is a generated clock only at its port, where it times the register bus and the codes. Each module takes its own copy of the enable from a flop that toggles in step with ``word_en``, because one enable net into every word register would have to reach about 1,300 flops within a single ``ckdiv`` period.
+The logic has one clock, ``ckdiv``. ``deser`` toggles ``ckword`` and its complement ``word_en`` on every ``ckdiv`` edge. Each word module runs on its own gated copy of ``ckdiv`` from the kit's integrated clock gate (``clock_gate``), enabled by ``word_en``, so its registers load only on the edges that raise ``ckword``. ``deser`` loads its word registers on those same edges through ``word_en``, so every path between word registers has two ``ckdiv`` periods (1.28 ns). The timing constraints declare these paths as two-cycle paths, and ``ckword`` is a generated clock only at its port, where it times the register bus and the codes. The gates keep the enable out of the data paths, where synthesis would fold it into adder and compare chains that must then settle within one ``ckdiv`` period. In simulation, ``clock_gate`` is a latch and an AND gate.
 
 ``deser`` joins the byte captured on the edge that raises ``ckword`` with the one captured on the next edge, and passes the word on at the following enabled edge. A word therefore reaches the word logic two word periods after its first byte left the demux.
 
-``rstb`` clears every flop that has an asynchronous reset at once. Its release reaches the logic in two steps. A two-flop synchronizer on ``ckdiv`` releases ``deser``, the divider and the enable copies, and ``ckword`` starts on the next ``ckdiv`` edge. A second two-flop synchronizer, loaded on the enabled edges, then releases the word logic. The sequencer and the output codes take that release as an asynchronous reset. The other word registers take a registered copy of it as a synchronous reset, which is applied on every ``ckdiv`` edge and is held while ``ckword`` stands still in reset, so it needs no running word clock. The reset order of the lane is:
+``rstb`` clears every flop that has an asynchronous reset at once. Its release reaches the logic in two steps. A two-flop synchronizer on ``ckdiv`` releases ``deser`` and the divider, and ``ckword`` starts on the next ``ckdiv`` edge. A second two-flop synchronizer, loaded on the enabled edges, then releases the word logic. The sequencer and the output codes take that release as an asynchronous reset. The other word registers take a registered copy of it as a synchronous reset. While the divider is held in reset, ``word_en`` stays high and the gates pass every ``ckdiv`` edge, so the synchronous reset is applied without a running ``ckword``. The reset order of the lane is:
 
 #. ``rstb`` is held low at power-up, and every output of the logic is at its reset value.
 #. ``rstb`` is released with the bench clock running. ``clk_div`` starts ``ckdiv`` on the third ck0 edge.

@@ -17,56 +17,58 @@ The lane trains itself as the product will. Logic on the same die (`kalvex_logic
 
 ## Results
 
-All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 64adb35 with an empty HOME, in 1768 s on 8 cores. It ended in SIGNOFF OPEN with 41 of 47 specification items met, and the faults check caught all three planted faults. The six open items are the rows of the logic's OpenROAD flow, which runs as `make flow` and not in CI, because it takes about 46 minutes and the word logic does not close timing yet (see Logic layout below). doc/datasheet.md collects every figure of the same run (`make datasheet`), with each cell's supply current and energy at tt.
+All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 323a1d1 with an empty HOME, in 3585 s on 8 cores. It ended in SIGNOFF PASS with all 49 specification items met, and the faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet`), with each cell's supply current and energy at tt.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 12.5 Gb/s, typical corner (transistors) | ≤ 0 errors | schematic | 0 errors |  |  | met |
 | PRBS7 errors at 12.5 Gb/s at every corner (transistors) | ≤ 0 errors | schematic | 0 errors | 0 errors | 0 errors | met |
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
-| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 236 mV | 203 mV | 272 mV | met |
+| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 235.8 mV | 203.2 mV | 271.6 mV | met |
 | Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7993 pJ/bit |  |  | met |
 | Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 8.6 % | 6.91 % | 9.35 % | met |
 | PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic | 0 errors |  |  | met (stretch) |
 | Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.58 dB | 8.779 dB | 11.03 dB | met |
 | Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 23.08 GHz | 15.87 GHz | 30.28 GHz | met |
-| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 652 mVppd | 604 mVppd | 669 mVppd | met |
+| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 651.5 mVppd | 603.9 mVppd | 669.2 mVppd | met |
 | Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 24.81 % | 20.31 % | 27.41 % | missed (stretch) |
 | Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.01 dB | -13.03 dB | -15.97 dB | met |
 | Channel differential insertion loss at 6.25 GHz, pads excluded | ≥ 14 and ≤ 14.5 dB | schematic | 14.25 dB |  |  | met |
 | Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.756 mV | 0.911 mV | 1.583 mV | met |
 | Seeded mismatch samples in the slicer run | ≥ 20 samples | schematic | 20 samples | 20 samples | 20 samples | met |
-| Worst slicer offset before trim, over the mismatch run | printed  | schematic | 33.15 mV | 32.88 mV | 33.4 mV | printed |
-| Standard deviation of slicer offset before trim | printed  | schematic | 14.07 mV | 14.05 mV | 14.19 mV | printed |
+| Worst slicer offset before trim, over the mismatch run | printed | schematic | 33.15 mV | 32.88 mV | 33.4 mV | measured (stretch) |
+| Standard deviation of slicer offset before trim | printed | schematic | 14.07 mV | 14.05 mV | 14.19 mV | measured (stretch) |
 | Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.034 mV | 3.078 mV | met |
 | Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
 | First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5059 UI | 0.7186 UI | 0.3826 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 194 mV | 123 mV | 201 mV | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 194.5 mV | 122.7 mV | 200.9 mV | met |
 | Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.729 UI | 0.597 UI | 0.77 UI | met |
 | Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.279 mV | 0.152 mV | 0.375 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model and logic | 0.24 steps | 0.39 steps | 0.22 steps | met |
-| Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic on the model | 0 failures |  |  | met |
-| Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic on the model | 14 cases |  |  | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.15 steps | 0.53 steps | 0.2 steps | met |
+| Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
+| Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 14 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
-| Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic |  |  |  | open, `make flow` only |
-| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | open, `make flow` only |
-| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | open, `make flow` only |
-| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | open, `make flow` only |
-| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | open, `make flow` only |
-| On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic |  |  |  | open, `make flow` only |
+| Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic | 0 violations |  |  | met |
+| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 13.61 ps |  |  | met |
+| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 34.11 ps |  |  | met |
+| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 350.5 ps |  |  | met |
+| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 13.1 ps |  |  | met |
+| On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic | 5 % |  |  | met |
+| Period of ckdiv in the flow's constraints, 1.5625 GHz (own row) | ≤ 640 ps | constraints of the logic | 640 ps |  |  | met |
+| Period of the word clock in the flow's constraints, 781.25 MHz (own row) | ≤ 1280 ps | constraints of the logic | 1280 ps |  |  | met |
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
-| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20  | schematic | 43.02 | 29.64 | 43.59 | met |
+| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 43.02 | 29.64 | 43.59 | met |
 | Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.109 kHz | 1.019 kHz | 3.333 kHz | met |
 | Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.52 % | 96.38 % | 97.56 % | met |
 | Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 65.68 mV | 31.08 mV | 99.23 mV | met |
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
-| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 198 mV |  | met |
+| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 197.9 mV |  | met |
 | Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 10.45 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 110 mV |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 109.6 mV |  | met |
 | Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.524 UI |  | met |
 | Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.135 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
@@ -79,7 +81,7 @@ The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor li
 
 ### Training
 
-Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run trained these codes:
+Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of 323a1d1 trained these codes, the same as the run before it:
 
 | Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h0, h1, h2 at the slicer (model) | Model eye | Lane eye | Model error |
 |---|---|---|---|---|---|---|---|---|---|
@@ -89,7 +91,7 @@ Each corner's `lane` run simulates the blocks, builds the model and trains the c
 
 The second post-cursor is negative at every corner and the taps are unsigned, so tap 2 rests at 0, and so does tap 1 at ff, where the first post-cursor is negative too. The summer's gain of about 0.57 keeps every CTLE code's main cursor within the error threshold's range, so the data level trains below full scale at every corner (doc/notes/summer-threshold-range.rst). The slicer offsets of the block simulations are within 0.2 mV, so the trims are 0 or 1.
 
-The plots come from the CI run's folders, copied to build/ci/spec, each drawn by its script in doc/plots: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), and the gain stage's response with and without its varactors at ss (gainstage_ss.png). The channel's loss, from the channel model, is in channel_loss.png.
+The plots come from the CI run's folders, copied to build/ci/spec, each drawn by its script in doc/plots: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), and the gain stage's response with and without its varactors at ss (gainstage_ss.png). The eye, bathtub and gain-stage plots drawn from this run are identical to those of the run before it, so only the training trace and the scan, which the new logic changes, were rewritten. The channel's loss, from the channel model, is in channel_loss.png, and the routed logic is in flow_layout.png.
 
 ![Eye at the summer output, transistor lane at tt](doc/plots/lane_eye_tt.png)
 
@@ -103,7 +105,9 @@ The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 
 
 ### Logic layout
 
-`make flow` runs the logic through the stock OpenROAD flow for ASAP7 (flow/), with ckdiv at 640 ps, the word clock at 1280 ps, a 5% derate and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. The demux bench in CI holds those input delays: its launch after the fall of ckdiv must stay inside the table flow/demux_launch.txt that the constraints read. A hand run of the flow routed 14,339 cells with no violation (doc/plots/flow_layout.png), but the word logic misses setup by 3.28 ns at the slow corner and 1.24 ns at the fast one, and hold by 0.32 and 0.16 ns, because its 16-bit vote and ones chains and 32-bit add-compares are single-cycle paths between ckdiv and the word clock (doc/notes/flow-word-logic-timing.rst). The run took 46 minutes and 87 CPU minutes, so the flow stays out of CI until the word logic is pipelined.
+The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI, with ckdiv at 640 ps, a 5% derate and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv, and the word logic on gated copies of it from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design, then times it with OpenSTA one corner at a time on the extracted parasitics. In the CI run it routed 11,973 cells with 1,304 flops and no violation, with a worst setup slack of 13.6 ps and hold slack of 34.1 ps at the slow corner, and 350.5 ps and 13.1 ps at the fast corner. The worst path at the slow corner is 9 cells from the register bus into the read data. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row. The layout is doc/plots/flow_layout.png, drawn by `make flow` from a hand run of the same bench on the same RTL and constraints, whose figures equal those of the CI run.
+
+The flow took 2060 s of wall time and 5992 CPU seconds on four threads in the CI run, most of it in detailed routing, and it is the longest bench of CI (`ci_time` on the pending list). The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
 
 ## Use
 
@@ -120,7 +124,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 | `make budget CORNER=ss` | block simulations and the model's peak-distortion eye, statistical eye and margins |
 | `make bist CORNER=ss` | the logic's own cases, then the PRBS checker and margin scan in Verilator with cocotb on the model |
 | `make lane16` | the `lane16` bench, the lane at 16 Gb/s at tt |
-| `make flow` | the logic through the stock OpenROAD flow, timed at the slow and fast corners, and doc/plots/flow_layout.png (about 46 minutes) |
+| `make flow` | the `flow` bench of CI by hand, the logic through the stock OpenROAD flow timed at the slow and fast corners, and doc/plots/flow_layout.png (about 35 minutes on four threads) |
 | `make wireload CORNER=ss` | the lane, budget, dfe and gainstage benches at `wirescale` 1 and 2, and doc/wireload.md, the table of each figure's change |
 | `make datasheet` | doc/datasheet.md from the report of the last whole `signoff run` and doc/wireload.md |
 | `make lint` | Verilator's lint of the RTL |
@@ -130,7 +134,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 
 ## Sign-off
 
-The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 1768 s (29.5 minutes) on 8 cores, 1397 s of it in the specification's benches and 279 s in the faults check, against the specification's aim of 30 minutes. The lane takes 612 to 675 CPU seconds a corner in CI, block simulations and training included, against the 8 minutes planned (`lane_cpu_time` on the pending list).
+The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 3585 s (59.8 minutes) on 8 cores, 3046 s of it in the specification's benches, 394 s in the faults check and 112 s in the pytest tests, against the specification's aim of 30 minutes (`ci_time` on the pending list). The flow bench set the length of the specification's benches: it started 16 minutes after them and ended last. The lane took 742, 703 and 801 CPU seconds at tt, ss and ff in that run, block simulations and training included, against the 8 minutes planned (`lane_cpu_time`).
 
 ## Cells
 

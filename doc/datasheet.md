@@ -10,12 +10,14 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 |---|---|
 | Command | `signoff run signoff/kalvex.toml` |
 | signoff | 1.6c |
-| Commit | 64adb35eadeae66603b1a615d5b8522a5ca2fa7c |
-| Verdict | SIGNOFF OPEN |
-| Rows met | 41 of 47, and 6 stretch rows |
+| Commit | 323a1d17abff6ae340f7a6508ba6262b73266f8d, with uncommitted changes |
+| Verdict | SIGNOFF PASS |
+| Rows met | 49 of 49, and 6 stretch rows |
 
 | Bench | Corners | Command |
 |---|---|---|
+| `flow` | tt | `.venv/bin/python benches/flow.py` |
+| `constraints` | tt | `.venv/bin/python benches/flow.py --synthesis` |
 | `lane` | ff, ss, tt | `.venv/bin/python benches/lane.py` |
 | `channel` | tt | `.venv/bin/python benches/channel.py` |
 | `termination` | ff, ss, tt | `ngspice -b benches/termination.sp` |
@@ -58,16 +60,18 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 194.5 mV | 122.7 mV | 200.9 mV | met |
 | Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.729 UI | 0.597 UI | 0.77 UI | met |
 | Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.279 mV | 0.152 mV | 0.375 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.24 steps | 0.39 steps | 0.22 steps | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.15 steps | 0.53 steps | 0.2 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 14 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
-| Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic |  |  |  | not measured, pending |
-| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not measured, pending |
-| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not measured, pending |
-| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not measured, pending |
-| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic |  |  |  | not measured, pending |
-| On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic |  |  |  | not measured, pending |
+| Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic | 0 violations |  |  | met |
+| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 13.61 ps |  |  | met |
+| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 34.11 ps |  |  | met |
+| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 350.5 ps |  |  | met |
+| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 13.1 ps |  |  | met |
+| On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic | 5 % |  |  | met |
+| Period of ckdiv in the flow's constraints, 1.5625 GHz (own row) | ≤ 640 ps | constraints of the logic | 640 ps |  |  | met |
+| Period of the word clock in the flow's constraints, 781.25 MHz (own row) | ≤ 1280 ps | constraints of the logic | 1280 ps |  |  | met |
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
@@ -190,13 +194,6 @@ Every item that is not met or not built stands on the pending list with its reas
 
 | Item | Reason |
 |---|---|
-| `kalvex:spec:route_violations` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run routed with 0 violations |
-| `kalvex:spec:setup_slack_slow` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run gave -3279.4 ps, because the word logic has single-cycle 16-bit vote and ones chains and 32-bit add-compares fed across the 640 ps window from ckdiv to the word clock, and the RTL needs pipelining (doc/notes/flow-word-logic-timing.rst) |
-| `kalvex:spec:hold_slack_slow` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run gave -320.1 ps, because the word clock reaches its registers about 600 ps after ckdiv, so the RTL needs one clock with an enable or a retimed word stage |
-| `kalvex:spec:setup_slack_fast` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run gave -1235.9 ps, for the cause of setup_slack_slow |
-| `kalvex:spec:hold_slack_fast` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run gave -161.1 ps, for the cause of hold_slack_slow |
-| `kalvex:spec:flow_derate` | the flow bench (benches/flow.py, make flow) is not in CI: it took 46 min wall and 87 CPU min against the 30-minute aim for the whole CI run (doc/notes/flow-run-time.rst); its hand run applied and read back a 5% derate |
-| `fault_flow` | planted fault in the flow's constraints (ckdiv period loosened to 700 ps, failing the ckdiv period row) is written but waits for the flow bench to run in CI; OpenSTA read the loosened period back from a patched copy's constraints |
 | `los_detector` | later work: loss-of-signal detector from full-wave rectifiers on the gain cells |
 | `cdr` | later work: CDR with a phase interpolator and timing scan |
 | `crossed_corners` | run by hand at slow and cold, fast and hot at 0.665 V, and passives at 1.2 and 0.8 for every cell's design deck or shortest bench; the dfe, slicer and lane benches were not run at the crossings, and ctle fails one case listed in its own row |
@@ -204,10 +201,22 @@ Every item that is not met or not built stands on the pending list with its reas
 | `strongarm_speed_ss` | clock to both outputs at 15 mV was 49.9 ps at ss before the output drivers were doubled (strongarm deck not rerun since) (50.9 ps at a 0.45 V common mode) with the lane's own 32 fF load, against the 35 ps of the timing plan; the tap-1 loop still closes in 62.1 ps (dfe bench, hand run at ss) |
 | `ctle_peak_corners` | CTLE code 7 peaks at 4.2 GHz at ss and 9.7 GHz at ff, and at 4.5, 9.1, 4.7 and 9.0 GHz at the four crossings, outside 6 to 8 GHz, because the zero follows rscale times cscale |
 | `gain_cell_common_mode` | gain-cell output common mode is 0.534 V at tt, not 0.45 to 0.50 V, because vdd less half of an I.R of 330 mV cannot go lower with resistor loads |
-| `lane_cpu_time` | the lane bench took 590 to 657 CPU s a corner in hand runs with three lanes side by side, against 480 s (1063, 983 and 1106 s in the last CI run before the bench clock became a sine); the transient alone takes 390 to 440 s at the 4 ps cap, which binds almost everywhere, and a 6 or 8 ps cap moved the samples by 1.2 or 2.3 mV and 8 ps failed at ff |
-| `ci_time` | the whole CI run took about 35 minutes on 8 cores with the wireload bench (30 minutes in the specification's benches), against the aim of 30 minutes; the lane's cost is to be cut (lane_cpu_time) |
+| `lane_cpu_time` | the lane bench took 654, 612 and 675 CPU s at tt, ss and ff in the CI run of 64adb35 (1063, 983 and 1106 s before the bench clock became a sine), and 742, 703 and 801 CPU s in the CI run of 323a1d1, where the flow ran beside it, against 480 s; the transient alone takes 397 to 445 s at the 4 ps cap, which binds almost everywhere, and a 6 or 8 ps cap moved the samples by 1.2 or 2.3 mV and 8 ps failed at ff |
 | `strongarm_small_input_ss` | at ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck) |
 | `summer_main_pair_taps` | with both taps at full scale adding to the input and 450 mVppd out, which needs about 800 mVppd in at the summer's gain of 0.57, the summer's main pair is 35 mV (ss) and 54 mV (ff models, 0.665 V, 95 degC) below its saturation voltage (summer design deck) |
 | `negative_post_cursors` | h2 is negative at every corner (-11 to -14 mV at the trained CTLE codes) and h1 at ff, while the taps are unsigned, so tap 2 rests at 0 everywhere and those cursors stay uncancelled; the CTLE code is chosen on the model's eye with that tap range |
-| `model_phase_offset` | the lane's eye peaks about 10 ps after the model's best phase at tt; with PRBS data the lane's cursors match the model's pulse 8 to 9 ps early at 12.5 and 16 Gb/s, while one bit through the whole lane matches the block pulse responses within 1 mV; at 16 Gb/s the model's eye is 40.36% above the lane's (200.42 against 142.79 mV at tt, hand run), and no row holds the model at that rate |
-| `varactor_widening_stretch` | the varactors widen the gain stage by 24.8%, 20.3% and 27.4% at tt, ss and ff against cells with no varactors (gainstage bench, hand runs), against the stretch goal of 25%; 104-fin varactors peaked the response by 1.2 to 1.5 dB, so 80 fins stay |
+| `model_phase_offset` | the lane's eye peaks about 10 ps after the model's best phase at tt; with PRBS data the lane's cursors match the model's pulse 8 to 9 ps early at 12.5 and 16 Gb/s, while one bit through the whole lane matches the block pulse responses within 1 mV; at 16 Gb/s the model's eye is 16.78% above the lane's (191.56 against 164.03 mV at tt in the CI run of 64adb35), and no row holds the model at that rate |
+| `varactor_widening_stretch` | the varactors widen the gain stage by 24.8%, 20.3% and 27.4% at tt, ss and ff against cells with no varactors (gainstage bench, hand runs), the best of three recorded attempts against the stretch goal of 25%: 8-fin varactors on the first cell sizing gave 1.4%, 1.3% and 1.1%, the resized cell with 80-fin varactors gives the figures above, and 104-fin varactors peaked the response by 1.2 to 1.5 dB, so 80 fins stay (doc/notes/gain_cell-varactor-widening.rst) |
+| `review_d2` | prbs keeps one history for both orders and never reseeds it, so a switch from PRBS31 to PRBS7 can leave the generator at zero, and the reseed on every write of the PRBS control and on clear is not built yet (review finding D2) |
+| `review_d3` | the bit count saturates after 0.34 s while the error count runs on and words seen while unlocked leave no trace, and the 48-bit bit count, the counts latched on read and the sticky lock-lost bit are not built yet (review finding D3) |
+| `review_d4` | loop settings are used live and never range-checked, so LMS_SETTLE or LMS_STEP at 0 or a CAL_WINDOW written during a trial misleads the loops, and the settings latched at start with the step and windows clamped are not built yet (review finding D4) |
+| `review_d5` | no code moves without data ones, so ADAPT reports READY on a dead input and a line stuck high drives every code to 63, and the check of each window's data ones and error-slicer rate is not built yet (review finding D5) |
+| `review_d6` | the gain stage runs at its 1 dB compression point on data and the model takes its cursors from a pulse on an idle line, so the model's h1 is 1.5 mV where a PRBS7 fit gives 18.5 mV at tt, and the linear chain with cursors from PRBS runs of the block deck is not built yet (review finding D6) |
+| `review_d7` | the CTLE's tails leave saturation at ss and their output resistance swamps the degeneration, so code 7 peaks 9.0 to 14.2 dB against about 21 dB with ideal tails, and the repair that gives the tails headroom and places the zero again is not built yet (review finding D7) |
+| `review_d8` | the offset loop's 56 Mohm and 60 pF per side cannot be built and the loop and wander rows rest on those ideal values, and a loop with no resistor above 2 Mohm and no capacitor above 10 pF per side is not built yet (review finding D8) |
+| `review_d9` | each summer sends its cleared tap current to the supply (1.76 mA in the two, 12% of the lane at tt) and the data slicers' threshold DACs are biased while tied off, and the repair that switches unused unit sources off and removes those DACs is not built yet (review finding D9) |
+| `review_d10` | clk_buf makes ck0 and ck180 in separate single-ended chains, so skew and unequal amplitude on ckinn move ck180 to 85.0 ps after ck0 at ss while the tap-1 loop at doubled loads has 8.8 ps to spare, and the differential receiver or skew trim on ck180 is not built yet (review finding D10) |
+| `review_d11` | the model's noise and jitter are literals (1.5 mV and 1 ps) at every corner while a noise analysis at ss gives 1.71 mV rms, and noise and jitter from each corner's own analyses, with an error when no test level is unresolved, are not built yet (review finding D11) |
+| `review_d12` | the datasheet and README label the wire-load model figures as schematic and the pulse window stops at 28 post-cursors, about 3 mV of eye at 1e-12, and the row sources from the configuration and a window that runs until the cursors fall below 0.05 mV are not built yet (review finding D12) |
+| `review_d13` | the reset test checks only for unknown outputs at four instants and the logic bench passes with 8 of its 14 cases, and the checks of reset values and release order with every case required are not built yet (review finding D13) |
+| `ci_time` | the whole CI run took 3585 s (59.8 minutes) on 8 cores on a clean clone of 323a1d1, 3046 s of it in the specification's benches and 394 s in the faults check, against the aim of 30 minutes; the flow bench took 2060 s of wall time and 5992 CPU s on four threads in that run, and it started 16 minutes after the specification's benches began and ended last, 51 minutes after they began, and its detailed routing alone took 1408 s in a hand run (four iterations from 2,743 violations to none); the clock-tree step's hold repair adds 1,463 buffers, mostly on the outputs, because both corners share one session and the word clock at its port takes its latency through the divider at the slow corner at both, so fewer cells and a hold repair with one corner loaded would make the flow cheaper, and the lane's own CPU time is the next cost (lane_cpu_time) |
