@@ -266,8 +266,8 @@ The lane that trains itself and meets every locked row but the flow's was read a
    * - D4
      - Loop settings are used live and never range-checked. ``LMS_SETTLE`` at 0 reports settled within three words with the taps at 0, ``LMS_STEP`` at 0 runs tap 1, tap 2 and the level to 27, 48 and 42 in 200 words of random data, and a lower ``CAL_WINDOW`` written during a trial compares a long count with the new half.
      - medium
-     - Settings will be latched at start, with the step clamped to at least 1 and the windows to at least 16.
-     - not built yet; pending as ``review_d4``
+     - Settings will be latched at start, with the step clamped to at least 1 and the windows to at least 16. The latches are built: ``lms`` takes its step and settling window, ``offset_cal`` its window and ``margin_scan`` its bits a step when they start, so a window written during a search no longer reaches it. The clamps are not built.
+     - no case exercises the latches yet, and the clamps and a case for each are not built, pending as ``review_d4``
    * - D5
      - With no data ones no code moves, so ADAPT reports READY on a dead input (all-zero words settle by 8,300 words with the taps at 0 and the level at 16), and a line stuck high drives every code to 63 and settles.
      - medium

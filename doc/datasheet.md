@@ -209,7 +209,7 @@ Every item that is not met or not built stands on the pending list with its reas
 | `varactor_widening_stretch` | the varactors widen the gain stage by 24.8%, 20.3% and 27.4% at tt, ss and ff against cells with no varactors (gainstage bench, hand runs), the best of three recorded attempts against the stretch goal of 25%: 8-fin varactors on the first cell sizing gave 1.4%, 1.3% and 1.1%, the resized cell with 80-fin varactors gives the figures above, and 104-fin varactors peaked the response by 1.2 to 1.5 dB, so 80 fins stay (doc/notes/gain_cell-varactor-widening.rst) |
 | `review_d2` | prbs keeps one history for both orders and never reseeds it, so a switch from PRBS31 to PRBS7 can leave the generator at zero, and the reseed on every write of the PRBS control and on clear is not built yet (review finding D2) |
 | `review_d3` | the bit count saturates after 0.34 s while the error count runs on and words seen while unlocked leave no trace, and the 48-bit bit count, the counts latched on read and the sticky lock-lost bit are not built yet (review finding D3) |
-| `review_d4` | loop settings are used live and never range-checked, so LMS_SETTLE or LMS_STEP at 0 or a CAL_WINDOW written during a trial misleads the loops, and the settings latched at start with the step and windows clamped are not built yet (review finding D4) |
+| `review_d4` | loop settings are never range-checked, so LMS_SETTLE or LMS_STEP at 0 misleads the adaptation; the loops now latch their settings when they start, but the clamps of the step to at least 1 and of the windows to at least 16, and the logic cases for each, are not built yet (review finding D4) |
 | `review_d5` | no code moves without data ones, so ADAPT reports READY on a dead input and a line stuck high drives every code to 63, and the check of each window's data ones and error-slicer rate is not built yet (review finding D5) |
 | `review_d6` | the gain stage runs at its 1 dB compression point on data and the model takes its cursors from a pulse on an idle line, so the model's h1 is 1.5 mV where a PRBS7 fit gives 18.5 mV at tt, and the linear chain with cursors from PRBS runs of the block deck is not built yet (review finding D6) |
 | `review_d7` | the CTLE's tails leave saturation at ss and their output resistance swamps the degeneration, so code 7 peaks 9.0 to 14.2 dB against about 21 dB with ideal tails, and the repair that gives the tails headroom and places the zero again is not built yet (review finding D7) |
