@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 sys.path.insert(0, str(FLOW))
 
-from launch_check import table_rows  # noqa: E402
+from launch_check import figure, table_rows  # noqa: E402
 
 SCRIPT = FLOW / "run.sh"
 CONFIG = FLOW / "config.mk"
@@ -187,10 +187,10 @@ def library_files(variable, work):
 
 def count(log, name):
     """The one 'name = integer' line of the timing log."""
-    found = re.findall(rf"^{name} = (\d+)\s*$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} lines of {name}, expected 1")
-    return int(found[0])
+    value = figure(log, name)
+    if value != int(value) or value < 0:
+        raise ValueError(f"{name} = {value:g} is not a count")
+    return int(value)
 
 
 def path_depth(log):

@@ -288,3 +288,5 @@ def test_counts_are_read_once():
         flow_bench.count("cells = 8123\ncells = 8124\n", "cells")
     with pytest.raises(ValueError):
         flow_bench.count("cells = many\n", "cells")
+    with pytest.raises(ValueError):
+        flow_bench.count("cells = 12.5\n", "cells")
