@@ -44,7 +44,7 @@ module kalvex_logic
   logic [WORD-1:0]       data_word;
   logic [WORD-1:0]       error_word;
 
-  logic                  start, scan_start, prbs_clear, prbs_inject;
+  logic                  start, scan_start, prbs_clear, prbs_inject, prbs_reseed;
   logic [CTLE_WIDTH-1:0] ctle_code;
   logic                  prbs31, loopback;
   logic [WAIT_WIDTH-1:0]   bias_wait, cal_wait, cal_timeout, adapt_timeout;
@@ -58,14 +58,15 @@ module kalvex_logic
   logic [3:0]            cal_flags;
   logic [CODE_WIDTH-1:0] trim [4];
   logic [CODE_WIDTH-1:0] tap1_code, tap2_code, level;
-  logic                  adapt_settled;
+  logic                  adapt_settled, input_dead;
 
   logic                  scan_active, scan_done, scan_negative;
   logic [CODE_WIDTH-1:0] scan_code, clean_pos, clean_neg, stop_pos, stop_neg;
   logic [2:0][15:0]      tally_pos, tally_neg;
 
-  logic                  prbs_locked;
-  logic [DATA_WIDTH-1:0] prbs_errors, prbs_bits;
+  logic                  prbs_locked, prbs_lock_lost;
+  logic [DATA_WIDTH-1:0] prbs_errors;
+  logic [PRBS_BITS_WIDTH-1:0] prbs_bits;
 
   // Every flop runs on ckdiv or a gated copy of it. The word logic loads only
   // on the edges that raise ckword, so its paths have two ckdiv periods.
@@ -103,15 +104,17 @@ module kalvex_logic
   );
 
   regs #(
-    .ADDR_WIDTH(ADDR_WIDTH), .DATA_WIDTH(DATA_WIDTH), .CTLE_WIDTH(CTLE_WIDTH), .CODE_WIDTH(CODE_WIDTH)
+    .ADDR_WIDTH(ADDR_WIDTH), .DATA_WIDTH(DATA_WIDTH), .CTLE_WIDTH(CTLE_WIDTH), .CODE_WIDTH(CODE_WIDTH),
+    .BITS_WIDTH(PRBS_BITS_WIDTH)
   ) regs (
     .clk(word_clock[0]), .rst_n(word_clear_n),
     .addr(bus_addr), .wdata(bus_wdata), .we(bus_we), .rdata(bus_rdata),
-    .start, .scan_start, .prbs_clear, .prbs_inject,
+    .start, .scan_start, .prbs_clear, .prbs_inject, .prbs_reseed,
     .ctle(ctle_code), .prbs31, .loopback,
     .bias_wait, .cal_wait, .cal_window, .cal_timeout,
     .lms_step, .lms_settle, .adapt_timeout, .level_init, .scan_bits,
-    .status(sequence_status), .scan_active, .scan_done, .prbs_locked, .cal_flags,
+    .status(sequence_status), .scan_active, .scan_done, .prbs_locked, .prbs_lock_lost, .input_dead,
+    .cal_flags,
     .trim_de(trim[0]), .trim_ee(trim[1]), .trim_do(trim[2]), .trim_eo(trim[3]),
     .tap1(tap1_code), .tap2(tap2_code), .level,
     .clean_pos, .clean_neg, .stop_pos, .stop_neg, .tally_pos, .tally_neg,
@@ -137,7 +140,7 @@ module kalvex_logic
     .clk(word_clock[3]), .rst_n(word_clear_n), .init(adapt_init), .run(adapt_run),
     .step(lms_step), .settle_window(lms_settle), .level_init,
     .data_word, .error_word,
-    .tap1(tap1_code), .tap2(tap2_code), .level, .settled(adapt_settled)
+    .tap1(tap1_code), .tap2(tap2_code), .level, .settled(adapt_settled), .dead(input_dead)
   );
 
   margin_scan #(.WORD(WORD), .CODE_WIDTH(CODE_WIDTH)) margin_scan (
@@ -147,10 +150,10 @@ module kalvex_logic
     .clean_pos, .clean_neg, .stop_pos, .stop_neg, .tally_pos, .tally_neg
   );
 
-  prbs #(.WORD(WORD), .COUNT_WIDTH(DATA_WIDTH)) prbs (
+  prbs #(.WORD(WORD), .COUNT_WIDTH(DATA_WIDTH), .BITS_WIDTH(PRBS_BITS_WIDTH)) prbs (
     .clk(word_clock[5]), .rst_n(word_clear_n), .prbs31, .loopback,
-    .clear(prbs_clear), .inject(prbs_inject), .data_word,
-    .pattern, .locked(prbs_locked), .errors(prbs_errors), .bits(prbs_bits)
+    .clear(prbs_clear), .reseed(prbs_reseed), .inject(prbs_inject), .data_word,
+    .pattern, .locked(prbs_locked), .lock_lost(prbs_lock_lost), .errors(prbs_errors), .bits(prbs_bits)
   );
 
   // Codes to the analog blocks come straight from flops, so no decode glitch

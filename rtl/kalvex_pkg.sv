@@ -36,12 +36,17 @@ package kalvex_pkg;
   localparam int unsigned REG_SCAN_MISSES_POS  = 'h17;
   localparam int unsigned REG_SCAN_MISSES_NEG  = 'h18;
   localparam int unsigned REG_SCAN_MISSES_LAST = 'h19;
+  localparam int unsigned REG_PRBS_BITS_HIGH   = 'h1a;
 
   // setting widths, each the least that holds its largest useful value
   localparam int WAIT_WIDTH   = 24;
   localparam int WINDOW_WIDTH = 16;
   localparam int STEP_WIDTH   = 20;
   localparam int SCAN_WIDTH   = 24;
+  localparam int PRBS_BITS_WIDTH = 48;
+
+  // the shortest window that a loop accepts, in words
+  localparam int WINDOW_MIN   = 16;
 
   // reset values, in word clocks unless named otherwise
   localparam int unsigned BIAS_WAIT_RESET     = 7813;

@@ -18,13 +18,16 @@ module lms
   output logic [TAP_WIDTH-1:0]    tap1,
   output logic [TAP_WIDTH-1:0]    tap2,
   output logic [TAP_WIDTH-1:0]    level,
-  output logic                    settled
+  output logic                    settled,
+  output logic                    dead
 );
 
   localparam int VOTE_WIDTH = $clog2(WORD) + 2;
   localparam int COUNT_BITS = $clog2(WORD + 1);
   localparam logic [TAP_WIDTH-1:0] TAP_MAX = '1;
   localparam logic [STEP_WIDTH-1:0] STEP_MAX = STEP_WIDTH'(1 << (ACC_WIDTH - 2));
+  localparam int TOTAL_WIDTH = WINDOW_WIDTH + COUNT_BITS;
+  localparam int JUDGE_WIDTH = TOTAL_WIDTH + 4;
 
   logic [WORD+1:0]               decisions;
   logic [COUNT_BITS-1:0]         ones, agree1, agree2, fired;
@@ -37,6 +40,15 @@ module lms
   logic [WINDOW_WIDTH-1:0]       window, window_left;
   logic [TAP_WIDTH-1:0]          snap1, snap2, snap_level;
   logic                          armed;
+  logic [STEP_WIDTH-1:0]         step_used;
+  logic [WINDOW_WIDTH-1:0]       window_used;
+  logic [STEP_WIDTH+1:0]         window_least;
+  logic [COUNT_BITS-1:0]         ones_word, fired_word;
+  logic [TOTAL_WIDTH-1:0]        ones_total, fired_total, ones_judged, fired_judged;
+  logic [TOTAL_WIDTH-1:0]        ones_least, ones_most;
+  logic                          judge, steady;
+  logic [JUDGE_WIDTH-1:0]        fired_tenfold, ones_ninefold;
+  logic                          live;
 
   // sign-sign votes from data ones only, since the error slicer sits at +level
   assign decisions = {data_word, previous};
@@ -57,6 +69,24 @@ module lms
   function automatic logic near(logic [TAP_WIDTH-1:0] value, logic [TAP_WIDTH-1:0] snap);
     return (value > snap ? value - snap : snap - value) <= TAP_WIDTH'(SETTLE_BAND);
   endfunction
+
+  // Settings are clamped to a step of at least 1 and a settle window of at
+  // least 16 words and four steps. A window shorter than a few steps sees the
+  // codes still while the level is finding the data, and settles at once.
+  assign step_used    = step == '0 ? STEP_WIDTH'(1) : step >= STEP_MAX ? STEP_MAX : step;
+  assign window_least = step_used < STEP_WIDTH'(WINDOW_MIN / 4) ? (STEP_WIDTH + 2)'(WINDOW_MIN)
+                                                                : {step_used, 2'b00};
+  assign window_used  = window_least > (STEP_WIDTH + 2)'(settle_window)
+                      ? (window_least[STEP_WIDTH+1:WINDOW_WIDTH] != '0 ? '1 : window_least[WINDOW_WIDTH-1:0])
+                      : settle_window;
+
+  // A window counts as data when an eighth of its bits or more are ones and an
+  // eighth or more are zeros, and the error slicer fired on 10% to 90% of the
+  // ones. A dead or stuck input moves no code, so it would settle otherwise.
+  assign fired_tenfold = (JUDGE_WIDTH'(fired_judged) << 3) + (JUDGE_WIDTH'(fired_judged) << 1);
+  assign ones_ninefold = (JUDGE_WIDTH'(ones_judged) << 3) + JUDGE_WIDTH'(ones_judged);
+  assign live = ones_judged >= ones_least && ones_judged <= ones_most
+             && fired_tenfold >= JUDGE_WIDTH'(ones_judged) && fired_tenfold <= ones_ninefold;
 
   // a code moves one word after its total crosses the step, and the total restarts
   assign step1      = up1 || down1;
@@ -85,19 +115,39 @@ module lms
       snap_level  <= '0;
       armed       <= 1'b0;
       settled     <= 1'b0;
+      dead        <= 1'b0;
+      ones_word   <= '0;
+      fired_word  <= '0;
+      ones_total  <= '0;
+      fired_total <= '0;
+      ones_judged <= '0;
+      fired_judged <= '0;
+      ones_least  <= '0;
+      ones_most   <= '0;
+      judge       <= 1'b0;
+      steady      <= 1'b0;
     end else begin
       // votes of this word, summed in the next
       previous   <= data_word[WORD-1:WORD-2];
       vote1      <= 2 * VOTE_WIDTH'(agree1) - VOTE_WIDTH'(ones);
       vote2      <= 2 * VOTE_WIDTH'(agree2) - VOTE_WIDTH'(ones);
       vote_level <= 2 * VOTE_WIDTH'(fired) - VOTE_WIDTH'(ones);
+      ones_word  <= ones;
+      fired_word <= fired;
+      judge      <= 1'b0;
 
       if (init) begin
         // a step beyond the accumulators is clipped so that they cannot wrap
-        limit       <= ACC_WIDTH'(step >= STEP_MAX ? STEP_MAX : step);
-        limit_neg   <= -ACC_WIDTH'(step >= STEP_MAX ? STEP_MAX : step);
-        window      <= settle_window;
-        window_left <= settle_window;
+        limit       <= ACC_WIDTH'(step_used);
+        limit_neg   <= -ACC_WIDTH'(step_used);
+        window      <= window_used;
+        window_left <= window_used;
+        ones_least  <= TOTAL_WIDTH'(window_used) << 1;
+        ones_most   <= (TOTAL_WIDTH'(window_used) << 4) - (TOTAL_WIDTH'(window_used) << 1);
+        ones_total  <= '0;
+        fired_total <= '0;
+        steady      <= 1'b0;
+        dead        <= 1'b0;
         acc1        <= '0;
         acc2        <= '0;
         acc_level   <= '0;
@@ -130,18 +180,29 @@ module lms
         if (up_level && level != TAP_MAX)   level <= level + 1'b1;
         if (down_level && level != '0)      level <= level - 1'b1;
 
-        // Settled once a whole window leaves every code within the band. The
-        // first window is skipped because the taps barely move until the level
-        // has found the data.
+        // Settled once a whole window of data leaves every code within the
+        // band. The first window is skipped because the taps barely move until
+        // the level has found the data. The window is judged in the next word.
+        ones_total  <= ones_total + TOTAL_WIDTH'(ones_word);
+        fired_total <= fired_total + TOTAL_WIDTH'(fired_word);
         window_left <= window_left - 1'b1;
         if (window_left <= WINDOW_WIDTH'(1)) begin
-          window_left <= window;
-          snap1       <= tap1;
-          snap2       <= tap2;
-          snap_level  <= level;
-          armed       <= 1'b1;
-          if (armed && near(tap1, snap1) && near(tap2, snap2) && near(level, snap_level))
-            settled <= 1'b1;
+          window_left  <= window;
+          snap1        <= tap1;
+          snap2        <= tap2;
+          snap_level   <= level;
+          armed        <= 1'b1;
+          steady       <= armed && near(tap1, snap1) && near(tap2, snap2) && near(level, snap_level);
+          ones_judged  <= ones_total;
+          fired_judged <= fired_total;
+          ones_total   <= TOTAL_WIDTH'(ones_word);
+          fired_total  <= TOTAL_WIDTH'(fired_word);
+          judge        <= 1'b1;
+        end
+
+        if (judge) begin
+          dead <= !live;
+          if (steady && live) settled <= 1'b1;
         end
       end
     end

@@ -63,9 +63,10 @@ module margin_scan
       word_misses = word_misses + MISS_WIDTH'(data_word[index] ^ error_word[index]);
   end
 
-  // a step holds the words that carry at least its bits
+  // a step holds the words that carry at least its bits, and 16 words or more
   assign padded_bits = {1'b0, bits_per_step} + (SCAN_WIDTH + 1)'(WORD - 1);
-  assign start_words = STEP_WORDS'(padded_bits >> WORD_SHIFT);
+  assign start_words = padded_bits < (SCAN_WIDTH + 1)'(WINDOW_MIN * WORD) ? STEP_WORDS'(WINDOW_MIN)
+                                                                          : STEP_WORDS'(padded_bits >> WORD_SHIFT);
 
   assign step_missed = misses != '0;
   assign miss_code   = missed ? first_miss : code;

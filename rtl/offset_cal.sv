@@ -51,6 +51,7 @@ module offset_cal
   logic [WINDOW_WIDTH-1:0]       window_words, words_left;
   logic [ONES_WIDTH-1:0]         half_count;
   logic [SETTLE_BITS-1:0]        settle_left;
+  logic [WINDOW_WIDTH-1:0]       window_used;
 
   // search state, one entry a slicer in the order de, ee, do, eo
   logic [TRIM_WIDTH-1:0]         code [SLICERS];
@@ -72,6 +73,8 @@ module offset_cal
       word_ones[3] = word_ones[3] + SAMPLE_WIDTH'(error_word[2*index+1]);
     end
   end
+
+  assign window_used = window < WINDOW_WIDTH'(WINDOW_MIN) ? WINDOW_WIDTH'(WINDOW_MIN) : window;
 
   function automatic logic [ONES_WIDTH-1:0] distance(logic [ONES_WIDTH-1:0] count,
                                                      logic [ONES_WIDTH-1:0] half);
@@ -128,9 +131,9 @@ module offset_cal
         phase        <= SEARCH;
         step         <= SETTLE;
         bit_index    <= INDEX_WIDTH'(TRIM_WIDTH - 1);
-        window_words <= window;
-        words_left   <= window;
-        half_count   <= ONES_WIDTH'(window) * ONES_WIDTH'(HALF / 2);
+        window_words <= window_used;
+        words_left   <= window_used;
+        half_count   <= ONES_WIDTH'(window_used) * ONES_WIDTH'(HALF / 2);
         settle_left  <= SETTLE_BITS'(SETTLE_WORDS);
         flags        <= '0;
         for (int slicer = 0; slicer < SLICERS; slicer++) begin

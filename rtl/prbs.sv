@@ -1,6 +1,7 @@
 module prbs #(
   parameter int WORD        = 16,
   parameter int COUNT_WIDTH = 32,
+  parameter int BITS_WIDTH  = 48,
   parameter int LOCK_WORDS  = 4,
   parameter int LOSS_ERRORS = 8
 ) (
@@ -9,17 +10,20 @@ module prbs #(
   input  logic                   prbs31,
   input  logic                   loopback,
   input  logic                   clear,
+  input  logic                   reseed,
   input  logic                   inject,
   input  logic [WORD-1:0]        data_word,
   output logic [WORD-1:0]        pattern,
   output logic                   locked,
+  output logic                   lock_lost,
   output logic [COUNT_WIDTH-1:0] errors,
-  output logic [COUNT_WIDTH-1:0] bits
+  output logic [BITS_WIDTH-1:0]  bits
 );
 
   localparam int LENGTH = 31;
   localparam int ERROR_WIDTH = $clog2(WORD + 1);
   localparam logic [COUNT_WIDTH-1:0] COUNT_MAX = '1;
+  localparam logic [BITS_WIDTH-1:0] BITS_MAX = '1;
   localparam int LOCK_BITS = $clog2(LOCK_WORDS);
   localparam logic [LOCK_BITS-1:0] LOCK_LAST = LOCK_BITS'(LOCK_WORDS - 1);
 
@@ -38,7 +42,8 @@ module prbs #(
   logic [ERROR_WIDTH-1:0]        counted_errors;
   logic                          counted_word;
   logic [COUNT_WIDTH:0]          errors_sum;
-  logic [COUNT_WIDTH:0]          bits_sum;
+  logic [BITS_WIDTH:0]           bits_sum;
+  logic                          bits_full;
 
   // The history is held in time order with bit 0 the oldest. For PRBS7 the
   // later bits of a word depend on earlier bits of the same word, so the loop
@@ -59,12 +64,15 @@ module prbs #(
   // generator, with one bit flipped at the output on inject
   assign generated = next_word(generator_history, prbs31);
 
+  // Both orders share the history, and PRBS7 taps only its last seven bits,
+  // which are zero in about 1% of PRBS31 words. A write of the control or a
+  // clear therefore loads all ones.
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       generator_history <= '1;
       pattern           <= '0;
     end else begin
-      generator_history <= advance(generator_history, generated);
+      generator_history <= (clear || reseed) ? '1 : advance(generator_history, generated);
       pattern           <= generated ^ WORD'(inject);
     end
   end
@@ -89,15 +97,18 @@ module prbs #(
   // a word with too many errors drops the lock in the next word, uncounted
   assign lost = counted_word && 32'(counted_errors) >= LOSS_ERRORS;
 
-  // a locked word's errors and bits are added to the counts in the next word
+  // A locked word's errors and bits are added to the counts in the next word.
+  // The errors stop with the bit count, so that a ratio read later still holds.
   assign errors_sum = {1'b0, errors} + (COUNT_WIDTH + 1)'(counted_errors);
-  assign bits_sum   = {1'b0, bits} + (COUNT_WIDTH + 1)'(counted_word ? WORD : 0);
+  assign bits_sum   = {1'b0, bits} + (BITS_WIDTH + 1)'(counted_word ? WORD : 0);
+  assign bits_full  = bits == BITS_MAX;
 
   always_ff @(posedge clk) begin
     if (!rst_n) begin
       received_history  <= '0;
       reference_history <= '0;
       locked            <= 1'b0;
+      lock_lost         <= 1'b0;
       clean_words       <= '0;
       counted_errors    <= '0;
       counted_word      <= 1'b0;
@@ -110,12 +121,14 @@ module prbs #(
 
       if (clear) begin
         locked      <= 1'b0;
+        lock_lost   <= 1'b0;
         clean_words <= '0;
         errors      <= '0;
         bits        <= '0;
       end else begin
-        errors <= errors_sum[COUNT_WIDTH] ? COUNT_MAX : errors_sum[COUNT_WIDTH-1:0];
-        bits   <= bits_sum[COUNT_WIDTH] ? COUNT_MAX : bits_sum[COUNT_WIDTH-1:0];
+        if (reseed) lock_lost <= 1'b0;
+        if (!bits_full) errors <= errors_sum[COUNT_WIDTH] ? COUNT_MAX : errors_sum[COUNT_WIDTH-1:0];
+        bits <= bits_sum[BITS_WIDTH] ? BITS_MAX : bits_sum[BITS_WIDTH-1:0];
 
         if (!locked) begin
           if (any_error || !seeded) begin
@@ -128,6 +141,7 @@ module prbs #(
           end
         end else if (lost) begin
           locked      <= 1'b0;
+          lock_lost   <= 1'b1;
           clean_words <= '0;
         end else begin
           reference_history <= advance(reference_history, expected);

@@ -5,7 +5,8 @@ module regs
   parameter int DATA_WIDTH = 32,
   parameter int CTLE_WIDTH = 3,
   parameter int CODE_WIDTH = 6,
-  parameter int TALLY_WIDTH = 16
+  parameter int TALLY_WIDTH = 16,
+  parameter int BITS_WIDTH = 48
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -24,6 +25,7 @@ module regs
   output logic                  scan_start,
   output logic                  prbs_clear,
   output logic                  prbs_inject,
+  output logic                  prbs_reseed,
 
   // settings
   output logic [CTLE_WIDTH-1:0] ctle,
@@ -44,6 +46,8 @@ module regs
   input  logic                  scan_active,
   input  logic                  scan_done,
   input  logic                  prbs_locked,
+  input  logic                  prbs_lock_lost,
+  input  logic                  input_dead,
   input  logic [3:0]            cal_flags,
   input  logic [CODE_WIDTH-1:0] trim_de,
   input  logic [CODE_WIDTH-1:0] trim_ee,
@@ -59,10 +63,11 @@ module regs
   input  logic [2:0][TALLY_WIDTH-1:0] tally_pos,
   input  logic [2:0][TALLY_WIDTH-1:0] tally_neg,
   input  logic [DATA_WIDTH-1:0] prbs_errors,
-  input  logic [DATA_WIDTH-1:0] prbs_bits
+  input  logic [BITS_WIDTH-1:0] prbs_bits
 );
 
   logic [DATA_WIDTH-1:0] read_value;
+  logic [BITS_WIDTH-1:0] bits_read;
 
   // writes
   always_ff @(posedge clk) begin
@@ -71,6 +76,7 @@ module regs
       scan_start    <= 1'b0;
       prbs_clear    <= 1'b0;
       prbs_inject   <= 1'b0;
+      prbs_reseed   <= 1'b0;
       ctle          <= '0;
       prbs31        <= 1'b0;
       loopback      <= 1'b0;
@@ -88,6 +94,7 @@ module regs
       scan_start  <= 1'b0;
       prbs_clear  <= 1'b0;
       prbs_inject <= 1'b0;
+      prbs_reseed <= 1'b0;
       if (we) begin
         case (32'(addr))
           REG_COMMAND: begin
@@ -98,8 +105,9 @@ module regs
           end
           REG_CTLE:          ctle          <= wdata[CTLE_WIDTH-1:0];
           REG_PRBS_CONTROL: begin
-            prbs31   <= wdata[0];
-            loopback <= wdata[1];
+            prbs31      <= wdata[0];
+            loopback    <= wdata[1];
+            prbs_reseed <= 1'b1;
           end
           REG_BIAS_WAIT:     bias_wait     <= wdata[WAIT_WIDTH-1:0];
           REG_CAL_WAIT:      cal_wait      <= wdata[WAIT_WIDTH-1:0];
@@ -131,14 +139,15 @@ module regs
       REG_ADAPT_TIMEOUT: read_value = DATA_WIDTH'(adapt_timeout);
       REG_LEVEL_INIT:    read_value = DATA_WIDTH'(level_init);
       REG_SCAN_BITS:     read_value = DATA_WIDTH'(scan_bits);
-      REG_STATUS:        read_value = DATA_WIDTH'({&level, prbs_locked, scan_done, scan_active,
-                                                   status == STATUS_READY, status});
+      REG_STATUS:        read_value = DATA_WIDTH'({input_dead, prbs_lock_lost, &level, prbs_locked,
+                                                   scan_done, scan_active, status == STATUS_READY, status});
       REG_CAL_FLAGS:     read_value = DATA_WIDTH'(cal_flags);
       REG_TRIMS:         read_value = DATA_WIDTH'({trim_eo, trim_do, trim_ee, trim_de});
       REG_TAPS:          read_value = DATA_WIDTH'({level, tap2, tap1});
       REG_SCAN_RESULT:   read_value = DATA_WIDTH'({stop_neg, stop_pos, clean_neg, clean_pos});
       REG_PRBS_ERRORS:   read_value = prbs_errors;
-      REG_PRBS_BITS:     read_value = prbs_bits;
+      REG_PRBS_BITS:     read_value = bits_read[DATA_WIDTH-1:0];
+      REG_PRBS_BITS_HIGH: read_value = DATA_WIDTH'(bits_read[BITS_WIDTH-1:DATA_WIDTH]);
       REG_SCAN_MISSES_POS:  read_value = DATA_WIDTH'({tally_pos[1], tally_pos[0]});
       REG_SCAN_MISSES_NEG:  read_value = DATA_WIDTH'({tally_neg[1], tally_neg[0]});
       REG_SCAN_MISSES_LAST: read_value = DATA_WIDTH'({tally_neg[2], tally_pos[2]});
@@ -149,6 +158,13 @@ module regs
   always_ff @(posedge clk) begin
     if (!rst_n)  rdata <= '0;
     else         rdata <= read_value;
+  end
+
+  // The bit count is copied in every word that the bus addresses the error
+  // count, so a read of the errors and then of the bits gives one instant.
+  always_ff @(posedge clk) begin
+    if (!rst_n || prbs_clear)                 bits_read <= '0;
+    else if (32'(addr) == REG_PRBS_ERRORS)    bits_read <= prbs_bits;
   end
 
 endmodule

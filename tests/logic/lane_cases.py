@@ -37,13 +37,20 @@ PRBS_BITS = 0x16
 SCAN_MISSES_POS = 0x17
 SCAN_MISSES_NEG = 0x18
 SCAN_MISSES_LAST = 0x19
+PRBS_BITS_HIGH = 0x1A
 
 START = 1 << 0
 SCAN = 1 << 1
 CLEAR = 1 << 2
 INJECT = 1 << 3
 
+# status bits above the state code
+PRBS_LOCKED = 1 << 7
+LOCK_LOST = 1 << 9
+INPUT_DEAD = 1 << 10
+
 # status codes
+CAL_SEARCH = 3
 READY = 6
 CAL_TIMEOUT_CODE = 9
 CAL_RANGE = 10
@@ -468,3 +475,199 @@ async def cal_timeout(dut):
     await lane.power_up()
     assert await lane.bring_up({CAL_TIMEOUT: 200}) == CAL_TIMEOUT_CODE
     assert not decode(int(dut.codes.value))["cal"], "cal still set after the time-out"
+
+
+def next_prbs31_word(history):
+    """The generator's next word from its last 31 bits, oldest first."""
+    bits = list(history)
+    for _ in range(16):
+        bits.append(bits[-31] ^ bits[-28])
+    return bits[-16:]
+
+
+def word_bits(value):
+    return [(value >> index) & 1 for index in range(16)]
+
+
+@cocotb.test()
+async def prbs_order_switch(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    await lane.write(PRBS_CONTROL, 3)
+    await lane.write(COMMAND, CLEAR)
+
+    # Switch to PRBS7 at the word whose last seven bits are zero, which leaves
+    # a generator without a reseed at zero.
+    history = []
+    switched = False
+    for _ in range(20000):
+        await FallingEdge(dut.ckword)
+        history = (history + word_bits(int(dut.pattern.value)))[-31:]
+        if len(history) == 31 and not any(next_prbs31_word(history)[9:]):
+            dut.bus_addr.value = PRBS_CONTROL
+            dut.bus_wdata.value = 2
+            dut.bus_we.value = 1
+            await FallingEdge(dut.ckword)
+            dut.bus_we.value = 0
+            switched = True
+            break
+    assert switched, "no PRBS31 word ended in seven zeros"
+
+    await lane.write(COMMAND, CLEAR)
+
+    async def locked():
+        return True if await lane.read(STATUS) & PRBS_LOCKED else None
+
+    await lane.wait_for(locked, 512, poll_words=8)
+    await ClockCycles(dut.ckword, 200)
+    assert await lane.read(PRBS_ERRORS) == 0
+    assert await lane.read(PRBS_BITS) > 150 * 16
+
+
+@cocotb.test()
+async def prbs_counts_latched(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    await lane.write(PRBS_CONTROL, 2)
+    await lane.write(COMMAND, CLEAR)
+    await ClockCycles(dut.ckword, 100)
+
+    # both counts come from the copy taken while the errors were read
+    errors = await lane.read(PRBS_ERRORS)
+    bits = await lane.read(PRBS_BITS)
+    await ClockCycles(dut.ckword, 100)
+    assert await lane.read(PRBS_BITS) == bits, "bit count read live"
+    assert await lane.read(PRBS_BITS_HIGH) == 0
+    assert errors == 0 and bits > 80 * 16
+
+
+@cocotb.test()
+async def prbs_bits_saturate(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    await lane.write(PRBS_CONTROL, 2)
+    await lane.write(COMMAND, CLEAR)
+    await ClockCycles(dut.ckword, 100)
+
+    # a bit count 50 words short of saturation stops the errors with it
+    counter = dut.dut.prbs.bits
+    dut._log.info(f"bit count of {len(counter)} bits")
+    counter.value = (1 << len(counter)) - 50 * 16
+    await ClockCycles(dut.ckword, 100)
+    for _ in range(3):
+        await lane.write(COMMAND, INJECT)
+        await ClockCycles(dut.ckword, 20)
+    assert await lane.read(PRBS_ERRORS) == 0, "errors counted past the saturated bit count"
+    assert await lane.read(PRBS_BITS) == (1 << 32) - 1
+    assert await lane.read(PRBS_BITS_HIGH) == (1 << 16) - 1
+
+
+@cocotb.test()
+async def prbs_bit_slip(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    assert await lane.bring_up() == READY
+    await lane.write(PRBS_CONTROL, 0)
+    lane.source.use(prbs(7, 127))
+    await ClockCycles(dut.ckword, 16)
+    await lane.write(COMMAND, CLEAR)
+
+    async def locked():
+        return True if await lane.read(STATUS) & PRBS_LOCKED else None
+
+    await lane.wait_for(locked, 512, poll_words=8)
+    assert not await lane.read(STATUS) & LOCK_LOST
+
+    # one bit lost from the source
+    lane.source.position = (lane.source.position + 1) % 127
+    await ClockCycles(dut.ckword, 200)
+    status = await lane.read(STATUS)
+    errors = await lane.read(PRBS_ERRORS)
+    dut._log.info(f"after the slip: status {status:#x}, {errors} errors")
+    assert status & LOCK_LOST, "relock left no trace"
+    assert status & PRBS_LOCKED, "checker did not relock"
+    assert errors > 0
+
+    await lane.write(COMMAND, CLEAR)
+    await ClockCycles(dut.ckword, 4)
+    assert not await lane.read(STATUS) & LOCK_LOST
+
+
+@cocotb.test()
+async def lms_step_zero(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    assert await lane.bring_up({LMS_STEP: 0}) == READY
+    assert int(dut.dut.lms.limit.value) == 1, "step of zero not raised to 1"
+    tap1, tap2, level = await lane.taps()
+    h = lane.params["cursors"][CHOSEN_CTLE]
+    pre = lane.params["pre"]
+    expected = (h[pre + 1] / lane.params["tap_lsb"][0], h[pre + 2] / lane.params["tap_lsb"][1],
+                h[pre] / lane.params["threshold_lsb"])
+    dut._log.info(f"tap1 {tap1}, tap2 {tap2}, level {level}; expected {expected}")
+    for found, exact in zip((tap1, tap2, level), expected):
+        assert abs(found - exact) <= 2
+
+
+@cocotb.test()
+async def lms_settle_zero(dut):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    assert await lane.bring_up({LMS_SETTLE: 0}) == READY
+    assert int(dut.dut.lms.window.value) == 4 * FAST[LMS_STEP], "settle window of zero not raised to four steps"
+    tap1, tap2, level = await lane.taps()
+    h = lane.params["cursors"][CHOSEN_CTLE]
+    pre = lane.params["pre"]
+    expected = (h[pre + 1] / lane.params["tap_lsb"][0], h[pre + 2] / lane.params["tap_lsb"][1],
+                h[pre] / lane.params["threshold_lsb"])
+    dut._log.info(f"tap1 {tap1}, tap2 {tap2}, level {level}; expected {expected}")
+    for found, exact in zip((tap1, tap2, level), expected):
+        assert abs(found - exact) <= 2
+
+
+@cocotb.test()
+async def cal_window_write(dut):
+    lane = Lane(dut, "offsets_both_signs")
+    await lane.power_up()
+    settings = dict(FAST)
+    settings[CAL_WINDOW] = 256
+    await lane.write(CTLE, CHOSEN_CTLE)
+    await lane.configure(settings)
+    await lane.write(COMMAND, START)
+
+    async def searching():
+        return True if await lane.status() == CAL_SEARCH else None
+
+    # a shorter window written inside the trial of the fourth bit, about 2.4
+    # trials of 264 words into the search
+    await lane.wait_for(searching, 2000, poll_words=4)
+    await ClockCycles(dut.ckword, 630)
+    await lane.write(CAL_WINDOW, 16)
+
+    async def finished():
+        code = await lane.status()
+        return code if code in FINAL else None
+
+    assert await lane.wait_for(finished, 200000) == READY
+    check_trims(dut, lane.params, await lane.trims())
+
+
+async def dead_input(dut, level):
+    lane = Lane(dut, "slow_corner")
+    await lane.power_up()
+    lane.source.use([level])
+    code = await lane.bring_up({ADAPT_TIMEOUT: 20000})
+    status = await lane.read(STATUS)
+    dut._log.info(f"line stuck at {level}: status {status:#x}, codes {await lane.taps()}")
+    assert code == ADAPT_TIMEOUT_CODE, f"status {code} on a line stuck at {level}"
+    assert status & INPUT_DEAD, "dead input not flagged"
+
+
+@cocotb.test()
+async def input_stuck_low(dut):
+    await dead_input(dut, 0)
+
+
+@cocotb.test()
+async def input_stuck_high(dut):
+    await dead_input(dut, 1)
