@@ -1,6 +1,7 @@
 import os
 import sys
 from pathlib import Path
+from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
@@ -27,6 +28,15 @@ def tally(results, names, listed=LISTED_MISSES):
     return failures, misses
 
 
+def report_missing(folder, names):
+    """Print the count of cases without a result when a stopped run left a results file."""
+    try:
+        results = outcomes(folder)
+    except (OSError, ElementTree.ParseError, ValueError):
+        return
+    print(f"cases_missing = {sum(name not in results for name in names)}")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     folder = Path(folder) if folder else ROOT / "build" / "logic" / "bench"
@@ -37,8 +47,17 @@ def main():
     try:
         cases, failed = run(folder)
         results = outcomes(folder)
-        failures, misses = tally(results, names)
     except (Exception, SystemExit) as error:
+        report_missing(folder, names)
+        sys.exit(f"logic bench did not finish: {error!r}, see {folder}")
+
+    missing = [name for name in names if name not in results]
+    print(f"cases_missing = {len(missing)}")
+    if missing:
+        sys.exit(f"no result for {', '.join(missing)}, see {folder / 'sim.log'}")
+    try:
+        failures, misses = tally(results, names)
+    except ValueError as error:
         sys.exit(f"logic bench did not finish: {error!r}, see {folder}")
 
     # a case missing from the results means the simulation stopped early

@@ -12,16 +12,23 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 from logic_runner import rtl_sources  # noqa: E402
 
 FINISHED = "reset test finished"
+FIGURES = ("unknown_outputs", "wrong_reset_values", "ckword_start_errors", "release_order_errors")
 
 
-def unknown_outputs(log):
-    """The count that the testbench printed, or ValueError if it did not finish."""
+def figures(log):
+    """Each figure that the testbench printed, or ValueError if one is missing or garbled."""
     if FINISHED not in log:
         raise ValueError("the reset testbench did not finish")
-    counts = re.findall(r"^unknown_outputs = (\d+)$", log, re.MULTILINE)
-    if len(counts) != 1:
-        raise ValueError("the reset testbench printed no single unknown_outputs line")
-    return int(counts[0])
+    found = {}
+    for name in FIGURES:
+        lines = re.findall(rf"^{name} =.*$", log, re.MULTILINE)
+        if len(lines) != 1:
+            raise ValueError(f"the reset testbench printed {len(lines)} {name} lines, not one")
+        value = re.fullmatch(rf"{name} = (\d+)", lines[0])
+        if value is None:
+            raise ValueError(f"the reset testbench printed '{lines[0]}', not a count")
+        found[name] = int(value.group(1))
+    return found
 
 
 def main():
@@ -47,10 +54,14 @@ def main():
     if simulation.returncode:
         sys.exit(f"vvp exited with {simulation.returncode}, see {folder / 'reset.log'}")
     try:
-        count = unknown_outputs(simulation.stdout)
+        counts = figures(simulation.stdout)
     except ValueError as error:
         sys.exit(f"{error}, see {folder / 'reset.log'}")
-    print(f"unknown_outputs = {count}")
+    for line in simulation.stdout.splitlines():
+        if line.startswith("reset_tb: "):
+            print(line)
+    for name, count in counts.items():
+        print(f"{name} = {count}")
 
 
 if __name__ == "__main__":

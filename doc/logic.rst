@@ -49,7 +49,7 @@ The logic has one clock, ``ckdiv``. ``deser`` toggles ``ckword`` and its complem
 
 ``rstb`` clears every flop that has an asynchronous reset at once. Its release reaches the logic in two steps. A two-flop synchronizer on ``ckdiv`` releases ``deser`` and the divider, and ``ckword`` starts on the next ``ckdiv`` edge. A second two-flop synchronizer, loaded on the enabled edges, then releases the word logic. The sequencer and the output codes take that release as an asynchronous reset. The other word registers take a registered copy of it as a synchronous reset. While the divider is held in reset, ``word_en`` stays high and the gates pass every ``ckdiv`` edge, so the synchronous reset is applied without a running ``ckword``. The reset order of the lane is:
 
-#. ``rstb`` is held low at power-up, and every output of the logic is at its reset value.
+#. ``rstb`` is held low at power-up, and every output with an asynchronous reset is at its reset value. ``bus_rdata`` and ``pattern`` have only the synchronous reset, so they take their reset value on the first ``ckdiv`` edge after the release.
 #. ``rstb`` is released with the bench clock running. ``clk_div`` starts ``ckdiv`` on the third ck0 edge.
 #. The logic leaves reset two ``ckdiv`` edges and then two enabled edges later.
 
@@ -197,6 +197,6 @@ The slow-corner channel has h0 = 80 mV, h1 = 46 mV and h2 = 27 mV at CTLE code 3
 
 The ``scan`` bench (benches/scan.py) runs the block simulations of its corner through kalvex/blocks.py and takes the model's parameters from them. It trains the lane in the same harness, with the model's ``loop_tau`` and ``CAL_WAIT`` both divided by 100 and the other settings at their reset values, and then scans at 100,000 bits a step. The scanned eye height is the sum of the edges of both signs. Each edge is the code at which a log-linear fit of the miss counts reaches one miss in the bits of a step, a rate of 1e-5. The fit is a Poisson maximum likelihood over four clean codes below the first miss (zero misses each) and the three codes from the first miss. The last clean code alone reads 1.3 to 1.6 steps below the model's eye on average, as the note on the scan's edge reading shows. ``error_steps`` is the magnitude of its difference from the model's eye height at 1e-5, in threshold steps, with the model's eye taken at the tap codes that the logic found.
 
-The ``reset`` bench (benches/reset.py) compiles tests/logic/reset_tb.sv with Icarus Verilog (``-g2012``). The testbench holds ``rstb`` low with ``ckdiv`` running, releases it between clock edges, and later repeats the reset with ``ckdiv`` stopped at the release. It counts every output bit that is x or z in reset or after either release.
+The ``reset`` bench (benches/reset.py) compiles tests/logic/reset_tb.sv with Icarus Verilog (``-g2012``). The testbench holds ``rstb`` low with ``ckdiv`` running, releases it between clock edges, and later repeats the reset with ``ckdiv`` stopped at the release. It counts every output bit that is x or z in reset or after either release, the outputs that are off their reset value, the failures of ``ckword`` to start by the third rising ``ckdiv`` edge at half the ``ckdiv`` rate, and the failures of the release order. Each count has its own row, and doc/notes/reset-test.rst gives the checks.
 
 The figures of the three benches are in the README's results, from the CI run. The ``logic`` bench takes about 30 s including its Verilator build, the ``reset`` bench about 1 s, and the ``scan`` bench 4 to 5 minutes a corner, about half of it in the block simulations. The scan's agreement with the model and the data level at full scale are described in the notes.

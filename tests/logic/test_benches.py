@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 import sys
 from pathlib import Path
 
@@ -53,17 +54,69 @@ def test_source_flips_only_the_chosen_bits():
 # reset bench
 
 
-def test_reset_count_is_read():
-    reset = bench("reset")
-    assert reset.unknown_outputs("unknown_outputs = 3\nreset test finished\n") == 3
+RESET_LOG = ("unknown_outputs = 0\nwrong_reset_values = 2\nckword_start_errors = 1\n"
+             "release_order_errors = 4\nreset test finished\n")
 
 
-@pytest.mark.parametrize("log", ["unknown_outputs = 0\n", "reset test finished\n",
-                                 "unknown_outputs = 0\nunknown_outputs = 1\nreset test finished\n",
-                                 "unknown_outputs = x\nreset test finished\n"])
+def test_reset_figures_are_read():
+    assert bench("reset").figures(RESET_LOG) == {"unknown_outputs": 0, "wrong_reset_values": 2,
+                                                 "ckword_start_errors": 1, "release_order_errors": 4}
+
+
+def test_reset_diagnostics_are_not_figures():
+    log = "reset_tb: ctle off its reset value at 4960 ps\n" + RESET_LOG
+    assert bench("reset").figures(log)["wrong_reset_values"] == 2
+
+
+@pytest.mark.parametrize("name", ["unknown_outputs", "wrong_reset_values", "ckword_start_errors",
+                                  "release_order_errors"])
+def test_reset_log_without_a_figure_fails(name):
+    log = "".join(line + "\n" for line in RESET_LOG.splitlines() if not line.startswith(f"{name} ="))
+    with pytest.raises(ValueError, match=name):
+        bench("reset").figures(log)
+
+
+@pytest.mark.parametrize("log", [RESET_LOG.replace("reset test finished\n", ""),
+                                 RESET_LOG + "unknown_outputs = 1\n",
+                                 RESET_LOG.replace("unknown_outputs = 0", "unknown_outputs = x"),
+                                 RESET_LOG.replace("ckword_start_errors = 1", "ckword_start_errors = -1"),
+                                 RESET_LOG.replace("release_order_errors = 4", "release_order_errors = 4.5"),
+                                 RESET_LOG.replace("wrong_reset_values = 2", "wrong_reset_values ="),
+                                 "reset test finished\n"])
 def test_reset_log_that_is_cut_or_garbled_fails(log):
     with pytest.raises(ValueError):
-        bench("reset").unknown_outputs(log)
+        bench("reset").figures(log)
+
+
+def test_reset_bench_prints_every_figure(monkeypatch, tmp_path, capsys):
+    reset = bench("reset")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(reset.shutil, "which", lambda tool: tool)
+
+    def simulate(command, **options):
+        output = RESET_LOG if command[0] == "vvp" else ""
+        return subprocess.CompletedProcess(command, 0, stdout=output, stderr="")
+
+    monkeypatch.setattr(reset.subprocess, "run", simulate)
+    reset.main()
+    assert capsys.readouterr().out.splitlines() == ["unknown_outputs = 0", "wrong_reset_values = 2",
+                                                    "ckword_start_errors = 1", "release_order_errors = 4"]
+
+
+def test_reset_bench_fails_when_a_figure_is_missing(monkeypatch, tmp_path, capsys):
+    reset = bench("reset")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(reset.shutil, "which", lambda tool: tool)
+    log = RESET_LOG.replace("release_order_errors = 4\n", "")
+
+    def simulate(command, **options):
+        return subprocess.CompletedProcess(command, 0, stdout=log if command[0] == "vvp" else "", stderr="")
+
+    monkeypatch.setattr(reset.subprocess, "run", simulate)
+    with pytest.raises(SystemExit) as stop:
+        reset.main()
+    assert "release_order_errors" in str(stop.value)
+    assert capsys.readouterr().out == ""
 
 
 def test_reset_bench_fails_without_icarus(monkeypatch, tmp_path):
@@ -141,3 +194,53 @@ def test_logic_bench_fails_when_counts_disagree(monkeypatch, tmp_path):
     monkeypatch.setattr(logic, "outcomes", lambda folder: {name: True for name in names})
     with pytest.raises(SystemExit):
         logic.main()
+
+
+def test_logic_bench_counts_the_missing_cases(monkeypatch, tmp_path, capsys):
+    logic = bench("logic")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = logic.case_names()
+    monkeypatch.setattr(logic, "run", lambda folder: (len(names) - 2, 0))
+    monkeypatch.setattr(logic, "outcomes", lambda folder: {name: True for name in names[2:]})
+    with pytest.raises(SystemExit) as stop:
+        logic.main()
+    assert names[0] in str(stop.value) and names[1] in str(stop.value)
+    assert capsys.readouterr().out.splitlines() == ["cases_missing = 2"]
+
+
+def test_logic_bench_prints_no_missing_case(monkeypatch, tmp_path, capsys):
+    logic = bench("logic")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = logic.case_names()
+    monkeypatch.setattr(logic, "run", lambda folder: (len(names), 0))
+    monkeypatch.setattr(logic, "outcomes", lambda folder: {name: True for name in names})
+    logic.main()
+    assert "cases_missing = 0" in capsys.readouterr().out.splitlines()
+
+
+def test_logic_bench_counts_missing_cases_after_a_crash(monkeypatch, tmp_path, capsys):
+    logic = bench("logic")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    names = logic.case_names()
+
+    def crash(folder):
+        raise RuntimeError("Simulation terminated abnormally")
+
+    monkeypatch.setattr(logic, "run", crash)
+    monkeypatch.setattr(logic, "outcomes", lambda folder: {name: True for name in names[:3]})
+    with pytest.raises(SystemExit):
+        logic.main()
+    assert capsys.readouterr().out.splitlines() == [f"cases_missing = {len(names) - 3}"]
+
+
+def test_logic_bench_prints_no_count_without_results(monkeypatch, tmp_path, capsys):
+    logic = bench("logic")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def crash(folder):
+        raise RuntimeError("Simulation terminated abnormally")
+
+    monkeypatch.setattr(logic, "run", crash)
+    with pytest.raises(SystemExit):
+        logic.main()
+    assert "cases_missing" not in capsys.readouterr().out
