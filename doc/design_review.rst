@@ -256,23 +256,23 @@ The lane that trains itself and meets every locked row but the flow's was read a
    * - D2
      - ``prbs`` keeps one history for both orders and never reseeds it. A switch from PRBS31 to PRBS7 at a word whose bits 30 to 24 are zero (about 1% of words, and the first after reset) leaves the generator at zero until reset, and the checker never locks.
      - high
-     - Every write of the PRBS control and every clear will load the generator with all ones.
-     - not built yet; pending as ``review_d2``
+     - Every write of the PRBS control and every clear loads the generator with all ones.
+     - ``logic`` case ``prbs_order_switch``, which failed on the RTL of 35a37e0 (the checker never locked within 512 words) and passes with the repair
    * - D3
      - The bit count saturates after 0.34 s while the error count runs on, and words seen while unlocked are neither counted nor flagged, so a slip relocks and leaves no trace.
      - medium
-     - The bit count will be 48 bits wide, both counts will be latched on read, the error count will freeze when the bit count saturates, and a sticky bit will record a lost lock.
-     - not built yet; pending as ``review_d3``
+     - The bit count is 48 bits wide, a read of the error count copies the bit count so that both are read as one instant, the error count stops when the bit count saturates, and bit 9 of ``STATUS`` records a lost lock until the next clear.
+     - ``logic`` cases ``prbs_counts_latched``, ``prbs_bits_saturate`` and ``prbs_bit_slip``. On the RTL of 35a37e0 they failed with the bit count read live, errors counted past the saturated 32-bit count, and no trace of the relock.
    * - D4
      - Loop settings are used live and never range-checked. ``LMS_SETTLE`` at 0 reports settled within three words with the taps at 0, ``LMS_STEP`` at 0 runs tap 1, tap 2 and the level to 27, 48 and 42 in 200 words of random data, and a lower ``CAL_WINDOW`` written during a trial compares a long count with the new half.
      - medium
-     - Settings will be latched at start, with the step clamped to at least 1 and the windows to at least 16. The latches are built: ``lms`` takes its step and settling window, ``offset_cal`` its window and ``margin_scan`` its bits a step when they start, so a window written during a search no longer reaches it. The clamps are not built.
-     - no case exercises the latches yet, and the clamps and a case for each are not built, pending as ``review_d4``
+     - ``lms`` copies its step and settling window, ``offset_cal`` its window and ``margin_scan`` its bits a step when they start. A step of 0 is raised to 1, the trim and scan windows to 16 words, and the settling window to 16 words and four steps, because a 16-word window with the case's step of 32 still settled at once with the taps at 2 and 1.
+     - ``logic`` cases ``lms_step_zero``, ``lms_settle_zero`` and ``cal_window_write``. On the RTL of 35a37e0 the first two failed (the loop's step stayed 0, and the loop settled with the taps at 0 and the level at 16). The first converged within two codes there and on the RTL of 922d9cc, whose compare of a zero step already moves a code on the sign of each vote total, so only its check of the loop's copy fails there. ``cal_window_write`` passes on 35a37e0, whose windows are latched, and failed on the RTL of 922d9cc, where the live window left trim ``do`` at 24 against 21.90.
    * - D5
      - With no data ones no code moves, so ADAPT reports READY on a dead input (all-zero words settle by 8,300 words with the taps at 0 and the level at 16), and a line stuck high drives every code to 63 and settles.
      - medium
-     - A window will be judged only when it held enough data ones and the error slicer fired on 10 to 90% of them, and the input will be flagged otherwise.
-     - not built yet; pending as ``review_d5``
+     - A settling window is judged only when an eighth or more of its bits were data ones and an eighth or more zeros, and the error slicer fired on 10 to 90% of the ones. Otherwise bit 10 of ``STATUS`` is set and the window cannot settle the loop, so the bring-up ends at ``ADAPT_TIMEOUT``.
+     - ``logic`` cases ``input_stuck_low`` and ``input_stuck_high``, which both reported ``READY`` on the RTL of 35a37e0
    * - D6
      - The gain stage runs at its 1 dB compression point on data, with 650 mVppd out at tt against a 1 dB point of 652 mVppd and the second cell limiting near ±330 mV. The model superposes a pulse taken on an idle line, so its cursors are wrong at data swing. A least-squares fit to a PRBS7 run of the same deck at tt gives h(-1), h0, h1 and h2 of 2.3, 157.5, 18.5 and -3.9 mV, against the model's 11.2, 158.2, 1.5 and -6.9 mV. Tap 1 trains to 2 where 14 would open the eye from 236 to 268 mV, the model's best phase is 10 ps early, and at 16 Gb/s the model is 16.8% high.
      - high
@@ -311,5 +311,5 @@ The lane that trains itself and meets every locked row but the flow's was read a
    * - D13
      - The reset test checks only for unknown outputs at four instants, never the reset values or the release order, and the logic bench passes with 8 of its 14 cases.
      - medium
-     - The reset test will check each output's reset value and the start of ckword after release, and the logic bench will require every case.
-     - not built yet; pending as ``review_d13``
+     - The reset test checks every output's reset value, the start of ckword after each release and the order of the releases, each with its own row, and the logic bench prints the cases without a result under its own row. The test found ``bus_rdata`` and ``pattern`` unknown in reset until ``ckdiv`` ran, and both now take the word reset asynchronously.
+     - ``reset`` rows ``reset_values``, ``reset_ckword_start`` and ``reset_release_order``, and ``logic_cases_all``. A copy with the reset of ``ctle`` changed to 1 gave ``wrong_reset_values = 1``, and a copy of the RTL before the output resets gave 2 (doc/notes/reset-test.rst).

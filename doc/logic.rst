@@ -47,9 +47,9 @@ The logic has one clock, ``ckdiv``. ``deser`` toggles ``ckword`` and its complem
 
 ``deser`` joins the byte captured on the edge that raises ``ckword`` with the one captured on the next edge, and passes the word on at the following enabled edge. A word therefore reaches the word logic two word periods after its first byte left the demux.
 
-``rstb`` clears every flop that has an asynchronous reset at once. Its release reaches the logic in two steps. A two-flop synchronizer on ``ckdiv`` releases ``deser`` and the divider, and ``ckword`` starts on the next ``ckdiv`` edge. A second two-flop synchronizer, loaded on the enabled edges, then releases the word logic. The sequencer and the output codes take that release as an asynchronous reset. The other word registers take a registered copy of it as a synchronous reset. While the divider is held in reset, ``word_en`` stays high and the gates pass every ``ckdiv`` edge, so the synchronous reset is applied without a running ``ckword``. The reset order of the lane is:
+``rstb`` clears every flop that has an asynchronous reset at once. Its release reaches the logic in two steps. A two-flop synchronizer on ``ckdiv`` releases ``deser`` and the divider, and ``ckword`` starts on the next ``ckdiv`` edge. A second two-flop synchronizer, loaded on the enabled edges, then releases the word logic. The sequencer, the output codes, ``bus_rdata`` and ``pattern`` take that release as an asynchronous reset. The other word registers take a registered copy of it as a synchronous reset. While the divider is held in reset, ``word_en`` stays high and the gates pass every ``ckdiv`` edge, so the synchronous reset is applied without a running ``ckword``. The reset order of the lane is:
 
-#. ``rstb`` is held low at power-up, and every output with an asynchronous reset is at its reset value. ``bus_rdata`` and ``pattern`` have only the synchronous reset, so they take their reset value on the first ``ckdiv`` edge after the release.
+#. ``rstb`` is held low at power-up, and every output is at its reset value without a ``ckdiv`` edge.
 #. ``rstb`` is released with the bench clock running. ``clk_div`` starts ``ckdiv`` on the third ck0 edge.
 #. The logic leaves reset two ``ckdiv`` edges and then two enabled edges later.
 
@@ -105,7 +105,7 @@ Offset calibration
 
 With ``cal`` set the summer sees only the offset, so each slicer decides on noise about its own offset. A positive trim raises the slicer's decision point (fewer ones), and a set bit 5 makes the trim negative. The error slicers are calibrated with the threshold at zero.
 
-The four slicers are searched at once. A successive approximation over the trims −32 to 31 runs six trials, each of ``CAL_WINDOW`` words (eight decisions a slicer a word). A trial keeps its bit when the slicer gave more ones than zeros, because its decision point still lies below the offset. Two more trials at the result and one step above it then pick the trim whose share of ones is nearer 50%, so the residual is within half a step plus the counting noise. Six words are skipped after every trim change, before the count starts: four are still in the output flops, ``deser`` and the count's own register, and two more allow for the DAC and the demux. The counts are compared with half the window in the word after the window, and the next trial is set in the word after that.
+The four slicers are searched at once. A successive approximation over the trims −32 to 31 runs six trials, each of ``CAL_WINDOW`` words (eight decisions a slicer a word). The window is copied when the search starts, and a window below 16 words is raised to 16. A trial keeps its bit when the slicer gave more ones than zeros, because its decision point still lies below the offset. Two more trials at the result and one step above it then pick the trim whose share of ones is nearer 50%, so the residual is within half a step plus the counting noise. Six words are skipped after every trim change, before the count starts: four are still in the output flops, ``deser`` and the count's own register, and two more allow for the DAC and the demux. The counts are compared with half the window in the word after the window, and the next trial is set in the word after that.
 
 A slicer is flagged when the search ends at 31 or below −31, which means that its offset lies beyond the trim range of ±31 steps. Its trim is left at the end of the range. A search of the reset window takes 2,112 words (2.7 µs).
 
@@ -120,19 +120,23 @@ The taps are unsigned, and the summer gives y = x − w1·s1 − w2·s2 with s =
 
 The main cursor must lie within the threshold range (63 codes, about 190 mV). A main cursor beyond it pins the level at 63 and sets bit 8 of ``STATUS``. The taps then stop short of their cursors, because every data one eventually lies above the threshold whatever the previous bits were, and the votes carry no more information. The bring-up still ends in ``READY``, so software must check the bit.
 
-The adaptation has settled when a whole ``LMS_SETTLE`` window leaves tap 1, tap 2 and the level within two codes of their values at its start. The first window after start is not judged, because the taps barely move until the level has found the data.
+The step and the window are copied when the adaptation starts. A step of 0 is raised to 1. The window is raised to at least 16 words and four steps, because a window shorter than a few steps sees the codes still while the level is finding the data and would report them settled at once.
+
+The adaptation has settled when a whole ``LMS_SETTLE`` window of live data leaves tap 1, tap 2 and the level within two codes of their values at its start. The first window after start is not judged, because the taps barely move until the level has found the data. A window counts as live data when at least an eighth of its bits were data ones and at least an eighth were zeros, and the error slicer fired on 10% to 90% of the data ones. A dead input or a line stuck at either level moves no code, or drives every code to a rail, so without this judgement it would settle. Each window is judged in the word after it ends, and bit 10 of ``STATUS`` shows whether the last one failed. On an input that never carries data the adaptation runs to ``ADAPT_TIMEOUT`` with that bit set, and never reports ``READY``.
 
 Margin scan
 -----------
 
-The scan starts from ``READY`` on bit 1 of ``COMMAND``, with the taps frozen. It steps the error threshold outward from the centre, first above it (codes 1, 2, 3 and so on) and then below it with ``thr_neg`` set. At each code it skips six words, as the calibration does, counts the words that hold at least ``SCAN_BITS`` bits, and decides in the next word. A miss is an error decision that differs from its data decision. The scan stops each sign two codes past the first code with a miss, or at code 63, and reports the last clean code, which is the code below the first miss, and the misses counted at the first missed code and the two codes past it (``SCAN_MISSES_POS``, ``SCAN_MISSES_NEG`` and ``SCAN_MISSES_LAST``, 16 bits each, saturating). The threshold returns to the data level when the scan ends, and a new start command aborts it.
+The scan starts from ``READY`` on bit 1 of ``COMMAND``, with the taps frozen. It steps the error threshold outward from the centre, first above it (codes 1, 2, 3 and so on) and then below it with ``thr_neg`` set. At each code it skips six words, as the calibration does, counts the words that hold at least ``SCAN_BITS`` bits (16 words at least, copied at the start), and decides in the next word. A miss is an error decision that differs from its data decision. The scan stops each sign two codes past the first code with a miss, or at code 63, and reports the last clean code, which is the code below the first miss, and the misses counted at the first missed code and the two codes past it (``SCAN_MISSES_POS``, ``SCAN_MISSES_NEG`` and ``SCAN_MISSES_LAST``, 16 bits each, saturating). The threshold returns to the data level when the scan ends, and a new start command aborts it.
 
 PRBS generator and checker
 --------------------------
 
-The generator runs x^7 + x^6 + 1 or x^31 + x^28 + 1 from an all-ones register, 16 bits a word, with bit 0 the earliest. Its word is on ``pattern``, and bit 3 of ``COMMAND`` flips one bit of it for one word.
+The generator runs x^7 + x^6 + 1 or x^31 + x^28 + 1 from an all-ones register, 16 bits a word, with bit 0 the earliest. Its word is on ``pattern``, and bit 3 of ``COMMAND`` flips one bit of it for one word. Both orders share one 31-bit history, and PRBS7 taps only its last seven bits, which are zero in about 1% of PRBS31 words. Every write of ``PRBS_CONTROL`` and every clear therefore reloads the register with ones, so a change of order never leaves it at zero.
 
-The checker takes the received data, or the generator in loopback. It predicts each bit from the received bits until four words in a row (64 bits) are predicted without error, and then locks and runs its own register. A word counts toward the lock only if the received history is one that a PRBS register can hold (the last 7 bits not all zero for PRBS7, the last 31 for PRBS31), because a line stuck at zero predicts itself without error. Once locked, every wrong bit counts one error and every word counts 16 bits. A word with eight or more errors drops the lock in the word after it, which is not counted, and a clear restarts the search and zeroes both counters. The counts lag the checker by one word.
+The checker takes the received data, or the generator in loopback. It predicts each bit from the received bits until four words in a row (64 bits) are predicted without error, and then locks and runs its own register. A word counts toward the lock only if the received history is one that a PRBS register can hold (the last 7 bits not all zero for PRBS7, the last 31 for PRBS31), because a line stuck at zero predicts itself without error. Once locked, every wrong bit counts one error and every word counts 16 bits. A word with eight or more errors drops the lock in the word after it, which is not counted, and sets bit 9 of ``STATUS``. The bit stays set through the relock, so a slip leaves a trace although the words seen while unlocked are not counted. A clear restarts the search, zeroes both counters and clears the bit, and a write of ``PRBS_CONTROL`` also clears it. The counts lag the checker by one word.
+
+The error count holds 32 bits and the bit count 48 bits, which lasts about 6 hours at 12.5 Gb/s. Both saturate, and the error count stops when the bit count saturates, so the ratio of the two stays true. The bus is 32 bits wide, so the two counts are read as one instant: in every word that the bus addresses ``PRBS_ERRORS``, the bit count is copied, and ``PRBS_BITS`` and ``PRBS_BITS_HIGH`` return that copy. Software reads ``PRBS_ERRORS`` first.
 
 Verification
 ------------
@@ -192,6 +196,33 @@ The ``logic`` bench (benches/logic.py) builds tests/logic/logic_harness.sv aroun
    * - ``cal_timeout``
      - slow_corner
      - ``CAL_TIMEOUT`` of 200 words gives status 9 with ``cal`` released
+   * - ``prbs_order_switch``
+     - slow_corner
+     - in loopback, a switch from PRBS31 to PRBS7 at the word whose last seven generator bits are zero, found by predicting the generator from ``pattern``, locks the checker with 0 errors
+   * - ``prbs_counts_latched``
+     - slow_corner
+     - in loopback, ``PRBS_BITS`` read 100 words after ``PRBS_ERRORS`` still gives the count copied at that read
+   * - ``prbs_bits_saturate``
+     - slow_corner
+     - with the bit count set 50 words short of full scale in the checker, three injected errors after it saturates are not counted, and ``PRBS_BITS`` and ``PRBS_BITS_HIGH`` read all ones
+   * - ``prbs_bit_slip``
+     - slow_corner
+     - after bring-up, one bit dropped from a locked PRBS7 stream sets bit 9 of ``STATUS``, the checker relocks with errors counted, and a clear clears the bit
+   * - ``lms_step_zero``
+     - slow_corner
+     - ``LMS_STEP`` of 0 runs the loop with a step of 1 (read from the loop's copy), reaches ``READY``, and leaves tap 1, tap 2 and the level within two codes of their cursors
+   * - ``lms_settle_zero``
+     - slow_corner
+     - ``LMS_SETTLE`` of 0 runs the loop with a window of four steps (128 words, read from the loop's copy), reaches ``READY``, and leaves the codes within two codes of their cursors
+   * - ``cal_window_write``
+     - offsets_both_signs
+     - ``CAL_WINDOW`` written from 256 to 16 during the trial of the fourth trim bit leaves every trim within one step of the settled offset
+   * - ``input_stuck_low``
+     - slow_corner
+     - a source stuck at zero ends the bring-up in status 11 with bit 10 of ``STATUS`` set
+   * - ``input_stuck_high``
+     - slow_corner
+     - the same with the source stuck at one
 
 The slow-corner channel has h0 = 80 mV, h1 = 46 mV and h2 = 27 mV at CTLE code 3, a pre-cursor of −6 mV, tap steps of 1.2 mV and 1.5 mV rms of noise. Its CTLE code 0 is less equalized, so a CTLE register that failed to reach the model would move the taps.
 
@@ -199,4 +230,4 @@ The ``scan`` bench (benches/scan.py) runs the block simulations of its corner th
 
 The ``reset`` bench (benches/reset.py) compiles tests/logic/reset_tb.sv with Icarus Verilog (``-g2012``). The testbench holds ``rstb`` low with ``ckdiv`` running, releases it between clock edges, and later repeats the reset with ``ckdiv`` stopped at the release. It counts every output bit that is x or z in reset or after either release, the outputs that are off their reset value, the failures of ``ckword`` to start by the third rising ``ckdiv`` edge at half the ``ckdiv`` rate, and the failures of the release order. Each count has its own row, and doc/notes/reset-test.rst gives the checks.
 
-The figures of the three benches are in the README's results, from the CI run. The ``logic`` bench takes about 30 s including its Verilator build, the ``reset`` bench about 1 s, and the ``scan`` bench 4 to 5 minutes a corner, about half of it in the block simulations. The scan's agreement with the model and the data level at full scale are described in the notes.
+The figures of the three benches are in the README's results, from the CI run. The ``logic`` bench takes about 2 minutes including its Verilator build, the ``reset`` bench about 1 s, and the ``scan`` bench 4 to 5 minutes a corner, about half of it in the block simulations. The scan's agreement with the model and the data level at full scale are described in the notes.

@@ -86,8 +86,8 @@ module kalvex_logic
     clock_gate gate (.clk(ckdiv), .enable(word_en), .gated(word_clock[index]));
   end
 
-  // The sequencer and the output codes take the word reset asynchronously,
-  // the rest synchronously from a copy of the second stage.
+  // The sequencer and the outputs take the word reset asynchronously, the
+  // rest synchronously from a copy of the second stage.
   always_ff @(posedge ckdiv or negedge div_rst_n) begin
     if (!div_rst_n) begin
       word_reset   <= '0;
@@ -107,7 +107,7 @@ module kalvex_logic
     .ADDR_WIDTH(ADDR_WIDTH), .DATA_WIDTH(DATA_WIDTH), .CTLE_WIDTH(CTLE_WIDTH), .CODE_WIDTH(CODE_WIDTH),
     .BITS_WIDTH(PRBS_BITS_WIDTH)
   ) regs (
-    .clk(word_clock[0]), .rst_n(word_clear_n),
+    .clk(word_clock[0]), .rst_n(word_clear_n), .out_rst_n(word_rst_n),
     .addr(bus_addr), .wdata(bus_wdata), .we(bus_we), .rdata(bus_rdata),
     .start, .scan_start, .prbs_clear, .prbs_inject, .prbs_reseed,
     .ctle(ctle_code), .prbs31, .loopback,
@@ -151,7 +151,7 @@ module kalvex_logic
   );
 
   prbs #(.WORD(WORD), .COUNT_WIDTH(DATA_WIDTH), .BITS_WIDTH(PRBS_BITS_WIDTH)) prbs (
-    .clk(word_clock[5]), .rst_n(word_clear_n), .prbs31, .loopback,
+    .clk(word_clock[5]), .rst_n(word_clear_n), .out_rst_n(word_rst_n), .prbs31, .loopback,
     .clear(prbs_clear), .reseed(prbs_reseed), .inject(prbs_inject), .data_word,
     .pattern, .locked(prbs_locked), .lock_lost(prbs_lock_lost), .errors(prbs_errors), .bits(prbs_bits)
   );

@@ -45,7 +45,7 @@ module lms
   logic [STEP_WIDTH+1:0]         window_least;
   logic [COUNT_BITS-1:0]         ones_word, fired_word;
   logic [TOTAL_WIDTH-1:0]        ones_total, fired_total, ones_judged, fired_judged;
-  logic [TOTAL_WIDTH-1:0]        ones_least, ones_most;
+  logic [TOTAL_WIDTH-1:0]        ones_most;
   logic                          judge, steady;
   logic [JUDGE_WIDTH-1:0]        fired_tenfold, ones_ninefold;
   logic                          live;
@@ -85,7 +85,7 @@ module lms
   // ones. A dead or stuck input moves no code, so it would settle otherwise.
   assign fired_tenfold = (JUDGE_WIDTH'(fired_judged) << 3) + (JUDGE_WIDTH'(fired_judged) << 1);
   assign ones_ninefold = (JUDGE_WIDTH'(ones_judged) << 3) + JUDGE_WIDTH'(ones_judged);
-  assign live = ones_judged >= ones_least && ones_judged <= ones_most
+  assign live = ones_judged >= (TOTAL_WIDTH'(window) << 1) && ones_judged <= ones_most
              && fired_tenfold >= JUDGE_WIDTH'(ones_judged) && fired_tenfold <= ones_ninefold;
 
   // a code moves one word after its total crosses the step, and the total restarts
@@ -122,7 +122,6 @@ module lms
       fired_total <= '0;
       ones_judged <= '0;
       fired_judged <= '0;
-      ones_least  <= '0;
       ones_most   <= '0;
       judge       <= 1'b0;
       steady      <= 1'b0;
@@ -142,7 +141,6 @@ module lms
         limit_neg   <= -ACC_WIDTH'(step_used);
         window      <= window_used;
         window_left <= window_used;
-        ones_least  <= TOTAL_WIDTH'(window_used) << 1;
         ones_most   <= (TOTAL_WIDTH'(window_used) << 4) - (TOTAL_WIDTH'(window_used) << 1);
         ones_total  <= '0;
         fired_total <= '0;

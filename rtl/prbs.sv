@@ -7,6 +7,7 @@ module prbs #(
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
+  input  logic                   out_rst_n,
   input  logic                   prbs31,
   input  logic                   loopback,
   input  logic                   clear,
@@ -68,13 +69,14 @@ module prbs #(
   // which are zero in about 1% of PRBS31 words. A write of the control or a
   // clear therefore loads all ones.
   always_ff @(posedge clk) begin
-    if (!rst_n) begin
-      generator_history <= '1;
-      pattern           <= '0;
-    end else begin
-      generator_history <= (clear || reseed) ? '1 : advance(generator_history, generated);
-      pattern           <= generated ^ WORD'(inject);
-    end
+    if (!rst_n) generator_history <= '1;
+    else        generator_history <= (clear || reseed) ? '1 : advance(generator_history, generated);
+  end
+
+  // the pattern leaves the block, so it is cleared without a clock
+  always_ff @(posedge clk or negedge out_rst_n) begin
+    if (!out_rst_n) pattern <= '0;
+    else            pattern <= generated ^ WORD'(inject);
   end
 
   // checker, seeded from the received bits until a run of clean words

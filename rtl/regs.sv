@@ -10,6 +10,7 @@ module regs
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
+  input  logic                  out_rst_n,
 
   // bus
   input  logic [ADDR_WIDTH-1:0] addr,
@@ -155,9 +156,10 @@ module regs
     endcase
   end
 
-  always_ff @(posedge clk) begin
-    if (!rst_n)  rdata <= '0;
-    else         rdata <= read_value;
+  // the bus leaves the block, so it is cleared without a clock
+  always_ff @(posedge clk or negedge out_rst_n) begin
+    if (!out_rst_n) rdata <= '0;
+    else            rdata <= read_value;
   end
 
   // The bit count is copied in every word that the bus addresses the error

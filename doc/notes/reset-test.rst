@@ -29,7 +29,7 @@ The ``reset`` bench compiles tests/logic/reset_tb.sv with the RTL in Icarus Veri
 Reset values
 ------------
 
-Every output is compared with the value of its reset branch while ``rstb`` is low (just before each release, and in the second reset also as ``rstb`` falls), just after ``rstb`` rises, and in the middle of each of the first four ``ckdiv`` periods after the release. The word resets are released on the fifth rising edge, so the codes can first change on the seventh. ``ckword`` is left out of the four periods after the release, where its own check applies.
+Every output is compared with the value of its reset branch while ``rstb`` is low (1 ps after power-up, before the first ``ckdiv`` edge, just before each release, and in the second reset also as ``rstb`` falls), just after ``rstb`` rises, and in the middle of each of the first four ``ckdiv`` periods after the release. The word resets are released on the fifth rising edge, so the codes can first change on the seventh. ``ckword`` is left out of the four periods after the release, where its own check applies.
 
 .. list-table::
    :header-rows: 1
@@ -52,12 +52,10 @@ Every output is compared with the value of its reset branch while ``rstb`` is lo
      - deser.sv, asynchronous on ``div_rst_n``
    * - ``bus_rdata``
      - 0
-     - regs.sv, synchronous on ``word_clear_n``
+     - regs.sv, asynchronous on ``word_rst_n``
    * - ``pattern``
      - 0
-     - prbs.sv, synchronous on ``word_clear_n``
-
-``bus_rdata`` and ``pattern`` take their reset value only on an edge of their gated copy of ``ckdiv``. The testbench therefore judges them in reset only where ``ckdiv`` has run during it, which excludes the stopped interval of the second reset. In that interval ``pattern`` keeps the last word of the first run. The gates pass every ``ckdiv`` edge while ``div_rst_n`` is low, so both outputs reach their reset value on the first ``ckdiv`` edge after the release. In the lane, ``ckdiv`` starts only after ``rstb`` rises, and both outputs are unknown until then.
+     - prbs.sv, asynchronous on ``word_rst_n``
 
 Start of ckword
 ---------------
@@ -77,12 +75,17 @@ The testbench reads ``div_rst_n``, ``word_rst_n`` and ``word_clear_n`` inside ``
 
 With the RTL as it stands, ``div_rst_n`` rises on the second rising edge after the release and both word resets on the fifth.
 
+Cause and fix
+-------------
+
+The first version of this test found that ``bus_rdata`` and ``pattern`` had only a synchronous reset on their gated copy of ``ckdiv``. In the lane ``ckdiv`` starts only after ``rstb`` rises, so both outputs were unknown through the reset, and with ``ckdiv`` stopped in the second reset ``pattern`` kept the last word of the first run. Both registers now take ``word_rst_n`` asynchronously, like the codes. The test judges every output at every check. On a copy of rtl/ from before that change, the testbench printed ``bus_rdata off its reset value at 1 ps`` and ``wrong_reset_values = 2`` (``bus_rdata`` and ``pattern``), with the other three counts at 0.
+
 Runs
 ----
 
-The unchanged run is ``.venv/bin/python benches/reset.py`` on rtl/ as last changed in commit 323a1d1. ``signoff sim signoff/kalvex.toml reset`` met all four rows with the same figures.
+The unchanged run is ``.venv/bin/python benches/reset.py`` on the RTL with the PRBS, count and loop-setting repairs and the asynchronous output resets, which printed 0 for all four counts.
 
-To show that the value check fails, rtl/ was copied outside the repository and the reset of the ``ctle`` output in kalvex_logic.sv was changed from ``ctle    <= '0;`` to ``ctle    <= 3'd1;``, with every other line unchanged. The testbench was run on the copy, from the repository's root, with::
+To show that the value check fails, rtl/ with the repairs above was copied outside the repository and the reset of the ``ctle`` output in kalvex_logic.sv was changed from ``ctle    <= '0;`` to ``ctle    <= 3'd1;``, with every other line unchanged. The testbench was run on the copy, from the repository's root, with::
 
     cp -r rtl /tmp/kalvex_reset_fault
     sed -i "s/      ctle    <= '0;/      ctle    <= 3'd1;/" /tmp/kalvex_reset_fault/kalvex_logic.sv
@@ -93,7 +96,7 @@ To show that the value check fails, rtl/ was copied outside the repository and t
 
 The sources are in the order of ``rtl_sources()`` in tests/logic/logic_runner.py, which the bench compiles. The copy printed::
 
-    reset_tb: ctle off its reset value at 4960 ps
+    reset_tb: ctle off its reset value at 1 ps
     unknown_outputs = 0
     wrong_reset_values = 1
     ckword_start_errors = 0
@@ -120,4 +123,4 @@ The sources are in the order of ``rtl_sources()`` in tests/logic/logic_runner.py
      - 0
      - 0
 
-The changed copy fails row ``reset_values``. The wrong code is found at 4960 ps, the check just before the first release, while ``rstb`` is low.
+The changed copy fails row ``reset_values``. The wrong code is found at 1 ps, the first check, while ``rstb`` is low and before the first ``ckdiv`` edge.

@@ -244,6 +244,19 @@ def check_trims(dut, params, trims):
         assert abs(trims[slicer] - exact) <= 1.0, f"trim {slicer} is {trims[slicer]}, exact {exact:.2f}"
 
 
+async def check_adapted(dut, lane):
+    """Tap 1, tap 2 and the level each within two codes of h1, h2 and h0 of the chosen CTLE code."""
+    tap1, tap2, level = await lane.taps()
+    h = lane.params["cursors"][CHOSEN_CTLE]
+    pre = lane.params["pre"]
+    expected = (h[pre + 1] / lane.params["tap_lsb"][0], h[pre + 2] / lane.params["tap_lsb"][1],
+                h[pre] / lane.params["threshold_lsb"])
+    dut._log.info(f"tap1 {tap1}, tap2 {tap2}, level {level}; expected {expected}")
+    for found, exact in zip((tap1, tap2, level), expected):
+        assert abs(found - exact) <= 2
+    return tap1, tap2, level
+
+
 async def check_pattern(dut, lane, order, flips, pattern_bits):
     await lane.write(PRBS_CONTROL, 1 if order == 31 else 0)
     lane.source.use(pattern_bits)
@@ -362,16 +375,9 @@ async def taps_converge(dut):
 
     # the adaptation's own reset values, with the waits short
     assert await lane.bring_up({LMS_STEP: LMS_STEP_RESET, LMS_SETTLE: LMS_SETTLE_RESET}) == READY
-    tap1, tap2, level = await lane.taps()
-    h = lane.params["cursors"][CHOSEN_CTLE]
-    pre = lane.params["pre"]
-    expected = (h[pre + 1] / lane.params["tap_lsb"][0], h[pre + 2] / lane.params["tap_lsb"][1],
-                h[pre] / lane.params["threshold_lsb"])
-    dut._log.info(f"tap1 {tap1}, tap2 {tap2}, level {level}; expected {expected}")
+    tap1, tap2, level = await check_adapted(dut, lane)
     codes = decode(int(dut.codes.value))
     assert (codes["tap1"], codes["tap2"], codes["threshold"]) == (tap1, tap2, level)
-    for found, exact in zip((tap1, tap2, level), expected):
-        assert abs(found - exact) <= 2
 
 
 @cocotb.test()
@@ -599,14 +605,7 @@ async def lms_step_zero(dut):
     await lane.power_up()
     assert await lane.bring_up({LMS_STEP: 0}) == READY
     assert int(dut.dut.lms.limit.value) == 1, "step of zero not raised to 1"
-    tap1, tap2, level = await lane.taps()
-    h = lane.params["cursors"][CHOSEN_CTLE]
-    pre = lane.params["pre"]
-    expected = (h[pre + 1] / lane.params["tap_lsb"][0], h[pre + 2] / lane.params["tap_lsb"][1],
-                h[pre] / lane.params["threshold_lsb"])
-    dut._log.info(f"tap1 {tap1}, tap2 {tap2}, level {level}; expected {expected}")
-    for found, exact in zip((tap1, tap2, level), expected):
-        assert abs(found - exact) <= 2
+    await check_adapted(dut, lane)
 
 
 @cocotb.test()
@@ -615,14 +614,7 @@ async def lms_settle_zero(dut):
     await lane.power_up()
     assert await lane.bring_up({LMS_SETTLE: 0}) == READY
     assert int(dut.dut.lms.window.value) == 4 * FAST[LMS_STEP], "settle window of zero not raised to four steps"
-    tap1, tap2, level = await lane.taps()
-    h = lane.params["cursors"][CHOSEN_CTLE]
-    pre = lane.params["pre"]
-    expected = (h[pre + 1] / lane.params["tap_lsb"][0], h[pre + 2] / lane.params["tap_lsb"][1],
-                h[pre] / lane.params["threshold_lsb"])
-    dut._log.info(f"tap1 {tap1}, tap2 {tap2}, level {level}; expected {expected}")
-    for found, exact in zip((tap1, tap2, level), expected):
-        assert abs(found - exact) <= 2
+    await check_adapted(dut, lane)
 
 
 @cocotb.test()

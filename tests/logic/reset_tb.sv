@@ -61,14 +61,9 @@ module reset_tb;
   end
 
   // reset values, one flag per output in port order
-  localparam logic [13:0] BUS_RDATA = 14'b1 << 13;
   localparam logic [13:0] CKWORD = 14'b1 << 12;
-  localparam logic [13:0] PATTERN = 14'b1;
   localparam logic [13:0] EVERY_OUTPUT = '1;
 
-  // bus_rdata and pattern have only a synchronous reset on a gated ckdiv, so
-  // they are judged in reset only once ckdiv has run during it
-  localparam logic [13:0] ASYNCHRONOUS = ~(BUS_RDATA | PATTERN);
 
   string output_names [14] = '{"pattern", "status", "cal", "thr_neg", "thr", "trim_eo", "trim_do",
                                "trim_ee", "trim_de", "tap2", "tap1", "ctle", "ckword", "bus_rdata"};
@@ -218,6 +213,10 @@ module reset_tb;
     clear_release_record();
     clear_ckword_record();
     rstb = 1'b0;
+
+    // at power-up, before the first ckdiv edge
+    #1;
+    check_values(EVERY_OUTPUT);
     repeat (8) @(posedge ckdiv);
     unknown = unknown_bits(outputs);
 
@@ -248,17 +247,17 @@ module reset_tb;
     clear_release_record();
     clear_ckword_record();
     #1;
-    check_values(ASYNCHRONOUS);
+    check_values(EVERY_OUTPUT);
     check_resets_asserted();
     @(negedge ckdiv);
     running = 1'b0;
     #(4 * HALF_PERIOD);
-    check_values(ASYNCHRONOUS);
+    check_values(EVERY_OUTPUT);
     check_resets_asserted();
     rstb = 1'b1;
     #(4 * HALF_PERIOD);
     unknown = unknown | unknown_bits(outputs);
-    check_values(ASYNCHRONOUS);
+    check_values(EVERY_OUTPUT);
     running = 1'b1;
     fork
       begin

@@ -176,32 +176,33 @@ The logic is described in doc/logic.rst: its modules, the reset order, the bring
 
 ### Registers
 
-Addresses are word addresses on the 32-bit bus. A write takes effect on the rising edge of `ckword` with `bus_we` high. Writing a register that is not listed has no effect, and reading one returns zero. Waits and time-outs count `ckword` cycles (1.28 ns). The waits, time-outs and `SCAN_BITS` hold 24 bits, `LMS_STEP` 20 bits, and `CAL_WINDOW` and `LMS_SETTLE` 16 bits. Higher bits of a write are dropped and read back as zero.
+Addresses are word addresses on the 32-bit bus. A write takes effect on the rising edge of `ckword` with `bus_we` high. Writing a register that is not listed has no effect, and reading one returns zero. Waits and time-outs count `ckword` cycles (1.28 ns). The waits, time-outs and `SCAN_BITS` hold 24 bits, `LMS_STEP` 20 bits, and `CAL_WINDOW` and `LMS_SETTLE` 16 bits. Higher bits of a write are dropped and read back as zero. A register reads back what was written, and each loop raises a setting below its least value to that value when it starts. Each loop copies its settings when it starts, so a write during a search, an adaptation or a scan takes effect at the next start.
 
 | Address | Name | Access | Reset | Contents |
 |---|---|---|---|---|
-| 0x00 | `COMMAND` | W | 0 | bit 0 starts the bring-up, bit 1 starts a margin scan, bit 2 clears the PRBS checker and its counters, bit 3 flips one generator bit. Each bit acts for one cycle and reads as 0. |
+| 0x00 | `COMMAND` | W | 0 | bit 0 starts the bring-up, bit 1 starts a margin scan, bit 2 clears the PRBS checker and its counters and reloads the generator with ones, bit 3 flips one generator bit. Each bit acts for one cycle and reads as 0. |
 | 0x01 | `CTLE` | RW | 0 | CTLE code in bits 2:0 |
-| 0x02 | `PRBS_CONTROL` | RW | 0 | bit 0 selects PRBS31 (else PRBS7), bit 1 loops the generator into the checker |
+| 0x02 | `PRBS_CONTROL` | RW | 0 | bit 0 selects PRBS31 (else PRBS7), bit 1 loops the generator into the checker. Every write reloads the generator with ones and clears the lock-lost bit. |
 | 0x03 | `BIAS_WAIT` | RW | 7,813 (10 µs) | wait after start, before `cal` is set |
 | 0x04 | `CAL_WAIT` | RW | 1,406,250 (1.8 ms) | wait after setting `cal` and again after releasing it |
-| 0x05 | `CAL_WINDOW` | RW | 256 | words counted at each trim trial |
+| 0x05 | `CAL_WINDOW` | RW | 256 | words counted at each trim trial, at least 16 |
 | 0x06 | `CAL_TIMEOUT` | RW | 65,536 | longest trim search |
-| 0x07 | `LMS_STEP` | RW | 64 | net votes for one code step of a tap or the level, at most 262,144 |
-| 0x08 | `LMS_SETTLE` | RW | 4,096 | words in one settling window of the adaptation |
+| 0x07 | `LMS_STEP` | RW | 64 | net votes for one code step of a tap or the level, 1 to 262,144 |
+| 0x08 | `LMS_SETTLE` | RW | 4,096 | words in one settling window of the adaptation, at least 16 and four times `LMS_STEP` |
 | 0x09 | `ADAPT_TIMEOUT` | RW | 1,048,576 | longest adaptation |
 | 0x0A | `LEVEL_INIT` | RW | 16 | data level at the start of adaptation, in threshold codes |
-| 0x0B | `SCAN_BITS` | RW | 100,000 | bits counted at each scan step |
-| 0x10 | `STATUS` | R | 0 | bits 3:0 status code, bit 4 ready, bit 5 scan running, bit 6 scan done, bit 7 checker locked, bit 8 data level at full scale |
+| 0x0B | `SCAN_BITS` | RW | 100,000 | bits counted at each scan step, at least 256 |
+| 0x10 | `STATUS` | R | 0 | bits 3:0 status code, bit 4 ready, bit 5 scan running, bit 6 scan done, bit 7 checker locked, bit 8 data level at full scale, bit 9 checker lost its lock since the last clear, bit 10 the last adaptation window held no usable data |
 | 0x11 | `CAL_FLAGS` | R | 0 | out-of-range flags of `de`, `ee`, `do` and `eo` in bits 0 to 3 |
 | 0x12 | `TRIMS` | R | 0 | trims of `de`, `ee`, `do` and `eo` in bits 5:0, 11:6, 17:12 and 23:18, as on the ports |
 | 0x13 | `TAPS` | R | 0 | tap 1 in bits 5:0, tap 2 in bits 11:6, data level in bits 17:12 |
 | 0x14 | `SCAN_RESULT` | R | 0 | last clean code above the centre in bits 5:0 and below it in bits 11:6, last code scanned above and below in bits 17:12 and 23:18 |
-| 0x15 | `PRBS_ERRORS` | R | 0 | checker errors since the last clear, saturating |
-| 0x16 | `PRBS_BITS` | R | 0 | bits compared since the last clear, saturating |
+| 0x15 | `PRBS_ERRORS` | R | 0 | checker errors since the last clear, saturating, and held once the bit count saturates. Reading it copies the bit count for `PRBS_BITS` and `PRBS_BITS_HIGH`. |
+| 0x16 | `PRBS_BITS` | R | 0 | bits 31:0 of the 48-bit count of bits compared, as copied at the last read of `PRBS_ERRORS`, saturating |
 | 0x17 | `SCAN_MISSES_POS` | R | 0 | misses counted at the first missed code above the centre in bits 15:0 and at the code after it in bits 31:16, saturating |
 | 0x18 | `SCAN_MISSES_NEG` | R | 0 | the same below the centre |
 | 0x19 | `SCAN_MISSES_LAST` | R | 0 | misses at the last code scanned, above the centre in bits 15:0 and below it in bits 31:16, saturating |
+| 0x1A | `PRBS_BITS_HIGH` | R | 0 | bits 47:32 of the copied bit count in bits 15:0 |
 
 The `CAL_WAIT` reset value is five of the slowest small-signal time constants of the offset loop, whose closed-loop corner is 0.45 kHz at the slow corner. The block simulations find the large-signal settling slower when `cal` switches (541 µs to 1/e of an 8.8 mV jump at ss), and against that the wait is 3.3 time constants, which leaves about 0.3 mV. A bench that scales the model's `loop_tau` down must scale `CAL_WAIT` in the same proportion.
 
