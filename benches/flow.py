@@ -193,6 +193,13 @@ def count(log, name):
     return int(value)
 
 
+def keep_count(figures, kind, found, corner):
+    """Both sessions time one routed netlist, so a count must agree between corners."""
+    if kind in figures and figures[kind] != found:
+        raise ValueError(f"{figures[kind]} {kind} at one corner and {found} at the {corner} corner")
+    figures[kind] = found
+
+
 def path_depth(log):
     """Cells between the start and end points of the setup path with the least slack in the timing log."""
     paths = []
@@ -302,8 +309,8 @@ def main():
                 figures[f"setup_slack_{name}_ps"] = worst_slack(log, "max")
                 figures[f"hold_slack_{name}_ps"] = worst_slack(log, "min")
                 figures[f"path_depth_{name}"] = path_depth(log)
-                figures["cells"] = count(log, "cells")
-                figures["flops"] = count(log, "flops")
+                for kind in ("cells", "flops"):
+                    keep_count(figures, kind, count(log, kind), name)
             derates.append(derate_pct(constraints))
             corner_periods = clock_periods(log)
             for clock in ("ckdiv", "ckword"):

@@ -290,3 +290,12 @@ def test_counts_are_read_once():
         flow_bench.count("cells = many\n", "cells")
     with pytest.raises(ValueError):
         flow_bench.count("cells = 12.5\n", "cells")
+
+
+def test_counts_must_agree_between_corners():
+    figures = {}
+    flow_bench.keep_count(figures, "cells", 11973, "slow")
+    flow_bench.keep_count(figures, "cells", 11973, "fast")
+    assert figures["cells"] == 11973
+    with pytest.raises(ValueError, match="fast corner"):
+        flow_bench.keep_count(figures, "cells", 11974, "fast")
