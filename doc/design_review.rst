@@ -252,7 +252,7 @@ The lane that trains itself and meets every locked row but the flow's was read a
      - Every path from ``deser``'s word into a word register had one ckdiv period (640 ps), and the worst took 103 cells and 4.87 ns at the slow corner (the ``lms`` vote chain into its 20-bit add and compare). The platform's adder map built ripple chains, all 1,300 flops were asynchronous-reset flops (127 ps clock to Q, a third of the area), and the two clock trees made hold checks that can never occur.
      - high
      - Every flop runs on ckdiv. The word logic runs on gated copies of ckdiv (the kit's integrated clock gate, one per module) that pulse only on the edges that raise ckword, and ``deser`` loads its word on those same edges, so the paths between word registers are two-cycle paths in the constraints. Votes, ones and misses are counted into registers and summed in the next word, the accumulators are compared in the word after, codes step from registered flags, settings and counts are no wider than their use, and only the synchronizers, ``deser``, the sequencer and the output codes keep an asynchronous reset. The flow's adder map is switched off so that yosys and abc build fast adders.
-     - the flow bench in CI (route violations, setup and hold slack at the slow and fast corners, wall time, cells, flops and the worst path's depth), and the constraints bench's period rows with the planted fault ``flow_period``
+     - the flow bench in CI (route violations, setup and hold slack at the slow and fast corners, wall time, cells, flops and the worst path's depth), and the constraints bench's period rows with the planted fault ``flow_period``. The flow still takes more than 15 minutes on four threads, and five recorded attempts to shorten it are in doc/notes/flow-run-time.rst, so its time stays pending as ``ci_time``.
    * - D2
      - ``prbs`` keeps one history for both orders and never reseeds it. A switch from PRBS31 to PRBS7 at a word whose bits 30 to 24 are zero (about 1% of words, and the first after reset) leaves the generator at zero until reset, and the checker never locks.
      - high

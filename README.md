@@ -17,7 +17,7 @@ The lane trains itself as the product will. Logic on the same die (`kalvex_logic
 
 ## Results
 
-All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 323a1d1 with an empty HOME, in 3585 s on 8 cores. It ended in SIGNOFF PASS with all 49 specification items met, and the faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet`), with each cell's supply current and energy at tt.
+All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 08f0f71 with an empty HOME, in 4327 s on 8 cores. It ended in SIGNOFF PASS with all 53 specification items met, and the faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet`), with each cell's supply current and energy at tt.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -46,13 +46,13 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.279 mV | 0.152 mV | 0.375 mV | met |
 | Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.15 steps | 0.53 steps | 0.2 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
-| Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 14 cases |  |  | met |
+| Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 23 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic | 0 violations |  |  | met |
-| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 13.61 ps |  |  | met |
-| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 34.11 ps |  |  | met |
-| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 350.5 ps |  |  | met |
-| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 13.1 ps |  |  | met |
+| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 11.3 ps |  |  | met |
+| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 31.81 ps |  |  | met |
+| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 347.7 ps |  |  | met |
+| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 12.03 ps |  |  | met |
 | On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic | 5 % |  |  | met |
 | Period of ckdiv in the flow's constraints, 1.5625 GHz (own row) | ≤ 640 ps | constraints of the logic | 640 ps |  |  | met |
 | Period of the word clock in the flow's constraints, 781.25 MHz (own row) | ≤ 1280 ps | constraints of the logic | 1280 ps |  |  | met |
@@ -63,6 +63,10 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.109 kHz | 1.019 kHz | 3.333 kHz | met |
 | Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.52 % | 96.38 % | 97.56 % | met |
 | Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 65.68 mV | 31.08 mV | 99.23 mV | met |
+| Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
+| Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
+| ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
+| div_rst_n not released on the second ckdiv edge, or the word resets not released together two enabled edges later (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
@@ -81,7 +85,7 @@ The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor li
 
 ### Training
 
-Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of 323a1d1 trained these codes, the same as the run before it:
+Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of 08f0f71 trained these codes, the same as the run before it:
 
 | Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h0, h1, h2 at the slicer (model) | Model eye | Lane eye | Model error |
 |---|---|---|---|---|---|---|---|---|---|
@@ -91,7 +95,7 @@ Each corner's `lane` run simulates the blocks, builds the model and trains the c
 
 The second post-cursor is negative at every corner and the taps are unsigned, so tap 2 rests at 0, and so does tap 1 at ff, where the first post-cursor is negative too. The summer's gain of about 0.57 keeps every CTLE code's main cursor within the error threshold's range, so the data level trains below full scale at every corner (doc/notes/summer-threshold-range.rst). The slicer offsets of the block simulations are within 0.2 mV, so the trims are 0 or 1.
 
-The plots come from the CI run's folders, copied to build/ci/spec, each drawn by its script in doc/plots: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), and the gain stage's response with and without its varactors at ss (gainstage_ss.png). The eye, bathtub and gain-stage plots drawn from this run are identical to those of the run before it, so only the training trace and the scan, which the new logic changes, were rewritten. The channel's loss, from the channel model, is in channel_loss.png, and the routed logic is in flow_layout.png.
+The plots come from CI runs' folders, each drawn by its script in doc/plots: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), and the gain stage's response with and without its varactors at ss (gainstage_ss.png). The training trace, the scan and the routed logic were drawn again from this run's folders, and the trace and the scan came out byte for byte as before. The eye, bathtub and gain-stage plots were not drawn again. They come from the CI run of 323a1d1, whose lane, budget and gain-stage figures equal this run's. The channel's loss, from the channel model, is in channel_loss.png, and the routed logic is in flow_layout.png.
 
 ![Eye at the summer output, transistor lane at tt](doc/plots/lane_eye_tt.png)
 
@@ -105,9 +109,9 @@ The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 
 
 ### Logic layout
 
-The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI, with ckdiv at 640 ps, a 5% derate and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv, and the word logic on gated copies of it from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design, then times it with OpenSTA one corner at a time on the extracted parasitics. In the CI run it routed 11,973 cells with 1,304 flops and no violation, with a worst setup slack of 13.6 ps and hold slack of 34.1 ps at the slow corner, and 350.5 ps and 13.1 ps at the fast corner. The worst path at the slow corner is 9 cells from the register bus into the read data. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row. The layout is doc/plots/flow_layout.png, drawn by `make flow` from a hand run of the same bench on the same RTL and constraints, whose figures equal those of the CI run.
+The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI, with ckdiv at 640 ps, a 5% derate and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv, and the word logic on gated copies of it from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design, then times it with OpenSTA one corner at a time on the extracted parasitics. In the CI run it routed 14,216 cells with 1,481 flops and no violation, with a worst setup slack of 11.3 ps and hold slack of 31.8 ps at the slow corner, and 347.7 ps and 12.0 ps at the fast corner. The worst path at the slow corner is 8 cells deep. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row. The layout is doc/plots/flow_layout.png, drawn by doc/plots/plot_layout.py from the CI run's flow folder.
 
-The flow took 2060 s of wall time and 5992 CPU seconds on four threads in the CI run, most of it in detailed routing, and it is the longest bench of CI (`ci_time` on the pending list). The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
+The flow took 2099 s of wall time and 6463 CPU seconds on four threads in the CI run, 1430 s of it in detailed routing, and it is the longest bench of CI (`ci_time` on the pending list). Five attempts to shorten it, recorded in doc/notes/flow-run-time.rst, brought a run to 1,385 to 1,892 s but left too little hold slack at the outputs, so the flow keeps its earlier settings. The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
 
 ## Use
 
@@ -134,7 +138,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 
 ## Sign-off
 
-The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 3585 s (59.8 minutes) on 8 cores, 3046 s of it in the specification's benches, 394 s in the faults check and 112 s in the pytest tests, against the specification's aim of 30 minutes (`ci_time` on the pending list). The flow bench set the length of the specification's benches: it started 16 minutes after them and ended last. The lane took 742, 703 and 801 CPU seconds at tt, ss and ff in that run, block simulations and training included, against the 8 minutes planned (`lane_cpu_time`).
+The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 4327 s (72.1 minutes) on 8 cores, 3657 s of it in the specification's benches, 484 s in the faults check and 143 s in the pytest tests, against the specification's aim of 30 minutes (`ci_time` on the pending list). A hand run of the flow on four threads shared the machine for its first half hour. The flow bench set the length of the specification's benches. The lane took 830, 820 and 830 CPU seconds at tt, ss and ff in that run, block simulations and training included, against the 8 minutes planned (`lane_cpu_time`).
 
 ## Cells
 

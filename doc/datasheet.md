@@ -10,9 +10,9 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 |---|---|
 | Command | `signoff run signoff/kalvex.toml` |
 | signoff | 1.6c |
-| Commit | 323a1d17abff6ae340f7a6508ba6262b73266f8d, with uncommitted changes |
+| Commit | 08f0f7196a9dc4f0289e7480adbcd0719967262b, with uncommitted changes |
 | Verdict | SIGNOFF PASS |
-| Rows met | 49 of 49, and 6 stretch rows |
+| Rows met | 53 of 53, and 6 stretch rows |
 
 | Bench | Corners | Command |
 |---|---|---|
@@ -62,13 +62,13 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.279 mV | 0.152 mV | 0.375 mV | met |
 | Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.15 steps | 0.53 steps | 0.2 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
-| Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 14 cases |  |  | met |
+| Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 23 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic | 0 violations |  |  | met |
-| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 13.61 ps |  |  | met |
-| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 34.11 ps |  |  | met |
-| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 350.5 ps |  |  | met |
-| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 13.1 ps |  |  | met |
+| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 11.3 ps |  |  | met |
+| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 31.81 ps |  |  | met |
+| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 347.7 ps |  |  | met |
+| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 12.03 ps |  |  | met |
 | On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic | 5 % |  |  | met |
 | Period of ckdiv in the flow's constraints, 1.5625 GHz (own row) | ≤ 640 ps | constraints of the logic | 640 ps |  |  | met |
 | Period of the word clock in the flow's constraints, 781.25 MHz (own row) | ≤ 1280 ps | constraints of the logic | 1280 ps |  |  | met |
@@ -79,6 +79,10 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.109 kHz | 1.019 kHz | 3.333 kHz | met |
 | Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.52 % | 96.38 % | 97.56 % | met |
 | Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 65.68 mV | 31.08 mV | 99.23 mV | met |
+| Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
+| Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
+| ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
+| div_rst_n not released on the second ckdiv edge, or the word resets not released together two enabled edges later (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
@@ -165,28 +169,29 @@ The lane and the model's budget are run again by `make wireload` with every wire
 
 | Address | Name | Access | Reset | Contents |
 |---|---|---|---|---|
-| 0x00 | `COMMAND` | W | 0 | bit 0 starts the bring-up, bit 1 starts a margin scan, bit 2 clears the PRBS checker and its counters, bit 3 flips one generator bit. Each bit acts for one cycle and reads as 0. |
+| 0x00 | `COMMAND` | W | 0 | bit 0 starts the bring-up, bit 1 starts a margin scan, bit 2 clears the PRBS checker and its counters and reloads the generator with ones, bit 3 flips one generator bit. Each bit acts for one cycle and reads as 0. |
 | 0x01 | `CTLE` | RW | 0 | CTLE code in bits 2:0 |
-| 0x02 | `PRBS_CONTROL` | RW | 0 | bit 0 selects PRBS31 (else PRBS7), bit 1 loops the generator into the checker |
+| 0x02 | `PRBS_CONTROL` | RW | 0 | bit 0 selects PRBS31 (else PRBS7), bit 1 loops the generator into the checker. Every write reloads the generator with ones and clears the lock-lost bit. |
 | 0x03 | `BIAS_WAIT` | RW | 7,813 (10 µs) | wait after start, before `cal` is set |
 | 0x04 | `CAL_WAIT` | RW | 1,406,250 (1.8 ms) | wait after setting `cal` and again after releasing it |
-| 0x05 | `CAL_WINDOW` | RW | 256 | words counted at each trim trial |
+| 0x05 | `CAL_WINDOW` | RW | 256 | words counted at each trim trial, at least 16 |
 | 0x06 | `CAL_TIMEOUT` | RW | 65,536 | longest trim search |
-| 0x07 | `LMS_STEP` | RW | 64 | net votes for one code step of a tap or the level, at most 262,144 |
-| 0x08 | `LMS_SETTLE` | RW | 4,096 | words in one settling window of the adaptation |
+| 0x07 | `LMS_STEP` | RW | 64 | net votes for one code step of a tap or the level, 1 to 262,144 |
+| 0x08 | `LMS_SETTLE` | RW | 4,096 | words in one settling window of the adaptation, at least 16 and four times `LMS_STEP` |
 | 0x09 | `ADAPT_TIMEOUT` | RW | 1,048,576 | longest adaptation |
 | 0x0A | `LEVEL_INIT` | RW | 16 | data level at the start of adaptation, in threshold codes |
-| 0x0B | `SCAN_BITS` | RW | 100,000 | bits counted at each scan step |
-| 0x10 | `STATUS` | R | 0 | bits 3:0 status code, bit 4 ready, bit 5 scan running, bit 6 scan done, bit 7 checker locked, bit 8 data level at full scale |
+| 0x0B | `SCAN_BITS` | RW | 100,000 | bits counted at each scan step, at least 256 |
+| 0x10 | `STATUS` | R | 0 | bits 3:0 status code, bit 4 ready, bit 5 scan running, bit 6 scan done, bit 7 checker locked, bit 8 data level at full scale, bit 9 checker lost its lock since the last clear, bit 10 the last adaptation window held no usable data |
 | 0x11 | `CAL_FLAGS` | R | 0 | out-of-range flags of `de`, `ee`, `do` and `eo` in bits 0 to 3 |
 | 0x12 | `TRIMS` | R | 0 | trims of `de`, `ee`, `do` and `eo` in bits 5:0, 11:6, 17:12 and 23:18, as on the ports |
 | 0x13 | `TAPS` | R | 0 | tap 1 in bits 5:0, tap 2 in bits 11:6, data level in bits 17:12 |
 | 0x14 | `SCAN_RESULT` | R | 0 | last clean code above the centre in bits 5:0 and below it in bits 11:6, last code scanned above and below in bits 17:12 and 23:18 |
-| 0x15 | `PRBS_ERRORS` | R | 0 | checker errors since the last clear, saturating |
-| 0x16 | `PRBS_BITS` | R | 0 | bits compared since the last clear, saturating |
+| 0x15 | `PRBS_ERRORS` | R | 0 | checker errors since the last clear, saturating, and held once the bit count saturates. Reading it copies the bit count for `PRBS_BITS` and `PRBS_BITS_HIGH`. |
+| 0x16 | `PRBS_BITS` | R | 0 | bits 31:0 of the 48-bit count of bits compared, as copied at the last read of `PRBS_ERRORS`, saturating |
 | 0x17 | `SCAN_MISSES_POS` | R | 0 | misses counted at the first missed code above the centre in bits 15:0 and at the code after it in bits 31:16, saturating |
 | 0x18 | `SCAN_MISSES_NEG` | R | 0 | the same below the centre |
 | 0x19 | `SCAN_MISSES_LAST` | R | 0 | misses at the last code scanned, above the centre in bits 15:0 and below it in bits 31:16, saturating |
+| 0x1A | `PRBS_BITS_HIGH` | R | 0 | bits 47:32 of the copied bit count in bits 15:0 |
 
 ## Pending
 
@@ -201,16 +206,12 @@ Every item that is not met or not built stands on the pending list with its reas
 | `strongarm_speed_ss` | clock to both outputs at 15 mV was 49.9 ps at ss before the output drivers were doubled (strongarm deck not rerun since) (50.9 ps at a 0.45 V common mode) with the lane's own 32 fF load, against the 35 ps of the timing plan; the tap-1 loop still closes in 62.1 ps (dfe bench, hand run at ss) |
 | `ctle_peak_corners` | CTLE code 7 peaks at 4.2 GHz at ss and 9.7 GHz at ff, and at 4.5, 9.1, 4.7 and 9.0 GHz at the four crossings, outside 6 to 8 GHz, because the zero follows rscale times cscale |
 | `gain_cell_common_mode` | gain-cell output common mode is 0.534 V at tt, not 0.45 to 0.50 V, because vdd less half of an I.R of 330 mV cannot go lower with resistor loads |
-| `lane_cpu_time` | the lane bench took 654, 612 and 675 CPU s at tt, ss and ff in the CI run of 64adb35 (1063, 983 and 1106 s before the bench clock became a sine), and 742, 703 and 801 CPU s in the CI run of 323a1d1, where the flow ran beside it, against 480 s; the transient alone takes 397 to 445 s at the 4 ps cap, which binds almost everywhere, and a 6 or 8 ps cap moved the samples by 1.2 or 2.3 mV and 8 ps failed at ff |
+| `lane_cpu_time` | the lane bench took 654, 612 and 675 CPU s at tt, ss and ff in the CI run of 64adb35 (1063, 983 and 1106 s before the bench clock became a sine), 742, 703 and 801 CPU s in the CI run of 323a1d1, where the flow ran beside it, and 830, 820 and 830 CPU s in the CI run of 08f0f71, where two flows ran beside it, against 480 s; the transient alone takes 397 to 445 s at the 4 ps cap, which binds almost everywhere, and a 6 or 8 ps cap moved the samples by 1.2 or 2.3 mV and 8 ps failed at ff |
 | `strongarm_small_input_ss` | at ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck) |
 | `summer_main_pair_taps` | with both taps at full scale adding to the input and 450 mVppd out, which needs about 800 mVppd in at the summer's gain of 0.57, the summer's main pair is 35 mV (ss) and 54 mV (ff models, 0.665 V, 95 degC) below its saturation voltage (summer design deck) |
 | `negative_post_cursors` | h2 is negative at every corner (-11 to -14 mV at the trained CTLE codes) and h1 at ff, while the taps are unsigned, so tap 2 rests at 0 everywhere and those cursors stay uncancelled; the CTLE code is chosen on the model's eye with that tap range |
 | `model_phase_offset` | the lane's eye peaks about 10 ps after the model's best phase at tt; with PRBS data the lane's cursors match the model's pulse 8 to 9 ps early at 12.5 and 16 Gb/s, while one bit through the whole lane matches the block pulse responses within 1 mV; at 16 Gb/s the model's eye is 16.78% above the lane's (191.56 against 164.03 mV at tt in the CI run of 64adb35), and no row holds the model at that rate |
 | `varactor_widening_stretch` | the varactors widen the gain stage by 24.8%, 20.3% and 27.4% at tt, ss and ff against cells with no varactors (gainstage bench, hand runs), the best of three recorded attempts against the stretch goal of 25%: 8-fin varactors on the first cell sizing gave 1.4%, 1.3% and 1.1%, the resized cell with 80-fin varactors gives the figures above, and 104-fin varactors peaked the response by 1.2 to 1.5 dB, so 80 fins stay (doc/notes/gain_cell-varactor-widening.rst) |
-| `review_d2` | prbs keeps one history for both orders and never reseeds it, so a switch from PRBS31 to PRBS7 can leave the generator at zero, and the reseed on every write of the PRBS control and on clear is not built yet (review finding D2) |
-| `review_d3` | the bit count saturates after 0.34 s while the error count runs on and words seen while unlocked leave no trace, and the 48-bit bit count, the counts latched on read and the sticky lock-lost bit are not built yet (review finding D3) |
-| `review_d4` | loop settings are never range-checked, so LMS_SETTLE or LMS_STEP at 0 misleads the adaptation; the loops now latch their settings when they start, but the clamps of the step to at least 1 and of the windows to at least 16, and the logic cases for each, are not built yet (review finding D4) |
-| `review_d5` | no code moves without data ones, so ADAPT reports READY on a dead input and a line stuck high drives every code to 63, and the check of each window's data ones and error-slicer rate is not built yet (review finding D5) |
 | `review_d6` | the gain stage runs at its 1 dB compression point on data and the model takes its cursors from a pulse on an idle line, so the model's h1 is 1.5 mV where a PRBS7 fit gives 18.5 mV at tt, and the linear chain with cursors from PRBS runs of the block deck is not built yet (review finding D6) |
 | `review_d7` | the CTLE's tails leave saturation at ss and their output resistance swamps the degeneration, so code 7 peaks 9.0 to 14.2 dB against about 21 dB with ideal tails, and the repair that gives the tails headroom and places the zero again is not built yet (review finding D7) |
 | `review_d8` | the offset loop's 56 Mohm and 60 pF per side cannot be built and the loop and wander rows rest on those ideal values, and a loop with no resistor above 2 Mohm and no capacitor above 10 pF per side is not built yet (review finding D8) |
@@ -218,5 +219,5 @@ Every item that is not met or not built stands on the pending list with its reas
 | `review_d10` | clk_buf makes ck0 and ck180 in separate single-ended chains, so skew and unequal amplitude on ckinn move ck180 to 85.0 ps after ck0 at ss while the tap-1 loop at doubled loads has 8.8 ps to spare, and the differential receiver or skew trim on ck180 is not built yet (review finding D10) |
 | `review_d11` | the model's noise and jitter are literals (1.5 mV and 1 ps) at every corner while a noise analysis at ss gives 1.71 mV rms, and noise and jitter from each corner's own analyses, with an error when no test level is unresolved, are not built yet (review finding D11) |
 | `review_d12` | the datasheet and README label the wire-load model figures as schematic and the pulse window stops at 28 post-cursors, about 3 mV of eye at 1e-12, and the row sources from the configuration and a window that runs until the cursors fall below 0.05 mV are not built yet (review finding D12) |
-| `review_d13` | the reset test checks only for unknown outputs at four instants and the logic bench passes with 8 of its 14 cases, and the checks of reset values and release order with every case required are not built yet (review finding D13) |
-| `ci_time` | the whole CI run took 3585 s (59.8 minutes) on 8 cores on a clean clone of 323a1d1, 3046 s of it in the specification's benches and 394 s in the faults check, against the aim of 30 minutes; the flow bench took 2060 s of wall time and 5992 CPU s on four threads in that run, and it started 16 minutes after the specification's benches began and ended last, 51 minutes after they began, and its detailed routing alone took 1408 s in a hand run (four iterations from 2,743 violations to none); the clock-tree step's hold repair adds 1,463 buffers, mostly on the outputs, because both corners share one session and the word clock at its port takes its latency through the divider at the slow corner at both, so fewer cells and a hold repair with one corner loaded would make the flow cheaper, and the lane's own CPU time is the next cost (lane_cpu_time) |
+| `ci_time` | the whole CI run took 4327 s (72.1 minutes) on 8 cores on a clean clone of 08f0f71, 3657 s of it in the specification's benches, 484 s in the faults check and 143 s in the pytest tests, against the aim of 30 minutes, while a hand run of the flow on four threads shared the machine for its first half hour; the flow bench took 2099 s of wall time and 6463 CPU s on four threads in that run, 1430 s of it in detailed routing (five passes from 3,030 violations to none), and the clock-tree step's hold repair pads the outputs because both corners share one session and the word clock at its port takes the slow corner's latency at both; five recorded attempts (doc/notes/flow-run-time.rst: hold repaired one corner a session, no metric reports, padded cells, six complex cells left out, M2 kept for pin access, routing up to M5, density 0.40) brought a run to 1,385 to 1,892 s but left the outputs' hold at 3 ps or below, and with the repaired RTL the settings of the second attempt missed hold by 0.2 ps at the slow corner and 0.6 ps at the fast one, so the flow keeps its earlier settings; a hold repair of the outputs after global routing, one corner a session, is the next attempt, and the lane's own CPU time is the next cost (lane_cpu_time) |
+| `flow_bench_relative_folder` | benches/flow.py run by hand with a relative SIGNOFF_DIR starts OpenSTA inside that folder on a script path that no longer resolves, so its timing step fails; signoff and CI give an absolute folder, and the bench should resolve the folder before it starts the flow |
