@@ -15,9 +15,13 @@ LISTED_MISSES = {
 }
 
 
+def missing_cases(results, names):
+    return [name for name in names if name not in results]
+
+
 def tally(results, names, listed=LISTED_MISSES):
     """Failures outside the listed misses, and the listed misses that failed."""
-    missing = [name for name in names if name not in results]
+    missing = missing_cases(results, names)
     if missing:
         raise ValueError(f"no result for {', '.join(missing)}")
     unknown = [name for name in listed if name not in names]
@@ -34,7 +38,7 @@ def report_missing(folder, names):
         results = outcomes(folder)
     except (OSError, ElementTree.ParseError, ValueError):
         return
-    print(f"cases_missing = {sum(name not in results for name in names)}")
+    print(f"cases_missing = {len(missing_cases(results, names))}")
 
 
 def main():
@@ -51,7 +55,7 @@ def main():
         report_missing(folder, names)
         sys.exit(f"logic bench did not finish: {error!r}, see {folder}")
 
-    missing = [name for name in names if name not in results]
+    missing = missing_cases(results, names)
     print(f"cases_missing = {len(missing)}")
     if missing:
         sys.exit(f"no result for {', '.join(missing)}, see {folder / 'sim.log'}")

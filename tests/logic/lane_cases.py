@@ -210,6 +210,18 @@ class Lane:
                 return value
         raise AssertionError(f"nothing after {limit_words} words")
 
+    async def wait_for_lock(self, limit_words=512):
+        async def locked():
+            return True if await self.read(STATUS) & PRBS_LOCKED else None
+
+        await self.wait_for(locked, limit_words, poll_words=8)
+
+    async def start_loopback(self):
+        """PRBS7 looped back into a cleared checker, 100 words on."""
+        await self.write(PRBS_CONTROL, 2)
+        await self.write(COMMAND, CLEAR)
+        await ClockCycles(self.dut.ckword, 100)
+
     async def bring_up(self, changes=None, limit_words=200000, ctle=CHOSEN_CTLE):
         settings = dict(FAST)
         settings.update(changes or {})
@@ -263,10 +275,7 @@ async def check_pattern(dut, lane, order, flips, pattern_bits):
     await ClockCycles(dut.ckword, 16)
     await lane.write(COMMAND, CLEAR)
 
-    async def locked():
-        return True if await lane.read(STATUS) & 0x80 else None
-
-    await lane.wait_for(locked, 512, poll_words=8)
+    await lane.wait_for_lock()
     assert await lane.read(PRBS_ERRORS) == 0
 
     # flips well inside the counted stretch, spaced past every tap
@@ -275,7 +284,7 @@ async def check_pattern(dut, lane, order, flips, pattern_bits):
     await ClockCycles(dut.ckword, (997 * flips + 400) // 16)
     errors = await lane.read(PRBS_ERRORS)
     bits = await lane.read(PRBS_BITS)
-    locked_now = await lane.read(STATUS) & 0x80
+    locked_now = await lane.read(STATUS) & PRBS_LOCKED
     dut._log.info(f"PRBS{order}: {errors} errors in {bits} bits, {flips} flipped")
     assert locked_now, "checker lost lock"
     assert errors == flips
@@ -322,7 +331,7 @@ async def prbs_stuck_line(dut):
         await lane.write(PRBS_CONTROL, control)
         await lane.write(COMMAND, CLEAR)
         await ClockCycles(dut.ckword, 200)
-        assert not await lane.read(STATUS) & 0x80, "checker locked on a stuck line"
+        assert not await lane.read(STATUS) & PRBS_LOCKED, "checker locked on a stuck line"
         assert await lane.read(PRBS_BITS) == 0
 
 
@@ -510,6 +519,7 @@ async def prbs_order_switch(dut):
         await FallingEdge(dut.ckword)
         history = (history + word_bits(int(dut.pattern.value)))[-31:]
         if len(history) == 31 and not any(next_prbs31_word(history)[9:]):
+            # written here rather than by lane.write, which would wait a word first
             dut.bus_addr.value = PRBS_CONTROL
             dut.bus_wdata.value = 2
             dut.bus_we.value = 1
@@ -521,10 +531,7 @@ async def prbs_order_switch(dut):
 
     await lane.write(COMMAND, CLEAR)
 
-    async def locked():
-        return True if await lane.read(STATUS) & PRBS_LOCKED else None
-
-    await lane.wait_for(locked, 512, poll_words=8)
+    await lane.wait_for_lock()
     await ClockCycles(dut.ckword, 200)
     assert await lane.read(PRBS_ERRORS) == 0
     assert await lane.read(PRBS_BITS) > 150 * 16
@@ -534,9 +541,7 @@ async def prbs_order_switch(dut):
 async def prbs_counts_latched(dut):
     lane = Lane(dut, "slow_corner")
     await lane.power_up()
-    await lane.write(PRBS_CONTROL, 2)
-    await lane.write(COMMAND, CLEAR)
-    await ClockCycles(dut.ckword, 100)
+    await lane.start_loopback()
 
     # both counts come from the copy taken while the errors were read
     errors = await lane.read(PRBS_ERRORS)
@@ -551,9 +556,7 @@ async def prbs_counts_latched(dut):
 async def prbs_bits_saturate(dut):
     lane = Lane(dut, "slow_corner")
     await lane.power_up()
-    await lane.write(PRBS_CONTROL, 2)
-    await lane.write(COMMAND, CLEAR)
-    await ClockCycles(dut.ckword, 100)
+    await lane.start_loopback()
 
     # a bit count 50 words short of saturation stops the errors with it
     counter = dut.dut.prbs.bits
@@ -578,10 +581,7 @@ async def prbs_bit_slip(dut):
     await ClockCycles(dut.ckword, 16)
     await lane.write(COMMAND, CLEAR)
 
-    async def locked():
-        return True if await lane.read(STATUS) & PRBS_LOCKED else None
-
-    await lane.wait_for(locked, 512, poll_words=8)
+    await lane.wait_for_lock()
     assert not await lane.read(STATUS) & LOCK_LOST
 
     # one bit lost from the source
