@@ -13,14 +13,16 @@ xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd 0 rx_bias
 * bench transmitter, 50 ohm per side, module coupling capacitors
 * the ramp is slow against the stage and fast against the offset loop, so it traces the
 * stage's transfer curve with the loop closed
-vtxp txe_p 0 dc 0 ac 0.5 pwl(0 0 0.2n 0 1.2n -0.5 21.2n 0.5)
-vtxn txe_n 0 dc 0 ac -0.5 pwl(0 0 0.2n 0 1.2n 0.5 21.2n -0.5)
+* the termination hands the CTLE half the pad swing, so the ramp runs to 1 V a side to carry
+* the stage well past its compression point
+vtxp txe_p 0 dc 0 ac 0.5 pwl(0 0 0.2n 0 1.2n -1 21.2n 1)
+vtxn txe_n 0 dc 0 ac -0.5 pwl(0 0 0.2n 0 1.2n 1 21.2n -1)
 rtxp txe_p txp 50
 rtxn txe_n txn 50
 cacp txp padp 100n
 cacn txn padn 100n
 
-* code 0 has the most low-frequency gain, so the ramp reaches the furthest into compression
+* every code has the same low-frequency gain, so code 0 stands for all
 xafe padp padn sp sn 0 0 0 0 nb_ctle nb_gain nb_doc vdd 0 rx_afe
 
 * both halves with their slicers in reset and the taps cleared

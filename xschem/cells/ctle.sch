@@ -15,22 +15,22 @@ C {ipin.sym} -400 280 0 0 {name=p8 lab=cal}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=nb}
 C {iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 400 0 0 {name=p11 lab=vss}
-C {res.sym} 0 0 0 0 {name=R1 value=190}
+C {res.sym} 0 0 0 0 {name=R1 value=185}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=outn}
-T {190: 1.05 mA gives 0.50 V output common mode} 30 40 0 0 0.15 0.15 {}
-C {res.sym} 260 0 0 0 {name=R2 value=190}
+T {185: 1.07 mA gives 0.49 V output common mode} 30 40 0 0 0.15 0.15 {}
+C {res.sym} 260 0 0 0 {name=R2 value=185}
 C {lab_pin.sym} 260 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 260 30 0 1 {name=l4 lab=outp}
-T {190: as R1} 290 40 0 0 0.15 0.15 {}
-C {cap.sym} 520 0 0 0 {name=C1 value=70f}
+T {185: as R1} 290 40 0 0 0.15 0.15 {}
+C {cap.sym} 520 0 0 0 {name=C1 value=55f}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=outn}
 C {lab_pin.sym} 520 30 0 1 {name=l6 lab=vss}
-T {70f: second pole puts the code 7 peak near 6.3 GHz} 550 40 0 0 0.15 0.15 {}
-C {cap.sym} 780 0 0 0 {name=C2 value=70f}
+T {55f: output pole, code 7 peaks near 7 GHz at tt} 550 40 0 0 0.15 0.15 {}
+C {cap.sym} 780 0 0 0 {name=C2 value=55f}
 C {lab_pin.sym} 780 -30 0 1 {name=l7 lab=outp}
 C {lab_pin.sym} 780 30 0 1 {name=l8 lab=vss}
-T {70f: as C1} 810 40 0 0 0.15 0.15 {}
+T {55f: as C1} 810 40 0 0 0.15 0.15 {}
 C {cap.sym} 1040 0 0 0 {name=C3 value=2f}
 C {lab_pin.sym} 1040 -30 0 1 {name=l9 lab=inp}
 C {lab_pin.sym} 1040 30 0 1 {name=l10 lab=outp}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} -20 160 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 20 190 0 1 {name=l15 lab=sa}
 C {lab_pin.sym} 20 160 0 1 {name=l16 lab=vss}
-T {160 fins: 1 mA with the source at 0.15 V} 30 200 0 0 0.15 0.15 {}
+T {160 fins: 1 mA with the source near 0.24 V at tt} 30 200 0 0 0.15 0.15 {}
 C {nfet.sym} 260 160 0 0 {name=N2 model=nmos_lvt l=20n nfin=4 m=40}
 C {lab_pin.sym} 280 130 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 240 160 0 0 {name=l18 lab=inn}
@@ -56,67 +56,25 @@ C {lab_pin.sym} 540 130 0 1 {name=l21 lab=sa}
 C {lab_pin.sym} 500 160 0 0 {name=l22 lab=nbm}
 C {lab_pin.sym} 540 190 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 540 160 0 1 {name=l24 lab=vss}
-T {224 fins: 1 mA from 20 uA at VDS 0.15 V} 550 200 0 0 0.15 0.15 {}
+T {224 fins: 1 mA from 20 uA, VDS above 0.2 V with the input common mode at 0.86 VDD} 550 200 0 0 0.15 0.15 {}
 C {nfet.sym} 780 160 0 0 {name=N4 model=nmos_lvt l=20n nfin=4 m=56}
 C {lab_pin.sym} 800 130 0 1 {name=l25 lab=sb}
 C {lab_pin.sym} 760 160 0 0 {name=l26 lab=nbm}
 C {lab_pin.sym} 800 190 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 800 160 0 1 {name=l28 lab=vss}
 T {224 fins: as N3} 810 200 0 0 0.15 0.15 {}
-C {res.sym} 0 320 0 0 {name=R3 value=3.2k}
+C {res.sym} 0 320 0 0 {name=R3 value=1.0k}
 C {lab_pin.sym} 0 290 0 1 {name=l29 lab=sa}
 C {lab_pin.sym} 0 350 0 1 {name=l30 lab=sb}
-T {3.2k: code 7 value, DC gain -10 dB} 30 360 0 0 0.15 0.15 {}
-C {res.sym} 260 320 0 0 {name=R4 value=11.2k}
-C {lab_pin.sym} 260 290 0 1 {name=l31 lab=sa}
-C {lab_pin.sym} 260 350 0 1 {name=l32 lab=ra0}
-T {11.2k: unit branch with R5} 290 360 0 0 0.15 0.15 {}
-C {res.sym} 520 320 0 0 {name=R5 value=11.2k}
-C {lab_pin.sym} 520 290 0 1 {name=l33 lab=rb0}
-C {lab_pin.sym} 520 350 0 1 {name=l34 lab=sb}
-T {11.2k: as R4} 550 360 0 0 0.15 0.15 {}
-C {nfet.sym} 780 320 0 0 {name=N5 model=nmos_lvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 800 290 0 1 {name=l35 lab=ra0}
-C {lab_pin.sym} 760 320 0 0 {name=l36 lab=code0n}
-C {lab_pin.sym} 800 350 0 1 {name=l37 lab=rb0}
-C {lab_pin.sym} 800 320 0 1 {name=l38 lab=vss}
-T {2 fins: 3.1k on at the source level, part of the 25k branch} 810 360 0 0 0.15 0.15 {}
-C {res.sym} 1040 320 0 0 {name=R6 value=5.6k}
-C {lab_pin.sym} 1040 290 0 1 {name=l39 lab=sa}
-C {lab_pin.sym} 1040 350 0 1 {name=l40 lab=ra1}
-T {5.6k: twice the unit conductance} 1070 360 0 0 0.15 0.15 {}
-C {res.sym} 1300 320 0 0 {name=R7 value=5.6k}
-C {lab_pin.sym} 1300 290 0 1 {name=l41 lab=rb1}
-C {lab_pin.sym} 1300 350 0 1 {name=l42 lab=sb}
-T {5.6k: as R6} 1330 360 0 0 0.15 0.15 {}
-C {nfet.sym} 0 480 0 0 {name=N6 model=nmos_lvt l=20n nfin=4 m=1}
-C {lab_pin.sym} 20 450 0 1 {name=l43 lab=ra1}
-C {lab_pin.sym} -20 480 0 0 {name=l44 lab=code1n}
-C {lab_pin.sym} 20 510 0 1 {name=l45 lab=rb1}
-C {lab_pin.sym} 20 480 0 1 {name=l46 lab=vss}
-T {4 fins: scaled with the branch conductance} 30 520 0 0 0.15 0.15 {}
-C {res.sym} 260 480 0 0 {name=R8 value=2.8k}
-C {lab_pin.sym} 260 450 0 1 {name=l47 lab=sa}
-C {lab_pin.sym} 260 510 0 1 {name=l48 lab=ra2}
-T {2.8k: four times the unit conductance} 290 520 0 0 0.15 0.15 {}
-C {res.sym} 520 480 0 0 {name=R9 value=2.8k}
-C {lab_pin.sym} 520 450 0 1 {name=l49 lab=rb2}
-C {lab_pin.sym} 520 510 0 1 {name=l50 lab=sb}
-T {2.8k: as R8} 550 520 0 0 0.15 0.15 {}
-C {nfet.sym} 780 480 0 0 {name=N7 model=nmos_lvt l=20n nfin=8 m=1}
-C {lab_pin.sym} 800 450 0 1 {name=l51 lab=ra2}
-C {lab_pin.sym} 760 480 0 0 {name=l52 lab=code2n}
-C {lab_pin.sym} 800 510 0 1 {name=l53 lab=rb2}
-C {lab_pin.sym} 800 480 0 1 {name=l54 lab=vss}
-T {8 fins: scaled with the branch conductance} 810 520 0 0 0.15 0.15 {}
-C {cap.sym} 0 640 0 0 {name=C5 value=110f}
+T {1.0k: 500 ohm a side, under a third of the tails' output resistance, which would otherwise swamp it} 30 360 0 0 0.15 0.15 {}
+C {cap.sym} 0 640 0 0 {name=C5 value=60f}
 C {lab_pin.sym} 0 610 0 1 {name=l55 lab=sa}
 C {lab_pin.sym} 0 670 0 1 {name=l56 lab=vss}
-T {110f: code 0 zero, 6 dB peaking} 30 680 0 0 0.15 0.15 {}
-C {cap.sym} 260 640 0 0 {name=C6 value=110f}
+T {60f: fixed part of the zero, code 0 peaks 5 dB at tt} 30 680 0 0 0.15 0.15 {}
+C {cap.sym} 260 640 0 0 {name=C6 value=60f}
 C {lab_pin.sym} 260 610 0 1 {name=l57 lab=sb}
 C {lab_pin.sym} 260 670 0 1 {name=l58 lab=vss}
-T {110f: as C5} 290 680 0 0 0.15 0.15 {}
+T {60f: as C5} 290 680 0 0 0.15 0.15 {}
 C {cap.sym} 520 640 0 0 {name=C7 value=45f}
 C {lab_pin.sym} 520 610 0 1 {name=l59 lab=sa}
 C {lab_pin.sym} 520 670 0 1 {name=l60 lab=ca0}
@@ -177,42 +135,6 @@ C {lab_pin.sym} 240 960 0 0 {name=l92 lab=code2}
 C {lab_pin.sym} 280 990 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 280 960 0 1 {name=l94 lab=vss}
 T {128 fins: as N12} 290 1000 0 0 0.15 0.15 {}
-C {pfet.sym} 0 1120 0 0 {name=N14 model=pmos_lvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 20 1090 0 1 {name=l95 lab=code0n}
-C {lab_pin.sym} -20 1120 0 0 {name=l96 lab=code0}
-C {lab_pin.sym} 20 1150 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 20 1120 0 1 {name=l98 lab=vdd}
-T {2 fins: static level, drives gates only} 30 1160 0 0 0.15 0.15 {}
-C {nfet.sym} 260 1120 0 0 {name=N15 model=nmos_lvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 280 1090 0 1 {name=l99 lab=code0n}
-C {lab_pin.sym} 240 1120 0 0 {name=l100 lab=code0}
-C {lab_pin.sym} 280 1150 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 280 1120 0 1 {name=l102 lab=vss}
-T {2 fins: static level} 290 1160 0 0 0.15 0.15 {}
-C {pfet.sym} 520 1120 0 0 {name=N16 model=pmos_lvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 540 1090 0 1 {name=l103 lab=code1n}
-C {lab_pin.sym} 500 1120 0 0 {name=l104 lab=code1}
-C {lab_pin.sym} 540 1150 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 540 1120 0 1 {name=l106 lab=vdd}
-T {2 fins: static level, drives gates only} 550 1160 0 0 0.15 0.15 {}
-C {nfet.sym} 780 1120 0 0 {name=N17 model=nmos_lvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 800 1090 0 1 {name=l107 lab=code1n}
-C {lab_pin.sym} 760 1120 0 0 {name=l108 lab=code1}
-C {lab_pin.sym} 800 1150 0 1 {name=l109 lab=vss}
-C {lab_pin.sym} 800 1120 0 1 {name=l110 lab=vss}
-T {2 fins: static level} 810 1160 0 0 0.15 0.15 {}
-C {pfet.sym} 1040 1120 0 0 {name=N18 model=pmos_lvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 1060 1090 0 1 {name=l111 lab=code2n}
-C {lab_pin.sym} 1020 1120 0 0 {name=l112 lab=code2}
-C {lab_pin.sym} 1060 1150 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 1060 1120 0 1 {name=l114 lab=vdd}
-T {2 fins: static level, drives gates only} 1070 1160 0 0 0.15 0.15 {}
-C {nfet.sym} 1300 1120 0 0 {name=N19 model=nmos_lvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 1320 1090 0 1 {name=l115 lab=code2n}
-C {lab_pin.sym} 1280 1120 0 0 {name=l116 lab=code2}
-C {lab_pin.sym} 1320 1150 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 1320 1120 0 1 {name=l118 lab=vss}
-T {2 fins: static level} 1330 1160 0 0 0.15 0.15 {}
 C {pfet.sym} 0 1280 0 0 {name=N20 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 20 1250 0 1 {name=l119 lab=caln}
 C {lab_pin.sym} -20 1280 0 0 {name=l120 lab=cal}
@@ -339,30 +261,6 @@ C {wire.sym} 1300 1920 0 0 {name=CW12 um=0}
 C {lab_pin.sym} 1300 1890 0 1 {name=l191 lab=sb}
 C {lab_pin.sym} 1300 1950 0 1 {name=l192 lab=vss}
 T {local net} 1330 1960 0 0 0.15 0.15 {}
-C {wire.sym} 0 2080 0 0 {name=CW13 um=0}
-C {lab_pin.sym} 0 2050 0 1 {name=l193 lab=ra0}
-C {lab_pin.sym} 0 2110 0 1 {name=l194 lab=vss}
-T {local net} 30 2120 0 0 0.15 0.15 {}
-C {wire.sym} 260 2080 0 0 {name=CW14 um=0}
-C {lab_pin.sym} 260 2050 0 1 {name=l195 lab=rb0}
-C {lab_pin.sym} 260 2110 0 1 {name=l196 lab=vss}
-T {local net} 290 2120 0 0 0.15 0.15 {}
-C {wire.sym} 520 2080 0 0 {name=CW15 um=0}
-C {lab_pin.sym} 520 2050 0 1 {name=l197 lab=ra1}
-C {lab_pin.sym} 520 2110 0 1 {name=l198 lab=vss}
-T {local net} 550 2120 0 0 0.15 0.15 {}
-C {wire.sym} 780 2080 0 0 {name=CW16 um=0}
-C {lab_pin.sym} 780 2050 0 1 {name=l199 lab=rb1}
-C {lab_pin.sym} 780 2110 0 1 {name=l200 lab=vss}
-T {local net} 810 2120 0 0 0.15 0.15 {}
-C {wire.sym} 1040 2080 0 0 {name=CW17 um=0}
-C {lab_pin.sym} 1040 2050 0 1 {name=l201 lab=ra2}
-C {lab_pin.sym} 1040 2110 0 1 {name=l202 lab=vss}
-T {local net} 1070 2120 0 0 0.15 0.15 {}
-C {wire.sym} 1300 2080 0 0 {name=CW18 um=0}
-C {lab_pin.sym} 1300 2050 0 1 {name=l203 lab=rb2}
-C {lab_pin.sym} 1300 2110 0 1 {name=l204 lab=vss}
-T {local net} 1330 2120 0 0 0.15 0.15 {}
 C {wire.sym} 0 2240 0 0 {name=CW19 um=0}
 C {lab_pin.sym} 0 2210 0 1 {name=l205 lab=ca0}
 C {lab_pin.sym} 0 2270 0 1 {name=l206 lab=vss}
@@ -387,18 +285,6 @@ C {wire.sym} 1300 2240 0 0 {name=CW24 um=0}
 C {lab_pin.sym} 1300 2210 0 1 {name=l215 lab=cb2}
 C {lab_pin.sym} 1300 2270 0 1 {name=l216 lab=vss}
 T {local net} 1330 2280 0 0 0.15 0.15 {}
-C {wire.sym} 0 2400 0 0 {name=CW25 um=0}
-C {lab_pin.sym} 0 2370 0 1 {name=l217 lab=code0n}
-C {lab_pin.sym} 0 2430 0 1 {name=l218 lab=vss}
-T {local net} 30 2440 0 0 0.15 0.15 {}
-C {wire.sym} 260 2400 0 0 {name=CW26 um=0}
-C {lab_pin.sym} 260 2370 0 1 {name=l219 lab=code1n}
-C {lab_pin.sym} 260 2430 0 1 {name=l220 lab=vss}
-T {local net} 290 2440 0 0 0.15 0.15 {}
-C {wire.sym} 520 2400 0 0 {name=CW27 um=0}
-C {lab_pin.sym} 520 2370 0 1 {name=l221 lab=code2n}
-C {lab_pin.sym} 520 2430 0 1 {name=l222 lab=vss}
-T {local net} 550 2440 0 0 0.15 0.15 {}
 C {wire.sym} 780 2400 0 0 {name=CW28 um=0}
 C {lab_pin.sym} 780 2370 0 1 {name=l223 lab=caln}
 C {lab_pin.sym} 780 2430 0 1 {name=l224 lab=vss}
