@@ -54,6 +54,11 @@ LANE_OPTIONS = ".options noopiter gminsteps=0\n"
 
 TAP_BITS = 6
 
+# the lane's eye is read again with the sampling instants moved by up to half a UI
+SCAN_STEP = 1e-12
+
+CURSOR_NAMES = (("hm1", -1), ("h0", 0), ("h1", 1), ("h2", 2))
+
 # the ammeter in each leaf cell's supply, by cell, as the levels in spice/ name them
 SUPPLIES = {
     "rx_term": ["xlane.xafe.vsupply_term"],
@@ -219,6 +224,25 @@ def slicer_samples(table, vdd):
     return np.array(instants), np.array(values), np.array(halves)
 
 
+def lane_cursors(samples, bits, weights):
+    """Cursors h(-1)..h2 of the summer output, both halves together and each alone.
+
+    The summer output holds the tap feedback, which follows the sent bits
+    once the decisions are right, so the fit takes it into h1 and h2. The
+    taps' signed weights are added back after the fit, so the cursors
+    compare with the model's, which have no taps. In the joint fit each
+    half keeps an offset of its own, because the two summers differ in theirs.
+    """
+    back = np.array([0.0, 0.0, weights[0], weights[1]])
+    fits = {"joint": measure.fitted_cursors(samples["values"], samples["index"], bits, 1, 2, samples["halves"])}
+    for half in ("even", "odd"):
+        mine = samples["halves"] == half
+        fits[half] = measure.fitted_cursors(samples["values"][mine], samples["index"][mine], bits, 1, 2)
+    for fit in fits.values():
+        fit["cursors"] = fit["cursors"] + back
+    return fits
+
+
 def reset_order(table, vdd):
     """First ckdiv rise after rstb is released, and the ck0 rising edges up to it."""
     time = table["time"]
@@ -311,7 +335,21 @@ def run(corner, wirescale, rate=RATE):
     model_eye = model.model_eye(params, bits, codes, params["phase"], SETTLE, COMPARED)
     model_error = model.model_error_pct(model_eye, eye["worst"])
     h = params["cursors"][str(codes["ctle"])]
+    h_odd = params["cursors_odd"][str(codes["ctle"])]
     pre = params["pre"]
+
+    # cursors of the summer output against the model's
+    samples = eye["samples"]
+    weights = [codes["tap1"] * params["tap_lsb"][0], codes["tap2"] * params["tap_lsb"][1]]
+    fits = lane_cursors(samples, bits, weights)
+
+    # eye with the sampling instants moved about the model's phase
+    reach = round(ui / 2 / SCAN_STEP)
+    offsets = np.arange(-reach, reach + 1) * SCAN_STEP
+    waves = {half: table[f"v(xlane.x{half}.yp)"] - table[f"v(xlane.x{half}.yn)"] for half in ("even", "odd")}
+    scan = measure.eye_scan(table["time"], waves, samples["instants"], samples["halves"], bits[samples["index"]],
+                            offsets)
+    peak = int(np.argmax(scan))
 
     # reset order and clock phases
     reset_delay, reset_edges = reset_order(table, vdd)
@@ -348,11 +386,25 @@ def run(corner, wirescale, rate=RATE):
     print(f"level_full_scale = {1 if codes['status'] & training.LEVEL_FULL_SCALE else 0}")
     for slicer in model.SLICERS:
         print(f"trim_{slicer}_code = {codes['trim'][slicer]}")
-    print(f"cursor_h0_mv = {1e3 * h[pre]:.2f}")
-    print(f"cursor_h1_mv = {1e3 * h[pre + 1]:.2f}")
-    print(f"cursor_h2_mv = {1e3 * h[pre + 2]:.2f}")
+    for name, index in CURSOR_NAMES:
+        print(f"model_{name}_mv = {1e3 * h[pre + index]:.2f}")
+    for name, index in CURSOR_NAMES:
+        print(f"lsq_{name}_mv = {1e3 * fits['joint']['cursors'][1 + index]:.2f}")
+    print(f"lsq_residual_mv = {1e3 * fits['joint']['residual']:.2f}")
+    for half in ("even", "odd"):
+        for name, index in CURSOR_NAMES:
+            print(f"lsq_{half}_{name}_mv = {1e3 * fits[half]['cursors'][1 + index]:.2f}")
+        print(f"lsq_{half}_residual_mv = {1e3 * fits[half]['residual']:.2f}")
+    for name, index in CURSOR_NAMES:
+        print(f"model_odd_{name}_mv = {1e3 * h_odd[pre + index]:.2f}")
+    print(f"tap1_weight_mv = {1e3 * weights[0]:.2f}")
+    print(f"tap2_weight_mv = {1e3 * weights[1]:.2f}")
     print(f"model_eye_mv = {1e3 * model_eye:.2f}")
     print(f"model_error_pct = {model_error:.2f}")
+    print(f"eye_peak_mv = {1e3 * scan[peak]:.2f}")
+    print(f"eye_peak_offset_ps = {1e12 * offsets[peak]:.0f}")
+    print(f"model_phase_ps = {1e12 * params['phase']:.2f}")
+    print(f"eye_peak_phase_ps = {1e12 * (params['phase'] + offsets[peak]):.2f}")
     print(f"clock_delay_ps = {1e12 * delay:.2f}")
     print(f"ck0_arrival_spread_ps = {1e12 * spread:.3f}")
     print(f"rstb_to_ckdiv_ps = {1e12 * reset_delay:.1f}")

@@ -150,6 +150,8 @@ def half_eyes(instants, values, halves, sent, settle, compared, search):
     The decisions are aligned to the sent bits, and every sample in the
     compared window is paired with the bit that was sent for it. The halves
     must alternate, so a lost or doubled clock edge fails the measurement.
+    The compared samples come back in time order, each with the index of
+    its sent bit.
     """
     instants = np.asarray(instants, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -175,8 +177,62 @@ def half_eyes(instants, values, halves, sent, settle, compared, search):
     reference = sent[settle:settle + compared]
     eyes = {name: inner_eye(values[window][halves[window] == name], reference[halves[window] == name])
             for name in names}
+    samples = {"instants": instants[window], "values": values[window], "halves": halves[window],
+               "index": np.arange(settle, settle + compared)}
     return {"offset": offset, "errors": errors, "eyes": eyes, "worst": worst(eyes.values()),
-            "start": float(instants[first]), "stop": float(instants[first + compared])}
+            "start": float(instants[first]), "stop": float(instants[first + compared]), "samples": samples}
+
+
+def fitted_cursors(samples, index, sent, pre, post, groups=None):
+    """Least-squares cursors h(-pre)..h(post) of samples taken on a sent stream.
+
+    Sample n is taken as the sum over j of h(j) s(index[n] - j), plus the
+    offset of its group, where s is the sent bit as +1 or -1. Without groups
+    every sample shares one offset. Returns the cursors, the offset of each
+    group and the rms of what the fit leaves.
+    """
+    samples = np.asarray(samples, dtype=float)
+    index = np.asarray(index)
+    groups = np.zeros(samples.shape) if groups is None else np.asarray(groups)
+    signs = 2.0 * _bits(sent, "sent bits") - 1.0
+    if not samples.size or samples.ndim != 1 or index.shape != samples.shape or groups.shape != samples.shape:
+        raise MeasurementError("samples, bit indices and groups differ in shape or are empty")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("samples hold values that are not finite")
+    if index.min() - post < 0 or index.max() + pre >= signs.size:
+        raise MeasurementError("the cursors reach beyond the sent bits")
+
+    names = np.unique(groups)
+    columns = [signs[index - j] for j in range(-pre, post + 1)]
+    columns += [(groups == name).astype(float) for name in names]
+    design = np.column_stack(columns)
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasurementError("the sent bits do not tell every cursor and offset apart")
+    solution = np.linalg.lstsq(design, samples, rcond=None)[0]
+    left = samples - design @ solution
+    return {"cursors": solution[:pre + post + 1],
+            "offsets": dict(zip(names.tolist(), solution[pre + post + 1:].tolist())),
+            "residual": float(np.sqrt(np.mean(left ** 2)))}
+
+
+def eye_scan(time, waves, instants, halves, bits, offsets):
+    """Worse inner eye of the halves with every sampling instant moved by each offset.
+
+    Sample n is read from the waveform of halves[n] at instants[n] plus the
+    offset, and is paired with bits[n].
+    """
+    instants = np.asarray(instants, dtype=float)
+    halves = np.asarray(halves)
+    bits = _bits(bits, "bits")
+    if instants.shape != halves.shape or bits.shape != halves.shape:
+        raise MeasurementError("instants, halves and bits differ in shape")
+    if set(halves.tolist()) != set(waves):
+        raise MeasurementError(f"samples come from halves {sorted(set(halves.tolist()))}, not {sorted(waves)}")
+    eyes = []
+    for offset in offsets:
+        eyes.append(worst(inner_eye(sample(time, wave, instants[halves == name] + offset), bits[halves == name])
+                          for name, wave in waves.items()))
+    return np.array(eyes)
 
 
 def misplaced_errors(data, errors, start, compared):

@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kalvex.prbs import prbs
+
 spec = importlib.util.spec_from_file_location("lane", Path(__file__).parent.parent / "benches" / "lane.py")
 lane = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lane)
@@ -384,6 +386,22 @@ def test_settled_arrival_takes_the_clock_period_from_the_ui():
     with pytest.raises(lane.measure.MeasurementError, match="skipped"):
         lane.settled_arrival(time, wave, 0.7, 2e-9)
 
+
+
+def test_lane_cursors_add_the_tap_feedback_back():
+    bits = prbs(7, 300)
+    signs = 2.0 * bits - 1.0
+    index = np.arange(20, 274)
+    halves = np.where(index % 2, "odd", "even")
+    cursors = np.array([0.010, 0.158, 0.020, 0.012])
+    weights = [0.018, 0.009]
+    summer = np.convolve(signs, cursors)[index + 1] - weights[0] * signs[index - 1] - weights[1] * signs[index - 2]
+    summer += np.where(halves == "odd", 0.002, -0.001)
+    fits = lane.lane_cursors({"values": summer, "index": index, "halves": halves}, bits, weights)
+    for fit in fits.values():
+        assert fit["cursors"] == pytest.approx(cursors, abs=1e-12)
+        assert fit["residual"] == pytest.approx(0.0, abs=1e-12)
+    assert fits["joint"]["offsets"] == {"even": pytest.approx(-0.001), "odd": pytest.approx(0.002)}
 
 def test_lane_deck_runs_the_bits_at_the_rate(monkeypatch, tmp_path):
     decks = []

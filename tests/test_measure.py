@@ -199,6 +199,120 @@ def test_half_eyes_fails_on_garbled_or_missing_samples():
         measure.half_eyes([], [], [], sent, 20, 254, 16)
 
 
+
+def test_half_eyes_returns_the_compared_samples_with_their_bits():
+    sent = prbs(7, 300)
+    instants, values, halves = made_up_samples(sent, 3, "odd", 0.10, 0.10)
+    samples = measure.half_eyes(instants, values, halves, sent, 20, 254, 16)["samples"]
+    assert samples["index"].tolist() == list(range(20, 274))
+    assert np.array_equal(samples["values"] > 0, sent[samples["index"]] == 1)
+    assert np.array_equal(samples["halves"], halves[23:277])
+    assert samples["instants"][0] == pytest.approx(23.5 * UI)
+
+
+CURSORS = np.array([0.012, 0.158, 0.018, -0.007])
+
+
+def sampled_stream(sent, cursors, pre, index):
+    """Samples of a sent stream through known cursors, h(-pre) first."""
+    signs = 2.0 * sent - 1.0
+    return np.convolve(signs, cursors)[index + pre]
+
+
+def test_fitted_cursors_give_back_known_cursors():
+    sent = prbs(7, 300)
+    index = np.arange(20, 274)
+    samples = sampled_stream(sent, CURSORS, 1, index) + 0.004
+    fit = measure.fitted_cursors(samples, index, sent, 1, 2)
+    assert fit["cursors"] == pytest.approx(CURSORS, abs=1e-12)
+    assert fit["offsets"] == {0.0: pytest.approx(0.004)}
+    assert fit["residual"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_fitted_cursors_take_an_offset_for_each_group():
+    sent = prbs(7, 300)
+    index = np.arange(20, 274)
+    halves = np.where(index % 2, "odd", "even")
+    samples = sampled_stream(sent, CURSORS, 1, index) + np.where(halves == "odd", -0.003, 0.005)
+    fit = measure.fitted_cursors(samples, index, sent, 1, 2, halves)
+    assert fit["cursors"] == pytest.approx(CURSORS, abs=1e-12)
+    assert fit["offsets"] == {"even": pytest.approx(0.005), "odd": pytest.approx(-0.003)}
+    odd = halves == "odd"
+    alone = measure.fitted_cursors(samples[odd], index[odd], sent, 1, 2)
+    assert alone["cursors"] == pytest.approx(CURSORS, abs=1e-12)
+
+
+def test_fitted_cursors_leave_an_unfitted_cursor_in_the_residual():
+    sent = prbs(7, 1000)
+    index = np.arange(20, 954)
+    samples = sampled_stream(sent, np.append(CURSORS, 0.003), 1, index)
+    fit = measure.fitted_cursors(samples, index, sent, 1, 2)
+    assert fit["cursors"] == pytest.approx(CURSORS, abs=3e-4)
+    assert fit["residual"] == pytest.approx(0.003, rel=0.05)
+
+
+def test_fitted_cursors_fail_on_short_garbled_or_constant_bits():
+    sent = prbs(7, 300)
+    index = np.arange(20, 274)
+    samples = sampled_stream(sent, CURSORS, 1, index)
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_cursors(samples, index, sent[:274], 1, 2)
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_cursors(samples, index - 19, sent, 1, 2)
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_cursors(samples[:-1], index, sent, 1, 2)
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_cursors(np.where(index == 40, np.nan, samples), index, sent, 1, 2)
+    with pytest.raises(measure.MeasurementError):
+        measure.fitted_cursors(samples, index, np.ones(300, dtype=np.int8), 1, 2)
+
+
+def pulse_train(sent, peak, width, amplitude=0.15, step=0.5e-12):
+    """Waveform of a sent stream through a Gaussian pulse that peaks `peak` after its bit starts."""
+    time = np.arange(0.0, (sent.size + 4) * UI, step)
+    wave = np.zeros(time.size)
+    for bit, value in enumerate(2.0 * sent - 1.0):
+        wave += value * amplitude * np.exp(-((time - bit * UI - peak) / width) ** 2)
+    return time, wave
+
+
+def test_eye_scan_peaks_at_a_known_offset():
+    sent = prbs(7, 160)
+    index = np.arange(20, 148)
+    halves = np.where(index % 2, "odd", "even")
+    time, wave = pulse_train(sent, 30e-12, 45e-12)
+    instants = index * UI + 23e-12
+    offsets = np.arange(-40, 41) * 1e-12
+    eyes = measure.eye_scan(time, {"even": wave, "odd": wave}, instants, halves, sent[index], offsets)
+    assert offsets[np.argmax(eyes)] == pytest.approx(7e-12)
+    assert eyes[offsets.size // 2] == pytest.approx(measure.inner_eye(np.interp(instants, time, wave), sent[index]))
+
+
+def test_eye_scan_follows_the_worse_half():
+    sent = prbs(7, 160)
+    index = np.arange(20, 148)
+    halves = np.where(index % 2, "odd", "even")
+    time, even = pulse_train(sent, 30e-12, 45e-12)
+    _, odd = pulse_train(sent, 34e-12, 45e-12, amplitude=0.12)
+    offsets = np.arange(-40, 41) * 1e-12
+    eyes = measure.eye_scan(time, {"even": even, "odd": odd}, index * UI + 30e-12, halves, sent[index], offsets)
+    assert offsets[np.argmax(eyes)] == pytest.approx(4e-12)
+    assert eyes.max() < measure.eye_scan(time, {"even": even, "odd": even}, index * UI + 30e-12, halves,
+                                         sent[index], offsets).max()
+
+
+def test_eye_scan_fails_on_missing_halves_or_instants_outside_the_wave():
+    sent = prbs(7, 160)
+    index = np.arange(20, 148)
+    halves = np.where(index % 2, "odd", "even")
+    time, wave = pulse_train(sent, 30e-12, 45e-12)
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_scan(time, {"even": wave}, index * UI, halves, sent[index], [0.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_scan(time, {"even": wave, "odd": wave}, index * UI, halves[:-1], sent[index], [0.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.eye_scan(time, {"even": wave, "odd": wave}, index * UI, halves, sent[index], [-30 * UI])
+
 def test_misplaced_errors_on_aligned_and_shifted_error_streams():
     data = prbs(7, 300)
     errors = data.copy()
