@@ -3,6 +3,8 @@ gain stage in the lane's path, loaded by both dfe halves
 .include $ROOT/spice/gain_stage.sp
 .include $ROOT/spice/rx_afe.sp
 .include $ROOT/spice/dfe_half.sp
+.include $ROOT/channel/channel.sp
+.include $ROOT/benches/prbs7_source.inc
 vdd vdd 0 {vdd}
 
 * bandgap input through 1 kohm, as in the lane
@@ -20,8 +22,21 @@ rtxn txe_n txn 50
 cacp txp padp 100n
 cacn txn padn 100n
 
+* PRBS7 transmitter, 50 ohm per side, through the channel and its own coupling capacitors
+* both ends of the channel stay cut off by 1 Tohm until the PRBS7 runs, so the other runs see the pads as before
+* the source holds the pattern's mean through the operating point, so the coupling and the offset loop start settled
+rprbsp prbs_p chp 1e12
+rprbsn prbs_n chn 1e12
+xchannel chp chn linkp linkn channel
+rlinkp linkp padp 1e12
+rlinkn linkn padn 1e12
+
+* ctle code pins at vdd times their gain, low but in the PRBS7 runs
 * code 0 has the most low-frequency gain, so the ramp reaches the furthest into compression
-xafe padp padn sp sn 0 0 0 0 nb_ctle nb_gain nb_doc vdd 0 rx_afe
+ecode2 code2 0 vdd 0 0
+ecode1 code1 0 vdd 0 0
+ecode0 code0 0 vdd 0 0
+xafe padp padn sp sn code2 code1 code0 0 nb_ctle nb_gain nb_doc vdd 0 rx_afe
 
 * both halves with their slicers in reset and the taps cleared
 xeven sp sn 0 odp odn edp edn eep een
@@ -103,6 +118,61 @@ foreach tail first_in first_out first_feedback second_in second_out second_feedb
   let tail_headroom_mv = min(tail_headroom_mv, headroom_{$tail}_mv)
 end
 print compression_mvppd tail_headroom_mv
+
+* output on PRBS7 against the compression point
+* training picks the code on the lane's eye, which a deck cannot know, so every code is run and the worst one is held
+* the channel's coupling capacitors take the place of the ramp transmitter's, which is cut off
+set compression = "$&compression_mvppd"
+set worst_headroom = 1000
+alter rtxp = 1e12
+alter rtxn = 1e12
+alter rprbsp = 50
+alter rprbsn = 50
+alter rlinkp = 1m
+alter rlinkn = 1m
+foreach code 0 1 2 3 4 5 6 7
+  let code_value = $code
+  let code_msb = floor(code_value/4)
+  let code_middle = floor(code_value/2) - 2*code_msb
+  let code_lsb = code_value - 2*floor(code_value/2)
+  alter ecode2 gain = $&code_msb
+  alter ecode1 gain = $&code_middle
+  alter ecode0 gain = $&code_lsb
+
+  * 10 ps steps put the swing at the stage input 0.7% above that of 5 ps steps, and 20 ps put it 4% above,
+  * which a linear stage would carry to its output
+  tran 10p $&prbs_window_stop
+  let prbs_output = v(sp)-v(sn)
+  meas tran prbs_peak_to_peak pp prbs_output from=prbs_window_start to=prbs_window_stop
+  meas tran prbs_mean avg prbs_output from=prbs_window_start to=prbs_window_stop
+  let prbs_output_mvppd_c{$code} = 1000*prbs_peak_to_peak
+  let prbs_output_mean_mv_c{$code} = 1000*prbs_mean
+  let prbs_output_rest_mv_c{$code} = 1000*prbs_output[0]
+
+  * meas reads a run that stopped short over what it reached, so such a run fails the row
+  if time[length(time)-1] ge prbs_window_stop - 1p
+    let linear_headroom_db_c{$code} = 20*log10($compression/prbs_output_mvppd_c{$code})
+  else
+    echo PRBS7 run of code $code stopped short of its window
+    let linear_headroom_db_c{$code} = -1000
+  end
+  print prbs_output_mvppd_c{$code} linear_headroom_db_c{$code} prbs_output_mean_mv_c{$code} prbs_output_rest_mv_c{$code}
+  let worst = min($worst_headroom, linear_headroom_db_c{$code})
+  set worst_headroom = "$&worst"
+  destroy $curplot
+end
+let linear_headroom_db = $worst_headroom
+print linear_headroom_db
+
+alter rtxp = 50
+alter rtxn = 50
+alter rprbsp = 1e12
+alter rprbsn = 1e12
+alter rlinkp = 1e12
+alter rlinkn = 1e12
+alter ecode2 gain = 0
+alter ecode1 gain = 0
+alter ecode0 gain = 0
 
 * output offset for a 10 mV threshold shift on one input device
 alter @n.xafe.xgain.xfirst.n1[delvtrand] = 0.01
