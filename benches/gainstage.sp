@@ -64,8 +64,10 @@ cnbref nb_ref 0 'max(0.15f, 0.2f*150)*cscale*wirescale'
 
 .control
 save all
-+ @n.xafe.xgain.xfirst.n11[vdssat] @n.xafe.xgain.xfirst.n12[vdssat] @n.xafe.xgain.xfirst.n13[vdssat]
-+ @n.xafe.xgain.xsecond.n11[vdssat] @n.xafe.xgain.xsecond.n12[vdssat] @n.xafe.xgain.xsecond.n13[vdssat]
++ @n.xafe.xgain.xfirst.n11[vdssat] @n.xafe.xgain.xfirst.n14[vdssat] @n.xafe.xgain.xfirst.n12[vdssat]
++ @n.xafe.xgain.xfirst.n13[vdssat] @n.xafe.xgain.xfirst.n15[vdssat]
++ @n.xafe.xgain.xsecond.n11[vdssat] @n.xafe.xgain.xsecond.n14[vdssat] @n.xafe.xgain.xsecond.n12[vdssat]
++ @n.xafe.xgain.xsecond.n13[vdssat] @n.xafe.xgain.xsecond.n15[vdssat]
 + @n.xafe.xgain.xoffset.n9[vdssat] @n.xafe.xgain.xoffset.n10[vdssat] @n.xafe.xgain.xoffset.n11[vdssat]
 + @n.xafe.xgain.xoffset.n12[vdssat] @n.xafe.xgain.xoffset.n13[vdssat]
 
@@ -100,21 +102,40 @@ meas tran positive_in find vin when ratio=0.891 fall=last from=1.5n
 meas tran positive_out find vout when ratio=0.891 fall=last from=1.5n
 let compression_mvppd = 2000*min(-negative_out, positive_out)
 
+* linear range, where the incremental gain stays within 1 dB of its value at zero
+* an edge on the wrong side of zero gives no range
+let gain_ratio = slope/small_gain
+let outside = (gain_ratio gt 1.122) + (gain_ratio lt 0.891)
+meas tran zero_time when vin=0 from=1.5n
+meas tran negative_edge when outside=0.5 cross=last from=1.5n to=zero_time
+meas tran positive_edge when outside=0.5 cross=1 from=zero_time
+meas tran negative_linear find vout at=negative_edge
+meas tran positive_linear find vout at=positive_edge
+let linear_range_mvppd = 2000*min(-negative_linear, positive_linear)
+if negative_edge ge zero_time | positive_edge le zero_time | negative_linear ge 0 | positive_linear le 0
+  let linear_range_mvppd = 0
+end
+print linear_range_mvppd
+
 * tail headroom up to the compression point on either side
 let inside = (vin ge negative_in) * (vin le positive_in)
-let first_in = v(xafe.xgain.xfirst.tin)-@n.xafe.xgain.xfirst.n11[vdssat]
+let first_in_a = v(xafe.xgain.xfirst.tina)-@n.xafe.xgain.xfirst.n11[vdssat]
+let first_in_b = v(xafe.xgain.xfirst.tinb)-@n.xafe.xgain.xfirst.n14[vdssat]
 let first_out = v(xafe.xgain.xfirst.tout)-@n.xafe.xgain.xfirst.n12[vdssat]
-let first_feedback = v(xafe.xgain.xfirst.tfb)-@n.xafe.xgain.xfirst.n13[vdssat]
-let second_in = v(xafe.xgain.xsecond.tin)-@n.xafe.xgain.xsecond.n11[vdssat]
+let first_feedback_a = v(xafe.xgain.xfirst.tfba)-@n.xafe.xgain.xfirst.n13[vdssat]
+let first_feedback_b = v(xafe.xgain.xfirst.tfbb)-@n.xafe.xgain.xfirst.n15[vdssat]
+let second_in_a = v(xafe.xgain.xsecond.tina)-@n.xafe.xgain.xsecond.n11[vdssat]
+let second_in_b = v(xafe.xgain.xsecond.tinb)-@n.xafe.xgain.xsecond.n14[vdssat]
 let second_out = v(xafe.xgain.xsecond.tout)-@n.xafe.xgain.xsecond.n12[vdssat]
-let second_feedback = v(xafe.xgain.xsecond.tfb)-@n.xafe.xgain.xsecond.n13[vdssat]
+let second_feedback_a = v(xafe.xgain.xsecond.tfba)-@n.xafe.xgain.xsecond.n13[vdssat]
+let second_feedback_b = v(xafe.xgain.xsecond.tfbb)-@n.xafe.xgain.xsecond.n15[vdssat]
 let doc_first = v(xafe.xgain.xoffset.ta)-@n.xafe.xgain.xoffset.n9[vdssat]
 let doc_second = v(xafe.xgain.xoffset.tb)-@n.xafe.xgain.xoffset.n10[vdssat]
 let doc_third = v(xafe.xgain.xoffset.tc)-@n.xafe.xgain.xoffset.n11[vdssat]
 let doc_subtract_p = v(xafe.xgain.xoffset.tsp)-@n.xafe.xgain.xoffset.n12[vdssat]
 let doc_subtract_n = v(xafe.xgain.xoffset.tsn)-@n.xafe.xgain.xoffset.n13[vdssat]
 let tail_headroom_mv = 1e6
-foreach tail first_in first_out first_feedback second_in second_out second_feedback doc_first doc_second doc_third doc_subtract_p doc_subtract_n
+foreach tail first_in_a first_in_b first_out first_feedback_a first_feedback_b second_in_a second_in_b second_out second_feedback_a second_feedback_b doc_first doc_second doc_third doc_subtract_p doc_subtract_n
   let headroom_{$tail}_mv = 1000*vecmin($tail + 1 - inside)
   print headroom_{$tail}_mv
   let tail_headroom_mv = min(tail_headroom_mv, headroom_{$tail}_mv)

@@ -40,15 +40,15 @@ cw2n outn2 0 'max(0.15f, 0.2f*60)*cscale*wirescale'
 .control
 op
 * ids is given per unit of m, so each tail is scaled by its own m
-let cell_current_ma = 1000*(4*@n.x1.n11[ids]+8*@n.x1.n12[ids]+2*@n.x1.n13[ids])
+let cell_current_ma = 1000*(2*@n.x1.n11[ids]+2*@n.x1.n14[ids]+8*@n.x1.n12[ids]+2*@n.x1.n13[ids]+2*@n.x1.n15[ids])
 let output_cm = (v(outp1)+v(outn1))/2
 let first_cm = (v(x1.ap)+v(x1.an))/2
 let load_ir_mv = 2000*(v(vdd)-output_cm)
 print cell_current_ma output_cm first_cm load_ir_mv
 print @n.x1.n1[ids] @n.x1.n3[ids] @n.x1.n5[ids]
-let tail_in_mv = (v(x1.tin)-@n.x1.n11[vdssat])*1000
+let tail_in_mv = (min(v(x1.tina)-@n.x1.n11[vdssat], v(x1.tinb)-@n.x1.n14[vdssat]))*1000
 let tail_out_mv = (v(x1.tout)-@n.x1.n12[vdssat])*1000
-let tail_feedback_mv = (v(x1.tfb)-@n.x1.n13[vdssat])*1000
+let tail_feedback_mv = (min(v(x1.tfba)-@n.x1.n13[vdssat], v(x1.tfbb)-@n.x1.n15[vdssat]))*1000
 print tail_in_mv tail_out_mv tail_feedback_mv
 
 ac dec 40 1e6 1e11
