@@ -146,7 +146,9 @@ print compression_mvppd tail_headroom_mv
 * training picks the code on the lane's eye, which a deck cannot know, so every code is run and the worst one is held
 * the channel's coupling capacitors take the place of the ramp transmitter's, which is cut off
 set compression = "$&compression_mvppd"
+set linear_range = "$&linear_range_mvppd"
 set worst_headroom = 1000
+set worst_margin = 1000
 alter rtxp = 1e12
 alter rtxn = 1e12
 alter rprbsp = 50
@@ -175,17 +177,22 @@ foreach code 0 1 2 3 4 5 6 7
   * meas reads a run that stopped short over what it reached, so such a run fails the row
   if time[length(time)-1] ge prbs_window_stop - 1p
     let linear_headroom_db_c{$code} = 20*log10($compression/prbs_output_mvppd_c{$code})
+    let linear_margin_db_c{$code} = 20*log10(max($linear_range, 1e-6)/prbs_output_mvppd_c{$code})
   else
     echo PRBS7 run of code $code stopped short of its window
     let linear_headroom_db_c{$code} = -1000
+    let linear_margin_db_c{$code} = -1000
   end
-  print prbs_output_mvppd_c{$code} linear_headroom_db_c{$code} prbs_output_mean_mv_c{$code} prbs_output_rest_mv_c{$code}
+  print prbs_output_mvppd_c{$code} linear_headroom_db_c{$code} linear_margin_db_c{$code} prbs_output_mean_mv_c{$code} prbs_output_rest_mv_c{$code}
   let worst = min($worst_headroom, linear_headroom_db_c{$code})
   set worst_headroom = "$&worst"
+  let worst = min($worst_margin, linear_margin_db_c{$code})
+  set worst_margin = "$&worst"
   destroy $curplot
 end
 let linear_headroom_db = $worst_headroom
-print linear_headroom_db
+let linear_margin_db = $worst_margin
+print linear_headroom_db linear_margin_db
 
 alter rtxp = 50
 alter rtxn = 50

@@ -22,4 +22,6 @@ Fix
 
 The termination's 50 Ω legs are split into two 25 Ω halves and the CTLE takes its input at the tap, so it sees half of the pad swing. The centre tap is raised to 0.86 of VDD (2 kΩ over 12 kΩ, 50 µA), which puts the tail VDS near 0.24 V at tt and 0.21 V at ss. The degeneration is one 1.0 kΩ resistor, 500 Ω a side against about 1.8 kΩ of tail output resistance, and the code switches only capacitors, so every code has the same DC gain and the code moves the zero. The loads went to 185 Ω for a 0.49 V output common mode at tt, and the output capacitors to 55 fF. The return loss is unchanged to within 0.5 dB, since the pads and the 50 Ω legs set it.
 
-With the final cell (unit capacitors of 90 fF), the deck gives at tt, ss and ff a tail headroom of 90, 45 and 129 mV on the longest runs through the channel, and code 7 peaks 1.9, 2.4 and 1.8 dB below the ideal-tail copy. The gain stage's input is half as large, which is what keeps it below its compression point on data.
+The code adds 45, 90 and 180 fF a side to a fixed 60 fF. Larger units of 65 and 90 fF raised the model's main cursor by 1.5 and 3 dB at tt, but the larger swing left the gain stage less room below its linear range, so 45 fF was kept (doc/notes/gain_cell-expansion.rst).
+
+The ctle bench (``signoff sim signoff/kalvex.toml ctle --corner tt``, and likewise at ss and ff) gives a tail headroom of 90, 45 and 129 mV at tt, ss and ff on the longest runs through the channel, and code 7 peaks 1.9, 2.4 and 1.8 dB below the ideal-tail copy. Code 7 peaks 10.4, 9.4 and 10.6 dB at 7.4, 5.0 and 11.4 GHz, and code 0 peaks 4.1 to 5.1 dB. The gain stage bench's ramp now runs to 1 V a side, because through the tap the old ramp no longer reached the stage's compression point.

@@ -11,13 +11,13 @@ The feedback pair N5/N6 was an undegenerated pair in weak inversion on an 80 µA
 Attempts
 --------
 
-Every figure below is from the gainstage bench without its PRBS7 part, run by hand with the variant cell (build/exp/gx.py, and build/exp/gc_run.sh for the 1.2 kΩ variant). The linear range is the output range over which the incremental gain stays within ±1 dB of its value at zero.
+Every figure below is from a copy of the gainstage bench without its PRBS7 part, run by hand at one corner on a netlist of each variant cell, with the ramp's transfer curve written out. The linear range is the output range over which the incremental gain stays within ±1 dB of its value at zero.
 
 =====================================================  ===========  ==========  ==============  ============
 Variant                                                gain at tt   linear, tt  compression tt  linear, ss
 =====================================================  ===========  ==========  ==============  ============
 original cell                                          10.6 dB      80 mVppd    652 mVppd       100 mVppd
-feedback tails 2 × 140 µA, 1.2 kΩ                      (earlier)    202 mVppd   320 mVppd
+feedback tails 2 × 140 µA, 1.2 kΩ                      10.9 dB      202 mVppd   320 mVppd
 feedback tails 2 × 80 µA, 3 kΩ, R1 540 Ω               16.0 dB      231 mVppd   354 mVppd
 feedback tails 2 × 120 µA, 1.5 kΩ, R1 470 Ω            10.4 dB      184 mVppd   292 mVppd
 as above, input tails 2 × 180 µA with 600 Ω            0.6 dB       182 mVppd   291 mVppd
@@ -55,3 +55,5 @@ varactor widening                      28.0%        19.8%        32.2%
 =====================================  ===========  ===========  ===========
 
 The worst tail is the input tail of the first cell at ss. Each cell draws 1.94 mA at tt, 0.16 mA more than before. Because the stage no longer expands, its PRBS7 output fell from 400 to 525 mVppd to 226 to 323 mVppd at tt.
+
+A range of 600 mVppd at every corner, 90% of the last cell's 2·I·R, was not reached with any variant, and would need a larger I·R in the last cell than the 0.70 V supply leaves. The own row ``gainstage_linear_margin`` therefore holds what the lane needs: the linear range at least 1 dB above the stage's PRBS7 output at the worst CTLE code, at every corner.
