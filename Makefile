@@ -11,7 +11,7 @@ RTL = $(addprefix rtl/,kalvex_pkg.sv clock_gate.sv deser.sv regs.sv sequencer.sv
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: netlist sim lane lane16 budget bist flow lint wireload datasheet test clean
+.PHONY: netlist sim lane lane16 budget bist flow lint wireload crossings datasheet test clean
 
 netlist: $(NETLISTS) build/kit/stdcells.sp
 
@@ -78,6 +78,36 @@ wireload: netlist $(PYTHON)
 	$(PYTHON) doc/plots/plot_eye.py $(WIRELOAD_DOUBLED)/spec/wireload/$(WIRELOAD_CORNER)_wirescale_2.0/lane \
 		|| echo "eye plot at wirescale 2" >> $(WIRELOAD_FAILURES)
 	@if test -s $(WIRELOAD_FAILURES); then echo "make wireload failed in:"; cat $(WIRELOAD_FAILURES); exit 1; fi
+
+CROSSINGS_CORNERS ?= slow_cold fast_hot passives_high passives_low
+CROSSINGS_BENCHES ?= lane dfe slicer
+CROSSINGS_JOBS ?= 2
+CROSSINGS_BASE ?= signoff/kalvex.toml
+CROSSINGS_RUNS ?= build/crossings
+CROSSINGS_CONFIG = $(CROSSINGS_RUNS)/kalvex.toml
+CROSSINGS_FAILURES = $(CROSSINGS_RUNS)/failures.txt
+CROSSINGS_COMMAND = $(strip make crossings $(foreach name,CORNERS BENCHES BASE,$(if \
+	$(filter command line environment,$(origin CROSSINGS_$(name))),CROSSINGS_$(name)="$(strip $(CROSSINGS_$(name)))")))
+
+# the crossings are corners of a configuration in build/ only, which includes
+# the project's own and so the locked corners and rows. Each crossing runs in
+# its own signoff sim beside the others, and every step records its failure,
+# so the page keeps what was measured
+crossings: netlist $(PYTHON)
+	@mkdir -p $(CROSSINGS_RUNS)
+	@rm -f $(CROSSINGS_FAILURES)
+	$(PYTHON) -m kalvex.crossings config --base $(CROSSINGS_BASE) --output $(CROSSINGS_CONFIG)
+	signoff validate $(CROSSINGS_CONFIG)
+	for corner in $(CROSSINGS_CORNERS); do \
+		(signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corner -j $(CROSSINGS_JOBS) \
+			--out $(CROSSINGS_RUNS)/$$corner > $(CROSSINGS_RUNS)/$$corner.log 2>&1 \
+			|| echo "signoff sim at $$corner, see $(CROSSINGS_RUNS)/$$corner.log" >> $(CROSSINGS_FAILURES)) & \
+	done; \
+	wait
+	$(PYTHON) -m kalvex.crossings table --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_RUNS) \
+		--corners "$(CROSSINGS_CORNERS)" --benches "$(CROSSINGS_BENCHES)" --command '$(CROSSINGS_COMMAND)' \
+		--output doc/crossed_corners.rst || echo "table" >> $(CROSSINGS_FAILURES)
+	@if test -s $(CROSSINGS_FAILURES); then echo "make crossings failed in:"; cat $(CROSSINGS_FAILURES); exit 1; fi
 
 datasheet: $(PYTHON)
 	$(PYTHON) -m kalvex.datasheet

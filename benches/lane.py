@@ -276,7 +276,7 @@ def run(corner, wirescale, rate=RATE):
     hand = ROOT / "build" / "lane" / (corner if rate == RATE else f"{corner}_{rate / 1e9:g}g")
     folder = Path(os.environ.get("SIGNOFF_DIR", hand))
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", corners.corners()[corner]["vdd"]))
+    vdd = corners.vdd(corner)
     text = blocks.library(corner, wirescale)
 
     # codes trained by the logic on the model of this corner

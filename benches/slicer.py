@@ -580,7 +580,7 @@ def sample_figures(seed, base, cells, common, resistance, folder, vdd):
 def run(corner):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "slicer" / "bench" / corner))
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", corners.corners()[corner]["vdd"]))
+    vdd = corners.vdd(corner)
     base, cells = library(corner)
     common, resistance = source(base, folder / "source")
 

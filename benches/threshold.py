@@ -78,7 +78,7 @@ def farthest(values, centre):
 def run(corner):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "slicer" / "threshold" / corner))
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD", corners.corners()[corner]["vdd"]))
+    vdd = corners.vdd(corner)
     base, _ = slicer.library(corner)
     common, resistance = slicer.source(base, folder / "source")
     text = slicer.deck("error slicer threshold", base, "strongarm", "slicer_ref", common, resistance, data=False)

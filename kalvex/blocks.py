@@ -530,7 +530,7 @@ def simulate(corner, folder, wirescale=1.0, rate=RATE):
     """Every block simulation of the model at one corner and bit rate, and the parameters built from them."""
     ui = bit_time(rate)
     folder = Path(folder)
-    vdd = float(os.environ.get("SIGNOFF_VDD", corners.corners()[corner]["vdd"]))
+    vdd = corners.vdd(corner)
     text = library(corner, wirescale)
 
     steps = weights(text, folder / "weights")

@@ -13,6 +13,12 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
+def vdd(name):
+    """Supply of a bench run: signoff's own, so corners outside the limits file work, else the named corner's."""
+    supplied = os.environ.get("SIGNOFF_VDD")
+    return float(supplied) if supplied else float(corners()[name]["vdd"])
+
+
 def header(name, wirescale=1.0):
     """Model and parameter lines for a deck run outside signoff."""
     corner = corners()[name]
