@@ -106,7 +106,7 @@ crossings: netlist $(PYTHON)
 	wait
 	$(PYTHON) -m kalvex.crossings table --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_RUNS) \
 		--corners "$(CROSSINGS_CORNERS)" --benches "$(CROSSINGS_BENCHES)" --command '$(CROSSINGS_COMMAND)' \
-		--output doc/crossed_corners.rst || echo "table" >> $(CROSSINGS_FAILURES)
+		--output doc/crossed_corners.rst --failures $(CROSSINGS_FAILURES) || echo "table" >> $(CROSSINGS_FAILURES)
 	@if test -s $(CROSSINGS_FAILURES); then echo "make crossings failed in:"; cat $(CROSSINGS_FAILURES); exit 1; fi
 
 datasheet: $(PYTHON)

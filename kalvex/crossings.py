@@ -260,10 +260,12 @@ class Run:
         if not folder.is_dir():
             raise Failed(f"no run folder {folder}")
         try:
-            values = read_log(folder)
+            return read_log(folder)
         except WireloadError as error:
             raise Failed(str(error)) from None
-        return values, wall_seconds(folder)
+
+    def seconds(self, bench):
+        return wall_seconds(self.folder / "spec" / bench / self.corner)
 
 
 def number(value):
@@ -310,9 +312,8 @@ def bench_section(bench, crossings, requested, runs, limits):
             if isinstance(column, str):
                 row.append(column)
                 continue
-            values, _ = column
             try:
-                value = printed(values, figure.name, f"{bench} at {crossing.name}")
+                value = printed(column, figure.name, f"{bench} at {crossing.name}")
             except Missing as error:
                 row.append("not printed")
                 problems.append(f"The {bench} bench at {crossing.label} gave no {figure.name}: {error}")
@@ -323,15 +324,14 @@ def bench_section(bench, crossings, requested, runs, limits):
 
     times = ["Wall time", "s", ""]
     for crossing in crossings:
-        column = columns[crossing.name]
-        seconds = None if isinstance(column, str) else column[1]
-        times.append(column if isinstance(column, str) else "" if seconds is None else f"{seconds:.0f}")
+        seconds = runs[crossing.name].seconds(bench) if crossing.name in requested else None
+        times.append("not run" if crossing.name not in requested else "" if seconds is None else f"{seconds:.0f}")
     rows.append(times)
 
     header = ["Figure", "Unit", "Limit"] + [crossing.label for crossing in crossings]
     text = f"{bench}\n{'~' * len(bench)}\n\n" + list_table(header, rows, [30, 8, 14] + [12] * len(crossings))
     if problems:
-        text += "\n" + "".join(f"{escape(line)}\n\n" for line in problems)
+        text += "\n" + "\n".join(f"{escape(line)}\n" for line in problems)
     return text, problems
 
 
@@ -399,6 +399,7 @@ def main(argv=None):
     table.add_argument("--benches", required=True, help="benches that were run, with spaces between them")
     table.add_argument("--command", required=True, help="command that made the runs")
     table.add_argument("--output", required=True)
+    table.add_argument("--failures", help="file to which each bench that failed or left a figure out is added")
     args = parser.parse_args(argv)
 
     if args.step == "config":
@@ -413,11 +414,12 @@ def main(argv=None):
         print(f"crossings table failed: {error}", file=sys.stderr)
         return 1
     Path(args.output).write_text(page)
-
-    # the page records every failure, and the target still fails
     for line in problems:
         print(line, file=sys.stderr)
-    return 1 if problems else 0
+    if args.failures and problems:
+        with open(args.failures, "a") as handle:
+            handle.writelines(f"{line}\n" for line in problems)
+    return 0
 
 
 if __name__ == "__main__":
