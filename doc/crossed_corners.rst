@@ -87,7 +87,7 @@ Design decks by hand
      - clock to q at 15 mV from 32.9 ps (fast and hot) to 46.4 ps (slow and cold); at slow and cold inputs of 0.2 mV and below are unresolved after 75 ps
    * - ``slicer_ref``
      - design deck and ``threshold`` bench
-     - threshold step at the slicer input 2.80 to 3.12 mV, DNL at most 0.017 LSB; slow and cold is 0.10 mV inside the 2.7 mV limit. The ``slicer`` mismatch bench was not run at the crossings.
+     - threshold step at the slicer input 2.80 to 3.12 mV, DNL at most 0.017 LSB; slow and cold is 0.10 mV inside the 2.7 mV limit. The ``slicer`` mismatch bench runs through ``make crossings`` (below).
    * - ``clk_buf``
      - design deck
      - works at all six
