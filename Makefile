@@ -86,7 +86,7 @@ CROSSINGS_BASE ?= signoff/kalvex.toml
 CROSSINGS_RUNS ?= build/crossings
 CROSSINGS_CONFIG = $(CROSSINGS_RUNS)/kalvex.toml
 CROSSINGS_FAILURES = $(CROSSINGS_RUNS)/failures.txt
-CROSSINGS_COMMAND = $(strip make crossings $(foreach name,CORNERS BENCHES BASE,$(if \
+CROSSINGS_COMMAND = $(strip make crossings $(foreach name,CORNERS BENCHES BASE RUNS,$(if \
 	$(filter command line environment,$(origin CROSSINGS_$(name))),CROSSINGS_$(name)="$(strip $(CROSSINGS_$(name)))")))
 
 # the crossings are corners of a configuration in build/ only, which includes
