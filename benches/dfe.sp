@@ -58,6 +58,10 @@ voddn oddn 0 0.425
 rop oddp op 200
 ron oddn on 200
 
+* gmin stepping lost the third transient's operating point at ss models and 0 C, and source
+* stepping alone finds it, as in the lane decks
+.options noopiter gminsteps=0
+
 .control
 set num_threads=1
 

@@ -281,8 +281,8 @@ The lane that trains itself and meets every locked row but the flow's was read a
    * - D7
      - The CTLE's tails leave saturation at ss (127.7 mV across them against 129.6 mV needed), and their output resistance of 520 to 810 Ω, below R3/2, swamps the degeneration. Code 7 peaks 9.0, 12.3 and 14.2 dB at ss, tt and ff against about 21 dB with ideal tails. At ss the whole code range moves the DC gain by 1.2 dB, and h1 stays above 26 mV at every code.
      - high
-     - The tails will be given headroom (the termination's centre tap near 0.8 of VDD, or an input pair of lower VGS), the output common mode restored and the zero placed again.
-     - not built yet; pending as ``review_d7``
+     - The CTLE takes half the pad swing at a tap of the termination's 50 Ω legs, the centre tap moved to 0.86 of VDD, the degeneration is one 1.0 kΩ resistor, under a third of the tails' output resistance, and the code switches only capacitors, so every code has the same DC gain. Three earlier attempts (the centre tap alone, stacked tails, a 1.4 kΩ resistor) are in doc/notes/ctle-tail-headroom.rst.
+     - ``ctle`` bench, rows ``ctle_tail_headroom`` (90, 45 and 129 mV at tt, ss and ff) and ``ctle_peaking_gap`` (code 7 peaks 1.9, 2.4 and 1.8 dB below the ideal-tail copy); ``return_loss`` stays met (-16.5, -13.4 and -16.3 dB, hand runs of the termination bench)
    * - D8
      - The offset loop's 56 MΩ and 60 pF per side cannot be built. A 60 pF MOS capacitor would leak 0.16 to 0.4 µA, which is volts across 56 MΩ, and 56 MΩ is about 100,000 squares of resistor. The loop and wander rows rest on these ideal values.
      - medium

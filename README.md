@@ -146,10 +146,10 @@ Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's
 
 | Cell | Function |
 |---|---|
-| `rx_term` | 50 Ω per side to a decoupled 0.5 V centre tap, 150 fF of pad and ESD per side, 40 Ω secondary ESD resistors |
+| `rx_term` | 50 Ω per side, in two 25 Ω halves, to a decoupled centre tap at 0.86 VDD, 150 fF of pad and ESD per side; the CTLE takes half the pad swing at the tap through 40 Ω secondary ESD resistors |
 | `rx_bias` | reference current vbg / 20 kΩ, mirrored into one gate voltage per block |
-| `ctle` | source-degenerated pair with a 3-bit code, and a dummy pair that takes the current during `cal` |
-| `gain_cell` | active-feedback cell with 80-fin cross-coupled varactor pairs across its second stage, which cancel a quarter of the first-stage node that sets the bandwidth |
+| `ctle` | source-degenerated pair whose 3-bit code switches only the degeneration capacitors, so every code has the same DC gain, and a dummy pair that takes the current during `cal` |
+| `gain_cell` | active-feedback cell whose input and feedback pairs are degenerated on split tails, so its gain neither expands nor compresses at data swing, with 80-fin cross-coupled varactor pairs across its second stage, which cancel a quarter of the first-stage node that sets the bandwidth |
 | `doc` | DC amplifier whose gain is set by a fin ratio, 56 MΩ and 60 pF low-pass per side, and subtracting pair of the offset loop |
 | `summer` | main pair degenerated to a gain of about 0.57, so every CTLE code's main cursor stays within the error threshold's range, and two 6-bit tap DACs into one load pair; the cleared tap current goes to the supply |
 | `strongarm` | StrongARM latch with a reference pair, an SR latch and buffered output drivers for the tap load |
