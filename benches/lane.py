@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from kalvex import blocks, corners, measure, model, ngspice, training  # noqa: E402
 from kalvex.blocks import RATE, UI, bit_time, pwl, read_table  # noqa: E402
-from kalvex.prbs import prbs  # noqa: E402
+from kalvex.prbs import nrz_points, prbs  # noqa: E402
 
 SETTLE = 20
 COMPARED = 254
@@ -49,8 +49,11 @@ ARRIVAL_SPREAD = 1e-12
 LANE_STEP = 4e-12
 
 # gmin stepping fails on the whole lane and takes about 27 s before source
-# stepping finds the operating point, so the lane decks start with it
+# stepping finds the operating point, so the lane decks start with it. At ss
+# models and 0 C source stepping alone failed, and after the failed gmin steps
+# it succeeded, so a deck whose operating point fails runs once more with both
 LANE_OPTIONS = ".options noopiter gminsteps=0\n"
+FALLBACK_OPTIONS = ".options noopiter\n"
 
 TAP_BITS = 6
 
@@ -78,23 +81,8 @@ SUPPLIES = {
 
 
 def transmitter(bits, start, ui=UI):
-    """Differential EMF points of NRZ bits with linear edges, zero before start.
-
-    Every point of a PWL source is a breakpoint where ngspice cuts its time
-    step, so points stand only where an edge starts or ends.
-    """
-    points = [(0.0, 0.0), (start, 0.0)]
-    level = 0.0
-    for index, bit in enumerate(bits):
-        target = AMPLITUDE if bit else -AMPLITUDE
-        edge = start + index * ui
-        if target != level:
-            if points[-1][0] < edge:
-                points.append((edge, level))
-            points.append((edge + RAMP, target))
-            level = target
-    points.append((start + len(bits) * ui, level))
-    return points
+    """Differential EMF points of NRZ bits with linear edges, zero before start."""
+    return nrz_points(bits, start, ui, AMPLITUDE, RAMP)
 
 
 def source_lines(points, delay, ui=UI):
@@ -167,7 +155,7 @@ def clock_arrival(library_text, folder, vdd, ui=UI):
                                "trim": {"de": 0, "ee": 0, "do": 0, "eo": 0}}))
     deck.append(".control\nset wr_singlescale\nset wr_vecnames\n"
                 f"tran {LANE_STEP:.1e} {stop:.4e}\nwrdata clock.txt v(xlane.ck0)\n.endc\n.end\n")
-    ngspice.run("".join(deck), folder)
+    run_with_fallback("".join(deck), folder)
     table = read_table(Path(folder) / "clock.txt", stop)
     arrival, spread = settled_arrival(table["time"], table["v(xlane.ck0)"], vdd, ARRIVAL_START, ui)
     if spread > ARRIVAL_SPREAD:
@@ -189,8 +177,20 @@ def lane(library_text, folder, vdd, codes, delay, bits, ui=UI):
     deck.append(".control\nset wr_singlescale\nset wr_vecnames\n"
                 f"tran {LANE_STEP:.1e} {stop:.4e}\nwrdata lane.txt {' '.join(probes)}\n"
                 "rusage trantime\n.endc\n.end\n")
-    log = ngspice.run("".join(deck), folder)
+    log = run_with_fallback("".join(deck), folder)
     return read_table(Path(folder) / "lane.txt", stop), transient_seconds(log)
+
+
+def run_with_fallback(text, folder):
+    """Run a lane deck, and once more with gmin stepping where its operating point failed."""
+    try:
+        return ngspice.run(text, folder)
+    except ngspice.SimulationError:
+        log = Path(folder) / "run.log"
+        if not log.exists() or "Transient op failed" not in log.read_text():
+            raise
+    (Path(folder) / "run.log").rename(Path(folder) / "run.source_stepping.log")
+    return ngspice.run(text.replace(LANE_OPTIONS, FALLBACK_OPTIONS, 1), folder)
 
 
 def transient_seconds(log):

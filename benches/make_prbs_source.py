@@ -6,7 +6,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kalvex.blocks import AMPLITUDE, RAMP, UI  # noqa: E402
-from kalvex.prbs import prbs  # noqa: E402
+from kalvex.prbs import nrz_points, prbs  # noqa: E402
 
 SOURCE = ROOT / "benches" / "prbs7_source.inc"
 PERIOD = 127
@@ -23,18 +23,7 @@ MEAN = AMPLITUDE * (64 - 63) / PERIOD
 
 def points(bits, start=START, ui=UI):
     """EMF of one side for NRZ bits with linear edges, at the pattern's mean before start."""
-    result = [(0.0, MEAN), (start, MEAN)]
-    level = MEAN
-    for index, bit in enumerate(bits):
-        target = AMPLITUDE if bit else -AMPLITUDE
-        edge = start + index * ui
-        if target != level:
-            if result[-1][0] < edge:
-                result.append((edge, level))
-            result.append((edge + RAMP, target))
-            level = target
-    result.append((start + len(bits) * ui, level))
-    return result
+    return nrz_points(bits, start, ui, AMPLITUDE, RAMP, rest=MEAN)
 
 
 def behavioral(name, node, pairs):

@@ -15,3 +15,23 @@ def prbs(order, count, seed=None):
         state = ((state << 1) | bit) & ((1 << order) - 1)
         bits[index] = bit
     return bits
+
+
+def nrz_points(bits, start, ui, amplitude, ramp, rest=0.0):
+    """EMF points of one side for NRZ bits with linear edges, at rest before start.
+
+    Every point of a PWL source is a breakpoint where ngspice cuts its time
+    step, so points stand only where an edge starts or ends.
+    """
+    points = [(0.0, rest), (start, rest)]
+    level = rest
+    for index, bit in enumerate(bits):
+        target = amplitude if bit else -amplitude
+        edge = start + index * ui
+        if target != level:
+            if points[-1][0] < edge:
+                points.append((edge, level))
+            points.append((edge + ramp, target))
+            level = target
+    points.append((start + len(bits) * ui, level))
+    return points

@@ -452,3 +452,34 @@ def test_main_passes_the_rate_and_fails_on_a_bad_one(monkeypatch, capsys):
             lane.main()
         assert stop.value.code == code, words
     assert "bit rate" in capsys.readouterr().err
+
+
+def test_lane_deck_runs_again_with_gmin_stepping_where_its_operating_point_failed(tmp_path, monkeypatch):
+    texts = []
+
+    def run(text, folder):
+        texts.append(text)
+        if len(texts) == 1:
+            (folder / "run.log").write_text("Warning: source stepping failed\nError: Transient op failed, timestep too small\n")
+            raise lane.ngspice.SimulationError("ngspice reported 'Error:'")
+        return "done"
+
+    monkeypatch.setattr(lane.ngspice, "run", run)
+    assert lane.run_with_fallback("deck\n" + lane.LANE_OPTIONS + "rest\n", tmp_path) == "done"
+    assert lane.LANE_OPTIONS in texts[0] and lane.FALLBACK_OPTIONS not in texts[0]
+    assert lane.FALLBACK_OPTIONS in texts[1] and lane.LANE_OPTIONS not in texts[1]
+    assert (tmp_path / "run.source_stepping.log").exists()
+
+
+def test_lane_deck_failing_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    calls = []
+
+    def run(text, folder):
+        calls.append(text)
+        (folder / "run.log").write_text("Error: no such vector\n")
+        raise lane.ngspice.SimulationError("ngspice reported 'Error:'")
+
+    monkeypatch.setattr(lane.ngspice, "run", run)
+    with pytest.raises(lane.ngspice.SimulationError):
+        lane.run_with_fallback("deck\n" + lane.LANE_OPTIONS, tmp_path)
+    assert len(calls) == 1

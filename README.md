@@ -2,7 +2,7 @@
 
 Kalvex is the host-side NRZ receiver lane of an optical module's retimer. It receives 12.5 Gb/s data through a host board trace and the module edge connector, equalizes it with a source-degenerated CTLE, an inductorless two-cell gain stage and a two-tap DFE, and samples it at half rate with StrongARM slicers. The design is pre-layout, at transistor level on the ASAP7 predictive kit (low-threshold FinFETs, 0.70 V ±5%, 0 to 95 °C).
 
-The gain stage sets the design apart. Each of its two cells is an active-feedback amplifier whose bandwidth is widened by negative Miller capacitance from cross-coupled MOS varactor pairs, after section 2.1 of "Design of 15 Gb/s inductorless limiting amplifier with RSSI and LOS indication in 65nm CMOS" (High Technology Letters, 2014). A DC-offset-cancellation loop senses the stage output through a DC amplifier and an RC low-pass and subtracts the offset at the stage input, after section 2.3 of the same paper.
+The gain stage sets the design apart. Each of its two cells is an active-feedback amplifier whose bandwidth is widened by negative Miller capacitance from cross-coupled MOS varactor pairs, after section 2.1 of "Design of 15 Gb/s inductorless limiting amplifier with RSSI and LOS indication in 65nm CMOS" (High Technology Letters, 2014). A DC-offset-cancellation loop senses the stage output through a DC amplifier and an RC low-pass and subtracts the offset at the stage input, after section 2.3 of the same paper. The input and feedback pairs of each cell are degenerated on split tails, so the stage neither expands nor compresses at the lane's swing, and the CTLE takes half of the pad swing at a tap of the termination. The chain is then linear up to the summer, and the lane's cursors agree with the model's small-signal pulse responses (doc/notes/gain_cell-expansion.rst, doc/notes/ctle-tail-headroom.rst).
 
 ```
 bench TX      channel           rx_term    ctle      gain stage                      dfe_half x2           demux x2
@@ -129,6 +129,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 | `make bist CORNER=ss` | the logic's own cases, then the PRBS checker and margin scan in Verilator with cocotb on the model |
 | `make lane16` | the `lane16` bench, the lane at 16 Gb/s at tt |
 | `make flow` | the `flow` bench of CI by hand, the logic through the stock OpenROAD flow timed at the slow and fast corners, and doc/plots/flow_layout.png (about 35 minutes on four threads) |
+| `make crossings` | the lane, dfe and slicer benches at the four crossed corners, and the results part of doc/crossed_corners.rst |
 | `make wireload CORNER=ss` | the lane, budget, dfe and gainstage benches at `wirescale` 1 and 2, and doc/wireload.md, the table of each figure's change |
 | `make datasheet` | doc/datasheet.md from the report of the last whole `signoff run` and doc/wireload.md |
 | `make lint` | Verilator's lint of the RTL |
