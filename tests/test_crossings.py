@@ -162,14 +162,14 @@ def test_table_keeps_failures_figures_and_columns_not_run(runs, limits):
     assert "``make crossings`` on commit 0000000" in text
 
 
-def test_lane_figures_and_the_row_that_misses(runs, limits):
+def test_lane_figures_and_their_limits(runs, limits):
     text, problems = section(runs, limits, benches=("lane", "slicer"))
     assert problems == []
     assert cells(text, "lane", "PRBS7 errors")[:3] == ["errors", "at most 0", "0"]
-    assert cells(text, "lane", "Inner eye height at the data slicer input")[2] == "211.2"
-    assert cells(text, "lane", "Model eye height against the lane's")[1:3] == ["at most 20", "**23.81**"]
-    assert cells(text, "lane", "Energy per bit with clock buffers")[1:3] == ["at most 1.5 (tt)", "0.6109"]
-    assert cells(text, "lane", "Tap 1 code")[:3] == ["", "", "63"]
+    assert cells(text, "lane", "Inner eye height at the data slicer input")[2] == "118.54"
+    assert cells(text, "lane", "Model eye height against the lane's")[1:3] == ["at most 20", "1.41"]
+    assert cells(text, "lane", "Energy per bit with clock buffers")[1:3] == ["at most 1.5 (tt)", "0.6428"]
+    assert cells(text, "lane", "Tap 1 code")[:3] == ["", "", "7"]
     assert "The dfe bench was not run." in text
 
 

@@ -1,1 +1,1 @@
-cd /work/wt-crossings && bash -e -o pipefail -c '.venv/bin/python benches/lane.py'
+cd /work/main && bash -e -o pipefail -c '.venv/bin/python benches/lane.py'

@@ -8,25 +8,25 @@ Every estimated wire capacitance of the cells and benches scales with `wirescale
 |---|---|---|---|---|---|
 | PRBS7 errors over the compared bits | schematic | errors | 0 | 0 | +0 |
 | Bits compared after settling | schematic | bits | 254 | 254 | +0 |
-| Inner eye height at the data slicer input | schematic | mV | 203.24 | 197.87 | -5.37 (-2.6%) |
-| Model eye on the lane's bits and codes | model | mV | 189.18 | 177.18 | -12 (-6.3%) |
-| Model eye height against the lane's | model against schematic | % | 6.91 | 10.45 | +3.54 |
-| Energy per bit with clock buffers | schematic | pJ/bit | 0.6344 | 0.6784 | +0.044 (+6.9%) |
+| Inner eye height at the data slicer input | schematic | mV | 73.01 | 68.54 | -4.47 (-6.1%) |
+| Model eye on the lane's bits and codes | model | mV | 72 | 67.79 | -4.21 (-5.8%) |
+| Model eye height against the lane's | model against schematic | % | 1.39 | 1.09 | -0.3 |
+| Energy per bit with clock buffers | schematic | pJ/bit | 0.6633 | 0.7075 | +0.0442 (+6.7%) |
 | Error-slicer ones paired with a data zero | schematic | bits | 0 | 0 | +0 |
 | Error-slicer ones in the compared window | schematic | bits | 128 | 128 | +0 |
-| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 122.66 | 109.61 | -13.05 (-10.6%) |
-| Timing margin, eye width at 1e-12 | model | UI | 0.597 | 0.524 | -0.073 (-12.2%) |
-| Eye height lost to PRBS31 wander | model | mV | 0.152 | 0.135 | -0.017 (-11.2%) |
+| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 32.36 | 27.98 | -4.38 (-13.5%) |
+| Timing margin, eye width at 1e-12 | model | UI | 0.515 | 0.494 | -0.021 (-4.1%) |
+| Eye height lost to PRBS31 wander | model | mV | 0.023 | 0.023 | +0 (+0.0%) |
 | First-tap loop, 15 mV overdrive | schematic | UI | 0.7186 | 0.89051 | +0.1719 (+23.9%) |
 | First-tap loop, 15 mV overdrive | schematic | ps | 57.488 | 71.241 | +13.75 (+23.9%) |
-| Gain stage -3 dB bandwidth | schematic | GHz | 15.87 | 13.992 | -1.878 (-11.8%) |
-| Gain stage low-frequency gain | schematic | dB | 8.7788 | 8.7788 | +2.4e-05 (+0.0%) |
-| CTLE code | logic on the model |  | 4 | 5 | +1 |
-| Tap 1 code | logic on the model |  | 25 | 40 | +15 |
+| Gain stage -3 dB bandwidth | schematic | GHz | 14.889 | 12.987 | -1.902 (-12.8%) |
+| Gain stage low-frequency gain | schematic | dB | 8.2796 | 8.2796 | -3e-06 (-0.0%) |
+| CTLE code | logic on the model |  | 7 | 7 | +0 |
+| Tap 1 code | logic on the model |  | 8 | 9 | +1 |
 | Tap 2 code | logic on the model |  | 0 | 0 | +0 |
-| Data level code | logic on the model |  | 42 | 40 | -2 |
-| Error threshold code | logic on the model |  | 21 | 20 | -1 |
+| Data level code | logic on the model |  | 17 | 18 | +1 |
+| Error threshold code | logic on the model |  | 8 | 9 | +1 |
 | Trim de | logic on the model |  | 0 | 0 | +0 |
 | Trim ee | logic on the model |  | 0 | 0 | +0 |
-| Trim do | logic on the model |  | 1 | 1 | +0 |
-| Trim eo | logic on the model |  | 1 | 1 | +0 |
+| Trim do | logic on the model |  | 0 | 0 | +0 |
+| Trim eo | logic on the model |  | 0 | 0 | +0 |
