@@ -10,9 +10,9 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 |---|---|
 | Command | `signoff run signoff/kalvex.toml` |
 | signoff | 1.6c |
-| Commit | 08f0f7196a9dc4f0289e7480adbcd0719967262b, with uncommitted changes |
+| Commit | d23a0956504276cf909a07a83c1d8904d6ee6f26, with uncommitted changes |
 | Verdict | SIGNOFF PASS |
-| Rows met | 53 of 53, and 6 stretch rows |
+| Rows met | 57 of 57, and 6 stretch rows |
 
 | Bench | Corners | Command |
 |---|---|---|
@@ -21,6 +21,7 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | `lane` | ff, ss, tt | `.venv/bin/python benches/lane.py` |
 | `channel` | tt | `.venv/bin/python benches/channel.py` |
 | `termination` | ff, ss, tt | `ngspice -b benches/termination.sp` |
+| `ctle` | ff, ss, tt | `ngspice -b benches/blocks/ctle.sp` |
 | `gainstage` | ff, ss, tt | `ngspice -b benches/gainstage.sp` |
 | `budget` | ff, ss, tt | `.venv/bin/python benches/budget.py` |
 | `logic` | tt | `.venv/bin/python benches/logic.py` |
@@ -40,15 +41,15 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | PRBS7 errors at 12.5 Gb/s, typical corner (transistors) | ≤ 0 errors | schematic | 0 errors |  |  | met |
 | PRBS7 errors at 12.5 Gb/s at every corner (transistors) | ≤ 0 errors | schematic | 0 errors | 0 errors | 0 errors | met |
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
-| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 235.8 mV | 203.2 mV | 271.6 mV | met |
-| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7993 pJ/bit |  |  | met |
-| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 8.6 % | 6.91 % | 9.35 % | met |
+| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 99.19 mV | 73.01 mV | 85.15 mV | met |
+| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.833 pJ/bit |  |  | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 0.14 % | 1.39 % | 0.45 % | met |
 | PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic | 0 errors |  |  | met (stretch) |
-| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.58 dB | 8.779 dB | 11.03 dB | met |
-| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 23.08 GHz | 15.87 GHz | 30.28 GHz | met |
-| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 651.5 mVppd | 603.9 mVppd | 669.2 mVppd | met |
-| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 24.81 % | 20.31 % | 27.41 % | missed (stretch) |
-| Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.01 dB | -13.03 dB | -15.97 dB | met |
+| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.5 dB | 8.28 dB | 11.19 dB | met |
+| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 20.54 GHz | 14.89 GHz | 26.43 GHz | met |
+| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 622 mVppd | 516.2 mVppd | 649.8 mVppd | met |
+| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 27.98 % | 19.78 % | 32.22 % | missed (stretch) |
+| Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.54 dB | -13.44 dB | -16.26 dB | met |
 | Channel differential insertion loss at 6.25 GHz, pads excluded | ≥ 14 and ≤ 14.5 dB | schematic | 14.25 dB |  |  | met |
 | Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.756 mV | 0.911 mV | 1.583 mV | met |
 | Seeded mismatch samples in the slicer run | ≥ 20 samples | schematic | 20 samples | 20 samples | 20 samples | met |
@@ -57,10 +58,10 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.034 mV | 3.078 mV | met |
 | Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
 | First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5059 UI | 0.7186 UI | 0.3826 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 194.5 mV | 122.7 mV | 200.9 mV | met |
-| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.729 UI | 0.597 UI | 0.77 UI | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.279 mV | 0.152 mV | 0.375 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.15 steps | 0.53 steps | 0.2 steps | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 57.21 mV | 32.36 mV | 42.45 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.593 UI | 0.515 UI | 0.594 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.052 mV | 0.023 mV | 0.067 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.23 steps | 1.1 steps | 0.57 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 23 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
@@ -75,10 +76,14 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
-| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 43.02 | 29.64 | 43.59 | met |
-| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.109 kHz | 1.019 kHz | 3.333 kHz | met |
-| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.52 % | 96.38 % | 97.56 % | met |
-| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 65.68 mV | 31.08 mV | 99.23 mV | met |
+| Worst CTLE tail VDS less its saturation voltage, at rest and on the longest PRBS7 runs through the channel (own row) | ≥ 0 mV | schematic | 90.13 mV | 44.81 mV | 129.4 mV | met |
+| Code 7 peaking of the CTLE below that of the same cell with ideal tails (own row) | ≤ 3 dB | schematic | 1.947 dB | 2.405 dB | 1.782 dB | met |
+| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 40.97 | 26.49 | 42.73 | met |
+| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.005 kHz | 0.9153 kHz | 3.266 kHz | met |
+| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.37 % | 95.92 % | 97.49 % | met |
+| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 50.49 mV | 12.7 mV | 85.06 mV | met |
+| Output of the gain stage on PRBS7 through the channel at 450 mVppd, below its 1 dB compression point, worst CTLE code (own row) | ≥ 3 dB | schematic | 5.684 dB | 5.044 dB | 8.337 dB | met |
+| Output range of the gain stage within 1 dB of its small-signal incremental gain, above its PRBS7 output through the channel, worst CTLE code (own row) | ≥ 1 dB | schematic | 4.11 dB | 2.221 dB | 2.975 dB | met |
 | Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
 | Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
@@ -86,11 +91,11 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
-| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 197.9 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 10.45 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 109.6 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.524 UI |  | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.135 mV |  | met |
+| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 68.54 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 1.09 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 27.98 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.494 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.023 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
 | Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
@@ -103,18 +108,18 @@ Every leaf cell instance in the transistor lane draws its supply through its own
 
 | Cell | Current (mA) | Energy (pJ/bit) | Share of the lane's energy |
 |---|---|---|---|
-| `rx_term` | 0.05 | 0.0028 | 0.4 % |
-| `rx_bias` | 0.1372 | 0.00768 | 1.0 % |
-| `ctle` | 2.049 | 0.1147 | 14.4 % |
-| `gain_cell` | 3.577 | 0.2003 | 25.1 % |
-| `doc` | 0.1191 | 0.00667 | 0.8 % |
-| `summer` | 5.722 | 0.3204 | 40.1 % |
-| `strongarm` | 0.5969 | 0.03342 | 4.2 % |
-| `slicer_ref` | 0.8793 | 0.04924 | 6.2 % |
-| `clk_buf` | 0.7893 | 0.0442 | 5.5 % |
-| `clk_div` | 0.1254 | 0.00702 | 0.9 % |
-| `demux` | 0.2285 | 0.0128 | 1.6 % |
-| lane | 14.27 | 0.7993 | 100 % |
+| `rx_term` | 0.05 | 0.0028 | 0.3 % |
+| `rx_bias` | 0.1372 | 0.00768 | 0.9 % |
+| `ctle` | 2.232 | 0.125 | 15.0 % |
+| `gain_cell` | 3.888 | 0.2177 | 26.1 % |
+| `doc` | 0.1186 | 0.00664 | 0.8 % |
+| `summer` | 5.826 | 0.3263 | 39.2 % |
+| `strongarm` | 0.5986 | 0.03352 | 4.0 % |
+| `slicer_ref` | 0.8814 | 0.04936 | 5.9 % |
+| `clk_buf` | 0.7883 | 0.04414 | 5.3 % |
+| `clk_div` | 0.1254 | 0.00702 | 0.8 % |
+| `demux` | 0.2286 | 0.0128 | 1.5 % |
+| lane | 14.87 | 0.833 | 100 % |
 
 ## Wire loads
 
@@ -124,28 +129,28 @@ The lane and the model's budget are run again by `make wireload` with every wire
 |---|---|---|---|---|---|
 | PRBS7 errors over the compared bits | schematic | errors | 0 | 0 | +0 |
 | Bits compared after settling | schematic | bits | 254 | 254 | +0 |
-| Inner eye height at the data slicer input | schematic | mV | 203.24 | 197.87 | -5.37 (-2.6%) |
-| Model eye on the lane's bits and codes | model | mV | 189.18 | 177.18 | -12 (-6.3%) |
-| Model eye height against the lane's | model against schematic | % | 6.91 | 10.45 | +3.54 |
-| Energy per bit with clock buffers | schematic | pJ/bit | 0.6344 | 0.6784 | +0.044 (+6.9%) |
+| Inner eye height at the data slicer input | schematic | mV | 73.01 | 68.54 | -4.47 (-6.1%) |
+| Model eye on the lane's bits and codes | model | mV | 72 | 67.79 | -4.21 (-5.8%) |
+| Model eye height against the lane's | model against schematic | % | 1.39 | 1.09 | -0.3 |
+| Energy per bit with clock buffers | schematic | pJ/bit | 0.6633 | 0.7075 | +0.0442 (+6.7%) |
 | Error-slicer ones paired with a data zero | schematic | bits | 0 | 0 | +0 |
 | Error-slicer ones in the compared window | schematic | bits | 128 | 128 | +0 |
-| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 122.66 | 109.61 | -13.05 (-10.6%) |
-| Timing margin, eye width at 1e-12 | model | UI | 0.597 | 0.524 | -0.073 (-12.2%) |
-| Eye height lost to PRBS31 wander | model | mV | 0.152 | 0.135 | -0.017 (-11.2%) |
+| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 32.36 | 27.98 | -4.38 (-13.5%) |
+| Timing margin, eye width at 1e-12 | model | UI | 0.515 | 0.494 | -0.021 (-4.1%) |
+| Eye height lost to PRBS31 wander | model | mV | 0.023 | 0.023 | +0 (+0.0%) |
 | First-tap loop, 15 mV overdrive | schematic | UI | 0.7186 | 0.89051 | +0.1719 (+23.9%) |
 | First-tap loop, 15 mV overdrive | schematic | ps | 57.488 | 71.241 | +13.75 (+23.9%) |
-| Gain stage -3 dB bandwidth | schematic | GHz | 15.87 | 13.992 | -1.878 (-11.8%) |
-| Gain stage low-frequency gain | schematic | dB | 8.7788 | 8.7788 | +2.4e-05 (+0.0%) |
-| CTLE code | logic on the model |  | 4 | 5 | +1 |
-| Tap 1 code | logic on the model |  | 25 | 40 | +15 |
+| Gain stage -3 dB bandwidth | schematic | GHz | 14.889 | 12.987 | -1.902 (-12.8%) |
+| Gain stage low-frequency gain | schematic | dB | 8.2796 | 8.2796 | -3e-06 (-0.0%) |
+| CTLE code | logic on the model |  | 7 | 7 | +0 |
+| Tap 1 code | logic on the model |  | 8 | 9 | +1 |
 | Tap 2 code | logic on the model |  | 0 | 0 | +0 |
-| Data level code | logic on the model |  | 42 | 40 | -2 |
-| Error threshold code | logic on the model |  | 21 | 20 | -1 |
+| Data level code | logic on the model |  | 17 | 18 | +1 |
+| Error threshold code | logic on the model |  | 8 | 9 | +1 |
 | Trim de | logic on the model |  | 0 | 0 | +0 |
 | Trim ee | logic on the model |  | 0 | 0 | +0 |
-| Trim do | logic on the model |  | 1 | 1 | +0 |
-| Trim eo | logic on the model |  | 1 | 1 | +0 |
+| Trim do | logic on the model |  | 0 | 0 | +0 |
+| Trim eo | logic on the model |  | 0 | 0 | +0 |
 
 ## Ports
 
@@ -201,23 +206,22 @@ Every item that is not met or not built stands on the pending list with its reas
 |---|---|
 | `los_detector` | later work: loss-of-signal detector from full-wave rectifiers on the gain cells |
 | `cdr` | later work: CDR with a phase interpolator and timing scan |
-| `crossed_corners` | run by hand at slow and cold, fast and hot at 0.665 V, and passives at 1.2 and 0.8 for every cell's design deck or shortest bench; the dfe, slicer and lane benches were not run at the crossings, and ctle fails one case listed in its own row |
+| `crossed_corners` | make crossings ran the lane, dfe and slicer benches at the four crossings (doc/crossed_corners.rst): no error anywhere and every dfe and slicer row met, but the lane's eye is 53.0 mV at fast and hot at 0.665 V and 59.1 mV at passives low against 60 mV, since the linear chain carries less signal; the gain stage bench with the degenerated gain cells was not run at the crossings, and the ctle bench stopped with a time step too small at passives high |
 | `demux_review` | demux and clk_div use the project's own static master-slave flops instead of the kit's standard cells that the architecture names (CPU time); that change has had no review of its own |
 | `strongarm_speed_ss` | clock to both outputs at 15 mV was 49.9 ps at ss before the output drivers were doubled (strongarm deck not rerun since) (50.9 ps at a 0.45 V common mode) with the lane's own 32 fF load, against the 35 ps of the timing plan; the tap-1 loop still closes in 62.1 ps (dfe bench, hand run at ss) |
-| `ctle_peak_corners` | CTLE code 7 peaks at 4.2 GHz at ss and 9.7 GHz at ff, and at 4.5, 9.1, 4.7 and 9.0 GHz at the four crossings, outside 6 to 8 GHz, because the zero follows rscale times cscale |
+| `ctle_peak_corners` | CTLE code 7 peaks at 7.4 GHz at tt, 5.0 GHz at ss and 11.4 GHz at ff (ctle bench, hand runs of the capacitor-only code), outside 6 to 8 GHz at ss and ff, because the zero and the output pole follow rscale times cscale; a code bit that tracks the passive spread is not built |
 | `gain_cell_common_mode` | gain-cell output common mode is 0.534 V at tt, not 0.45 to 0.50 V, because vdd less half of an I.R of 330 mV cannot go lower with resistor loads |
-| `lane_cpu_time` | the lane bench took 654, 612 and 675 CPU s at tt, ss and ff in the CI run of 64adb35 (1063, 983 and 1106 s before the bench clock became a sine), 742, 703 and 801 CPU s in the CI run of 323a1d1, where the flow ran beside it, and 830, 820 and 830 CPU s in the CI run of 08f0f71, where two flows ran beside it, against 480 s; the transient alone takes 397 to 445 s at the 4 ps cap, which binds almost everywhere, and a 6 or 8 ps cap moved the samples by 1.2 or 2.3 mV and 8 ps failed at ff |
+| `lane_cpu_time` | the lane bench took 654, 612 and 675 CPU s at tt, ss and ff in the CI run of 64adb35 (1063, 983 and 1106 s before the bench clock became a sine), 742, 703 and 801 CPU s in the CI run of 323a1d1, where the flow ran beside it, 830, 820 and 830 CPU s in the CI run of 08f0f71, where two flows ran beside it, and 988, 975 and 1019 CPU s in the CI run of d23a095, against 480 s; the transient alone takes 397 to 445 s at the 4 ps cap, which binds almost everywhere, and a 6 or 8 ps cap moved the samples by 1.2 or 2.3 mV and 8 ps failed at ff |
 | `strongarm_small_input_ss` | at ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck) |
 | `summer_main_pair_taps` | with both taps at full scale adding to the input and 450 mVppd out, which needs about 800 mVppd in at the summer's gain of 0.57, the summer's main pair is 35 mV (ss) and 54 mV (ff models, 0.665 V, 95 degC) below its saturation voltage (summer design deck) |
-| `negative_post_cursors` | h2 is negative at every corner (-11 to -14 mV at the trained CTLE codes) and h1 at ff, while the taps are unsigned, so tap 2 rests at 0 everywhere and those cursors stay uncancelled; the CTLE code is chosen on the model's eye with that tap range |
-| `model_phase_offset` | the lane's eye peaks about 10 ps after the model's best phase at tt; with PRBS data the lane's cursors match the model's pulse 8 to 9 ps early at 12.5 and 16 Gb/s, while one bit through the whole lane matches the block pulse responses within 1 mV; at 16 Gb/s the model's eye is 16.78% above the lane's (191.56 against 164.03 mV at tt in the CI run of 64adb35), and no row holds the model at that rate |
-| `varactor_widening_stretch` | the varactors widen the gain stage by 24.8%, 20.3% and 27.4% at tt, ss and ff against cells with no varactors (gainstage bench, hand runs), the best of three recorded attempts against the stretch goal of 25%: 8-fin varactors on the first cell sizing gave 1.4%, 1.3% and 1.1%, the resized cell with 80-fin varactors gives the figures above, and 104-fin varactors peaked the response by 1.2 to 1.5 dB, so 80 fins stay (doc/notes/gain_cell-varactor-widening.rst) |
-| `review_d6` | the gain stage runs at its 1 dB compression point on data and the model takes its cursors from a pulse on an idle line, so the model's h1 is 1.5 mV where a PRBS7 fit gives 18.5 mV at tt, and the linear chain with cursors from PRBS runs of the block deck is not built yet (review finding D6) |
-| `review_d7` | the CTLE's tails leave saturation at ss and their output resistance swamps the degeneration, so code 7 peaks 9.0 to 14.2 dB against about 21 dB with ideal tails, and the repair that gives the tails headroom and places the zero again is not built yet (review finding D7) |
+| `negative_post_cursors` | h2 is negative at every corner (model -5.5, -6.3 and -0.4 mV at tt, ss and ff at the trained CTLE code 7, least-squares fit of the lane -5.7, -6.1 and -0.6 mV, hand runs of the lane bench) while the taps are unsigned, so tap 2 rests at 0 and h2 stays uncancelled; h1 is now positive at every corner and tap 1 trains to 2, 8 and 2 |
+| `model_phase_offset` | the lane's eye now peaks 0, -3 and +1 ps from the model's phase at tt, ss and ff and -2 ps at 16 Gb/s, and the model's eye is within 2.14% of the lane's at 16 Gb/s (hand runs of the lane benches on the linear chain), but no own row holds the phase or the 16 Gb/s agreement yet |
+| `varactor_widening_stretch` | the varactors widen the gain stage by 28.0%, 19.8% and 32.2% at tt, ss and ff against cells with no varactors (gainstage bench, build/sim_gain_tt, _ss and _ff), with degenerated input and feedback pairs in the gain cell; before that change they gave 24.8%, 20.3% and 27.4%, 8-fin varactors on the first cell sizing gave 1.4%, 1.3% and 1.1%, and 104-fin varactors peaked the response by 1.2 to 1.5 dB, so 80 fins stay (doc/notes/gain_cell-varactor-widening.rst) |
+| `review_d6` | the model takes its cursors from one pulse on an idle line; with the chain now linear they agree with the lane's least-squares cursors within 0.5 mV at tt, ss and ff (hand runs of the lane bench), but cursors from PRBS runs of the block deck with the fit's residual as a deterministic term, and own rows holding the agreement, are not built yet (review finding D6) |
 | `review_d8` | the offset loop's 56 Mohm and 60 pF per side cannot be built and the loop and wander rows rest on those ideal values, and a loop with no resistor above 2 Mohm and no capacitor above 10 pF per side is not built yet (review finding D8) |
 | `review_d9` | each summer sends its cleared tap current to the supply (1.76 mA in the two, 12% of the lane at tt) and the data slicers' threshold DACs are biased while tied off, and the repair that switches unused unit sources off and removes those DACs is not built yet (review finding D9) |
 | `review_d10` | clk_buf makes ck0 and ck180 in separate single-ended chains, so skew and unequal amplitude on ckinn move ck180 to 85.0 ps after ck0 at ss while the tap-1 loop at doubled loads has 8.8 ps to spare, and the differential receiver or skew trim on ck180 is not built yet (review finding D10) |
 | `review_d11` | the model's noise and jitter are literals (1.5 mV and 1 ps) at every corner while a noise analysis at ss gives 1.71 mV rms, and noise and jitter from each corner's own analyses, with an error when no test level is unresolved, are not built yet (review finding D11) |
 | `review_d12` | the datasheet and README label the wire-load model figures as schematic and the pulse window stops at 28 post-cursors, about 3 mV of eye at 1e-12, and the row sources from the configuration and a window that runs until the cursors fall below 0.05 mV are not built yet (review finding D12) |
-| `ci_time` | the whole CI run took 4327 s (72.1 minutes) on 8 cores on a clean clone of 08f0f71, 3657 s of it in the specification's benches, 484 s in the faults check and 143 s in the pytest tests, against the aim of 30 minutes, while a hand run of the flow on four threads shared the machine for its first half hour; the flow bench took 2099 s of wall time and 6463 CPU s on four threads in that run, 1430 s of it in detailed routing (five passes from 3,030 violations to none), and the clock-tree step's hold repair pads the outputs because both corners share one session and the word clock at its port takes the slow corner's latency at both; five recorded attempts (doc/notes/flow-run-time.rst: hold repaired one corner a session, no metric reports, padded cells, six complex cells left out, M2 kept for pin access, routing up to M5, density 0.40) brought a run to 1,385 to 1,892 s but left the outputs' hold at 3 ps or below, and with the repaired RTL the settings of the second attempt missed hold by 0.2 ps at the slow corner and 0.6 ps at the fast one, so the flow keeps its earlier settings; a hold repair of the outputs after global routing, one corner a session, is the next attempt, and the lane's own CPU time is the next cost (lane_cpu_time) |
+| `ci_time` | the whole CI run took 4866 s (81.1 minutes) on 8 cores on a clean clone of d23a095, 4058 s of it in the specification's benches, 652 s in the faults check and 111 s in the pytest tests, against the aim of 30 minutes; the flow bench took 2666 s of wall time in that run, 1661 s of it in detailed routing, beside the lanes and the gain stage bench, whose eight PRBS7 runs take about 6 CPU minutes a corner and run again at every corner in the faults check; the clock-tree step's hold repair pads the outputs because both corners share one session and the word clock at its port takes the slow corner's latency at both; five recorded attempts (doc/notes/flow-run-time.rst: hold repaired one corner a session, no metric reports, padded cells, six complex cells left out, M2 kept for pin access, routing up to M5, density 0.40) brought a run to 1,385 to 1,892 s but left the outputs' hold at 3 ps or below, and with the repaired RTL the settings of the second attempt missed hold by 0.2 ps at the slow corner and 0.6 ps at the fast one, so the flow keeps its earlier settings; a hold repair of the outputs after global routing, one corner a session, is the next attempt, and the lane's own CPU time is the next cost (lane_cpu_time) |
 | `flow_bench_relative_folder` | benches/flow.py run by hand with a relative SIGNOFF_DIR starts OpenSTA inside that folder on a script path that no longer resolves, so its timing step fails; signoff and CI give an absolute folder, and the bench should resolve the folder before it starts the flow |
