@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kalvex import blocks, corners, measure, model, ngspice, training  # noqa: E402
+from kalvex import blocks, corners, measure, model, ngspice, noise, training  # noqa: E402
 from kalvex.blocks import RATE, UI, bit_time, pwl, read_table  # noqa: E402
 from kalvex.prbs import nrz_points, prbs  # noqa: E402
 
@@ -310,6 +310,10 @@ def run(corner, wirescale, rate=RATE):
     codes = training.train(params, folder / "training")
     after_training = ngspice.cpu_seconds()
 
+    # noise at the summer output, front end at the trained CTLE code
+    front_noise = noise.front_end(text, folder / "noise", vdd, codes["ctle"])
+    after_noise = ngspice.cpu_seconds()
+
     # sampling phase: ck0 on the model's best phase
     arrival, spread = clock_arrival(text, folder / "clock", vdd, ui)
     delay = (IDLE + params["phase"] - arrival) % ui
@@ -401,6 +405,11 @@ def run(corner, wirescale, rate=RATE):
     print(f"tap2_weight_mv = {1e3 * weights[1]:.2f}")
     print(f"model_eye_mv = {1e3 * model_eye:.2f}")
     print(f"model_error_pct = {model_error:.2f}")
+    print(f"noise_rms_mv = {1e3 * front_noise['rms']:.3f}")
+    print(f"noise_band_change_pct = {front_noise['band_change_pct']:.2f}")
+    for block, share in front_noise["shares"].items():
+        print(f"noise_share_{block}_pct = {share:.2f}")
+    print(f"main_cursor_over_noise = {noise.main_cursor_over_noise(h[pre], front_noise['rms']):.2f}")
     print(f"eye_peak_mv = {1e3 * scan[peak]:.2f}")
     print(f"eye_peak_offset_ps = {1e12 * offsets[peak]:.0f}")
     print(f"model_phase_ps = {1e12 * params['phase']:.2f}")
@@ -422,7 +431,8 @@ def run(corner, wirescale, rate=RATE):
     print(f"cpu_seconds_per_bit = {transient / bits.size:.3f}")
     print(f"cpu_blocks_seconds = {after_blocks - start:.1f}")
     print(f"cpu_training_seconds = {after_training - after_blocks:.1f}")
-    print(f"cpu_clock_seconds = {after_clock - after_training:.1f}")
+    print(f"cpu_noise_seconds = {after_noise - after_training:.1f}")
+    print(f"cpu_clock_seconds = {after_clock - after_noise:.1f}")
     print(f"cpu_lane_seconds = {after_lane - after_clock:.1f}")
     print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     return 0
