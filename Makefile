@@ -79,8 +79,8 @@ wireload: netlist $(PYTHON)
 		|| echo "eye plot at wirescale 2" >> $(WIRELOAD_FAILURES)
 	@if test -s $(WIRELOAD_FAILURES); then echo "make wireload failed in:"; cat $(WIRELOAD_FAILURES); exit 1; fi
 
-CROSSINGS_CORNERS ?= slow_cold fast_hot passives_high passives_low
-CROSSINGS_BENCHES ?= lane dfe slicer
+CROSSINGS_CORNERS ?= slow_cold fast_hot passives_high passives_low slow_passives_low fast_passives_high
+CROSSINGS_BENCHES ?= lane gainstage dfe slicer
 CROSSINGS_JOBS ?= 2
 CROSSINGS_BASE ?= signoff/kalvex.toml
 CROSSINGS_RUNS ?= build/crossings

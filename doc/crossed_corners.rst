@@ -37,10 +37,22 @@ The locked corners pair slow transistors with a hot, low supply and fast transis
      - 0.70 V
      - 25 °C
      - 0.8
+   * - slow with passives low
+     - ``slow_passives_low``
+     - ss
+     - 0.665 V
+     - 95 °C
+     - 0.8
+   * - fast with passives high
+     - ``fast_passives_high``
+     - ff
+     - 0.735 V
+     - 0 °C
+     - 1.2
 
-The clock cells were also run with ss models and passives at 0.8 and with ff models and passives at 1.2.
+The last two are the locked ss and ff corners with only the passives moved, to 0.8 and 1.2. The design decks below were run at the first four. The clock cells were also run with ss models and passives at 0.8 and with ff models and passives at 1.2, so their rows count six runs.
 
-The ``lane``, ``dfe`` and ``slicer`` benches run at the crossings through ``make crossings``. The target writes ``build/crossings/kalvex.toml``, which includes ``signoff/kalvex.toml`` and adds the four crossings as corners under the names above, because signoff adds the corners of an including file to the locked ones. Each crossing then runs in its own ``signoff sim`` with ``--corner``, beside the others, with its output in ``build/crossings/CORNER.log`` and its runs in ``build/crossings/CORNER``. The benches take the header, supply and temperature of the crossing from signoff's environment.
+The ``lane``, ``gainstage``, ``dfe`` and ``slicer`` benches run at the crossings through ``make crossings``. The target writes ``build/crossings/kalvex.toml``, which includes ``signoff/kalvex.toml`` and adds the six crossings as corners under the names above, because signoff adds the corners of an including file to the locked ones. Each crossing then runs in its own ``signoff sim`` with ``--corner``, beside the others, with its output in ``build/crossings/CORNER.log`` and its runs in ``build/crossings/CORNER``. The benches take the header, supply and temperature of the crossing from signoff's environment.
 
 .. list-table::
    :header-rows: 1
@@ -49,13 +61,13 @@ The ``lane``, ``dfe`` and ``slicer`` benches run at the crossings through ``make
    * - Variable
      - Use
    * - ``CROSSINGS_CORNERS``
-     - crossings to run, all four by default
+     - crossings to run, all six by default
    * - ``CROSSINGS_BENCHES``
-     - benches to run, ``lane dfe slicer`` by default
+     - benches to run, ``lane gainstage dfe slicer`` by default
    * - ``CROSSINGS_JOBS``
-     - ``-j`` of each ``signoff sim``, 2 by default, so the four crossings share eight cores
+     - ``-j`` of each ``signoff sim``, 2 by default, so the six crossings run up to twelve benches at once
 
-The lane bench takes about 15 minutes of one core at each crossing and the slicer bench runs two ngspice sessions. A narrowed run such as ``make crossings CROSSINGS_CORNERS=slow_cold CROSSINGS_BENCHES="dfe slicer"`` leaves the other columns as not run. The target fails when a bench fails or leaves out a figure of the page, and the page still records what was measured. Each such failure is listed in ``build/crossings/failures.txt``.
+The lane bench takes about 15 minutes of one core at each crossing, the gainstage bench about 2 minutes, and the slicer bench runs two ngspice sessions. A narrowed run such as ``make crossings CROSSINGS_CORNERS=slow_cold CROSSINGS_BENCHES="dfe slicer"`` leaves the other columns as not run. The target fails when a bench fails or leaves out a figure of the page, and the page still records what was measured. Each such failure is listed in ``build/crossings/failures.txt``.
 
 Design decks by hand
 --------------------
@@ -78,7 +90,7 @@ Design decks by hand
      - the ``ctle`` bench of the capacitor-only cell behind the termination's tap, run by ``signoff sim`` on the crossings' configuration: tail headroom 48.9, 66.6 and 68.1 mV and code 7 peaking 2.36, 2.27 and 2.15 dB below the ideal-tail copy at slow and cold, fast and hot and passives low, both rows met. At passives high its last transient stopped with a time step too small, so no figure was taken there.
    * - ``gain_cell``, ``doc``
      - ``gainstage`` bench
-     - on the cells before the degenerated gain cells, every row met: gain 8.1 to 11.7 dB, bandwidth 31 to 41 GHz, compression 569 to 645 mVppd, loop gain 23 to 50, loop corner 1.7 to 2.4 kHz, tail headroom at least 28 mV. A first ratio-set DC amplifier left its tails 12 mV out of saturation at slow and cold and was mended (doc/notes/doc-slow-cold-headroom.rst). The bench with the degenerated gain cells and its PRBS7 runs was started at the four crossings beside ``make crossings`` and did not finish within its 20 minutes on the loaded machine, so the present cells have no gain stage figures at the crossings.
+     - on the cells before the degenerated gain cells, every row met: gain 8.1 to 11.7 dB, bandwidth 31 to 41 GHz, compression 569 to 645 mVppd, loop gain 23 to 50, loop corner 1.7 to 2.4 kHz, tail headroom at least 28 mV. A first ratio-set DC amplifier left its tails 12 mV out of saturation at slow and cold and was mended (doc/notes/doc-slow-cold-headroom.rst). The bench with the degenerated gain cells and its PRBS7 runs now runs at every crossing through ``make crossings`` (below).
    * - ``summer``
      - design deck
      - with the degeneration that sets the gain to about 0.57 (R3 at 390 Ω), gain -4.6 to -5.2 dB and 1 dB compression at 867 to 919 mVppd in. At 450 mVppd in the main tails leave saturation at the peaks by up to 28 mV (passives low), with the gain within 0.1 dB of its small-signal value. Both taps at full scale adding to 450 mVppd out leave the main pair 54 mV out of saturation at fast and hot (listed as ``summer_main_pair_taps``). Earlier, with unity gain, compression was at 485 to 518 mVppd and a wider main pair mended the tails at passives low.

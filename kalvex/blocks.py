@@ -46,6 +46,12 @@ SLICER_STEP = 1e-12
 # the CTLE has settled this long after cal switches
 SWITCH_SETTLED = 20e-9
 
+# settling run in small-signal time constants of the offset loop, and how often it may be
+# doubled. A jump that clips the loop's amplifier leaves the filter slewing on its own
+# R7-C1 pole, far slower than the closed-loop corner, so one run may not be enough.
+SETTLING_TIME_CONSTANTS = 8
+SETTLING_EXTENSIONS = 3
+
 # full-scale codes whose decision points give the threshold and trim steps
 THRESHOLD_CODE = 63
 TRIM_CODE = 31
@@ -365,6 +371,10 @@ def offset_loop(library_text, folder, vdd):
     return values
 
 
+class Unsettled(measure.MeasurementError):
+    pass
+
+
 def cal_settling(library_text, folder, vdd, loop):
     """Summer output after cal is set: the offset right after the switch, and the loop's settling time.
 
@@ -372,16 +382,23 @@ def cal_settling(library_text, folder, vdd, loop):
     their voltages with cal released, which is the state that the switch
     finds. Switching cal inside the run stalled it on the bias loop.
     """
-    stop = 8 / (2 * math.pi * loop["loop_corner"])
-    step = stop / 1600
     held = (f".ic v(xafe.xgain.xoffset.fp)={loop['filter_p']:.9g} "
             f"v(xafe.xgain.xoffset.fn)={loop['filter_n']:.9g}\n")
-    analyses = ("set wr_singlescale\nset wr_vecnames\n"
-                f"tran 1e-11 {stop:.4e} 0 {step:.3e}\nwrdata settling.txt v(yp) v(yn)\n")
-    deck = offset_deck(library_text, mismatch(), analyses).replace("vcal cal 0 0\n", f"vcal cal 0 {vdd}\n{held}")
-    ngspice.run(deck, folder)
-    table = read_table(Path(folder) / "settling.txt", stop)
-    return settling(table["time"], table["v(yp)"] - table["v(yn)"], loop["cal_offset"])
+    stop = SETTLING_TIME_CONSTANTS / (2 * math.pi * loop["loop_corner"])
+    for extension in range(SETTLING_EXTENSIONS + 1):
+        step = stop / 1600
+        analyses = ("set wr_singlescale\nset wr_vecnames\n"
+                    f"tran 1e-11 {stop:.4e} 0 {step:.3e}\nwrdata settling.txt v(yp) v(yn)\n")
+        deck = offset_deck(library_text, mismatch(), analyses).replace("vcal cal 0 0\n", f"vcal cal 0 {vdd}\n{held}")
+        ngspice.run(deck, folder)
+        table = read_table(Path(folder) / "settling.txt", stop)
+        try:
+            return settling(table["time"], table["v(yp)"] - table["v(yn)"], loop["cal_offset"])
+        except Unsettled as error:
+            if extension == SETTLING_EXTENSIONS:
+                raise Unsettled(f"{error} of {stop * 1e6:.0f} us, after {SETTLING_EXTENSIONS} extensions") from None
+        stop *= 2
+        print(f"offset settling run extended to {stop * 1e6:.0f} us in {folder}", file=sys.stderr)
 
 
 def settling(time, offset, final):
@@ -404,7 +421,7 @@ def settling(time, offset, final):
     after = time >= SWITCH_SETTLED
     inside = np.nonzero(distance[after] <= limit)[0]
     if inside.size == 0:
-        raise measure.MeasurementError("the offset loop did not settle within the run")
+        raise Unsettled("the offset loop did not settle within the run")
     index = np.nonzero(after)[0][inside[0]]
     tau = float(np.interp(limit, [distance[index], distance[index - 1]], [time[index], time[index - 1]]))
     return {"jump": jump, "loop_tau": tau}

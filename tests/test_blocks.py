@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -205,6 +206,47 @@ def test_settling_fails_when_nothing_moves_or_settles():
         blocks.settling(time[:5], time[:5], 0.0)
     with pytest.raises(measure.MeasurementError):
         blocks.settling(time, np.where(time > 5e-4, np.nan, 0.0), 0.0)
+
+
+LOOP = {"filter_p": 0.505, "filter_n": 0.508, "loop_corner": 2e3, "cal_offset": 0.3e-3}
+
+
+def fake_settling(monkeypatch, tau):
+    """Settling runs of an offset that decays with tau, each as long as its deck asks; the stop times run."""
+    stops = []
+
+    def run(deck, folder):
+        stop = float(re.search(r"^tran 1e-11 (\S+) ", deck, re.MULTILINE).group(1))
+        stops.append(stop)
+        time = np.linspace(0, stop, 1601)
+        offset = LOOP["cal_offset"] + 16e-3 * np.exp(-time / tau)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        write_table(Path(folder) / "settling.txt", ["time", "v(yp)", "v(yn)"], zip(time, offset, 0 * time))
+        return ""
+
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    return stops
+
+
+def test_cal_settling_doubles_a_run_that_ends_before_the_offset_settles(tmp_path, monkeypatch):
+    stops = fake_settling(monkeypatch, 700e-6)
+    result = blocks.cal_settling("", tmp_path, VDD, LOOP)
+    assert result["loop_tau"] == pytest.approx(700e-6, rel=0.01)
+    first = 8 / (2 * math.pi * LOOP["loop_corner"])
+    assert stops == pytest.approx([first, 2 * first], rel=1e-4)
+
+
+def test_cal_settling_runs_once_when_the_loop_settles_in_time(tmp_path, monkeypatch):
+    stops = fake_settling(monkeypatch, 80e-6)
+    assert blocks.cal_settling("", tmp_path, VDD, LOOP)["loop_tau"] == pytest.approx(80e-6, rel=0.01)
+    assert len(stops) == 1
+
+
+def test_cal_settling_fails_after_its_extensions(tmp_path, monkeypatch):
+    stops = fake_settling(monkeypatch, 100e-3)
+    with pytest.raises(measure.MeasurementError, match="did not settle within the run of 5093 us, after 3 extensions"):
+        blocks.cal_settling("", tmp_path, VDD, LOOP)
+    assert len(stops) == 1 + blocks.SETTLING_EXTENSIONS
 
 
 def decisions(levels, offset, floor):

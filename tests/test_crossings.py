@@ -66,10 +66,25 @@ def test_configuration_adds_the_crossings_to_the_included_file():
     table = tomllib.loads(crossings.config_text("signoff/kalvex.toml"))
     assert table["include"] == "signoff/kalvex.toml"
     assert [corner["name"] for corner in table["corner"]] == NAMES
-    slow = table["corner"][0]
-    assert (slow["process"], slow["vdd"], slow["temp"]) == ("ss", 0.665, 0)
-    assert slow["params"] == {"rscale": 1.2, "cscale": 1.2}
+    found = {corner["name"]: corner for corner in table["corner"]}
+    expected = {
+        "slow_cold": ("ss", 0.665, 0, 1.2),
+        "slow_passives_low": ("ss", 0.665, 95, 0.8),
+        "fast_passives_high": ("ff", 0.735, 0, 1.2),
+    }
+    for name, (process, vdd, temp, scale) in expected.items():
+        corner = found[name]
+        assert (corner["process"], corner["vdd"], corner["temp"]) == (process, vdd, temp)
+        assert corner["params"] == {"rscale": scale, "cscale": scale}
     assert not set(NAMES) & set(corners.corners())
+
+
+def test_makefile_runs_every_crossing_and_bench():
+    text = (corners.ROOT / "Makefile").read_text()
+    settings = dict(line.split(" ?= ", 1) for line in text.splitlines() if line.startswith("CROSSINGS_")
+                    and " ?= " in line)
+    assert settings["CROSSINGS_CORNERS"].split() == NAMES
+    assert tuple(settings["CROSSINGS_BENCHES"].split()) == crossings.BENCHES
 
 
 def test_page_defines_the_same_crossings():
@@ -151,12 +166,13 @@ def test_wall_time_runs_from_the_command_record_to_the_log(runs, limits):
 
 def test_table_keeps_failures_figures_and_columns_not_run(runs, limits):
     text, problems = section(runs, limits)
-    assert cells(text, "slicer", "Worst residual offset after trim") == ["mV", "at most 5", "1.6785", "not run",
-                                                                         "not run", "not run"]
+    assert cells(text, "slicer", "Worst residual offset after trim") == ["mV", "at most 5", "1.6785"] + \
+        ["not run"] * (len(NAMES) - 1)
     assert cells(text, "slicer", "Mismatch samples")[2] == "20"
-    assert cells(text, "dfe", "First-tap loop, 15 mV overdrive", "UI") == ["UI", "at most 1", "failed", "not run",
-                                                                           "not run", "not run"]
+    assert cells(text, "dfe", "First-tap loop, 15 mV overdrive", "UI") == ["UI", "at most 1", "failed"] + \
+        ["not run"] * (len(NAMES) - 1)
     assert "The lane bench was not run." in text
+    assert "The gainstage bench was not run." in text
     assert len(problems) == 1 and problems[0].startswith("The dfe bench failed at slow and cold: ngspice: Error")
     assert "The dfe bench failed at slow and cold" in text
     assert "``make crossings`` on commit 0000000" in text
@@ -171,6 +187,21 @@ def test_lane_figures_and_their_limits(runs, limits):
     assert cells(text, "lane", "Energy per bit with clock buffers")[1:3] == ["at most 1.5 (tt)", "0.6428"]
     assert cells(text, "lane", "Tap 1 code")[:3] == ["", "", "7"]
     assert "The dfe bench was not run." in text
+
+
+def test_gainstage_figures_at_a_new_crossing(runs, limits):
+    text, problems = section(runs, limits, ("slow_passives_low",), ("gainstage",))
+    assert problems == []
+    column = 2 + NAMES.index("slow_passives_low")
+    assert cells(text, "gainstage", "Low-frequency gain, loaded by the summers")[:2] == ["dB", "at least 7"]
+    assert cells(text, "gainstage", "Low-frequency gain, loaded by the summers")[column] == "**4.5574**"
+    assert cells(text, "gainstage", "-3 dB bandwidth, loaded by the summers")[column] == "18.844"
+    loop = cells(text, "gainstage", "Offset loop gain")
+    assert (loop[1], loop[column], loop[-1]) == ("at least 20", "**16.77**", "not run")
+    assert cells(text, "gainstage", "Worst tail VDS above saturation")[column] == "**-8.8687**"
+    assert cells(text, "gainstage", "Linear range above the PRBS7 output, worst code")[column] == "6.8935"
+    assert cells(text, "gainstage", "Output range within 1 dB of the incremental gain")[:3] == ["mVppd", "", "not run"]
+    assert cells(text, "gainstage", "Figure")[2:] == [crossing.label for crossing in crossings.CROSSINGS]
 
 
 def test_figure_beyond_its_limit_is_bold(runs, limits):
