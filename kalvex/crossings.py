@@ -88,7 +88,7 @@ FIGURES = {
     ),
     "gainstage": (
         Figure("gain_db", "Low-frequency gain, loaded by the summers", "dB"),
-        Figure("bandwidth_ghz", "-3 dB bandwidth, loaded by the summers", "GHz"),
+        Figure("bandwidth_ghz", "Bandwidth, loaded by the summers", "GHz"),
         Figure("compression_mvppd", "Output 1 dB compression", "mVppd"),
         Figure("varactor_widening_pct", "Bandwidth gained by the varactors", "%"),
         Figure("loop_gain", "Offset loop gain"),

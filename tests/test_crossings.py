@@ -195,7 +195,7 @@ def test_gainstage_figures_at_a_new_crossing(runs, limits):
     column = 2 + NAMES.index("slow_passives_low")
     assert cells(text, "gainstage", "Low-frequency gain, loaded by the summers")[:2] == ["dB", "at least 7"]
     assert cells(text, "gainstage", "Low-frequency gain, loaded by the summers")[column] == "**4.5574**"
-    assert cells(text, "gainstage", "-3 dB bandwidth, loaded by the summers")[column] == "18.844"
+    assert cells(text, "gainstage", "Bandwidth, loaded by the summers")[column] == "18.844"
     loop = cells(text, "gainstage", "Offset loop gain")
     assert (loop[1], loop[column], loop[-1]) == ("at least 20", "**16.77**", "not run")
     assert cells(text, "gainstage", "Worst tail VDS above saturation")[column] == "**-8.8687**"
