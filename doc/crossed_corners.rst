@@ -90,7 +90,7 @@ Design decks by hand
      - the ``ctle`` bench of the capacitor-only cell behind the termination's tap, run by ``signoff sim`` on the crossings' configuration: tail headroom 48.9, 66.6 and 68.1 mV and code 7 peaking 2.36, 2.27 and 2.15 dB below the ideal-tail copy at slow and cold, fast and hot and passives low, both rows met. At passives high its last transient stopped with a time step too small, so no figure was taken there.
    * - ``gain_cell``, ``doc``
      - ``gainstage`` bench
-     - on the cells before the degenerated gain cells, every row met: gain 8.1 to 11.7 dB, bandwidth 31 to 41 GHz, compression 569 to 645 mVppd, loop gain 23 to 50, loop corner 1.7 to 2.4 kHz, tail headroom at least 28 mV. A first ratio-set DC amplifier left its tails 12 mV out of saturation at slow and cold and was mended (doc/notes/doc-slow-cold-headroom.rst). The bench with the degenerated gain cells and its PRBS7 runs now runs at every crossing through ``make crossings`` (below).
+     - on the cells before the degenerated gain cells, every row met: gain 8.1 to 11.7 dB, bandwidth 31 to 41 GHz, compression 569 to 645 mVppd, loop gain 23 to 50, loop corner 1.7 to 2.4 kHz, tail headroom at least 28 mV. A first ratio-set DC amplifier left its tails 12 mV out of saturation at slow and cold and was mended (doc/notes/doc-slow-cold-headroom.rst). With the degenerated gain cells the bench and its PRBS7 runs go through ``make crossings`` at every crossing (below).
    * - ``summer``
      - design deck
      - with the degeneration that sets the gain to about 0.57 (R3 at 390 Ω), gain -4.6 to -5.2 dB and 1 dB compression at 867 to 919 mVppd in. At 450 mVppd in the main tails leave saturation at the peaks by up to 28 mV (passives low), with the gain within 0.1 dB of its small-signal value. Both taps at full scale adding to 450 mVppd out leave the main pair 54 mV out of saturation at fast and hot (listed as ``summer_main_pair_taps``). Earlier, with unity gain, compression was at 485 to 518 mVppd and a wider main pair mended the tails at passives low.

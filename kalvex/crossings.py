@@ -94,7 +94,7 @@ FIGURES = {
         Figure("loop_gain", "Offset loop gain"),
         Figure("loop_corner_khz", "Offset loop closed-loop corner", "kHz"),
         Figure("offset_removed_pct", "Share of a 10 mV offset removed", "%"),
-        Figure("output_offset_mv", "Output offset with the 10 mV offset", "mV"),
+        Figure("output_offset_mv", "Output offset for a 10 mV shift on one input device", "mV"),
         Figure("tail_headroom_mv", "Worst tail VDS above saturation", "mV"),
         Figure("linear_range_mvppd", "Output range within 1 dB of the incremental gain", "mVppd"),
         Figure("linear_headroom_db", "PRBS7 output below compression, worst code", "dB"),
