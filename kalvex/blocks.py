@@ -247,6 +247,15 @@ def summer_loads():
     return text
 
 
+def channel_to_summers(vdd, code, cal=False):
+    """Channel from the transmitter's nodes txe_p and txe_n to both loaded summers, at one CTLE code."""
+    text = "rtxp txe_p txp 50\nrtxn txe_n txn 50\nxchannel txp txn padp padn channel\n"
+    for bit, name in ((4, "vcode2 c2"), (2, "vcode1 c1"), (1, "vcode0 c0")):
+        text += f"{name} 0 {vdd if code & bit else 0}\n"
+    text += f"xafe padp padn sp sn c2 c1 c0 {'vdd' if cal else '0'} nb_ctle nb_gain nb_doc vdd 0 rx_afe\n"
+    return text + "vref ref 0 0.5\n" + summer_loads()
+
+
 def pulse_responses(library_text, folder, vdd, ctle_codes, cal=False, ui=UI):
     """Summer output for one transmitted UI at each CTLE code, less its level before the pulse.
 
@@ -263,12 +272,7 @@ def pulse_responses(library_text, folder, vdd, ctle_codes, cal=False, ui=UI):
         deck = ["pulse response\n", library_text, supplies()]
         deck.append(pwl("vtxp", "txe_p", "0", points))
         deck.append(pwl("vtxn", "txe_n", "0", [(time, -value) for time, value in points]))
-        deck.append("rtxp txe_p txp 50\nrtxn txe_n txn 50\nxchannel txp txn padp padn channel\n")
-        for bit, name in ((4, "vcode2 c2"), (2, "vcode1 c1"), (1, "vcode0 c0")):
-            deck.append(f"{name} 0 {vdd if code & bit else 0}\n")
-        deck.append(f"xafe padp padn sp sn c2 c1 c0 {'vdd' if cal else '0'} nb_ctle nb_gain nb_doc vdd 0 rx_afe\n")
-        deck.append("vref ref 0 0.5\n")
-        deck.append(summer_loads())
+        deck.append(channel_to_summers(vdd, code, cal))
         deck.append(".control\nset wr_singlescale\nset wr_vecnames\n")
         deck.append(f"tran {PULSE_STEP:.1e} {PULSE_STOP:.4e}\n")
         deck.append(f"wrdata pulse{code}.txt v(yp) v(yn)\n")

@@ -80,6 +80,7 @@ FIGURES = {
         Figure("model_h2_mv", "Second post-cursor, model", "mV"),
         Figure("lsq_h2_mv", "Second post-cursor, lane's least-squares fit", "mV"),
         Figure("eye_peak_offset_ps", "Lane's eye peak after the model's phase", "ps"),
+        Figure("main_cursor_over_noise", "Main cursor over the rms noise at the summer output"),
         Figure("clock_delay_ps", "Bench clock delay", "ps"),
         Figure("ck180_after_ck0_ps", "ck180 after ck0, mean", "ps"),
         Figure("ck0_duty_pct", "ck0 duty cycle", "%"),

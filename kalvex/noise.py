@@ -49,12 +49,7 @@ def deck(library_text, vdd, code, band=BAND, wide_band=WIDE_BAND, points=POINTS_
     """
     text = ["front end noise\n", library_text, OPTIONS, blocks.supplies()]
     text.append("vtxp txe_p 0 dc 0 ac 1\netxn txe_n 0 txe_p 0 -1\n")
-    text.append("rtxp txe_p txp 50\nrtxn txe_n txn 50\nxchannel txp txn padp padn channel\n")
-    for bit, name in ((4, "vcode2 c2"), (2, "vcode1 c1"), (1, "vcode0 c0")):
-        text.append(f"{name} 0 {vdd if code & bit else 0}\n")
-    text.append("xafe padp padn sp sn c2 c1 c0 0 nb_ctle nb_gain nb_doc vdd 0 rx_afe\n")
-    text.append("vref ref 0 0.5\n")
-    text.append(blocks.summer_loads())
+    text.append(blocks.channel_to_summers(vdd, code))
     text.append(".control\nset wr_singlescale\nset wr_vecnames\n")
     text.append(f"noise v(yp,yn) vtxp dec {points} {band[0]:.4e} {band[1]:.4e} 1\n")
     text.append("setplot noise1\nwrdata density.txt onoise_spectrum\nsetplot noise2\nprint all\n")
