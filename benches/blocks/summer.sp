@@ -66,7 +66,7 @@ op
 let out_cm_mV = 1000*(v(outp) + v(outn))/2
 let supply_mA = -1000*i(vdd)
 print out_cm_mV supply_mA
-print v(xsum.sp) v(xsum.tap1s) v(xsum.tap2s) v(xsum.dump)
+print v(xsum.sp) v(xsum.tap1s) v(xsum.tap2s)
 
 * tap weights at codes 0, 1, 32 and 63
 foreach code 0 1 32 63

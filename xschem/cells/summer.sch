@@ -51,7 +51,7 @@ T {224 fins: matches N1} 350 210 0 0 0.15 0.15 {}
 C {res.sym} 150 300 0 0 {name=R3 value=390 m=1}
 C {lab_pin.sym} 150 270 0 0 {name=l13 lab=sp}
 C {lab_pin.sym} 150 330 0 0 {name=l14 lab=sn}
-T {390 ohm: gain of 0.55, so the main cursor of every CTLE code stays below 53 threshold steps} 190 310 0 0 0.15 0.15 {}
+T {390 ohm: gain of 0.57, so 1.6 times the largest trained main cursor stays near 48 of the 63 threshold steps} 190 310 0 0 0.15 0.15 {}
 C {nfet.sym} 0 400 0 0 {name=N3 model=nmos_lvt l=20n nfin=216 m=1}
 C {lab_pin.sym} 20 370 0 1 {name=l15 lab=sp}
 C {lab_pin.sym} -20 400 0 0 {name=l16 lab=nb}
@@ -64,18 +64,6 @@ C {lab_pin.sym} 280 400 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} 320 430 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 320 400 0 1 {name=l22 lab=vss}
 T {216 fins: matches N3} 350 410 0 0 0.15 0.15 {}
-C {nfet.sym} 600 200 0 0 {name=N5 model=nmos_lvt l=20n nfin=48 m=1}
-C {lab_pin.sym} 620 170 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 580 200 0 0 {name=l24 lab=vdd}
-C {lab_pin.sym} 620 230 0 1 {name=l25 lab=dump}
-C {lab_pin.sym} 620 200 0 1 {name=l26 lab=vss}
-T {48 fins: returns cleared tap current to vdd, so idle DAC current spends none of the load I*R} 650 210 0 0 0.15 0.15 {}
-C {nfet.sym} 900 200 0 0 {name=N6 model=nmos_lvt l=20n nfin=48 m=1}
-C {lab_pin.sym} 920 170 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 880 200 0 0 {name=l28 lab=vdd}
-C {lab_pin.sym} 920 230 0 1 {name=l29 lab=dump}
-C {lab_pin.sym} 920 200 0 1 {name=l30 lab=vss}
-T {48 fins: matches N5} 950 210 0 0 0.15 0.15 {}
 C {nfet.sym} 1300 0 0 0 {name=N7 model=nmos_lvt l=20n nfin=64 m=1}
 C {lab_pin.sym} 1320 -30 0 1 {name=l31 lab=outp}
 C {lab_pin.sym} 1280 0 0 0 {name=l32 lab=d1p}
@@ -94,216 +82,91 @@ C {lab_pin.sym} 1280 200 0 0 {name=l40 lab=tap1_0}
 C {lab_pin.sym} 1320 230 0 1 {name=l41 lab=tap1_cell0}
 C {lab_pin.sym} 1320 200 0 1 {name=l42 lab=vss}
 T {1 fin: code switch, half the tail width} 1350 210 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 200 0 0 {name=N10 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 1620 170 0 1 {name=l43 lab=dump}
-C {lab_pin.sym} 1580 200 0 0 {name=l44 lab=tap1_0_n}
-C {lab_pin.sym} 1620 230 0 1 {name=l45 lab=tap1_cell0}
-C {lab_pin.sym} 1620 200 0 1 {name=l46 lab=vss}
-T {1 fin: matches the other switch} 1650 210 0 0 0.15 0.15 {}
+T {tap DACs: a cleared bit opens its switch, so its unit source draws no current} 1300 -150 0 0 0.15 0.15 {}
 C {nfet.sym} 1450 350 0 0 {name=N11 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 1470 320 0 1 {name=l47 lab=tap1_cell0}
 C {lab_pin.sym} 1430 350 0 0 {name=l48 lab=nb}
 C {lab_pin.sym} 1470 380 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1470 350 0 1 {name=l50 lab=vss}
 T {2 fins: 1 LSB of 1.25 mV from nb} 1500 360 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 200 0 0 {name=N12 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 170 0 1 {name=l51 lab=tap1_0_n}
-C {lab_pin.sym} 1980 200 0 0 {name=l52 lab=tap1_0}
-C {lab_pin.sym} 2020 230 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 2020 200 0 1 {name=l54 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 2050 210 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 350 0 0 {name=N13 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 320 0 1 {name=l55 lab=tap1_0_n}
-C {lab_pin.sym} 1980 350 0 0 {name=l56 lab=tap1_0}
-C {lab_pin.sym} 2020 380 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 2020 350 0 1 {name=l58 lab=vss}
-T {1 fin: static code inverter, no speed needed} 2050 360 0 0 0.15 0.15 {}
 C {wire.sym} 2300 200 0 0 {name=CW1 um=0}
 C {lab_pin.sym} 2300 170 0 0 {name=l59 lab=tap1_cell0}
 C {lab_pin.sym} 2300 230 0 0 {name=l60 lab=vss}
-C {wire.sym} 2400 200 0 0 {name=CW2 um=0}
-C {lab_pin.sym} 2400 170 0 0 {name=l61 lab=tap1_0_n}
-C {lab_pin.sym} 2400 230 0 0 {name=l62 lab=vss}
 C {nfet.sym} 1300 650 0 0 {name=N14 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 1320 620 0 1 {name=l63 lab=tap1s}
 C {lab_pin.sym} 1280 650 0 0 {name=l64 lab=tap1_1}
 C {lab_pin.sym} 1320 680 0 1 {name=l65 lab=tap1_cell1}
 C {lab_pin.sym} 1320 650 0 1 {name=l66 lab=vss}
 T {2 fins: code switch, half the tail width} 1350 660 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 650 0 0 {name=N15 model=nmos_lvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 1620 620 0 1 {name=l67 lab=dump}
-C {lab_pin.sym} 1580 650 0 0 {name=l68 lab=tap1_1_n}
-C {lab_pin.sym} 1620 680 0 1 {name=l69 lab=tap1_cell1}
-C {lab_pin.sym} 1620 650 0 1 {name=l70 lab=vss}
-T {2 fins: matches the other switch} 1650 660 0 0 0.15 0.15 {}
 C {nfet.sym} 1450 800 0 0 {name=N16 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 1470 770 0 1 {name=l71 lab=tap1_cell1}
 C {lab_pin.sym} 1430 800 0 0 {name=l72 lab=nb}
 C {lab_pin.sym} 1470 830 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1470 800 0 1 {name=l74 lab=vss}
 T {4 fins: 2 LSB of 1.25 mV from nb} 1500 810 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 650 0 0 {name=N17 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 620 0 1 {name=l75 lab=tap1_1_n}
-C {lab_pin.sym} 1980 650 0 0 {name=l76 lab=tap1_1}
-C {lab_pin.sym} 2020 680 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} 2020 650 0 1 {name=l78 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 2050 660 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 800 0 0 {name=N18 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 770 0 1 {name=l79 lab=tap1_1_n}
-C {lab_pin.sym} 1980 800 0 0 {name=l80 lab=tap1_1}
-C {lab_pin.sym} 2020 830 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 2020 800 0 1 {name=l82 lab=vss}
-T {1 fin: static code inverter, no speed needed} 2050 810 0 0 0.15 0.15 {}
 C {wire.sym} 2300 650 0 0 {name=CW3 um=0}
 C {lab_pin.sym} 2300 620 0 0 {name=l83 lab=tap1_cell1}
 C {lab_pin.sym} 2300 680 0 0 {name=l84 lab=vss}
-C {wire.sym} 2400 650 0 0 {name=CW4 um=0}
-C {lab_pin.sym} 2400 620 0 0 {name=l85 lab=tap1_1_n}
-C {lab_pin.sym} 2400 680 0 0 {name=l86 lab=vss}
 C {nfet.sym} 1300 1100 0 0 {name=N19 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 1320 1070 0 1 {name=l87 lab=tap1s}
 C {lab_pin.sym} 1280 1100 0 0 {name=l88 lab=tap1_2}
 C {lab_pin.sym} 1320 1130 0 1 {name=l89 lab=tap1_cell2}
 C {lab_pin.sym} 1320 1100 0 1 {name=l90 lab=vss}
 T {4 fins: code switch, half the tail width} 1350 1110 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 1100 0 0 {name=N20 model=nmos_lvt l=20n nfin=4 m=1}
-C {lab_pin.sym} 1620 1070 0 1 {name=l91 lab=dump}
-C {lab_pin.sym} 1580 1100 0 0 {name=l92 lab=tap1_2_n}
-C {lab_pin.sym} 1620 1130 0 1 {name=l93 lab=tap1_cell2}
-C {lab_pin.sym} 1620 1100 0 1 {name=l94 lab=vss}
-T {4 fins: matches the other switch} 1650 1110 0 0 0.15 0.15 {}
 C {nfet.sym} 1450 1250 0 0 {name=N21 model=nmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 1470 1220 0 1 {name=l95 lab=tap1_cell2}
 C {lab_pin.sym} 1430 1250 0 0 {name=l96 lab=nb}
 C {lab_pin.sym} 1470 1280 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 1470 1250 0 1 {name=l98 lab=vss}
 T {8 fins: 4 LSB of 1.25 mV from nb} 1500 1260 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 1100 0 0 {name=N22 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 1070 0 1 {name=l99 lab=tap1_2_n}
-C {lab_pin.sym} 1980 1100 0 0 {name=l100 lab=tap1_2}
-C {lab_pin.sym} 2020 1130 0 1 {name=l101 lab=vdd}
-C {lab_pin.sym} 2020 1100 0 1 {name=l102 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 2050 1110 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 1250 0 0 {name=N23 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 1220 0 1 {name=l103 lab=tap1_2_n}
-C {lab_pin.sym} 1980 1250 0 0 {name=l104 lab=tap1_2}
-C {lab_pin.sym} 2020 1280 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 2020 1250 0 1 {name=l106 lab=vss}
-T {1 fin: static code inverter, no speed needed} 2050 1260 0 0 0.15 0.15 {}
 C {wire.sym} 2300 1100 0 0 {name=CW5 um=0}
 C {lab_pin.sym} 2300 1070 0 0 {name=l107 lab=tap1_cell2}
 C {lab_pin.sym} 2300 1130 0 0 {name=l108 lab=vss}
-C {wire.sym} 2400 1100 0 0 {name=CW6 um=0}
-C {lab_pin.sym} 2400 1070 0 0 {name=l109 lab=tap1_2_n}
-C {lab_pin.sym} 2400 1130 0 0 {name=l110 lab=vss}
 C {nfet.sym} 1300 1550 0 0 {name=N24 model=nmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 1320 1520 0 1 {name=l111 lab=tap1s}
 C {lab_pin.sym} 1280 1550 0 0 {name=l112 lab=tap1_3}
 C {lab_pin.sym} 1320 1580 0 1 {name=l113 lab=tap1_cell3}
 C {lab_pin.sym} 1320 1550 0 1 {name=l114 lab=vss}
 T {8 fins: code switch, half the tail width} 1350 1560 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 1550 0 0 {name=N25 model=nmos_lvt l=20n nfin=8 m=1}
-C {lab_pin.sym} 1620 1520 0 1 {name=l115 lab=dump}
-C {lab_pin.sym} 1580 1550 0 0 {name=l116 lab=tap1_3_n}
-C {lab_pin.sym} 1620 1580 0 1 {name=l117 lab=tap1_cell3}
-C {lab_pin.sym} 1620 1550 0 1 {name=l118 lab=vss}
-T {8 fins: matches the other switch} 1650 1560 0 0 0.15 0.15 {}
 C {nfet.sym} 1450 1700 0 0 {name=N26 model=nmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 1470 1670 0 1 {name=l119 lab=tap1_cell3}
 C {lab_pin.sym} 1430 1700 0 0 {name=l120 lab=nb}
 C {lab_pin.sym} 1470 1730 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 1470 1700 0 1 {name=l122 lab=vss}
 T {16 fins: 8 LSB of 1.25 mV from nb} 1500 1710 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 1550 0 0 {name=N27 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 1520 0 1 {name=l123 lab=tap1_3_n}
-C {lab_pin.sym} 1980 1550 0 0 {name=l124 lab=tap1_3}
-C {lab_pin.sym} 2020 1580 0 1 {name=l125 lab=vdd}
-C {lab_pin.sym} 2020 1550 0 1 {name=l126 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 2050 1560 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 1700 0 0 {name=N28 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 1670 0 1 {name=l127 lab=tap1_3_n}
-C {lab_pin.sym} 1980 1700 0 0 {name=l128 lab=tap1_3}
-C {lab_pin.sym} 2020 1730 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 2020 1700 0 1 {name=l130 lab=vss}
-T {1 fin: static code inverter, no speed needed} 2050 1710 0 0 0.15 0.15 {}
 C {wire.sym} 2300 1550 0 0 {name=CW7 um=0}
 C {lab_pin.sym} 2300 1520 0 0 {name=l131 lab=tap1_cell3}
 C {lab_pin.sym} 2300 1580 0 0 {name=l132 lab=vss}
-C {wire.sym} 2400 1550 0 0 {name=CW8 um=0}
-C {lab_pin.sym} 2400 1520 0 0 {name=l133 lab=tap1_3_n}
-C {lab_pin.sym} 2400 1580 0 0 {name=l134 lab=vss}
 C {nfet.sym} 1300 2000 0 0 {name=N29 model=nmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 1320 1970 0 1 {name=l135 lab=tap1s}
 C {lab_pin.sym} 1280 2000 0 0 {name=l136 lab=tap1_4}
 C {lab_pin.sym} 1320 2030 0 1 {name=l137 lab=tap1_cell4}
 C {lab_pin.sym} 1320 2000 0 1 {name=l138 lab=vss}
 T {16 fins: code switch, half the tail width} 1350 2010 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 2000 0 0 {name=N30 model=nmos_lvt l=20n nfin=16 m=1}
-C {lab_pin.sym} 1620 1970 0 1 {name=l139 lab=dump}
-C {lab_pin.sym} 1580 2000 0 0 {name=l140 lab=tap1_4_n}
-C {lab_pin.sym} 1620 2030 0 1 {name=l141 lab=tap1_cell4}
-C {lab_pin.sym} 1620 2000 0 1 {name=l142 lab=vss}
-T {16 fins: matches the other switch} 1650 2010 0 0 0.15 0.15 {}
 C {nfet.sym} 1450 2150 0 0 {name=N31 model=nmos_lvt l=20n nfin=32 m=1}
 C {lab_pin.sym} 1470 2120 0 1 {name=l143 lab=tap1_cell4}
 C {lab_pin.sym} 1430 2150 0 0 {name=l144 lab=nb}
 C {lab_pin.sym} 1470 2180 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 1470 2150 0 1 {name=l146 lab=vss}
 T {32 fins: 16 LSB of 1.25 mV from nb} 1500 2160 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 2000 0 0 {name=N32 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 1970 0 1 {name=l147 lab=tap1_4_n}
-C {lab_pin.sym} 1980 2000 0 0 {name=l148 lab=tap1_4}
-C {lab_pin.sym} 2020 2030 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 2020 2000 0 1 {name=l150 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 2050 2010 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 2150 0 0 {name=N33 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 2120 0 1 {name=l151 lab=tap1_4_n}
-C {lab_pin.sym} 1980 2150 0 0 {name=l152 lab=tap1_4}
-C {lab_pin.sym} 2020 2180 0 1 {name=l153 lab=vss}
-C {lab_pin.sym} 2020 2150 0 1 {name=l154 lab=vss}
-T {1 fin: static code inverter, no speed needed} 2050 2160 0 0 0.15 0.15 {}
 C {wire.sym} 2300 2000 0 0 {name=CW9 um=0}
 C {lab_pin.sym} 2300 1970 0 0 {name=l155 lab=tap1_cell4}
 C {lab_pin.sym} 2300 2030 0 0 {name=l156 lab=vss}
-C {wire.sym} 2400 2000 0 0 {name=CW10 um=0}
-C {lab_pin.sym} 2400 1970 0 0 {name=l157 lab=tap1_4_n}
-C {lab_pin.sym} 2400 2030 0 0 {name=l158 lab=vss}
 C {nfet.sym} 1300 2450 0 0 {name=N34 model=nmos_lvt l=20n nfin=32 m=1}
 C {lab_pin.sym} 1320 2420 0 1 {name=l159 lab=tap1s}
 C {lab_pin.sym} 1280 2450 0 0 {name=l160 lab=tap1_5}
 C {lab_pin.sym} 1320 2480 0 1 {name=l161 lab=tap1_cell5}
 C {lab_pin.sym} 1320 2450 0 1 {name=l162 lab=vss}
 T {32 fins: code switch, half the tail width} 1350 2460 0 0 0.15 0.15 {}
-C {nfet.sym} 1600 2450 0 0 {name=N35 model=nmos_lvt l=20n nfin=32 m=1}
-C {lab_pin.sym} 1620 2420 0 1 {name=l163 lab=dump}
-C {lab_pin.sym} 1580 2450 0 0 {name=l164 lab=tap1_5_n}
-C {lab_pin.sym} 1620 2480 0 1 {name=l165 lab=tap1_cell5}
-C {lab_pin.sym} 1620 2450 0 1 {name=l166 lab=vss}
-T {32 fins: matches the other switch} 1650 2460 0 0 0.15 0.15 {}
 C {nfet.sym} 1450 2600 0 0 {name=N36 model=nmos_lvt l=20n nfin=64 m=1}
 C {lab_pin.sym} 1470 2570 0 1 {name=l167 lab=tap1_cell5}
 C {lab_pin.sym} 1430 2600 0 0 {name=l168 lab=nb}
 C {lab_pin.sym} 1470 2630 0 1 {name=l169 lab=vss}
 C {lab_pin.sym} 1470 2600 0 1 {name=l170 lab=vss}
 T {64 fins: 32 LSB of 1.25 mV from nb} 1500 2610 0 0 0.15 0.15 {}
-C {pfet.sym} 2000 2450 0 0 {name=N37 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 2420 0 1 {name=l171 lab=tap1_5_n}
-C {lab_pin.sym} 1980 2450 0 0 {name=l172 lab=tap1_5}
-C {lab_pin.sym} 2020 2480 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 2020 2450 0 1 {name=l174 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 2050 2460 0 0 0.15 0.15 {}
-C {nfet.sym} 2000 2600 0 0 {name=N38 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 2020 2570 0 1 {name=l175 lab=tap1_5_n}
-C {lab_pin.sym} 1980 2600 0 0 {name=l176 lab=tap1_5}
-C {lab_pin.sym} 2020 2630 0 1 {name=l177 lab=vss}
-C {lab_pin.sym} 2020 2600 0 1 {name=l178 lab=vss}
-T {1 fin: static code inverter, no speed needed} 2050 2610 0 0 0.15 0.15 {}
 C {wire.sym} 2300 2450 0 0 {name=CW11 um=0}
 C {lab_pin.sym} 2300 2420 0 0 {name=l179 lab=tap1_cell5}
 C {lab_pin.sym} 2300 2480 0 0 {name=l180 lab=vss}
-C {wire.sym} 2400 2450 0 0 {name=CW12 um=0}
-C {lab_pin.sym} 2400 2420 0 0 {name=l181 lab=tap1_5_n}
-C {lab_pin.sym} 2400 2480 0 0 {name=l182 lab=vss}
 C {wire.sym} 2300 -100 0 0 {name=CW13 um=2}
 C {lab_pin.sym} 2300 -130 0 0 {name=l183 lab=tap1s}
 C {lab_pin.sym} 2300 -70 0 0 {name=l184 lab=vss}
@@ -318,223 +181,97 @@ C {lab_pin.sym} 3120 -30 0 1 {name=l189 lab=outn}
 C {lab_pin.sym} 3080 0 0 0 {name=l190 lab=d2n}
 C {lab_pin.sym} 3120 30 0 1 {name=l191 lab=tap2s}
 C {lab_pin.sym} 3120 0 0 1 {name=l192 lab=vss}
-T {64 fins: matches the other side} 3150 10 0 0 0.15 0.15 {}
+T {32 fins: matches N39} 3150 10 0 0 0.15 0.15 {}
 C {nfet.sym} 2800 200 0 0 {name=N41 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 2820 170 0 1 {name=l193 lab=tap2s}
 C {lab_pin.sym} 2780 200 0 0 {name=l194 lab=tap2_0}
 C {lab_pin.sym} 2820 230 0 1 {name=l195 lab=tap2_cell0}
 C {lab_pin.sym} 2820 200 0 1 {name=l196 lab=vss}
 T {1 fin: code switch, as wide as its tail} 2850 210 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 200 0 0 {name=N42 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3120 170 0 1 {name=l197 lab=dump}
-C {lab_pin.sym} 3080 200 0 0 {name=l198 lab=tap2_0_n}
-C {lab_pin.sym} 3120 230 0 1 {name=l199 lab=tap2_cell0}
-C {lab_pin.sym} 3120 200 0 1 {name=l200 lab=vss}
-T {1 fin: matches the other switch} 3150 210 0 0 0.15 0.15 {}
 C {nfet.sym} 2950 350 0 0 {name=N43 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 2970 320 0 1 {name=l201 lab=tap2_cell0}
 C {lab_pin.sym} 2930 350 0 0 {name=l202 lab=nb}
 C {lab_pin.sym} 2970 380 0 1 {name=l203 lab=vss}
 C {lab_pin.sym} 2970 350 0 1 {name=l204 lab=vss}
 T {1 fin: 1 LSB of 0.62 mV from nb} 3000 360 0 0 0.15 0.15 {}
-C {pfet.sym} 3500 200 0 0 {name=N44 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 170 0 1 {name=l205 lab=tap2_0_n}
-C {lab_pin.sym} 3480 200 0 0 {name=l206 lab=tap2_0}
-C {lab_pin.sym} 3520 230 0 1 {name=l207 lab=vdd}
-C {lab_pin.sym} 3520 200 0 1 {name=l208 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 3550 210 0 0 0.15 0.15 {}
-C {nfet.sym} 3500 350 0 0 {name=N45 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 320 0 1 {name=l209 lab=tap2_0_n}
-C {lab_pin.sym} 3480 350 0 0 {name=l210 lab=tap2_0}
-C {lab_pin.sym} 3520 380 0 1 {name=l211 lab=vss}
-C {lab_pin.sym} 3520 350 0 1 {name=l212 lab=vss}
-T {1 fin: static code inverter, no speed needed} 3550 360 0 0 0.15 0.15 {}
 C {wire.sym} 3800 200 0 0 {name=CW14 um=0}
 C {lab_pin.sym} 3800 170 0 0 {name=l213 lab=tap2_cell0}
 C {lab_pin.sym} 3800 230 0 0 {name=l214 lab=vss}
-C {wire.sym} 3900 200 0 0 {name=CW15 um=0}
-C {lab_pin.sym} 3900 170 0 0 {name=l215 lab=tap2_0_n}
-C {lab_pin.sym} 3900 230 0 0 {name=l216 lab=vss}
 C {nfet.sym} 2800 650 0 0 {name=N46 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 2820 620 0 1 {name=l217 lab=tap2s}
 C {lab_pin.sym} 2780 650 0 0 {name=l218 lab=tap2_1}
 C {lab_pin.sym} 2820 680 0 1 {name=l219 lab=tap2_cell1}
 C {lab_pin.sym} 2820 650 0 1 {name=l220 lab=vss}
 T {1 fin: code switch, half the tail width} 2850 660 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 650 0 0 {name=N47 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3120 620 0 1 {name=l221 lab=dump}
-C {lab_pin.sym} 3080 650 0 0 {name=l222 lab=tap2_1_n}
-C {lab_pin.sym} 3120 680 0 1 {name=l223 lab=tap2_cell1}
-C {lab_pin.sym} 3120 650 0 1 {name=l224 lab=vss}
-T {1 fin: matches the other switch} 3150 660 0 0 0.15 0.15 {}
 C {nfet.sym} 2950 800 0 0 {name=N48 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 2970 770 0 1 {name=l225 lab=tap2_cell1}
 C {lab_pin.sym} 2930 800 0 0 {name=l226 lab=nb}
 C {lab_pin.sym} 2970 830 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 2970 800 0 1 {name=l228 lab=vss}
 T {2 fins: 2 LSB of 0.62 mV from nb} 3000 810 0 0 0.15 0.15 {}
-C {pfet.sym} 3500 650 0 0 {name=N49 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 620 0 1 {name=l229 lab=tap2_1_n}
-C {lab_pin.sym} 3480 650 0 0 {name=l230 lab=tap2_1}
-C {lab_pin.sym} 3520 680 0 1 {name=l231 lab=vdd}
-C {lab_pin.sym} 3520 650 0 1 {name=l232 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 3550 660 0 0 0.15 0.15 {}
-C {nfet.sym} 3500 800 0 0 {name=N50 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 770 0 1 {name=l233 lab=tap2_1_n}
-C {lab_pin.sym} 3480 800 0 0 {name=l234 lab=tap2_1}
-C {lab_pin.sym} 3520 830 0 1 {name=l235 lab=vss}
-C {lab_pin.sym} 3520 800 0 1 {name=l236 lab=vss}
-T {1 fin: static code inverter, no speed needed} 3550 810 0 0 0.15 0.15 {}
 C {wire.sym} 3800 650 0 0 {name=CW16 um=0}
 C {lab_pin.sym} 3800 620 0 0 {name=l237 lab=tap2_cell1}
 C {lab_pin.sym} 3800 680 0 0 {name=l238 lab=vss}
-C {wire.sym} 3900 650 0 0 {name=CW17 um=0}
-C {lab_pin.sym} 3900 620 0 0 {name=l239 lab=tap2_1_n}
-C {lab_pin.sym} 3900 680 0 0 {name=l240 lab=vss}
 C {nfet.sym} 2800 1100 0 0 {name=N51 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 2820 1070 0 1 {name=l241 lab=tap2s}
 C {lab_pin.sym} 2780 1100 0 0 {name=l242 lab=tap2_2}
 C {lab_pin.sym} 2820 1130 0 1 {name=l243 lab=tap2_cell2}
 C {lab_pin.sym} 2820 1100 0 1 {name=l244 lab=vss}
 T {2 fins: code switch, half the tail width} 2850 1110 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 1100 0 0 {name=N52 model=nmos_lvt l=20n nfin=2 m=1}
-C {lab_pin.sym} 3120 1070 0 1 {name=l245 lab=dump}
-C {lab_pin.sym} 3080 1100 0 0 {name=l246 lab=tap2_2_n}
-C {lab_pin.sym} 3120 1130 0 1 {name=l247 lab=tap2_cell2}
-C {lab_pin.sym} 3120 1100 0 1 {name=l248 lab=vss}
-T {2 fins: matches the other switch} 3150 1110 0 0 0.15 0.15 {}
 C {nfet.sym} 2950 1250 0 0 {name=N53 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 2970 1220 0 1 {name=l249 lab=tap2_cell2}
 C {lab_pin.sym} 2930 1250 0 0 {name=l250 lab=nb}
 C {lab_pin.sym} 2970 1280 0 1 {name=l251 lab=vss}
 C {lab_pin.sym} 2970 1250 0 1 {name=l252 lab=vss}
 T {4 fins: 4 LSB of 0.62 mV from nb} 3000 1260 0 0 0.15 0.15 {}
-C {pfet.sym} 3500 1100 0 0 {name=N54 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 1070 0 1 {name=l253 lab=tap2_2_n}
-C {lab_pin.sym} 3480 1100 0 0 {name=l254 lab=tap2_2}
-C {lab_pin.sym} 3520 1130 0 1 {name=l255 lab=vdd}
-C {lab_pin.sym} 3520 1100 0 1 {name=l256 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 3550 1110 0 0 0.15 0.15 {}
-C {nfet.sym} 3500 1250 0 0 {name=N55 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 1220 0 1 {name=l257 lab=tap2_2_n}
-C {lab_pin.sym} 3480 1250 0 0 {name=l258 lab=tap2_2}
-C {lab_pin.sym} 3520 1280 0 1 {name=l259 lab=vss}
-C {lab_pin.sym} 3520 1250 0 1 {name=l260 lab=vss}
-T {1 fin: static code inverter, no speed needed} 3550 1260 0 0 0.15 0.15 {}
 C {wire.sym} 3800 1100 0 0 {name=CW18 um=0}
 C {lab_pin.sym} 3800 1070 0 0 {name=l261 lab=tap2_cell2}
 C {lab_pin.sym} 3800 1130 0 0 {name=l262 lab=vss}
-C {wire.sym} 3900 1100 0 0 {name=CW19 um=0}
-C {lab_pin.sym} 3900 1070 0 0 {name=l263 lab=tap2_2_n}
-C {lab_pin.sym} 3900 1130 0 0 {name=l264 lab=vss}
 C {nfet.sym} 2800 1550 0 0 {name=N56 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 2820 1520 0 1 {name=l265 lab=tap2s}
 C {lab_pin.sym} 2780 1550 0 0 {name=l266 lab=tap2_3}
 C {lab_pin.sym} 2820 1580 0 1 {name=l267 lab=tap2_cell3}
 C {lab_pin.sym} 2820 1550 0 1 {name=l268 lab=vss}
 T {4 fins: code switch, half the tail width} 2850 1560 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 1550 0 0 {name=N57 model=nmos_lvt l=20n nfin=4 m=1}
-C {lab_pin.sym} 3120 1520 0 1 {name=l269 lab=dump}
-C {lab_pin.sym} 3080 1550 0 0 {name=l270 lab=tap2_3_n}
-C {lab_pin.sym} 3120 1580 0 1 {name=l271 lab=tap2_cell3}
-C {lab_pin.sym} 3120 1550 0 1 {name=l272 lab=vss}
-T {4 fins: matches the other switch} 3150 1560 0 0 0.15 0.15 {}
 C {nfet.sym} 2950 1700 0 0 {name=N58 model=nmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 2970 1670 0 1 {name=l273 lab=tap2_cell3}
 C {lab_pin.sym} 2930 1700 0 0 {name=l274 lab=nb}
 C {lab_pin.sym} 2970 1730 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 2970 1700 0 1 {name=l276 lab=vss}
 T {8 fins: 8 LSB of 0.62 mV from nb} 3000 1710 0 0 0.15 0.15 {}
-C {pfet.sym} 3500 1550 0 0 {name=N59 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 1520 0 1 {name=l277 lab=tap2_3_n}
-C {lab_pin.sym} 3480 1550 0 0 {name=l278 lab=tap2_3}
-C {lab_pin.sym} 3520 1580 0 1 {name=l279 lab=vdd}
-C {lab_pin.sym} 3520 1550 0 1 {name=l280 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 3550 1560 0 0 0.15 0.15 {}
-C {nfet.sym} 3500 1700 0 0 {name=N60 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 1670 0 1 {name=l281 lab=tap2_3_n}
-C {lab_pin.sym} 3480 1700 0 0 {name=l282 lab=tap2_3}
-C {lab_pin.sym} 3520 1730 0 1 {name=l283 lab=vss}
-C {lab_pin.sym} 3520 1700 0 1 {name=l284 lab=vss}
-T {1 fin: static code inverter, no speed needed} 3550 1710 0 0 0.15 0.15 {}
 C {wire.sym} 3800 1550 0 0 {name=CW20 um=0}
 C {lab_pin.sym} 3800 1520 0 0 {name=l285 lab=tap2_cell3}
 C {lab_pin.sym} 3800 1580 0 0 {name=l286 lab=vss}
-C {wire.sym} 3900 1550 0 0 {name=CW21 um=0}
-C {lab_pin.sym} 3900 1520 0 0 {name=l287 lab=tap2_3_n}
-C {lab_pin.sym} 3900 1580 0 0 {name=l288 lab=vss}
 C {nfet.sym} 2800 2000 0 0 {name=N61 model=nmos_lvt l=20n nfin=8 m=1}
 C {lab_pin.sym} 2820 1970 0 1 {name=l289 lab=tap2s}
 C {lab_pin.sym} 2780 2000 0 0 {name=l290 lab=tap2_4}
 C {lab_pin.sym} 2820 2030 0 1 {name=l291 lab=tap2_cell4}
 C {lab_pin.sym} 2820 2000 0 1 {name=l292 lab=vss}
 T {8 fins: code switch, half the tail width} 2850 2010 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 2000 0 0 {name=N62 model=nmos_lvt l=20n nfin=8 m=1}
-C {lab_pin.sym} 3120 1970 0 1 {name=l293 lab=dump}
-C {lab_pin.sym} 3080 2000 0 0 {name=l294 lab=tap2_4_n}
-C {lab_pin.sym} 3120 2030 0 1 {name=l295 lab=tap2_cell4}
-C {lab_pin.sym} 3120 2000 0 1 {name=l296 lab=vss}
-T {8 fins: matches the other switch} 3150 2010 0 0 0.15 0.15 {}
 C {nfet.sym} 2950 2150 0 0 {name=N63 model=nmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 2970 2120 0 1 {name=l297 lab=tap2_cell4}
 C {lab_pin.sym} 2930 2150 0 0 {name=l298 lab=nb}
 C {lab_pin.sym} 2970 2180 0 1 {name=l299 lab=vss}
 C {lab_pin.sym} 2970 2150 0 1 {name=l300 lab=vss}
 T {16 fins: 16 LSB of 0.62 mV from nb} 3000 2160 0 0 0.15 0.15 {}
-C {pfet.sym} 3500 2000 0 0 {name=N64 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 1970 0 1 {name=l301 lab=tap2_4_n}
-C {lab_pin.sym} 3480 2000 0 0 {name=l302 lab=tap2_4}
-C {lab_pin.sym} 3520 2030 0 1 {name=l303 lab=vdd}
-C {lab_pin.sym} 3520 2000 0 1 {name=l304 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 3550 2010 0 0 0.15 0.15 {}
-C {nfet.sym} 3500 2150 0 0 {name=N65 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 2120 0 1 {name=l305 lab=tap2_4_n}
-C {lab_pin.sym} 3480 2150 0 0 {name=l306 lab=tap2_4}
-C {lab_pin.sym} 3520 2180 0 1 {name=l307 lab=vss}
-C {lab_pin.sym} 3520 2150 0 1 {name=l308 lab=vss}
-T {1 fin: static code inverter, no speed needed} 3550 2160 0 0 0.15 0.15 {}
 C {wire.sym} 3800 2000 0 0 {name=CW22 um=0}
 C {lab_pin.sym} 3800 1970 0 0 {name=l309 lab=tap2_cell4}
 C {lab_pin.sym} 3800 2030 0 0 {name=l310 lab=vss}
-C {wire.sym} 3900 2000 0 0 {name=CW23 um=0}
-C {lab_pin.sym} 3900 1970 0 0 {name=l311 lab=tap2_4_n}
-C {lab_pin.sym} 3900 2030 0 0 {name=l312 lab=vss}
 C {nfet.sym} 2800 2450 0 0 {name=N66 model=nmos_lvt l=20n nfin=16 m=1}
 C {lab_pin.sym} 2820 2420 0 1 {name=l313 lab=tap2s}
 C {lab_pin.sym} 2780 2450 0 0 {name=l314 lab=tap2_5}
 C {lab_pin.sym} 2820 2480 0 1 {name=l315 lab=tap2_cell5}
 C {lab_pin.sym} 2820 2450 0 1 {name=l316 lab=vss}
 T {16 fins: code switch, half the tail width} 2850 2460 0 0 0.15 0.15 {}
-C {nfet.sym} 3100 2450 0 0 {name=N67 model=nmos_lvt l=20n nfin=16 m=1}
-C {lab_pin.sym} 3120 2420 0 1 {name=l317 lab=dump}
-C {lab_pin.sym} 3080 2450 0 0 {name=l318 lab=tap2_5_n}
-C {lab_pin.sym} 3120 2480 0 1 {name=l319 lab=tap2_cell5}
-C {lab_pin.sym} 3120 2450 0 1 {name=l320 lab=vss}
-T {16 fins: matches the other switch} 3150 2460 0 0 0.15 0.15 {}
 C {nfet.sym} 2950 2600 0 0 {name=N68 model=nmos_lvt l=20n nfin=32 m=1}
 C {lab_pin.sym} 2970 2570 0 1 {name=l321 lab=tap2_cell5}
 C {lab_pin.sym} 2930 2600 0 0 {name=l322 lab=nb}
 C {lab_pin.sym} 2970 2630 0 1 {name=l323 lab=vss}
 C {lab_pin.sym} 2970 2600 0 1 {name=l324 lab=vss}
 T {32 fins: 32 LSB of 0.62 mV from nb} 3000 2610 0 0 0.15 0.15 {}
-C {pfet.sym} 3500 2450 0 0 {name=N69 model=pmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 2420 0 1 {name=l325 lab=tap2_5_n}
-C {lab_pin.sym} 3480 2450 0 0 {name=l326 lab=tap2_5}
-C {lab_pin.sym} 3520 2480 0 1 {name=l327 lab=vdd}
-C {lab_pin.sym} 3520 2450 0 1 {name=l328 lab=vdd}
-T {1 fin: static code inverter, no speed needed} 3550 2460 0 0 0.15 0.15 {}
-C {nfet.sym} 3500 2600 0 0 {name=N70 model=nmos_lvt l=20n nfin=1 m=1}
-C {lab_pin.sym} 3520 2570 0 1 {name=l329 lab=tap2_5_n}
-C {lab_pin.sym} 3480 2600 0 0 {name=l330 lab=tap2_5}
-C {lab_pin.sym} 3520 2630 0 1 {name=l331 lab=vss}
-C {lab_pin.sym} 3520 2600 0 1 {name=l332 lab=vss}
-T {1 fin: static code inverter, no speed needed} 3550 2610 0 0 0.15 0.15 {}
 C {wire.sym} 3800 2450 0 0 {name=CW24 um=0}
 C {lab_pin.sym} 3800 2420 0 0 {name=l333 lab=tap2_cell5}
 C {lab_pin.sym} 3800 2480 0 0 {name=l334 lab=vss}
-C {wire.sym} 3900 2450 0 0 {name=CW25 um=0}
-C {lab_pin.sym} 3900 2420 0 0 {name=l335 lab=tap2_5_n}
-C {lab_pin.sym} 3900 2480 0 0 {name=l336 lab=vss}
 C {wire.sym} 3800 -100 0 0 {name=CW26 um=2}
 C {lab_pin.sym} 3800 -130 0 0 {name=l337 lab=tap2s}
 C {lab_pin.sym} 3800 -70 0 0 {name=l338 lab=vss}
@@ -556,9 +293,6 @@ C {lab_pin.sym} 4900 30 0 0 {name=l348 lab=vss}
 C {wire.sym} 5000 0 0 0 {name=CW32 um=2}
 C {lab_pin.sym} 5000 -30 0 0 {name=l349 lab=sn}
 C {lab_pin.sym} 5000 30 0 0 {name=l350 lab=vss}
-C {wire.sym} 5100 0 0 0 {name=CW33 um=5}
-C {lab_pin.sym} 5100 -30 0 0 {name=l351 lab=dump}
-C {lab_pin.sym} 5100 30 0 0 {name=l352 lab=vss}
 C {wire.sym} 5200 0 0 0 {name=CW34 um=5}
 C {lab_pin.sym} 5200 -30 0 0 {name=l353 lab=d1p}
 C {lab_pin.sym} 5200 30 0 0 {name=l354 lab=vss}
