@@ -122,12 +122,13 @@ let tail_headroom_mv = min(min(tail_a_data_mv, tail_b_data_mv), $tail_rest)
 print input_mvppd tail_a_data_mv tail_b_data_mv pair_a_data_mv pair_b_data_mv tail_headroom_mv
 
 * data left at the outputs in cal, on the same runs
+* the step is held to 1 ps, because at ff the run stalled on a vanishing step at 8.5 ns with only the 2 ps print step
 alterparam calon=1
 reset
 op
 let cal_cm_shift_mv = 1000*(v(outp)+v(outn))/2 - $normal_cm
 print cal_cm_shift_mv
-tran 2p 9n
+tran 2p 9n 0 1p
 let vod = v(outp)-v(outn)
 meas tran leak_pp pp vod from=5n
 let cal_leak_mvppd = 1000*leak_pp

@@ -25,3 +25,5 @@ The termination's 50 Ω legs are split into two 25 Ω halves and the CTLE takes 
 The code adds 45, 90 and 180 fF a side to a fixed 60 fF. Larger units of 65 and 90 fF raised the model's main cursor by 1.5 and 3 dB at tt, but the larger swing left the gain stage less room below its linear range, so 45 fF was kept (doc/notes/gain_cell-expansion.rst).
 
 The ctle bench (``signoff sim signoff/kalvex.toml ctle --corner tt``, and likewise at ss and ff) gives a tail headroom of 90, 45 and 129 mV at tt, ss and ff on the longest runs through the channel, and code 7 peaks 1.9, 2.4 and 1.8 dB below the ideal-tail copy. Code 7 peaks 10.4, 9.4 and 10.6 dB at 7.4, 5.0 and 11.4 GHz, and code 0 peaks 4.1 to 5.1 dB. The gain stage bench's ramp now runs to 1 V a side, because through the tap the old ramp no longer reached the stage's compression point.
+
+The tap has since given way to a divider inside the CTLE that passes the whole pad swing above 1 GHz (see CTLE input at the pad). The tails keep the same input common mode, and the gates take 0.65 of the pad swing at low frequency at code 0 and about 0.43 at code 7, against 0.5 at the tap.

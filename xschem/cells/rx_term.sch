@@ -10,22 +10,14 @@ C {opin.sym} 900 0 0 0 {name=p3 lab=inp}
 C {opin.sym} 900 50 0 0 {name=p4 lab=inn}
 C {iopin.sym} 0 150 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 0 200 0 0 {name=p6 lab=vss}
-C {res.sym} 100 300 0 0 {name=R1 value=25}
-T {25 ohm: pad half of the 50 ohm leg, the CTLE takes half the swing at the tap} 115 320 0 0 0.15 0.15 {}
+C {res.sym} 100 300 0 0 {name=R1 value=50}
+T {50 ohm: half of the 100 ohm differential load} 115 320 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 270 0 0 {name=l1 lab=padp}
-C {lab_pin.sym} 100 330 0 0 {name=l2 lab=tapp}
-C {res.sym} 200 300 0 0 {name=R7 value=25}
-T {25 ohm: centre-tap half of the leg} 215 320 0 0 0.15 0.15 {}
-C {lab_pin.sym} 200 270 0 0 {name=l31 lab=tapp}
-C {lab_pin.sym} 200 330 0 0 {name=l32 lab=ct}
-C {res.sym} 100 450 0 0 {name=R2 value=25}
-T {25 ohm: as R1} 115 470 0 0 0.15 0.15 {}
+C {lab_pin.sym} 100 330 0 0 {name=l2 lab=ct}
+C {res.sym} 100 450 0 0 {name=R2 value=50}
+T {50 ohm: as R1} 115 470 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 420 0 0 {name=l3 lab=padn}
-C {lab_pin.sym} 100 480 0 0 {name=l4 lab=tapn}
-C {res.sym} 200 450 0 0 {name=R8 value=25}
-T {25 ohm: as R7} 215 470 0 0 0.15 0.15 {}
-C {lab_pin.sym} 200 420 0 0 {name=l33 lab=tapn}
-C {lab_pin.sym} 200 480 0 0 {name=l34 lab=ct}
+C {lab_pin.sym} 100 480 0 0 {name=l4 lab=ct}
 C {cap.sym} 300 300 0 0 {name=C1 value=150f}
 T {150 fF: pad and ESD diodes} 315 320 0 0 0.15 0.15 {}
 C {lab_pin.sym} 300 270 0 0 {name=l5 lab=padp}
@@ -36,11 +28,11 @@ C {lab_pin.sym} 300 420 0 0 {name=l7 lab=padn}
 C {lab_pin.sym} 300 480 0 0 {name=l8 lab=vss}
 C {res.sym} 500 300 0 0 {name=R3 value=40}
 T {40 ohm: secondary ESD, hides the CTLE gate load} 515 320 0 0 0.15 0.15 {}
-C {lab_pin.sym} 500 270 0 0 {name=l9 lab=tapp}
+C {lab_pin.sym} 500 270 0 0 {name=l9 lab=padp}
 C {lab_pin.sym} 500 330 0 0 {name=l10 lab=inp}
 C {res.sym} 500 450 0 0 {name=R4 value=40}
 T {40 ohm: secondary ESD, hides the CTLE gate load} 515 470 0 0 0.15 0.15 {}
-C {lab_pin.sym} 500 420 0 0 {name=l11 lab=tapn}
+C {lab_pin.sym} 500 420 0 0 {name=l11 lab=padn}
 C {lab_pin.sym} 500 480 0 0 {name=l12 lab=inn}
 C {res.sym} 100 650 0 0 {name=R5 value=2k}
 T {2 kohm: upper leg, centre tap at 0.86 VDD with 50 uA, so the CTLE tails keep their headroom} 115 670 0 0 0.15 0.15 {}
@@ -72,11 +64,3 @@ C {lab_pin.sym} 700 680 0 0 {name=l28 lab=vss}
 C {wire.sym} 800 650 0 0 {name=CW6 um=0}
 C {lab_pin.sym} 800 620 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 800 680 0 0 {name=l30 lab=vss}
-C {wire.sym} 900 650 0 0 {name=CW7 um=0}
-C {lab_pin.sym} 900 620 0 0 {name=l35 lab=tapp}
-C {lab_pin.sym} 900 680 0 0 {name=l36 lab=vss}
-T {local net} 915 670 0 0 0.15 0.15 {}
-C {wire.sym} 1000 650 0 0 {name=CW8 um=0}
-C {lab_pin.sym} 1000 620 0 0 {name=l37 lab=tapn}
-C {lab_pin.sym} 1000 680 0 0 {name=l38 lab=vss}
-T {local net} 1015 670 0 0 0.15 0.15 {}
