@@ -18,7 +18,7 @@ Bit  Shunt branch across the gates           Degeneration capacitor a side
 2    R19 + R20 (1.12 kΩ), PMOS N16 (8 fins)  C11, C12 (60 fF)
 ===  ======================================  =============================
 
-The shunt branches lower the low-frequency gain by about 0.5 dB a step, and the capacitors lower the active zero, so a higher code tilts the response rather than only raising it. The fixed part is R14 (1.9 kΩ) and C5, C6 (85 fF). The PMOS switches sit at the differential ground of their branch, at the input common mode, where an NMOS switch would be off. N17 to N19 and N31 to N33 invert the code bits for them. Each switch is about half of its branch's resistance when on. The capacitor switches N8 to N13 keep the sizes that they had with units of 45 fF, because 12 fins on the 15 fF unit stalled the ctle bench's transient in cal at ff.
+The shunt branches lower the low-frequency gain by about 0.5 dB a step, and the capacitors lower the active zero, so a higher code tilts the response rather than only raising it. The fixed part is R14 (1.9 kΩ) and C5, C6 (85 fF). The PMOS switches sit at the differential ground of their branch, at the input common mode, where an NMOS switch would be off. N17 to N19 and N31 to N33 invert the code bits for them. Each switch is about half of its branch's resistance when on. The capacitor switches N8 to N13 keep the sizes that they had with units of 45 fF.
 
 With capacitor codes alone, a higher code raised the main cursor and the eye with it, so training always took the largest boost. The shunt branches take signal away at low frequency as the zero falls, so the eye now peaks inside the code range.
 
@@ -47,7 +47,7 @@ timing margin (before)               0.650 (0.593) UI   0.630 (0.515) UI   0.601
 
 The worst code of the gain stage's PRBS7 runs is code 7 at tt and ss. At ff it is code 0, because the small passives put the active zero high and code 0 keeps the most low-frequency gain.
 
-The cal run of the ctle bench holds its time step to 1 ps. With only the 2 ps print step it stopped at 8.5 ns on a vanishing step at ff.
+The cal run of the ctle bench holds its time step to 1 ps. With only the 2 ps print step it stopped at 8.5 ns on a vanishing step at ff, first with 12-fin switches on the 15 fF unit and again with the final sizes.
 
 Main cursor over noise
 ----------------------

@@ -88,7 +88,7 @@ C {lab_pin.sym} 1060 610 0 1 {name=l63 lab=ca0}
 C {lab_pin.sym} 1020 640 0 0 {name=l64 lab=code0}
 C {lab_pin.sym} 1060 670 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1060 640 0 1 {name=l66 lab=vss}
-T {32 fins: 165 ohm on, kept from the 45f unit, because 12 fins stalled the ff transient in cal} 1070 680 0 0 0.15 0.15 {}
+T {32 fins: 165 ohm on, 2.5 ps with 15f} 1070 680 0 0 0.15 0.15 {}
 C {nfet.sym} 1300 640 0 0 {name=N9 model=nmos_lvt l=20n nfin=4 m=8}
 C {lab_pin.sym} 1320 610 0 1 {name=l67 lab=cb0}
 C {lab_pin.sym} 1280 640 0 0 {name=l68 lab=code0}
