@@ -45,6 +45,8 @@ vertical margin (before)             58.7 (57.2) mV     49.1 (32.4) mV     36.1 
 timing margin (before)               0.650 (0.593) UI   0.630 (0.515) UI   0.601 (0.594) UI
 ===================================  =================  =================  =================
 
+With every wire load doubled at ss (``signoff sim signoff/kalvex.toml wireload --corner ss``), the lane trained code 2 and made no error in 254 bits, with an eye of 85.3 mV (68.5 mV before) and a vertical margin of 46.8 mV (28.0 mV before).
+
 The worst code of the gain stage's PRBS7 runs is code 7 at tt and ss. At ff it is code 0, because the small passives put the active zero high and code 0 keeps the most low-frequency gain.
 
 The cal run of the ctle bench holds its time step to 1 ps. With only the 2 ps print step it stopped at 8.5 ns on a vanishing step at ff, first with 12-fin switches on the 15 fF unit and again with the final sizes.
