@@ -15,8 +15,8 @@ xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd 0 rx_bias
 * bench transmitter, 50 ohm per side, module coupling capacitors
 * the ramp is slow against the stage and fast against the offset loop, so it traces the
 * stage's transfer curve with the loop closed
-* the termination hands the CTLE half the pad swing, so the ramp runs to 1 V a side to carry
-* the stage well past its compression point
+* the CTLE's input divider passes 0.65 of the pad swing at low frequency, so the ramp runs to
+* 1 V a side to carry the stage well past its compression point
 vtxp txe_p 0 dc 0 ac 0.5 pwl(0 0 0.2n 0 1.2n -1 21.2n 1)
 vtxn txe_n 0 dc 0 ac -0.5 pwl(0 0 0.2n 0 1.2n 1 21.2n -1)
 rtxp txe_p txp 50
@@ -34,7 +34,8 @@ rlinkp linkp padp 1e12
 rlinkn linkn padn 1e12
 
 * ctle code pins at vdd times their gain, low but in the PRBS7 runs
-* every code has the same low-frequency gain, so code 0 stands for all on the ramp
+* code 0 has the highest low-frequency gain, since each code bit shunts the CTLE's input divider,
+* and the active stage's DC gain does not move with the code, so the ramp at code 0 traces the stage
 ecode2 code2 0 vdd 0 0
 ecode1 code1 0 vdd 0 0
 ecode0 code0 0 vdd 0 0
