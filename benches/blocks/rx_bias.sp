@@ -21,7 +21,12 @@ let ref_ua = 1e6*@n.x1.n17[ids]
 let rref_ua = 1e6*v(x1.vr)/(20k*v(scale))
 let supply_ua = -1e6*i(vdd)
 let vr_mv = 1000*v(x1.vr)
+let core_ua = 1e6*@n.x1.n21[ids]
+let gain_core_ua = -1e6*@n.x1.n18[ids]
+let gain_vbg_ua = -1e6*@n.x1.n10[ids]
+let start_na = 1e9*@n.x1.n24[ids]
 print ctle_ua gain_ua doc_ua sum_ua ref_ua rref_ua supply_ua vr_mv
+print core_ua gain_core_ua gain_vbg_ua start_na
 
 * loop gain from the closed loop, which is unity feedback
 ac dec 50 1e3 100e9
@@ -47,13 +52,17 @@ print step_overshoot_pct
 * power-up ramp from zero
 alterparam up=1
 reset
-save all @n.x1.n9[ids] @n.x1.n17[ids]
+save all @n.x1.n9[ids] @n.x1.n11[ids] @n.x1.n17[ids] @n.x1.n21[ids]
 tran 0.1n 2u uic
 meas tran ctle_up find @n.x1.n9[ids] at=1.9u
+meas tran gain_up find @n.x1.n11[ids] at=1.9u
 meas tran ref_up find @n.x1.n17[ids] at=1.9u
+meas tran core_up find @n.x1.n21[ids] at=1.9u
 let ramp_ctle_ua = 1e6*ctle_up
+let ramp_gain_ua = 1e6*gain_up
 let ramp_ref_ua = 1e6*ref_up
-print ramp_ctle_ua ramp_ref_ua
+let ramp_core_ua = 1e6*core_up
+print ramp_ctle_ua ramp_gain_ua ramp_ref_ua ramp_core_ua
 echo "deck complete"
 .endc
 .end

@@ -82,16 +82,16 @@ C {lab_pin.sym} 500 480 0 0 {name=l42 lab=nb_ctle}
 C {lab_pin.sym} 540 510 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 540 480 0 1 {name=l44 lab=vss}
 T {4 fins, l=20n: the lane's 20 uA reference diode} 550 520 0 0 0.15 0.15 {}
-C {pfet.sym} 780 480 0 0 {name=N10 model=pmos_lvt l=20n nfin=4 m=1}
+C {pfet.sym} 780 480 0 0 {name=N10 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 800 450 0 1 {name=l45 lab=nb_gain_top}
 C {lab_pin.sym} 760 480 0 0 {name=l46 lab=gate}
 C {lab_pin.sym} 800 510 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 800 480 0 1 {name=l48 lab=vdd}
-T {4 fins: copies the 20 uA of N7} 810 520 0 0 0.15 0.15 {}
+T {2 fins: half of nb_gain, 10 uA from the vbg reference} 810 520 0 0 0.15 0.15 {}
 C {res.sym} 1040 480 0 0 {name=R4 value=3k}
 C {lab_pin.sym} 1040 450 0 1 {name=l49 lab=nb_gain_top}
 C {lab_pin.sym} 1040 510 0 1 {name=l50 lab=nb_gain}
-T {3k: drops 60 mV so N10 sees the VDS of N7} 1070 520 0 0 0.15 0.15 {}
+T {3k: drops 60 mV so N10 sees the VDS of N7 and N18 that of N19} 1070 520 0 0 0.15 0.15 {}
 C {nfet.sym} 1300 480 0 0 {name=N11 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 1320 450 0 1 {name=l51 lab=nb_gain}
 C {lab_pin.sym} 1280 480 0 0 {name=l52 lab=nb_gain}
@@ -214,3 +214,72 @@ C {wire.sym} 1040 1280 0 0 {name=CW17 um=0}
 C {lab_pin.sym} 1040 1250 0 1 {name=l117 lab=vr}
 C {lab_pin.sym} 1040 1310 0 1 {name=l118 lab=vss}
 T {local net} 1070 1320 0 0 0.15 0.15 {}
+T {Constant-gm core for nb_gain. N22 at four times the fins of N21 with R8 in its source holds gm times R near constant,} 0 1420 0 0 0.2 0.2 {}
+T {so the current rises where the resistors fall and where the transistors slow or heat. Only half of nb_gain comes from it,} 0 1450 0 0 0.2 0.2 {}
+T {because the gain cells' tails run out of headroom at ss on a larger share. nb_ctle stays on the vbg reference for the same reason.} 0 1480 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1600 0 0 {name=N18 model=pmos_lvt l=20n nfin=4 m=1}
+C {lab_pin.sym} 20 1570 0 1 {name=l119 lab=nb_gain_top}
+C {lab_pin.sym} -20 1600 0 0 {name=l120 lab=cgm_gate}
+C {lab_pin.sym} 20 1630 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 20 1600 0 1 {name=l122 lab=vdd}
+T {4 fins: the other 10 uA of nb_gain, from the constant-gm core} 30 1640 0 0 0.15 0.15 {}
+C {pfet.sym} 260 1600 0 0 {name=N19 model=pmos_lvt l=20n nfin=4 m=1}
+C {lab_pin.sym} 280 1570 0 1 {name=l123 lab=cgm_gate}
+C {lab_pin.sym} 240 1600 0 0 {name=l124 lab=cgm_gate}
+C {lab_pin.sym} 280 1630 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 280 1600 0 1 {name=l126 lab=vdd}
+T {4 fins: 2.5 uA per fin, as N18} 290 1640 0 0 0.15 0.15 {}
+C {pfet.sym} 520 1600 0 0 {name=N20 model=pmos_lvt l=20n nfin=4 m=1}
+C {lab_pin.sym} 540 1570 0 1 {name=l127 lab=cgm_diode}
+C {lab_pin.sym} 500 1600 0 0 {name=l128 lab=cgm_gate}
+C {lab_pin.sym} 540 1630 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 540 1600 0 1 {name=l130 lab=vdd}
+T {4 fins: as N19} 550 1640 0 0 0.15 0.15 {}
+C {nfet.sym} 780 1600 0 0 {name=N21 model=nmos_lvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 800 1570 0 1 {name=l131 lab=cgm_diode}
+C {lab_pin.sym} 760 1600 0 0 {name=l132 lab=cgm_diode}
+C {lab_pin.sym} 800 1630 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 800 1600 0 1 {name=l134 lab=vss}
+T {2 fins: 5 uA per fin, the density of the gain cells' input pairs} 810 1640 0 0 0.15 0.15 {}
+C {nfet.sym} 1040 1600 0 0 {name=N22 model=nmos_lvt l=20n nfin=8 m=1}
+C {lab_pin.sym} 1060 1570 0 1 {name=l135 lab=cgm_gate}
+C {lab_pin.sym} 1020 1600 0 0 {name=l136 lab=cgm_diode}
+C {lab_pin.sym} 1060 1630 0 1 {name=l137 lab=cgm_source}
+C {lab_pin.sym} 1060 1600 0 1 {name=l138 lab=vss}
+T {8 fins: four times N21} 1070 1640 0 0 0.15 0.15 {}
+C {res.sym} 1300 1600 0 0 {name=R8 value=7.3k}
+C {lab_pin.sym} 1300 1570 0 1 {name=l139 lab=cgm_source}
+C {lab_pin.sym} 1300 1630 0 1 {name=l140 lab=vss}
+T {7.3k: 10 uA at tt} 1330 1640 0 0 0.15 0.15 {}
+C {res.sym} 0 1760 0 0 {name=R9 value=200k}
+C {lab_pin.sym} 0 1730 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 0 1790 0 1 {name=l142 lab=cgm_start}
+T {200k: about 3.5 uA, enough for N23 to hold cgm_start low} 30 1800 0 0 0.15 0.15 {}
+C {nfet.sym} 260 1760 0 0 {name=N23 model=nmos_lvt l=20n nfin=2 m=1}
+C {lab_pin.sym} 280 1730 0 1 {name=l143 lab=cgm_start}
+C {lab_pin.sym} 240 1760 0 0 {name=l144 lab=cgm_diode}
+C {lab_pin.sym} 280 1790 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 280 1760 0 1 {name=l146 lab=vss}
+T {2 fins: pulls cgm_start low once the core runs} 290 1800 0 0 0.15 0.15 {}
+C {nfet.sym} 520 1760 0 0 {name=N24 model=nmos_lvt l=20n nfin=1 m=1}
+C {lab_pin.sym} 540 1730 0 1 {name=l147 lab=cgm_gate}
+C {lab_pin.sym} 500 1760 0 0 {name=l148 lab=cgm_start}
+C {lab_pin.sym} 540 1790 0 1 {name=l149 lab=cgm_diode}
+C {lab_pin.sym} 540 1760 0 1 {name=l150 lab=vss}
+T {1 fin: pulls cgm_gate down and cgm_diode up while the core is off, so zero current is no rest state} 550 1800 0 0 0.15 0.15 {}
+C {wire.sym} 0 1920 0 0 {name=CW18 um=0}
+C {lab_pin.sym} 0 1890 0 1 {name=l151 lab=cgm_gate}
+C {lab_pin.sym} 0 1950 0 1 {name=l152 lab=vss}
+T {local net} 30 1960 0 0 0.15 0.15 {}
+C {wire.sym} 260 1920 0 0 {name=CW19 um=0}
+C {lab_pin.sym} 260 1890 0 1 {name=l153 lab=cgm_diode}
+C {lab_pin.sym} 260 1950 0 1 {name=l154 lab=vss}
+T {local net} 290 1960 0 0 0.15 0.15 {}
+C {wire.sym} 520 1920 0 0 {name=CW20 um=0}
+C {lab_pin.sym} 520 1890 0 1 {name=l155 lab=cgm_source}
+C {lab_pin.sym} 520 1950 0 1 {name=l156 lab=vss}
+T {local net} 550 1960 0 0 0.15 0.15 {}
+C {wire.sym} 780 1920 0 0 {name=CW21 um=0}
+C {lab_pin.sym} 780 1890 0 1 {name=l157 lab=cgm_start}
+C {lab_pin.sym} 780 1950 0 1 {name=l158 lab=vss}
+T {local net} 810 1960 0 0 0.15 0.15 {}
