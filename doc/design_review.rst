@@ -313,3 +313,58 @@ The lane that trains itself and meets every locked row but the flow's was read a
      - medium
      - The reset test checks every output's reset value, the start of ckword after each release and the order of the releases, each with its own row, and the logic bench prints the cases without a result under its own row. The test found ``bus_rdata`` and ``pattern`` unknown in reset until ``ckdiv`` ran, and both now take the word reset asynchronously.
      - ``reset`` rows ``reset_values``, ``reset_ckword_start`` and ``reset_release_order``, and ``logic_cases_all``. A copy with the reset of ``ctle`` changed to 1 gave ``wrong_reset_values = 1``, and a copy of the RTL before the output resets gave 2 (doc/notes/reset-test.rst).
+
+Review of the linear front end
+------------------------------
+
+The lane with its linear chain and the logic on one clock was read as a design review over one clean-clone CI run. The front end was re-run as an AC and noise deck at the corners and crossings, the lane was run with the passives on the far side of the transistors, and the logic was checked against its constraints. The findings are numbered F. A finding whose repair is not built, or whose target is still missed, stands on the pending list under the key in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The 25 + 25 Ω tap of the termination halves the signal but not the noise, since 85 to 90% of the noise at the summer output is made after the tap. The main cursor over the rms noise at the summer output fell to about 33 at tt and 31 at ss.
+     - high
+     - The CTLE takes its input at the pad through a passive divider whose bypass capacitors pass the whole pad swing above about 1 GHz and 0.65 of it below, with unchanged tails, degeneration and loads, so the tails keep their headroom (doc/notes/ctle-pad-input.rst). The noise at the summer output is still made in the gain cells (about 45% in the first), and the gain stage's linear range caps the main cursor that the CTLE may hand it, so the ratio stays near 30. Four recorded attempts on the divider and the codes are in the same note.
+     - ``lane`` prints the noise analysis of the front end at the trained code (``noise_rms_mv``, each block's share, ``main_cursor_over_noise``) under the own row ``main_cursor_over_noise`` (at least 50), pending as ``kalvex:spec:main_cursor_over_noise``; ``ctle``, ``termination`` and ``gainstage`` rows at tt, ss and ff.
+   * - F2
+     - ``rx_bias`` sets every tail as a voltage over a resistor, so gm·R falls with R. Training takes the CTLE's top code at every corner and crossing. With slow transistors and passives ×0.8 the lane's eye is 29.4 mV, and with fast transistors and passives ×1.2 the lane bench stops on the offset's settling after cal.
+     - high
+     - Half of ``nb_gain`` comes from a constant-gm beta multiplier with a start-up; a larger share took the first gain cell's input tails out of saturation at ss (doc/notes/rx_bias-constant-gm.rst). Each CTLE code bit now shunts the input divider as it lowers the zero, so the response tilts and training stops inside the range. The settling after cal is slow because the loop filter slews on its own 56 MΩ and 60 pF pole while the clipped DC amplifier holds the loop open, and the settling run is now extended by a bounded count (doc/notes/doc-cal-settling-slew.rst). The crossings add slow transistors with passives ×0.8 and fast transistors with passives ×1.2.
+     - own row ``ctle_trained_below_top`` on the ``lane`` bench at tt, ss and ff; ``make crossings`` runs the lane, gainstage, dfe and slicer benches at six crossings (doc/crossed_corners.rst). The crossings that miss stand as ``crossed_corners``.
+   * - F3
+     - The summer's gain of 0.57 was set when h0 reached 202 mV, yet h0 is now 33 to 97 mV and the two summers draw 39% of the lane's current.
+     - medium
+     - Each tap DAC switches its cleared unit sources off instead of returning their current to the supply, so the two summers draw 4.07 mA against 5.83 mA at tt. The gain stays at 0.57, which leaves room for 1.6 times the largest trained main cursor below the threshold DAC's full scale, and a summer at half current raised its own noise by a fifth (doc/notes/summer-gain-and-current.rst).
+     - ``lane`` prints each cell's current and the energy at every corner, and the trained level below full scale; ``dfe``, ``threshold`` and ``slicer`` rows at tt, ss and ff; ``make crossings``.
+   * - F4
+     - Nothing checks the phase of the word enable on which every two-cycle exception rests. A copy with the enable inverted passes the reset test, the logic bench and the constraints bench, while in silicon its worst word path would miss by 313 ps.
+     - medium
+     - A check in the reset test that every gated pulse after the divider's release falls on an edge that raises ckword, with a planted fault that inverts the enable.
+     - not built yet; pending as ``review_f4``
+   * - F5
+     - The logic bench drives the register bus at the fall of ckword while the constraints assume 256 to 512 ps after the rise.
+     - medium
+     - One launch edge for the bus, with the bench and the constraints on it.
+     - not built yet; pending as ``review_f5``
+   * - F6
+     - No noise analysis is in the project, and the model's 1.5 mV of noise is below the 1.8 to 2.1 mV rms that the front end makes at the summer output.
+     - medium
+     - The lane bench runs an ngspice noise analysis of the channel, the front end at the trained code and both summers with the sparse solver, and prints the rms noise and each block's share. The model does not take it yet.
+     - ``lane`` figure ``noise_rms_mv`` at every corner; the model's use of it is pending as ``review_d11``.
+   * - F7
+     - Documents state figures that the run does not bear out: the cursor gap, the calibration wait's corner and step, the slicer offsets and the lane's CPU time.
+     - low
+     - Each figure restated from the run, with the largest cursor gap printed.
+     - not built yet; pending as ``review_f7``
+   * - F8
+     - The flow's clock-tree step repairs hold at both corners in one session, and the logic holds 1,481 flops where about 950 would serve. The flow took 983 to 2,666 s.
+     - medium
+     - Narrower counts and settings, hold repaired one corner at a time after global routing, threads from the machine.
+     - not built yet; pending as ``ci_time`` and ``review_f8``
