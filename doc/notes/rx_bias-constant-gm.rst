@@ -101,7 +101,7 @@ slow_low  29.44       33.53      19.93      23.01
 
 Every run made 0 errors in 254 bits, and h0 is the lane's least-squares fit. The lane was not run before the change at tt and ff, where nb_gain moves by 0.5% or less. There the CI run of d23a095, whose cells are those of main, gave 99.19 and 85.15 mV, and it gave the same 73.01 mV at ss. At fast_high the lane bench still stops with "the offset loop did not settle within the run", as on main, since the offset loop's bias and its settling are not changed here. The eye at slow_low stays short of 60 mV. There the gain stage is 1.6 dB short of its 7 dB, with the input tails of both cells out of saturation on the ramp, and the CTLE's zero sits 1.56 times higher than at tt, which no bias moves.
 
-With every wire load doubled at ss, after the change, the wireload bench (run build/bias-wireload-after-ss) made 0 errors with an eye of 77 mV and a vertical margin of 35.81 mV, against 68.5 and 28.0 mV from the hand run of ``make wireload`` on b155def quoted in the README. The gainstage bench at ss with ``--at wirescale=2`` (run build/bias-gs-after-ss-wirescale2) gave 8.80 dB, 13.58 GHz, 578.4 mVppd and a tail headroom of 3.86 mV, and met its own rows.
+With every wire load doubled at ss, after the change, the wireload bench (run build/bias-wireload-after-ss) made 0 errors with an eye of 77 mV and a vertical margin of 35.81 mV, against 68.5 and 28.0 mV in the last hand run of ``make wireload``, on b155def. The gainstage bench at ss with ``--at wirescale=2`` (run build/bias-gs-after-ss-wirescale2) gave 8.80 dB, 13.58 GHz, 578.4 mVppd and a tail headroom of 3.86 mV, and met its own rows.
 
 Attempts
 --------
