@@ -97,7 +97,7 @@ Each corner's `lane` run simulates the blocks, builds the model and trains the c
 | ss | 7 | 8 | 0 | 17 | 0, 0, 0, 0 | 3.7, 52.7, 9.3, -6.3 mV | 3.3, 53.0, 8.8, -6.1 mV | 72.0 mV | 73.0 mV | 1.39% | -3 ps |
 | ff | 7 | 2 | 0 | 17 | 0, 0, 0, 0 | 1.7, 52.4, 2.7, -0.4 mV | 1.5, 52.1, 2.9, -0.6 mV | 85.5 mV | 85.2 mV | 0.45% | +1 ps |
 
-The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The chain now carries less signal, about 99 mV of eye at tt against 236 mV before, and every CTLE code has the same DC gain, so the code moves the zero and training picks the largest boost, code 7, at every corner. The second post-cursor is negative at every corner and the taps are unsigned, so tap 2 rests at 0. The slicer offsets of the block simulations are within 0.2 mV, so the trims are 0.
+The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). Where the second post-cursor is negative the taps, which are unsigned, leave tap 2 at 0. The slicer offsets of the block simulations are within 0.2 mV, so the trims are 0.
 
 The plots come from the folders of the CI run of d23a095, each drawn by its script in doc/plots: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
 
@@ -151,12 +151,12 @@ Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's
 
 | Cell | Function |
 |---|---|
-| `rx_term` | 50 Ω per side, in two 25 Ω halves, to a decoupled centre tap at 0.86 VDD, 150 fF of pad and ESD per side; the CTLE takes half the pad swing at the tap through 40 Ω secondary ESD resistors |
-| `rx_bias` | reference current vbg / 20 kΩ, mirrored into one gate voltage per block |
-| `ctle` | source-degenerated pair whose 3-bit code switches only the degeneration capacitors, so every code has the same DC gain, and a dummy pair that takes the current during `cal` |
+| `rx_term` | 50 Ω per side to a decoupled centre tap at 0.86 VDD, 150 fF of pad and ESD per side, and 40 Ω secondary ESD resistors from the pads to the CTLE |
+| `rx_bias` | reference current vbg / 20 kΩ, mirrored into one gate voltage per block, and a constant-gm beta multiplier with start-up that gives half of the gain cells' bias, so their gain follows the passives in part |
+| `ctle` | input divider at the pad whose bypass capacitors pass the whole pad swing above about 1 GHz, then a source-degenerated pair; each bit of the 3-bit code shunts the divider as it adds degeneration capacitance, so a higher code lowers the zero and the low-frequency gain together and training stops inside the range; a dummy pair takes the current during `cal` |
 | `gain_cell` | active-feedback cell whose input and feedback pairs are degenerated on split tails, so its gain neither expands nor compresses at data swing, with 80-fin cross-coupled varactor pairs across its second stage, which cancel a quarter of the first-stage node that sets the bandwidth |
 | `doc` | DC amplifier whose gain is set by a fin ratio, 56 MΩ and 60 pF low-pass per side, and subtracting pair of the offset loop |
-| `summer` | main pair degenerated to a gain of about 0.57, so every CTLE code's main cursor stays within the error threshold's range, and two 6-bit tap DACs into one load pair; the cleared tap current goes to the supply |
+| `summer` | main pair degenerated to a gain of about 0.57, which leaves room above the largest trained main cursor within the error threshold's range, and two 6-bit tap DACs into one load pair whose cleared unit sources are switched off |
 | `strongarm` | StrongARM latch with a reference pair, an SR latch and buffered output drivers for the tap load |
 | `slicer_ref` | signed trim and threshold DACs into a resistor pair |
 | `clk_buf` | self-biased receivers and inverter chains for ck0 and ck180 |
