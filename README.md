@@ -133,7 +133,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 | `make bist CORNER=ss` | the logic's own cases, then the PRBS checker and margin scan in Verilator with cocotb on the model |
 | `make lane16` | the `lane16` bench, the lane at 16 Gb/s at tt |
 | `make flow` | the `flow` bench of CI by hand, the logic through the stock OpenROAD flow timed at the slow and fast corners, and doc/plots/flow_layout.png (about 35 minutes on four threads) |
-| `make crossings` | the lane, dfe and slicer benches at the four crossed corners, and the results part of doc/crossed_corners.rst |
+| `make crossings` | the lane, gainstage, dfe and slicer benches at the six crossed corners, and the results part of doc/crossed_corners.rst |
 | `make wireload CORNER=ss` | the lane, budget, dfe and gainstage benches at `wirescale` 1 and 2, and doc/wireload.md, the table of each figure's change |
 | `make datasheet` | doc/datasheet.md from the report of the last whole `signoff run` and doc/wireload.md |
 | `make lint` | Verilator's lint of the RTL |
