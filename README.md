@@ -105,7 +105,7 @@ The plots come from the folders of the CI run of d23a095, each drawn by its scri
 
 ### Wire loads
 
-No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its rows above hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its last run, by hand on commit b155def, whose cells are those of the CI run below (the lane bench has since gained only a second run where an operating point fails, which ss does not use), gave no error at either scale, a lane eye of 73.0 and 68.5 mV, a vertical margin of 32.4 and 28.0 mV, a timing margin of 0.515 and 0.494 UI, a first-tap loop of 0.719 and 0.891 UI, and a gain-stage bandwidth of 14.9 and 13.0 GHz. The eyes at ss at both scales are doc/plots/lane_eye_ss.png and lane_eye_ss_wirescale2.png. The repairs that doubled loads called for (the clock buffer's settling and the StrongARM's output drivers) are in the design review table.
+No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its rows above hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its last run, by hand on the cells of commit a09bd65 (the CTLE at the pad, the half constant-gm bias and the summer whose cleared tap sources are off), gave no error at either scale, a lane eye of 100.6 and 93.7 mV, a vertical margin of 58.1 and 53.5 mV, a timing margin of 0.642 and 0.624 UI, a first-tap loop of 0.718 and 0.892 UI, and a gain-stage bandwidth of 15.6 and 13.6 GHz. The eyes at ss at both scales are doc/plots/lane_eye_ss.png and lane_eye_ss_wirescale2.png. The repairs that doubled loads called for (the clock buffer's settling and the StrongARM's output drivers) are in the design review table.
 
 ### 16 Gb/s
 

@@ -8,25 +8,25 @@ Every estimated wire capacitance of the cells and benches scales with `wirescale
 |---|---|---|---|---|---|
 | PRBS7 errors over the compared bits | schematic | errors | 0 | 0 | +0 |
 | Bits compared after settling | schematic | bits | 254 | 254 | +0 |
-| Inner eye height at the data slicer input | schematic | mV | 73.01 | 68.54 | -4.47 (-6.1%) |
-| Model eye on the lane's bits and codes | model | mV | 72 | 67.79 | -4.21 (-5.8%) |
-| Model eye height against the lane's | model against schematic | % | 1.39 | 1.09 | -0.3 |
-| Energy per bit with clock buffers | schematic | pJ/bit | 0.6633 | 0.7075 | +0.0442 (+6.7%) |
+| Inner eye height at the data slicer input | schematic | mV | 100.6 | 93.68 | -6.92 (-6.9%) |
+| Model eye on the lane's bits and codes | model | mV | 98.95 | 94.84 | -4.11 (-4.2%) |
+| Model eye height against the lane's | model against schematic | % | 1.65 | 1.24 | -0.41 |
+| Energy per bit with clock buffers | schematic | pJ/bit | 0.6 | 0.645 | +0.045 (+7.5%) |
 | Error-slicer ones paired with a data zero | schematic | bits | 0 | 0 | +0 |
 | Error-slicer ones in the compared window | schematic | bits | 128 | 128 | +0 |
-| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 32.36 | 27.98 | -4.38 (-13.5%) |
-| Timing margin, eye width at 1e-12 | model | UI | 0.515 | 0.494 | -0.021 (-4.1%) |
-| Eye height lost to PRBS31 wander | model | mV | 0.023 | 0.023 | +0 (+0.0%) |
-| First-tap loop, 15 mV overdrive | schematic | UI | 0.7186 | 0.89051 | +0.1719 (+23.9%) |
-| First-tap loop, 15 mV overdrive | schematic | ps | 57.488 | 71.241 | +13.75 (+23.9%) |
-| Gain stage -3 dB bandwidth | schematic | GHz | 14.889 | 12.987 | -1.902 (-12.8%) |
-| Gain stage low-frequency gain | schematic | dB | 8.2796 | 8.2796 | -3e-06 (-0.0%) |
-| CTLE code | logic on the model |  | 7 | 7 | +0 |
-| Tap 1 code | logic on the model |  | 8 | 9 | +1 |
+| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 58.07 | 53.47 | -4.6 (-7.9%) |
+| Timing margin, eye width at 1e-12 | model | UI | 0.642 | 0.624 | -0.018 (-2.8%) |
+| Eye height lost to PRBS31 wander | model | mV | 0.034 | 0.034 | +0 (+0.0%) |
+| First-tap loop, 15 mV overdrive | schematic | UI | 0.71826 | 0.89168 | +0.1734 (+24.1%) |
+| First-tap loop, 15 mV overdrive | schematic | ps | 57.461 | 71.334 | +13.87 (+24.1%) |
+| Gain stage -3 dB bandwidth | schematic | GHz | 15.585 | 13.583 | -2.002 (-12.8%) |
+| Gain stage low-frequency gain | schematic | dB | 8.8027 | 8.8027 | +2e-06 (+0.0%) |
+| CTLE code | logic on the model |  | 2 | 2 | +0 |
+| Tap 1 code | logic on the model |  | 4 | 5 | +1 |
 | Tap 2 code | logic on the model |  | 0 | 0 | +0 |
-| Data level code | logic on the model |  | 17 | 18 | +1 |
-| Error threshold code | logic on the model |  | 8 | 9 | +1 |
+| Data level code | logic on the model |  | 19 | 19 | +0 |
+| Error threshold code | logic on the model |  | 9 | 9 | +0 |
 | Trim de | logic on the model |  | 0 | 0 | +0 |
 | Trim ee | logic on the model |  | 0 | 0 | +0 |
-| Trim do | logic on the model |  | 0 | 0 | +0 |
-| Trim eo | logic on the model |  | 0 | 0 | +0 |
+| Trim do | logic on the model |  | 1 | 1 | +0 |
+| Trim eo | logic on the model |  | 1 | 1 | +0 |
