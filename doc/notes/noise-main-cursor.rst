@@ -48,4 +48,42 @@ The bias and the slicers, held in reset, carry less than 0.005% each. The ff cor
 Fix
 ---
 
-None yet. The row stands as the target for the redesign of the CTLE, bias and summer, whose lane runs print these figures.
+None that meets the row. The CTLE now takes its input at the pad, half of the gain cells' bias comes from a constant-gm core, and the summers switch their cleared tap sources off. The lane bench on those cells (signoff sim at each corner, on the cells of commit a09bd65) gives the figures below, with the trained CTLE code inside its range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Trained CTLE code
+     - 3
+     - 2
+     - 5
+   * - rms noise at the summer output (mV)
+     - 2.074
+     - 1.943
+     - 2.179
+   * - Main cursor over noise
+     - 29.56
+     - 30.87
+     - 21.67
+   * - First gain cell (%)
+     - 45.76
+     - 43.76
+     - 45.25
+   * - Summers (%)
+     - 20.60
+     - 24.55
+     - 19.34
+   * - Second gain cell (%)
+     - 16.26
+     - 19.17
+     - 14.99
+   * - CTLE (%)
+     - 15.48
+     - 11.21
+     - 18.26
+
+The noise is still made after the CTLE, and the main cursor that the CTLE may hand the gain stage is capped by the stage's linear range, so the ratio stays near 30. The attempts on the CTLE's divider and codes, the best of which reached 41.9 at tt while taking the gain stage past its linear range at ss, are in the note on the CTLE input at the pad. A gain cell with less noise of its own or a wider linear range is the next step, and the row stays on the pending list.
