@@ -17,34 +17,34 @@ The lane trains itself as the product will. Logic on the same die (`kalvex_logic
 
 ## Results
 
-All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit d23a095 with an empty HOME, in 4866 s on 8 cores. It ended in SIGNOFF PASS with all 57 specification items met, and the faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet`), with each cell's supply current and energy at tt.
+All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 38aa598 with an empty HOME, in 1506 s of wall time and 7436 CPU seconds (user and system) on 8 cores with nothing else running. It ended in SIGNOFF OPEN: 59 of the 60 specification items are met, and the one missed, the own row `main_cursor_over_noise`, stands on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt, and the pending list as that commit held it; signoff/pending holds the list restated from the run.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 12.5 Gb/s, typical corner (transistors) | ≤ 0 errors | schematic | 0 errors |  |  | met |
 | PRBS7 errors at 12.5 Gb/s at every corner (transistors) | ≤ 0 errors | schematic | 0 errors | 0 errors | 0 errors | met |
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
-| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 99.19 mV | 73.01 mV | 85.15 mV | met |
-| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.833 pJ/bit |  |  | met |
-| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 0.14 % | 1.39 % | 0.45 % | met |
+| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 102.4 mV | 100.6 mV | 76.94 mV | met |
+| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7357 pJ/bit |  |  | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 0.46 % | 1.65 % | 0.02 % | met |
 | PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic | 0 errors |  |  | met (stretch) |
-| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.5 dB | 8.28 dB | 11.19 dB | met |
-| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 20.54 GHz | 14.89 GHz | 26.43 GHz | met |
-| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 622 mVppd | 516.2 mVppd | 649.8 mVppd | met |
-| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 27.98 % | 19.78 % | 32.22 % | missed (stretch) |
-| Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.54 dB | -13.44 dB | -16.26 dB | met |
+| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.53 dB | 8.803 dB | 11.19 dB | met |
+| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 20.59 GHz | 15.58 GHz | 26.43 GHz | met |
+| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 625.4 mVppd | 578.2 mVppd | 649.8 mVppd | met |
+| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 28.06 % | 21.52 % | 32.23 % | missed (stretch) |
+| Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.03 dB | -13.49 dB | -15.13 dB | met |
 | Channel differential insertion loss at 6.25 GHz, pads excluded | ≥ 14 and ≤ 14.5 dB | schematic | 14.25 dB |  |  | met |
 | Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.756 mV | 0.911 mV | 1.583 mV | met |
 | Seeded mismatch samples in the slicer run | ≥ 20 samples | schematic | 20 samples | 20 samples | 20 samples | met |
 | Worst slicer offset before trim, over the mismatch run | printed | schematic | 33.15 mV | 32.88 mV | 33.4 mV | measured (stretch) |
 | Standard deviation of slicer offset before trim | printed | schematic | 14.07 mV | 14.05 mV | 14.19 mV | measured (stretch) |
-| Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.034 mV | 3.078 mV | met |
+| Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.035 mV | 3.078 mV | met |
 | Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
-| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5059 UI | 0.7186 UI | 0.3826 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 57.21 mV | 32.36 mV | 42.45 mV | met |
-| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.593 UI | 0.515 UI | 0.594 UI | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.052 mV | 0.023 mV | 0.067 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.23 steps | 1.1 steps | 0.57 steps | met |
+| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5044 UI | 0.7183 UI | 0.3807 UI | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 60.55 mV | 58.07 mV | 36.14 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.649 UI | 0.642 UI | 0.601 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.055 mV | 0.034 mV | 0.053 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.74 steps | 0.21 steps | 0.68 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 23 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
@@ -59,14 +59,17 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
-| Worst CTLE tail VDS less its saturation voltage, at rest and on the longest PRBS7 runs through the channel (own row) | ≥ 0 mV | schematic | 90.13 mV | 44.81 mV | 129.4 mV | met |
-| Code 7 peaking of the CTLE below that of the same cell with ideal tails (own row) | ≤ 3 dB | schematic | 1.947 dB | 2.405 dB | 1.782 dB | met |
-| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 40.97 | 26.49 | 42.73 | met |
-| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.005 kHz | 0.9153 kHz | 3.266 kHz | met |
-| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.37 % | 95.92 % | 97.49 % | met |
-| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 50.49 mV | 12.7 mV | 85.06 mV | met |
-| Output of the gain stage on PRBS7 through the channel at 450 mVppd, below its 1 dB compression point, worst CTLE code (own row) | ≥ 3 dB | schematic | 5.684 dB | 5.044 dB | 8.337 dB | met |
-| Output range of the gain stage within 1 dB of its small-signal incremental gain, above its PRBS7 output through the channel, worst CTLE code (own row) | ≥ 1 dB | schematic | 4.11 dB | 2.221 dB | 2.975 dB | met |
+| Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | schematic | 29.56 ratio | 30.87 ratio | 21.67 ratio | missed, pending |
+| CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | schematic | 3 code | 2 code | 5 code | met |
+| Worst CTLE tail VDS less its saturation voltage, at rest and on the longest PRBS7 runs through the channel (own row) | ≥ 0 mV | schematic | 94.96 mV | 45.49 mV | 134.9 mV | met |
+| Code 7 peaking of the CTLE below that of the same cell with ideal tails (own row) | ≤ 3 dB | schematic | 1.995 dB | 2.47 dB | 1.824 dB | met |
+| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 41.13 | 28.39 | 42.74 | met |
+| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.013 kHz | 0.978 kHz | 3.267 kHz | met |
+| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.38 % | 96.18 % | 97.49 % | met |
+| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 49.81 mV | 3.4 mV | 85.02 mV | met |
+| Output of the gain stage on PRBS7 through the channel at 450 mVppd, below its 1 dB compression point, worst CTLE code (own row) | ≥ 3 dB | schematic | 5.784 dB | 4.593 dB | 7.285 dB | met |
+| Output range of the gain stage within 1 dB of its small-signal incremental gain, above its PRBS7 output through the channel, worst CTLE code (own row) | ≥ 1 dB | schematic | 4.225 dB | 2.216 dB | 1.894 dB | met |
+| Tap 1 step at the summer output, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | model | 1.303 mV | 1.27 mV | 1.326 mV | met |
 | Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
 | Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
@@ -74,32 +77,32 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
-| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 68.54 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 1.09 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 27.98 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.494 UI |  | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.023 mV |  | met |
+| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 93.68 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 1.24 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 53.47 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.624 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.034 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
 | Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
 | Error-slicer ones paired with a data zero after the demux at 16 Gb/s (own row) | ≤ 0 bits | schematic | 0 bits |  |  | met (stretch) |
 | Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
-The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). The varactors widen the gain stage by 28.0%, 19.8% and 32.2% at tt, ss and ff against cells without them, short of the 25% stretch goal at ss (doc/notes/gain_cell-varactor-widening.rst).
+The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). The varactors widen the gain stage by 28.1%, 21.5% and 32.2% at tt, ss and ff against cells without them, short of the 25% stretch goal at ss (doc/notes/gain_cell-varactor-widening.rst).
 
 ### Training
 
-Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of d23a095 trained these codes and printed the cursors below. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back, so they compare with the model's, which have no taps:
+Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of 38aa598 trained these codes and printed the cursors below. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back, so they compare with the model's, which have no taps:
 
 | Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h(-1), h0, h1, h2 (model) | h(-1), h0, h1, h2 (lane fit) | Model eye | Lane eye | Model error | Lane's eye peak |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 2 | 0 | 21 | 0, 0, 0, 0 | 3.3, 63.4, 2.7, -5.5 mV | 2.9, 63.5, 3.5, -5.7 mV | 99.1 mV | 99.2 mV | 0.14% | 0 ps |
-| ss | 7 | 8 | 0 | 17 | 0, 0, 0, 0 | 3.7, 52.7, 9.3, -6.3 mV | 3.3, 53.0, 8.8, -6.1 mV | 72.0 mV | 73.0 mV | 1.39% | -3 ps |
-| ff | 7 | 2 | 0 | 17 | 0, 0, 0, 0 | 1.7, 52.4, 2.7, -0.4 mV | 1.5, 52.1, 2.9, -0.6 mV | 85.5 mV | 85.2 mV | 0.45% | +1 ps |
+| tt | 3 | 1 | 0 | 20 | 0, 0, 0, 0 | 2.2, 61.3, 1.0, -1.8 mV | 1.9, 61.3, 1.6, -2.0 mV | 102.0 mV | 102.4 mV | 0.46% | -1 ps |
+| ss | 2 | 4 | 0 | 19 | 0, 0, 1, 1 | 3.4, 60.0, 5.2, -2.8 mV | 3.0, 60.4, 5.0, -2.8 mV | 99.0 mV | 100.6 mV | 1.65% | 0 ps |
+| ff | 5 | 0 | 1 | 16 | 0, 0, 0, 0 | 1.1, 47.2, 0.0, 0.5 mV | 1.0, 47.0, 0.0, 0.4 mV | 77.0 mV | 76.9 mV | 0.02% | 0 ps |
 
-The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). Where the second post-cursor is negative the taps, which are unsigned, leave tap 2 at 0. The slicer offsets of the block simulations are within 0.2 mV, so the trims are 0.
+The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at tt and ss, where the unsigned taps leave tap 2 at 0. The slicer offsets of the block simulations trim the odd slicers by one code at ss.
 
-The plots come from the folders of the CI run of d23a095, each drawn by its script in doc/plots: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
+The plots come from the folders of the CI run of 38aa598, each drawn by its script in doc/plots, except the routed logic, whose picture is from an earlier run of the same RTL because the CI's flow folder keeps no final layout: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
 
 ![Eye at the summer output, transistor lane at tt](doc/plots/lane_eye_tt.png)
 
@@ -109,13 +112,21 @@ No analog block is drawn on ASAP7, so every wire load is doubled instead. The `w
 
 ### 16 Gb/s
 
-The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run it made no error in 254 compared bits, with an eye of 71.9 mV, trained CTLE code 7 and tap 1 at 9. The model's eye is 2.14% below the lane's there (16.78% above it before the gain cells were degenerated), its h0 and h1 are within 0.4 mV of the lane's fit, and the lane's eye peaks 2 ps before the model's phase. No own row holds the model at that rate yet (`model_phase_offset` on the pending list).
+The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run it made no error in 254 compared bits, with an eye of 84.2 mV, trained CTLE code 2 and tap 1 at 8. The model's eye is 1.24% from the lane's there, its h0 and h1 are within 0.3 mV of the lane's fit, and the lane's eye peaks 1 ps before the model's phase. No own row holds the model at that rate yet (`model_phase_offset` on the pending list).
+
+### Noise
+
+The lane bench runs an ngspice noise analysis of the channel, the termination, the CTLE at the trained code, the gain stage and both summers with their slicers, with the sparse solver because KLU breaks the noise analysis, and integrates the density at the even summer's output from 1 MHz to 1 THz (kalvex/noise.py). It prints the rms noise, each block's share of its power and the model's trained main cursor over it, which the own row `main_cursor_over_noise` holds at 50 or more. The analysis costs about one CPU second. In the CI run the noise is 2.07, 1.94 and 2.18 mV rms at tt, ss and ff and the ratio 29.6, 30.9 and 21.7, so the row is missed and stands on the pending list. The first gain cell makes about 45% of the noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each. The CTLE now takes its input at the pad, but the gain stage's linear range caps the main cursor that it may pass on, so the ratio did not rise (doc/notes/ctle-pad-input.rst and noise-main-cursor.rst).
+
+### Crossed corners
+
+`make crossings` runs the lane, gainstage, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. Its last run, by hand on the cells of the CI run, made no error anywhere and met every dfe and slicer row. The lane's eye is 133.6, 145.4 and 186.1 mV at slow and cold, passives high and fast with passives high, but 55.1, 58.1 and 37.3 mV at fast and hot, passives low and slow with passives low, where the passives at ×0.8 put every zero of the CTLE 1.56 times higher and training takes its top code. The gain stage misses its gain and tail headroom with slow transistors and low passives, and its linear range with high passives. These crossings stand on the pending list as `crossed_corners`.
 
 ### Logic layout
 
 The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI, with ckdiv at 640 ps, a 5% derate and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv, and the word logic on gated copies of it from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design, then times it with OpenSTA one corner at a time on the extracted parasitics. In the CI run it routed 14,216 cells with 1,481 flops and no violation, with a worst setup slack of 11.3 ps and hold slack of 31.8 ps at the slow corner, and 347.7 ps and 12.0 ps at the fast corner. The worst path at the slow corner is 8 cells deep. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row. The layout is doc/plots/flow_layout.png, drawn by doc/plots/plot_layout.py from the CI run's flow folder.
 
-The flow took 2666 s of wall time on four threads in the CI run, 1661 s of it in detailed routing, and it is the longest bench of CI (`ci_time` on the pending list). Five attempts to shorten it, recorded in doc/notes/flow-run-time.rst, brought a run to 1,385 to 1,892 s but left too little hold slack at the outputs, so the flow keeps its earlier settings. The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
+The flow took 852 s of wall time and 2660 CPU seconds on four threads in the CI run, and it is the longest bench of CI. Beside the lanes in an earlier CI run it took 2666 s. Five attempts to shorten it, recorded in doc/notes/flow-run-time.rst, brought a run to 1,385 to 1,892 s but left too little hold slack at the outputs, so the flow keeps its earlier settings. The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
 
 ## Use
 
@@ -143,7 +154,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 
 ## Sign-off
 
-The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 4866 s (81.1 minutes) on 8 cores, 4058 s of it in the specification's benches, 652 s in the faults check and 111 s in the pytest tests, against the specification's aim of 30 minutes (`ci_time` on the pending list). The flow bench set the length of the specification's benches. The lane took 988, 975 and 1019 CPU seconds at tt, ss and ff in that run, block simulations and training included, against the 8 minutes planned (`lane_cpu_time`).
+The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 1506 s (25.1 minutes) of wall time on 8 cores, 1237 s of it in the specification's benches, 214 s in the faults check and 40 s in the pytest tests, within the specification's 30 minutes, and 7436 CPU seconds (7327 s user, 108 s system, from `/usr/bin/time` around `.ci/run`), within 10,800. It was not run on two cores, so whether every bench stays inside its `minutes` there is not known (`ci_time` on the pending list). The lane took 277, 266 and 287 CPU seconds at tt, ss and ff in that run, block simulations, training and the noise analysis included.
 
 ## Cells
 
