@@ -81,7 +81,7 @@ wireload: netlist $(PYTHON)
 
 CROSSINGS_CORNERS ?= slow_cold fast_hot passives_high passives_low slow_passives_low fast_passives_high
 CROSSINGS_BENCHES ?= lane gainstage dfe slicer
-CROSSINGS_JOBS ?= 2
+CROSSINGS_JOBS ?= 1
 CROSSINGS_BASE ?= signoff/kalvex.toml
 CROSSINGS_RUNS ?= build/crossings
 CROSSINGS_CONFIG = $(CROSSINGS_RUNS)/kalvex.toml

@@ -65,9 +65,9 @@ The ``lane``, ``gainstage``, ``dfe`` and ``slicer`` benches run at the crossings
    * - ``CROSSINGS_BENCHES``
      - benches to run, ``lane gainstage dfe slicer`` by default
    * - ``CROSSINGS_JOBS``
-     - ``-j`` of each ``signoff sim``, 2 by default, so the six crossings run up to twelve benches at once
+     - ``-j`` of each ``signoff sim``, 1 by default, so the six crossings run six benches at once
 
-The lane bench takes about 15 minutes of one core at each crossing, the gainstage bench about 2 minutes, and the slicer bench runs two ngspice sessions. A narrowed run such as ``make crossings CROSSINGS_CORNERS=slow_cold CROSSINGS_BENCHES="dfe slicer"`` leaves the other columns as not run. The target fails when a bench fails or leaves out a figure of the page, and the page still records what was measured. Each such failure is listed in ``build/crossings/failures.txt``.
+The lane bench takes about 5 minutes of one core at each crossing, the gainstage bench about 2 minutes, and the slicer bench runs two ngspice sessions. A narrowed run such as ``make crossings CROSSINGS_CORNERS=slow_cold CROSSINGS_BENCHES="dfe slicer"`` leaves the other columns as not run. The target fails when a bench fails or leaves out a figure of the page, and the page still records what was measured. Each such failure is listed in ``build/crossings/failures.txt``.
 
 Design decks by hand
 --------------------
