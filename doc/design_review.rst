@@ -331,7 +331,7 @@ The lane with its linear chain and the logic on one clock was read as a design r
    * - F1
      - The 25 + 25 Ω tap of the termination halves the signal but not the noise, since 85 to 90% of the noise at the summer output is made after the tap. The main cursor over the rms noise at the summer output fell to about 33 at tt and 31 at ss.
      - high
-     - The CTLE takes its input at the pad through a passive divider whose bypass capacitors pass the whole pad swing above about 1 GHz and 0.65 of it below, with unchanged tails, degeneration and loads, so the tails keep their headroom (doc/notes/ctle-pad-input.rst). The noise at the summer output is still made in the gain cells (about 45% in the first), and the gain stage's linear range caps the main cursor that the CTLE may hand it, so the ratio stays near 30. Four recorded attempts on the divider and the codes are in the same note.
+     - The CTLE takes its input at the pad through a passive divider whose bypass capacitors pass the whole pad swing above about 1 GHz and 0.65 of it below, with unchanged tails, degeneration and loads, so the tails keep their headroom (doc/notes/ctle-pad-input.rst). The noise at the summer output is still made in the gain cells (about 45% in the first), and the gain stage's linear range caps the main cursor that the CTLE may hand it, so the ratio stays near 30. Four recorded attempts on the divider and the codes are in the same note, and three on the first gain cell in doc/notes/gain_cell-noise.rst.
      - ``lane`` prints the noise analysis of the front end at the trained code (``noise_rms_mv``, each block's share, ``main_cursor_over_noise``) under the own row ``main_cursor_over_noise`` (at least 50), pending as ``kalvex:spec:main_cursor_over_noise``; ``ctle``, ``termination`` and ``gainstage`` rows at tt, ss and ff.
    * - F2
      - ``rx_bias`` sets every tail as a voltage over a resistor, so gm·R falls with R. Training takes the CTLE's top code at every corner and crossing. With slow transistors and passives ×0.8 the lane's eye is 29.4 mV, and with fast transistors and passives ×1.2 the lane bench stops on the offset's settling after cal.

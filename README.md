@@ -116,7 +116,7 @@ The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 
 
 ### Noise
 
-The lane bench runs an ngspice noise analysis of the channel, the termination, the CTLE at the trained code, the gain stage and both summers with their slicers, with the sparse solver because KLU breaks the noise analysis, and integrates the density at the even summer's output from 1 MHz to 1 THz (kalvex/noise.py). It prints the rms noise, each block's share of its power and the model's trained main cursor over it, which the own row `main_cursor_over_noise` holds at 50 or more. The analysis costs about one CPU second. In the CI run the noise is 2.07, 1.94 and 2.18 mV rms at tt, ss and ff and the ratio 29.6, 30.9 and 21.7, so the row is missed and stands on the pending list. The first gain cell makes about 45% of the noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each. The CTLE now takes its input at the pad, but the gain stage's linear range caps the main cursor that it may pass on, so the ratio did not rise (doc/notes/ctle-pad-input.rst and noise-main-cursor.rst).
+The lane bench runs an ngspice noise analysis of the channel, the termination, the CTLE at the trained code, the gain stage and both summers with their slicers, with the sparse solver because KLU breaks the noise analysis, and integrates the density at the even summer's output from 1 MHz to 1 THz (kalvex/noise.py). It prints the rms noise, each block's share of its power and the model's trained main cursor over it, which the own row `main_cursor_over_noise` holds at 50 or more. The analysis costs about one CPU second. In the CI run the noise is 2.07, 1.94 and 2.18 mV rms at tt, ss and ff and the ratio 29.6, 30.9 and 21.7, so the row is missed and stands on the pending list. The first gain cell makes about 45% of the noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each. The CTLE now takes its input at the pad, but the gain stage's linear range caps the main cursor that it may pass on, so the ratio did not rise (doc/notes/ctle-pad-input.rst and noise-main-cursor.rst). Three attempts on the first gain cell raised it to at most 37.2 at tt, and only by adding gain that the stage's linear range could not take at ss (doc/notes/gain_cell-noise.rst).
 
 ### Crossed corners
 
