@@ -115,26 +115,26 @@ C {lab_pin.sym} 760 800 0 0 {name=l80 lab=code1}
 C {lab_pin.sym} 800 830 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 800 800 0 1 {name=l82 lab=vss}
 T {64 fins: as N10} 810 840 0 0 0.15 0.15 {}
-C {cap.sym} 1040 800 0 0 {name=C11 value=60f}
+C {cap.sym} 1040 800 0 0 {name=C11 value=105f}
 C {lab_pin.sym} 1040 770 0 1 {name=l83 lab=sa}
 C {lab_pin.sym} 1040 830 0 1 {name=l84 lab=ca2}
-T {60f: four units} 1070 840 0 0 0.15 0.15 {}
-C {cap.sym} 1300 800 0 0 {name=C12 value=60f}
+T {105f: seven units, enough peaking with the passives at 0.8, while 120f overruns the gain stage linear range at ss} 1070 840 0 0 0.15 0.15 {}
+C {cap.sym} 1300 800 0 0 {name=C12 value=105f}
 C {lab_pin.sym} 1300 770 0 1 {name=l85 lab=sb}
 C {lab_pin.sym} 1300 830 0 1 {name=l86 lab=cb2}
-T {60f: as C11} 1330 840 0 0 0.15 0.15 {}
-C {nfet.sym} 0 960 0 0 {name=N12 model=nmos_lvt l=20n nfin=4 m=32}
+T {105f: as C11} 1330 840 0 0 0.15 0.15 {}
+C {nfet.sym} 0 960 0 0 {name=N12 model=nmos_lvt l=20n nfin=4 m=56}
 C {lab_pin.sym} 20 930 0 1 {name=l87 lab=ca2}
 C {lab_pin.sym} -20 960 0 0 {name=l88 lab=code2}
 C {lab_pin.sym} 20 990 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 20 960 0 1 {name=l90 lab=vss}
-T {128 fins: scaled with C11} 30 1000 0 0 0.15 0.15 {}
-C {nfet.sym} 260 960 0 0 {name=N13 model=nmos_lvt l=20n nfin=4 m=32}
+T {224 fins: scaled with C11} 30 1000 0 0 0.15 0.15 {}
+C {nfet.sym} 260 960 0 0 {name=N13 model=nmos_lvt l=20n nfin=4 m=56}
 C {lab_pin.sym} 280 930 0 1 {name=l91 lab=cb2}
 C {lab_pin.sym} 240 960 0 0 {name=l92 lab=code2}
 C {lab_pin.sym} 280 990 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 280 960 0 1 {name=l94 lab=vss}
-T {128 fins: as N12} 290 1000 0 0 0.15 0.15 {}
+T {224 fins: as N12} 290 1000 0 0 0.15 0.15 {}
 C {pfet.sym} 0 1280 0 0 {name=N20 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 20 1250 0 1 {name=l119 lab=caln}
 C {lab_pin.sym} -20 1280 0 0 {name=l120 lab=cal}
