@@ -15,10 +15,10 @@ Bit  Shunt branch across the gates           Degeneration capacitor a side
 ===  ======================================  =============================
 0    R15 + R16 (4.5 kΩ), PMOS N14 (2 fins)   C7, C8 (15 fF)
 1    R17 + R18 (2.25 kΩ), PMOS N15 (4 fins)  C9, C10 (30 fF)
-2    R19 + R20 (1.12 kΩ), PMOS N16 (8 fins)  C11, C12 (60 fF)
+2    R19 + R20 (1.12 kΩ), PMOS N16 (8 fins)  C11, C12 (105 fF)
 ===  ======================================  =============================
 
-The shunt branches lower the low-frequency gain by about 0.5 dB a step, and the capacitors lower the active zero, so a higher code tilts the response rather than only raising it. The fixed part is R14 (1.9 kΩ) and C5, C6 (85 fF). The PMOS switches sit at the differential ground of their branch, at the input common mode, where an NMOS switch would be off. N17 to N19 and N31 to N33 invert the code bits for them. Each switch is about half of its branch's resistance when on. The capacitor switches N8 to N13 keep the sizes that they had with units of 45 fF.
+Bit 2's capacitors were 60 fF in the design that the results below describe, and went to 105 fF so that the crossings with low passives keep their eye (see CTLE at the low-passive crossings), which moves the trained code at tt and ff to 4. The shunt branches lower the low-frequency gain by about 0.5 dB a step, and the capacitors lower the active zero, so a higher code tilts the response rather than only raising it. The fixed part is R14 (1.9 kΩ) and C5, C6 (85 fF). The PMOS switches sit at the differential ground of their branch, at the input common mode, where an NMOS switch would be off. N17 to N19 and N31 to N33 invert the code bits for them. Each switch is about half of its branch's resistance when on. The capacitor switches N8 to N13 keep the sizes that they had with units of 45 fF.
 
 With capacitor codes alone, a higher code raised the main cursor and the eye with it, so training always took the largest boost. The shunt branches take signal away at low frequency as the zero falls, so the eye now peaks inside the code range.
 
