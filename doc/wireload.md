@@ -8,21 +8,21 @@ Every estimated wire capacitance of the cells and benches scales with `wirescale
 |---|---|---|---|---|---|
 | PRBS7 errors over the compared bits | schematic | errors | 0 | 0 | +0 |
 | Bits compared after settling | schematic | bits | 254 | 254 | +0 |
-| Inner eye height at the data slicer input | schematic | mV | 100.6 | 93.68 | -6.92 (-6.9%) |
-| Model eye on the lane's bits and codes | model | mV | 98.95 | 94.84 | -4.11 (-4.2%) |
-| Model eye height against the lane's | model against schematic | % | 1.65 | 1.24 | -0.41 |
-| Energy per bit with clock buffers | schematic | pJ/bit | 0.6 | 0.645 | +0.045 (+7.5%) |
+| Inner eye height at the data slicer input | schematic | mV | 101.07 | 94.11 | -6.96 (-6.9%) |
+| Model eye on the lane's bits and codes | model | mV | 99.62 | 95.73 | -3.89 (-3.9%) |
+| Model eye height against the lane's | model against schematic | % | 1.44 | 1.72 | +0.28 |
+| Energy per bit with clock buffers | schematic | pJ/bit | 0.6008 | 0.6459 | +0.0451 (+7.5%) |
 | Error-slicer ones paired with a data zero | schematic | bits | 0 | 0 | +0 |
 | Error-slicer ones in the compared window | schematic | bits | 128 | 128 | +0 |
-| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 58.07 | 53.47 | -4.6 (-7.9%) |
-| Timing margin, eye width at 1e-12 | model | UI | 0.642 | 0.624 | -0.018 (-2.8%) |
+| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 58.74 | 54 | -4.74 (-8.1%) |
+| Timing margin, eye width at 1e-12 | model | UI | 0.638 | 0.619 | -0.019 (-3.0%) |
 | Eye height lost to PRBS31 wander | model | mV | 0.034 | 0.034 | +0 (+0.0%) |
 | First-tap loop, 15 mV overdrive | schematic | UI | 0.71826 | 0.89168 | +0.1734 (+24.1%) |
 | First-tap loop, 15 mV overdrive | schematic | ps | 57.461 | 71.334 | +13.87 (+24.1%) |
 | Gain stage -3 dB bandwidth | schematic | GHz | 15.585 | 13.583 | -2.002 (-12.8%) |
 | Gain stage low-frequency gain | schematic | dB | 8.8027 | 8.8027 | +2e-06 (+0.0%) |
 | CTLE code | logic on the model |  | 2 | 2 | +0 |
-| Tap 1 code | logic on the model |  | 4 | 5 | +1 |
+| Tap 1 code | logic on the model |  | 5 | 6 | +1 |
 | Tap 2 code | logic on the model |  | 0 | 0 | +0 |
 | Data level code | logic on the model |  | 19 | 19 | +0 |
 | Error threshold code | logic on the model |  | 9 | 9 | +0 |
