@@ -108,7 +108,7 @@ The plots come from the folders of the CI run of 38aa598, each drawn by its scri
 
 ### Wire loads
 
-No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its rows above hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its last run, by hand on the cells of commit a09bd65 (the CTLE at the pad, the half constant-gm bias and the summer whose cleared tap sources are off), gave no error at either scale, a lane eye of 100.6 and 93.7 mV, a vertical margin of 58.1 and 53.5 mV, a timing margin of 0.642 and 0.624 UI, a first-tap loop of 0.718 and 0.892 UI, and a gain-stage bandwidth of 15.6 and 13.6 GHz. The eyes at ss at both scales are doc/plots/lane_eye_ss.png and lane_eye_ss_wirescale2.png. The repairs that doubled loads called for (the clock buffer's settling and the StrongARM's output drivers) are in the design review table.
+No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its rows above hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its last run, by hand on the cells of the CI run, gave no error at either scale, a lane eye of 101.1 and 94.1 mV, a vertical margin of 58.7 and 54.0 mV, a timing margin of 0.638 and 0.619 UI, a first-tap loop of 0.718 and 0.892 UI, and a gain-stage bandwidth of 15.6 and 13.6 GHz. The eyes at ss at both scales are doc/plots/lane_eye_ss.png and lane_eye_ss_wirescale2.png. The repairs that doubled loads called for (the clock buffer's settling and the StrongARM's output drivers) are in the design review table.
 
 ### 16 Gb/s
 
@@ -120,7 +120,7 @@ The lane bench runs an ngspice noise analysis of the channel, the termination, t
 
 ### Crossed corners
 
-`make crossings` runs the lane, gainstage, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. Its last run, by hand on the cells of the CI run, made no error anywhere and met every dfe and slicer row. The lane's eye is 133.6, 145.4 and 186.1 mV at slow and cold, passives high and fast with passives high, but 55.1, 58.1 and 37.3 mV at fast and hot, passives low and slow with passives low, where the passives at ×0.8 put every zero of the CTLE 1.56 times higher and training takes its top code. The gain stage misses its gain and tail headroom with slow transistors and low passives, and its linear range with high passives. These crossings stand on the pending list as `crossed_corners`.
+`make crossings` runs the lane, gainstage, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. Its last run, by hand on the cells of the CI run, made no lane error anywhere and met every dfe and slicer row. The lane's eye is 134.4, 61.1, 148.1, 64.6 and 190.3 mV at slow and cold, fast and hot, passives high, passives low and fast with passives high, but 40.2 mV with slow transistors and passives at ×0.8, where the passives put every zero of the CTLE 1.56 times higher and training takes its top code. Bit 2 of the CTLE code carries 105 fF a side so that the other low-passive crossings keep their eye, and a larger step takes the gain stage past its linear range at ss (doc/notes/ctle-low-passive-crossings.rst). The gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high, and at slow with passives low the gainstage bench ended with an ngspice abort. These stand on the pending list as `crossed_corners` and `gainstage_bench_crash`.
 
 ### Logic layout
 
@@ -164,7 +164,7 @@ Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's
 |---|---|
 | `rx_term` | 50 Ω per side to a decoupled centre tap at 0.86 VDD, 150 fF of pad and ESD per side, and 40 Ω secondary ESD resistors from the pads to the CTLE |
 | `rx_bias` | reference current vbg / 20 kΩ, mirrored into one gate voltage per block, and a constant-gm beta multiplier with start-up that gives half of the gain cells' bias, so their gain follows the passives in part |
-| `ctle` | input divider at the pad whose bypass capacitors pass the whole pad swing above about 1 GHz, then a source-degenerated pair; each bit of the 3-bit code shunts the divider as it adds degeneration capacitance, so a higher code lowers the zero and the low-frequency gain together and training stops inside the range; a dummy pair takes the current during `cal` |
+| `ctle` | input divider at the pad whose bypass capacitors pass the whole pad swing above about 1 GHz, then a source-degenerated pair; each bit of the 3-bit code shunts the divider as it adds degeneration capacitance (15, 30 and 105 fF a side), so a higher code lowers the zero and the low-frequency gain together and training stops inside the range; a dummy pair takes the current during `cal` |
 | `gain_cell` | active-feedback cell whose input and feedback pairs are degenerated on split tails, so its gain neither expands nor compresses at data swing, with 80-fin cross-coupled varactor pairs across its second stage, which cancel a quarter of the first-stage node that sets the bandwidth |
 | `doc` | DC amplifier whose gain is set by a fin ratio, 56 MΩ and 60 pF low-pass per side, and subtracting pair of the offset loop |
 | `summer` | main pair degenerated to a gain of about 0.57, which leaves room above the largest trained main cursor within the error threshold's range, and two 6-bit tap DACs into one load pair whose cleared unit sources are switched off |
