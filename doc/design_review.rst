@@ -336,7 +336,7 @@ The lane with its linear chain and the logic on one clock was read as a design r
    * - F2
      - ``rx_bias`` sets every tail as a voltage over a resistor, so gm·R falls with R. Training takes the CTLE's top code at every corner and crossing. With slow transistors and passives ×0.8 the lane's eye is 29.4 mV, and with fast transistors and passives ×1.2 the lane bench stops on the offset's settling after cal.
      - high
-     - Half of ``nb_gain`` comes from a constant-gm beta multiplier with a start-up; a larger share took the first gain cell's input tails out of saturation at ss (doc/notes/rx_bias-constant-gm.rst). Each CTLE code bit now shunts the input divider as it lowers the zero, so the response tilts and training stops inside the range. The settling after cal is slow because the loop filter slews on its own 56 MΩ and 60 pF pole while the clipped DC amplifier holds the loop open, and the settling run is now extended by a bounded count (doc/notes/doc-cal-settling-slew.rst). The crossings add slow transistors with passives ×0.8 and fast transistors with passives ×1.2.
+     - Half of ``nb_gain`` comes from a constant-gm beta multiplier with a start-up; a larger share took the first gain cell's input tails out of saturation at ss (doc/notes/rx_bias-constant-gm.rst). Each CTLE code bit now shunts the input divider as it lowers the zero, so the response tilts and training stops inside the range, and bit 2 carries 105 fF a side so that fast and hot and passives low keep a 60 mV eye (doc/notes/ctle-low-passive-crossings.rst). The settling after cal is slow because the loop filter slews on its own 56 MΩ and 60 pF pole while the clipped DC amplifier holds the loop open, and the settling run is now extended by a bounded count (doc/notes/doc-cal-settling-slew.rst). The crossings add slow transistors with passives ×0.8 and fast transistors with passives ×1.2.
      - own row ``ctle_trained_below_top`` on the ``lane`` bench at tt, ss and ff; ``make crossings`` runs the lane, gainstage, dfe and slicer benches at six crossings (doc/crossed_corners.rst). The crossings that miss stand as ``crossed_corners``.
    * - F3
      - The summer's gain of 0.57 was set when h0 reached 202 mV, yet h0 is now 33 to 97 mV and the two summers draw 39% of the lane's current.
