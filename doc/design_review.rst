@@ -157,7 +157,7 @@ The lane that first carried PRBS7 at tt, ss and ff was read again as a design re
      - The lane cost 14 to 21 CPU minutes a corner.
      - medium
      - Source stepping starts the operating point (29 s to 2 s) and the tail is shorter. The bench clock's trapezoid corners were breakpoints that cut the time step to about 1e-16 s four times a period and made more than half of the lane's time points; a sine clock and transmitter points only at edges halved the transient. A corner then took 590 to 657 CPU s in hand runs, against 480 s (doc/notes/lane-cpu-time.rst).
-     - ``lane`` prints ``cpu_seconds_per_bit``, ``cpu_seconds`` and its parts. In the CI run of 38aa598, with nothing else running, the lane took 277, 266 and 287 CPU seconds at tt, ss and ff, inside the 8 minutes planned.
+     - ``lane`` prints ``cpu_seconds_per_bit``, ``cpu_seconds`` and its parts. In the CI run of 44aead9, with nothing else running, the lane took 281, 270 and 287 CPU seconds at tt, ss and ff, inside the 8 minutes planned.
    * - L12
      - ``clk_buf`` comments gave sizes that are not drawn, and the model had no even-odd clock spacing.
      - low
