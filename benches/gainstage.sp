@@ -189,7 +189,6 @@ foreach code 0 1 2 3 4 5 6 7
   set worst_headroom = "$&worst"
   let worst = min($worst_margin, linear_margin_db_c{$code})
   set worst_margin = "$&worst"
-  destroy $curplot
 end
 let linear_headroom_db = $worst_headroom
 let linear_margin_db = $worst_margin
