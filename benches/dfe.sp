@@ -83,79 +83,114 @@ meas tran yhigh find yeven at=thigh
 let gain = (yhigh - $ylow) / 0.04
 let centre = 0.06 - $ylow / gain
 let amplitude = 15m / gain
-let low = -amplitude
 let shift = thigh + 80p - 640p * floor((thigh + 80p) / 640p)
 echo "summer_gain = $&gain"
 
-* plus and minus 15 mV at the even edges, two of each in turn
-alter vlevel dc = $&centre
-alter @vpattern[pulse] = [ $&low $&amplitude $&shift 5p 5p 315p 640p ]
-tran 0.5p 3.6n
+* plus and minus 15 mV at the even edges, two of each in turn. The two held inputs
+* give a secant gain, and where the summer bends the overdrive misses 15 mV, so a run
+* that comes out above 16 mV is run once more with the gain and offset taken from its own
+* samples at the tap-1 steps
+set centre = "$&centre"
+set amplitude = "$&amplitude"
+set shift = "$&shift"
+set rerun = 1
+while $rerun ge 0
+  alter vlevel dc = $centre
+  alter @vpattern[pulse] = [ -$amplitude $amplitude $shift 5p 5p 315p 640p ]
+  tran 0.5p 3.6n
 
-let half = v(vdd)[0] / 2
-let yeven = v(xeven.yp) - v(xeven.yn)
-let yodd = v(xodd.yp) - v(xodd.yn)
-let ylatch = v(xeven.xdata.outp) - v(xeven.xdata.outn)
-let loop_worst = 0
-let loop_rise = 0
-let loop_fall = 0
-let latch_worst = 0
-let sr_worst = 0
-let tap_worst = 0
-let overdrive = 1
-let overdrive_max = 0
-let steps = 0
-let previous = 0
-let k = 4
-while k lt 17
-  meas tran tclock when v(ck0)=$&half rise=$&k
-  meas tran ysample find yeven at=tclock
-  let decision = 2 * (ysample gt 0) - 1
-  if abs(ysample) lt overdrive
-    let overdrive = abs(ysample)
+  let half = v(vdd)[0] / 2
+  let yeven = v(xeven.yp) - v(xeven.yn)
+  let yodd = v(xodd.yp) - v(xodd.yn)
+  let ylatch = v(xeven.xdata.outp) - v(xeven.xdata.outn)
+  let loop_worst = 0
+  let loop_rise = 0
+  let loop_fall = 0
+  let latch_worst = 0
+  let sr_worst = 0
+  let tap_worst = 0
+  let overdrive = 1
+  let overdrive_max = 0
+  let positive_sum = 0
+  let positive_count = 0
+  let negative_sum = 0
+  let negative_count = 0
+  let steps = 0
+  let previous = 0
+  let k = 4
+  while k lt 17
+    meas tran tclock when v(ck0)=$&half rise=$&k
+    meas tran ysample find yeven at=tclock
+    let decision = 2 * (ysample gt 0) - 1
+    if abs(ysample) lt overdrive
+      let overdrive = abs(ysample)
+    end
+
+    * a step of tap 1 follows each change of decision
+    if (previous ne 0) and (decision ne previous)
+      let early = tclock - 85p
+      let late = tclock + 235p
+      meas tran ybefore find yodd at=early
+      meas tran yafter find yodd at=late
+      let target = ybefore + 0.9 * (yafter - ybefore)
+      let split = decision * half
+      let overdrive_max = max(overdrive_max, abs(ysample))
+      if decision gt 0
+        let positive_sum = positive_sum + ysample
+        let positive_count = positive_count + 1
+      else
+        let negative_sum = negative_sum + ysample
+        let negative_count = negative_count + 1
+      end
+
+      * a measure that fails keeps its old value, so each starts 1 ns late
+      let tlatch = tclock + 1n
+      let tqp = tclock + 1n
+      let tqn = tclock + 1n
+      let tsettle = tclock + 1n
+      meas tran tlatch when ylatch=$&split td=tclock
+      meas tran tqp when v(edp)=$&half td=tclock
+      meas tran tqn when v(edn)=$&half td=tclock
+      meas tran tsettle when yodd=$&target td=tclock
+      let tq = max(tqp, tqn)
+      let loop = (tsettle - tclock) * 1e12
+      let latch = (tlatch - tclock) * 1e12
+      let sr = (tq - tlatch) * 1e12
+      let tap = (tsettle - tq) * 1e12
+      let stepmv = (yafter - ybefore) * 1000
+      echo "decision $&decision at $&tclock: step $&stepmv mV, latch $&latch ps, sr $&sr ps, tap $&tap ps, loop $&loop ps"
+      if loop gt loop_worst
+        let loop_worst = loop
+        let latch_worst = latch
+        let sr_worst = sr
+        let tap_worst = tap
+      end
+      if decision gt 0
+        let loop_fall = max(loop_fall, loop)
+      else
+        let loop_rise = max(loop_rise, loop)
+      end
+      let steps = steps + 1
+    end
+    let previous = decision
+    let k = k + 1
   end
 
-  * a step of tap 1 follows each change of decision
-  if (previous ne 0) and (decision ne previous)
-    let early = tclock - 85p
-    let late = tclock + 235p
-    meas tran ybefore find yodd at=early
-    meas tran yafter find yodd at=late
-    let target = ybefore + 0.9 * (yafter - ybefore)
-    let split = decision * half
-    let overdrive_max = max(overdrive_max, abs(ysample))
-
-    * a measure that fails keeps its old value, so each starts 1 ns late
-    let tlatch = tclock + 1n
-    let tqp = tclock + 1n
-    let tqn = tclock + 1n
-    let tsettle = tclock + 1n
-    meas tran tlatch when ylatch=$&split td=tclock
-    meas tran tqp when v(edp)=$&half td=tclock
-    meas tran tqn when v(edn)=$&half td=tclock
-    meas tran tsettle when yodd=$&target td=tclock
-    let tq = max(tqp, tqn)
-    let loop = (tsettle - tclock) * 1e12
-    let latch = (tlatch - tclock) * 1e12
-    let sr = (tq - tlatch) * 1e12
-    let tap = (tsettle - tq) * 1e12
-    let stepmv = (yafter - ybefore) * 1000
-    echo "decision $&decision at $&tclock: step $&stepmv mV, latch $&latch ps, sr $&sr ps, tap $&tap ps, loop $&loop ps"
-    if loop gt loop_worst
-      let loop_worst = loop
-      let latch_worst = latch
-      let sr_worst = sr
-      let tap_worst = tap
-    end
-    if decision gt 0
-      let loop_fall = max(loop_fall, loop)
-    else
-      let loop_rise = max(loop_rise, loop)
-    end
-    let steps = steps + 1
+  * secant through the mean samples of each sign, for the one rerun
+  let again = (overdrive_max gt 16m) and (positive_count gt 0) and (negative_count gt 0) and ($rerun gt 0)
+  if again
+    let positive_mean = positive_sum / max(positive_count, 1)
+    let negative_mean = negative_sum / max(negative_count, 1)
+    let local_gain = (positive_mean - negative_mean) / (2 * $amplitude)
+    let new_centre = $centre - (positive_mean + negative_mean) / (2 * local_gain)
+    let new_amplitude = 15m / local_gain
+    echo "overdrive up to $&overdrive_max V, run again with local gain $&local_gain"
+    set centre = "$&new_centre"
+    set amplitude = "$&new_amplitude"
+    set rerun = 0
+  else
+    set rerun = -1
   end
-  let previous = decision
-  let k = k + 1
 end
 
 * both directions must have been seen, at 15 mV within 1 mV
