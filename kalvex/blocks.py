@@ -506,9 +506,13 @@ def slicer_figures(inputs, latch, vdd):
     return {"offset": float(offset), "sensitivity": float(candidates.min())}
 
 
-def clock_spacing(library_text, folder, vdd, ui=UI):
-    """Mean time from each ck0 rising edge to the next ck180 rising edge, clock at half the bit rate."""
-    stop = 6e-9
+CLOCK_STOP = 6e-9
+CLOCK_SETTLED = 3e-9
+
+
+def clock_deck(library_text, ui=UI, probes=()):
+    """clk_buf at half the bit rate with the lane's clock loads, ck0, ck180 and any probes written to clock.txt."""
+    stop = CLOCK_STOP
     width = picoseconds(ui - 20e-12)
     period = picoseconds(2 * ui)
     deck = ["clock spacing\n", library_text]
@@ -524,13 +528,19 @@ def clock_spacing(library_text, folder, vdd, ui=UI):
     deck.append("cck0 ck0 0 'max(0.15f, 0.2f*100)*cscale*wirescale'\n"
                 "cck180 ck180 0 'max(0.15f, 0.2f*100)*cscale*wirescale'\n")
     deck.append(".ic v(ckinp)=0.2 v(ckinn)=0.5 v(xbuf.ap)=0.34 v(xbuf.an)=0.34 v(xbuf.bp)=0.34 v(xbuf.bn)=0.34\n")
+    vectors = " ".join(["v(ck0)", "v(ck180)", *probes])
     deck.append(".control\nset wr_singlescale\nset wr_vecnames\n"
-                f"tran 0.5p {stop:.3e} uic\nwrdata clock.txt v(ck0) v(ck180)\n.endc\n.end\n")
-    ngspice.run("".join(deck), folder)
-    table = read_table(Path(folder) / "clock.txt", stop)
+                f"tran 0.5p {stop:.3e} uic\nwrdata clock.txt {vectors}\n.endc\n.end\n")
+    return "".join(deck)
+
+
+def clock_spacing(library_text, folder, vdd, ui=UI):
+    """Mean time from each ck0 rising edge to the next ck180 rising edge, clock at half the bit rate."""
+    ngspice.run(clock_deck(library_text, ui), folder)
+    table = read_table(Path(folder) / "clock.txt", CLOCK_STOP)
     ck0 = measure.crossings(table["time"], table["v(ck0)"], vdd / 2, rising=True)
     ck180 = measure.crossings(table["time"], table["v(ck180)"], vdd / 2, rising=True)
-    return spacing(ck0[ck0 > 3e-9], ck180)
+    return spacing(ck0[ck0 > CLOCK_SETTLED], ck180)
 
 
 def spacing(ck0, ck180):

@@ -186,3 +186,22 @@ def test_front_end_fails_when_spectrum_and_summary_differ(monkeypatch, tmp_path)
     fake_run(monkeypatch, log, spectrum, spectrum)
     with pytest.raises(measure.MeasurementError, match="differ"):
         noise.front_end("", tmp_path, 0.7, 7)
+
+
+def test_quadrature_adds_powers():
+    assert noise.quadrature(3e-3, 4e-3) == pytest.approx(5e-3)
+    assert noise.quadrature(2.08e-3, 0.0) == pytest.approx(2.08e-3)
+    for broken in (-1e-3, math.nan, math.inf, None, True):
+        with pytest.raises(measure.MeasurementError):
+            noise.quadrature(1e-3, broken)
+
+
+def test_governing_figure_is_the_larger():
+    assert noise.governing(3.19e-3, 1.5e-3) == 3.19e-3
+    assert noise.governing(0.118e-12, 1e-12) == 1e-12
+    assert noise.governing(1.5e-3, 1.5e-3) == 1.5e-3
+    for broken in (-1.0, math.nan, None):
+        with pytest.raises(measure.MeasurementError):
+            noise.governing(broken, 1.5e-3)
+        with pytest.raises(measure.MeasurementError):
+            noise.governing(1.5e-3, broken)
