@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kalvex import blocks, measure, model, ngspice, training  # noqa: E402
+from kalvex import blocks, clock_jitter, corners, measure, model, ngspice, noise, slicer_noise, training  # noqa: E402
 
 
 def report(params, figures, codes):
@@ -59,6 +59,46 @@ def report(params, figures, codes):
     return "\n".join(lines)
 
 
+def noise_and_jitter(params, codes, corner, wirescale, folder):
+    """Front-end noise, slicer noise and clock jitter of this corner, and the margins that they leave."""
+    start = ngspice.cpu_seconds()
+    vdd = corners.vdd(corner)
+    text = blocks.library(corner, wirescale)
+    front = noise.front_end(text, folder / "noise", vdd, codes["ctle"])
+    slicer = slicer_noise.simulate(blocks.cells(corner, wirescale), folder / "slicer_noise", vdd,
+                                   params["offset"]["de"], params["ui"])
+    jitter = clock_jitter.simulate(text, folder / "jitter", vdd, params["ui"])
+    cpu = ngspice.cpu_seconds() - start
+
+    noise_sim = noise.quadrature(front["rms"], slicer["rms"])
+    used = dict(params, noise_rms=noise.governing(noise_sim, blocks.NOISE_RMS),
+                jitter_rms=noise.governing(jitter["rms"], blocks.JITTER_RMS))
+    margins = model.margins(used, taps=[codes["tap1"], codes["tap2"]])
+    return {"front": front, "slicer": slicer, "jitter": jitter, "noise_sim": noise_sim, "cpu": cpu,
+            "vertical_margin": margins["vertical_margin"], "timing_margin": margins["timing_margin"]}
+
+
+def noise_report(simulated):
+    slicer, jitter = simulated["slicer"], simulated["jitter"]
+    lines = [
+        f"noise_front_mv_rms = {1e3 * simulated['front']['rms']:.3f}",
+        f"noise_slicer_mv_rms = {1e3 * slicer['rms']:.3f}",
+        f"noise_slicer_error_mv_rms = {1e3 * slicer['rms_error']:.3f}",
+        f"noise_slicer_error_pct = {100 * slicer['rms_error'] / slicer['rms']:.1f}",
+        f"noise_slicer_mean_mv = {1e3 * slicer['mean']:.3f}",
+        f"noise_sim_mv_rms = {1e3 * simulated['noise_sim']:.3f}",
+        f"noise_spec_mv_rms = {1e3 * blocks.NOISE_RMS:.3f}",
+        f"jitter_ck0_ps_rms = {1e12 * jitter['ck0']:.4f}",
+        f"jitter_ck180_ps_rms = {1e12 * jitter['ck180']:.4f}",
+        f"jitter_sim_ps_rms = {1e12 * jitter['rms']:.4f}",
+        f"jitter_spec_ps_rms = {1e12 * blocks.JITTER_RMS:.4f}",
+        f"vertical_margin_sim_mv = {1e3 * simulated['vertical_margin']:.2f}",
+        f"timing_margin_sim_ui = {simulated['timing_margin']:.3f}",
+        f"cpu_noise_seconds = {simulated['cpu']:.1f}",
+    ]
+    return "\n".join(lines)
+
+
 def run(corner, wirescale):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model" / "budget" / corner))
     folder.mkdir(parents=True, exist_ok=True)
@@ -68,6 +108,7 @@ def run(corner, wirescale):
     # taps at the codes that the logic trains on the model of this corner
     codes = training.train(params, folder / "training")
     figures = model.margins(params, taps=[codes["tap1"], codes["tap2"]])
+    simulated = noise_and_jitter(params, codes, corner, wirescale, folder)
 
     # bathtub for the plot, kept in the run folder only
     np.savez_compressed(folder / "bathtub.npz", phases=figures["phases"], bathtub=figures["bathtub"],
@@ -87,6 +128,11 @@ def run(corner, wirescale):
           f" like the summer output, and are {100 * params['threshold_ratio']:.1f}% and {100 * params['trim_ratio']:.1f}%"
           " of refp - refn")
     print(report(params, figures, codes))
+    print(f"noise and jitter from this corner's own analyses: front end at CTLE code {codes['ctle']} to the even"
+          " summer's output, the data slicer's input-referred noise from a probit fit of"
+          f" {int(sum(simulated['slicer']['counts']))} seeded decisions, and clk_buf's jitter, each figure taken"
+          " at the specification's where that is larger")
+    print(noise_report(simulated))
     print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     return 0
 
