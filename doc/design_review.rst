@@ -301,8 +301,8 @@ The lane that trains itself and meets every locked row but the flow's was read a
    * - D11
      - The model's noise and jitter are literals (1.5 mV and 1 ps) at every corner and wire scale, and the slicer's sensitivity is the step of the test grid. A noise analysis at ss gives 1.71 mV rms at the summer output. At 3 mV and 2 ps the margins at tt would fall from 194.5 mV and 0.729 UI to 165.6 mV and 0.601 UI.
      - medium
-     - Noise will come from ngspice noise analyses at each corner of the front end and summer, with the slicer's input-referred noise found by a seeded method, and jitter from the noise of ``clk_buf``. The model will stop with an error when no test level is unresolved.
-     - not built yet; pending as ``review_d11``
+     - The budget bench runs, at each corner, the noise analysis of the front end at its trained code, seeded decisions of eight StrongARMs driven by noise shaped like the StrongARM's own input-referred density, and a noise analysis of each ``clk_buf`` stage at its crossing. The model takes each figure or the specification's, whichever is larger. The model will stop with an error when no test level is unresolved.
+     - ``budget`` figures ``vertical_margin_sim_mv`` and ``timing_margin_sim_ui`` under own rows at every corner and at doubled wire loads; the error on a fully resolved grid is not built yet and is pending as ``review_d11``
    * - D12
      - The datasheet and README label the wire-load model figures (vertical margin, eye width, wander, model agreement) as schematic. The pulse window stops at 28 post-cursors and leaves about 1.5 mV of tail of one sign, which is about 3 mV of eye at 1e-12.
      - low
@@ -356,8 +356,8 @@ The lane with its linear chain and the logic on one clock was read as a design r
    * - F6
      - No noise analysis is in the project, and the model's 1.5 mV of noise is below the 1.8 to 2.1 mV rms that the front end makes at the summer output.
      - medium
-     - The lane bench runs an ngspice noise analysis of the channel, the front end at the trained code and both summers with the sparse solver, and prints the rms noise and each block's share. The model does not take it yet.
-     - ``lane`` figure ``noise_rms_mv`` at every corner; the model's use of it is pending as ``review_d11``.
+     - The lane bench runs an ngspice noise analysis of the channel, the front end at the trained code and both summers with the sparse solver, and prints the rms noise and each block's share. The budget bench runs the same analysis and adds the slicer's own noise to it (see D11).
+     - ``lane`` figure ``noise_rms_mv`` and ``budget`` figure ``noise_front_mv_rms`` at every corner, which the budget's own rows ``vertical_margin_sim_noise`` and ``timing_margin_sim_jitter`` take up.
    * - F7
      - Documents state figures that the run does not bear out: the cursor gap, the calibration wait's corner and step, the slicer offsets and the lane's CPU time.
      - low

@@ -118,6 +118,22 @@ The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 
 
 The lane bench runs an ngspice noise analysis of the channel, the termination, the CTLE at the trained code, the gain stage and both summers with their slicers, with the sparse solver because KLU breaks the noise analysis, and integrates the density at the even summer's output from 1 MHz to 1 THz (kalvex/noise.py). It prints the rms noise, each block's share of its power and the model's trained main cursor over it, which the own row `main_cursor_over_noise` holds at 50 or more. The analysis costs about one CPU second. In the CI run the noise is 2.08, 1.94 and 2.18 mV rms at tt, ss and ff and the ratio 31.7, 30.9 and 23.7, so the row is missed and stands on the pending list. The first gain cell makes about 45% of the noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each. The CTLE now takes its input at the pad, but the gain stage's linear range caps the main cursor that it may pass on, so the ratio did not rise (doc/notes/ctle-pad-input.rst and noise-main-cursor.rst). Three attempts on the first gain cell raised it to at most 37.2 at tt, and only by adding gain that the stage's linear range could not take at ss (doc/notes/gain_cell-noise.rst).
 
+The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_ref and rx_bias, each driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density (a noise analysis with the clock high and the integrating nodes held at vdd/2, doc/notes/strongarm-noise-operating-point.rst), with 128 decisions at each of six levels around the offset and a probit fit whose standard error is printed (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its vdd/2 crossing over the slew there, stages in quadrature, the worse of ck0 and ck180 (kalvex/clock_jitter.py and doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature, and the model takes each noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
+
+| Figure | tt | ss | ff | ss, doubled wire loads |
+| --- | --- | --- | --- | --- |
+| Front-end noise at the summer output (mV rms) | 2.080 | 1.944 | 2.184 | 1.733 |
+| Slicer input-referred noise (mV rms) | 1.172 ± 0.075 | 1.451 ± 0.091 | 1.253 ± 0.094 | 1.594 ± 0.105 |
+| Noise in quadrature (mV rms) | 2.387 | 2.426 | 2.518 | 2.355 |
+| Clock jitter, worse phase (ps rms) | 0.111 | 0.149 | 0.127 | 0.157 |
+| Vertical margin, specification's noise and jitter (mV) | 63.16 | 58.74 | 43.79 | 54.00 |
+| Vertical margin, simulated noise and jitter (mV) | 51.21 | 47.91 | 29.73 | 44.00 |
+| Timing margin, specification's noise and jitter (UI) | 0.619 | 0.638 | 0.615 | 0.619 |
+| Timing margin, simulated noise and jitter (UI) | 0.572 | 0.574 | 0.527 | 0.558 |
+| CPU seconds of the three analyses | 49.9 | 51.6 | 51.6 | 51.0 |
+
+The figures are from signoff sim of the budget bench at tt, ss and ff and of the wireload bench at ss, by hand on the cells of commit 94db0f7. The simulated jitter is a tenth of the specification's 1 ps, so the timing margin moves only with the noise. The whole budget bench took 141.8, 137.6 and 140.1 CPU seconds at tt, ss and ff, and the wireload bench's budget part 136.8.
+
 ### Crossed corners
 
 `make crossings` runs the lane, gainstage, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. Its last run, by hand on the cells of the CI run, made no lane error anywhere and met every dfe and slicer row. The lane's eye is 134.4, 61.1, 148.1, 64.6 and 190.3 mV at slow and cold, fast and hot, passives high, passives low and fast with passives high, but 40.2 mV with slow transistors and passives at ×0.8, where the passives put every zero of the CTLE 1.56 times higher and training takes its top code. Bit 2 of the CTLE code carries 105 fF a side so that the other low-passive crossings keep their eye, and a larger step takes the gain stage past its linear range at ss (doc/notes/ctle-low-passive-crossings.rst). The gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high, and at slow with passives low the gainstage bench ended with an ngspice abort. These stand on the pending list as `crossed_corners` and `gainstage_bench_crash`.
