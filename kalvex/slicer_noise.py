@@ -23,7 +23,7 @@ BAND = noise.BAND
 POINTS_PER_DECADE = 10
 
 # the levels are placed by the input-referred noise up to this frequency, which came within
-# 15% of the fitted noise at tt; the fit itself does not depend on it
+# 2% of the fitted noise at tt and ss and 16% at ff; the fit itself does not depend on it
 GUESS_BANDWIDTH = 50e9
 
 
