@@ -130,9 +130,9 @@ The budget bench runs its own noise and jitter analyses at each corner, since be
 | Vertical margin, simulated noise and jitter (mV) | 51.21 | 47.91 | 29.73 | 44.00 |
 | Timing margin, specification's noise and jitter (UI) | 0.619 | 0.638 | 0.615 | 0.619 |
 | Timing margin, simulated noise and jitter (UI) | 0.572 | 0.574 | 0.527 | 0.558 |
-| CPU seconds of the three analyses | 49.9 | 51.6 | 51.6 | 51.0 |
+| CPU seconds of the three analyses | 48.3 | 51.6 | 51.6 | 51.0 |
 
-The figures are from signoff sim of the budget bench at tt, ss and ff and of the wireload bench at ss, by hand on the cells of commit 94db0f7. The simulated jitter is a tenth of the specification's 1 ps, so the timing margin moves only with the noise. The whole budget bench took 141.8, 137.6 and 140.1 CPU seconds at tt, ss and ff, and the wireload bench's budget part 136.8.
+The figures are from hand runs of signoff sim: the budget bench at ss and ff and the wireload bench at ss on commit 277e48a, and the budget bench at tt on 76c4c8e, whose code is the same. The simulated jitter is a tenth of the specification's 1 ps, so the timing margin moves only with the noise. The whole budget bench took 132.6, 137.6 and 140.1 CPU seconds at tt, ss and ff, and the wireload bench's budget part 136.8 beside 325.5 in its lane part.
 
 ### Crossed corners
 
