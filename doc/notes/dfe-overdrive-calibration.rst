@@ -9,4 +9,4 @@ The dfe bench sets its even input for 15 mV at the summer output from a secant g
 Fix
 ---
 
-A run whose overdrive comes out above 16 mV is run once more, with the summer's gain and offset taken from the mean samples of each sign at its own tap-1 steps. At that crossing the second run gives overdrives of 14.5 to 15.3 mV and a loop of 33.8 ps, 0.42 UI (``signoff sim`` of the dfe bench at that crossing). At tt the first run stays within the window, so the bench takes no second run and gives 0.504 UI as before.
+A run whose overdrive comes out above 16 mV is run once more, with the summer's gain and offset taken from the mean samples of each sign at its own tap-1 steps. At that crossing the second run gives overdrives of 14.5 to 15.3 mV and a loop of 33.8 ps, 0.42 UI (``make crossings`` on commit 1f08344). At tt the first run stays within the window, so the bench takes no second run and gives 0.504 UI as before (``signoff sim`` of the dfe bench at tt).

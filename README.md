@@ -136,7 +136,7 @@ The figures are from hand runs of signoff sim: the budget bench at ss and ff and
 
 ### Crossed corners
 
-`make crossings` runs the lane, gainstage, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. Its last run, by hand on commit 94db0f7, made no lane error anywhere and met every slicer row. The lane's eye is 134.4, 61.1, 148.1, 64.6 and 190.3 mV at slow and cold, fast and hot, passives high, passives low and fast with passives high, but 40.2 mV with slow transistors and passives at ×0.8, where the passives put every zero of the CTLE 1.56 times higher and training takes its top code. Bit 2 of the CTLE code carries 105 fF a side so that the other low-passive crossings keep their eye, and a larger step takes the gain stage past its linear range at ss (doc/notes/ctle-low-passive-crossings.rst). The gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high. At slow with passives low the gainstage bench now runs to its end (doc/notes/gainstage-plot-destroy.rst), and there the gain stage misses its gain, compression, offset loop gain, offset removed and tail headroom. At fast with passives high the dfe bench rejects its own measurement of the first-tap loop (33.9 ps), because its overdrive calibration, which assumes a linear summer, reached 16.16 mV where it allows 16. These stand on the pending list as `crossed_corners`.
+`make crossings` runs the lane, gainstage, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. Its last run, by hand on commit 1f08344, made no lane error anywhere and met every dfe and slicer row. The lane's eye is 134.4, 61.1, 148.1, 64.6 and 190.3 mV at slow and cold, fast and hot, passives high, passives low and fast with passives high, but 40.2 mV with slow transistors and passives at ×0.8, where the passives put every zero of the CTLE 1.56 times higher and training takes its top code. Bit 2 of the CTLE code carries 105 fF a side so that the other low-passive crossings keep their eye, and a larger step takes the gain stage past its linear range at ss (doc/notes/ctle-low-passive-crossings.rst). The gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high. At slow with passives low the gainstage bench now runs to its end (doc/notes/gainstage-plot-destroy.rst), and there the gain stage misses its gain, compression, offset loop gain, offset removed and tail headroom. At fast with passives high the dfe bench first missed its 15 mV overdrive by more than 1 mV, because its calibration assumed a linear summer, and it now reruns such a loop on a secant from its own samples (doc/notes/dfe-overdrive-calibration.rst). These misses stand on the pending list as `crossed_corners`.
 
 ### Logic layout
 
