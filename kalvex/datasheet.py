@@ -183,6 +183,20 @@ def commit(root):
     return head + (", with uncommitted changes" if changes else "")
 
 
+def checkout(root):
+    """How the run's tree stood against its commit: a clean clone, a clean checkout, or changed."""
+    try:
+        status = subprocess.run(["git", "-C", str(root), "status", "--porcelain"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+        remotes = subprocess.run(["git", "-C", str(root), "remote"], capture_output=True, text=True,
+                                 check=True).stdout.split()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"the checkout of {root} can't be read: {error}") from None
+    if status:
+        return "changed against its commit (git status lists files)"
+    return "a clean clone, no file changed or added" if remotes else "a clean checkout, no file changed or added"
+
+
 def check_inputs(report, root):
     """The files that the report hashed must be those of the tree, or the commit would be misnamed."""
     changed = []
@@ -293,8 +307,10 @@ def datasheet(root, run, config, readme, wireload, pending_path):
         "Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, pre-layout at "
         "transistor level. The results and the supply currents below come from one whole sign-off run, "
         "named under Run. Schematic figures are ngspice on the schematics with estimated wire loads. Model "
-        "figures are the numpy model on block simulations of the same corner, estimates that assume 1.5 mV "
-        "rms noise at the slicer and 1 ps rms random jitter. Logic figures are the RTL in Verilator or "
+        "figures are the numpy model on block simulations of the same corner, estimates that assume the "
+        "specification's 1.5 mV rms noise at the slicer and 1 ps rms random jitter, except the rows that name "
+        "the simulated noise and jitter, which take the larger of each corner's simulated figure and the "
+        "specification's. Logic figures are the RTL in Verilator or "
         "Icarus. The lane counts errors over the bits that it compares, and ngspice's devices are noiseless "
         "in transient, so no low error rate is proven.", ""]
 
@@ -302,6 +318,7 @@ def datasheet(root, run, config, readme, wireload, pending_path):
              f"| Command | `signoff run signoff/{name}.toml` |",
              f"| signoff | {report['version']} |",
              f"| Commit | {commit(root)} |",
+             f"| Tree | {checkout(root)} |",
              f"| Verdict | SIGNOFF {report['verdict']} |",
              f"| Rows met | {met} of {len(binding)}, and {len(rows) - len(binding)} stretch rows |", ""]
     text += ["| Bench | Corners | Command |", "|---|---|---|"]

@@ -13,6 +13,7 @@ CASE = Path(__file__).parent / "cases" / "datasheet"
 def case(tmp_path, monkeypatch):
     shutil.copytree(CASE, tmp_path / "case")
     monkeypatch.setattr(datasheet, "commit", lambda root: "0123abc")
+    monkeypatch.setattr(datasheet, "checkout", lambda root: "a clean clone, no file changed or added")
     return tmp_path / "case"
 
 
@@ -148,3 +149,25 @@ def test_the_command_fails_and_writes_nothing(case, monkeypatch, capsys):
     assert stop.value.code == 1
     assert not out.exists()
     assert "pending" in capsys.readouterr().err
+
+
+def test_checkout_names_a_clean_clone(tmp_path):
+    import subprocess
+
+    def git(folder, *words):
+        subprocess.run(["git", "-C", str(folder), *words], check=True, capture_output=True)
+
+    origin = tmp_path / "origin"
+    origin.mkdir()
+    git(origin, "init", "-q")
+    (origin / "file.txt").write_text("one\n")
+    git(origin, "add", "file.txt")
+    git(origin, "-c", "user.name=kalvex", "-c", "user.email=kalvex@localhost", "commit", "-qm", "one")
+    assert datasheet.checkout(origin) == "a clean checkout, no file changed or added"
+
+    clone = tmp_path / "clone"
+    git(tmp_path, "clone", "-q", str(origin), str(clone))
+    assert datasheet.checkout(clone) == "a clean clone, no file changed or added"
+
+    (clone / "added.txt").write_text("two\n")
+    assert datasheet.checkout(clone).startswith("changed")
