@@ -14,6 +14,10 @@ REQUIRED = ("ui", "cursors", "pre", "tap_lsb", "threshold_lsb", "trim_lsb", "off
             "cal_step", "loop_tau", "cal_leak", "noise_rms", "jitter_rms")
 HALF_TABLES = ("cursors_odd", "slopes", "slopes_odd")
 
+# post-cursors are kept until the pulse's tail stays below the floor, at most the bound
+TAIL_FLOOR = 0.05e-3
+POST_BOUND = 64
+
 
 class ParameterError(ValueError):
     pass
@@ -510,8 +514,38 @@ def best_phase(budget, phases, probability):
     return float(phases[index]), float(heights[index])
 
 
-def parameters(blocks, pre, post, probability=1e-12, search=16):
-    """Receiver parameters from block figures: the CTLE code and phase of the widest eye, and every code's cursors there."""
+def post_window(step, pulse, ui, floor=TAIL_FLOOR, bound=POST_BOUND):
+    """Post-cursors to keep so that every later one lies below the floor at any phase within half a UI of the peak.
+
+    The pulse must be long enough to show its tail below the floor, and to
+    hold the window at every phase that the phase search and the bathtub
+    may take.
+    """
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse.ndim != 1 or pulse.size < 2 or not np.all(np.isfinite(pulse)):
+        raise ParameterError("a pulse response must be a finite waveform")
+    end = (pulse.size - 1) * step
+    peak = step * int(np.argmax(pulse))
+    above = np.nonzero(np.abs(pulse) >= floor)[0]
+    last = step * above[-1] if above.size else peak
+    if last > end - ui:
+        raise ParameterError(f"the pulse response ends before its tail falls below {1e3 * floor:g} mV")
+    count = max(int(math.ceil((last - peak + ui / 2) / ui)), 2)
+    if count > bound:
+        raise ParameterError(f"the tail stays above {1e3 * floor:g} mV for {count} post-cursors, beyond {bound}")
+    if peak + (count + 1.5) * ui > end:
+        raise ParameterError(f"the pulse response ends before its window of {count} post-cursors")
+    return count
+
+
+def parameters(blocks, pre, post=None, probability=1e-12, search=16):
+    """Receiver parameters from block figures: the CTLE code and phase of the widest eye, and every code's cursors there.
+
+    Without a given post-cursor count, every code keeps the longest window
+    that any code's tail needs.
+    """
+    if post is None:
+        post = max(post_window(step, wave, blocks["ui"]) for step, wave in pulses(blocks).values())
     params = dict(blocks)
     params["pre"] = pre
     params["cursors"] = {key: [0.0] * (pre + post + 1) for key in blocks["pulse"]}

@@ -726,3 +726,33 @@ def test_budget_bench_fails_when_a_simulation_fails(monkeypatch, tmp_path, capsy
         bench.main()
     assert stop.value.code == 1
     assert "ngspice exited 1" in capsys.readouterr().err
+
+
+def geometric_tail(ratio, first=10e-3, length=4000):
+    """The triangle with a tail that falls by ratio every UI from its first post-cursor."""
+    time = np.arange(length) * STEP
+    after = np.clip((time - 400e-12) / UI, 0.0, None)
+    return triangle(length=length) + np.where(time > 400e-12 + UI / 2, first * ratio ** (after - 1), 0.0)
+
+
+def test_post_window_runs_until_the_tail_falls_below_the_floor():
+    wave = geometric_tail(0.7)
+    # 10 mV times 0.7 per UI falls below 0.05 mV 15.85 UI after the peak, and phases reach half a UI early
+    assert model.post_window(STEP, wave, UI) == 17
+    for phase in (360e-12, 400e-12, 440e-12):
+        h = model.cursors(STEP, wave, phase, UI, 0, 30)
+        assert np.abs(h[18:]).max() < model.TAIL_FLOOR
+    assert model.cursors(STEP, wave, 400e-12, UI, 0, 16)[15] > model.TAIL_FLOOR
+
+
+def test_parameters_keep_the_longest_window_of_any_code():
+    params = model.parameters(budget_params({0: geometric_tail(0.5), 1: geometric_tail(0.7)}, jitter=0.0), 2,
+                              search=8)
+    assert {len(values) for values in params["cursors"].values()} == {2 + 17 + 1}
+
+
+def test_post_window_fails_on_a_slow_tail_or_a_short_pulse():
+    with pytest.raises(model.ParameterError, match="beyond 64"):
+        model.post_window(STEP, geometric_tail(0.96, length=12000), UI)
+    with pytest.raises(model.ParameterError, match="ends before its tail"):
+        model.post_window(STEP, geometric_tail(0.9, length=1500), UI)
