@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import slicer  # noqa: E402
 from kalvex import corners, measure, ngspice  # noqa: E402
+from kalvex import slicer as search  # noqa: E402
 
 CODES = 63
 FLIP_CODES = (-63, -48, -32, -16, 0, 16, 32, 48, 63)
@@ -24,7 +25,7 @@ def reference(bench, codes):
     for code in codes:
         bench.codes(threshold_code=code)
         text = bench.session.send(["op", "let difference = v(refp) - v(refn)", "print difference", "destroy all"])
-        differences[code] = slicer.values(text, ("difference",))["difference"]
+        differences[code] = search.values(text, ("difference",))["difference"]
     return differences
 
 
@@ -80,11 +81,11 @@ def run(corner):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corners.vdd(corner)
     base, _ = slicer.library(corner)
-    common, resistance = slicer.source(base, folder / "source")
-    text = slicer.deck("error slicer threshold", base, "strongarm", "slicer_ref", common, resistance, data=False)
+    common, resistance = search.source(base, folder / "source")
+    text = search.deck("error slicer threshold", base, "strongarm", "slicer_ref", common, resistance, data=False)
 
-    with slicer.Session(text, folder / "slicer") as session:
-        bench = slicer.Slicer(session, vdd)
+    with search.Session(text, folder / "slicer") as session:
+        bench = search.Slicer(session, vdd)
         differences = reference(bench, range(-CODES, CODES + 1))
         flips = {}
         spread = 0.0

@@ -1,6 +1,4 @@
 import argparse
-import functools
-import importlib.util
 import json
 import math
 import os
@@ -10,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from kalvex import corners, measure, model, ngspice
+from kalvex import slicer as search
 
 ROOT = corners.ROOT
 RATE = 12.5e9
@@ -24,19 +23,18 @@ RAMP = 25e-12 / 0.6
 # ngspice caps the time step at the print step, and 4 ps moved a pulse response by about 1 mV against 1 ps
 PULSE_STEP = 4e-12
 PULSE_START = 0.5e-9
-PULSE_STOP = 3.5e-9
+
+# long enough for the model's post-cursor window to reach its bound of 64 UI at 12.5 Gb/s
+PULSE_STOP = 6.5e-9
 
 # one mismatch draw on the CTLE's input and dummy pairs, 160 fins each
 MISMATCH_SEED = 1
 MISMATCH_SIGMA = 15e-3
 CTLE_PAIRS = {"n1": 160, "n2": 160, "n28": 160, "n29": 160}
 
-# cursors kept around the main one
+# pre-cursors kept before the main one; the post-cursors run until the tail falls below 0.05 mV
 PRE = 3
-POST = 28
 
-# slicer inputs for the offset and sensitivity search, alternating in sign so every cycle toggles the latch
-SLICER_LEVELS = (0.01e-3, 0.02e-3, 0.05e-3, 0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3)
 # the slicer clock is flat high for a UI less its 15 ps edge, and the latch is read 5 ps before the clock's midfall
 SLICER_EDGE = 15e-12
 DECISION_MARGIN = 5e-12
@@ -162,15 +160,6 @@ def weights(library_text, folder):
     return {"tap_lsb": [(values["tap1down"] - values["tap1up"]) / 64, (values["tap2down"] - values["tap2up"]) / 64]}
 
 
-@functools.cache
-def slicer_bench():
-    """benches/slicer.py, whose slicer deck, session and flip search the steps below share."""
-    spec = importlib.util.spec_from_file_location("kalvex_slicer_bench", ROOT / "benches" / "slicer.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def decision_points(cells_text, folder, vdd):
     """refp - refn and the decision point at the slicer input at both full-scale threshold and trim codes.
 
@@ -179,25 +168,24 @@ def decision_points(cells_text, folder, vdd):
     point is the flip after a zero, so the latch's hysteresis drops out of
     each step.
     """
-    bench = slicer_bench()
-    common, resistance = bench.source(cells_text, Path(folder) / "source")
-    text = bench.deck("threshold and trim steps at the slicer input", cells_text, "strongarm", "slicer_ref",
+    common, resistance = search.source(cells_text, Path(folder) / "source")
+    text = search.deck("threshold and trim steps at the slicer input", cells_text, "strongarm", "slicer_ref",
                       common, resistance, data=False)
     references, flips = {}, {}
     ratio = 1.0
-    with bench.Session(text, Path(folder) / "slicer") as session:
-        slicer = bench.Slicer(session, vdd)
+    with search.Session(text, Path(folder) / "slicer") as session:
+        slicer = search.Slicer(session, vdd)
         for kind, full in (("threshold", THRESHOLD_CODE), ("trim", TRIM_CODE)):
             for code in (full, -full):
                 slicer.codes(trim_code=code if kind == "trim" else 0, threshold_code=code if kind == "threshold" else 0)
                 found = session.send(["op", "let difference = v(refp) - v(refn)", "print difference", "destroy all"])
-                reference = bench.values(found, ("difference",))["difference"]
+                reference = search.values(found, ("difference",))["difference"]
                 references[kind, code] = reference
 
                 # each search starts from the share of refp - refn found so far, and a negative
                 # code first tries a narrow bracket there, because the pair is symmetric
-                around = bench.NEAR if code < 0 else None
-                flips[kind, code] = bench.flip(slicer, guess=ratio * reference, around=around)
+                around = search.NEAR if code < 0 else None
+                flips[kind, code] = search.flip(slicer, guess=ratio * reference, around=around)
                 if reference:
                     ratio = flips[kind, code] / reference
     return {"references": references, "flips": flips, "decisions": slicer.evaluations,
@@ -438,10 +426,15 @@ def slicer(library_text, folder, vdd, ui=UI):
     takes its reference from a slicer_ref at code zero. The input goes
     through 200 ohm a side, the summer's output resistance.
     """
+    def decide(levels, name):
+        return slicer_decisions(library_text, Path(folder) / name, vdd, levels, ui)
+
+    return search.offset_and_sensitivity(decide, vdd)
+
+
+def slicer_decisions(library_text, folder, vdd, levels, ui=UI):
+    """Input and latch split a UI less 5 ps after the clock edge, one clock cycle for each level in turn."""
     period = 2 * ui
-    levels = []
-    for level in SLICER_LEVELS:
-        levels += [level, -level]
     first = 200e-12
     points_plus, points_minus = [(0.0, 0.0)], [(0.0, 0.0)]
     for index, level in enumerate(levels):
@@ -472,38 +465,7 @@ def slicer(library_text, folder, vdd, ui=UI):
     inputs = measure.sample(time, table["v(inp)"] - table["v(inn)"], edges)
     latch = measure.sample(time, table["v(xslicer.outp)"] - table["v(xslicer.outn)"],
                            edges + ui - DECISION_MARGIN)
-    return slicer_figures(inputs, latch, vdd)
-
-
-def slicer_figures(inputs, latch, vdd):
-    """Offset as the middle of the bracket where decisions change sign, and the smallest resolved input.
-
-    A decision is the sign of the latch split a UI less 5 ps after the clock edge.
-    An input is resolved when the split stands 80% of the supply on the
-    right side, and the sensitivity is the smallest resolved input above
-    every unresolved one.
-    """
-    inputs = np.asarray(inputs, dtype=float)
-    latch = np.asarray(latch, dtype=float)
-    if inputs.size != latch.size or inputs.size < 4:
-        raise measure.MeasurementError("slicer samples differ in length or are too few")
-    if not np.all(np.isfinite(inputs)) or not np.all(np.isfinite(latch)):
-        raise measure.MeasurementError("slicer samples are not finite")
-    order = np.argsort(inputs)
-    decisions = latch[order] > 0
-    change = np.nonzero(np.diff(decisions.astype(int)))[0]
-    if decisions.all() or not decisions.any():
-        raise measure.MeasurementError("every decision has one sign, so the offset lies outside the search")
-    if change.size != 1 or decisions[0]:
-        raise measure.MeasurementError("decisions do not change sign once across the input levels")
-    offset = (inputs[order][change[0]] + inputs[order][change[0] + 1]) / 2
-    size = np.abs(inputs - offset)
-    resolved = np.sign(inputs - offset) * latch > 0.8 * vdd
-    floor = size[~resolved].max() if (~resolved).any() else 0.0
-    candidates = size[resolved & (size > floor)]
-    if candidates.size == 0:
-        raise measure.MeasurementError("the slicer resolved no input in time")
-    return {"offset": float(offset), "sensitivity": float(candidates.min())}
+    return inputs, latch
 
 
 def clock_spacing(library_text, folder, vdd, ui=UI):
@@ -580,7 +542,7 @@ def simulate(corner, folder, wirescale=1.0, rate=RATE):
         "coupling_corner": coupling, "loop_corner": loop["loop_corner"], "spacing": clock,
         "mismatch": loop["mismatch"], "noise_rms": NOISE_RMS, "jitter_rms": JITTER_RMS, "corner": corner,
     }
-    params = model.parameters(blocks, PRE, POST)
+    params = model.parameters(blocks, PRE)
     params["cal_leak"] = cal_leak(text, folder / "leak", vdd, params)
     model.check_params(params)
     return params

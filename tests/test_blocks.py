@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import re
 from pathlib import Path
@@ -8,6 +9,14 @@ import pytest
 from kalvex import blocks, measure, model
 
 VDD = 0.7
+BENCHES = Path(__file__).parent.parent / "benches"
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def write_table(path, names, rows):
@@ -148,7 +157,7 @@ class FakeBench:
 
         self.Session = Session
         self.Slicer = Slicer
-        self.values = blocks.slicer_bench().values
+        self.values = blocks.search.values
 
     def reference(self):
         return 3.3e-3 * self.codes["threshold"] + 2.2e-3 * self.codes["trim"]
@@ -166,7 +175,7 @@ class FakeBench:
 
 def test_decision_points_set_each_dac_alone(monkeypatch, tmp_path):
     fake = FakeBench()
-    monkeypatch.setattr(blocks, "slicer_bench", lambda: fake)
+    monkeypatch.setattr(blocks, "search", fake)
     points = blocks.decision_points("", tmp_path, 0.7)
     assert points["references"] == pytest.approx(ends((0.2079, -0.2079), (0.0682, -0.0682)))
     steps = blocks.referred_steps(points["references"], points["flips"])
@@ -175,10 +184,10 @@ def test_decision_points_set_each_dac_alone(monkeypatch, tmp_path):
     assert (points["common"], points["resistance"], points["decisions"]) == (0.55, 100.0, 7)
 
 
-def test_slicer_bench_is_the_bench_module():
-    bench = blocks.slicer_bench()
-    assert bench.TOLERANCE == 40e-6
-    assert callable(bench.flip) and callable(bench.deck) and callable(bench.source)
+def test_slicer_bench_shares_the_kalvex_slicer_module():
+    bench = load_bench("slicer")
+    assert bench.flip is blocks.search.flip and bench.deck is blocks.search.deck
+    assert bench.Session is blocks.search.Session and blocks.search.TOLERANCE == 40e-6
 
 
 def test_settling_of_a_jump_and_decay():
@@ -255,28 +264,71 @@ def decisions(levels, offset, floor):
                      for level in levels])
 
 
-def test_slicer_offset_and_sensitivity():
+def test_grid_offset_and_sensitivity():
     levels = np.array([0.01, -0.01, 0.02, -0.02, 0.05, -0.05, 0.1, -0.1, 0.2, -0.2, 0.5, -0.5]) * 1e-3
-    figures = blocks.slicer_figures(levels, decisions(levels, 0.03e-3, 0.15e-3), VDD)
+    latch = decisions(levels, 0.03e-3, 0.15e-3)
+    assert blocks.search.grid_offset(levels, latch) == pytest.approx(0.035e-3)
+    figures = blocks.search.figures(levels, latch, VDD)
     assert figures["offset"] == pytest.approx(0.035e-3)
     assert figures["sensitivity"] == pytest.approx(0.2e-3 - 0.035e-3)
-    figures = blocks.slicer_figures(levels[::-1], decisions(levels[::-1], -0.03e-3, 0.0), VDD)
-    assert figures["offset"] == pytest.approx(-0.035e-3)
-    assert figures["sensitivity"] == pytest.approx(0.015e-3)
+    assert figures["unresolved"] == pytest.approx(0.1e-3 + 0.035e-3)
 
 
-def test_slicer_figures_fail_on_one_sign_or_garbled_input():
+def test_grid_offset_fails_on_one_sign_or_garbled_input():
     levels = np.array([0.01, -0.01, 0.02, -0.02, 0.05, -0.05]) * 1e-3
     with pytest.raises(measure.MeasurementError):
-        blocks.slicer_figures(levels, np.full(6, VDD), VDD)
+        blocks.search.grid_offset(levels, np.full(6, VDD))
     with pytest.raises(measure.MeasurementError):
-        blocks.slicer_figures(levels, np.array([VDD, -VDD, -VDD, VDD, VDD, -VDD]), VDD)
+        blocks.search.grid_offset(levels, np.array([VDD, -VDD, -VDD, VDD, VDD, -VDD]))
     with pytest.raises(measure.MeasurementError):
-        blocks.slicer_figures(levels, decisions(levels, 0.0, 1.0), VDD)
+        blocks.search.grid_offset(levels[:3], decisions(levels, 0.0, 0.0))
     with pytest.raises(measure.MeasurementError):
-        blocks.slicer_figures(levels[:3], decisions(levels, 0.0, 0.0), VDD)
+        blocks.search.grid_offset(np.where(levels > 0, np.nan, levels), decisions(levels, 0.0, 0.0))
+
+
+def test_figures_fail_when_every_input_resolves():
+    levels = np.array([0.01, -0.01, 0.02, -0.02, 0.05, -0.05]) * 1e-3
+    with pytest.raises(blocks.search.AllResolved):
+        blocks.search.figures(levels, decisions(levels, 0.03e-3, 0.0), VDD)
     with pytest.raises(measure.MeasurementError):
-        blocks.slicer_figures(np.where(levels > 0, np.nan, levels), decisions(levels, 0.0, 0.0), VDD)
+        blocks.search.figures(levels, decisions(levels, 0.0, 1.0), VDD)
+
+
+def test_figures_take_the_offset_from_an_overlap_of_ones_and_zeros():
+    # a one below a zero, as the latch's history gives near the offset
+    inputs = np.array([-1.0, 1.0, -0.5, 0.5, -0.02, 0.03, 0.01, -0.01]) * 1e-3
+    latch = np.array([-VDD, VDD, -VDD, VDD, 0.9 * VDD, -0.9 * VDD, -0.9 * VDD, 0.9 * VDD])
+    figures = blocks.search.figures(inputs, latch, VDD)
+    assert figures["offset"] == pytest.approx(0.005e-3)
+    assert figures["unresolved"] == pytest.approx(0.025e-3)
+    assert figures["sensitivity"] == pytest.approx(0.495e-3)
+
+
+def stub_decide(offset, floor, runs):
+    """Decisions of an ideal slicer for each run's levels, full swing beyond the floor."""
+    def decide(levels, name):
+        runs.append((name, list(levels)))
+        levels = np.array(levels)
+        return levels, decisions(levels, offset, floor)
+
+    return decide
+
+
+def test_search_closes_in_until_an_input_is_unresolved():
+    runs = []
+    figures = blocks.search.offset_and_sensitivity(stub_decide(-0.075e-3, 2e-6, runs), VDD)
+    assert [name for name, _ in runs] == ["grid", "closer1", "closer2", "closer3"]
+    assert runs[1][1][0] < -blocks.search.LEAD / 2
+    assert figures["offset"] == pytest.approx(-0.075e-3, abs=2e-6)
+    assert 2e-6 - 1e-9 < figures["sensitivity"] < 4e-6
+    assert figures["unresolved"] < 2e-6
+
+
+def test_search_fails_when_every_level_resolves():
+    runs = []
+    with pytest.raises(blocks.search.AllResolved):
+        blocks.search.offset_and_sensitivity(stub_decide(-0.075e-3, 0.0, runs), VDD)
+    assert len(runs) == 1 + blocks.search.CLOSER_RUNS
 
 
 def test_clock_spacing_from_ck0_to_ck180():
@@ -442,12 +494,11 @@ def test_slicer_clock_and_inputs_follow_the_rate(monkeypatch, tmp_path):
     assert time[1] == pytest.approx(200e-12 - 62.5e-12 + 10e-12, abs=1e-16)
 
 
-def fake_slicer_run(monkeypatch, ui, offset=0.0):
+def fake_slicer_run(monkeypatch, ui, offset=0.0, floor=1e-6):
     """A slicer whose latch holds its decision only from 10 ps before to 1 ps after a UI less 5 ps."""
     def run(deck, folder):
-        levels = []
-        for level in blocks.SLICER_LEVELS:
-            levels += [level, -level]
+        time, plus = pwl_points(deck, "vinp")
+        levels = 2 * plus[2::2]
         edges = 200e-12 + np.arange(len(levels)) * 2 * ui
         stop = edges[-1] + 2 * ui
         time = np.arange(0.0, stop + 0.5e-12, 0.5e-12)
@@ -455,7 +506,8 @@ def fake_slicer_run(monkeypatch, ui, offset=0.0):
         inputs = np.array(levels)[index]
         after = time - edges[index]
         held = (after > ui - blocks.DECISION_MARGIN - 10e-12) & (after < ui - blocks.DECISION_MARGIN + 1e-12)
-        latch = np.where(held, np.sign(inputs - offset) * VDD, 0.0)
+        split = np.where(np.abs(inputs - offset) > floor, VDD, 0.1)
+        latch = np.where(held, np.sign(inputs - offset) * split, 0.0)
         Path(folder).mkdir(parents=True, exist_ok=True)
         write_table(Path(folder) / "slicer.txt", ["time", "v(inp)", "v(inn)", "v(xslicer.outp)", "v(xslicer.outn)"],
                     zip(time, inputs / 2, -inputs / 2, latch / 2, -latch / 2))
@@ -468,8 +520,8 @@ def test_slicer_reads_its_decision_a_ui_less_5_ps_after_the_edge(monkeypatch, tm
     for ui in (80e-12, 62.5e-12):
         fake_slicer_run(monkeypatch, ui, offset=0.03e-3)
         figures = blocks.slicer("", tmp_path / f"{ui:.3e}", VDD, ui)
-        assert figures["offset"] == pytest.approx(0.035e-3, abs=1e-9)
-        assert figures["sensitivity"] == pytest.approx(0.015e-3, abs=1e-9)
+        assert figures["offset"] == pytest.approx(0.03e-3, abs=1e-6)
+        assert 1e-6 < figures["sensitivity"] < 2e-6
 
 
 def test_slicer_read_at_the_nominal_time_fails_at_16_gbps(monkeypatch, tmp_path):
@@ -516,7 +568,7 @@ def stubbed_blocks(monkeypatch):
     monkeypatch.setattr(blocks, "slicer", record("slicer", {"offset": 0.0, "sensitivity": 1e-4}))
     monkeypatch.setattr(blocks, "clock_spacing", record("clock", 62.5e-12))
 
-    def parameters(raw, pre, post):
+    def parameters(raw, pre, post=None):
         given["params"] = raw["ui"]
         raise measure.MeasurementError("stop")
 

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from kalvex import measure, ngspice
+from kalvex import slicer as search
 
 BENCHES = Path(__file__).parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
@@ -48,13 +49,13 @@ def latch(offset, bias=0.2e-3, gain=14.0, width=0.05e-3):
 
 def test_values_reads_figures():
     text = "early               =  2.197973e-03\nngspice 4 -> print late\nlate = -6.1e-01\n"
-    assert slicer.values(text, ("early", "late")) == {"early": 2.197973e-03, "late": -0.61}
+    assert search.values(text, ("early", "late")) == {"early": 2.197973e-03, "late": -0.61}
 
 
 @pytest.mark.parametrize("text", ["early = 1e-3\n", "early = 1e-3\nlate = abc\n", "early = 1e-3\nlate = nan\n"])
 def test_values_refuses_missing_or_garbled(text):
     with pytest.raises(measure.MeasurementError):
-        slicer.values(text, ("early", "late"))
+        search.values(text, ("early", "late"))
 
 
 def test_devices_and_fins_from_the_netlist():
@@ -90,35 +91,35 @@ def test_mismatched_copy_carries_one_shift_a_device():
 @pytest.mark.parametrize("offset", [-24e-3, -0.3e-3, 0.0, 7.5e-3, 61e-3])
 def test_flip_finds_the_late_decision(offset):
     evaluate, calls = latch(offset)
-    assert slicer.flip(evaluate) == pytest.approx(offset + 0.2e-3, abs=20e-6)
+    assert search.flip(evaluate) == pytest.approx(offset + 0.2e-3, abs=20e-6)
     assert len(calls) < 20
 
 
 def test_flip_near_a_known_point():
     evaluate, calls = latch(-12e-3, bias=0.03e-3)
-    assert slicer.flip(evaluate, guess=-11.98e-3, around=0.1e-3) == pytest.approx(-11.97e-3, abs=20e-6)
+    assert search.flip(evaluate, guess=-11.98e-3, around=0.1e-3) == pytest.approx(-11.97e-3, abs=20e-6)
     near = len(calls)
     evaluate, calls = latch(-12e-3, bias=0.03e-3)
-    slicer.flip(evaluate, guess=-11.98e-3)
+    search.flip(evaluate, guess=-11.98e-3)
     assert near < len(calls)
 
     # a wrong hint costs runs but not the answer
     evaluate, _ = latch(-12e-3, bias=0.03e-3)
-    assert slicer.flip(evaluate, guess=-8e-3, around=0.1e-3) == pytest.approx(-11.97e-3, abs=20e-6)
+    assert search.flip(evaluate, guess=-8e-3, around=0.1e-3) == pytest.approx(-11.97e-3, abs=20e-6)
 
 
 def test_flip_refuses_a_falling_decision():
     rising, _ = latch(3e-3)
     with pytest.raises(measure.MeasurementError):
-        slicer.flip(lambda value: tuple(-part for part in rising(value)))
+        search.flip(lambda value: tuple(-part for part in rising(value)))
 
 
 def test_flip_refuses_out_of_range_and_nan():
     evaluate, _ = latch(0.4)
     with pytest.raises(measure.MeasurementError):
-        slicer.flip(evaluate)
+        search.flip(evaluate)
     with pytest.raises(measure.MeasurementError):
-        slicer.flip(lambda value: (float("nan"), 0.1))
+        search.flip(lambda value: (float("nan"), 0.1))
 
 
 def test_trim_search_brackets_the_flip():
@@ -202,7 +203,7 @@ def test_farthest_step_in_either_order():
 
 def test_session_answers_and_fails(tmp_path):
     deck = "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.end\n"
-    with slicer.Session(deck, tmp_path / "good", timeout=60) as session:
+    with search.Session(deck, tmp_path / "good", timeout=60) as session:
         text = session.send(["op", "print v(b)"])
         assert "v(b) = 7.500000e-01" in text
         with pytest.raises(ngspice.SimulationError):
