@@ -243,6 +243,18 @@ def lane_cursors(samples, bits, weights):
     return fits
 
 
+def cursor_gap(fitted, h, pre):
+    """Largest distance between the lane's fitted h(-1), h0, h1 and the model's, fitted cursors from h(-1)."""
+    fitted = np.asarray(fitted, dtype=float)
+    h = np.asarray(h, dtype=float)
+    if fitted.size < 3 or h.size < pre + 2 or pre < 1:
+        raise measure.MeasurementError("too few cursors to compare h(-1), h0 and h1")
+    gaps = np.abs(fitted[:3] - h[pre - 1:pre + 2])
+    if not np.all(np.isfinite(gaps)):
+        raise measure.MeasurementError("a cursor of the lane or the model is not finite")
+    return float(gaps.max())
+
+
 def reset_order(table, vdd):
     """First ckdiv rise after rstb is released, and the ck0 rising edges up to it."""
     time = table["time"]
@@ -395,6 +407,7 @@ def run(corner, wirescale, rate=RATE):
     for name, index in CURSOR_NAMES:
         print(f"lsq_{name}_mv = {1e3 * fits['joint']['cursors'][1 + index]:.2f}")
     print(f"lsq_residual_mv = {1e3 * fits['joint']['residual']:.2f}")
+    print(f"cursor_gap_mv = {1e3 * cursor_gap(fits['joint']['cursors'], h, pre):.2f}")
     for half in ("even", "odd"):
         for name, index in CURSOR_NAMES:
             print(f"lsq_{half}_{name}_mv = {1e3 * fits[half]['cursors'][1 + index]:.2f}")
