@@ -13,9 +13,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ("rx_term", "rx_bias", "ctle", "gain_cell", "doc", "summer", "strongarm", "slicer_ref",
          "clk_buf", "clk_div", "demux")
-SOURCES = {"budget": "model", "scan": "model", "logic": "logic", "reset": "logic", "flow": "layout of the logic",
-           "constraints": "constraints of the logic"}
-COMPARISONS = {"model_agreement": "model against schematic"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 HEADING = re.compile(r"^(#+)\s")
 COMMAND = re.compile(r"^cd \S+ && (?:bash -e -o pipefail -c '(.*)'|(.*))$")
@@ -33,33 +30,40 @@ def read(path, what):
 
 
 def configuration(path, root, seen=None):
-    """Corners, benches and rows of a configuration, the rows of its includes first.
+    """Corners, benches, rows and row sources of a configuration, the rows of its includes first.
 
-    A row of the top file that no include holds is the project's own and is marked so.
+    A row of the top file that no include holds is the project's own and is
+    marked so. The sources are the table [vars.source], keyed by bench or by
+    a whole figure.
     """
     top = seen is None
     seen = set() if top else seen
     path = Path(path)
     if path in seen:
-        return [], {}, []
+        return [], {}, [], {}
     seen.add(path)
     try:
         data = tomllib.loads(read(path, "the configuration"))
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path} can't be read: {error}") from None
-    corners, benches, rows = [], {}, []
+    corners, benches, rows, sources = [], {}, [], {}
     include = data.get("include", [])
     for name in [include] if isinstance(include, str) else include:
-        more_corners, more_benches, more_rows = configuration(root / name, root, seen)
+        more_corners, more_benches, more_rows, more_sources = configuration(root / name, root, seen)
         corners += more_corners
         benches.update(more_benches)
         rows += more_rows
+        sources.update(more_sources)
     corners += [corner["name"] for corner in data.get("corner", [])]
     benches.update({bench["name"]: bench for bench in data.get("bench", [])})
     rows += [dict(row, own=top and bool(include)) for row in data.get("spec", [])]
+    table = data.get("vars", {}).get("source", {})
+    if not isinstance(table, dict) or not all(isinstance(value, str) and value.strip() for value in table.values()):
+        raise DatasheetError(f"{path}: [vars.source] must map benches and figures to a source's name")
+    sources.update(table)
     if top and (not corners or not rows):
         raise DatasheetError(f"{path} and its includes name no corners or no rows")
-    return corners, benches, rows
+    return corners, benches, rows, sources
 
 
 def values(path):
@@ -210,17 +214,21 @@ def limit(row):
     return "printed"
 
 
-def source(row):
-    if row["name"] in COMPARISONS:
-        return COMPARISONS[row["name"]]
-    return SOURCES.get(row["figure"].split(".")[0], "schematic")
+def source(row, sources):
+    """Where a row's figure comes from: its own entry in the sources, else its bench's."""
+    figure = row["figure"]
+    bench = figure.split(".")[0]
+    for key in (figure, bench):
+        if key in sources:
+            return sources[key]
+    raise DatasheetError(f"{row['name']} has no source: [vars.source] names neither {figure} nor {bench}")
 
 
 def escape(text):
     return text.replace("|", "\\|")
 
 
-def results(rows, corners, report, measured, status_of):
+def results(rows, corners, report, measured, status_of, sources):
     """One line of the results table for every row, at every corner that the row holds at."""
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     lines = ["| Row | Limit | From | " + " | ".join(corners) + " | Status |",
@@ -244,7 +252,7 @@ def results(rows, corners, report, measured, status_of):
         if items.get(name, {}).get("pending"):
             status += ", pending"
         about = row["about"] + (" (own row)" if row["own"] else "")
-        lines.append(f"| {escape(about)} | {limit(row)} | {source(row)} | " + " | ".join(cells)
+        lines.append(f"| {escape(about)} | {limit(row)} | {source(row, sources)} | " + " | ".join(cells)
                      + f" | {status} |")
     return lines
 
@@ -268,7 +276,7 @@ def datasheet(root, run, config, readme, wireload, pending_path):
         if key not in report:
             raise DatasheetError(f"the run's report.json has no {key}")
     check_inputs(report, root)
-    corners, benches, rows = configuration(config, root)
+    corners, benches, rows, sources = configuration(config, root)
     measured = values(run / "spec" / "values.csv")
     status_of = statuses(run / "spec" / "table.md")
     split_names = ["energy_pj_per_bit", "energy_split_error_pct"]
@@ -310,7 +318,7 @@ def datasheet(root, run, config, readme, wireload, pending_path):
     text.append("")
 
     text += ["## Results", ""]
-    text += results(rows, corners, report, measured, status_of)
+    text += results(rows, corners, report, measured, status_of, sources)
     text.append("")
 
     text += ["## Supply current by block", "",

@@ -148,3 +148,29 @@ def test_the_command_fails_and_writes_nothing(case, monkeypatch, capsys):
     assert stop.value.code == 1
     assert not out.exists()
     assert "pending" in capsys.readouterr().err
+
+
+def test_a_row_without_a_source_fails_with_its_name(case):
+    edit(case / "signoff" / "tiny.toml", 'channel = "schematic"\n', "")
+    with pytest.raises(datasheet.DatasheetError, match="channel_loss has no source"):
+        write(case)
+
+
+def test_a_figure_takes_its_own_source_before_its_bench(case):
+    edit(case / "signoff" / "tiny.toml", 'budget = "model"\n',
+         'budget = "model"\n"channel.loss_db" = "channel bench on the ladder"\n')
+    assert "| Channel insertion loss at 6.25 GHz | ≥ 14 and ≤ 14.5 dB | channel bench on the ladder |" in write(case)
+
+
+def test_the_project_names_the_source_of_every_row():
+    root = Path(__file__).parent.parent
+    _, _, rows, sources = datasheet.configuration(root / "signoff" / "kalvex.toml", root)
+    found = {row["name"]: datasheet.source(row, sources) for row in rows}
+    for name in ("wireload_vertical_margin", "wireload_timing_margin", "wireload_wander", "vertical_margin",
+                 "timing_margin", "wander"):
+        assert found[name] == "model"
+    for name in ("model_agreement", "wireload_model_agreement", "model_agreement_close", "lane16_model_agreement",
+                 "cursor_agreement", "eye_peak_phase"):
+        assert found[name] == "model against schematic"
+    assert found["tap1_step"] == "schematic"
+    assert found["eye_height"] == found["wireload_eye_height"] == "schematic"

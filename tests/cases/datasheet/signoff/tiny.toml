@@ -22,3 +22,11 @@ about = "Error-slicer ones paired with a data zero"
 [[bench]]
 name = "termination"
 deck = "benches/termination.sp"
+
+[vars.source]
+lane = "schematic"
+lane16 = "schematic"
+budget = "model"
+channel = "schematic"
+flow = "layout of the logic"
+"lane.model_error_pct" = "model against schematic"
