@@ -403,6 +403,18 @@ def test_lane_cursors_add_the_tap_feedback_back():
         assert fit["residual"] == pytest.approx(0.0, abs=1e-12)
     assert fits["joint"]["offsets"] == {"even": pytest.approx(-0.001), "odd": pytest.approx(0.002)}
 
+
+def test_cursor_gap_is_the_largest_of_hm1_h0_h1():
+    h = np.array([0.0, 0.5e-3, 1.0e-3, 66.0e-3, -1.8e-3, -6.2e-3])
+    fitted = np.array([0.8e-3, 66.1e-3, -0.5e-3, -9.9e-3])
+    # h2 differs most but is left out
+    assert lane.cursor_gap(fitted, h, 3) == pytest.approx(1.3e-3)
+    assert lane.cursor_gap(fitted - np.array([0.0, 2.5e-3, 0.0, 0.0]), h, 3) == pytest.approx(2.4e-3)
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.cursor_gap(fitted, h, 0)
+    with pytest.raises(lane.measure.MeasurementError):
+        lane.cursor_gap(np.array([np.nan, 0.0, 0.0]), h, 3)
+
 def test_lane_deck_runs_the_bits_at_the_rate(monkeypatch, tmp_path):
     decks = []
 
