@@ -372,16 +372,18 @@ def illinois(probe, state, tolerance):
 
 # offset and sensitivity of a slicer clocked at the bit rate
 
-# grid inputs, each taken with both signs in turn so that every cycle toggles the latch
+# grid of distances from zero, each tried with both signs
 LEVELS = (0.01e-3, 0.02e-3, 0.05e-3, 0.1e-3, 0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3)
 
-# each closer run places inputs at these shares of the half-width either side of the middle of the band
-# left by the runs before, from the highest zero to the lowest one
-SHARES = tuple(0.5 ** power for power in range(1, 10))
-CLOSER_RUNS = 3
-
-# a closer run starts with this input below the bracket, whose decision only sets the latch's history
+# every tried input follows a lead of the other sign this far from the middle, so an input counts as
+# resolved only where it turned the latch over. At ss a small input leaves the latch holding its last
+# decision at full swing, which after a lead of the same sign would pass for a resolved one
 LEAD = 5e-3
+
+# each closer run tries these shares of the half-width either side of the middle of the band left by
+# the runs before, from the highest input that gave a zero to the lowest that gave a one
+SHARES = tuple(0.5 ** power for power in range(-1, 7))
+CLOSER_RUNS = 3
 
 RESOLVED = 0.8
 
@@ -390,24 +392,18 @@ class AllResolved(measure.MeasurementError):
     pass
 
 
-def alternating(distances, center=0.0):
+def led(distances, middle=0.0):
+    """Inputs at each distance above and below the middle, each after a lead of the other sign."""
     levels = []
     for distance in distances:
-        levels += [center + distance, center - distance]
+        levels += [middle - LEAD, middle + distance, middle + LEAD, middle - distance]
     return levels
 
 
-def grid_offset(inputs, latch):
-    """Middle of the one bracket of the grid where the decisions change sign."""
+def tried(inputs, latch):
+    """The tried inputs and their latch splits, the leads left out."""
     inputs, latch = checked(inputs, latch)
-    order = np.argsort(inputs)
-    decisions = latch[order] > 0
-    if decisions.all() or not decisions.any():
-        raise measure.MeasurementError("every decision has one sign, so the offset lies outside the search")
-    change = np.nonzero(np.diff(decisions.astype(int)))[0]
-    if change.size != 1 or decisions[0]:
-        raise measure.MeasurementError("decisions do not change sign once across the input levels")
-    return float((inputs[order][change[0]] + inputs[order][change[0] + 1]) / 2)
+    return inputs[1::2], latch[1::2]
 
 
 def checked(inputs, latch):
@@ -421,7 +417,7 @@ def checked(inputs, latch):
 
 
 def figures(inputs, latch, vdd):
-    """Offset and sensitivity from every decision of both runs.
+    """Offset and sensitivity from the tried inputs of every run.
 
     Near the offset the latch's history decides as much as the input, so a
     one can be found below a zero. The offset is the middle of the band
@@ -450,21 +446,27 @@ def figures(inputs, latch, vdd):
 
 
 def offset_and_sensitivity(decide, vdd):
-    """Offset from the grid, then runs of inputs ever closer to it, until some should be unresolved.
+    """Offset and sensitivity from a grid about zero, then runs ever closer to the band where ones and zeros meet.
 
     decide(levels, name) runs one clock cycle for each level in turn and
     gives the inputs and the latch splits read at the decision time.
     """
-    inputs, latch = decide(alternating(LEVELS), "grid")
-    grid_offset(inputs, latch)
+    inputs, latch = tried(*decide(led(LEVELS), "grid"))
+    band = None
     for run in range(1, CLOSER_RUNS + 1):
-        low, high = inputs[latch <= 0].max(), inputs[latch > 0].min()
+        ones, zeros = inputs[latch > 0], inputs[latch <= 0]
+        if ones.size == 0 or zeros.size == 0:
+            raise measure.MeasurementError("every decision has one sign, so the offset lies outside the search")
+        low, high = zeros.max(), ones.min()
+
+        # the same band would give the same run again
+        if band == (low, high):
+            break
+        band = (low, high)
         middle, half = (low + high) / 2, abs(high - low) / 2
-        near_inputs, near_latch = decide([middle - LEAD] + alternating([share * half for share in SHARES], middle),
-                                         f"closer{run}")
-        near_inputs, near_latch = checked(near_inputs, near_latch)
-        inputs = np.concatenate([inputs, near_inputs[1:]])
-        latch = np.concatenate([latch, near_latch[1:]])
+        more_inputs, more_latch = tried(*decide(led([share * half for share in SHARES], middle), f"closer{run}"))
+        inputs = np.concatenate([inputs, more_inputs])
+        latch = np.concatenate([latch, more_latch])
     try:
         return figures(inputs, latch, vdd)
     except AllResolved:

@@ -264,26 +264,18 @@ def decisions(levels, offset, floor):
                      for level in levels])
 
 
-def test_grid_offset_and_sensitivity():
+def test_figures_of_a_gap_between_zeros_and_ones():
     levels = np.array([0.01, -0.01, 0.02, -0.02, 0.05, -0.05, 0.1, -0.1, 0.2, -0.2, 0.5, -0.5]) * 1e-3
-    latch = decisions(levels, 0.03e-3, 0.15e-3)
-    assert blocks.search.grid_offset(levels, latch) == pytest.approx(0.035e-3)
-    figures = blocks.search.figures(levels, latch, VDD)
+    figures = blocks.search.figures(levels, decisions(levels, 0.03e-3, 0.15e-3), VDD)
     assert figures["offset"] == pytest.approx(0.035e-3)
     assert figures["sensitivity"] == pytest.approx(0.2e-3 - 0.035e-3)
     assert figures["unresolved"] == pytest.approx(0.1e-3 + 0.035e-3)
-
-
-def test_grid_offset_fails_on_one_sign_or_garbled_input():
-    levels = np.array([0.01, -0.01, 0.02, -0.02, 0.05, -0.05]) * 1e-3
     with pytest.raises(measure.MeasurementError):
-        blocks.search.grid_offset(levels, np.full(6, VDD))
+        blocks.search.figures(levels, np.full(12, VDD), VDD)
     with pytest.raises(measure.MeasurementError):
-        blocks.search.grid_offset(levels, np.array([VDD, -VDD, -VDD, VDD, VDD, -VDD]))
+        blocks.search.figures(levels[:3], decisions(levels[:3], 0.0, 0.0), VDD)
     with pytest.raises(measure.MeasurementError):
-        blocks.search.grid_offset(levels[:3], decisions(levels, 0.0, 0.0))
-    with pytest.raises(measure.MeasurementError):
-        blocks.search.grid_offset(np.where(levels > 0, np.nan, levels), decisions(levels, 0.0, 0.0))
+        blocks.search.figures(np.where(levels > 0, np.nan, levels), decisions(levels, 0.0, 0.0), VDD)
 
 
 def test_figures_fail_when_every_input_resolves():
@@ -304,24 +296,43 @@ def test_figures_take_the_offset_from_an_overlap_of_ones_and_zeros():
     assert figures["sensitivity"] == pytest.approx(0.495e-3)
 
 
-def stub_decide(offset, floor, runs):
-    """Decisions of an ideal slicer for each run's levels, full swing beyond the floor."""
+def stub_decide(offset, floor, runs, hold=0.0):
+    """An ideal slicer, full swing beyond the floor, that keeps its last decision for inputs within hold."""
+    state = {"last": -VDD}
+
     def decide(levels, name):
         runs.append((name, list(levels)))
-        levels = np.array(levels)
-        return levels, decisions(levels, offset, floor)
+        latch = []
+        for level in levels:
+            if abs(level - offset) > hold:
+                state["last"] = math.copysign(VDD if abs(level - offset) > floor else 0.1, level - offset)
+            latch.append(state["last"])
+        return np.array(levels), np.array(latch)
 
     return decide
+
+
+def test_every_tried_input_follows_a_lead_of_the_other_sign():
+    levels = blocks.search.led([1e-3, 2e-3], -0.1e-3)
+    assert levels == pytest.approx([-5.1e-3, 0.9e-3, 4.9e-3, -1.1e-3, -5.1e-3, 1.9e-3, 4.9e-3, -2.1e-3])
 
 
 def test_search_closes_in_until_an_input_is_unresolved():
     runs = []
     figures = blocks.search.offset_and_sensitivity(stub_decide(-0.075e-3, 2e-6, runs), VDD)
     assert [name for name, _ in runs] == ["grid", "closer1", "closer2", "closer3"]
-    assert runs[1][1][0] < -blocks.search.LEAD / 2
     assert figures["offset"] == pytest.approx(-0.075e-3, abs=2e-6)
     assert 2e-6 - 1e-9 < figures["sensitivity"] < 4e-6
     assert figures["unresolved"] < 2e-6
+
+
+def test_search_counts_a_held_decision_as_unresolved():
+    # inputs within 0.3 mV of the offset leave the latch as the lead left it, at full swing
+    runs = []
+    figures = blocks.search.offset_and_sensitivity(stub_decide(-0.1e-3, 0.0, runs, hold=0.3e-3), VDD)
+    assert figures["offset"] == pytest.approx(-0.1e-3, abs=0.2e-3)
+    assert 0.3e-3 < figures["sensitivity"] < 0.7e-3
+    assert figures["unresolved"] < figures["sensitivity"]
 
 
 def test_search_fails_when_every_level_resolves():
