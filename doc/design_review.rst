@@ -306,8 +306,8 @@ The lane that trains itself and meets every locked row but the flow's was read a
    * - D12
      - The datasheet and README label the wire-load model figures (vertical margin, eye width, wander, model agreement) as schematic. The pulse window stops at 28 post-cursors and leaves about 1.5 mV of tail of one sign, which is about 3 mV of eye at 1e-12.
      - low
-     - Each row's source will be taken from the configuration, and the pulse window will run until the cursors fall below 0.05 mV.
-     - not built yet; pending as ``review_d12``
+     - Each datasheet row takes its source from the table ``[vars.source]`` of signoff/kalvex.toml, by bench or by figure, and the datasheet fails on a row without one. The model keeps post-cursors until the pulse's tail stays below 0.05 mV, at most 64, and stops with an error beyond them (note "Model pulse window").
+     - ``tests/test_datasheet.py`` expects "model" on the wire-load model rows and an error on a row with no source, and ``tests/test_model.py`` checks the window on a geometric tail. The budget at tt keeps 39 post-cursors, with a vertical margin of 62.27 mV and a timing margin of 0.616 UI (``signoff sim`` of ``budget`` at tt).
    * - D13
      - The reset test checks only for unknown outputs at four instants, never the reset values or the release order, and the logic bench passes with 8 of its 14 cases.
      - medium
