@@ -41,4 +41,4 @@ The search in ``kalvex/slicer.py`` tries every input after a lead of 5 mV of the
      - 0.0020
      - 0.0012
 
-The grid figures are from the grid runs of the lane bench's block simulations at ss and ff (``signoff sim`` of ``lane`` on the grid search) and a hand run of ``kalvex.blocks.slicer`` at tt. The search figures are from hand runs of ``kalvex.blocks.slicer`` at each corner. At ss every input within 0.5 mV of the offset left the latch where its lead had put it, which agrees with the StrongARM's unresolved small inputs at ss on the pending list. The search takes about 60 s of wall time at each corner, against about 8 s for the grid alone.
+The grid figures at ss and ff are from the block simulations of ``signoff sim`` of ``lane`` on the grid search, and at tt from a hand run of ``kalvex.blocks.slicer`` on it. The search figures are from the block simulations of ``signoff sim`` of ``lane`` at each corner, and the tt figures agree with those that the ``budget`` bench printed. At 16 Gb/s and tt (``lane16`` bench) the search gives an offset of -0.150 mV and a sensitivity of 0.650 mV, against -0.750 and 0.550 mV from the grid. At ss every input within 0.5 mV of the offset left the latch where its lead had put it, which agrees with the StrongARM's unresolved small inputs at ss on the pending list. The search took two runs at ss and at 16 Gb/s, where the first closer run left the band as it was, and four at tt and ff. It takes about 60 s of wall time at a corner with four runs, against about 8 s for the grid alone.
