@@ -207,7 +207,7 @@ Training the lane with the logic on the model exposed faults that the reviews ha
      - The block simulations took the pulse responses with one summer on the gain stage, while the lane carries both DFE halves and their routes, so the model's pulses were early and tall. Once the lane sampled where it aimed, the model's eye stood 20.02% above the lane's at tt.
      - high
      - Both summers, their slicers and the lane's routes load the gain stage in the pulse and offset-loop simulations (doc/notes/model-pulse-load.rst). The lane's eye still peaks about 10 ps after the model's best phase at tt.
-     - ``model_agreement`` at every corner; ``model_phase_offset`` on the pending list.
+     - ``model_agreement`` and the own rows ``model_agreement_close`` and ``eye_peak_phase`` at every corner (the lane's eye peaks -1, -1 and +1 ps from the model's phase at tt, ss and ff, ``signoff sim`` of ``lane``).
 
 Doubled wire loads
 ------------------

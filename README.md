@@ -112,7 +112,7 @@ No analog block is drawn on ASAP7, so every wire load is doubled instead. The `w
 
 ### 16 Gb/s
 
-The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run it made no error in 254 compared bits, with an eye of 85.1 mV, trained CTLE code 2 and tap 1 at 8. The model's eye is 1.55% from the lane's there, its h0 and h1 are within 0.3 mV of the lane's fit, and the lane's eye peaks 1 ps before the model's phase. No own row holds the model at that rate yet (`model_phase_offset` on the pending list).
+The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run it made no error in 254 compared bits, with an eye of 85.1 mV, trained CTLE code 2 and tap 1 at 8. The model's eye is 1.55% from the lane's there, its h0 and h1 are within 0.3 mV of the lane's fit, and the lane's eye peaks 1 ps before the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate, and `cursor_agreement`, `eye_peak_phase` and `model_agreement_close` hold its cursors within 3 mV, its phase within 3 ps and its eye within 5% at 12.5 Gb/s at every corner.
 
 ### Noise
 
