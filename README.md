@@ -228,7 +228,7 @@ The `CAL_WAIT` reset value is five of the slowest small-signal time constants of
 
 ## Model
 
-kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations at a corner in ngspice and writes its parameters: the pulse response at the slicer input for every CTLE code with both summers on the gain stage, the signed tap steps, the threshold and trim steps at the slicer input (from the error slicer's decision points at full-scale codes), the slicer's offset and sensitivity, the AC coupling's and the offset loop's corners, the offset jump and settling when `cal` changes, the data left during `cal`, and the ck0 to ck180 spacing. The model picks the CTLE code and phase of the widest eye at 1e-12, and gives the peak-distortion eye, the statistical eye with 1.5 mV rms noise and 1 ps rms jitter, the bathtub, the margins and the wander. Its slicer view gives each bit's data and error decisions, bit by bit, to the logic benches. Every weight keeps the sign that it was measured with.
+kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations at a corner in ngspice and writes its parameters: the pulse response at the slicer input for every CTLE code with both summers on the gain stage, the signed tap steps, the threshold and trim steps at the slicer input (from the error slicer's decision points at full-scale codes), the slicer's offset and sensitivity, the AC coupling's and the offset loop's corners, the offset jump and settling when `cal` changes, the data left during `cal`, and the ck0 to ck180 spacing. The slicer's deck, its ngspice session and its searches, shared with the slicer and threshold benches, are in kalvex/slicer.py. The sensitivity search tries every input after a lead of the other sign and stops with an error when every input resolves. The model keeps post-cursors until the pulse's tail stays below 0.05 mV, at most 64 of them. The model picks the CTLE code and phase of the widest eye at 1e-12, and gives the peak-distortion eye, the statistical eye with 1.5 mV rms noise and 1 ps rms jitter, the bathtub, the margins and the wander. Its slicer view gives each bit's data and error decisions, bit by bit, to the logic benches. Every weight keeps the sign that it was measured with.
 
 ## Conventions
 
