@@ -207,7 +207,7 @@ Training the lane with the logic on the model exposed faults that the reviews ha
      - The block simulations took the pulse responses with one summer on the gain stage, while the lane carries both DFE halves and their routes, so the model's pulses were early and tall. Once the lane sampled where it aimed, the model's eye stood 20.02% above the lane's at tt.
      - high
      - Both summers, their slicers and the lane's routes load the gain stage in the pulse and offset-loop simulations (doc/notes/model-pulse-load.rst). The lane's eye still peaks about 10 ps after the model's best phase at tt.
-     - ``model_agreement`` at every corner; ``model_phase_offset`` on the pending list.
+     - ``model_agreement`` and the own rows ``model_agreement_close`` and ``eye_peak_phase`` at every corner (the lane's eye peaks -1, -1 and +1 ps from the model's phase at tt, ss and ff, ``signoff sim`` of ``lane``).
 
 Doubled wire loads
 ------------------
@@ -277,7 +277,7 @@ The lane that trains itself and meets every locked row but the flow's was read a
      - The gain stage runs at its 1 dB compression point on data, with 650 mVppd out at tt against a 1 dB point of 652 mVppd and the second cell limiting near ±330 mV. The model superposes a pulse taken on an idle line, so its cursors are wrong at data swing. A least-squares fit to a PRBS7 run of the same deck at tt gives h(-1), h0, h1 and h2 of 2.3, 157.5, 18.5 and -3.9 mV, against the model's 11.2, 158.2, 1.5 and -6.9 mV. Tap 1 trains to 2 where 14 would open the eye from 236 to 268 mV, the model's best phase is 10 ps early, and at 16 Gb/s the model is 16.8% high.
      - high
      - The gain stage was found expansive rather than compressed: its feedback pair saturated within ±40 mV of cell output, so its incremental gain rose from 3.4 to 8.5 before the output pair compressed. Both pairs that feed the first-stage node are now degenerated on split tails (doc/notes/gain_cell-expansion.rst), and the CTLE's input tap halves the swing. Cursors from PRBS runs of the block deck, with the fit's residual as a deterministic term, are not built yet.
-     - ``gainstage`` rows ``gainstage_linear_headroom`` (5.7, 5.0 and 8.3 dB below the compression point at tt, ss and ff) and ``gainstage_linear_margin`` (the ±1 dB range 4.1, 2.2 and 3.0 dB above the PRBS7 output). In hand runs of the lane bench the least-squares cursors h(-1), h0, h1 and h2 of the summer output are within 0.5 mV of the model's at tt, ss and ff, the eye peaks 0, -3 and +1 ps from the model's phase, and the model's eye is within 1.4% of the lane's. Cursors from PRBS runs stay pending as ``review_d6``.
+     - ``gainstage`` rows ``gainstage_linear_headroom`` (5.7, 5.0 and 8.3 dB below the compression point at tt, ss and ff) and ``gainstage_linear_margin`` (the ±1 dB range 4.1, 2.2 and 3.0 dB above the PRBS7 output). Own rows ``cursor_agreement``, ``eye_peak_phase`` and ``model_agreement_close`` at every corner and ``lane16_model_agreement`` at tt: the largest gap between the lane's least-squares h(-1), h0 and h1 and the model's is 1.27, 0.52 and 0.29 mV at tt, ss and ff, the lane's eye peaks -1, -1 and +1 ps from the model's phase, and the model's eye is within 1.75%, 1.54% and 0.22% of the lane's, and 3.00% at 16 Gb/s (``signoff sim`` of ``lane`` at each corner and ``lane16`` at tt). Cursors from PRBS runs stay pending as ``review_d6``.
    * - D7
      - The CTLE's tails leave saturation at ss (127.7 mV across them against 129.6 mV needed), and their output resistance of 520 to 810 Ω, below R3/2, swamps the degeneration. Code 7 peaks 9.0, 12.3 and 14.2 dB at ss, tt and ff against about 21 dB with ideal tails. At ss the whole code range moves the DC gain by 1.2 dB, and h1 stays above 26 mV at every code.
      - high
@@ -301,13 +301,13 @@ The lane that trains itself and meets every locked row but the flow's was read a
    * - D11
      - The model's noise and jitter are literals (1.5 mV and 1 ps) at every corner and wire scale, and the slicer's sensitivity is the step of the test grid. A noise analysis at ss gives 1.71 mV rms at the summer output. At 3 mV and 2 ps the margins at tt would fall from 194.5 mV and 0.729 UI to 165.6 mV and 0.601 UI.
      - medium
-     - The budget bench runs, at each corner, the noise analysis of the front end at its trained code, seeded decisions of eight StrongARMs driven by noise shaped like the StrongARM's own input-referred density, and a noise analysis of each ``clk_buf`` stage at its crossing. The model takes each figure or the specification's, whichever is larger. The model will stop with an error when no test level is unresolved.
-     - ``budget`` figures ``vertical_margin_sim_mv`` and ``timing_margin_sim_ui`` under own rows at every corner and at doubled wire loads; the error on a fully resolved grid is not built yet and is pending as ``review_d11``
+     - The budget bench runs, at each corner, the noise analysis of the front end at its trained code, seeded decisions of eight StrongARMs driven by noise shaped like the StrongARM's own input-referred density, and a noise analysis of each ``clk_buf`` stage at its crossing. The model takes each figure or the specification's, whichever is larger. The slicer's sensitivity search tries every input after a lead of the other sign, so a held decision counts as unresolved, closes in on the band where ones and zeros meet, and stops with an error when every input resolves (doc/notes/slicer-sensitivity-search.rst).
+     - ``budget`` figures ``vertical_margin_sim_mv`` and ``timing_margin_sim_ui`` under the own rows ``vertical_margin_sim_noise`` and ``timing_margin_sim_jitter`` at every corner and at doubled wire loads; tests ``test_figures_fail_when_every_input_resolves`` and ``test_search_fails_when_every_level_resolves`` in tests/test_blocks.py
    * - D12
      - The datasheet and README label the wire-load model figures (vertical margin, eye width, wander, model agreement) as schematic. The pulse window stops at 28 post-cursors and leaves about 1.5 mV of tail of one sign, which is about 3 mV of eye at 1e-12.
      - low
-     - Each row's source will be taken from the configuration, and the pulse window will run until the cursors fall below 0.05 mV.
-     - not built yet; pending as ``review_d12``
+     - Each datasheet row takes its source from the table ``[vars.source]`` of signoff/kalvex.toml, by bench or by figure, and the datasheet fails on a row without one. The model keeps post-cursors until the pulse's tail stays below 0.05 mV, at most 64, and stops with an error beyond them (note "Model pulse window").
+     - ``tests/test_datasheet.py`` expects "model" on the wire-load model rows and an error on a row with no source, and ``tests/test_model.py`` checks the window on a geometric tail. The budget at tt keeps 39 post-cursors, with a vertical margin of 62.27 mV and a timing margin of 0.616 UI (``signoff sim`` of ``budget`` at tt).
    * - D13
      - The reset test checks only for unknown outputs at four instants, never the reset values or the release order, and the logic bench passes with 8 of its 14 cases.
      - medium
@@ -361,8 +361,8 @@ The lane with its linear chain and the logic on one clock was read as a design r
    * - F7
      - Documents state figures that the run does not bear out: the cursor gap, the calibration wait's corner and step, the slicer offsets and the lane's CPU time.
      - low
-     - Each figure restated from the run, with the largest cursor gap printed.
-     - not built yet; pending as ``review_f7``
+     - Each figure restated from the run, with the largest cursor gap printed. The lane prints the gap as ``cursor_gap_mv``.
+     - own row ``cursor_agreement`` (1.27, 0.52 and 0.29 mV at tt, ss and ff, ``signoff sim`` of ``lane``); the documents' figures stay pending as ``review_f7``
    * - F8
      - The flow's clock-tree step repairs hold at both corners in one session, and the logic holds 1,481 flops where about 950 would serve. The flow took 983 to 2,666 s.
      - medium
