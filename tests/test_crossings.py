@@ -183,7 +183,9 @@ def test_lane_figures_and_their_limits(runs, limits):
     assert problems == []
     assert cells(text, "lane", "PRBS7 errors")[:3] == ["errors", "at most 0", "0"]
     assert cells(text, "lane", "Inner eye height at the data slicer input")[2] == "118.54"
-    assert cells(text, "lane", "Model eye height against the lane's")[1:3] == ["at most 20", "1.41"]
+    assert cells(text, "lane", "Model eye height against the lane's")[1:3] == ["at most 5; at most 20", "1.41"]
+    gap = cells(text, "lane", "Largest gap in h(-1), h0 and h1, lane's fit against the model")
+    assert gap[:3] == ["mV", "at most 3", "**3.78**"]
     assert cells(text, "lane", "Energy per bit with clock buffers")[1:3] == ["at most 1.5 (tt)", "0.6428"]
     assert cells(text, "lane", "Tap 1 code")[:3] == ["", "", "7"]
     assert "The dfe bench was not run." in text
