@@ -276,8 +276,8 @@ The lane that trains itself and meets every locked row but the flow's was read a
    * - D6
      - The gain stage runs at its 1 dB compression point on data, with 650 mVppd out at tt against a 1 dB point of 652 mVppd and the second cell limiting near ±330 mV. The model superposes a pulse taken on an idle line, so its cursors are wrong at data swing. A least-squares fit to a PRBS7 run of the same deck at tt gives h(-1), h0, h1 and h2 of 2.3, 157.5, 18.5 and -3.9 mV, against the model's 11.2, 158.2, 1.5 and -6.9 mV. Tap 1 trains to 2 where 14 would open the eye from 236 to 268 mV, the model's best phase is 10 ps early, and at 16 Gb/s the model is 16.8% high.
      - high
-     - The gain stage was found expansive rather than compressed: its feedback pair saturated within ±40 mV of cell output, so its incremental gain rose from 3.4 to 8.5 before the output pair compressed. Both pairs that feed the first-stage node are now degenerated on split tails (doc/notes/gain_cell-expansion.rst), and the CTLE's input tap halves the swing. Cursors from PRBS runs of the block deck, with the fit's residual as a deterministic term, are not built yet.
-     - ``gainstage`` rows ``gainstage_linear_headroom`` (5.7, 5.0 and 8.3 dB below the compression point at tt, ss and ff) and ``gainstage_linear_margin`` (the ±1 dB range 4.1, 2.2 and 3.0 dB above the PRBS7 output). Own rows ``cursor_agreement``, ``eye_peak_phase`` and ``model_agreement_close`` at every corner and ``lane16_model_agreement`` at tt: the largest gap between the lane's least-squares h(-1), h0 and h1 and the model's is 1.27, 0.52 and 0.29 mV at tt, ss and ff, the lane's eye peaks -1, -1 and +1 ps from the model's phase, and the model's eye is within 1.75%, 1.54% and 0.22% of the lane's, and 3.00% at 16 Gb/s (``signoff sim`` of ``lane`` at each corner and ``lane16`` at tt). Cursors from PRBS runs stay pending as ``review_d6``.
+     - The gain stage was found expansive rather than compressed: its feedback pair saturated within ±40 mV of cell output, so its incremental gain rose from 3.4 to 8.5 before the output pair compressed. Both pairs that feed the first-stage node are now degenerated on split tails (doc/notes/gain_cell-expansion.rst), and the CTLE's input tap halves the swing. With the chain linear at the lane's swing, the model keeps the cursors of one pulse on an idle line, and own rows hold them to the lane's, so cursors from PRBS runs of the block deck are not built.
+     - ``gainstage`` rows ``gainstage_linear_headroom`` (4.6, 3.5 and 7.3 dB below the compression point at tt, ss and ff) and ``gainstage_linear_margin`` (the ±1 dB range 3.1, 1.2 and 1.9 dB above the PRBS7 output, ``signoff sim`` of ``gainstage`` at each corner on commit 94db0f7). Own rows ``cursor_agreement``, ``eye_peak_phase`` and ``model_agreement_close`` at every corner and ``lane16_model_agreement`` at tt: the largest gap between the lane's least-squares h(-1), h0 and h1 and the model's is 1.27, 0.52 and 0.29 mV at tt, ss and ff, the lane's eye peaks -1, -1 and +1 ps from the model's phase, and the model's eye is within 1.75%, 1.54% and 0.22% of the lane's, and 3.00% at 16 Gb/s (``signoff sim`` of ``lane`` at each corner and ``lane16`` at tt).
    * - D7
      - The CTLE's tails leave saturation at ss (127.7 mV across them against 129.6 mV needed), and their output resistance of 520 to 810 Ω, below R3/2, swamps the degeneration. Code 7 peaks 9.0, 12.3 and 14.2 dB at ss, tt and ff against about 21 dB with ideal tails. At ss the whole code range moves the DC gain by 1.2 dB, and h1 stays above 26 mV at every code.
      - high
