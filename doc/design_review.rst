@@ -157,7 +157,7 @@ The lane that first carried PRBS7 at tt, ss and ff was read again as a design re
      - The lane cost 14 to 21 CPU minutes a corner.
      - medium
      - Source stepping starts the operating point (29 s to 2 s) and the tail is shorter. The bench clock's trapezoid corners were breakpoints that cut the time step to about 1e-16 s four times a period and made more than half of the lane's time points; a sine clock and transmitter points only at edges halved the transient. A corner then took 590 to 657 CPU s in hand runs, against 480 s (doc/notes/lane-cpu-time.rst).
-     - ``lane`` prints ``cpu_seconds_per_bit``, ``cpu_seconds`` and its parts. In the CI run of 44aead9, with nothing else running, the lane took 281, 270 and 287 CPU seconds at tt, ss and ff, inside the 8 minutes planned.
+     - ``lane`` prints ``cpu_seconds_per_bit``, ``cpu_seconds`` and its parts. In the CI run of 44aead9 the lane took 281, 270 and 287 CPU seconds at tt, ss and ff, and in that of f980ded, with heavier benches beside it, 522, 469 and 519 s, so the 8 minutes planned hold only on a lightly loaded machine.
    * - L12
      - ``clk_buf`` comments gave sizes that are not drawn, and the model had no even-odd clock spacing.
      - low
@@ -362,7 +362,7 @@ The lane with its linear chain and the logic on one clock was read as a design r
      - Documents state figures that the run does not bear out: the cursor gap, the calibration wait's corner and step, the slicer offsets and the lane's CPU time.
      - low
      - Each figure restated from the run, with the largest cursor gap printed. The lane prints the gap as ``cursor_gap_mv``.
-     - own row ``cursor_agreement`` (1.27, 0.52 and 0.29 mV at tt, ss and ff, ``signoff sim`` of ``lane``); the documents' figures stay pending as ``review_f7``
+     - own row ``cursor_agreement`` (1.27, 0.52 and 0.29 mV at tt, ss and ff in the CI run of f980ded). The README restates the cursors, the gap, the slicer offsets of the block simulations and the lane's CPU time as a spread over runs with what ran beside them, and the datasheet names its run's tree (``test_checkout_names_a_clean_clone``). The calibration wait's basis stays pending as ``review_f7`` until the offset loop is rebuilt
    * - F8
      - The flow's clock-tree step repairs hold at both corners in one session, and the logic holds 1,481 flops where about 950 would serve. The flow took 983 to 2,666 s.
      - medium

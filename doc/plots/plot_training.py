@@ -48,8 +48,7 @@ def main():
     axes.set_ylabel("code")
     full = " at full scale" if result["status"] & training.LEVEL_FULL_SCALE else ""
     axes.set_title(f"sign-sign LMS at {corner}, CTLE code {result['ctle']}, STATUS {result['status']:#x}{full}\n"
-                   f"hand run of kalvex.blocks.simulate at {corner} and kalvex.training.train, "
-                   f"on the cell netlists of that run", fontsize=8)
+                   f"kalvex.training.train on the block parameters of a budget run at {corner}", fontsize=8)
     axes.legend(fontsize=7, loc="lower right", framealpha=0.9)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

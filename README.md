@@ -17,7 +17,7 @@ The lane trains itself as the product will. Logic on the same die (`kalvex_logic
 
 ## Results
 
-All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 44aead9 with an empty HOME, in 1496 s of wall time and 7379 CPU seconds (user and system) on 8 cores with nothing else running. It ended in SIGNOFF OPEN: 59 of the 60 specification items are met, and the one missed, the own row `main_cursor_over_noise`, stands on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt, and the pending list as that commit held it; signoff/pending holds the list restated from the run.
+All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit f980ded with an empty HOME, in 2307 s of wall time and 11,865 CPU seconds (user and system) on 8 cores with nothing else running, so this run missed both the specification's 30 minutes and the 10,800 CPU seconds that CI may take (`ci_time` on the pending list). It ended in SIGNOFF OPEN: 67 of the 68 specification items are met, and the one missed, the own row `main_cursor_over_noise`, stands on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt, and the pending list as that commit held it; signoff/pending holds the list restated from the run.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -26,7 +26,7 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
 | Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 104.5 mV | 101.1 mV | 84.47 mV | met |
 | Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7344 pJ/bit |  |  | met |
-| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 1.79 % | 1.44 % | 0.17 % | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 1.75 % | 1.54 % | 0.22 % | met |
 | PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic | 0 errors |  |  | met (stretch) |
 | Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.53 dB | 8.803 dB | 11.19 dB | met |
 | Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 20.59 GHz | 15.58 GHz | 26.43 GHz | met |
@@ -41,10 +41,10 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.035 mV | 3.078 mV | met |
 | Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
 | First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5044 UI | 0.7183 UI | 0.3807 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 63.16 mV | 58.74 mV | 43.79 mV | met |
-| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.619 UI | 0.638 UI | 0.615 UI | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.048 mV | 0.034 mV | 0.06 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 1.95 steps | 0.45 steps | 0.87 steps | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 62.27 mV | 57.97 mV | 42.57 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.616 UI | 0.635 UI | 0.607 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.048 mV | 0.034 mV | 0.059 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 1.88 steps | 0.41 steps | 0.85 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 23 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
@@ -60,6 +60,9 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
 | Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | model and schematic | 31.74 ratio | 30.92 ratio | 23.68 ratio | missed, pending |
+| Largest gap between the lane's least-squares h(-1), h0 and h1 at the summer output and the model's (own row) | ≤ 3 mV | model against schematic | 1.27 mV | 0.52 mV | 0.29 mV | met |
+| Sampling phase of the lane's highest eye against the model's phase, from a 1 ps scan (own row) | ≥ -3 and ≤ 3 ps | model against schematic | -1 ps | -1 ps | 1 ps | met |
+| Model eye height against the transistor lane's, held closer than the locked row (own row) | ≤ 5 % | model against schematic | 1.75 % | 1.54 % | 0.22 % | met |
 | CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | model | 4 code | 2 code | 4 code | met |
 | Worst CTLE tail VDS less its saturation voltage, at rest and on the longest PRBS7 runs through the channel (own row) | ≥ 0 mV | schematic | 94.98 mV | 45.7 mV | 134.9 mV | met |
 | Code 7 peaking of the CTLE below that of the same cell with ideal tails (own row) | ≤ 3 dB | schematic | 1.989 dB | 2.463 dB | 1.818 dB | met |
@@ -70,6 +73,8 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | Output of the gain stage on PRBS7 through the channel at 450 mVppd, below its 1 dB compression point, worst CTLE code (own row) | ≥ 3 dB | schematic | 4.613 dB | 3.548 dB | 7.28 dB | met |
 | Output range of the gain stage within 1 dB of its small-signal incremental gain, above its PRBS7 output through the channel, worst CTLE code (own row) | ≥ 1 dB | schematic | 3.051 dB | 1.181 dB | 1.884 dB | met |
 | Tap 1 step at the summer output, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | schematic | 1.303 mV | 1.27 mV | 1.326 mV | met |
+| Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 50.2 mV | 47.12 mV | 28.34 mV | met |
+| Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.567 UI | 0.571 UI | 0.517 UI | met |
 | Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
 | Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
@@ -78,31 +83,34 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
 | Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 94.11 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.72 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 54 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.619 UI |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.6 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 53.3 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.616 UI |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 42.9 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.552 UI |  | met |
 | Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.034 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
 | Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
 | Error-slicer ones paired with a data zero after the demux at 16 Gb/s (own row) | ≤ 0 bits | schematic | 0 bits |  |  | met (stretch) |
+| Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 3 % |  |  | met |
 | Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
 The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). The varactors widen the gain stage by 28.1%, 21.5% and 32.2% at tt, ss and ff against cells without them, short of the 25% stretch goal at ss (doc/notes/gain_cell-varactor-widening.rst).
 
 ### Training
 
-Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of 44aead9 trained these codes and printed the cursors below. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back, so they compare with the model's, which have no taps:
+Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of f980ded trained these codes and printed the cursors below. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back, so they compare with the model's, which have no taps:
 
 | Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h(-1), h0, h1, h2 (model) | h(-1), h0, h1, h2 (lane fit) | Model eye | Lane eye | Model error | Lane's eye peak |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 0 | 0 | 21 | 0, 0, 0, 0 | 1.1, 66.0, -1.8, -6.2 mV | 0.8, 66.1, -0.6, -6.4 mV | 102.7 mV | 104.5 mV | 1.79% | -1 ps |
-| ss | 2 | 5 | 0 | 19 | 0, 0, 1, 1 | 2.8, 60.1, 6.2, -3.2 mV | 2.4, 60.6, 5.9, -3.1 mV | 99.6 mV | 101.1 mV | 1.44% | -1 ps |
-| ff | 4 | 0 | 0 | 16 | 0, 0, 0, 0 | 0.7, 51.7, -0.4, -0.1 mV | 0.6, 51.4, -0.3, -0.3 mV | 84.6 mV | 84.5 mV | 0.17% | +1 ps |
+| tt | 4 | 0 | 0 | 22 | 0, 0, 0, 0 | 1.1, 66.0, -1.8, -6.2 mV | 0.8, 66.1, -0.6, -6.4 mV | 102.7 mV | 104.5 mV | 1.75% | -1 ps |
+| ss | 2 | 5 | 0 | 20 | 0, 0, 0, 0 | 2.8, 60.1, 6.2, -3.2 mV | 2.4, 60.6, 5.9, -3.1 mV | 99.5 mV | 101.1 mV | 1.54% | -1 ps |
+| ff | 4 | 0 | 0 | 16 | 0, 0, 0, 0 | 0.7, 51.7, -0.4, -0.1 mV | 0.6, 51.4, -0.3, -0.3 mV | 84.7 mV | 84.5 mV | 0.22% | +1 ps |
 
-The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at every corner, and the unsigned taps leave tap 2 at 0. The slicer offsets of the block simulations trim the odd slicers by one code at ss.
+The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at every corner, and the unsigned taps leave tap 2 at 0. The largest gap between the lane's h(-1), h0 and h1 and the model's is 1.27, 0.52 and 0.29 mV at tt, ss and ff (`cursor_gap_mv`, own row `cursor_agreement`). The block simulations put the data slicer's offset at -0.078, -0.150 and -0.154 mV at tt, ss and ff, with every input tried after a lead of the other sign (kalvex/slicer.py), and no trim moves at any corner. The slicer's grid search before that change gave -0.75 mV at ss, where a small input left the latch holding its previous decision, and trimmed the odd slicers by one code there (doc/notes/slicer-sensitivity-search.rst).
 
-The plots come from the folders of the CI run of 44aead9, each drawn by its script in doc/plots, except the routed logic, whose picture is from an earlier run of the same RTL because the CI's flow folder keeps no final layout: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
+The plots come from the folders of the CI run of f980ded, each drawn by its script in doc/plots, except the routed logic, whose picture is from an earlier run of the same RTL because the CI's flow folder keeps no final layout: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
 
 ![Eye at the summer output, transistor lane at tt](doc/plots/lane_eye_tt.png)
 
@@ -112,7 +120,7 @@ No analog block is drawn on ASAP7, so every wire load is doubled instead. The `w
 
 ### 16 Gb/s
 
-The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run it made no error in 254 compared bits, with an eye of 85.1 mV, trained CTLE code 2 and tap 1 at 8. The model's eye is 1.55% from the lane's there, its h0 and h1 are within 0.3 mV of the lane's fit, and the lane's eye peaks 1 ps before the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate, and `cursor_agreement`, `eye_peak_phase` and `model_agreement_close` hold its cursors within 3 mV, its phase within 3 ps and its eye within 5% at 12.5 Gb/s at every corner.
+The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run it made no error in 254 compared bits, with an eye of 84.2 mV, trained CTLE code 4 and tap 1 at 1. The model's eye is 3.00% from the lane's there, its h(-1), h0 and h1 are within 1.15 mV of the lane's fit, and the lane's eye peaks 1 ps before the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate, and `cursor_agreement`, `eye_peak_phase` and `model_agreement_close` hold its cursors within 3 mV, its phase within 3 ps and its eye within 5% at 12.5 Gb/s at every corner.
 
 ### Noise
 
@@ -123,16 +131,16 @@ The budget bench runs its own noise and jitter analyses at each corner, since be
 | Figure | tt | ss | ff | ss, doubled wire loads |
 | --- | --- | --- | --- | --- |
 | Front-end noise at the summer output (mV rms) | 2.080 | 1.944 | 2.184 | 1.733 |
-| Slicer input-referred noise (mV rms) | 1.172 ± 0.075 | 1.451 ± 0.091 | 1.253 ± 0.094 | 1.594 ± 0.105 |
-| Noise in quadrature (mV rms) | 2.387 | 2.426 | 2.518 | 2.355 |
+| Slicer input-referred noise (mV rms) | 1.171 ± 0.075 | 1.440 ± 0.087 | 1.254 ± 0.094 | 1.625 ± 0.104 |
+| Noise in quadrature (mV rms) | 2.387 | 2.419 | 2.518 | 2.376 |
 | Clock jitter, worse phase (ps rms) | 0.111 | 0.149 | 0.127 | 0.157 |
-| Vertical margin, specification's noise and jitter (mV) | 63.16 | 58.74 | 43.79 | 54.00 |
-| Vertical margin, simulated noise and jitter (mV) | 51.21 | 47.91 | 29.73 | 44.00 |
-| Timing margin, specification's noise and jitter (UI) | 0.619 | 0.638 | 0.615 | 0.619 |
-| Timing margin, simulated noise and jitter (UI) | 0.572 | 0.574 | 0.527 | 0.558 |
-| CPU seconds of the three analyses | 48.3 | 51.6 | 51.6 | 51.0 |
+| Vertical margin, specification's noise and jitter (mV) | 62.27 | 57.97 | 42.57 | 53.30 |
+| Vertical margin, simulated noise and jitter (mV) | 50.20 | 47.12 | 28.34 | 42.90 |
+| Timing margin, specification's noise and jitter (UI) | 0.616 | 0.635 | 0.607 | 0.616 |
+| Timing margin, simulated noise and jitter (UI) | 0.567 | 0.571 | 0.517 | 0.552 |
+| CPU seconds of the three analyses | 69.8 | 56.1 | 60.0 | 74.4 |
 
-The figures are from hand runs of signoff sim: the budget bench at ss and ff and the wireload bench at ss on commit 277e48a, and the budget bench at tt on 76c4c8e, whose code is the same. The simulated jitter is a tenth of the specification's 1 ps, so the timing margin moves only with the noise. The whole budget bench took 132.6, 137.6 and 140.1 CPU seconds at tt, ss and ff, and the wireload bench's budget part 136.8 beside 325.5 in its lane part.
+The figures are from the CI run of f980ded, whose eight benches ran at once, so the CPU seconds are above the 48 to 52 s of hand runs on a quieter machine. The simulated jitter is a tenth of the specification's 1 ps, so the timing margin moves only with the noise. The whole budget bench took 290.6, 231.0 and 243.9 CPU seconds at tt, ss and ff in that run, against 91 s before the noise analyses, the longer pulse window and the slicer's closer search were added.
 
 ### Crossed corners
 
@@ -142,7 +150,7 @@ The figures are from hand runs of signoff sim: the budget bench at ss and ff and
 
 The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI, with ckdiv at 640 ps, a 5% derate and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv, and the word logic on gated copies of it from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design, then times it with OpenSTA one corner at a time on the extracted parasitics. In the CI run it routed 14,216 cells with 1,481 flops and no violation, with a worst setup slack of 11.3 ps and hold slack of 31.8 ps at the slow corner, and 347.7 ps and 12.0 ps at the fast corner. The worst path at the slow corner is 8 cells deep. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row. The layout is doc/plots/flow_layout.png, drawn by doc/plots/plot_layout.py from the CI run's flow folder.
 
-The flow took 832 s of wall time and 2598 CPU seconds on four threads in the CI run, and it is the longest bench of CI. Beside the lanes in an earlier CI run it took 2666 s. Five attempts to shorten it, recorded in doc/notes/flow-run-time.rst, brought a run to 1,385 to 1,892 s but left too little hold slack at the outputs, so the flow keeps its earlier settings. The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
+The flow took 1055 s of wall time in the CI run of f980ded, its detailed route alone 35 CPU minutes on four threads, and it is the longest bench of CI. In the CI run of 44aead9 it took 832 s and 2598 CPU seconds, and beside the lanes in an earlier CI run 2666 s. Five attempts to shorten it, recorded in doc/notes/flow-run-time.rst, brought a run to 1,385 to 1,892 s but left too little hold slack at the outputs, so the flow keeps its earlier settings. The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
 
 ## Use
 
@@ -170,7 +178,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 
 ## Sign-off
 
-The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 1496 s (24.9 minutes) of wall time on 8 cores, 1224 s of it in the specification's benches, 216 s in the faults check and 40 s in the pytest tests, within the specification's 30 minutes, and 7379 CPU seconds (7273 s user, 107 s system, from `/usr/bin/time` around `.ci/run`), within 10,800. It was not run on two cores, so whether every bench stays inside its `minutes` there is not known (`ci_time` on the pending list). The lane took 281, 270 and 287 CPU seconds at tt, ss and ff in that run, block simulations, training and the noise analysis included.
+The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 2307 s (38.4 minutes) of wall time on 8 cores, 1738 s of it in the specification's benches (the flow 1055 s of it), 444 s in the faults check and 105 s in the pytest tests, and 11,865 CPU seconds (11,623 s user, 243 s system, from `/usr/bin/time` around `.ci/run`), so it missed both the specification's 30 minutes and the 10,800 CPU seconds (`ci_time` on the pending list). It was not run on two cores. The lane's CPU time depends on what runs beside it: 522, 469 and 519 CPU seconds at tt, ss and ff in that run with eight benches at once, 281, 270 and 287 s in the CI run of 44aead9, when the benches beside it were lighter, and 339 to 436 s at the crossings in two runs of `make crossings` with six lanes and up to four other simulations on 8 cores, block simulations, training and the noise analysis included.
 
 ## Cells
 

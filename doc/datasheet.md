@@ -2,7 +2,7 @@
 
 # Kalvex datasheet
 
-Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, pre-layout at transistor level. The results and the supply currents below come from one whole sign-off run, named under Run. Schematic figures are ngspice on the schematics with estimated wire loads. Model figures are the numpy model on block simulations of the same corner, estimates that assume 1.5 mV rms noise at the slicer and 1 ps rms random jitter. Logic figures are the RTL in Verilator or Icarus. The lane counts errors over the bits that it compares, and ngspice's devices are noiseless in transient, so no low error rate is proven.
+Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, pre-layout at transistor level. The results and the supply currents below come from one whole sign-off run, named under Run. Schematic figures are ngspice on the schematics with estimated wire loads. Model figures are the numpy model on block simulations of the same corner, estimates that assume the specification's 1.5 mV rms noise at the slicer and 1 ps rms random jitter, except the rows that name the simulated noise and jitter, which take the larger of each corner's simulated figure and the specification's. Logic figures are the RTL in Verilator or Icarus. The lane counts errors over the bits that it compares, and ngspice's devices are noiseless in transient, so no low error rate is proven.
 
 ## Run
 
@@ -10,9 +10,10 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 |---|---|
 | Command | `signoff run signoff/kalvex.toml` |
 | signoff | 1.6c |
-| Commit | 44aead964556c458b162e6c7b75809cb5456a166 |
+| Commit | f980dedcf9a89ea9de8b8d9badb6b4b80d63dd5f |
+| Tree | a clean clone, no file changed or added |
 | Verdict | SIGNOFF OPEN |
-| Rows met | 59 of 60, and 6 stretch rows |
+| Rows met | 67 of 68, and 6 stretch rows |
 
 | Bench | Corners | Command |
 |---|---|---|
@@ -43,7 +44,7 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
 | Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 104.5 mV | 101.1 mV | 84.47 mV | met |
 | Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7344 pJ/bit |  |  | met |
-| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 1.79 % | 1.44 % | 0.17 % | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 1.75 % | 1.54 % | 0.22 % | met |
 | PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic | 0 errors |  |  | met (stretch) |
 | Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.53 dB | 8.803 dB | 11.19 dB | met |
 | Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 20.59 GHz | 15.58 GHz | 26.43 GHz | met |
@@ -58,10 +59,10 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.035 mV | 3.078 mV | met |
 | Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
 | First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5044 UI | 0.7183 UI | 0.3807 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 63.16 mV | 58.74 mV | 43.79 mV | met |
-| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.619 UI | 0.638 UI | 0.615 UI | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.048 mV | 0.034 mV | 0.06 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 1.95 steps | 0.45 steps | 0.87 steps | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 62.27 mV | 57.97 mV | 42.57 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.616 UI | 0.635 UI | 0.607 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.048 mV | 0.034 mV | 0.059 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 1.88 steps | 0.41 steps | 0.85 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 23 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
@@ -76,8 +77,11 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
-| Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | schematic | 31.74 ratio | 30.92 ratio | 23.68 ratio | missed, pending |
-| CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | schematic | 4 code | 2 code | 4 code | met |
+| Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | model and schematic | 31.74 ratio | 30.92 ratio | 23.68 ratio | missed, pending |
+| Largest gap between the lane's least-squares h(-1), h0 and h1 at the summer output and the model's (own row) | ≤ 3 mV | model against schematic | 1.27 mV | 0.52 mV | 0.29 mV | met |
+| Sampling phase of the lane's highest eye against the model's phase, from a 1 ps scan (own row) | ≥ -3 and ≤ 3 ps | model against schematic | -1 ps | -1 ps | 1 ps | met |
+| Model eye height against the transistor lane's, held closer than the locked row (own row) | ≤ 5 % | model against schematic | 1.75 % | 1.54 % | 0.22 % | met |
+| CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | model | 4 code | 2 code | 4 code | met |
 | Worst CTLE tail VDS less its saturation voltage, at rest and on the longest PRBS7 runs through the channel (own row) | ≥ 0 mV | schematic | 94.98 mV | 45.7 mV | 134.9 mV | met |
 | Code 7 peaking of the CTLE below that of the same cell with ideal tails (own row) | ≤ 3 dB | schematic | 1.989 dB | 2.463 dB | 1.818 dB | met |
 | Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 41.14 | 28.4 | 42.74 | met |
@@ -86,7 +90,9 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 49.8 mV | 3.373 mV | 85.01 mV | met |
 | Output of the gain stage on PRBS7 through the channel at 450 mVppd, below its 1 dB compression point, worst CTLE code (own row) | ≥ 3 dB | schematic | 4.613 dB | 3.548 dB | 7.28 dB | met |
 | Output range of the gain stage within 1 dB of its small-signal incremental gain, above its PRBS7 output through the channel, worst CTLE code (own row) | ≥ 1 dB | schematic | 3.051 dB | 1.181 dB | 1.884 dB | met |
-| Tap 1 step at the summer output, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | model | 1.303 mV | 1.27 mV | 1.326 mV | met |
+| Tap 1 step at the summer output, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | schematic | 1.303 mV | 1.27 mV | 1.326 mV | met |
+| Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 50.2 mV | 47.12 mV | 28.34 mV | met |
+| Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.567 UI | 0.571 UI | 0.517 UI | met |
 | Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
 | Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
@@ -95,14 +101,17 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
 | Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 94.11 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | schematic |  | 1.72 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | schematic |  | 54 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | schematic |  | 0.619 UI |  | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | schematic |  | 0.034 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.6 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 53.3 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.616 UI |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 42.9 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.552 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.034 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
 | Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
 | Error-slicer ones paired with a data zero after the demux at 16 Gb/s (own row) | ≤ 0 bits | schematic | 0 bits |  |  | met (stretch) |
+| Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 3 % |  |  | met |
 | Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
 ## Supply current by block
@@ -117,8 +126,8 @@ Every leaf cell instance in the transistor lane draws its supply through its own
 | `gain_cell` | 3.905 | 0.2187 | 29.8 % |
 | `doc` | 0.1186 | 0.00664 | 0.9 % |
 | `summer` | 4.026 | 0.2255 | 30.7 % |
-| `strongarm` | 0.5979 | 0.03348 | 4.6 % |
-| `slicer_ref` | 0.8814 | 0.04936 | 6.7 % |
+| `strongarm` | 0.598 | 0.03349 | 4.6 % |
+| `slicer_ref` | 0.8813 | 0.04936 | 6.7 % |
 | `clk_buf` | 0.7891 | 0.04419 | 6.0 % |
 | `clk_div` | 0.1254 | 0.00702 | 1.0 % |
 | `demux` | 0.2285 | 0.0128 | 1.7 % |
@@ -209,28 +218,23 @@ Every item that is not met or not built stands on the pending list with its reas
 |---|---|
 | `los_detector` | later work: loss-of-signal detector from full-wave rectifiers on the gain cells |
 | `cdr` | later work: CDR with a phase interpolator and timing scan |
-| `crossed_corners` | make crossings ran the lane, gainstage, dfe and slicer benches at the six crossings on the CTLE at the pad and the half constant-gm bias (doc/crossed_corners.rst): no error anywhere and every dfe and slicer row met, but the lane's eye is 55.1 mV at fast and hot, 58.1 mV at passives low and 37.3 mV at slow with passives low against 60 mV, where training takes the CTLE's top code because the passives ×0.8 put every zero 1.56 times higher; at slow with passives low the gain stage gives 5.4 dB against 7 with its input tails 26.9 mV out of saturation, and at fast with passives high and at passives high its PRBS7 output runs past its linear range (margins -7.3 and -3.7 dB); the bias attempts at slow with passives low are in doc/notes/rx_bias-constant-gm.rst, and no attempt has yet been made at fast and hot or passives low; the main cursor over the noise misses 50 at every crossing (kalvex:spec:main_cursor_over_noise) |
+| `crossed_corners` | make crossings ran the lane, gainstage, dfe and slicer benches at the six crossings on commit 1f08344 (doc/crossed_corners.rst): the lane made no error anywhere, with eyes of 134.4, 61.1, 148.1, 64.6, 40.2 and 190.3 mV at slow and cold, fast and hot, passives high, passives low, slow with passives low and fast with passives high, so slow with passives low misses 60 mV, training its top code there; three recorded attempts on the CTLE's bit 2 lifted it from 37.3 to at most 40.2 mV (doc/notes/ctle-low-passive-crossings.rst), and more boost at the top code takes the gain stage past its linear range at ss; the gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high (margins -0.46, -4.5 and -7.7 dB against 1); at slow with passives low, where the bench now runs to its end (doc/notes/gainstage-plot-destroy.rst), the gain stage gives 5.4 dB against 7, a 1 dB compression of 467 mVppd against 500, an offset loop gain of 18.8 against 20, 94.4% of the offset removed against 95 and a tail headroom of -26.9 mV; every dfe and slicer row is met; the main cursor over the noise misses 50 at every crossing (kalvex:spec:main_cursor_over_noise) |
 | `demux_review` | demux and clk_div use the project's own static master-slave flops instead of the kit's standard cells that the architecture names (CPU time); that change has had no review of its own |
 | `strongarm_speed_ss` | clock to both outputs at 15 mV was 49.9 ps at ss before the output drivers were doubled (strongarm deck not rerun since) (50.9 ps at a 0.45 V common mode) with the lane's own 32 fF load, against the 35 ps of the timing plan; the tap-1 loop still closes in 62.1 ps (dfe bench, hand run at ss) |
 | `ctle_peak_corners` | the CTLE's codes now tilt its response (each bit shunts the input divider as it lowers the zero), so the trained code moves with the passives: code 3, 2 and 5 at tt, ss and ff, which peak at 12.5, 8.9 and 17.7 GHz (ctle bench, hand runs on the CTLE at the pad), because every zero is an RC product that follows rscale times cscale; a code bit that tracks the passive spread is not built |
 | `gain_cell_common_mode` | gain-cell output common mode is 0.534 V at tt, not 0.45 to 0.50 V, because vdd less half of an I.R of 330 mV cannot go lower with resistor loads |
 | `strongarm_small_input_ss` | at ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck) |
 | `summer_main_pair_taps` | with both taps at full scale adding to the input and 450 mVppd out, which needs about 800 mVppd in at the summer's gain of 0.57, the summer's main pair is 35 mV (ss) and 54 mV (ff models, 0.665 V, 95 degC) below its saturation voltage (summer design deck) |
-| `negative_post_cursors` | h2 is negative at tt and ss (model -1.8 and -2.8 mV at the trained CTLE codes 3 and 2, least-squares fit of the lane -2.0 and -2.8 mV, CI run of 38aa598) while the taps are unsigned, so tap 2 rests at 0 there and h2 stays uncancelled; at ff h2 is +0.5 mV and tap 2 trains to 1 |
-| `model_phase_offset` | the lane's eye peaks -1, 0 and 0 ps from the model's phase at tt, ss and ff and -1 ps at 16 Gb/s, and the model's eye is within 1.24% of the lane's at 16 Gb/s (CI run of 38aa598), but no own row holds the phase or the 16 Gb/s agreement yet |
+| `negative_post_cursors` | h2 is negative at every corner (model -6.2, -3.2 and -0.1 mV at the trained CTLE codes 4, 2 and 4, least-squares fit of the lane -6.4, -3.1 and -0.3 mV, CI run of 44aead9) while the taps are unsigned, so tap 2 rests at 0 and h2 stays uncancelled |
 | `varactor_widening_stretch` | the varactors widen the gain stage by 28.1%, 21.5% and 32.2% at tt, ss and ff against cells with no varactors (gainstage bench, hand runs with half of the gain cells' bias from the constant-gm core, which raised ss from 19.8%), with degenerated input and feedback pairs in the gain cell; before that change they gave 24.8%, 20.3% and 27.4%, 8-fin varactors on the first cell sizing gave 1.4%, 1.3% and 1.1%, and 104-fin varactors peaked the response by 1.2 to 1.5 dB, so 80 fins stay (doc/notes/gain_cell-varactor-widening.rst) |
-| `review_d6` | the model takes its cursors from one pulse on an idle line; they agree with the lane's least-squares cursors within 0.6 mV at tt, ss and ff (CI run of 38aa598), but cursors from PRBS runs of the block deck with the fit's residual as a deterministic term, and own rows holding the agreement, are not built yet (review finding D6) |
 | `review_d8` | the offset loop's 56 Mohm and 60 pF per side cannot be built and the loop and wander rows rest on those ideal values, and a loop with no resistor above 2 Mohm and no capacitor above 10 pF per side is not built yet (review finding D8) |
 | `review_d9` | the summers' tap DACs now switch cleared unit sources off (doc/notes/summer-gain-and-current.rst), but the data slicers' threshold DACs in slicer_ref are still biased while tied off, and their removal is not built yet (review finding D9) |
 | `review_d10` | clk_buf makes ck0 and ck180 in separate single-ended chains, so skew and unequal amplitude on ckinn move ck180 to 85.0 ps after ck0 at ss while the tap-1 loop at doubled loads has 8.8 ps to spare, and the differential receiver or skew trim on ck180 is not built yet (review finding D10) |
-| `review_d11` | the lane bench now prints the rms noise at the summer output from a noise analysis at the trained CTLE code (noise_rms_mv), but the model's noise and jitter are still literals (1.5 mV and 1 ps) at every corner, and noise and jitter from each corner's own analyses, with the slicer's input-referred noise and an error when no test level is unresolved, are not built yet (review findings D11 and F6) |
-| `review_d12` | the datasheet and README label the wire-load model figures as schematic and the pulse window stops at 28 post-cursors, about 3 mV of eye at 1e-12, and the row sources from the configuration and a window that runs until the cursors fall below 0.05 mV are not built yet (review finding D12) |
-| `ci_time` | the whole CI run on a clean clone of 38aa598 with nothing else running took 1506 s (25.1 minutes) on 8 cores, 1237 s in the specification's benches (the flow 852 s of it), 214 s in the faults check and 40 s in pytest, and 7436 CPU seconds (user and system, /usr/bin/time around .ci/run), so both the 30 minutes and the 10,800 CPU seconds hold on this machine; it has not been run on a machine with two cores, where the flow's 2660 CPU s on four threads and the lane benches beside it decide whether every bench stays inside its minutes, and the flow's hold repair at both corners in one session (review finding F8) is not changed |
+| `ci_time` | the whole CI run on a clean clone of 44aead9 with nothing else running took 1496 s (24.9 minutes) on 8 cores, 1224 s in the specification's benches (the flow 832 s of it), 216 s in the faults check and 40 s in pytest, and 7379 CPU seconds (user and system, /usr/bin/time around .ci/run), so both the 30 minutes and the 10,800 CPU seconds hold on this machine; it has not been run on a machine with two cores, where the flow's 2598 CPU s on four threads and the lane benches beside it decide whether every bench stays inside its minutes, and the flow's hold repair at both corners in one session (review finding F8) is not changed |
 | `flow_bench_relative_folder` | benches/flow.py run by hand with a relative SIGNOFF_DIR starts OpenSTA inside that folder on a script path that no longer resolves, so its timing step fails; signoff and CI give an absolute folder, and the bench should resolve the folder before it starts the flow |
-| `kalvex:spec:main_cursor_over_noise` | the main cursor over the rms noise at the summer output is 29.6, 30.9 and 21.7 at tt, ss and ff (lane bench, hand runs on the merged cells of this CTLE, bias and summer), against 50; the first gain cell makes about 45% of that noise and the summers about a fifth, and the gain stage's linear range caps the main cursor that the CTLE may hand it, so the CTLE at the pad left the ratio near 30; four recorded attempts on the CTLE's divider and codes reached at most 41.9 at tt while taking the gain stage past its linear range at ss (doc/notes/ctle-pad-input.rst); three recorded attempts on the first gain cell (a wider input pair, smaller varactors, and a wider pair with smaller loads, doc/notes/gain_cell-noise.rst) reached 37.2 at tt only by adding gain that the linear margin could not take at ss, or 30.1, 31.0 and 22.5 with every row met; a gain cell with less noise of its own or a wider linear range is the next step |
+| `kalvex:spec:main_cursor_over_noise` | the main cursor over the rms noise at the summer output is 31.7, 30.9 and 23.7 at tt, ss and ff (CI run of 44aead9), against 50; the first gain cell makes about 45% of that noise and the summers about a fifth, and the gain stage's linear range caps the main cursor that the CTLE may hand it, so the CTLE at the pad left the ratio near 30; four recorded attempts on the CTLE's divider and codes reached at most 41.9 at tt while taking the gain stage past its linear range at ss (doc/notes/ctle-pad-input.rst); three recorded attempts on the first gain cell (a wider input pair, smaller varactors, and a wider pair with smaller loads, doc/notes/gain_cell-noise.rst) reached 37.2 at tt only by adding gain that the linear margin could not take at ss, or 30.1, 31.0 and 22.5 with every row met; a gain cell with less noise of its own or a wider linear range is the next step |
 | `review_f4` | the reset test does not check that every gated pulse after the divider's release falls on an edge that raises ckword, and a planted fault that inverts the enable is not built yet (review finding F4) |
 | `review_f5` | the logic bench drives the register bus at the fall of ckword while the constraints assume 256 to 512 ps after the rise, and one launch edge for both is not built yet (review finding F5) |
-| `review_f7` | the documents' cursor gap, calibration wait basis, slicer offsets and the lane's CPU time are not yet restated from one run with the largest cursor gap printed as a figure (review finding F7) |
+| `review_f7` | the lane now prints the largest gap between its least-squares cursors and the model's (cursor_gap_mv), held by the own row cursor_agreement, but the documents' calibration wait basis, slicer offsets and the lane's CPU time are not yet restated from one run; the slicer search now tries each input after a lead of the other sign and puts the slicer's offset at -0.078, -0.150 and -0.154 mV at tt, ss and ff (block simulations of signoff sim of lane at each corner) (review finding F7) |
 | `review_f8` | the logic's counts, tallies and settings are wider than their use (1,481 flops where about 950 would serve), and the flow repairs hold at both corners in its clock-tree step with four threads whatever the machine has; narrower logic and hold repaired one corner at a time are not built yet (review finding F8) |
 | `constant_gm_share` | only half of the gain cells' bias comes from the constant-gm core and none of the CTLE's: a larger share took the first gain cell's input tails out of saturation at ss (3.4 mV of headroom left with half), because constant gm raises the current 27% from 25 to 95 degC, and the CTLE's output common mode, which sets those tails, moves with its current (doc/notes/rx_bias-constant-gm.rst); gain cells with more headroom at 0.665 V and a CTLE whose output common mode is held apart from its current are not built |
-| `gainstage_bench_crash` | ngspice 45 ends with a segmentation fault in the gainstage bench's PRBS7 loop at ss on three gain-cell variants tried for noise (doc/notes/gain_cell-noise.rst), while the committed cell runs through; a hand run without the loop's 'destroy $curplot' line got through, and the bench is not yet changed, so a gain cell change cannot be judged at ss until it is |
