@@ -204,17 +204,18 @@ def front_end(library_text, folder, vdd, code):
             "shares": block_shares(devices)}
 
 
+def rms_figure(value, name="an rms"):
+    """A noise or jitter figure, which must be a finite number of at least zero."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise NoiseError(f"{name} figure must be a finite number of at least zero, not {value!r}")
+    return value
+
+
 def quadrature(*parts):
     """Root sum of squares of independent rms figures."""
-    for part in parts:
-        if isinstance(part, bool) or not isinstance(part, (int, float)) or not math.isfinite(part) or part < 0:
-            raise NoiseError(f"an rms figure must be a finite number of at least zero, not {part!r}")
-    return math.sqrt(sum(part ** 2 for part in parts))
+    return math.sqrt(sum(rms_figure(part) ** 2 for part in parts))
 
 
 def governing(simulated, specified):
     """The figure that the budget takes: the simulated one, or the specification's where that is larger."""
-    for name, value in (("simulated", simulated), ("specified", specified)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise NoiseError(f"the {name} figure must be a finite number of at least zero, not {value!r}")
-    return max(simulated, specified)
+    return max(rms_figure(simulated, "the simulated"), rms_figure(specified, "the specified"))
