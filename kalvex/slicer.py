@@ -416,6 +416,14 @@ def checked(inputs, latch):
     return inputs, latch
 
 
+def band(inputs, latch):
+    """The highest input that gave a zero and the lowest that gave a one."""
+    ones, zeros = inputs[latch > 0], inputs[latch <= 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise measure.MeasurementError("every decision has one sign, so the offset lies outside the search")
+    return zeros.max(), ones.min()
+
+
 def figures(inputs, latch, vdd):
     """Offset and sensitivity from the tried inputs of every run.
 
@@ -429,11 +437,8 @@ def figures(inputs, latch, vdd):
     the sensitivity, so it fails.
     """
     inputs, latch = checked(inputs, latch)
-    ones = inputs[latch > 0]
-    zeros = inputs[latch <= 0]
-    if ones.size == 0 or zeros.size == 0:
-        raise measure.MeasurementError("every decision has one sign, so the offset lies outside the search")
-    offset = (ones.min() + zeros.max()) / 2
+    low, high = band(inputs, latch)
+    offset = (low + high) / 2
     size = np.abs(inputs - offset)
     resolved = np.sign(inputs - offset) * latch > RESOLVED * vdd
     if resolved.all():
@@ -452,17 +457,14 @@ def offset_and_sensitivity(decide, vdd):
     gives the inputs and the latch splits read at the decision time.
     """
     inputs, latch = tried(*decide(led(LEVELS), "grid"))
-    band = None
+    last = None
     for run in range(1, CLOSER_RUNS + 1):
-        ones, zeros = inputs[latch > 0], inputs[latch <= 0]
-        if ones.size == 0 or zeros.size == 0:
-            raise measure.MeasurementError("every decision has one sign, so the offset lies outside the search")
-        low, high = zeros.max(), ones.min()
+        low, high = band(inputs, latch)
 
         # the same band would give the same run again
-        if band == (low, high):
+        if last == (low, high):
             break
-        band = (low, high)
+        last = (low, high)
         middle, half = (low + high) / 2, abs(high - low) / 2
         more_inputs, more_latch = tried(*decide(led([share * half for share in SHARES], middle), f"closer{run}"))
         inputs = np.concatenate([inputs, more_inputs])
