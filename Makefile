@@ -80,7 +80,7 @@ wireload: netlist $(PYTHON)
 	@if test -s $(WIRELOAD_FAILURES); then echo "make wireload failed in:"; cat $(WIRELOAD_FAILURES); exit 1; fi
 
 CROSSINGS_CORNERS ?= slow_cold fast_hot passives_high passives_low slow_passives_low fast_passives_high
-CROSSINGS_BENCHES ?= lane gainstage dfe slicer
+CROSSINGS_BENCHES ?= lane gainstage offset_loop dfe slicer
 CROSSINGS_JOBS ?= 1
 CROSSINGS_BASE ?= signoff/kalvex.toml
 CROSSINGS_RUNS ?= build/crossings

@@ -67,15 +67,17 @@ set num_threads=1
 
 * summer output at the even edges for two held inputs, for its gain and offset.
 * clk_buf starts from its dc rest, so with doubled wire loads the fourth ck0
-* edge comes near 1.3 ns. The transients run 0.6 ns longer to take it
-tran 0.5p 1.6n
+* edge comes near 1.3 ns. The transients run 0.6 ns longer to take it.
+* Steps of 1 ps move every delay of the tap-1 loop at tt by under 0.03 ps against
+* 0.5 ps steps, at 55% of the CPU time (doc/notes/bench-time-step.rst)
+tran 1p 1.6n
 let half = v(vdd)[0] / 2
 let yeven = v(xeven.yp) - v(xeven.yn)
 meas tran tlow when v(ck0)=$&half rise=4
 meas tran ylow find yeven at=tlow
 set ylow = "$&ylow"
 alter vlevel dc = 0.10
-tran 0.5p 1.6n
+tran 1p 1.6n
 let half = v(vdd)[0] / 2
 let yeven = v(xeven.yp) - v(xeven.yn)
 meas tran thigh when v(ck0)=$&half rise=4
@@ -97,7 +99,7 @@ set rerun = 1
 while $rerun ge 0
   alter vlevel dc = $centre
   alter @vpattern[pulse] = [ -$amplitude $amplitude $shift 5p 5p 315p 640p ]
-  tran 0.5p 3.6n
+  tran 1p 3.6n
 
   let half = v(vdd)[0] / 2
   let yeven = v(xeven.yp) - v(xeven.yn)

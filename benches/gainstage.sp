@@ -1,67 +1,5 @@
 gain stage in the lane's path, loaded by both dfe halves
-.param wirescale=1
-.include $ROOT/spice/gain_stage.sp
-.include $ROOT/spice/rx_afe.sp
-.include $ROOT/spice/dfe_half.sp
-.include $ROOT/channel/channel.sp
-.include $ROOT/benches/prbs7_source.inc
-vdd vdd 0 {vdd}
-
-* bandgap input through 1 kohm, as in the lane
-vbg vbg_source 0 0.4
-rbg vbg_source vbg 1k
-xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd 0 rx_bias
-
-* bench transmitter, 50 ohm per side, module coupling capacitors
-* the ramp is slow against the stage and fast against the offset loop, so it traces the
-* stage's transfer curve with the loop closed
-* the CTLE's input divider passes 0.65 of the pad swing at low frequency, so the ramp runs to
-* 1 V a side to carry the stage well past its compression point
-vtxp txe_p 0 dc 0 ac 0.5 pwl(0 0 0.2n 0 1.2n -1 21.2n 1)
-vtxn txe_n 0 dc 0 ac -0.5 pwl(0 0 0.2n 0 1.2n 1 21.2n -1)
-rtxp txe_p txp 50
-rtxn txe_n txn 50
-cacp txp padp 100n
-cacn txn padn 100n
-
-* PRBS7 transmitter, 50 ohm per side, through the channel and its own coupling capacitors
-* both ends of the channel stay cut off by 1 Tohm until the PRBS7 runs, so the other runs see the pads as before
-* the source holds the pattern's mean through the operating point, so the coupling and the offset loop start settled
-rprbsp prbs_p chp 1e12
-rprbsn prbs_n chn 1e12
-xchannel chp chn linkp linkn channel
-rlinkp linkp padp 1e12
-rlinkn linkn padn 1e12
-
-* ctle code pins at vdd times their gain, low but in the PRBS7 runs
-* code 0 has the highest low-frequency gain, since each code bit shunts the CTLE's input divider,
-* and the active stage's DC gain does not move with the code, so the ramp at code 0 traces the stage
-ecode2 code2 0 vdd 0 0
-ecode1 code1 0 vdd 0 0
-ecode0 code0 0 vdd 0 0
-xafe padp padn sp sn code2 code1 code0 0 nb_ctle nb_gain nb_doc vdd 0 rx_afe
-
-* both halves with their slicers in reset and the taps cleared
-xeven sp sn 0 odp odn edp edn eep een
-+ 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 nb_sum nb_ref vdd 0 dfe_half
-xodd sp sn 0 edp edn odp odn eop eon
-+ 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 nb_sum nb_ref vdd 0 dfe_half
-
-* routes as in the lane
-csp sp 0 'max(0.15f, 0.2f*60)*cscale*wirescale'
-csn sn 0 'max(0.15f, 0.2f*60)*cscale*wirescale'
-cnbctle nb_ctle 0 'max(0.15f, 0.2f*100)*cscale*wirescale'
-cnbgain nb_gain 0 'max(0.15f, 0.2f*100)*cscale*wirescale'
-cnbdoc nb_doc 0 'max(0.15f, 0.2f*100)*cscale*wirescale'
-cnbsum nb_sum 0 'max(0.15f, 0.2f*150)*cscale*wirescale'
-cnbref nb_ref 0 'max(0.15f, 0.2f*150)*cscale*wirescale'
-
-* the varactors and the slicers' latches have no dc path at the all-zero first guess
-.options noopiter rshunt=1e10
+.include $ROOT/benches/gainstage_circuit.inc
 
 .control
 save all
@@ -72,23 +10,15 @@ save all
 + @n.xafe.xgain.xoffset.n9[vdssat] @n.xafe.xgain.xoffset.n10[vdssat] @n.xafe.xgain.xoffset.n11[vdssat]
 + @n.xafe.xgain.xoffset.n12[vdssat] @n.xafe.xgain.xoffset.n13[vdssat]
 
-* gain at the stage pins, and the loop seen from the ctle input
-* the path gain at 1 Hz is its mid-band gain divided by one plus the loop gain
+* gain at the stage pins; the offset loop is the offset_loop deck's
 ac dec 20 1 1e11
 let stage = db((v(sp)-v(sn))/(v(xafe.cp)-v(xafe.cn)))
-let path = db((v(sp)-v(sn))/(v(xafe.inp)-v(xafe.inn)))
 wrdata ac_varactors.txt stage
 meas ac gain_db find stage at=1e8
 let edge = gain_db - 3
 meas ac high_corner when stage=edge fall=last
 let bandwidth_ghz = high_corner/1e9
-meas ac path_dc find path at=1
-meas ac path_mid find path at=1e7
-let loop_gain = 10^((path_mid - path_dc)/20) - 1
-let path_edge = path_mid - 3
-meas ac low_corner when path=path_edge rise=1
-let loop_corner_khz = low_corner/1e3
-print gain_db bandwidth_ghz loop_gain loop_corner_khz
+print gain_db bandwidth_ghz
 
 * transfer curve on the ramp, both sides
 tran 10p 21.2n
@@ -203,18 +133,6 @@ alter rlinkn = 1e12
 alter ecode2 gain = 0
 alter ecode1 gain = 0
 alter ecode0 gain = 0
-
-* output offset for a 10 mV threshold shift on one input device
-alter @n.xafe.xgain.xfirst.n1[delvtrand] = 0.01
-op
-let output_offset_mv = 1000*(v(sp)-v(sn))
-print output_offset_mv
-
-* the loop gain above is read from magnitudes, so a loop fed back with the wrong
-* sign still shows one; the share of the offset removed tells them apart
-let offset_removed_pct = 100*(1 - abs(output_offset_mv)/(10*10^(ac1.gain_db/20)))
-print offset_removed_pct
-alter @n.xafe.xgain.xfirst.n1[delvtrand] = 0
 
 * varactors cut to one fin, with the junctions of one fin
 foreach varactor xfirst.n7 xfirst.n8 xfirst.n9 xfirst.n10 xsecond.n7 xsecond.n8 xsecond.n9 xsecond.n10

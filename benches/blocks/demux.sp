@@ -118,7 +118,9 @@ xload_error_0 error_q0 vddbench logic_input
 
 .control
 op
-tran 0.5p 6.8n
+* steps of 1 ps move every delay at tt by under 0.01 ps against 0.5 ps steps, at 60%
+* of the CPU time (doc/notes/bench-time-step.rst)
+tran 1p 6.8n
 meas tran vsupply find v(vddbench) at=100p
 let half = vsupply/2
 meas tran ck0_reference when v(ck0)=half rise=1 from=1n

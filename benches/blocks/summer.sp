@@ -1,4 +1,5 @@
 summer design deck
+.param wirescale=1
 * go straight to gmin stepping, because a failed first newton pass left
 * some operating points on a wrong solution at ff
 .option noopiter

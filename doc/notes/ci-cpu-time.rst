@@ -1,0 +1,24 @@
+CI over its CPU bound
+=====================
+
+Cause
+-----
+
+The whole CI run on a clean clone of f980ded took 11,865 CPU seconds (user and system, ``/usr/bin/time`` around .ci/run) against a bound of 10,800, and 2,307 s of wall time. The benches' own logs and run folders of that run put the CPU time, or the wall time for decks that print none, at about:
+
+- flow 3,060 (its detailed route 2,351 on four threads)
+- lane 1,510 at three corners, lane16 421, wireload 676
+- dfe about 1,170 (390 s a corner) and demux about 720 (240 s a corner)
+- budget 766, slicer 779, scan about 660, gainstage about 570, threshold 165
+- the faults check 444 s of wall time, of which the budget bench at three corners for ``tap1_polarity`` and the gainstage bench at three corners for ``doc_degeneration``
+- pytest 105
+
+Two things had no reason to cost what they did. The dfe and demux decks ran their transients with a 0.5 ps cap on the time step, and the two planted faults on the front end named rows of two of the longest benches, each rerun at every corner.
+
+Fix
+---
+
+- **Time step.** The dfe and demux decks now cap the step at 1 ps, which is within what ASAP7 needs. At tt (``signoff sim`` of each bench with both steps, nothing else running) the dfe bench fell from 274 to 150 CPU seconds and moved every delay of the tap-1 loop by under 0.03 ps (0.50444 to 0.50455 UI); the demux bench fell from 159 to 94 s and moved every delay by under 0.01 ps. At ss and ff the dfe bench took 143 and 159 s (0.7185 and 0.3815 UI) and the demux 87 and 109 s. The demux's latest dout launch at ss moved from 27.199 to 27.202 ps, past the 27.2 ps of the flow's input delay table, which is generated from these runs, so flow/demux_launch.txt was generated again by flow/make_launch_table.py from the 1 ps runs at tt, ss and ff (ss dout_max 27.3 ps).
+- **Faults on short benches.** The offset loop's rows moved from the gainstage deck to a deck of its own, benches/offset_loop.sp, which includes the same circuit (benches/gainstage_circuit.inc) and runs one AC analysis and one operating point in about 3 CPU seconds; it gives the same loop gain (41.136), corner (2.0136 kHz) and offset removed (97.384%) at tt as the gainstage deck did. The tap-1 step row reads the summer's design deck, now the ``summer`` bench (summer-tap1-polarity-fault.rst). On a patched copy at tt the offset loop gain is 8.45 with ``doc_degeneration`` and the tap-1 step is -1.30 mV with ``tap1_polarity``, both missed (hand runs of ``signoff sim`` on the copy). ``make crossings`` runs the offset_loop bench beside the gainstage bench.
+
+Not changed: the flow, whose hold repair and thread count are the subject of review finding F8, the lane's transient at its 4 ps step, and the slicer's sensitivity search. Replaying the stored decisions of the budget runs with fewer closer runs left the figures within 0.06 uV with two runs, but at ff one closer run found every input resolved, so the search keeps three.

@@ -144,7 +144,7 @@ The figures are from the CI run of f980ded, whose eight benches ran at once, so 
 
 ### Crossed corners
 
-`make crossings` runs the lane, gainstage, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. Its last run, by hand on commit 1f08344, made no lane error anywhere and met every dfe and slicer row. The lane's eye is 134.4, 61.1, 148.1, 64.6 and 190.3 mV at slow and cold, fast and hot, passives high, passives low and fast with passives high, but 40.2 mV with slow transistors and passives at ×0.8, where the passives put every zero of the CTLE 1.56 times higher and training takes its top code. Bit 2 of the CTLE code carries 105 fF a side so that the other low-passive crossings keep their eye, and a larger step takes the gain stage past its linear range at ss (doc/notes/ctle-low-passive-crossings.rst). The gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high. At slow with passives low the gainstage bench now runs to its end (doc/notes/gainstage-plot-destroy.rst), and there the gain stage misses its gain, compression, offset loop gain, offset removed and tail headroom. At fast with passives high the dfe bench first missed its 15 mV overdrive by more than 1 mV, because its calibration assumed a linear summer, and it now reruns such a loop on a secant from its own samples (doc/notes/dfe-overdrive-calibration.rst). These misses stand on the pending list as `crossed_corners`.
+`make crossings` runs the lane, gainstage, offset_loop, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. Its last run, by hand on commit 1f08344, when the gainstage bench still printed the offset loop's figures, made no lane error anywhere and met every dfe and slicer row. The lane's eye is 134.4, 61.1, 148.1, 64.6 and 190.3 mV at slow and cold, fast and hot, passives high, passives low and fast with passives high, but 40.2 mV with slow transistors and passives at ×0.8, where the passives put every zero of the CTLE 1.56 times higher and training takes its top code. Bit 2 of the CTLE code carries 105 fF a side so that the other low-passive crossings keep their eye, and a larger step takes the gain stage past its linear range at ss (doc/notes/ctle-low-passive-crossings.rst). The gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high. At slow with passives low the gainstage bench now runs to its end (doc/notes/gainstage-plot-destroy.rst), and there the gain stage misses its gain, compression, offset loop gain, offset removed and tail headroom. At fast with passives high the dfe bench first missed its 15 mV overdrive by more than 1 mV, because its calibration assumed a linear summer, and it now reruns such a loop on a secant from its own samples (doc/notes/dfe-overdrive-calibration.rst). These misses stand on the pending list as `crossed_corners`.
 
 ### Logic layout
 
@@ -168,7 +168,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 | `make bist CORNER=ss` | the logic's own cases, then the PRBS checker and margin scan in Verilator with cocotb on the model |
 | `make lane16` | the `lane16` bench, the lane at 16 Gb/s at tt |
 | `make flow` | the `flow` bench of CI by hand, the logic through the stock OpenROAD flow timed at the slow and fast corners, and doc/plots/flow_layout.png (about 35 minutes on four threads) |
-| `make crossings` | the lane, gainstage, dfe and slicer benches at the six crossed corners, and the results part of doc/crossed_corners.rst |
+| `make crossings` | the lane, gainstage, offset_loop, dfe and slicer benches at the six crossed corners, and the results part of doc/crossed_corners.rst |
 | `make wireload CORNER=ss` | the lane, budget, dfe and gainstage benches at `wirescale` 1 and 2, and doc/wireload.md, the table of each figure's change |
 | `make datasheet` | doc/datasheet.md from the report of the last whole `signoff run` and doc/wireload.md |
 | `make lint` | Verilator's lint of the RTL |
