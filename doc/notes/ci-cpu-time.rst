@@ -22,3 +22,5 @@ Fix
 - **Faults on short benches.** The offset loop's rows moved from the gainstage deck to a deck of its own, benches/offset_loop.sp, which includes the same circuit (benches/gainstage_circuit.inc) and runs one AC analysis and one operating point in about 3 CPU seconds; it gives the same loop gain (41.136), corner (2.0136 kHz) and offset removed (97.384%) at tt as the gainstage deck did. The tap-1 step row reads the summer's design deck, now the ``summer`` bench (summer-tap1-polarity-fault.rst). On a patched copy at tt the offset loop gain is 8.45 with ``doc_degeneration`` and the tap-1 step is -1.30 mV with ``tap1_polarity``, both missed (hand runs of ``signoff sim`` on the copy). ``make crossings`` runs the offset_loop bench beside the gainstage bench.
 
 Not changed: the flow, whose hold repair and thread count are the subject of review finding F8, the lane's transient at its 4 ps step, and the slicer's sensitivity search. Replaying the stored decisions of the budget runs with fewer closer runs left the figures within 0.06 uV with two runs, but at ff one closer run found every input resolved, so the search keeps three.
+
+The CI run on a clean clone of 651974d, with nothing else running, then took 1715 s of wall time and 9,279 CPU seconds (9,059 user, 220 system), against 2,307 s and 11,865 s before. In that run the dfe bench took 195, 176 and 199 s of wall time at tt, ss and ff, the demux 128, 114 and 124 s, the offset_loop and summer benches 2 to 5 s each, and the faults check 38 s in all. The flow took 3,041 CPU seconds and is now a third of the whole.

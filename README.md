@@ -17,7 +17,7 @@ The lane trains itself as the product will. Logic on the same die (`kalvex_logic
 
 ## Results
 
-All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit f980ded with an empty HOME, in 2307 s of wall time and 11,865 CPU seconds (user and system) on 8 cores with nothing else running, so this run missed both the specification's 30 minutes and the 10,800 CPU seconds that CI may take (`ci_time` on the pending list). It ended in SIGNOFF OPEN: 67 of the 68 specification items are met, and the one missed, the own row `main_cursor_over_noise`, stands on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt, and the pending list as that commit held it; signoff/pending holds the list restated from the run.
+All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 651974d with an empty HOME, in 1715 s of wall time and 9,279 CPU seconds (user and system) on 8 cores with nothing else running, inside both the specification's 30 minutes and the 10,800 CPU seconds that CI may take. It ended in SIGNOFF OPEN: 67 of the 68 specification items are met, and the one missed, the own row `main_cursor_over_noise`, stands on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt, and the pending list as that commit held it; signoff/pending holds the list restated from the run.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | Standard deviation of slicer offset before trim | printed | schematic | 14.07 mV | 14.05 mV | 14.19 mV | measured (stretch) |
 | Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.035 mV | 3.078 mV | met |
 | Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
-| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5044 UI | 0.7183 UI | 0.3807 UI | met |
+| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5046 UI | 0.7185 UI | 0.3815 UI | met |
 | Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 62.27 mV | 57.97 mV | 42.57 mV | met |
 | Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.616 UI | 0.635 UI | 0.607 UI | met |
 | Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.048 mV | 0.034 mV | 0.059 mV | met |
@@ -66,15 +66,15 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | model | 4 code | 2 code | 4 code | met |
 | Worst CTLE tail VDS less its saturation voltage, at rest and on the longest PRBS7 runs through the channel (own row) | ≥ 0 mV | schematic | 94.98 mV | 45.7 mV | 134.9 mV | met |
 | Code 7 peaking of the CTLE below that of the same cell with ideal tails (own row) | ≤ 3 dB | schematic | 1.989 dB | 2.463 dB | 1.818 dB | met |
-| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 41.14 | 28.4 | 42.74 | met |
-| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.014 kHz | 0.9788 kHz | 3.267 kHz | met |
-| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.38 % | 96.18 % | 97.49 % | met |
 | Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 49.8 mV | 3.373 mV | 85.01 mV | met |
 | Output of the gain stage on PRBS7 through the channel at 450 mVppd, below its 1 dB compression point, worst CTLE code (own row) | ≥ 3 dB | schematic | 4.613 dB | 3.548 dB | 7.28 dB | met |
 | Output range of the gain stage within 1 dB of its small-signal incremental gain, above its PRBS7 output through the channel, worst CTLE code (own row) | ≥ 1 dB | schematic | 3.051 dB | 1.181 dB | 1.884 dB | met |
-| Tap 1 step at the summer output, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | schematic | 1.303 mV | 1.27 mV | 1.326 mV | met |
+| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 41.14 | 28.4 | 42.74 | met |
+| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.014 kHz | 0.9788 kHz | 3.267 kHz | met |
+| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.38 % | 96.18 % | 97.49 % | met |
 | Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 50.2 mV | 47.12 mV | 28.34 mV | met |
 | Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.567 UI | 0.571 UI | 0.517 UI | met |
+| Tap 1 step at the summer output at code 32, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | schematic | 1.304 mV | 1.272 mV | 1.326 mV | met |
 | Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
 | Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
@@ -100,7 +100,7 @@ The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor li
 
 ### Training
 
-Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of f980ded trained these codes and printed the cursors below. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back, so they compare with the model's, which have no taps:
+Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of 651974d trained these codes and printed the cursors below. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back, so they compare with the model's, which have no taps:
 
 | Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h(-1), h0, h1, h2 (model) | h(-1), h0, h1, h2 (lane fit) | Model eye | Lane eye | Model error | Lane's eye peak |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ Each corner's `lane` run simulates the blocks, builds the model and trains the c
 
 The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at every corner, and the unsigned taps leave tap 2 at 0. The largest gap between the lane's h(-1), h0 and h1 and the model's is 1.27, 0.52 and 0.29 mV at tt, ss and ff (`cursor_gap_mv`, own row `cursor_agreement`). The block simulations put the data slicer's offset at -0.078, -0.150 and -0.154 mV at tt, ss and ff, with every input tried after a lead of the other sign (kalvex/slicer.py), and no trim moves at any corner. The slicer's grid search before that change gave -0.75 mV at ss, where a small input left the latch holding its previous decision, and trimmed the odd slicers by one code there (doc/notes/slicer-sensitivity-search.rst).
 
-The plots come from the folders of the CI run of f980ded, each drawn by its script in doc/plots, except the routed logic, whose picture is from an earlier run of the same RTL because the CI's flow folder keeps no final layout: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
+The plots come from the folders of the CI run of 651974d, each drawn by its script in doc/plots, except the routed logic, whose picture is from an earlier run of the same RTL because the CI's flow folder keeps no final layout: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
 
 ![Eye at the summer output, transistor lane at tt](doc/plots/lane_eye_tt.png)
 
@@ -140,7 +140,7 @@ The budget bench runs its own noise and jitter analyses at each corner, since be
 | Timing margin, simulated noise and jitter (UI) | 0.567 | 0.571 | 0.517 | 0.552 |
 | CPU seconds of the three analyses | 69.8 | 56.1 | 60.0 | 74.4 |
 
-The figures are from the CI run of f980ded, whose eight benches ran at once, so the CPU seconds are above the 48 to 52 s of hand runs on a quieter machine. The simulated jitter is a tenth of the specification's 1 ps, so the timing margin moves only with the noise. The whole budget bench took 290.6, 231.0 and 243.9 CPU seconds at tt, ss and ff in that run, against 91 s before the noise analyses, the longer pulse window and the slicer's closer search were added.
+The figures are from the CI run of f980ded, whose eight benches ran at once, so the CPU seconds are above the 48 to 52 s of hand runs on a quieter machine. The CI run of 651974d gave the same noise, jitter and margins, with the three analyses taking 60.8, 52.6 and 57.2 CPU seconds at tt, ss and ff. The simulated jitter is a tenth of the specification's 1 ps, so the timing margin moves only with the noise. The whole budget bench took 236.9, 200.7 and 241.9 CPU seconds at tt, ss and ff in the CI run of 651974d, against 91 s before the noise analyses, the longer pulse window and the slicer's closer search were added.
 
 ### Crossed corners
 
@@ -150,7 +150,7 @@ The figures are from the CI run of f980ded, whose eight benches ran at once, so 
 
 The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI, with ckdiv at 640 ps, a 5% derate and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv, and the word logic on gated copies of it from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design, then times it with OpenSTA one corner at a time on the extracted parasitics. In the CI run it routed 14,216 cells with 1,481 flops and no violation, with a worst setup slack of 11.3 ps and hold slack of 31.8 ps at the slow corner, and 347.7 ps and 12.0 ps at the fast corner. The worst path at the slow corner is 8 cells deep. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row. The layout is doc/plots/flow_layout.png, drawn by doc/plots/plot_layout.py from the CI run's flow folder.
 
-The flow took 1055 s of wall time in the CI run of f980ded, its detailed route alone 35 CPU minutes on four threads, and it is the longest bench of CI. In the CI run of 44aead9 it took 832 s and 2598 CPU seconds, and beside the lanes in an earlier CI run 2666 s. Five attempts to shorten it, recorded in doc/notes/flow-run-time.rst, brought a run to 1,385 to 1,892 s but left too little hold slack at the outputs, so the flow keeps its earlier settings. The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
+The flow took 1018 s of wall time and 3041 CPU seconds in the CI run of 651974d (1055 s in that of f980ded, its detailed route alone 35 CPU minutes on four threads), and it is the longest bench of CI. In the CI run of 44aead9 it took 832 s and 2598 CPU seconds, and beside the lanes in an earlier CI run 2666 s. Five attempts to shorten it, recorded in doc/notes/flow-run-time.rst, brought a run to 1,385 to 1,892 s but left too little hold slack at the outputs, so the flow keeps its earlier settings. The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
 
 ## Use
 
@@ -178,7 +178,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 
 ## Sign-off
 
-The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 2307 s (38.4 minutes) of wall time on 8 cores, 1738 s of it in the specification's benches (the flow 1055 s of it), 444 s in the faults check and 105 s in the pytest tests, and 11,865 CPU seconds (11,623 s user, 243 s system, from `/usr/bin/time` around `.ci/run`), so it missed both the specification's 30 minutes and the 10,800 CPU seconds (`ci_time` on the pending list). It was not run on two cores. The lane's CPU time depends on what runs beside it: 522, 469 and 519 CPU seconds at tt, ss and ff in that run with eight benches at once, 281, 270 and 287 s in the CI run of 44aead9, when the benches beside it were lighter, and 339 to 436 s at the crossings in two runs of `make crossings` with six lanes and up to four other simulations on 8 cores, block simulations, training and the noise analysis included.
+The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 1715 s (28.6 minutes) of wall time on 8 cores, 1553 s of it in the specification's benches (the flow 1018 s of it), 38 s in the faults check and 104 s in the pytest tests, and 9,279 CPU seconds (9,059 s user, 220 s system, from `/usr/bin/time` around `.ci/run`), so it holds both the specification's 30 minutes and the 10,800 CPU seconds. The run of f980ded had taken 2307 s and 11,865 CPU seconds, and the dfe and demux decks at 1 ps steps and the two front-end faults on short benches of their own brought it down (doc/notes/ci-cpu-time.rst). It was not run on two cores, where the flow alone needs at least 3041 / 2 s, about 25 minutes, against its 100. The lane's CPU time depends on what runs beside it: 462, 416 and 470 CPU seconds at tt, ss and ff in that run, 522, 469 and 519 s in the CI run of f980ded with eight benches at once, 281, 270 and 287 s in the CI run of 44aead9, when the benches beside it were lighter, and 339 to 436 s at the crossings in two runs of `make crossings` with six lanes and up to four other simulations on 8 cores, block simulations, training and the noise analysis included.
 
 ## Cells
 

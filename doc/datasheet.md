@@ -10,7 +10,7 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 |---|---|
 | Command | `signoff run signoff/kalvex.toml` |
 | signoff | 1.6c |
-| Commit | f980dedcf9a89ea9de8b8d9badb6b4b80d63dd5f |
+| Commit | 651974df143372c67fecc25c7da4cea52d0a243e |
 | Tree | a clean clone, no file changed or added |
 | Verdict | SIGNOFF OPEN |
 | Rows met | 67 of 68, and 6 stretch rows |
@@ -24,7 +24,9 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | `termination` | ff, ss, tt | `ngspice -b benches/termination.sp` |
 | `ctle` | ff, ss, tt | `ngspice -b benches/blocks/ctle.sp` |
 | `gainstage` | ff, ss, tt | `ngspice -b benches/gainstage.sp` |
+| `offset_loop` | ff, ss, tt | `ngspice -b benches/offset_loop.sp` |
 | `budget` | ff, ss, tt | `.venv/bin/python benches/budget.py` |
+| `summer` | ff, ss, tt | `ngspice -b benches/blocks/summer.sp` |
 | `logic` | tt | `.venv/bin/python benches/logic.py` |
 | `reset` | tt | `.venv/bin/python benches/reset.py` |
 | `scan` | ff, ss, tt | `.venv/bin/python benches/scan.py` |
@@ -58,7 +60,7 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Standard deviation of slicer offset before trim | printed | schematic | 14.07 mV | 14.05 mV | 14.19 mV | measured (stretch) |
 | Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.035 mV | 3.078 mV | met |
 | Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
-| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5044 UI | 0.7183 UI | 0.3807 UI | met |
+| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5046 UI | 0.7185 UI | 0.3815 UI | met |
 | Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 62.27 mV | 57.97 mV | 42.57 mV | met |
 | Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.616 UI | 0.635 UI | 0.607 UI | met |
 | Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.048 mV | 0.034 mV | 0.059 mV | met |
@@ -84,15 +86,15 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | model | 4 code | 2 code | 4 code | met |
 | Worst CTLE tail VDS less its saturation voltage, at rest and on the longest PRBS7 runs through the channel (own row) | ≥ 0 mV | schematic | 94.98 mV | 45.7 mV | 134.9 mV | met |
 | Code 7 peaking of the CTLE below that of the same cell with ideal tails (own row) | ≤ 3 dB | schematic | 1.989 dB | 2.463 dB | 1.818 dB | met |
-| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 41.14 | 28.4 | 42.74 | met |
-| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.014 kHz | 0.9788 kHz | 3.267 kHz | met |
-| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.38 % | 96.18 % | 97.49 % | met |
 | Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 49.8 mV | 3.373 mV | 85.01 mV | met |
 | Output of the gain stage on PRBS7 through the channel at 450 mVppd, below its 1 dB compression point, worst CTLE code (own row) | ≥ 3 dB | schematic | 4.613 dB | 3.548 dB | 7.28 dB | met |
 | Output range of the gain stage within 1 dB of its small-signal incremental gain, above its PRBS7 output through the channel, worst CTLE code (own row) | ≥ 1 dB | schematic | 3.051 dB | 1.181 dB | 1.884 dB | met |
-| Tap 1 step at the summer output, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | schematic | 1.303 mV | 1.27 mV | 1.326 mV | met |
+| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 41.14 | 28.4 | 42.74 | met |
+| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.014 kHz | 0.9788 kHz | 3.267 kHz | met |
+| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.38 % | 96.18 % | 97.49 % | met |
 | Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 50.2 mV | 47.12 mV | 28.34 mV | met |
 | Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.567 UI | 0.571 UI | 0.517 UI | met |
+| Tap 1 step at the summer output at code 32, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | schematic | 1.304 mV | 1.272 mV | 1.326 mV | met |
 | Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
 | Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
@@ -225,16 +227,16 @@ Every item that is not met or not built stands on the pending list with its reas
 | `gain_cell_common_mode` | gain-cell output common mode is 0.534 V at tt, not 0.45 to 0.50 V, because vdd less half of an I.R of 330 mV cannot go lower with resistor loads |
 | `strongarm_small_input_ss` | at ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck) |
 | `summer_main_pair_taps` | with both taps at full scale adding to the input and 450 mVppd out, which needs about 800 mVppd in at the summer's gain of 0.57, the summer's main pair is 35 mV (ss) and 54 mV (ff models, 0.665 V, 95 degC) below its saturation voltage (summer design deck) |
-| `negative_post_cursors` | h2 is negative at every corner (model -6.2, -3.2 and -0.1 mV at the trained CTLE codes 4, 2 and 4, least-squares fit of the lane -6.4, -3.1 and -0.3 mV, CI run of 44aead9) while the taps are unsigned, so tap 2 rests at 0 and h2 stays uncancelled |
+| `negative_post_cursors` | h2 is negative at every corner (model -6.2, -3.2 and -0.1 mV at the trained CTLE codes 4, 2 and 4, least-squares fit of the lane -6.4, -3.1 and -0.3 mV, CI run of f980ded) while the taps are unsigned, so tap 2 rests at 0 and h2 stays uncancelled |
 | `varactor_widening_stretch` | the varactors widen the gain stage by 28.1%, 21.5% and 32.2% at tt, ss and ff against cells with no varactors (gainstage bench, hand runs with half of the gain cells' bias from the constant-gm core, which raised ss from 19.8%), with degenerated input and feedback pairs in the gain cell; before that change they gave 24.8%, 20.3% and 27.4%, 8-fin varactors on the first cell sizing gave 1.4%, 1.3% and 1.1%, and 104-fin varactors peaked the response by 1.2 to 1.5 dB, so 80 fins stay (doc/notes/gain_cell-varactor-widening.rst) |
 | `review_d8` | the offset loop's 56 Mohm and 60 pF per side cannot be built and the loop and wander rows rest on those ideal values, and a loop with no resistor above 2 Mohm and no capacitor above 10 pF per side is not built yet (review finding D8) |
 | `review_d9` | the summers' tap DACs now switch cleared unit sources off (doc/notes/summer-gain-and-current.rst), but the data slicers' threshold DACs in slicer_ref are still biased while tied off, and their removal is not built yet (review finding D9) |
 | `review_d10` | clk_buf makes ck0 and ck180 in separate single-ended chains, so skew and unequal amplitude on ckinn move ck180 to 85.0 ps after ck0 at ss while the tap-1 loop at doubled loads has 8.8 ps to spare, and the differential receiver or skew trim on ck180 is not built yet (review finding D10) |
-| `ci_time` | the whole CI run on a clean clone of 44aead9 with nothing else running took 1496 s (24.9 minutes) on 8 cores, 1224 s in the specification's benches (the flow 832 s of it), 216 s in the faults check and 40 s in pytest, and 7379 CPU seconds (user and system, /usr/bin/time around .ci/run), so both the 30 minutes and the 10,800 CPU seconds hold on this machine; it has not been run on a machine with two cores, where the flow's 2598 CPU s on four threads and the lane benches beside it decide whether every bench stays inside its minutes, and the flow's hold repair at both corners in one session (review finding F8) is not changed |
+| `ci_time` | the whole CI run on a clean clone of f980ded with nothing else running took 2307 s (38.4 minutes) on 8 cores, 1738 s in the specification's benches (the flow 1055 s of it, its detailed route alone 35 CPU minutes on four threads), 444 s in the faults check (the budget bench at three corners for tap1_polarity) and 105 s in pytest, and 11,865 CPU seconds (user and system, /usr/bin/time around .ci/run), so it misses both the 30 minutes and the 10,800 CPU seconds; the CI run of 44aead9 took 1496 s and 7379 CPU s, and the noise analyses (about 60 CPU s a budget run), the slicer's closer search and the longer pulse window in every block simulation raised the budget bench from 91 to 230 to 290 CPU s and the lane from about 280 to 470 to 520 CPU s with the flow beside them; run by hand with only each other beside them on commit 97ab30f, the lane took 424 CPU s at tt (block simulations 139 s, transient 236 s) and the budget 220 s (noise analyses 53 s), so the benches' own growth and the load of the run beside them each account for part; it has not been run on a machine with two cores, and the flow's hold repair at both corners in one session (review finding F8) is not changed |
 | `flow_bench_relative_folder` | benches/flow.py run by hand with a relative SIGNOFF_DIR starts OpenSTA inside that folder on a script path that no longer resolves, so its timing step fails; signoff and CI give an absolute folder, and the bench should resolve the folder before it starts the flow |
-| `kalvex:spec:main_cursor_over_noise` | the main cursor over the rms noise at the summer output is 31.7, 30.9 and 23.7 at tt, ss and ff (CI run of 44aead9), against 50; the first gain cell makes about 45% of that noise and the summers about a fifth, and the gain stage's linear range caps the main cursor that the CTLE may hand it, so the CTLE at the pad left the ratio near 30; four recorded attempts on the CTLE's divider and codes reached at most 41.9 at tt while taking the gain stage past its linear range at ss (doc/notes/ctle-pad-input.rst); three recorded attempts on the first gain cell (a wider input pair, smaller varactors, and a wider pair with smaller loads, doc/notes/gain_cell-noise.rst) reached 37.2 at tt only by adding gain that the linear margin could not take at ss, or 30.1, 31.0 and 22.5 with every row met; a gain cell with less noise of its own or a wider linear range is the next step |
+| `kalvex:spec:main_cursor_over_noise` | the main cursor over the rms noise at the summer output is 31.7, 30.9 and 23.7 at tt, ss and ff (CI run of f980ded), against 50; the first gain cell makes about 45% of that noise and the summers about a fifth, and the gain stage's linear range caps the main cursor that the CTLE may hand it, so the CTLE at the pad left the ratio near 30; four recorded attempts on the CTLE's divider and codes reached at most 41.9 at tt while taking the gain stage past its linear range at ss (doc/notes/ctle-pad-input.rst); three recorded attempts on the first gain cell (a wider input pair, smaller varactors, and a wider pair with smaller loads, doc/notes/gain_cell-noise.rst) reached 37.2 at tt only by adding gain that the linear margin could not take at ss, or 30.1, 31.0 and 22.5 with every row met; a gain cell with less noise of its own or a wider linear range is the next step |
 | `review_f4` | the reset test does not check that every gated pulse after the divider's release falls on an edge that raises ckword, and a planted fault that inverts the enable is not built yet (review finding F4) |
 | `review_f5` | the logic bench drives the register bus at the fall of ckword while the constraints assume 256 to 512 ps after the rise, and one launch edge for both is not built yet (review finding F5) |
-| `review_f7` | the lane now prints the largest gap between its least-squares cursors and the model's (cursor_gap_mv), held by the own row cursor_agreement, but the documents' calibration wait basis, slicer offsets and the lane's CPU time are not yet restated from one run; the slicer search now tries each input after a lead of the other sign and puts the slicer's offset at -0.078, -0.150 and -0.154 mV at tt, ss and ff (block simulations of signoff sim of lane at each corner) (review finding F7) |
+| `review_f7` | the cursor gap, the slicer offsets, the lane's CPU time and the datasheet's naming of a clean clone's run are restated from the CI run of f980ded, but the calibration wait's basis in the README still cites a 0.45 kHz loop corner and an 8.8 mV jump settling in 541 us at ss, where that run gives a corner of 0.98 kHz (gainstage) or 1.01 kHz (budget), a 6.0 mV jump and 545 us; the basis is to be restated with the offset loop that can be built (review_d8) (review finding F7) |
 | `review_f8` | the logic's counts, tallies and settings are wider than their use (1,481 flops where about 950 would serve), and the flow repairs hold at both corners in its clock-tree step with four threads whatever the machine has; narrower logic and hold repaired one corner at a time are not built yet (review finding F8) |
 | `constant_gm_share` | only half of the gain cells' bias comes from the constant-gm core and none of the CTLE's: a larger share took the first gain cell's input tails out of saturation at ss (3.4 mV of headroom left with half), because constant gm raises the current 27% from 25 to 95 degC, and the CTLE's output common mode, which sets those tails, moves with its current (doc/notes/rx_bias-constant-gm.rst); gain cells with more headroom at 0.665 V and a CTLE whose output common mode is held apart from its current are not built |
