@@ -7,7 +7,7 @@ save all
 + @n.xafe.xgain.xfirst.n13[vdssat] @n.xafe.xgain.xfirst.n15[vdssat]
 + @n.xafe.xgain.xsecond.n11[vdssat] @n.xafe.xgain.xsecond.n14[vdssat] @n.xafe.xgain.xsecond.n12[vdssat]
 + @n.xafe.xgain.xsecond.n13[vdssat] @n.xafe.xgain.xsecond.n15[vdssat]
-+ @n.xafe.xgain.xoffset.n9[vdssat] @n.xafe.xgain.xoffset.n10[vdssat] @n.xafe.xgain.xoffset.n11[vdssat]
++ @n.xafe.xgain.xoffset.n9[vdssat] @n.xafe.xgain.xoffset.n10[vdssat]
 + @n.xafe.xgain.xoffset.n12[vdssat] @n.xafe.xgain.xoffset.n13[vdssat]
 
 * gain at the stage pins; the offset loop is the offset_loop deck's
@@ -62,11 +62,10 @@ let second_feedback_a = v(xafe.xgain.xsecond.tfba)-@n.xafe.xgain.xsecond.n13[vds
 let second_feedback_b = v(xafe.xgain.xsecond.tfbb)-@n.xafe.xgain.xsecond.n15[vdssat]
 let doc_first = v(xafe.xgain.xoffset.ta)-@n.xafe.xgain.xoffset.n9[vdssat]
 let doc_second = v(xafe.xgain.xoffset.tb)-@n.xafe.xgain.xoffset.n10[vdssat]
-let doc_third = v(xafe.xgain.xoffset.tc)-@n.xafe.xgain.xoffset.n11[vdssat]
 let doc_subtract_p = v(xafe.xgain.xoffset.tsp)-@n.xafe.xgain.xoffset.n12[vdssat]
 let doc_subtract_n = v(xafe.xgain.xoffset.tsn)-@n.xafe.xgain.xoffset.n13[vdssat]
 let tail_headroom_mv = 1e6
-foreach tail first_in_a first_in_b first_out first_feedback_a first_feedback_b second_in_a second_in_b second_out second_feedback_a second_feedback_b doc_first doc_second doc_third doc_subtract_p doc_subtract_n
+foreach tail first_in_a first_in_b first_out first_feedback_a first_feedback_b second_in_a second_in_b second_out second_feedback_a second_feedback_b doc_first doc_second doc_subtract_p doc_subtract_n
   let headroom_{$tail}_mv = 1000*vecmin($tail + 1 - inside)
   print headroom_{$tail}_mv
   let tail_headroom_mv = min(tail_headroom_mv, headroom_{$tail}_mv)

@@ -45,10 +45,12 @@ SLICER_STEP = 1e-12
 SWITCH_SETTLED = 20e-9
 
 # settling run in small-signal time constants of the offset loop, and how often it may be
-# doubled. A jump that clips the loop's amplifier leaves the filter slewing on its own
-# R7-C1 pole, far slower than the closed-loop corner, so one run may not be enough.
+# doubled when the offset has not come within 1/e of its jump
 SETTLING_TIME_CONSTANTS = 8
 SETTLING_EXTENSIONS = 3
+
+# integrator inputs and outputs of the offset loop, which hold its state across the switch of cal
+LOOP_STATE = ("xp", "xn", "bp", "bn")
 
 # full-scale codes whose decision points give the threshold and trim steps
 THRESHOLD_CODE = 63
@@ -345,11 +347,13 @@ def offset_deck(library_text, shifts, analyses):
 
 
 def offset_loop(library_text, folder, vdd):
-    """Offset at the summer output with cal released and set, the loop's closed-loop corner and filter state."""
+    """Offset at the summer output with cal released and set, the loop's closed-loop corner and state."""
     shifts = mismatch()
+    state = [f"state_{node}" for node in LOOP_STATE]
     analyses = (
-        "op\nlet front_offset = v(yp)-v(yn)\nlet filter_p = v(xafe.xgain.xoffset.fp)\n"
-        "let filter_n = v(xafe.xgain.xoffset.fn)\nprint front_offset filter_p filter_n\n"
+        "op\nlet front_offset = v(yp)-v(yn)\n"
+        + "".join(f"let state_{node} = v(xafe.xgain.xoffset.{node})\n" for node in LOOP_STATE)
+        + f"print front_offset {' '.join(state)}\n"
         "ac dec 40 10 1e9\nlet response = db(v(yp)-v(yn))\n"
         "meas ac reference find response at=1e8\nlet edge = reference - 3\n"
         "meas ac loop_corner when response=edge rise=1\nprint loop_corner\n"
@@ -358,7 +362,8 @@ def offset_loop(library_text, folder, vdd):
     deck = offset_deck(library_text, shifts, analyses).replace(
         "vpadp padp_source 0 0.5", "vpadp padp_source 0 dc 0.5 ac 0.5").replace(
         "vpadn padn_source 0 0.5", "vpadn padn_source 0 dc 0.5 ac -0.5")
-    values = printed(ngspice.run(deck, folder), ["front_offset", "filter_p", "filter_n", "loop_corner", "cal_offset"])
+    values = printed(ngspice.run(deck, folder), ["front_offset", *state, "loop_corner", "cal_offset"])
+    values["state"] = {node: values.pop(f"state_{node}") for node in LOOP_STATE}
     values["mismatch"] = shifts
     return values
 
@@ -370,12 +375,11 @@ class Unsettled(measure.MeasurementError):
 def cal_settling(library_text, folder, vdd, loop):
     """Summer output after cal is set: the offset right after the switch, and the loop's settling time.
 
-    The run starts with cal set and the loop's filter capacitors held at
-    their voltages with cal released, which is the state that the switch
-    finds. Switching cal inside the run stalled it on the bias loop.
+    The run starts with cal set and the integrator's nodes held at their
+    voltages with cal released, which is the state that the switch finds.
+    Switching cal inside the run stalled it on the bias loop.
     """
-    held = (f".ic v(xafe.xgain.xoffset.fp)={loop['filter_p']:.9g} "
-            f"v(xafe.xgain.xoffset.fn)={loop['filter_n']:.9g}\n")
+    held = ".ic " + " ".join(f"v(xafe.xgain.xoffset.{node})={value:.9g}" for node, value in loop["state"].items()) + "\n"
     stop = SETTLING_TIME_CONSTANTS / (2 * math.pi * loop["loop_corner"])
     for extension in range(SETTLING_EXTENSIONS + 1):
         step = stop / 1600

@@ -217,7 +217,7 @@ def test_settling_fails_when_nothing_moves_or_settles():
         blocks.settling(time, np.where(time > 5e-4, np.nan, 0.0), 0.0)
 
 
-LOOP = {"filter_p": 0.505, "filter_n": 0.508, "loop_corner": 2e3, "cal_offset": 0.3e-3}
+LOOP = {"state": {"xp": 0.535, "xn": 0.535, "bp": 0.47, "bn": 0.48}, "loop_corner": 2e3, "cal_offset": 0.3e-3}
 
 
 def fake_settling(monkeypatch, tau):
