@@ -152,7 +152,7 @@ def main():
     scaled = dict(params)
     scaled["loop_tau"] = params["loop_tau"] / training.LOOP_SCALE
     (folder / "logic_params.json").write_text(json.dumps(scaled, indent=1))
-    cal_wait = training.cal_wait(scaled["loop_tau"])
+    cal_wait = training.cal_wait()
     output = folder / "scan_result.json"
     output.unlink(missing_ok=True)
     os.environ["KALVEX_SCAN_PARAMS"] = str(folder / "logic_params.json")

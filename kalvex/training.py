@@ -10,11 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "tests" / "logic"
 
 # The offset loop's time constant is divided by this for every logic run on the
-# model, and the cal wait with it, so a bring-up keeps its five time constants
-# in seconds of CPU.
+# model, and the reset cal wait with it, so a bring-up keeps its seconds of CPU
+# while the wait keeps its ratio to the corner's measured settling.
 LOOP_SCALE = 100
 CAL_WAIT_RESET = 1406250
-SLOW_LOOP_TAU = 1 / (2 * math.pi * 450)
 
 # the reset values count words of 16 bits at 12.5 Gb/s, so a word is shorter at a higher rate
 RESET_UI = blocks.UI
@@ -47,11 +46,9 @@ def checked(params):
     return params
 
 
-def cal_wait(loop_tau, ui=RESET_UI):
-    """CAL_WAIT in words that keeps the reset value's five time constants for a loop of loop_tau at a UI of ui."""
-    if not ui > 0:
-        raise ValueError(f"the UI must be positive, not {ui!r}")
-    return math.ceil(CAL_WAIT_RESET * loop_tau / SLOW_LOOP_TAU * (RESET_UI / ui))
+def cal_wait():
+    """The reset CAL_WAIT in words, divided as the loop's time constant is for a logic run."""
+    return math.ceil(CAL_WAIT_RESET / LOOP_SCALE)
 
 
 def codes(summary):
@@ -113,7 +110,7 @@ def train(params, folder):
     scaled = dict(params)
     scaled["loop_tau"] = params["loop_tau"] / LOOP_SCALE
     (folder / "logic_params.json").write_text(json.dumps(scaled, indent=1))
-    wait = cal_wait(scaled["loop_tau"], params["ui"])
+    wait = cal_wait()
     output = folder / "training.json"
     output.unlink(missing_ok=True)
     settings = {

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -84,10 +85,16 @@ def test_ctle_code_without_cursors_fails(tmp_path):
         training.train(params, tmp_path)
 
 
-def test_cal_wait_keeps_five_time_constants():
-    assert training.cal_wait(training.SLOW_LOOP_TAU) == training.CAL_WAIT_RESET
-    assert training.cal_wait(training.SLOW_LOOP_TAU / 100) == math.ceil(training.CAL_WAIT_RESET / 100)
-    assert training.cal_wait(2 * training.SLOW_LOOP_TAU / 100) == math.ceil(training.CAL_WAIT_RESET / 50)
+def test_cal_wait_is_the_reset_value_on_the_scaled_loop():
+    assert training.cal_wait() == math.ceil(training.CAL_WAIT_RESET / training.LOOP_SCALE)
+
+
+def test_cal_wait_reset_is_the_logic_value():
+    package = (Path(__file__).resolve().parent.parent / "rtl" / "kalvex_pkg.sv").read_text()
+    found = re.findall(r"CAL_WAIT_RESET\s*=\s*(\d+)\s*;", package)
+    assert found == [str(training.CAL_WAIT_RESET)]
+    width = int(re.search(r"WAIT_WIDTH\s*=\s*(\d+)\s*;", package).group(1))
+    assert training.CAL_WAIT_RESET < 2 ** width - 1
 
 
 # the run's summary, as train_cases writes it
@@ -156,18 +163,7 @@ def test_run_that_writes_no_summary_raises(monkeypatch, tmp_path):
     assert training.SETTINGS not in os.environ
 
 
-def test_cal_wait_counts_shorter_words_at_a_higher_rate():
-    # a word of 16 bits is 1 ns at 16 Gb/s against 1.28 ns at 12.5 Gb/s
-    assert training.cal_wait(training.SLOW_LOOP_TAU, 62.5e-12) == math.ceil(training.CAL_WAIT_RESET * 1.28)
-    assert training.cal_wait(training.SLOW_LOOP_TAU / 100, 62.5e-12) == math.ceil(training.CAL_WAIT_RESET * 0.0128)
-    assert training.cal_wait(training.SLOW_LOOP_TAU, 160e-12) == math.ceil(training.CAL_WAIT_RESET / 2)
-    assert training.cal_wait(training.SLOW_LOOP_TAU, 80e-12) == training.CAL_WAIT_RESET
-    for ui in (0.0, -62.5e-12, math.nan):
-        with pytest.raises(ValueError):
-            training.cal_wait(training.SLOW_LOOP_TAU, ui)
-
-
-def test_training_waits_for_the_loop_at_the_rate_of_the_parameters(monkeypatch, tmp_path):
+def test_training_waits_the_reset_value_at_every_rate(monkeypatch, tmp_path):
     waits = {}
 
     def crash(folder, module):
@@ -181,6 +177,4 @@ def test_training_waits_for_the_loop_at_the_rate_of_the_parameters(monkeypatch, 
         params["ui"] = ui
         with pytest.raises(training.TrainingError):
             training.train(params, tmp_path / f"{ui:.3e}")
-    loop_tau = case("slow_corner")["loop_tau"] / training.LOOP_SCALE
-    assert waits[80e-12] == training.cal_wait(loop_tau)
-    assert waits[62.5e-12] == math.ceil(training.CAL_WAIT_RESET * loop_tau / training.SLOW_LOOP_TAU * 1.28)
+    assert waits[80e-12] == waits[62.5e-12] == training.cal_wait()

@@ -73,9 +73,10 @@ CAL_WINDOW_RESET = 256
 LMS_STEP_RESET = 64
 LMS_SETTLE_RESET = 4096
 
-# the offset loop's slowest closed-loop corner, whose five time constants set the wait's reset value
 CAL_WAIT_RESET = 1406250
-SLOW_LOOP_TAU = 1 / (2 * math.pi * 450)
+
+# a case's loop_tau is a corner's measured settling divided by this, and so is the wait
+LOOP_SCALE = 100
 
 
 async def scan_tallies(lane):
@@ -371,8 +372,7 @@ async def cal_step(dut):
     await lane.power_up()
     assert await lane.read(CAL_WAIT) == CAL_WAIT_RESET
 
-    # the wait keeps its five time constants when loop_tau is scaled down
-    wait = round(CAL_WAIT_RESET * lane.params["loop_tau"] / SLOW_LOOP_TAU)
+    wait = math.ceil(CAL_WAIT_RESET / LOOP_SCALE)
     assert await lane.bring_up({CAL_WAIT: wait}) == READY
     check_trims(dut, lane.params, await lane.trims())
 
