@@ -286,8 +286,8 @@ The lane that trains itself and meets every locked row but the flow's was read a
    * - D8
      - The offset loop's 56 MΩ and 60 pF per side cannot be built. A 60 pF MOS capacitor would leak 0.16 to 0.4 µA, which is volts across 56 MΩ, and 56 MΩ is about 100,000 squares of resistor. The loop and wander rows rest on these ideal values.
      - medium
-     - A loop that can be built will take its place, either digital (a comparator, an accumulator in the logic and a current DAC at the subtractor) or an active integrator with a Miller-multiplied capacitor, with no resistor above 2 MΩ and no capacitor above 10 pF per side.
-     - not built yet; pending as ``review_d8``
+     - The low-pass is an active integrator: 2 MΩ into the inputs of a two-stage amplifier with 10 pF Miller capacitors per side, whose outputs drive the subtracting pair. The largest resistor is 2 MΩ and the largest capacitor 10 pF, and the loop holds 22 pF and 8.0 MΩ in all, about 2,700 µm² at the kit's MOS density under the capacitors' own bias and 500 Ω a square (doc/notes/doc-unbuildable-filter.rst). A first integrator round three stages oscillated, and the second stage's load was changed twice for loop gain (doc/notes/doc-integrator-oscillation.rst, doc/notes/doc-integrator-loop-gain.rst).
+     - ``offset_loop`` rows ``offset_loop_gain`` (55.3, 33.7 and 55.6 at tt, ss and ff), ``offset_loop_corner`` (1.78, 0.96 and 3.07 kHz) and ``offset_removed`` (98.0%, 96.6% and 98.1%), with the bench's figures ``largest_capacitor_pf``, ``largest_resistor_mohm`` and ``loop_area_um2``; every ``gainstage`` row as before; ``wander`` 0.034 mV at ss (``signoff sim`` of each bench at each corner, ``budget`` at ss). The planted fault ``doc_degeneration`` (R9 at 40 kΩ) drops the loop gain to 11.4, 7.1 and 10.9.
    * - D9
      - Each summer sends its cleared tap current to the supply, 1.76 mA in the two, which is 12% of the lane and 0.099 pJ/bit at tt. Tap 2 rests at 0, so its 0.63 mA is always spent, and the data slicers' threshold DACs are tied off but still biased (about 113 µA each).
      - medium
@@ -362,7 +362,7 @@ The lane with its linear chain and the logic on one clock was read as a design r
      - Documents state figures that the run does not bear out: the cursor gap, the calibration wait's corner and step, the slicer offsets and the lane's CPU time.
      - low
      - Each figure restated from the run, with the largest cursor gap printed. The lane prints the gap as ``cursor_gap_mv``.
-     - own row ``cursor_agreement`` (1.27, 0.52 and 0.29 mV at tt, ss and ff in the CI run of f980ded). The README restates the cursors, the gap, the slicer offsets of the block simulations and the lane's CPU time as a spread over runs with what ran beside them, and the datasheet names its run's tree (``test_checkout_names_a_clean_clone``). The calibration wait's basis stays pending as ``review_f7`` until the offset loop is rebuilt
+     - own row ``cursor_agreement`` (1.27, 0.52 and 0.29 mV at tt, ss and ff in the CI run of f980ded). The README restates the cursors, the gap, the slicer offsets of the block simulations and the lane's CPU time as a spread over runs with what ran beside them, and the datasheet names its run's tree (``test_checkout_names_a_clean_clone``). The calibration wait's basis is restated from the ``cal_settling`` bench, which measures the offset's settling after ``cal`` switches: 93.1, 171.7 and 54.4 µs to 1/e at tt, ss and ff, within 7% of the loop's small-signal time constants, so the reset ``CAL_WAIT`` of 1.8 ms is 10.5 of them at ss. Own row ``cal_wait_settling`` (19.3, 10.5 and 33.1 against at least 5, ``signoff sim`` of ``cal_settling`` at each corner); training and the logic case ``cal_step`` wait the reset value divided by 100 with ``loop_tau`` (``tests/test_training.py``).
    * - F8
      - The flow's clock-tree step repairs hold at both corners in one session, and the logic holds 1,481 flops where about 950 would serve. The flow took 983 to 2,666 s.
      - medium

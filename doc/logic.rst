@@ -100,6 +100,8 @@ Software writes the CTLE code and any settings, then writes bit 0 of ``COMMAND``
 
 The waits end on their own count, so only the two searching steps can time out. On a fault ``cal`` is released, the threshold returns to the data level, and the trims and taps keep their last values.
 
+``CAL_WAIT`` resets to 1,406,250 words, which is 1.8 ms at 12.5 Gb/s. After ``cal`` switches, the offset at the summer output comes within 1/e of its jump in 93.1, 171.7 and 54.4 µs at tt, ss and ff (``cal_settling`` bench, ``signoff sim`` at each corner), so the reset wait covers 10.5 of these settling constants at ss. The own row ``cal_wait_settling`` holds it to at least five at every corner. The wait counts words, so at 16 Gb/s it lasts 1.44 ms. Training on the model divides ``loop_tau`` by 100 to save CPU time and the reset wait with it, so the ratio of the two is that of the product.
+
 Offset calibration
 ------------------
 
@@ -177,7 +179,7 @@ The ``logic`` bench (benches/logic.py) builds tests/logic/logic_harness.sv aroun
      - trims within one step with 0.1 of the data leaking during ``cal``, at the reset window
    * - ``cal_step``
      - cal_step
-     - a 6 mV step during ``cal`` with ``loop_tau`` of 2 µs and ``CAL_WAIT`` scaled to 7,952, trims within one step of the settled offset
+     - a 6 mV step during ``cal`` with ``loop_tau`` of 2 µs and the reset ``CAL_WAIT`` divided by 100 (14,063 words), as training runs it, trims within one step of the settled offset
    * - ``taps_converge``
      - slow_corner
      - with the reset LMS settings, tap 1, tap 2 and the level within two codes of h1, h2 and h0 of CTLE code 3

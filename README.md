@@ -2,7 +2,7 @@
 
 Kalvex is the host-side NRZ receiver lane of an optical module's retimer. It receives 12.5 Gb/s data through a host board trace and the module edge connector, equalizes it with a source-degenerated CTLE, an inductorless two-cell gain stage and a two-tap DFE, and samples it at half rate with StrongARM slicers. The design is pre-layout, at transistor level on the ASAP7 predictive kit (low-threshold FinFETs, 0.70 V ±5%, 0 to 95 °C).
 
-The gain stage sets the design apart. Each of its two cells is an active-feedback amplifier whose bandwidth is widened by negative Miller capacitance from cross-coupled MOS varactor pairs, after section 2.1 of "Design of 15 Gb/s inductorless limiting amplifier with RSSI and LOS indication in 65nm CMOS" (High Technology Letters, 2014). A DC-offset-cancellation loop senses the stage output through a DC amplifier and an RC low-pass and subtracts the offset at the stage input, after section 2.3 of the same paper. The input and feedback pairs of each cell are degenerated on split tails, so the stage neither expands nor compresses at the lane's swing, and the CTLE takes half of the pad swing at a tap of the termination. The chain is then linear up to the summer, and the lane's cursors agree with the model's small-signal pulse responses (doc/notes/gain_cell-expansion.rst, doc/notes/ctle-tail-headroom.rst).
+The gain stage sets the design apart. Each of its two cells is an active-feedback amplifier whose bandwidth is widened by negative Miller capacitance from cross-coupled MOS varactor pairs, after section 2.1 of "Design of 15 Gb/s inductorless limiting amplifier with RSSI and LOS indication in 65nm CMOS" (High Technology Letters, 2014). A DC-offset-cancellation loop integrates the stage output in an active integrator, a two-stage amplifier with Miller capacitors, and subtracts the offset at the stage input, after section 2.3 of the same paper with its RC low-pass replaced. The input and feedback pairs of each cell are degenerated on split tails, so the stage neither expands nor compresses at the lane's swing, and the CTLE takes half of the pad swing at a tap of the termination. The chain is then linear up to the summer, and the lane's cursors agree with the model's small-signal pulse responses (doc/notes/gain_cell-expansion.rst, doc/notes/ctle-tail-headroom.rst).
 
 ```
 bench TX      channel           rx_term    ctle      gain stage                      dfe_half x2           demux x2
@@ -190,7 +190,7 @@ Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's
 | `rx_bias` | reference current vbg / 20 kΩ, mirrored into one gate voltage per block, and a constant-gm beta multiplier with start-up that gives half of the gain cells' bias, so their gain follows the passives in part |
 | `ctle` | input divider at the pad whose bypass capacitors pass the whole pad swing above about 1 GHz, then a source-degenerated pair; each bit of the 3-bit code shunts the divider as it adds degeneration capacitance (15, 30 and 105 fF a side), so a higher code lowers the zero and the low-frequency gain together and training stops inside the range; a dummy pair takes the current during `cal` |
 | `gain_cell` | active-feedback cell whose input and feedback pairs are degenerated on split tails, so its gain neither expands nor compresses at data swing, with 80-fin cross-coupled varactor pairs across its second stage, which cancel a quarter of the first-stage node that sets the bandwidth |
-| `doc` | DC amplifier whose gain is set by a fin ratio, 56 MΩ and 60 pF low-pass per side, and subtracting pair of the offset loop |
+| `doc` | active integrator of the offset loop (2 MΩ in, 10 pF Miller capacitor per side, two-stage amplifier) and its subtracting pair |
 | `summer` | main pair degenerated to a gain of about 0.57, which leaves room above the largest trained main cursor within the error threshold's range, and two 6-bit tap DACs into one load pair whose cleared unit sources are switched off |
 | `strongarm` | StrongARM latch with a reference pair, an SR latch and buffered output drivers for the tap load |
 | `slicer_ref` | signed trim and threshold DACs into a resistor pair |
@@ -248,7 +248,7 @@ Addresses are word addresses on the 32-bit bus. A write takes effect on the risi
 | 0x19 | `SCAN_MISSES_LAST` | R | 0 | misses at the last code scanned, above the centre in bits 15:0 and below it in bits 31:16, saturating |
 | 0x1A | `PRBS_BITS_HIGH` | R | 0 | bits 47:32 of the copied bit count in bits 15:0 |
 
-The `CAL_WAIT` reset value is five of the slowest small-signal time constants of the offset loop, whose closed-loop corner is 0.45 kHz at the slow corner. The block simulations find the large-signal settling slower when `cal` switches (541 µs to 1/e of an 8.8 mV jump at ss), and against that the wait is 3.3 time constants, which leaves about 0.3 mV. A bench that scales the model's `loop_tau` down must scale `CAL_WAIT` in the same proportion.
+The `CAL_WAIT` reset value of 1,406,250 words is 1.8 ms at 12.5 Gb/s. The `cal_settling` bench sets `cal` on the CTLE, gain stage and loaded summers with the loop held at its state with `cal` released, and measures the time for the offset at the summer output to come within 1/e of its jump. It gave 93.1, 171.7 and 54.4 µs at tt, ss and ff for jumps of 8.3, 6.0 and 9.4 mV (`signoff sim` of `cal_settling` at each corner), within 7% of the loop's small-signal time constants of 87.9, 161 and 51.5 µs, because the integrator takes the sense through 2 MΩ into a node that its amplifier holds still, so nothing clips on the jump. The wait is therefore 10.5 settling constants at ss, which leaves under 0.01 mV of a 6 mV jump, and the own row `cal_wait_settling` holds it to at least five at every corner. Training and the logic bench divide the model's `loop_tau` by 100 for CPU time and the reset `CAL_WAIT` with it, so every bring-up on the model waits the reset value against the corner's own settling.
 
 ## Model
 
