@@ -287,7 +287,7 @@ The lane that trains itself and meets every locked row but the flow's was read a
      - The offset loop's 56 MΩ and 60 pF per side cannot be built. A 60 pF MOS capacitor would leak 0.16 to 0.4 µA, which is volts across 56 MΩ, and 56 MΩ is about 100,000 squares of resistor. The loop and wander rows rest on these ideal values.
      - medium
      - The low-pass is an active integrator: 2 MΩ into the inputs of a two-stage amplifier with 10 pF Miller capacitors per side, whose outputs drive the subtracting pair. The largest resistor is 2 MΩ and the largest capacitor 10 pF, and the loop holds 22 pF and 8.0 MΩ in all, about 2,700 µm² at the kit's MOS density under the capacitors' own bias and 500 Ω a square (doc/notes/doc-unbuildable-filter.rst). A first integrator round three stages oscillated, and the second stage's load was changed twice for loop gain (doc/notes/doc-integrator-oscillation.rst, doc/notes/doc-integrator-loop-gain.rst).
-     - ``offset_loop`` rows ``offset_loop_gain`` (55.3, 33.7 and 55.6 at tt, ss and ff), ``offset_loop_corner`` (1.78, 0.96 and 3.07 kHz) and ``offset_removed`` (98.0%, 96.6% and 98.1%), with the bench's figures ``largest_capacitor_pf``, ``largest_resistor_mohm`` and ``loop_area_um2``; every ``gainstage`` row as before; ``wander`` 0.034 mV at ss (``signoff sim`` of each bench at each corner, ``budget`` at ss). The planted fault ``doc_degeneration`` (R9 at 40 kΩ) drops the loop gain to 11.4, 7.1 and 10.9.
+     - ``offset_loop`` rows ``offset_loop_gain`` (55.3, 33.7 and 55.6 at tt, ss and ff), ``offset_loop_corner`` (1.78, 0.96 and 3.07 kHz) and ``offset_removed`` (98.0%, 96.6% and 98.1%), with the bench's figures ``largest_capacitor_pf``, ``largest_resistor_mohm`` and ``loop_area_um2``; every ``gainstage`` row as before; ``wander`` 0.034 mV at ss (``signoff sim`` of each bench at each corner, ``budget`` at ss). The planted fault ``doc_degeneration`` (R9 at 40 kΩ) drops the loop gain to 11.4, 7.1 and 10.9. The lane at tt made 0 errors in 254 bits with an inner eye of 104.9 mV and the model within 2.02% of it (``signoff sim`` of ``lane`` at tt).
    * - D9
      - Each summer sends its cleared tap current to the supply, 1.76 mA in the two, which is 12% of the lane and 0.099 pJ/bit at tt. Tap 2 rests at 0, so its 0.63 mA is always spent, and the data slicers' threshold DACs are tied off but still biased (about 113 µA each).
      - medium
