@@ -9,4 +9,4 @@ The first integrator took the sense through R7 into the three-stage DC amplifier
 Fix
 ---
 
-The amplifier is now two stages, and C3 and C4 (1 pF, each behind a 3 kΩ nulling resistor R10 or R11) compensate the second stage by Miller feedback to the first stage's outputs. The integrator's own loop was opened at the first stage's gates in a hand run of a copy of the cell, with the gates driven and ``xp`` and ``xn`` loaded by equal gates. Its gain crosses one at 119, 54 and 249 MHz at tt, ss and ff with phase margins of 134°, 116° and 144°. The same 1 mV step now ramps the output at 1 mV per 20 µs (R7·C1) with 0.4 µV between the inputs and no ringing (``benches/blocks/doc.sp``, hand runs at each corner).
+The amplifier is now two stages, and C3 and C4 (1 pF, each behind a 3 kΩ nulling resistor R10 or R11) compensate the second stage by Miller feedback to the first stage's outputs. The integrator's own loop was opened at the first stage's gates, with the gates driven and ``xp`` and ``xn`` loaded by equal gates (``benches/blocks/doc_loop.py``, hand runs at each corner on a copy of the cell's netlist). Its gain crosses one at 119, 54 and 249 MHz at tt, ss and ff with phase margins of 134°, 116° and 144°. The same 1 mV step now ramps the output at 1 mV per 20 µs (R7·C1) with 0.4 µV between the inputs and no ringing (``benches/blocks/doc.sp``, hand runs at each corner).
