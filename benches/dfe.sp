@@ -9,9 +9,12 @@ vbg vbg_source 0 0.4
 rbg vbg_source vbg 1k
 xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd 0 rx_bias
 
-* bench clock through 50 ohm per side, as the lane drives it
-vckp cke_p 0 pulse(0.2 0.5 100p 20p 20p 60p 160p)
-vckn cke_n 0 pulse(0.2 0.5 180p 20p 20p 60p 160p)
+* bench clock through 50 ohm per side: ckinn 3 ps late and at two thirds of
+* the swing of ckinp. ckinp starts high, so ck0 rests high and ck180 low in the
+* operating point, where the odd slicers' operating point failed at ss with
+* doubled wire loads
+vckp cke_p 0 pulse(0.5 0.2 20p 20p 20p 60p 160p)
+vckn cke_n 0 pulse(0.25 0.45 23p 20p 20p 60p 160p)
 rckp cke_p ckinp 50
 rckn cke_n ckinn 50
 xclock ckinp ckinn ck0 ck180 vdd 0 clk_buf

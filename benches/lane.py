@@ -31,7 +31,8 @@ RESET = 0.8e-9
 # 0.35 V, as a clock generator or a CML clock tree gives it. A sine sets no
 # breakpoints; the 20 ps trapezoid it replaced set four a period, each of
 # which cut the time step to a few attoseconds, and they made half of the
-# lane's time points. ck0 arrives within 0.4 ps of where the trapezoid put it
+# lane's time points. ckinn is 3 ps late and has two thirds of the swing of
+# ckinp, as the block clock deck drives clk_buf
 CLOCK_MID = 0.35
 CLOCK_AMPLITUDE = 0.15
 
@@ -89,6 +90,8 @@ def source_lines(points, delay, ui=UI):
     """Transmitter, channel and bench clock; ckinp rises through its middle at delay."""
     frequency = 1 / (2 * ui)
     phase = -360 * frequency * delay
+    late = phase - 360 * frequency * blocks.CLOCK_SKEW
+    minus_amplitude = blocks.CLOCK_RATIO * CLOCK_AMPLITUDE
     plus = [(time, value) for time, value in points]
     minus = [(time, -value) for time, value in points]
     vdd = "{vdd}"
@@ -98,7 +101,7 @@ def source_lines(points, delay, ui=UI):
         + "rtxp txe_p txp 50\nrtxn txe_n txn 50\n"
         + "xchannel txp txn padp padn channel\n"
         + f"vckp cke_p 0 SIN({CLOCK_MID} {CLOCK_AMPLITUDE} {frequency:.6e} 0 0 {phase:.4f})\n"
-        + f"vckn cke_n 0 SIN({CLOCK_MID} {-CLOCK_AMPLITUDE} {frequency:.6e} 0 0 {phase:.4f})\n"
+        + f"vckn cke_n 0 SIN({CLOCK_MID} {-minus_amplitude:.6g} {frequency:.6e} 0 0 {late:.4f})\n"
         + "rckp cke_p ckinp 50\nrckn cke_n ckinn 50\n"
         + "vbg vbg_source 0 0.4\nrbg vbg_source vbg 1k\n"
         + f"vreset reset_source 0 PWL(0 0 {RESET:.4e} 0 {RESET + 20e-12:.4e} {vdd})\n"

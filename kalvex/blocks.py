@@ -471,17 +471,31 @@ def slicer_decisions(library_text, folder, vdd, levels, ui=UI):
 CLOCK_STOP = 6e-9
 CLOCK_SETTLED = 3e-9
 
+# bench clock as a real source gives it: ckinn 3 ps late and at two thirds of the swing of ckinp
+CLOCK_MID = 0.35
+CLOCK_SWING = 0.15
+CLOCK_SKEW = 3e-12
+CLOCK_RATIO = 2 / 3
 
-def clock_deck(library_text, ui=UI, probes=()):
-    """clk_buf at half the bit rate with the lane's clock loads, ck0, ck180 and any probes written to clock.txt."""
-    stop = CLOCK_STOP
+
+def clock_sources(ui=UI):
+    """Imperfect bench clock at half the bit rate, each side through 50 ohm, ckinp rising at 0."""
     width = picoseconds(ui - 20e-12)
     period = picoseconds(2 * ui)
+    low, high = CLOCK_MID - CLOCK_SWING, CLOCK_MID + CLOCK_SWING
+    swing = CLOCK_RATIO * CLOCK_SWING
+    return (f"vckp ckp_source 0 pulse({low:.4g} {high:.4g} 0 20p 20p {width} {period})\n"
+            f"vckn ckn_source 0 pulse({CLOCK_MID + swing:.4g} {CLOCK_MID - swing:.4g} {picoseconds(CLOCK_SKEW)}"
+            f" 20p 20p {width} {period})\n"
+            "rckp ckp_source ckinp 50\nrckn ckn_source ckinn 50\n")
+
+
+def clock_deck(library_text, ui=UI, probes=()):
+    """clk_buf on the imperfect bench clock with the lane's clock loads, ck0, ck180 and any probes written to clock.txt."""
+    stop = CLOCK_STOP
     deck = ["clock spacing\n", library_text]
     deck.append("vbuf vddbuf 0 {vdd}\nvbench vddbench 0 {vdd}\n")
-    deck.append(f"vckp ckp_source 0 pulse(0.2 0.5 0 20p 20p {width} {period})\n"
-                f"vckn ckn_source 0 pulse(0.5 0.2 0 20p 20p {width} {period})\n"
-                "rckp ckp_source ckinp 50\nrckn ckn_source ckinn 50\n")
+    deck.append(clock_sources(ui))
     deck.append("xbuf ckinp ckinn ck0 ck180 vddbuf 0 clk_buf\n")
     # gate replicas: ck0 carries two strongarms, 18 demux flops and 5 divider flops, ck180 two strongarms and 2 flops
     deck.append("nload0n 0 ck0 0 0 nmos_lvt l=20n nfin=190\nnload0p vddbench ck0 vddbench vddbench pmos_lvt l=20n nfin=190\n"
@@ -489,10 +503,9 @@ def clock_deck(library_text, ui=UI, probes=()):
                 "nload180p vddbench ck180 vddbench vddbench pmos_lvt l=20n nfin=100\n")
     deck.append("cck0 ck0 0 'max(0.15f, 0.2f*100)*cscale*wirescale'\n"
                 "cck180 ck180 0 'max(0.15f, 0.2f*100)*cscale*wirescale'\n")
-    deck.append(".ic v(ckinp)=0.2 v(ckinn)=0.5 v(xbuf.ap)=0.34 v(xbuf.an)=0.34 v(xbuf.bp)=0.34 v(xbuf.bn)=0.34\n")
     vectors = " ".join(["v(ck0)", "v(ck180)", *probes])
     deck.append(".control\nset wr_singlescale\nset wr_vecnames\n"
-                f"tran 0.5p {stop:.3e} uic\nwrdata clock.txt {vectors}\n.endc\n.end\n")
+                f"tran 0.5p {stop:.3e}\nwrdata clock.txt {vectors}\n.endc\n.end\n")
     return "".join(deck)
 
 

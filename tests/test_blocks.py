@@ -553,6 +553,16 @@ def test_clock_spacing_deck_runs_the_clock_at_half_the_rate(monkeypatch, tmp_pat
             assert pulse_arguments(deck, name)[3:] == ["20p", "20p", width, period]
 
 
+def test_clock_deck_drives_an_imperfect_clock():
+    deck = blocks.clock_deck("", 80e-12)
+    plus = pulse_arguments(deck, "vckp")
+    minus = pulse_arguments(deck, "vckn")
+    assert plus[:3] == ["0.2", "0.5", "0"]
+    # ckinn starts high, 3 ps late, with two thirds of the swing about the same middle
+    assert minus[:3] == ["0.45", "0.25", "3p"]
+    assert " uic" not in deck and ".ic" not in deck
+
+
 def stubbed_blocks(monkeypatch):
     """Every block simulation replaced by a stub that records the UI that it was given."""
     given = {}

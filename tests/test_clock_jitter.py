@@ -54,5 +54,35 @@ def test_every_chain_has_four_stages_ending_on_a_rising_clock():
         assert len(stages) == 4
         assert stages[-1][1] == name and stages[-1][2]
         for before, after in zip(stages, stages[1:]):
-            assert after[0] == before[1]
+            # an inverter after a differential stage takes the output on its own side
+            output = before[1] if isinstance(before[1], str) or not isinstance(after[0], str) else before[1][0]
+            assert after[0] == output
             assert after[2] != before[2]
+
+
+def test_differential_stages_are_shared_by_both_chains():
+    for index in (0, 1):
+        plus = clock_jitter.CHAINS["ck0"][index]
+        minus = clock_jitter.CHAINS["ck180"][index]
+        assert minus[1] == plus[1][::-1] and minus[3] == plus[3]
+    assert clock_jitter.CHAINS["ck0"][0][0] == ("ckinp", "ckinn")
+
+
+def test_balanced_pair_passes_and_split_pair_fails():
+    log = "v(xbuf.bp) = 4.500100e-01\nv(xbuf.bn) = 4.500000e-01\n"
+    assert clock_jitter.held_level(log, ("xbuf.bp", "xbuf.bn"), 0.7) == pytest.approx(0.45001)
+    with pytest.raises(measure.MeasurementError, match="apart"):
+        clock_jitter.held_level("v(xbuf.bp) = 0.6\nv(xbuf.bn) = 0.1\n", ("xbuf.bp", "xbuf.bn"), 0.7)
+
+
+def test_stage_decks_hold_only_the_inverters():
+    receiver = clock_jitter.stage_deck("", 80e-12, 0, "ck0")
+    assert "ginject" not in receiver
+    assert "noise v(xbuf.bp,xbuf.bn) vckp" in receiver
+    driver = clock_jitter.stage_deck("", 80e-12, 3, "ck180")
+    assert "ginjectck0 xbuf.dp 0" in driver and "ginjectck180 xbuf.dn 0" in driver
+    assert "noise v(ck180) vckp" in driver
+    # both clock inputs rest at one level, so the differential stages balance
+    for line in receiver.splitlines():
+        if line.startswith(("vckp ", "vckn ")):
+            assert " dc 0.35 " in line

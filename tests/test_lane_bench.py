@@ -351,11 +351,18 @@ def test_bench_clock_runs_at_half_the_bit_rate(ui, frequency):
     for words in clocks.values():
         assert words[2] == pytest.approx(frequency, rel=1e-6)
     mid, amplitude, _, _, _, phase = clocks["vckp"]
-    assert clocks["vckn"][1] == -amplitude
     time = np.linspace(0, 2 * ui, 20001)
     wave = mid + amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase))
     rising = time[1:][(wave[:-1] < mid) & (wave[1:] >= mid)]
     assert rising[0] == pytest.approx(delay, abs=0.05e-12)
+
+    # ckinn has two thirds of the swing and falls through its middle 3 ps late
+    mid_n, amplitude_n, _, _, _, phase_n = clocks["vckn"]
+    assert mid_n == mid
+    assert amplitude_n == pytest.approx(-2 / 3 * amplitude, rel=1e-5)
+    wave = mid + amplitude_n * np.sin(2 * np.pi * frequency * time + np.radians(phase_n))
+    falling = time[1:][(wave[:-1] > mid) & (wave[1:] <= mid)]
+    assert falling[0] == pytest.approx(delay + 3e-12, abs=0.05e-12)
 
 
 def test_clock_arrival_at_16_gbps(monkeypatch, tmp_path):

@@ -126,7 +126,7 @@ The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 
 
 The lane bench runs an ngspice noise analysis of the channel, the termination, the CTLE at the trained code, the gain stage and both summers with their slicers, with the sparse solver because KLU breaks the noise analysis, and integrates the density at the even summer's output from 1 MHz to 1 THz (kalvex/noise.py). It prints the rms noise, each block's share of its power and the model's trained main cursor over it, which the own row `main_cursor_over_noise` holds at 50 or more. The analysis costs about one CPU second. In the CI run the noise is 2.08, 1.94 and 2.18 mV rms at tt, ss and ff and the ratio 31.7, 30.9 and 23.7, so the row is missed and stands on the pending list. The first gain cell makes about 45% of the noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each. The CTLE now takes its input at the pad, but the gain stage's linear range caps the main cursor that it may pass on, so the ratio did not rise (doc/notes/ctle-pad-input.rst and noise-main-cursor.rst). Three attempts on the first gain cell raised it to at most 37.2 at tt, and only by adding gain that the stage's linear range could not take at ss (doc/notes/gain_cell-noise.rst).
 
-The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_ref and rx_bias, each driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density (a noise analysis with the clock high and the integrating nodes held at vdd/2, doc/notes/strongarm-noise-operating-point.rst), with 128 decisions at each of six levels around the offset and a probit fit whose standard error is printed (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its vdd/2 crossing over the slew there, stages in quadrature, the worse of ck0 and ck180 (kalvex/clock_jitter.py and doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature, and the model takes each noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
+The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_ref and rx_bias, each driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density (a noise analysis with the clock high and the integrating nodes held at vdd/2, doc/notes/strongarm-noise-operating-point.rst), with 128 decisions at each of six levels around the offset and a probit fit whose standard error is printed (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its crossing (the two differential stages balanced, each inverter held at vdd/2) over the slew there, stages in quadrature, the worse of ck0 and ck180 (kalvex/clock_jitter.py and doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature, and the model takes each noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
 
 | Figure | tt | ss | ff | ss, doubled wire loads |
 | --- | --- | --- | --- | --- |
@@ -194,7 +194,7 @@ Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's
 | `summer` | main pair degenerated to a gain of about 0.57, which leaves room above the largest trained main cursor within the error threshold's range, and two 6-bit tap DACs into one load pair whose cleared unit sources are switched off |
 | `strongarm` | StrongARM latch with a reference pair, an SR latch and buffered output drivers for the tap load |
 | `slicer_ref` | signed trim and threshold DACs into a resistor pair |
-| `clk_buf` | self-biased receivers and inverter chains for ck0 and ck180 |
+| `clk_buf` | one differential receiver for both phases (two self-biased complementary pairs whose tails follow their outputs' common mode), then an inverter chain each for ck0 and ck180, with a spare inverter that gives ck180 the gate load of ck0, so ck180 follows ck0 by half a period on a skewed and unbalanced bench clock |
 | `clk_div` | divide-by-2 and divide-by-4 with reset, of static master-slave flops, clocking both demuxes |
 | `demux` | 2:8 deserializer of static master-slave flops, so no node floats while the clocks stand still |
 
