@@ -10,11 +10,14 @@ rbg vbg_source vbg 1k
 xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd 0 rx_bias
 
 * bench clock through 50 ohm per side: ckinn 3 ps late and at two thirds of
-* the swing of ckinp. ckinp starts high, so ck0 rests high and ck180 low in the
-* operating point, where the odd slicers' operating point failed at ss with
-* doubled wire loads
-vckp cke_p 0 pulse(0.5 0.2 20p 20p 20p 60p 160p)
-vckn cke_n 0 pulse(0.25 0.45 23p 20p 20p 60p 160p)
+* the swing of ckinp. The kick sources hold both inputs at 0.35 V through the
+* operating point and let go within 10 ps. Source stepping failed on the
+* differential clk_buf whenever the inputs differed there, and with them equal
+* the cell rests with ck0 and ck180 low
+vckp cke_p kick_p pulse(0.5 0.2 20p 20p 20p 60p 160p)
+vckn cke_n kick_n pulse(0.25 0.45 23p 20p 20p 60p 160p)
+vkickp kick_p 0 pulse(-0.15 0 0 10p 10p 1 2)
+vkickn kick_n 0 pulse(0.1 0 0 10p 10p 1 2)
 rckp cke_p ckinp 50
 rckn cke_n ckinn 50
 xclock ckinp ckinn ck0 ck180 vdd 0 clk_buf

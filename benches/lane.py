@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -32,9 +33,13 @@ RESET = 0.8e-9
 # breakpoints; the 20 ps trapezoid it replaced set four a period, each of
 # which cut the time step to a few attoseconds, and they made half of the
 # lane's time points. ckinn is 3 ps late and has two thirds of the swing of
-# ckinp, as the block clock deck drives clk_buf
+# ckinp, as the block clock deck drives clk_buf. A kick source in series with
+# each side holds both at CLOCK_MID through the operating point and lets go
+# within KICK, because source stepping failed on the differential clk_buf
+# where the inputs differed there
 CLOCK_MID = 0.35
 CLOCK_AMPLITUDE = 0.15
+KICK = 10e-12
 
 # the receivers of clk_buf start from their dc bias, so the clock run reads ck0
 # over a few periods after the data would start, once the buffer has settled.
@@ -92,6 +97,9 @@ def source_lines(points, delay, ui=UI):
     phase = -360 * frequency * delay
     late = phase - 360 * frequency * blocks.CLOCK_SKEW
     minus_amplitude = blocks.CLOCK_RATIO * CLOCK_AMPLITUDE
+    kick_plus = -CLOCK_AMPLITUDE * math.sin(math.radians(phase))
+    kick_minus = minus_amplitude * math.sin(math.radians(late))
+    kick = f"0 0 {KICK / 2:.4e} {KICK / 2:.4e} 1 2"
     plus = [(time, value) for time, value in points]
     minus = [(time, -value) for time, value in points]
     vdd = "{vdd}"
@@ -100,8 +108,9 @@ def source_lines(points, delay, ui=UI):
         + pwl("vtxn", "txe_n", "0", minus)
         + "rtxp txe_p txp 50\nrtxn txe_n txn 50\n"
         + "xchannel txp txn padp padn channel\n"
-        + f"vckp cke_p 0 SIN({CLOCK_MID} {CLOCK_AMPLITUDE} {frequency:.6e} 0 0 {phase:.4f})\n"
-        + f"vckn cke_n 0 SIN({CLOCK_MID} {-minus_amplitude:.6g} {frequency:.6e} 0 0 {late:.4f})\n"
+        + f"vckp cke_p kick_p SIN({CLOCK_MID} {CLOCK_AMPLITUDE} {frequency:.6e} 0 0 {phase:.4f})\n"
+        + f"vckn cke_n kick_n SIN({CLOCK_MID} {-minus_amplitude:.6g} {frequency:.6e} 0 0 {late:.4f})\n"
+        + f"vkickp kick_p 0 pulse({kick_plus:.6g} {kick})\nvkickn kick_n 0 pulse({kick_minus:.6g} {kick})\n"
         + "rckp cke_p ckinp 50\nrckn cke_n ckinn 50\n"
         + "vbg vbg_source 0 0.4\nrbg vbg_source vbg 1k\n"
         + f"vreset reset_source 0 PWL(0 0 {RESET:.4e} 0 {RESET + 20e-12:.4e} {vdd})\n"

@@ -502,3 +502,14 @@ def test_lane_deck_failing_otherwise_is_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(lane.ngspice.SimulationError):
         lane.run_with_fallback("deck\n" + lane.LANE_OPTIONS, tmp_path)
     assert len(calls) == 1
+
+
+def test_clock_inputs_start_level_through_the_operating_point():
+    for delay in (0.0, 17e-12, 41e-12, 75e-12):
+        text = lane.source_lines([(0.0, 0.0), (1e-9, 0.0)], delay)
+        clocks = sine_clocks(text)
+        kicks = {line.split()[0]: float(line.split("pulse(")[1].split()[0])
+                 for line in text.splitlines() if line.startswith("vkick")}
+        for side, kick in (("vckp", "vkickp"), ("vckn", "vkickn")):
+            mid, amplitude, _, _, _, phase = clocks[side]
+            assert mid + amplitude * np.sin(np.radians(phase)) + kicks[kick] == pytest.approx(mid, abs=1e-6)
