@@ -1,5 +1,8 @@
 clk_buf design deck: clock receiver on an imperfect bench clock, with gate replicas of its loads
 
+* wire loads at their drawn estimate; signoff's --at sets other scales
+.param wirescale=1
+
 vbuf vddbuf 0 {vdd}
 vbench vddbench 0 {vdd}
 
