@@ -27,11 +27,12 @@ CHAINS = {
 }
 
 # the servo holds a stage output at vdd/2 in the operating point only: its
-# integrator's 1 F leaves the loop gain far below one from 1 mHz up
+# integrator's 1 F leaves the loop gain far below one from 1 Hz up. At ff the
+# stage 3 PMOS holds dp so hard that 1e-6 A/V left ck0 6 mV short of vdd/2
 SERVO = ("vservo{name} servo_mid{name} 0 {{vdd/2}}\n"
          "gsense{name} 0 servo{name} {output} servo_mid{name} 1\n"
          "rservo{name} servo{name} 0 1e9\ncservo{name} servo{name} 0 1\n"
-         "ginject{name} {input} 0 servo{name} 0 1e-6\n")
+         "ginject{name} {input} 0 servo{name} 0 1e-4\n")
 
 HELD = 1e-3
 
