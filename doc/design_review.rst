@@ -297,7 +297,7 @@ The lane that trains itself and meets every locked row but the flow's was read a
      - ``clk_buf`` made ck0 and ck180 in separate single-ended chains. At ss, 3 ps of skew and 100 mV against 150 mV of amplitude on ckinn moved ck180 from 80.6 to 85.0 ps after ck0, while the tap-1 loop at ss with doubled wire loads had 8.8 ps to spare.
      - medium
      - Both phases come from one differential signal: two stages of self-biased complementary pairs, whose tails follow their outputs' common mode, then an inverter chain for each phase, with a spare inverter that gives ck180 the gate load of ck0. The ``clk_buf`` deck, the block clock deck, the ``dfe`` bench and the lane drive ``ckinn`` 3 ps late at two thirds of the swing of ``ckinp``, and the ``dfe`` and lane benches hold both clock inputs level through the operating point, because source stepping failed on the new cell where they differed (doc/notes/clk_buf-phase-spacing.rst).
-     - own row ``clock_phase_spacing`` of the ``clock`` bench (the ``clk_buf`` deck): ck180 follows ck0 by 80.26, 79.97 and 79.96 ps at tt, ss and ff, at most 0.261 ps from 80 ps (``signoff sim`` of ``clock`` at each corner). ``dfe`` row ``tap1_loop`` on that clock: 0.507, 0.717 and 0.383 UI at tt, ss and ff, and 0.886 UI at ss with doubled wire loads (``signoff sim`` of ``dfe``). ``lane`` at tt: no error, ck180 79.67 to 79.79 ps after ck0. With ``ckinn`` early instead of late, and in the ``demux`` bench at ss, the cell still misses (pending as ``clk_buf_early_ckinn`` and ``kalvex:spec:flow_input_window``).
+     - own row ``clock_phase_spacing`` of the ``clock`` bench (the ``clk_buf`` deck): ck180 follows ck0 by 80.26, 79.97 and 79.96 ps at tt, ss and ff, at most 0.261 ps from 80 ps (``signoff sim`` of ``clock`` at each corner). ``dfe`` row ``tap1_loop`` on that clock: 0.507, 0.717 and 0.383 UI at tt, ss and ff, and 0.886 UI at ss with doubled wire loads (``signoff sim`` of ``dfe``). ``lane`` at tt: no error, ck180 79.67 to 79.79 ps after ck0. ``demux`` row ``flow_input_window`` met at every corner with its data sources 25 ps later. With ``ckinn`` early instead of late, ss is 1.8 ps short (pending as ``clk_buf_early_ckinn``).
    * - D11
      - The model's noise and jitter are literals (1.5 mV and 1 ps) at every corner and wire scale, and the slicer's sensitivity is the step of the test grid. A noise analysis at ss gives 1.71 mV rms at the summer output. At 3 mV and 2 ps the margins at tt would fall from 194.5 mV and 0.729 UI to 165.6 mV and 0.601 UI.
      - medium

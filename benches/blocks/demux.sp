@@ -33,8 +33,9 @@ N7 0 ckdiv 0 0 nmos_lvt l=20n nfin=20
 N8 vddbench ckdiv vddbench vddbench pmos_lvt l=20n nfin=20
 
 * slicer outputs, 15 ps edges through 200 ohm
-* ck0 rises 43 ps and ck180 123 ps into each period at tt, so the sources
-* switch at 80 ps and 160 ps to put the pin crossings about 45 ps after them
+* ck0 rises 68 ps and ck180 148 ps into each period at tt, so the sources,
+* written to switch at 80 ps and 160 ps, are delayed by 25 ps to put the pin
+* crossings about 45 ps after them
 * data demux: prbs7 split into even and odd bits
 vdata_even data_even_source 0 pwl(0p 0 80p 0 95p 0 240p 0 255p 0 400p 0 415p {vdd} 560p {vdd}
 + 575p 0 720p 0 735p 0 880p 0 895p {vdd} 1040p {vdd} 1055p 0 1200p 0
@@ -47,7 +48,7 @@ vdata_even data_even_source 0 pwl(0p 0 80p 0 95p 0 240p 0 255p 0 400p 0 415p {vd
 + 5055p 0 5200p 0 5215p {vdd} 5360p {vdd} 5375p 0 5520p 0 5535p 0 5680p 0
 + 5695p {vdd} 5840p {vdd} 5855p 0 6000p 0 6015p {vdd} 6160p {vdd} 6175p {vdd} 6320p {vdd}
 + 6335p {vdd} 6480p {vdd} 6495p 0 6640p 0 6655p {vdd} 6800p {vdd} 6815p {vdd} 6960p {vdd}
-+ 6975p {vdd} 7120p {vdd} 7135p 0 7280p 0 7295p 0 7440p 0 7455p {vdd})
++ 6975p {vdd} 7120p {vdd} 7135p 0 7280p 0 7295p 0 7440p 0 7455p {vdd}) td=25p
 vdata_odd data_odd_source 0 pwl(0p 0 160p 0 175p 0 320p 0 335p 0 480p 0 495p 0 640p 0
 + 655p 0 800p 0 815p 0 960p 0 975p {vdd} 1120p {vdd} 1135p 0 1280p 0
 + 1295p 0 1440p 0 1455p 0 1600p 0 1615p 0 1760p 0 1775p 0 1920p 0
@@ -59,7 +60,7 @@ vdata_odd data_odd_source 0 pwl(0p 0 160p 0 175p 0 320p 0 335p 0 480p 0 495p 0 6
 + 5135p 0 5280p 0 5295p 0 5440p 0 5455p {vdd} 5600p {vdd} 5615p 0 5760p 0
 + 5775p {vdd} 5920p {vdd} 5935p {vdd} 6080p {vdd} 6095p 0 6240p 0 6255p 0 6400p 0
 + 6415p {vdd} 6560p {vdd} 6575p {vdd} 6720p {vdd} 6735p {vdd} 6880p {vdd} 6895p 0 7040p 0
-+ 7055p {vdd} 7200p {vdd} 7215p 0 7360p 0 7375p {vdd} 7520p {vdd} 7535p 0)
++ 7055p {vdd} 7200p {vdd} 7215p 0 7360p 0 7375p {vdd} 7520p {vdd} 7535p 0) td=25p
 
 * error demux: inverted prbs7, 13 bits later
 verror_even error_even_source 0 pwl(0p 0 80p 0 95p {vdd} 240p {vdd} 255p {vdd} 400p {vdd} 415p {vdd} 560p {vdd}
@@ -73,7 +74,7 @@ verror_even error_even_source 0 pwl(0p 0 80p 0 95p {vdd} 240p {vdd} 255p {vdd} 4
 + 5055p {vdd} 5200p {vdd} 5215p {vdd} 5360p {vdd} 5375p 0 5520p 0 5535p 0 5680p 0
 + 5695p 0 5840p 0 5855p {vdd} 6000p {vdd} 6015p 0 6160p 0 6175p {vdd} 6320p {vdd}
 + 6335p 0 6480p 0 6495p {vdd} 6640p {vdd} 6655p {vdd} 6800p {vdd} 6815p {vdd} 6960p {vdd}
-+ 6975p {vdd} 7120p {vdd} 7135p {vdd} 7280p {vdd} 7295p {vdd} 7440p {vdd} 7455p {vdd})
++ 6975p {vdd} 7120p {vdd} 7135p {vdd} 7280p {vdd} 7295p {vdd} 7440p {vdd} 7455p {vdd}) td=25p
 verror_odd error_odd_source 0 pwl(0p {vdd} 160p {vdd} 175p {vdd} 320p {vdd} 335p 0 480p 0 495p 0 640p 0
 + 655p {vdd} 800p {vdd} 815p 0 960p 0 975p 0 1120p 0 1135p {vdd} 1280p {vdd}
 + 1295p 0 1440p 0 1455p {vdd} 1600p {vdd} 1615p 0 1760p 0 1775p 0 1920p 0
@@ -85,7 +86,7 @@ verror_odd error_odd_source 0 pwl(0p {vdd} 160p {vdd} 175p {vdd} 320p {vdd} 335p
 + 5135p 0 5280p 0 5295p 0 5440p 0 5455p {vdd} 5600p {vdd} 5615p 0 5760p 0
 + 5775p 0 5920p 0 5935p 0 6080p 0 6095p {vdd} 6240p {vdd} 6255p {vdd} 6400p {vdd}
 + 6415p 0 6560p 0 6575p {vdd} 6720p {vdd} 6735p {vdd} 6880p {vdd} 6895p {vdd} 7040p {vdd}
-+ 7055p 0 7200p 0 7215p {vdd} 7360p {vdd} 7375p {vdd} 7520p {vdd} 7535p 0)
++ 7055p 0 7200p 0 7215p {vdd} 7360p {vdd} 7375p {vdd} 7520p {vdd} 7535p 0) td=25p
 rdata_even data_even_source data_de 200
 rdata_odd data_odd_source data_do 200
 rerror_even error_even_source error_de 200
