@@ -351,11 +351,18 @@ def test_bench_clock_runs_at_half_the_bit_rate(ui, frequency):
     for words in clocks.values():
         assert words[2] == pytest.approx(frequency, rel=1e-6)
     mid, amplitude, _, _, _, phase = clocks["vckp"]
-    assert clocks["vckn"][1] == -amplitude
     time = np.linspace(0, 2 * ui, 20001)
     wave = mid + amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase))
     rising = time[1:][(wave[:-1] < mid) & (wave[1:] >= mid)]
     assert rising[0] == pytest.approx(delay, abs=0.05e-12)
+
+    # ckinn has two thirds of the swing and falls through its middle 3 ps late
+    mid_n, amplitude_n, _, _, _, phase_n = clocks["vckn"]
+    assert mid_n == mid
+    assert amplitude_n == pytest.approx(-2 / 3 * amplitude, rel=1e-5)
+    wave = mid + amplitude_n * np.sin(2 * np.pi * frequency * time + np.radians(phase_n))
+    falling = time[1:][(wave[:-1] > mid) & (wave[1:] <= mid)]
+    assert falling[0] == pytest.approx(delay + 3e-12, abs=0.05e-12)
 
 
 def test_clock_arrival_at_16_gbps(monkeypatch, tmp_path):
@@ -495,3 +502,14 @@ def test_lane_deck_failing_otherwise_is_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(lane.ngspice.SimulationError):
         lane.run_with_fallback("deck\n" + lane.LANE_OPTIONS, tmp_path)
     assert len(calls) == 1
+
+
+def test_clock_inputs_start_level_through_the_operating_point():
+    for delay in (0.0, 17e-12, 41e-12, 75e-12):
+        text = lane.source_lines([(0.0, 0.0), (1e-9, 0.0)], delay)
+        clocks = sine_clocks(text)
+        kicks = {line.split()[0]: float(line.split("pulse(")[1].split()[0])
+                 for line in text.splitlines() if line.startswith("vkick")}
+        for side, kick in (("vckp", "vkickp"), ("vckn", "vkickn")):
+            mid, amplitude, _, _, _, phase = clocks[side]
+            assert mid + amplitude * np.sin(np.radians(phase)) + kicks[kick] == pytest.approx(mid, abs=1e-6)
