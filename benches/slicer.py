@@ -94,7 +94,7 @@ def library(corner):
     else:
         text = corners.header(corner)
         cells = ""
-        for cell in ("strongarm", "slicer_ref", "rx_bias", "summer"):
+        for cell in ("strongarm", "slicer_ref", "slicer_trim", "rx_bias", "summer"):
             path = ROOT / "build" / "xschem" / f"{cell}.spice"
             text += f".include {path}\n"
             cells += path.read_text()
@@ -182,13 +182,13 @@ def decision_points(slicer, guess, spread):
 
 def sample_figures(seed, base, cells, common, resistance, folder, vdd):
     strongarm = statements(cells, "strongarm")
-    slicer_ref = statements(cells, "slicer_ref")
-    names = devices(strongarm) + devices(slicer_ref)
+    reference = statements(cells, "slicer_trim")
+    names = devices(strongarm) + devices(reference)
     draws = shifts([fins for _, fins in names], seed)
     split = len(devices(strongarm))
     text = base + mismatched(strongarm, "strongarm_sample", draws[:split])
-    text += mismatched(slicer_ref, "slicer_ref_sample", draws[split:])
-    with Session(deck(f"slicer seed {seed}", text, "strongarm_sample", "slicer_ref_sample", common, resistance),
+    text += mismatched(reference, "slicer_trim_sample", draws[split:])
+    with Session(deck(f"slicer seed {seed}", text, "strongarm_sample", "slicer_trim_sample", common, resistance),
                  folder) as session:
         slicer = Slicer(session, vdd)
         before = decision_points(slicer, 0.0, 0.0)

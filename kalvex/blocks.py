@@ -423,7 +423,7 @@ def slicer(library_text, folder, vdd, ui=UI):
     """Data slicer offset with no mismatch, and the smallest input that it resolves in a UI less 5 ps.
 
     The slicer is loaded by both tap pairs of a summer and its route, and
-    takes its reference from a slicer_ref at code zero. The input goes
+    takes its reference from a slicer_trim at code zero. The input goes
     through 200 ohm a side, the summer's output resistance.
     """
     def decide(levels, name):
@@ -443,14 +443,14 @@ def slicer_decisions(library_text, folder, vdd, levels, ui=UI):
             points_plus.append((time, level / 2))
             points_minus.append((time, -level / 2))
     stop = first + len(levels) * period
-    off = " ".join(["0"] * 12)
+    off = " ".join(["0"] * 6)
     deck = ["slicer offset and sensitivity\n", library_text, supplies(), "vcm cm 0 0.5\n"]
     deck.append(pwl("vinp", "sourcep", "cm", points_plus) + pwl("vinn", "sourcen", "cm", points_minus))
     deck.append("rinp sourcep inp 200\nrinn sourcen inn 200\n")
     width = picoseconds(ui - SLICER_EDGE)
     deck.append(f"vclock clock_source 0 pulse(0 {{vdd}} {first - 7.5e-12:.4e} 15p 15p {width} {period:.4e})\n")
     deck.append("rclock clock_source ck 100\n")
-    deck.append(f"xref {off} 0 refp refn nb_ref vdd 0 slicer_ref\n")
+    deck.append(f"xref {off} refp refn nb_ref vdd 0 slicer_trim\n")
     deck.append("xslicer inp inn refp refn ck qp qn vdd 0 strongarm\n")
     deck.append(f"xload cm cm loadp loadn qp qn qp qn {' '.join(['vdd'] * 12)} nb_sum vdd 0 summer\n")
     deck.append("croutep qp 0 'max(0.15f, 0.2f*60)*cscale*wirescale'\n")

@@ -12,7 +12,7 @@ from kalvex import measure
 ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ("rx_term", "rx_bias", "ctle", "gain_cell", "doc", "summer", "strongarm", "slicer_ref",
-         "clk_buf", "clk_div", "demux")
+         "slicer_trim", "clk_buf", "clk_div", "demux")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 HEADING = re.compile(r"^(#+)\s")
 COMMAND = re.compile(r"^cd \S+ && (?:bash -e -o pipefail -c '(.*)'|(.*))$")

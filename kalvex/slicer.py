@@ -143,13 +143,21 @@ def device(name, drain, gate, source, bulk, model, fins):
             f" asej='{junction}' adej='{junction}' psej='{perimeter}' pdej='{perimeter}'\n")
 
 
-def deck(title, library_text, strongarm, slicer_ref, common, resistance, data=True):
-    """One slicer fed like the summer output and loaded like the data or error slicer of the lane."""
-    refs = " ".join([f"trim{bit}" for bit in range(5, -1, -1)] + [f"thr{bit}" for bit in range(5, -1, -1)])
+def deck(title, library_text, strongarm, reference, common, resistance, data=True):
+    """One slicer fed like the summer output and loaded like the data or error slicer of the lane.
+
+    reference names a slicer_trim for the data slicer and a slicer_ref for
+    the error slicer. The threshold sources stay in the deck either way.
+    """
+    trims = " ".join(f"trim{bit}" for bit in range(5, -1, -1))
+    thresholds = " ".join(f"thr{bit}" for bit in range(5, -1, -1))
     lines = [f"{title}\n", library_text, ".option noopiter noinit reltol=1e-5\n"]
     lines.append("vdd vdd 0 {vdd}\nvbg vbg_source 0 0.4\nrbg vbg_source vbg 1k\n")
     lines.append("xbias vbg nb_ctle nb_gain nb_doc nb_sum nb_ref vdd 0 rx_bias\n")
-    lines.append(f"xref {refs} thr_neg refp refn nb_ref vdd 0 {slicer_ref}\n")
+    if data:
+        lines.append(f"xref {trims} refp refn nb_ref vdd 0 {reference}\n")
+    else:
+        lines.append(f"xref {trims} {thresholds} thr_neg refp refn nb_ref vdd 0 {reference}\n")
     lines.append(f"xslicer inp inn refp refn ck qp qn vdd 0 {strongarm}\n")
 
     # codes, altered between runs

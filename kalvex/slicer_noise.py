@@ -40,11 +40,11 @@ def density_deck(cells_text, vdd):
     the pair conducts as it does while it integrates, and the inductors are
     open over the band.
     """
-    off = " ".join(["0"] * 12)
+    off = " ".join(["0"] * 6)
     text = ["strongarm input-referred noise\n", cells_text, noise.OPTIONS, blocks.supplies()]
     text.append(f"vcm cm 0 {COMMON_MODE}\nvinp sourcep cm dc 0 ac 0.5\neinn sourcen cm sourcep cm -1\n")
     text.append(f"rinp sourcep inp {SOURCE_RESISTANCE} noisy=0\nrinn sourcen inn {SOURCE_RESISTANCE} noisy=0\n")
-    text.append(f"xref {off} 0 refp refn nb_ref vdd 0 slicer_ref\n")
+    text.append(f"xref {off} refp refn nb_ref vdd 0 slicer_trim\n")
     text.append("vck ck 0 {vdd}\nvhold hold 0 {vdd/2}\nlholdp hold xslicer.xp 1e6\nlholdn hold xslicer.xn 1e6\n")
     text.append("xslicer inp inn refp refn ck qp qn vdd 0 strongarm\n")
     text.append("cqp qp 0 '12f*cscale*wirescale'\ncqn qn 0 '12f*cscale*wirescale'\n")
@@ -103,10 +103,10 @@ def schedule(levels, cycles, rng):
 
 
 def transient_deck(cells_text, source_file, slicers, stop, ui):
-    """Parallel StrongARMs on one slicer_ref and rx_bias, each driven by its own column of the source file."""
-    off = " ".join(["0"] * 12)
+    """Parallel StrongARMs on one slicer_trim and rx_bias, each driven by its own column of the source file."""
+    off = " ".join(["0"] * 6)
     text = ["slicer noise by decisions\n", cells_text, ".option noopiter noinit\n", blocks.supplies()]
-    text.append(f"xref {off} 0 refp refn nb_ref vdd 0 slicer_ref\n")
+    text.append(f"xref {off} refp refn nb_ref vdd 0 slicer_trim\n")
     outputs = " ".join(f"%v(sourcep{index}) %v(sourcen{index})" for index in range(slicers))
     text.append(f"asource [{outputs}] noisy_inputs\n")
     scales = " ".join(["1"] * (2 * slicers))

@@ -17,8 +17,8 @@ xsum inp inn yp yn d1p d1n dp dn
 xdata yp yn rdp rdn ck dp dn vdd_data vss strongarm
 xerror yp yn rep ren ck ep en vdd_error vss strongarm
 
-* references, the data slicer has no threshold
-xrefd trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 vss vss vss vss vss vss vss rdp rdn nb_ref vdd_refd vss slicer_ref
+* references, the data slicer's with trim only
+xrefd trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 rdp rdn nb_ref vdd_refd vss slicer_trim
 xrefe trime5 trime4 trime3 trime2 trime1 trime0 thr5 thr4 thr3 thr2 thr1 thr0 thr_neg rep ren nb_ref vdd_refe vss slicer_ref
 
 * routes

@@ -101,10 +101,10 @@ def test_limits_come_from_the_configuration_and_its_include(limits):
     assert [bound.text() for bound in limits["dfe.tap1_loop_ui"]] == ["at most 1"]
     assert [bound.text() for bound in limits["slicer.residual_offset_mv"]] == ["at most 5"]
     assert [bound.text() for bound in limits["lane.errors"]] == ["at most 0 (tt)", "at most 0"]
-    assert [bound.text() for bound in limits["lane.energy_pj_per_bit"]] == ["at most 1.5 (tt)"]
+    assert [bound.text() for bound in limits["lane.energy_pj_per_bit"]] == ["at most 0.7 (tt)", "at most 1.5 (tt)"]
     assert limits["slicer.offset_sigma_mv"][0].text() == ""
     assert crossings.limit_text(limits["lane.errors"]) == "at most 0"
-    assert crossings.limit_text(limits["lane.energy_pj_per_bit"]) == "at most 1.5 (tt)"
+    assert crossings.limit_text(limits["lane.energy_pj_per_bit"]) == "at most 0.7 (tt); at most 1.5 (tt)"
     assert crossings.limit_text(limits["slicer.offset_sigma_mv"]) == ""
     assert crossings.limit_text([crossings.Bound("a", None, 2.0, ("tt",)), crossings.Bound("b", None, 3.0)]) \
         == "at most 2 (tt); at most 3"
@@ -186,7 +186,7 @@ def test_lane_figures_and_their_limits(runs, limits):
     assert cells(text, "lane", "Model eye height against the lane's")[1:3] == ["at most 5; at most 20", "1.41"]
     gap = cells(text, "lane", "Largest gap in h(-1), h0 and h1, lane's fit against the model")
     assert gap[:3] == ["mV", "at most 3", "**3.78**"]
-    assert cells(text, "lane", "Energy per bit with clock buffers")[1:3] == ["at most 1.5 (tt)", "0.6428"]
+    assert cells(text, "lane", "Energy per bit with clock buffers")[1:3] == ["at most 0.7 (tt); at most 1.5 (tt)", "0.6428"]
     assert cells(text, "lane", "Tap 1 code")[:3] == ["", "", "7"]
     assert "The dfe bench was not run." in text
 

@@ -165,7 +165,7 @@ def test_energy_split_fails_on_a_missing_or_dead_ammeter():
 
 def test_every_cell_of_the_lane_has_an_ammeter():
     cells = {"rx_term", "rx_bias", "ctle", "gain_cell", "doc", "summer", "strongarm", "slicer_ref",
-             "clk_buf", "clk_div", "demux"}
+             "slicer_trim", "clk_buf", "clk_div", "demux"}
     assert set(lane.SUPPLIES) == cells
     text = "".join((lane.ROOT / "spice" / f"{level}.sp").read_text().lower()
                    for level in ("rx_lane", "rx_afe", "gain_stage", "dfe_half"))

@@ -130,22 +130,22 @@ C {lab_pin.sym} 1280 640 0 0 {name=l72 lab=nb_sum}
 C {lab_pin.sym} 1320 670 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1320 640 0 1 {name=l74 lab=vss}
 T {4 fins, l=20n: the lane's 20 uA reference diode} 1330 680 0 0 0.15 0.15 {}
-C {pfet.sym} 0 800 0 0 {name=N16 model=pmos_lvt l=20n nfin=4 m=1}
+C {pfet.sym} 0 800 0 0 {name=N16 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 20 770 0 1 {name=l75 lab=nb_ref_top}
 C {lab_pin.sym} -20 800 0 0 {name=l76 lab=gate}
 C {lab_pin.sym} 20 830 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 20 800 0 1 {name=l78 lab=vdd}
-T {4 fins: copies the 20 uA of N7} 30 840 0 0 0.15 0.15 {}
-C {res.sym} 260 800 0 0 {name=R7 value=3k}
+T {2 fins: 10 uA, half of N7, for the slicer references alone} 30 840 0 0 0.15 0.15 {}
+C {res.sym} 260 800 0 0 {name=R7 value=6k}
 C {lab_pin.sym} 260 770 0 1 {name=l79 lab=nb_ref_top}
 C {lab_pin.sym} 260 830 0 1 {name=l80 lab=nb_ref}
-T {3k: drops 60 mV so N16 sees the VDS of N7} 290 840 0 0 0.15 0.15 {}
-C {nfet.sym} 520 800 0 0 {name=N17 model=nmos_lvt l=20n nfin=4 m=1}
+T {6k: drops 60 mV so N16 sees the VDS of N7} 290 840 0 0 0.15 0.15 {}
+C {nfet.sym} 520 800 0 0 {name=N17 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 540 770 0 1 {name=l81 lab=nb_ref}
 C {lab_pin.sym} 500 800 0 0 {name=l82 lab=nb_ref}
 C {lab_pin.sym} 540 830 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 540 800 0 1 {name=l84 lab=vss}
-T {4 fins, l=20n: the lane's 20 uA reference diode} 550 840 0 0 0.15 0.15 {}
+T {2 fins, l=20n: the references' diode at the density of the others} 550 840 0 0 0.15 0.15 {}
 C {wire.sym} 0 960 0 0 {name=CW1 um=20}
 C {lab_pin.sym} 0 930 0 1 {name=l85 lab=vbg}
 C {lab_pin.sym} 0 990 0 1 {name=l86 lab=vss}

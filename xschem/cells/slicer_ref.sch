@@ -22,70 +22,62 @@ C {opin.sym} -400 560 0 0 {name=p15 lab=refn}
 C {ipin.sym} -400 600 0 0 {name=p16 lab=nb}
 C {iopin.sym} -400 640 0 0 {name=p17 lab=vdd}
 C {iopin.sym} -400 680 0 0 {name=p18 lab=vss}
-C {res.sym} 0 0 0 0 {name=R1 value=1830.0 m=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
+C {res.sym} 0 0 0 0 {name=R1 value=5490.0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=top}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=refp}
-T {1830 ohm: 0.55 mV per unit fin, which the reference pair passes at about 0.9, so 3 mV a threshold step at the slicer input} 40 10 0 0 0.15 0.15 {}
-C {res.sym} 300 0 0 0 {name=R2 value=1830.0 m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=vdd}
+T {5490 ohm: 1.7 mV per unit fin at 0.11 uA a fin, which the reference pair passes at about 0.9, so 3 mV a threshold step at the slicer input} 40 10 0 0 0.15 0.15 {}
+C {res.sym} 300 0 0 0 {name=R2 value=5490.0 m=1}
+C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=top}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=refn}
-T {1830 ohm: matches R1} 340 10 0 0 0.15 0.15 {}
-C {cap.sym} 150 100 0 0 {name=C1 value=100f m=1}
+T {5490 ohm: matches R1} 340 10 0 0 0.15 0.15 {}
+C {cap.sym} 150 100 0 0 {name=C1 value=300f m=1}
 C {lab_pin.sym} 150 70 0 0 {name=l5 lab=refp}
 C {lab_pin.sym} 150 130 0 0 {name=l6 lab=refn}
-T {100 fF: kickback residue under 0.1 mV at the next edge} 190 110 0 0 0.15 0.15 {}
-C {nfet.sym} 0 300 0 0 {name=N1 model=nmos_lvt l=20n nfin=2 m=1}
+T {300 fF: three times the 100 fF of the 1830 ohm load against the kickback} 190 110 0 0 0.15 0.15 {}
+C {res.sym} 600 0 0 0 {name=R3 value=237 m=1}
+C {lab_pin.sym} 600 -30 0 0 {name=l901 lab=vdd}
+C {lab_pin.sym} 600 30 0 0 {name=l902 lab=top}
+T {237 ohm: puts the common mode on the summer output} 640 10 0 0 0.15 0.15 {}
+C {nfet.sym} 0 300 0 0 {name=N1 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 20 270 0 1 {name=l7 lab=mirror}
 C {lab_pin.sym} -20 300 0 0 {name=l8 lab=nb}
 C {lab_pin.sym} 20 330 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l10 lab=vss}
-T {2 fins: 10 uA copy of nb} 50 310 0 0 0.15 0.15 {}
-C {pfet.sym} 300 300 0 0 {name=N2 model=pmos_lvt l=20n nfin=4 m=1}
+T {1 fin: 5 uA copy of nb} 50 310 0 0 0.15 0.15 {}
+C {pfet.sym} 300 300 0 0 {name=N2 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 320 270 0 1 {name=l11 lab=mirror}
 C {lab_pin.sym} 280 300 0 0 {name=l12 lab=mirror}
 C {lab_pin.sym} 320 330 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 320 300 0 1 {name=l14 lab=vdd}
-T {4 fins: pmos diode at 10 uA} 350 310 0 0 0.15 0.15 {}
-C {pfet.sym} 600 300 0 0 {name=N3 model=pmos_lvt l=20n nfin=4 m=1}
+T {2 fins: pmos diode at 5 uA} 350 310 0 0 0.15 0.15 {}
+C {pfet.sym} 600 300 0 0 {name=N3 model=pmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 620 270 0 1 {name=l15 lab=unit}
 C {lab_pin.sym} 580 300 0 0 {name=l16 lab=mirror}
 C {lab_pin.sym} 620 330 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 620 300 0 1 {name=l18 lab=vdd}
-T {4 fins: 10 uA into the unit reference} 650 310 0 0 0.15 0.15 {}
-C {nfet.sym} 600 500 0 0 {name=N4 model=nmos_lvt l=20n nfin=26 m=1}
+T {2 fins: 4.4 uA into the unit reference} 650 310 0 0 0.15 0.15 {}
+C {nfet.sym} 600 500 0 0 {name=N4 model=nmos_lvt l=20n nfin=44 m=1}
 C {lab_pin.sym} 620 470 0 1 {name=l19 lab=unit}
 C {lab_pin.sym} 580 500 0 0 {name=l20 lab=unitgate}
 C {lab_pin.sym} 620 530 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l22 lab=vss}
-T {26 fins: unit gate for 0.3 uA a fin, set by measurement} 650 510 0 0 0.15 0.15 {}
+T {44 fins: unit gate for 0.11 uA a fin, set by measurement} 650 510 0 0 0.15 0.15 {}
 C {nfet.sym} 900 300 0 0 {name=N5 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 920 270 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l24 lab=unit}
 C {lab_pin.sym} 920 330 0 1 {name=l25 lab=unitgate}
 C {lab_pin.sym} 920 300 0 1 {name=l26 lab=vss}
 T {4 fins: follower holds the reference drain near the dac drains} 950 310 0 0 0.15 0.15 {}
-C {nfet.sym} 900 500 0 0 {name=N6 model=nmos_lvt l=20n nfin=4 m=1}
+C {nfet.sym} 900 500 0 0 {name=N6 model=nmos_lvt l=20n nfin=2 m=1}
 C {lab_pin.sym} 920 470 0 1 {name=l27 lab=unitgate}
 C {lab_pin.sym} 880 500 0 0 {name=l28 lab=nb}
 C {lab_pin.sym} 920 530 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 920 500 0 1 {name=l30 lab=vss}
-T {4 fins: 20 uA keeps the follower pole above the loop crossover} 950 510 0 0 0.15 0.15 {}
+T {2 fins: 10 uA keeps the follower pole above the loop crossover} 950 510 0 0 0.15 0.15 {}
 C {cap.sym} 1200 300 0 0 {name=C2 value=200f m=1}
 C {lab_pin.sym} 1200 270 0 0 {name=l31 lab=unit}
 C {lab_pin.sym} 1200 330 0 0 {name=l32 lab=vss}
 T {200 fF: makes node unit the dominant pole of the loop} 1240 310 0 0 0.15 0.15 {}
-C {nfet.sym} 0 700 0 0 {name=N7 model=nmos_lvt l=20n nfin=21 m=1}
-C {lab_pin.sym} 20 670 0 1 {name=l33 lab=refp}
-C {lab_pin.sym} -20 700 0 0 {name=l34 lab=unitgate}
-C {lab_pin.sym} 20 730 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 20 700 0 1 {name=l36 lab=vss}
-T {21 fins: puts the common mode on the summer output} 50 710 0 0 0.15 0.15 {}
-C {nfet.sym} 300 700 0 0 {name=N8 model=nmos_lvt l=20n nfin=21 m=1}
-C {lab_pin.sym} 320 670 0 1 {name=l37 lab=refn}
-C {lab_pin.sym} 280 700 0 0 {name=l38 lab=unitgate}
-C {lab_pin.sym} 320 730 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 320 700 0 1 {name=l40 lab=vss}
-T {21 fins: matches the other side} 350 710 0 0 0.15 0.15 {}
 C {pfet.sym} 1600 0 0 0 {name=N9 model=pmos_lvt l=20n nfin=128 m=1}
 C {lab_pin.sym} 1620 -30 0 1 {name=l41 lab=thr_signed}
 C {lab_pin.sym} 1580 0 0 0 {name=l42 lab=thr_neg}

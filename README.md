@@ -8,7 +8,8 @@ The gain stage sets the design apart. Each of its two cells is an active-feedbac
 bench TX      channel           rx_term    ctle      gain stage                      dfe_half x2           demux x2
 PRBS7 -----> RLGC, 100 nF ---> 50 ohm --> 3-bit --> gain_cell -> gain_cell ------> summer, data and --> 2:8 data  --> dout[7:0]
 450 mVppd    14.25 dB at        150 fF     code         ^                   |       error strongarm,     2:8 error --> eout[7:0]
-50 ohm       6.25 GHz           per pad                 +----- doc <--------+       slicer_ref x2
+50 ohm       6.25 GHz           per pad                 +----- doc <--------+       slicer_trim,
+                                                                                    slicer_ref
 bench clock 6.25 GHz ---> clk_buf ---> ck0, ck180 ---> slicers, demux, clk_div ---> ck2, ck4, ckdiv
                                                                  kalvex_logic (rtl/) <--- dout, eout, ckdiv
 ```
@@ -126,7 +127,7 @@ The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 
 
 The lane bench runs an ngspice noise analysis of the channel, the termination, the CTLE at the trained code, the gain stage and both summers with their slicers, with the sparse solver because KLU breaks the noise analysis, and integrates the density at the even summer's output from 1 MHz to 1 THz (kalvex/noise.py). It prints the rms noise, each block's share of its power and the model's trained main cursor over it, which the own row `main_cursor_over_noise` holds at 50 or more. The analysis costs about one CPU second. In the CI run the noise is 2.08, 1.94 and 2.18 mV rms at tt, ss and ff and the ratio 31.7, 30.9 and 23.7, so the row is missed and stands on the pending list. The first gain cell makes about 45% of the noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each. The CTLE now takes its input at the pad, but the gain stage's linear range caps the main cursor that it may pass on, so the ratio did not rise (doc/notes/ctle-pad-input.rst and noise-main-cursor.rst). Three attempts on the first gain cell raised it to at most 37.2 at tt, and only by adding gain that the stage's linear range could not take at ss (doc/notes/gain_cell-noise.rst).
 
-The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_ref and rx_bias, each driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density (a noise analysis with the clock high and the integrating nodes held at vdd/2, doc/notes/strongarm-noise-operating-point.rst), with 128 decisions at each of six levels around the offset and a probit fit whose standard error is printed (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its vdd/2 crossing over the slew there, stages in quadrature, the worse of ck0 and ck180 (kalvex/clock_jitter.py and doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature, and the model takes each noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
+The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_trim and rx_bias, each driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density (a noise analysis with the clock high and the integrating nodes held at vdd/2, doc/notes/strongarm-noise-operating-point.rst), with 128 decisions at each of six levels around the offset and a probit fit whose standard error is printed (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its vdd/2 crossing over the slew there, stages in quadrature, the worse of ck0 and ck180 (kalvex/clock_jitter.py and doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature, and the model takes each noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
 
 | Figure | tt | ss | ff | ss, doubled wire loads |
 | --- | --- | --- | --- | --- |
@@ -193,7 +194,8 @@ Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's
 | `doc` | DC amplifier whose gain is set by a fin ratio, 56 MΩ and 60 pF low-pass per side, and subtracting pair of the offset loop |
 | `summer` | main pair degenerated to a gain of about 0.57, which leaves room above the largest trained main cursor within the error threshold's range, and two 6-bit tap DACs into one load pair whose cleared unit sources are switched off |
 | `strongarm` | StrongARM latch with a reference pair, an SR latch and buffered output drivers for the tap load |
-| `slicer_ref` | signed trim and threshold DACs into a resistor pair |
+| `slicer_ref` | the error slicer's reference: signed trim and threshold DACs into a resistor pair on a common resistor that sets the common mode |
+| `slicer_trim` | the data slicer's reference: the trim DAC of `slicer_ref` alone, with the same trim step and range and common mode |
 | `clk_buf` | self-biased receivers and inverter chains for ck0 and ck180 |
 | `clk_div` | divide-by-2 and divide-by-4 with reset, of static master-slave flops, clocking both demuxes |
 | `demux` | 2:8 deserializer of static master-slave flops, so no node floats while the clocks stand still |
