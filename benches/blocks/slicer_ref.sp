@@ -2,7 +2,7 @@ slicer_ref design deck
 * go straight to gmin stepping, because a failed first newton pass left
 * some operating points on a wrong solution at ff
 .option noopiter
-.param neg=0 trimsign=0 thrcode=0 trimcode=0 kick=0
+.param neg=0 trimsign=0 thrcode=0 trimcode=0 kick=0 flip=1
 
 xref trim5 trim4 trim3 trim2 trim1 trim0 thr5 thr4 thr3 thr2 thr1 thr0 thr_neg refp refn nb vdd vss slicer_ref
 
@@ -30,7 +30,7 @@ vtrim2 trim2 0 {vdd*bit(trimcode, 2)}
 vtrim1 trim1 0 {vdd*bit(trimcode, 1)}
 vtrim0 trim0 0 {vdd*bit(trimcode, 0)}
 vtrim5 trim5 0 {vdd*trimsign}
-vneg thr_neg 0 dc {vdd*neg} pulse({vdd*neg} {vdd*(1-neg)} 1n 15p 15p 10n 20n)
+vneg thr_neg 0 dc {vdd*neg} pulse({vdd*neg} {vdd*(neg + flip*(1 - 2*neg))} 1n 15p 15p 10n 20n)
 
 * strongarm reference pair gates and 20 um of wire per side
 * with kick=1 one drain and the common source swing every 160 ps, as in a
@@ -159,14 +159,16 @@ alterparam trimsign = 0
 alterparam thrcode = 63
 alterparam neg = 0
 reset
-tran 1p 6n
+tran 1p 11n
 let diff = 1000*(v(refp) - v(refn))
-meas tran final find diff at=5.9n
+meas tran final find diff at=10.9n
 let error = abs(diff - final)
 meas tran settle_half_lsb_s trig v(thr_neg) val=0.35 rise=1 targ error val=1.5 fall=last
 
 * kickback from the load pair at code 0
+* the sign held still, so the slow settling of its flip stays out of the kickback
 alterparam thrcode = 0
+alterparam flip = 0
 alterparam kick = 1
 reset
 tran 1p 4n

@@ -27,10 +27,10 @@ C {cap.sym} 150 100 0 0 {name=C1 value=200f m=1}
 C {lab_pin.sym} 150 70 0 0 {name=l5 lab=refp}
 C {lab_pin.sym} 150 130 0 0 {name=l6 lab=refn}
 T {200 fF: holds the kickback residue at the next edge with the doubled load} 190 110 0 0 0.15 0.15 {}
-C {res.sym} 600 0 0 0 {name=R3 value=6200 m=1}
+C {res.sym} 600 0 0 0 {name=R3 value=6750 m=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l901 lab=vdd}
 C {lab_pin.sym} 600 30 0 0 {name=l902 lab=top}
-T {6200 ohm: the trim current alone puts the common mode where the threshold cell has it} 640 10 0 0 0.15 0.15 {}
+T {6750 ohm: the trim current alone puts the common mode where the threshold cell has it} 640 10 0 0 0.15 0.15 {}
 C {nfet.sym} 0 300 0 0 {name=N1 model=nmos_lvt l=20n nfin=1 m=1}
 C {lab_pin.sym} 20 270 0 1 {name=l7 lab=mirror}
 C {lab_pin.sym} -20 300 0 0 {name=l8 lab=nb}
@@ -49,12 +49,12 @@ C {lab_pin.sym} 580 300 0 0 {name=l16 lab=mirror}
 C {lab_pin.sym} 620 330 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 620 300 0 1 {name=l18 lab=vdd}
 T {2 fins: 4.4 uA into the unit reference} 650 310 0 0 0.15 0.15 {}
-C {nfet.sym} 600 500 0 0 {name=N4 model=nmos_lvt l=20n nfin=29 m=1}
+C {nfet.sym} 600 500 0 0 {name=N4 model=nmos_lvt l=20n nfin=31 m=1}
 C {lab_pin.sym} 620 470 0 1 {name=l19 lab=unit}
 C {lab_pin.sym} 580 500 0 0 {name=l20 lab=unitgate}
 C {lab_pin.sym} 620 530 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 620 500 0 1 {name=l22 lab=vss}
-T {29 fins: unit gate for 0.17 uA a fin, set by measurement} 650 510 0 0 0.15 0.15 {}
+T {31 fins: unit gate for 0.16 uA a fin, set by measurement} 650 510 0 0 0.15 0.15 {}
 C {nfet.sym} 900 300 0 0 {name=N5 model=nmos_lvt l=20n nfin=4 m=1}
 C {lab_pin.sym} 920 270 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 880 300 0 0 {name=l24 lab=unit}

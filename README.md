@@ -99,6 +99,8 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 
 The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). The varactors widen the gain stage by 28.1%, 21.5% and 32.2% at tt, ss and ff against cells without them, short of the 25% stretch goal at ss (doc/notes/gain_cell-varactor-widening.rst).
 
+Since that run, the data slicers take their reference from a trim-only cell and the error slicers' references run at a third of their current, so the lane takes 0.6974 pJ/bit at tt against the table's 0.7344 with the same eye, errors and cursors (`signoff sim` of `lane` at tt on commit 5593828). The own row `energy_close` holds the lane at 0.70 pJ/bit or less at tt.
+
 ### Training
 
 Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of f980ded trained these codes and printed the cursors below. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back, so they compare with the model's, which have no taps:
