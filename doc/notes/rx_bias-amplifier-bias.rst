@@ -4,7 +4,7 @@ Error amplifier bias of rx_bias
 Cause
 -----
 
-R1 was raised from 40 kΩ to 80 kΩ to halve the error amplifier's bias, about 8 µA of the lane's supply. The amplifier's gain fell with its current, and ``vr`` settled 1.5 mV below ``vbg`` at tt, 2.3 mV at ss and 1.5 mV at ff (hand operating point of ``rx_bias`` alone). Every output of ``rx_bias`` is a copy of ``vr`` over R2, so every tail in the lane would have moved by 0.4 to 0.6%, which the front end's rows were not to see.
+R1 was raised from 40 kΩ to 80 kΩ to halve the error amplifier's bias, about 8 µA of the lane's supply. The amplifier's gain fell with its current, and ``vr`` settled 1.6, 2.3 and 1.5 mV lower than before at tt, ss and ff (hand operating point of ``rx_bias`` alone). Every output of ``rx_bias`` is a copy of ``vr`` over R2, so every tail in the lane would have moved by 0.4 to 0.6%, which the front end's rows were not to see.
 
 Fix
 ---

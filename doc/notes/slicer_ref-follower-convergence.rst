@@ -9,4 +9,4 @@ With the follower bias N6 cut to 1 fin (about 5 µA), the ``threshold`` bench at
 Fix
 ---
 
-N6 is back to 2 fins (about 10 µA) in both references. The ``threshold`` bench then ran at ff with a step of 3.10 mV and a DNL of 0.05 LSB. The 5 µA that this gives back in each reference is not worth a deck that may stop at one corner.
+N6 is back to 2 fins (about 10 µA) in both references. The ``threshold`` bench then ran through at ff, and on the final cell it gives a step of 3.09 mV and a DNL of 0.05 LSB there (``signoff sim`` of ``threshold`` at ff on commit 5593828). The 5 µA that this gives back in each reference is not worth a deck that may stop at one corner.

@@ -99,7 +99,7 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 
 The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). The varactors widen the gain stage by 28.1%, 21.5% and 32.2% at tt, ss and ff against cells without them, short of the 25% stretch goal at ss (doc/notes/gain_cell-varactor-widening.rst).
 
-Since that run, the data slicers take their reference from a trim-only cell and the error slicers' references run at a third of their current, so the lane takes 0.6974 pJ/bit at tt against the table's 0.7344 with the same eye, errors and cursors (`signoff sim` of `lane` at tt on commit 5593828). The own row `energy_close` holds the lane at 0.70 pJ/bit or less at tt.
+Since that run, the data slicers take their reference from a trim-only cell and the error slicers' references run at a third of their current, so the lane takes 0.6973 pJ/bit at tt against the table's 0.7344 with the same eye, errors and cursors (`signoff sim` of `lane` at tt on commit e5e2fc4). The own row `energy_close` holds the lane at 0.70 pJ/bit or less at tt.
 
 ### Training
 
