@@ -8,7 +8,8 @@ The gain stage sets the design apart. Each of its two cells is an active-feedbac
 bench TX      channel           rx_term    ctle      gain stage                      dfe_half x2           demux x2
 PRBS7 -----> RLGC, 100 nF ---> 50 ohm --> 3-bit --> gain_cell -> gain_cell ------> summer, data and --> 2:8 data  --> dout[7:0]
 450 mVppd    14.25 dB at        150 fF     code         ^                   |       error strongarm,     2:8 error --> eout[7:0]
-50 ohm       6.25 GHz           per pad                 +----- doc <--------+       slicer_ref x2
+50 ohm       6.25 GHz           per pad                 +----- doc <--------+       slicer_trim,
+                                                                                    slicer_ref
 bench clock 6.25 GHz ---> clk_buf ---> ck0, ck180 ---> slicers, demux, clk_div ---> ck2, ck4, ckdiv
                                                                  kalvex_logic (rtl/) <--- dout, eout, ckdiv
 ```
@@ -98,6 +99,8 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 
 The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). The varactors widen the gain stage by 28.1%, 21.5% and 32.2% at tt, ss and ff against cells without them, short of the 25% stretch goal at ss (doc/notes/gain_cell-varactor-widening.rst).
 
+Since that run, the data slicers take their reference from a trim-only cell and the error slicers' references run at a third of their current, so the lane takes 0.6973 pJ/bit at tt against the table's 0.7344 with the same eye, errors and cursors (`signoff sim` of `lane` at tt on commit e5e2fc4). The own row `energy_close` holds the lane at 0.70 pJ/bit or less at tt.
+
 ### Training
 
 Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of 651974d trained these codes and printed the cursors below. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back, so they compare with the model's, which have no taps:
@@ -126,7 +129,7 @@ The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 
 
 The lane bench runs an ngspice noise analysis of the channel, the termination, the CTLE at the trained code, the gain stage and both summers with their slicers, with the sparse solver because KLU breaks the noise analysis, and integrates the density at the even summer's output from 1 MHz to 1 THz (kalvex/noise.py). It prints the rms noise, each block's share of its power and the model's trained main cursor over it, which the own row `main_cursor_over_noise` holds at 50 or more. The analysis costs about one CPU second. In the CI run the noise is 2.08, 1.94 and 2.18 mV rms at tt, ss and ff and the ratio 31.7, 30.9 and 23.7, so the row is missed and stands on the pending list. The first gain cell makes about 45% of the noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each. The CTLE now takes its input at the pad, but the gain stage's linear range caps the main cursor that it may pass on, so the ratio did not rise (doc/notes/ctle-pad-input.rst and noise-main-cursor.rst). Three attempts on the first gain cell raised it to at most 37.2 at tt, and only by adding gain that the stage's linear range could not take at ss (doc/notes/gain_cell-noise.rst).
 
-The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_ref and rx_bias, each driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density (a noise analysis with the clock high and the integrating nodes held at vdd/2, doc/notes/strongarm-noise-operating-point.rst), with 128 decisions at each of six levels around the offset and a probit fit whose standard error is printed (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its crossing (the two differential stages balanced, each inverter held at vdd/2) over the slew there, stages in quadrature, the worse of ck0 and ck180 (kalvex/clock_jitter.py and doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature, and the model takes each noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
+The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_trim and rx_bias, each driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density (a noise analysis with the clock high and the integrating nodes held at vdd/2, doc/notes/strongarm-noise-operating-point.rst), with 128 decisions at each of six levels around the offset and a probit fit whose standard error is printed (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its crossing (the two differential stages balanced, each inverter held at vdd/2) over the slew there, stages in quadrature, the worse of ck0 and ck180 (kalvex/clock_jitter.py and doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature, and the model takes each noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
 
 | Figure | tt | ss | ff | ss, doubled wire loads |
 | --- | --- | --- | --- | --- |
@@ -193,7 +196,8 @@ Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's
 | `doc` | active integrator of the offset loop (2 MΩ in, 10 pF Miller capacitor per side, two-stage amplifier) and its subtracting pair |
 | `summer` | main pair degenerated to a gain of about 0.57, which leaves room above the largest trained main cursor within the error threshold's range, and two 6-bit tap DACs into one load pair whose cleared unit sources are switched off |
 | `strongarm` | StrongARM latch with a reference pair, an SR latch and buffered output drivers for the tap load |
-| `slicer_ref` | signed trim and threshold DACs into a resistor pair |
+| `slicer_ref` | the error slicer's reference: signed trim and threshold DACs into a resistor pair on a common resistor that sets the common mode |
+| `slicer_trim` | the data slicer's reference: the trim DAC of `slicer_ref` alone, with the same trim step and range and common mode |
 | `clk_buf` | one differential receiver for both phases (two self-biased complementary pairs whose tails follow their outputs' common mode), then an inverter chain each for ck0 and ck180, with a spare inverter that gives ck180 the gate load of ck0, so ck180 follows ck0 by half a period on a skewed and unbalanced bench clock |
 | `clk_div` | divide-by-2 and divide-by-4 with reset, of static master-slave flops, clocking both demuxes |
 | `demux` | 2:8 deserializer of static master-slave flops, so no node floats while the clocks stand still |
