@@ -22,11 +22,11 @@ xdivider ck0 ck180 rstb ck2 ck4 ckdiv vdd 0 clk_div
 * even half decides, odd half takes its decision on tap 1. Tap 1 is at full
 * scale and tap 2 cleared, so the even overdrive does not follow its own decisions
 xeven ep en ck0 odp odn edp edn eep een
-+ vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 nb_sum nb_ref vdd 0 dfe_half
 xodd op on ck180 edp edn odp odn eop eon
-+ vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0
++ vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 nb_sum nb_ref vdd 0 dfe_half
 

@@ -123,7 +123,8 @@ def signed_trim(value):
 def lane_instance(codes):
     words = ["xlane", "padp", "padn", "ckinp", "ckinn", "vbg", "rstb"]
     words += code_bits(codes["ctle"], 3) + ["vdd" if codes.get("cal") else "0"]
-    words += code_bits(codes["tap1"], TAP_BITS) + code_bits(codes["tap2"], TAP_BITS)
+    words += code_bits(codes["tap1"], TAP_BITS) + code_bits(abs(codes["tap2"]), TAP_BITS)
+    words += ["vdd" if codes["tap2"] < 0 else "0"]
     for slicer in ("de", "ee", "do", "eo"):
         words += signed_trim(codes["trim"][slicer])
     words += code_bits(abs(codes["threshold"]), TAP_BITS) + ["vdd" if codes["threshold"] < 0 else "0"]

@@ -116,7 +116,7 @@ Adaptation
 
 The data level and both taps adapt by sign-sign LMS on every data one, where the error slicer sits at the data level. The error sign is +1 when the error slicer fired. Each data one votes the error sign into the level, the error sign times the previous decision (+1 for a one) into tap 1, and the error sign times the decision before that into tap 2. The votes of a word are counted in the word after it. A tap or the level moves one code in the word after its vote total reaches ±``LMS_STEP``, and the total then restarts from the votes of that word.
 
-The taps are unsigned, and the summer gives y = x − w1·s1 − w2·s2 with s = +1 for a data one. A tap whose cursor has the wrong sign (or whose weight was measured with the wrong sign) is driven down and rests at 0. The level stays within 0 to 63 threshold codes.
+The summer gives y = x − w1·s1 − w2·s2 with s = +1 for a data one. Tap 1 is unsigned, and against a first post-cursor of the wrong sign (or a weight measured with the wrong sign) it is driven down and rests at 0. Tap 2 takes either sign, from −63 to 63 codes, because the second post-cursor of the lane is negative at every corner. It is held in two's complement and leaves on ``tap2`` as a magnitude with ``tap2_neg`` set for a negative code, which swaps the decision that drives the tap in ``dfe_half``. Its adaptation starts from ``TAP2_INIT``, and the settling band of two codes holds across zero. The level stays within 0 to 63 threshold codes.
 
 The main cursor must lie within the threshold range (63 codes, about 190 mV). A main cursor beyond it pins the level at 63 and sets bit 8 of ``STATUS``. The taps then stop short of their cursors, because every data one eventually lies above the threshold whatever the previous bits were, and the votes carry no more information. The bring-up still ends in ``READY``, so software must check the bit.
 
@@ -187,6 +187,12 @@ The ``logic`` bench (benches/logic.py) builds tests/logic/logic_harness.sv aroun
    * - ``wrong_sign_cursor``
      - wrong_sign_cursor
      - with h1 at −20 mV, tap 1 rests at 0 and tap 2 still converges
+   * - ``negative_second_cursor``
+     - negative_second_cursor
+     - with h2 at −12 mV, tap 2 trains to within two codes of −10 with ``tap2_neg`` set on the port, and tap 1 and the level converge
+   * - ``tap2_start_value``
+     - negative_second_cursor
+     - ``TAP2_INIT`` reads 0 after reset and reads back bits 6:0 of a write, and from a start at +20 tap 2 still trains to its negative cursor
    * - ``scan_stop_rule``
      - slow_corner
      - at 4,096 bits a step, codes scanned outward in each sign up to three past the last clean code, a miss at the next code and none below it, taps unchanged, and each reported miss count within 128 below the misses that the bench counts at that code (the scan skips the words in flight)

@@ -8,6 +8,8 @@ from kalvex import measure
 
 SLICERS = ("de", "ee", "do", "eo")
 TAP_CODES = 64
+# tap 1 is unsigned, tap 2 takes either sign
+TAP_LOWEST = (0, 1 - TAP_CODES)
 TRIM_RANGE = 31
 THRESHOLD_RANGE = 63
 REQUIRED = ("ui", "cursors", "pre", "tap_lsb", "threshold_lsb", "trim_lsb", "offset", "front_offset",
@@ -108,8 +110,8 @@ def _codes(codes, cursors):
         trim, threshold, cal = codes["trim"], codes["threshold"], codes["cal"]
     except (KeyError, TypeError) as missing:
         raise ValueError(f"codes lack {missing}") from None
-    for name, value, low, high in (("ctle", ctle, 0, 7), ("tap1", tap1, 0, TAP_CODES - 1),
-                                   ("tap2", tap2, 0, TAP_CODES - 1),
+    for name, value, low, high in (("ctle", ctle, 0, 7), ("tap1", tap1, TAP_LOWEST[0], TAP_CODES - 1),
+                                   ("tap2", tap2, TAP_LOWEST[1], TAP_CODES - 1),
                                    ("threshold", threshold, -THRESHOLD_RANGE, THRESHOLD_RANGE)):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not low <= value <= high:
             raise ValueError(f"{name} code {value!r} is outside {low}..{high}")
@@ -428,7 +430,8 @@ def tap_codes(h, pre, tap_lsb):
     """Tap codes that cancel the first two post-cursors, rounded and clipped to the DAC range."""
     if not all(abs(lsb) > 0 for lsb in tap_lsb):
         raise ParameterError("a tap step of zero cancels nothing")
-    return [int(np.clip(round(h[pre + index] / lsb), 0, TAP_CODES - 1)) for index, lsb in enumerate(tap_lsb, start=1)]
+    return [int(np.clip(round(h[pre + index] / lsb), lowest, TAP_CODES - 1))
+            for index, (lsb, lowest) in enumerate(zip(tap_lsb, TAP_LOWEST), start=1)]
 
 
 class Budget:
@@ -456,8 +459,9 @@ class Budget:
         """Taps held at given codes, such as those that the logic trained, each weight with its measured sign."""
         codes = list(codes)
         if len(codes) != 2 or any(isinstance(code, bool) or not isinstance(code, (int, np.integer))
-                                  or not 0 <= code < TAP_CODES for code in codes):
-            raise ParameterError(f"tap codes must be two whole numbers 0..{TAP_CODES - 1}, not {codes!r}")
+                                  or not lowest <= code < TAP_CODES for code, lowest in zip(codes, TAP_LOWEST)):
+            raise ParameterError(f"tap codes must be whole numbers, tap 1 0..{TAP_CODES - 1} and tap 2 "
+                                 f"{TAP_LOWEST[1]}..{TAP_CODES - 1}, not {codes!r}")
         self.codes = [int(code) for code in codes]
         self.weights = [code * lsb for code, lsb in zip(self.codes, self.params["tap_lsb"])]
         return self.codes

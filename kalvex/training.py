@@ -70,7 +70,7 @@ def codes(summary):
 
     result = {"ctle": whole(summary.get("ctle"), "ctle", 0, 7),
               "tap1": whole(summary.get("tap1"), "tap1", 0, 63),
-              "tap2": whole(summary.get("tap2"), "tap2", 0, 63),
+              "tap2": whole(summary.get("tap2"), "tap2", -63, 63),
               "level": whole(summary.get("level"), "level", 0, 63)}
     trims = summary.get("trim")
     if not isinstance(trims, dict) or set(trims) != set(model.SLICERS):
@@ -99,8 +99,8 @@ def codes(summary):
         if not isinstance(point, dict):
             raise TrainingError(f"a trace point is garbled: {point!r}")
         result["trace"].append({"word": whole(point.get("word"), "trace word", 0, 2 ** 32 - 1),
-                                **{key: whole(point.get(key), f"trace {key}", 0, 63)
-                                   for key in ("tap1", "tap2", "level")}})
+                                **{key: whole(point.get(key), f"trace {key}", lowest, 63)
+                                   for key, lowest in (("tap1", 0), ("tap2", -63), ("level", 0))}})
     return result
 
 

@@ -22,6 +22,7 @@ module kalvex_logic
   output logic [CTLE_WIDTH-1:0] ctle,
   output logic [CODE_WIDTH-1:0] tap1,
   output logic [CODE_WIDTH-1:0] tap2,
+  output logic                  tap2_neg,
   output logic [CODE_WIDTH-1:0] trim_de,
   output logic [CODE_WIDTH-1:0] trim_ee,
   output logic [CODE_WIDTH-1:0] trim_do,
@@ -52,12 +53,14 @@ module kalvex_logic
   logic [STEP_WIDTH-1:0]   lms_step;
   logic [SCAN_WIDTH-1:0]   scan_bits;
   logic [CODE_WIDTH-1:0] level_init;
+  logic [CODE_WIDTH:0]   tap2_init;
 
   status_t               sequence_status;
   logic                  cal_request, cal_run, cal_done, adapt_init, adapt_run, ready;
   logic [3:0]            cal_flags;
   logic [CODE_WIDTH-1:0] trim [4];
   logic [CODE_WIDTH-1:0] tap1_code, tap2_code, level;
+  logic                  tap2_code_neg;
   logic                  adapt_settled, input_dead;
 
   logic                  scan_active, scan_done, scan_negative;
@@ -112,11 +115,11 @@ module kalvex_logic
     .start, .scan_start, .prbs_clear, .prbs_inject, .prbs_reseed,
     .ctle(ctle_code), .prbs31, .loopback,
     .bias_wait, .cal_wait, .cal_window, .cal_timeout,
-    .lms_step, .lms_settle, .adapt_timeout, .level_init, .scan_bits,
+    .lms_step, .lms_settle, .adapt_timeout, .level_init, .scan_bits, .tap2_init,
     .status(sequence_status), .scan_active, .scan_done, .prbs_locked, .prbs_lock_lost, .input_dead,
     .cal_flags,
     .trim_de(trim[0]), .trim_ee(trim[1]), .trim_do(trim[2]), .trim_eo(trim[3]),
-    .tap1(tap1_code), .tap2(tap2_code), .level,
+    .tap1(tap1_code), .tap2(tap2_code), .tap2_neg(tap2_code_neg), .level,
     .clean_pos, .clean_neg, .stop_pos, .stop_neg, .tally_pos, .tally_neg,
     .prbs_errors, .prbs_bits
   );
@@ -138,9 +141,9 @@ module kalvex_logic
 
   lms #(.WORD(WORD), .TAP_WIDTH(CODE_WIDTH)) lms (
     .clk(word_clock[3]), .rst_n(word_clear_n), .init(adapt_init), .run(adapt_run),
-    .step(lms_step), .settle_window(lms_settle), .level_init,
+    .step(lms_step), .settle_window(lms_settle), .level_init, .tap2_init,
     .data_word, .error_word,
-    .tap1(tap1_code), .tap2(tap2_code), .level, .settled(adapt_settled), .dead(input_dead)
+    .tap1(tap1_code), .tap2(tap2_code), .tap2_neg(tap2_code_neg), .level, .settled(adapt_settled), .dead(input_dead)
   );
 
   margin_scan #(.WORD(WORD), .CODE_WIDTH(CODE_WIDTH)) margin_scan (
@@ -163,6 +166,7 @@ module kalvex_logic
       ctle    <= '0;
       tap1    <= '0;
       tap2    <= '0;
+      tap2_neg <= 1'b0;
       trim_de <= '0;
       trim_ee <= '0;
       trim_do <= '0;
@@ -175,6 +179,7 @@ module kalvex_logic
       ctle    <= ctle_code;
       tap1    <= cal_request ? '0 : tap1_code;
       tap2    <= cal_request ? '0 : tap2_code;
+      tap2_neg <= !cal_request && tap2_code_neg;
       trim_de <= trim[0];
       trim_ee <= trim[1];
       trim_do <= trim[2];

@@ -26,6 +26,7 @@ package kalvex_pkg;
   localparam int unsigned REG_ADAPT_TIMEOUT = 'h09;
   localparam int unsigned REG_LEVEL_INIT    = 'h0a;
   localparam int unsigned REG_SCAN_BITS     = 'h0b;
+  localparam int unsigned REG_TAP2_INIT     = 'h0c;
   localparam int unsigned REG_STATUS        = 'h10;
   localparam int unsigned REG_CAL_FLAGS     = 'h11;
   localparam int unsigned REG_TRIMS         = 'h12;
@@ -58,5 +59,6 @@ package kalvex_pkg;
   localparam int unsigned ADAPT_TIMEOUT_RESET = 1048576;
   localparam int unsigned LEVEL_INIT_RESET    = 16;
   localparam int unsigned SCAN_BITS_RESET     = 100000;
+  localparam int unsigned TAP2_INIT_RESET     = 0;
 
 endpackage

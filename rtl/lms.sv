@@ -13,10 +13,12 @@ module lms
   input  logic [STEP_WIDTH-1:0]   step,
   input  logic [WINDOW_WIDTH-1:0] settle_window,
   input  logic [TAP_WIDTH-1:0]    level_init,
+  input  logic [TAP_WIDTH:0]      tap2_init,
   input  logic [WORD-1:0]         data_word,
   input  logic [WORD-1:0]         error_word,
   output logic [TAP_WIDTH-1:0]    tap1,
   output logic [TAP_WIDTH-1:0]    tap2,
+  output logic                    tap2_neg,
   output logic [TAP_WIDTH-1:0]    level,
   output logic                    settled,
   output logic                    dead
@@ -25,6 +27,7 @@ module lms
   localparam int VOTE_WIDTH = $clog2(WORD) + 2;
   localparam int COUNT_BITS = $clog2(WORD + 1);
   localparam logic [TAP_WIDTH-1:0] TAP_MAX = '1;
+  localparam logic signed [TAP_WIDTH:0] TAP2_MAX = (TAP_WIDTH + 1)'(TAP_MAX);
   localparam logic [STEP_WIDTH-1:0] STEP_MAX = STEP_WIDTH'(1 << (ACC_WIDTH - 2));
   localparam int TOTAL_WIDTH = WINDOW_WIDTH + COUNT_BITS;
   localparam int JUDGE_WIDTH = TOTAL_WIDTH + 4;
@@ -38,7 +41,8 @@ module lms
   logic                          up1, down1, up2, down2, up_level, down_level;
   logic                          step1, step2, step_level;
   logic [WINDOW_WIDTH-1:0]       window, window_left;
-  logic [TAP_WIDTH-1:0]          snap1, snap2, snap_level;
+  logic [TAP_WIDTH-1:0]          snap1, snap_level;
+  logic signed [TAP_WIDTH:0]     tap2_value, snap2, tap2_start;
   logic                          armed;
   logic [STEP_WIDTH-1:0]         step_used;
   logic [WINDOW_WIDTH-1:0]       window_used;
@@ -69,6 +73,16 @@ module lms
   function automatic logic near(logic [TAP_WIDTH-1:0] value, logic [TAP_WIDTH-1:0] snap);
     return (value > snap ? value - snap : snap - value) <= TAP_WIDTH'(SETTLE_BAND);
   endfunction
+
+  function automatic logic near_signed(logic signed [TAP_WIDTH:0] value, logic signed [TAP_WIDTH:0] snap);
+    return (value > snap ? value - snap : snap - value) <= (TAP_WIDTH + 1)'(SETTLE_BAND);
+  endfunction
+
+  // tap 2 is held in two's complement and leaves as sign and magnitude
+  assign tap2_start = tap2_init[TAP_WIDTH] ? -$signed({1'b0, tap2_init[TAP_WIDTH-1:0]})
+                                           : $signed({1'b0, tap2_init[TAP_WIDTH-1:0]});
+  assign tap2_neg   = tap2_value[TAP_WIDTH];
+  assign tap2       = tap2_neg ? TAP_WIDTH'(-tap2_value) : tap2_value[TAP_WIDTH-1:0];
 
   // Settings are clamped to a step of at least 1 and a settle window of at
   // least 16 words and four steps. A window shorter than a few steps sees the
@@ -106,7 +120,7 @@ module lms
       limit_neg   <= '0;
       {up1, down1, up2, down2, up_level, down_level} <= '0;
       tap1        <= '0;
-      tap2        <= '0;
+      tap2_value  <= '0;
       level       <= '0;
       window      <= '0;
       window_left <= '0;
@@ -151,10 +165,10 @@ module lms
         acc_level   <= '0;
         {up1, down1, up2, down2, up_level, down_level} <= '0;
         tap1        <= '0;
-        tap2        <= '0;
+        tap2_value  <= tap2_start;
         level       <= level_init;
         snap1       <= '0;
-        snap2       <= '0;
+        snap2       <= tap2_start;
         snap_level  <= level_init;
         armed       <= 1'b0;
         settled     <= 1'b0;
@@ -170,11 +184,11 @@ module lms
         up_level   <= !step_level && acc_level >= limit;
         down_level <= !step_level && acc_level <= limit_neg;
 
-        // taps are unsigned and rest at zero against a cursor of the wrong sign
+        // tap 1 is unsigned and rests at zero against a negative cursor, tap 2 takes either sign
         if (up1 && tap1 != TAP_MAX)         tap1  <= tap1 + 1'b1;
         if (down1 && tap1 != '0)            tap1  <= tap1 - 1'b1;
-        if (up2 && tap2 != TAP_MAX)         tap2  <= tap2 + 1'b1;
-        if (down2 && tap2 != '0)            tap2  <= tap2 - 1'b1;
+        if (up2 && tap2_value != TAP2_MAX)  tap2_value <= tap2_value + 1'b1;
+        if (down2 && tap2_value != -TAP2_MAX) tap2_value <= tap2_value - 1'b1;
         if (up_level && level != TAP_MAX)   level <= level + 1'b1;
         if (down_level && level != '0)      level <= level - 1'b1;
 
@@ -187,10 +201,10 @@ module lms
         if (window_left <= WINDOW_WIDTH'(1)) begin
           window_left  <= window;
           snap1        <= tap1;
-          snap2        <= tap2;
+          snap2        <= tap2_value;
           snap_level   <= level;
           armed        <= 1'b1;
-          steady       <= armed && near(tap1, snap1) && near(tap2, snap2) && near(level, snap_level);
+          steady       <= armed && near(tap1, snap1) && near_signed(tap2_value, snap2) && near(level, snap_level);
           ones_judged  <= ones_total;
           fired_judged <= fired_total;
           ones_total   <= TOTAL_WIDTH'(ones_word);

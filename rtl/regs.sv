@@ -41,6 +41,7 @@ module regs
   output logic [WAIT_WIDTH-1:0]   adapt_timeout,
   output logic [CODE_WIDTH-1:0]   level_init,
   output logic [SCAN_WIDTH-1:0]   scan_bits,
+  output logic [CODE_WIDTH:0]     tap2_init,
 
   // results
   input  status_t               status,
@@ -56,6 +57,7 @@ module regs
   input  logic [CODE_WIDTH-1:0] trim_eo,
   input  logic [CODE_WIDTH-1:0] tap1,
   input  logic [CODE_WIDTH-1:0] tap2,
+  input  logic                  tap2_neg,
   input  logic [CODE_WIDTH-1:0] level,
   input  logic [CODE_WIDTH-1:0] clean_pos,
   input  logic [CODE_WIDTH-1:0] clean_neg,
@@ -90,6 +92,7 @@ module regs
       adapt_timeout <= WAIT_WIDTH'(ADAPT_TIMEOUT_RESET);
       level_init    <= CODE_WIDTH'(LEVEL_INIT_RESET);
       scan_bits     <= SCAN_WIDTH'(SCAN_BITS_RESET);
+      tap2_init     <= (CODE_WIDTH + 1)'(TAP2_INIT_RESET);
     end else begin
       start       <= 1'b0;
       scan_start  <= 1'b0;
@@ -119,6 +122,7 @@ module regs
           REG_ADAPT_TIMEOUT: adapt_timeout <= wdata[WAIT_WIDTH-1:0];
           REG_LEVEL_INIT:    level_init    <= wdata[CODE_WIDTH-1:0];
           REG_SCAN_BITS:     scan_bits     <= wdata[SCAN_WIDTH-1:0];
+          REG_TAP2_INIT:     tap2_init     <= wdata[CODE_WIDTH:0];
           default: ;
         endcase
       end
@@ -140,11 +144,12 @@ module regs
       REG_ADAPT_TIMEOUT: read_value = DATA_WIDTH'(adapt_timeout);
       REG_LEVEL_INIT:    read_value = DATA_WIDTH'(level_init);
       REG_SCAN_BITS:     read_value = DATA_WIDTH'(scan_bits);
+      REG_TAP2_INIT:     read_value = DATA_WIDTH'(tap2_init);
       REG_STATUS:        read_value = DATA_WIDTH'({input_dead, prbs_lock_lost, &level, prbs_locked,
                                                    scan_done, scan_active, status == STATUS_READY, status});
       REG_CAL_FLAGS:     read_value = DATA_WIDTH'(cal_flags);
       REG_TRIMS:         read_value = DATA_WIDTH'({trim_eo, trim_do, trim_ee, trim_de});
-      REG_TAPS:          read_value = DATA_WIDTH'({level, tap2, tap1});
+      REG_TAPS:          read_value = DATA_WIDTH'({tap2_neg, level, tap2, tap1});
       REG_SCAN_RESULT:   read_value = DATA_WIDTH'({stop_neg, stop_pos, clean_neg, clean_pos});
       REG_PRBS_ERRORS:   read_value = prbs_errors;
       REG_PRBS_BITS:     read_value = bits_read[DATA_WIDTH-1:0];

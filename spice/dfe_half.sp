@@ -1,5 +1,5 @@
 .subckt dfe_half inp inn ck d1p d1n dp dn ep en
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 tap2_neg
 + trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 trime5 trime4 trime3 trime2 trime1 trime0
 + thr5 thr4 thr3 thr2 thr1 thr0 thr_neg nb_sum nb_ref vdd vss
 * supply of each cell through its own ammeter
@@ -10,8 +10,13 @@ vsupply_refd vdd vdd_refd 0
 vsupply_refe vdd vdd_refe 0
 
 * summer, tap 2 from the own data slicer
-xsum inp inn yp yn d1p d1n dp dn
+xsum inp inn yp yn d1p d1n d2p d2n
 + tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 nb_sum vdd_sum vss summer
+
+* tap 2 sign, which swaps the own decision. tap2_neg is static, so the gates
+* add their delay only to the tap-2 path, which has two UI to settle
+xsign2p vss vdd_sum dp tap2_neg d2p XOR2x1_ASAP7_75t_L
+xsign2n vss vdd_sum dn tap2_neg d2n XOR2x1_ASAP7_75t_L
 
 * data and error slicers
 xdata yp yn rdp rdn ck dp dn vdd_data vss strongarm
@@ -26,6 +31,8 @@ cyp yp vss 'max(0.15f, 0.2f*30)*cscale*wirescale'
 cyn yn vss 'max(0.15f, 0.2f*30)*cscale*wirescale'
 cdp dp vss 'max(0.15f, 0.2f*60)*cscale*wirescale'
 cdn dn vss 'max(0.15f, 0.2f*60)*cscale*wirescale'
+cd2p d2p vss 'max(0.15f, 0.2f*10)*cscale*wirescale'
+cd2n d2n vss 'max(0.15f, 0.2f*10)*cscale*wirescale'
 cep ep vss 'max(0.15f, 0.2f*30)*cscale*wirescale'
 cen en vss 'max(0.15f, 0.2f*30)*cscale*wirescale'
 .ends dfe_half

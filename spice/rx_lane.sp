@@ -1,5 +1,5 @@
 .subckt rx_lane padp padn ckinp ckinn vbg rstb code2 code1 code0 cal
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 tap2_neg
 + trimde5 trimde4 trimde3 trimde2 trimde1 trimde0 trimee5 trimee4 trimee3 trimee2 trimee1 trimee0 trimdo5 trimdo4 trimdo3 trimdo2 trimdo1 trimdo0 trimeo5 trimeo4 trimeo3 trimeo2 trimeo1 trimeo0
 + thr5 thr4 thr3 thr2 thr1 thr0 thr_neg
 + dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eout7 eout6 eout5 eout4 eout3 eout2 eout1 eout0 ckdiv vdd vss
@@ -17,11 +17,11 @@ xdivider ck0 ck180 rstb ck2 ck4 ckdiv vdd_divider vss clk_div
 
 * even half samples on ck0 and takes tap 1 from the odd data slicer
 xeven sp sn ck0 odp odn edp edn eep een
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 tap2_neg
 + trimde5 trimde4 trimde3 trimde2 trimde1 trimde0 trimee5 trimee4 trimee3 trimee2 trimee1 trimee0
 + thr5 thr4 thr3 thr2 thr1 thr0 thr_neg nb_sum nb_ref vdd vss dfe_half
 xodd sp sn ck180 edp edn odp odn eop eon
-+ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 tap2_neg
 + trimdo5 trimdo4 trimdo3 trimdo2 trimdo1 trimdo0 trimeo5 trimeo4 trimeo3 trimeo2 trimeo1 trimeo0
 + thr5 thr4 thr3 thr2 thr1 thr0 thr_neg nb_sum nb_ref vdd vss dfe_half
 

@@ -84,6 +84,16 @@ def test_tap2_cancels_h2():
     assert np.array_equal(error[2:], bits[2:])
 
 
+def test_negative_tap2_cancels_a_negative_h2():
+    bits = prbs(7, 254)
+    _, error = receiver(cursors={"0": [0.1, 0.0, -0.03]}, tap_lsb=[1.2e-3, 1.5e-3]).run(
+        bits, codes(tap2=-20, threshold=33))
+    assert np.array_equal(error[2:], bits[2:])
+    _, error = receiver(cursors={"0": [0.1, 0.0, -0.03]}, tap_lsb=[1.2e-3, 1.5e-3]).run(
+        bits, codes(tap2=20, threshold=33))
+    assert not np.array_equal(error[2:], bits[2:])
+
+
 def test_pre_cursor_gives_an_even_latency():
     bits = prbs(7, 254)
     late = receiver(cursors={"0": [0.02, 0.1]}, pre=1)
@@ -296,7 +306,7 @@ def test_run_refuses_bad_bits_and_codes():
         receiver().run(bits[:253], codes())
     with pytest.raises(ValueError):
         receiver().run(bits * 2, codes())
-    for change in ({"ctle": 5}, {"tap1": 64}, {"tap2": -1}, {"threshold": 64}, {"cal": 1},
+    for change in ({"ctle": 5}, {"tap1": 64}, {"tap1": -1}, {"tap2": 64}, {"tap2": -64}, {"threshold": 64}, {"cal": 1},
                    {"trim": {"de": 32, "ee": 0, "do": 0, "eo": 0}}, {"trim": {"de": 0}}):
         with pytest.raises(ValueError):
             receiver().run(bits, codes(**change))
@@ -350,6 +360,12 @@ def test_tap_codes_round_and_clip():
     h = np.array([0.0, 0.2, 0.0301, 0.1])
     assert model.tap_codes(h, 1, [1.2e-3, 1.2e-3]) == [25, 63]
     assert model.tap_codes(h, 1, [-1.2e-3, 1.2e-3]) == [0, 63]
+
+    # tap 2 takes the sign of its cursor, tap 1 rests at zero
+    h = np.array([0.0, 0.2, -0.0301, -0.0121])
+    assert model.tap_codes(h, 1, [1.2e-3, 1.2e-3]) == [0, -10]
+    assert model.tap_codes(h, 1, [1.2e-3, -0.1e-3]) == [0, 63]
+    assert model.tap_codes(h, 1, [1.2e-3, 0.1e-3]) == [0, -63]
 
 
 def test_isi_pdf_of_two_cursors():
@@ -543,9 +559,10 @@ def test_margins_of_a_known_pulse():
     assert 0.3 < figures["timing_margin"] < 0.9
     assert 0 < figures["wander"] < 1e-3
 
-    # the same pulse with tap 2 wired the wrong way keeps its cursor
+    # tap 2 wired the wrong way takes the other sign and cancels the same cursor
     wrong = model.parameters(budget_params({0: wave}, tap_lsb=(1.2e-3, -1.2e-3)), 2, 9, search=8)
-    assert model.margins(wrong)["vertical_margin"] < figures["vertical_margin"] - 50e-3
+    assert model.margins(wrong)["tap2"] == -25
+    assert model.margins(wrong)["vertical_margin"] == pytest.approx(figures["vertical_margin"], abs=1e-4)
 
 
 def test_margins_hold_trained_tap_codes():

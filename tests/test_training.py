@@ -126,7 +126,15 @@ def test_summary_missing_a_figure_raises(key):
         training.codes(broken)
 
 
-@pytest.mark.parametrize("changes", [{"tap1": "38"}, {"level": 64}, {"trim": {"de": -3, "ee": 7, "do": -1}},
+def test_summary_keeps_a_negative_tap2():
+    changed = summary(tap2=-9)
+    changed["ports"]["tap2"] = -9
+    changed["trace"][-1]["tap2"] = -4
+    codes = training.codes(changed)
+    assert codes["tap2"] == -9 and codes["trace"][-1]["tap2"] == -4
+
+
+@pytest.mark.parametrize("changes", [{"tap1": "38"}, {"tap1": -1}, {"tap2": -64}, {"level": 64}, {"trim": {"de": -3, "ee": 7, "do": -1}},
                                      {"trace": [{"word": 0, "tap1": 0, "tap2": 0, "level": 17}]}])
 def test_summary_garbled_raises(changes):
     with pytest.raises(training.TrainingError):

@@ -27,6 +27,7 @@ LMS_SETTLE = 0x08
 ADAPT_TIMEOUT = 0x09
 LEVEL_INIT = 0x0A
 SCAN_BITS = 0x0B
+TAP2_INIT = 0x0C
 STATUS = 0x10
 CAL_FLAGS = 0x11
 TRIMS = 0x12
@@ -96,13 +97,22 @@ def signed_code(value):
     return -(value & 31) if value & 32 else value & 31
 
 
+def signed_tap2(magnitude, negative):
+    return -magnitude if negative else magnitude
+
+
+def tap_fields(value):
+    """Tap 1, signed tap 2 and the data level from the TAPS register."""
+    return field(value, 0), signed_tap2(field(value, 1), (value >> 18) & 1), field(value, 2)
+
+
 def decode(packed):
     trims = [signed_code(field(packed >> 15, index)) for index in range(4)]
     threshold = field(packed >> 39, 0)
     return {
         "ctle": packed & 7,
         "tap1": field(packed >> 3, 0),
-        "tap2": field(packed >> 3, 1),
+        "tap2": signed_tap2(field(packed >> 3, 1), (packed >> 47) & 1),
         "trim": dict(zip(SLICERS, trims)),
         "threshold": -threshold if (packed >> 45) & 1 else threshold,
         "cal": bool((packed >> 46) & 1),
@@ -240,8 +250,7 @@ class Lane:
         return dict(zip(SLICERS, (signed_code(field(value, index)) for index in range(4))))
 
     async def taps(self):
-        value = await self.read(TAPS)
-        return field(value, 0), field(value, 1), field(value, 2)
+        return tap_fields(await self.read(TAPS))
 
 
 def settled_offset(params):
@@ -416,6 +425,33 @@ async def wrong_sign_cursor(dut):
     dut._log.info(f"tap1 {tap1}, tap2 {tap2}")
     assert tap1 == 0
     assert abs(tap2 - h[lane.params["pre"] + 2] / lane.params["tap_lsb"][1]) <= 2
+
+
+@cocotb.test()
+async def negative_second_cursor(dut):
+    lane = Lane(dut, "negative_second_cursor")
+    await lane.power_up()
+    assert await lane.bring_up() == READY
+    tap1, tap2, _ = await check_adapted(dut, lane)
+    assert tap2 < 0
+    codes = decode(int(dut.codes.value))
+    assert (codes["tap1"], codes["tap2"]) == (tap1, tap2)
+
+
+@cocotb.test()
+async def tap2_start_value(dut):
+    lane = Lane(dut, "negative_second_cursor")
+    await lane.power_up()
+    assert await lane.read(TAP2_INIT) == 0
+
+    # sign in bit 6, magnitude in bits 5:0, higher bits dropped
+    await lane.write(TAP2_INIT, 0x3C5)
+    assert await lane.read(TAP2_INIT) == 0x45
+
+    # a start at the far side of zero still reaches the negative cursor
+    assert await lane.bring_up({TAP2_INIT: 20}) == READY
+    _, tap2, _ = await check_adapted(dut, lane)
+    assert tap2 < 0
 
 
 @cocotb.test()

@@ -9,7 +9,7 @@ module logic_harness (
   output logic [31:0] bus_rdata,
   output logic        ckword,
 
-  output logic [46:0] codes,
+  output logic [47:0] codes,
   output logic [3:0]  status,
   output logic [15:0] pattern
 );
@@ -21,7 +21,7 @@ module logic_harness (
 
   logic [2:0]  ctle;
   logic [5:0]  tap1, tap2, trim_de, trim_ee, trim_do, trim_eo, thr;
-  logic        thr_neg, cal;
+  logic        tap2_neg, thr_neg, cal;
 
   // The word written after ckword falls is sent as two bytes on the next two
   // falling ckdiv edges, data in bits 15:0 and errors in bits 31:16.
@@ -40,10 +40,10 @@ module logic_harness (
   kalvex_logic dut (
     .ckdiv, .rstb, .dout, .eout,
     .bus_addr, .bus_wdata, .bus_we, .bus_rdata, .ckword,
-    .ctle, .tap1, .tap2, .trim_de, .trim_ee, .trim_do, .trim_eo, .thr, .thr_neg, .cal,
+    .ctle, .tap1, .tap2, .tap2_neg, .trim_de, .trim_ee, .trim_do, .trim_eo, .thr, .thr_neg, .cal,
     .status, .pattern
   );
 
-  assign codes = {cal, thr_neg, thr, trim_eo, trim_do, trim_ee, trim_de, tap2, tap1, ctle};
+  assign codes = {tap2_neg, cal, thr_neg, thr, trim_eo, trim_do, trim_ee, trim_de, tap2, tap1, ctle};
 
 endmodule

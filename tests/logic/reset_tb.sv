@@ -28,27 +28,27 @@ module reset_tb;
   logic        ckword;
   logic [2:0]  ctle;
   logic [5:0]  tap1, tap2, trim_de, trim_ee, trim_do, trim_eo, thr;
-  logic        thr_neg, cal;
+  logic        tap2_neg, thr_neg, cal;
   logic [3:0]  status;
   logic [15:0] pattern;
 
   kalvex_logic dut (
     .ckdiv, .rstb, .dout, .eout,
     .bus_addr, .bus_wdata, .bus_we, .bus_rdata, .ckword,
-    .ctle, .tap1, .tap2, .trim_de, .trim_ee, .trim_do, .trim_eo, .thr, .thr_neg, .cal,
+    .ctle, .tap1, .tap2, .tap2_neg, .trim_de, .trim_ee, .trim_do, .trim_eo, .thr, .thr_neg, .cal,
     .status, .pattern
   );
 
   always #HALF_PERIOD if (running) ckdiv = !ckdiv;
 
   // every output bit, one vector
-  wire [99:0] outputs = {bus_rdata, ckword, ctle, tap1, tap2, trim_de, trim_ee, trim_do, trim_eo,
+  wire [100:0] outputs = {bus_rdata, ckword, ctle, tap1, tap2, tap2_neg, trim_de, trim_ee, trim_do, trim_eo,
                           thr, thr_neg, cal, status, pattern};
 
-  logic [99:0] unknown;
+  logic [100:0] unknown;
 
-  function automatic logic [99:0] unknown_bits(logic [99:0] value);
-    logic [99:0] flags;
+  function automatic logic [100:0] unknown_bits(logic [100:0] value);
+    logic [100:0] flags;
     for (int index = 0; index < $bits(value); index++)
       flags[index] = $isunknown(value[index]);
     return flags;
@@ -61,27 +61,27 @@ module reset_tb;
   end
 
   // reset values, one flag per output in port order
-  localparam logic [13:0] CKWORD = 14'b1 << 12;
-  localparam logic [13:0] EVERY_OUTPUT = '1;
+  localparam logic [14:0] CKWORD = 15'b1 << 13;
+  localparam logic [14:0] EVERY_OUTPUT = '1;
 
 
-  string output_names [14] = '{"pattern", "status", "cal", "thr_neg", "thr", "trim_eo", "trim_do",
-                               "trim_ee", "trim_de", "tap2", "tap1", "ctle", "ckword", "bus_rdata"};
+  string output_names [15] = '{"pattern", "status", "cal", "thr_neg", "thr", "trim_eo", "trim_do",
+                               "trim_ee", "trim_de", "tap2_neg", "tap2", "tap1", "ctle", "ckword", "bus_rdata"};
 
-  logic [13:0] wrong = '0;
+  logic [14:0] wrong = '0;
   int          release_order_errors = 0;
   int          ckword_start_errors = 0;
 
-  function automatic logic [13:0] mismatches();
-    return {bus_rdata !== '0, ckword !== 1'b0, ctle !== '0, tap1 !== '0, tap2 !== '0,
+  function automatic logic [14:0] mismatches();
+    return {bus_rdata !== '0, ckword !== 1'b0, ctle !== '0, tap1 !== '0, tap2 !== '0, tap2_neg !== 1'b0,
             trim_de !== '0, trim_ee !== '0, trim_do !== '0, trim_eo !== '0, thr !== '0,
             thr_neg !== 1'b0, cal !== 1'b0, status !== STATUS_IDLE, pattern !== '0};
   endfunction
 
-  task automatic check_values(logic [13:0] judged);
-    logic [13:0] found;
+  task automatic check_values(logic [14:0] judged);
+    logic [14:0] found;
     found = mismatches() & judged;
-    for (int index = 0; index < 14; index++)
+    for (int index = 0; index < 15; index++)
       if (found[index] && !wrong[index])
         $display("reset_tb: %s off its reset value at %0t ps", output_names[index], $time);
     wrong = wrong | found;
@@ -201,7 +201,7 @@ module reset_tb;
   endtask
 
   // the codes stay at reset until the word logic has left it
-  task automatic check_held(logic [13:0] judged);
+  task automatic check_held(logic [14:0] judged);
     repeat (HELD_EDGES) begin
       @(posedge ckdiv);
       #(HALF_PERIOD / 2);

@@ -21,11 +21,11 @@ def bench(name):
 # codes as the harness packs them
 
 
-def pack(ctle, tap1, tap2, trims, threshold, negative, cal):
+def pack(ctle, tap1, tap2, trims, threshold, negative, cal, tap2_negative=0):
     value = ctle | tap1 << 3 | tap2 << 9
     for index, trim in enumerate(trims):
         value |= trim << (15 + 6 * index)
-    return value | threshold << 39 | negative << 45 | cal << 46
+    return value | threshold << 39 | negative << 45 | cal << 46 | tap2_negative << 47
 
 
 def test_decode_places_every_field():
@@ -41,6 +41,17 @@ def test_decode_places_every_field():
 def test_decode_keeps_a_positive_threshold_and_cal_low():
     codes = lane_cases.decode(pack(0, 0, 63, [0, 0, 0, 0], 4, 0, 0))
     assert codes["tap2"] == 63 and codes["threshold"] == 4 and codes["cal"] is False
+
+
+def test_decode_gives_tap2_its_sign():
+    assert lane_cases.decode(pack(0, 5, 17, [0, 0, 0, 0], 0, 0, 0, 1))["tap2"] == -17
+    assert lane_cases.decode(pack(0, 5, 17, [0, 0, 0, 0], 0, 0, 0, 0))["tap2"] == 17
+
+
+def test_taps_register_places_tap2_sign_above_the_level():
+    value = 40 | 9 << 6 | 30 << 12 | 1 << 18
+    assert lane_cases.tap_fields(value) == (40, -9, 30)
+    assert lane_cases.tap_fields(value & ~(1 << 18)) == (40, 9, 30)
 
 
 def test_source_flips_only_the_chosen_bits():

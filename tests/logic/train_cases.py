@@ -5,7 +5,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import ClockCycles
 
-from lane_cases import (CAL_FLAGS, CAL_WAIT, COMMAND, CTLE, FINAL, START, STATUS, TAPS, Lane, decode, field)
+from lane_cases import (CAL_FLAGS, CAL_WAIT, COMMAND, CTLE, FINAL, START, STATUS, TAPS, Lane, decode, tap_fields)
 
 ADAPT = 5
 
@@ -30,20 +30,18 @@ async def train_lane(dut):
         if status & 15 in FINAL:
             break
         if status & 15 == ADAPT:
-            taps = await lane.read(TAPS)
+            tap1, tap2, level = tap_fields(await lane.read(TAPS))
             if adapt_start is None:
                 adapt_start = lane.words
-            trace.append({"word": lane.words - adapt_start, "tap1": field(taps, 0), "tap2": field(taps, 1),
-                          "level": field(taps, 2)})
+            trace.append({"word": lane.words - adapt_start, "tap1": tap1, "tap2": tap2, "level": level})
         assert lane.words - first < settings["limit_words"], f"no final status after {settings['limit_words']} words"
 
-    taps = await lane.read(TAPS)
+    tap1, tap2, level = tap_fields(await lane.read(TAPS))
     status = await lane.read(STATUS)
     if adapt_start is not None:
-        trace.append({"word": lane.words - adapt_start, "tap1": field(taps, 0), "tap2": field(taps, 1),
-                      "level": field(taps, 2)})
+        trace.append({"word": lane.words - adapt_start, "tap1": tap1, "tap2": tap2, "level": level})
     summary = {
-        "ctle": await lane.read(CTLE), "tap1": field(taps, 0), "tap2": field(taps, 1), "level": field(taps, 2),
+        "ctle": await lane.read(CTLE), "tap1": tap1, "tap2": tap2, "level": level,
         "trim": await lane.trims(), "status": status, "cal_flags": await lane.read(CAL_FLAGS),
         "ports": decode(int(dut.codes.value)), "words": lane.words - first, "trace": trace,
     }

@@ -211,7 +211,8 @@ The logic is described in doc/logic.rst: its modules, the reset order, the bring
 | `bus_rdata[31:0]` | out | read data, registered, valid one `ckword` cycle after the address |
 | `ckword` | out | word clock, 781.25 MHz, which also clocks the register bus |
 | `ctle[2:0]` | out | CTLE code |
-| `tap1[5:0]`, `tap2[5:0]` | out | DFE tap codes, unsigned |
+| `tap1[5:0]`, `tap2[5:0]` | out | DFE tap codes, tap 1 unsigned, tap 2 a magnitude |
+| `tap2_neg` | out | tap 2 negative, which swaps the decision that drives tap 2 |
 | `trim_de`, `trim_ee`, `trim_do`, `trim_eo` (each `[5:0]`) | out | slicer trims, sign and magnitude, bit 5 set for a negative trim |
 | `thr[5:0]`, `thr_neg` | out | error-slicer threshold magnitude and sign |
 | `cal` | out | steers the CTLE current into its dummy pair during offset calibration |
@@ -236,10 +237,11 @@ Addresses are word addresses on the 32-bit bus. A write takes effect on the risi
 | 0x09 | `ADAPT_TIMEOUT` | RW | 1,048,576 | longest adaptation |
 | 0x0A | `LEVEL_INIT` | RW | 16 | data level at the start of adaptation, in threshold codes |
 | 0x0B | `SCAN_BITS` | RW | 100,000 | bits counted at each scan step, at least 256 |
+| 0x0C | `TAP2_INIT` | RW | 0 | tap 2 at the start of adaptation, magnitude in bits 5:0 and bit 6 set for a negative code |
 | 0x10 | `STATUS` | R | 0 | bits 3:0 status code, bit 4 ready, bit 5 scan running, bit 6 scan done, bit 7 checker locked, bit 8 data level at full scale, bit 9 checker lost its lock since the last clear, bit 10 the last adaptation window held no usable data |
 | 0x11 | `CAL_FLAGS` | R | 0 | out-of-range flags of `de`, `ee`, `do` and `eo` in bits 0 to 3 |
 | 0x12 | `TRIMS` | R | 0 | trims of `de`, `ee`, `do` and `eo` in bits 5:0, 11:6, 17:12 and 23:18, as on the ports |
-| 0x13 | `TAPS` | R | 0 | tap 1 in bits 5:0, tap 2 in bits 11:6, data level in bits 17:12 |
+| 0x13 | `TAPS` | R | 0 | tap 1 in bits 5:0, the magnitude of tap 2 in bits 11:6, data level in bits 17:12, bit 18 set for a negative tap 2 |
 | 0x14 | `SCAN_RESULT` | R | 0 | last clean code above the centre in bits 5:0 and below it in bits 11:6, last code scanned above and below in bits 17:12 and 23:18 |
 | 0x15 | `PRBS_ERRORS` | R | 0 | checker errors since the last clear, saturating, and held once the bit count saturates. Reading it copies the bit count for `PRBS_BITS` and `PRBS_BITS_HIGH`. |
 | 0x16 | `PRBS_BITS` | R | 0 | bits 31:0 of the 48-bit count of bits compared, as copied at the last read of `PRBS_ERRORS`, saturating |
@@ -259,7 +261,7 @@ kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations 
 | Signal | Convention |
 |---|---|
 | Polarity | Every stage is non-inverting: a transmitted one arrives as inp > inn at the slicer and gives qp = 1. |
-| Taps | The summer output is y = x − w1·s1 − w2·s2, with s = +1 when dXp is high, about 1.2 mV a step for tap 1 and 0.62 mV for tap 2. The taps are unsigned, so a tap whose cursor is negative rests at 0. |
+| Taps | The summer output is y = x − w1·s1 − w2·s2, with s = +1 when dXp is high, about 1.2 mV a step for tap 1 and 0.62 mV for tap 2. Tap 1 is unsigned, so it rests at 0 against a negative cursor. Tap 2 runs from −63 to 63, and a negative code sets tap2_neg, which gives w2 < 0. |
 | Threshold | refp − refn is the slicer threshold. A positive threshold raises the decision point, so fewer ones. |
 | Trim | A positive trim raises the decision point. trim5 set gives a negative trim, trim[4:0] about 2 mV a step at the slicer input. |
 | Error threshold | thr[5:0] about 3 mV a step, negative with thr_neg set. |
