@@ -417,6 +417,7 @@ def run(corner, wirescale, rate=RATE):
         print(f"model_odd_{name}_mv = {1e3 * h_odd[pre + index]:.2f}")
     print(f"tap1_weight_mv = {1e3 * weights[0]:.2f}")
     print(f"tap2_weight_mv = {1e3 * weights[1]:.2f}")
+    print(f"h2_left_mv = {1e3 * abs(fits['joint']['cursors'][3] - weights[1]):.2f}")
     print(f"model_eye_mv = {1e3 * model_eye:.2f}")
     print(f"model_error_pct = {model_error:.2f}")
     print(f"noise_rms_mv = {1e3 * front_noise['rms']:.3f}")

@@ -13,10 +13,19 @@ vsupply_refe vdd vdd_refe 0
 xsum inp inn yp yn d1p d1n d2p d2n
 + tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_5 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0 nb_sum vdd_sum vss summer
 
-* tap 2 sign, which swaps the own decision. tap2_neg is static, so the gates
-* add their delay only to the tap-2 path, which has two UI to settle
-xsign2p vss vdd_sum dp tap2_neg d2p XOR2x1_ASAP7_75t_L
-xsign2n vss vdd_sum dn tap2_neg d2n XOR2x1_ASAP7_75t_L
+* tap 2 sign, transmission gates that swap the own decision while tap2_neg is set.
+* The sign is static, so the gates add only their resistance to the tap-2 path,
+* which has two UI to settle. Kit XORs here lost the operating point at ff
+nsignp tap2_pos tap2_neg vdd_sum vdd_sum pmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
+nsignn tap2_pos tap2_neg vss vss nmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
+nsamepn d2p tap2_pos dp vss nmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
+nsamepp d2p tap2_neg dp vdd_sum pmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
+nsamenn d2n tap2_pos dn vss nmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
+nsamenp d2n tap2_neg dn vdd_sum pmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
+nswappn d2p tap2_neg dn vss nmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
+nswappp d2p tap2_pos dn vdd_sum pmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
+nswapnn d2n tap2_neg dp vss nmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
+nswapnp d2n tap2_pos dp vdd_sum pmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
 
 * data and error slicers
 xdata yp yn rdp rdn ck dp dn vdd_data vss strongarm

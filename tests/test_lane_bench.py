@@ -415,6 +415,14 @@ def test_cursor_gap_is_the_largest_of_hm1_h0_h1():
     with pytest.raises(lane.measure.MeasurementError):
         lane.cursor_gap(np.array([np.nan, 0.0, 0.0]), h, 3)
 
+def test_lane_instance_drives_tap2_as_sign_and_magnitude():
+    codes = {"ctle": 0, "tap1": 3, "tap2": -5, "threshold": 0, "trim": {"de": 0, "ee": 0, "do": 0, "eo": 0}}
+    words = lane.lane_instance(codes).replace("\n+", "").split()
+    assert words[11:24] == ["0", "0", "0", "0", "vdd", "vdd", "0", "0", "0", "vdd", "0", "vdd", "vdd"]
+    codes["tap2"] = 5
+    assert lane.lane_instance(codes).replace("\n+", "").split()[23] == "0"
+
+
 def test_lane_deck_runs_the_bits_at_the_rate(monkeypatch, tmp_path):
     decks = []
 
