@@ -79,6 +79,7 @@ FIGURES = {
         Figure("lsq_h1_mv", "First post-cursor, lane's least-squares fit", "mV"),
         Figure("model_h2_mv", "Second post-cursor, model", "mV"),
         Figure("lsq_h2_mv", "Second post-cursor, lane's least-squares fit", "mV"),
+        Figure("h2_left_mv", "Second post-cursor left after tap 2, lane's least-squares fit", "mV"),
         Figure("cursor_gap_mv", "Largest gap in h(-1), h0 and h1, lane's fit against the model", "mV"),
         Figure("eye_peak_offset_ps", "Lane's eye peak after the model's phase", "ps"),
         Figure("main_cursor_over_noise", "Main cursor over the rms noise at the summer output"),
