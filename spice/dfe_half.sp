@@ -18,14 +18,14 @@ xsum inp inn yp yn d1p d1n d2p d2n
 * which has two UI to settle. Kit XORs here lost the operating point at ff
 nsignp tap2_pos tap2_neg vdd_sum vdd_sum pmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
 nsignn tap2_pos tap2_neg vss vss nmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
-nsamepn d2p tap2_pos dp vss nmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
-nsamepp d2p tap2_neg dp vdd_sum pmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
-nsamenn d2n tap2_pos dn vss nmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
-nsamenp d2n tap2_neg dn vdd_sum pmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
-nswappn d2p tap2_neg dn vss nmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
-nswappp d2p tap2_pos dn vdd_sum pmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
-nswapnn d2n tap2_neg dp vss nmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
-nswapnp d2n tap2_pos dp vdd_sum pmos_lvt l=20n nfin=4 asej='4 * 1.458e-15' adej='4 * 1.458e-15' psej='4 * 54e-9 + 108e-9' pdej='4 * 54e-9 + 108e-9'
+nsamepn d2p tap2_pos dp vss nmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
+nsamepp d2p tap2_neg dp vdd_sum pmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
+nsamenn d2n tap2_pos dn vss nmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
+nsamenp d2n tap2_neg dn vdd_sum pmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
+nswappn d2p tap2_neg dn vss nmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
+nswappp d2p tap2_pos dn vdd_sum pmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
+nswapnn d2n tap2_neg dp vss nmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
+nswapnp d2n tap2_pos dp vdd_sum pmos_lvt l=20n nfin=2 asej='2 * 1.458e-15' adej='2 * 1.458e-15' psej='2 * 54e-9 + 108e-9' pdej='2 * 54e-9 + 108e-9'
 
 * data and error slicers
 xdata yp yn rdp rdn ck dp dn vdd_data vss strongarm
