@@ -108,7 +108,7 @@ Each corner's `lane` run simulates the blocks, builds the model and trains the c
 | ss | 2 | 5 | 0 | 20 | 0, 0, 0, 0 | 2.8, 60.1, 6.2, -3.2 mV | 2.4, 60.6, 5.9, -3.1 mV | 99.5 mV | 101.1 mV | 1.54% | -1 ps |
 | ff | 4 | 0 | 0 | 16 | 0, 0, 0, 0 | 0.7, 51.7, -0.4, -0.1 mV | 0.6, 51.4, -0.3, -0.3 mV | 84.7 mV | 84.5 mV | 0.22% | +1 ps |
 
-The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at every corner, so tap 2 takes either sign: a static bit, `tap2_neg`, swaps the decision that drives it through transmission gates in `dfe_half` (doc/notes/dfe-tap2-sign.rst). With the signed tap the model's widest eye moves to CTLE code 5 at tt, where the logic trained tap 2 to -12 against an h2 of -7.8 mV, the lane's fit gave -7.9 mV, 0.08 mV of it left after the tap, and the lane's eye rose to 114.6 mV with 0 errors (lane bench, hand run at tt after the CI run above, own row `h2_cancelled`). The largest gap between the lane's h(-1), h0 and h1 and the model's is 1.27, 0.52 and 0.29 mV at tt, ss and ff (`cursor_gap_mv`, own row `cursor_agreement`). The block simulations put the data slicer's offset at -0.078, -0.150 and -0.154 mV at tt, ss and ff, with every input tried after a lead of the other sign (kalvex/slicer.py), and no trim moves at any corner. The slicer's grid search before that change gave -0.75 mV at ss, where a small input left the latch holding its previous decision, and trimmed the odd slicers by one code there (doc/notes/slicer-sensitivity-search.rst).
+The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at every corner, so tap 2 takes either sign: a static bit, `tap2_neg`, swaps the decision that drives it through transmission gates in `dfe_half` (doc/notes/dfe-tap2-sign.rst). With the signed tap the model's widest eye moves to CTLE code 5 at tt and ss, where the logic trains tap 2 to -12 and -18 against an h2 of -7.8 and -11.6 mV. At ff the code stays 4 and h2 is -0.1 mV, less than half a step, so tap 2 trains to 0. The lane's fit leaves 0.03, 0.73 and 0.28 mV of h2 after the tap at tt, ss and ff (own row `h2_cancelled`), and its eye is 114.8, 118.5 and 84.5 mV with 0 errors (lane bench, hand runs at each corner after the CI run above). The largest gap between the lane's h(-1), h0 and h1 and the model's is 1.27, 0.52 and 0.29 mV at tt, ss and ff (`cursor_gap_mv`, own row `cursor_agreement`). The block simulations put the data slicer's offset at -0.078, -0.150 and -0.154 mV at tt, ss and ff, with every input tried after a lead of the other sign (kalvex/slicer.py), and no trim moves at any corner. The slicer's grid search before that change gave -0.75 mV at ss, where a small input left the latch holding its previous decision, and trimmed the odd slicers by one code there (doc/notes/slicer-sensitivity-search.rst).
 
 The plots come from the folders of the CI run of f980ded, each drawn by its script in doc/plots, except the routed logic, whose picture is from an earlier run of the same RTL because the CI's flow folder keeps no final layout: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
 
