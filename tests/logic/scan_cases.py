@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import ClockCycles
 
 from lane_cases import (ADAPT_TIMEOUT, CAL_WAIT, CAL_WINDOW, COMMAND, LMS_SETTLE, LMS_STEP, READY, SCAN,
-                        SCAN_BITS, SCAN_RESULT, STATUS, TAPS, Lane, field, scan_tallies)
+                        SCAN_BITS, SCAN_RESULT, STATUS, TAPS, Lane, field, scan_tallies, tap_fields)
 
 SCAN_BITS_RESET = 100000
 # bits that the scan's own tally may leave out at a step, the words skipped and in flight
@@ -61,7 +61,7 @@ async def margin_scan_eye(dut):
     status = await lane.bring_up(changes, limit_words=4 * settings["cal_wait"] + 400000,
                                  ctle=lane.params["ctle"])
     assert status == READY, f"bring-up ended in status {status}"
-    taps = await lane.read(TAPS)
+    tap1, tap2, level = tap_fields(await lane.read(TAPS))
 
     # misses and bits at each threshold the receiver decided with, one entry a run of one code
     visits = []
@@ -89,7 +89,7 @@ async def margin_scan_eye(dut):
     tallies = await scan_tallies(lane)
     summary = {
         "bits": await lane.read(SCAN_BITS),
-        "tap1": field(taps, 0), "tap2": field(taps, 1), "level": field(taps, 2),
+        "tap1": tap1, "tap2": tap2, "level": level,
         "clean_pos": field(result, 0), "clean_neg": field(result, 1),
         "stop_pos": field(result, 2), "stop_neg": field(result, 3),
         "misses_pos": tallies[0], "misses_neg": tallies[1], "trims": trims,
