@@ -74,8 +74,11 @@ module lms
     return (value > snap ? value - snap : snap - value) <= TAP_WIDTH'(SETTLE_BAND);
   endfunction
 
+  // one bit wider, so a gap across zero cannot wrap
   function automatic logic near_signed(logic signed [TAP_WIDTH:0] value, logic signed [TAP_WIDTH:0] snap);
-    return (value > snap ? value - snap : snap - value) <= (TAP_WIDTH + 1)'(SETTLE_BAND);
+    logic signed [TAP_WIDTH+1:0] gap;
+    gap = (TAP_WIDTH + 2)'(value) - (TAP_WIDTH + 2)'(snap);
+    return gap <= (TAP_WIDTH + 2)'(SETTLE_BAND) && gap >= -(TAP_WIDTH + 2)'(SETTLE_BAND);
   endfunction
 
   // tap 2 is held in two's complement and leaves as sign and magnitude
