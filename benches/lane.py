@@ -135,7 +135,8 @@ def signed_trim(value):
 def lane_instance(codes):
     words = ["xlane", "padp", "padn", "ckinp", "ckinn", "vbg", "rstb"]
     words += code_bits(codes["ctle"], 3) + ["vdd" if codes.get("cal") else "0"]
-    words += code_bits(codes["tap1"], TAP_BITS) + code_bits(codes["tap2"], TAP_BITS)
+    words += code_bits(codes["tap1"], TAP_BITS) + code_bits(abs(codes["tap2"]), TAP_BITS)
+    words += ["vdd" if codes["tap2"] < 0 else "0"]
     for slicer in ("de", "ee", "do", "eo"):
         words += signed_trim(codes["trim"][slicer])
     words += code_bits(abs(codes["threshold"]), TAP_BITS) + ["vdd" if codes["threshold"] < 0 else "0"]
@@ -428,6 +429,7 @@ def run(corner, wirescale, rate=RATE):
         print(f"model_odd_{name}_mv = {1e3 * h_odd[pre + index]:.2f}")
     print(f"tap1_weight_mv = {1e3 * weights[0]:.2f}")
     print(f"tap2_weight_mv = {1e3 * weights[1]:.2f}")
+    print(f"h2_left_mv = {1e3 * abs(fits['joint']['cursors'][3] - weights[1]):.2f}")
     print(f"model_eye_mv = {1e3 * model_eye:.2f}")
     print(f"model_error_pct = {model_error:.2f}")
     print(f"noise_rms_mv = {1e3 * front_noise['rms']:.3f}")

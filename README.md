@@ -111,7 +111,7 @@ Each corner's `lane` run simulates the blocks, builds the model and trains the c
 | ss | 2 | 5 | 0 | 20 | 0, 0, 0, 0 | 2.8, 60.1, 6.2, -3.2 mV | 2.4, 60.6, 5.9, -3.1 mV | 99.5 mV | 101.1 mV | 1.54% | -1 ps |
 | ff | 4 | 0 | 0 | 16 | 0, 0, 0, 0 | 0.7, 51.7, -0.4, -0.1 mV | 0.6, 51.4, -0.3, -0.3 mV | 84.7 mV | 84.5 mV | 0.22% | +1 ps |
 
-The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at every corner, and the unsigned taps leave tap 2 at 0. The largest gap between the lane's h(-1), h0 and h1 and the model's is 1.27, 0.52 and 0.29 mV at tt, ss and ff (`cursor_gap_mv`, own row `cursor_agreement`). The block simulations put the data slicer's offset at -0.078, -0.150 and -0.154 mV at tt, ss and ff, with every input tried after a lead of the other sign (kalvex/slicer.py), and no trim moves at any corner. The slicer's grid search before that change gave -0.75 mV at ss, where a small input left the latch holding its previous decision, and trimmed the odd slicers by one code there (doc/notes/slicer-sensitivity-search.rst).
+The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at every corner, so tap 2 takes either sign: a static bit, `tap2_neg`, swaps the decision that drives it through transmission gates in `dfe_half` (doc/notes/dfe-tap2-sign.rst). With the signed tap the model's widest eye moves to CTLE code 5 at tt and ss, where the logic trains tap 2 to -12 and -18 against an h2 of -7.8 and -11.6 mV. At ff the code stays 4 and h2 is -0.1 mV, less than half a step, so tap 2 trains to 0. The lane's fit leaves 0.03, 0.73 and 0.28 mV of h2 after the tap at tt, ss and ff (own row `h2_cancelled`), and its eye is 114.8, 118.5 and 84.5 mV with 0 errors (lane bench, hand runs at each corner after the CI run above). The largest gap between the lane's h(-1), h0 and h1 and the model's is 1.27, 0.52 and 0.29 mV at tt, ss and ff (`cursor_gap_mv`, own row `cursor_agreement`). The block simulations put the data slicer's offset at -0.078, -0.150 and -0.154 mV at tt, ss and ff, with every input tried after a lead of the other sign (kalvex/slicer.py), and no trim moves at any corner. The slicer's grid search before that change gave -0.75 mV at ss, where a small input left the latch holding its previous decision, and trimmed the odd slicers by one code there (doc/notes/slicer-sensitivity-search.rst).
 
 The plots come from the folders of the CI run of 651974d, each drawn by its script in doc/plots, except the routed logic, whose picture is from an earlier run of the same RTL because the CI's flow folder keeps no final layout: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
 
@@ -215,7 +215,8 @@ The logic is described in doc/logic.rst: its modules, the reset order, the bring
 | `bus_rdata[31:0]` | out | read data, registered, valid one `ckword` cycle after the address |
 | `ckword` | out | word clock, 781.25 MHz, which also clocks the register bus |
 | `ctle[2:0]` | out | CTLE code |
-| `tap1[5:0]`, `tap2[5:0]` | out | DFE tap codes, unsigned |
+| `tap1[5:0]`, `tap2[5:0]` | out | DFE tap codes, tap 1 unsigned, tap 2 a magnitude |
+| `tap2_neg` | out | tap 2 negative, which swaps the decision that drives tap 2 |
 | `trim_de`, `trim_ee`, `trim_do`, `trim_eo` (each `[5:0]`) | out | slicer trims, sign and magnitude, bit 5 set for a negative trim |
 | `thr[5:0]`, `thr_neg` | out | error-slicer threshold magnitude and sign |
 | `cal` | out | steers the CTLE current into its dummy pair during offset calibration |
@@ -240,10 +241,11 @@ Addresses are word addresses on the 32-bit bus. A write takes effect on the risi
 | 0x09 | `ADAPT_TIMEOUT` | RW | 1,048,576 | longest adaptation |
 | 0x0A | `LEVEL_INIT` | RW | 16 | data level at the start of adaptation, in threshold codes |
 | 0x0B | `SCAN_BITS` | RW | 100,000 | bits counted at each scan step, at least 256 |
+| 0x0C | `TAP2_INIT` | RW | 0 | tap 2 at the start of adaptation, magnitude in bits 5:0 and bit 6 set for a negative code |
 | 0x10 | `STATUS` | R | 0 | bits 3:0 status code, bit 4 ready, bit 5 scan running, bit 6 scan done, bit 7 checker locked, bit 8 data level at full scale, bit 9 checker lost its lock since the last clear, bit 10 the last adaptation window held no usable data |
 | 0x11 | `CAL_FLAGS` | R | 0 | out-of-range flags of `de`, `ee`, `do` and `eo` in bits 0 to 3 |
 | 0x12 | `TRIMS` | R | 0 | trims of `de`, `ee`, `do` and `eo` in bits 5:0, 11:6, 17:12 and 23:18, as on the ports |
-| 0x13 | `TAPS` | R | 0 | tap 1 in bits 5:0, tap 2 in bits 11:6, data level in bits 17:12 |
+| 0x13 | `TAPS` | R | 0 | tap 1 in bits 5:0, the magnitude of tap 2 in bits 11:6, data level in bits 17:12, bit 18 set for a negative tap 2 |
 | 0x14 | `SCAN_RESULT` | R | 0 | last clean code above the centre in bits 5:0 and below it in bits 11:6, last code scanned above and below in bits 17:12 and 23:18 |
 | 0x15 | `PRBS_ERRORS` | R | 0 | checker errors since the last clear, saturating, and held once the bit count saturates. Reading it copies the bit count for `PRBS_BITS` and `PRBS_BITS_HIGH`. |
 | 0x16 | `PRBS_BITS` | R | 0 | bits 31:0 of the 48-bit count of bits compared, as copied at the last read of `PRBS_ERRORS`, saturating |
@@ -263,7 +265,7 @@ kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations 
 | Signal | Convention |
 |---|---|
 | Polarity | Every stage is non-inverting: a transmitted one arrives as inp > inn at the slicer and gives qp = 1. |
-| Taps | The summer output is y = x − w1·s1 − w2·s2, with s = +1 when dXp is high, about 1.2 mV a step for tap 1 and 0.62 mV for tap 2. The taps are unsigned, so a tap whose cursor is negative rests at 0. |
+| Taps | The summer output is y = x − w1·s1 − w2·s2, with s = +1 when dXp is high, about 1.2 mV a step for tap 1 and 0.62 mV for tap 2. Tap 1 is unsigned, so it rests at 0 against a negative cursor. Tap 2 runs from −63 to 63, and a negative code sets tap2_neg, which gives w2 < 0. |
 | Threshold | refp − refn is the slicer threshold. A positive threshold raises the decision point, so fewer ones. |
 | Trim | A positive trim raises the decision point. trim5 set gives a negative trim, trim[4:0] about 2 mV a step at the slicer input. |
 | Error threshold | thr[5:0] about 3 mV a step, negative with thr_neg set. |
