@@ -141,8 +141,8 @@ The lane that first carried PRBS7 at tt, ss and ff was read again as a design re
    * - L8
      - The lane's codes came from its own estimate, tap 2 was 0 at every corner, and the taps have no sign for a negative cursor.
      - high
-     - The ``lane`` bench trains its codes with the logic on the model of its corner (offset calibration, then sign-sign LMS) and samples at the model's best phase. A tap whose cursor is negative rests at code 0, which leaves that cursor uncancelled.
-     - ``lane`` bench prints the trained codes and ``model_error_pct``; ``logic`` case ``wrong_sign_cursor``.
+     - The ``lane`` bench trains its codes with the logic on the model of its corner (offset calibration, then sign-sign LMS) and samples at the model's best phase. Tap 1 rests at code 0 where its cursor is negative. Tap 2 now takes either sign through a static swap of its decision (``tap2_neg``), so a negative h2 is cancelled (doc/notes/dfe-tap2-sign.rst).
+     - ``lane`` bench prints the trained codes, ``model_error_pct`` and ``h2_left_mv`` (own row ``h2_cancelled``); ``logic`` cases ``wrong_sign_cursor`` and ``negative_second_cursor``.
    * - L9
      - The lane reported a constant 254 bits, and its eye, misplaced-error and energy steps had no tests.
      - medium
