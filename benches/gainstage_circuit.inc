@@ -44,11 +44,11 @@ xafe padp padn sp sn code2 code1 code0 0 nb_ctle nb_gain nb_doc vdd 0 rx_afe
 
 * both halves with their slicers in reset and the taps cleared
 xeven sp sn 0 odp odn edp edn eep een
-+ 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 nb_sum nb_ref vdd 0 dfe_half
 xodd sp sn 0 edp edn odp odn eop eon
-+ 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 nb_sum nb_ref vdd 0 dfe_half
 
