@@ -292,7 +292,7 @@ The lane that trains itself and meets every locked row but the flow's was read a
      - Each summer sends its cleared tap current to the supply, 1.76 mA in the two, which is 12% of the lane and 0.099 pJ/bit at tt. Tap 2 rests at 0, so its 0.63 mA is always spent, and the data slicers' threshold DACs are tied off but still biased (about 113 µA each).
      - medium
      - Each tap DAC switches its cleared unit sources off (doc/notes/summer-gain-and-current.rst). The data slicers take their reference from ``slicer_trim``, the trim DAC of ``slicer_ref`` alone on a 3.66 kΩ pair at half the unit current, with a common resistor that holds the common mode. The error references keep both DACs on a 5.49 kΩ pair at a third of the unit current, with a common resistor in place of the common-mode sinks, and the branch of ``rx_bias`` that biases the references is halved. The four references draw 0.23 mA against 0.88 mA, and the summers and the tap-1 loop are unchanged (doc/notes/slicer_ref-reduced-current.rst).
-     - own row ``energy_close`` (at most 0.70 pJ/bit at tt) on the ``lane`` bench: 0.6973 pJ/bit against 0.7344, with a 104.5 mV eye, 0 errors and every other lane row as before, and 0.5712 and 0.9061 pJ/bit at ss and ff with the eyes there unchanged (``signoff sim`` of ``lane`` at each corner on commit e5e2fc4); at slow with passives low the eye fell from 40.18 to 38.77 mV against the same run on 651974d, which stands on the pending list as ``slicer_ref_crossing_eye``; ``slicer`` residual 2.02, 1.53 and 2.20 mV at tt, ss and ff and 1.89 mV at slow with passives low, with no sample out of range (same commit); ``threshold`` step 3.07, 3.06 and 3.09 mV at tt, ss and ff and 2.80 mV at slow with passives low, and the tap-1 loop 0.719 UI at ss (commit 5593828, whose error reference is the same, the crossing through the configuration that ``make crossings`` writes)
+     - own row ``energy_close`` (at most 0.70 pJ/bit at tt) on the ``lane`` bench: 0.6973 pJ/bit against 0.7344, with a 104.5 mV eye, 0 errors and every other lane row as before, and 0.5712 and 0.9061 pJ/bit at ss and ff with the eyes there unchanged (``signoff sim`` of ``lane`` at each corner on commit e5e2fc4); at slow with passives low the eye fell from 40.18 to 38.77 mV against the same run on 651974d, which stands on the pending list as ``slicer_ref_crossing_eye``; ``slicer`` residual 2.02, 1.53 and 2.20 mV at tt, ss and ff and 1.89 mV at slow with passives low, with no sample out of range (same commit); ``threshold`` step 3.07, 3.06 and 3.09 mV at tt, ss and ff and 2.80 mV at slow with passives low, and the tap-1 loop 0.719 UI at ss (commit 5593828, whose error reference is the same, the crossing through the configuration that ``make crossings`` writes) In the CI run of 8fb52d5, with the differential clk_buf (0.885 mA against 0.789) and tap 2 trained to -9 beside these references, the lane takes 0.7059 pJ/bit at tt, so ``energy_close`` is missed and stands on the pending list; the same run puts ``scan_agreement`` at 2.54 steps at ss, which the references are the first suspect for (pending).
    * - D10
      - ``clk_buf`` made ck0 and ck180 in separate single-ended chains. At ss, 3 ps of skew and 100 mV against 150 mV of amplitude on ckinn moved ck180 from 80.6 to 85.0 ps after ck0, while the tap-1 loop at ss with doubled wire loads had 8.8 ps to spare.
      - medium

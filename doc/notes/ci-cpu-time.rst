@@ -24,3 +24,5 @@ Fix
 Not changed: the flow, whose hold repair and thread count are the subject of review finding F8, the lane's transient at its 4 ps step, and the slicer's sensitivity search. Replaying the stored decisions of the budget runs with fewer closer runs left the figures within 0.06 uV with two runs, but at ff one closer run found every input resolved, so the search keeps three.
 
 The CI run on a clean clone of 651974d, with nothing else running, then took 1715 s of wall time and 9,279 CPU seconds (9,059 user, 220 system), against 2,307 s and 11,865 s before. In that run the dfe bench took 195, 176 and 199 s of wall time at tt, ss and ff, the demux 128, 114 and 124 s, the offset_loop and summer benches 2 to 5 s each, and the faults check 38 s in all. The flow took 3,041 CPU seconds and is now a third of the whole.
+
+With the active integrator of the offset loop, the differential clk_buf, the trim-only data references and the signed tap 2, the CI run on a clean clone of 8fb52d5 took 1760 s and 9,314 CPU seconds. The dfe bench there took 288, 189 and 302 s of wall time at tt, ss and ff, more than on 651974d. The deck now drives the imperfect bench clock through the new clk_buf and holds the clock inputs level through the operating point, and which of these costs the time was not measured.

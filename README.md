@@ -18,102 +18,106 @@ The lane trains itself as the product will. Logic on the same die (`kalvex_logic
 
 ## Results
 
-All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 651974d with an empty HOME, in 1715 s of wall time and 9,279 CPU seconds (user and system) on 8 cores with nothing else running, inside both the specification's 30 minutes and the 10,800 CPU seconds that CI may take. It ended in SIGNOFF OPEN: 67 of the 68 specification items are met, and the one missed, the own row `main_cursor_over_noise`, stands on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt, and the pending list as that commit held it; signoff/pending holds the list restated from the run.
+All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 8fb52d5 with an empty HOME, in 1760 s of wall time and 9,314 CPU seconds (user and system) on 8 cores with nothing else running, inside both the specification's 30 minutes and the 10,800 CPU seconds that CI may take. It ended in SIGNOFF OPEN: 69 of the 72 specification items are met, and the three missed stand on the pending list: the own rows `main_cursor_over_noise` and `energy_close` and the locked row `scan_agreement` at ss. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt, and the pending list as that commit held it; signoff/pending holds the list restated from the run.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 12.5 Gb/s, typical corner (transistors) | ≤ 0 errors | schematic | 0 errors |  |  | met |
 | PRBS7 errors at 12.5 Gb/s at every corner (transistors) | ≤ 0 errors | schematic | 0 errors | 0 errors | 0 errors | met |
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
-| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 104.5 mV | 101.1 mV | 84.47 mV | met |
-| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7344 pJ/bit |  |  | met |
-| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 1.75 % | 1.54 % | 0.22 % | met |
+| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 117.1 mV | 118.1 mV | 84.67 mV | met |
+| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7059 pJ/bit |  |  | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 2.19 % | 0.89 % | 0.18 % | met |
 | PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic | 0 errors |  |  | met (stretch) |
-| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.53 dB | 8.803 dB | 11.19 dB | met |
-| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 20.59 GHz | 15.58 GHz | 26.43 GHz | met |
-| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 625.4 mVppd | 578.2 mVppd | 649.8 mVppd | met |
-| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 28.06 % | 21.52 % | 32.23 % | missed (stretch) |
+| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.53 dB | 8.802 dB | 11.19 dB | met |
+| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 20.83 GHz | 15.77 GHz | 26.77 GHz | met |
+| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 625.2 mVppd | 578.3 mVppd | 649.7 mVppd | met |
+| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 28.06 % | 21.62 % | 32.38 % | missed (stretch) |
 | Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.03 dB | -13.49 dB | -15.13 dB | met |
 | Channel differential insertion loss at 6.25 GHz, pads excluded | ≥ 14 and ≤ 14.5 dB | schematic | 14.25 dB |  |  | met |
-| Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.756 mV | 0.911 mV | 1.583 mV | met |
+| Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 2.016 mV | 1.526 mV | 2.197 mV | met |
 | Seeded mismatch samples in the slicer run | ≥ 20 samples | schematic | 20 samples | 20 samples | 20 samples | met |
-| Worst slicer offset before trim, over the mismatch run | printed | schematic | 33.15 mV | 32.88 mV | 33.4 mV | measured (stretch) |
-| Standard deviation of slicer offset before trim | printed | schematic | 14.07 mV | 14.05 mV | 14.19 mV | measured (stretch) |
-| Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.035 mV | 3.078 mV | met |
-| Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
-| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5046 UI | 0.7185 UI | 0.3815 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 62.27 mV | 57.97 mV | 42.57 mV | met |
-| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.616 UI | 0.635 UI | 0.607 UI | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.048 mV | 0.034 mV | 0.059 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 1.88 steps | 0.41 steps | 0.85 steps | met |
+| Worst slicer offset before trim, over the mismatch run | printed | schematic | 36.1 mV | 35 mV | 36.87 mV | measured (stretch) |
+| Standard deviation of slicer offset before trim | printed | schematic | 15.38 mV | 15.19 mV | 15.66 mV | measured (stretch) |
+| Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.068 mV | 3.062 mV | 3.094 mV | met |
+| Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0265 LSB | 0.0068 LSB | 0.0527 LSB | met |
+| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.507 UI | 0.7161 UI | 0.3828 UI | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 73.83 mV | 76.49 mV | 42.57 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.634 UI | 0.599 UI | 0.605 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.042 mV | 0.024 mV | 0.057 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.32 steps | 2.54 steps | 0.04 steps | missed, pending |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
-| Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 23 cases |  |  | met |
+| Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 25 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic | 0 violations |  |  | met |
-| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 11.3 ps |  |  | met |
-| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 31.81 ps |  |  | met |
-| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 347.7 ps |  |  | met |
-| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 12.03 ps |  |  | met |
+| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 9.568 ps |  |  | met |
+| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 40.76 ps |  |  | met |
+| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 348.9 ps |  |  | met |
+| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 17.7 ps |  |  | met |
 | On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic | 5 % |  |  | met |
 | Period of ckdiv in the flow's constraints, 1.5625 GHz (own row) | ≤ 640 ps | constraints of the logic | 640 ps |  |  | met |
 | Period of the word clock in the flow's constraints, 781.25 MHz (own row) | ≤ 1280 ps | constraints of the logic | 1280 ps |  |  | met |
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
-| Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | model and schematic | 31.74 ratio | 30.92 ratio | 23.68 ratio | missed, pending |
-| Largest gap between the lane's least-squares h(-1), h0 and h1 at the summer output and the model's (own row) | ≤ 3 mV | model against schematic | 1.27 mV | 0.52 mV | 0.29 mV | met |
-| Sampling phase of the lane's highest eye against the model's phase, from a 1 ps scan (own row) | ≥ -3 and ≤ 3 ps | model against schematic | -1 ps | -1 ps | 1 ps | met |
-| Model eye height against the transistor lane's, held closer than the locked row (own row) | ≤ 5 % | model against schematic | 1.75 % | 1.54 % | 0.22 % | met |
-| CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | model | 4 code | 2 code | 4 code | met |
+| Energy per bit with clock buffers, held below the locked row (own row) | ≤ 0.7 pJ/bit | schematic | 0.7059 pJ/bit |  |  | missed, pending |
+| Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | model and schematic | 31.32 ratio | 34.4 ratio | 23.53 ratio | missed, pending |
+| Largest gap between the lane's least-squares h(-1), h0 and h1 at the summer output and the model's (own row) | ≤ 3 mV | model against schematic | 1.35 mV | 1.56 mV | 0.32 mV | met |
+| Second post-cursor left at the summer output after tap 2, from the lane's least-squares fit (own row) | ≤ 2 mV | schematic | 0.63 mV | 0.61 mV | 0.3 mV | met |
+| Sampling phase of the lane's highest eye against the model's phase, from a 1 ps scan (own row) | ≥ -3 and ≤ 3 ps | model against schematic | 0 ps | 1 ps | 1 ps | met |
+| Model eye height against the transistor lane's, held closer than the locked row (own row) | ≤ 5 % | model against schematic | 2.19 % | 0.89 % | 0.18 % | met |
+| CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | model | 4 code | 5 code | 4 code | met |
 | Worst CTLE tail VDS less its saturation voltage, at rest and on the longest PRBS7 runs through the channel (own row) | ≥ 0 mV | schematic | 94.98 mV | 45.7 mV | 134.9 mV | met |
 | Code 7 peaking of the CTLE below that of the same cell with ideal tails (own row) | ≤ 3 dB | schematic | 1.989 dB | 2.463 dB | 1.818 dB | met |
-| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 49.8 mV | 3.373 mV | 85.01 mV | met |
-| Output of the gain stage on PRBS7 through the channel at 450 mVppd, below its 1 dB compression point, worst CTLE code (own row) | ≥ 3 dB | schematic | 4.613 dB | 3.548 dB | 7.28 dB | met |
-| Output range of the gain stage within 1 dB of its small-signal incremental gain, above its PRBS7 output through the channel, worst CTLE code (own row) | ≥ 1 dB | schematic | 3.051 dB | 1.181 dB | 1.884 dB | met |
-| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 41.14 | 28.4 | 42.74 | met |
-| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.014 kHz | 0.9788 kHz | 3.267 kHz | met |
-| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.38 % | 96.18 % | 97.49 % | met |
-| Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 50.2 mV | 47.12 mV | 28.34 mV | met |
-| Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.567 UI | 0.571 UI | 0.517 UI | met |
+| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 49.81 mV | 3.374 mV | 85.01 mV | met |
+| Output of the gain stage on PRBS7 through the channel at 450 mVppd, below its 1 dB compression point, worst CTLE code (own row) | ≥ 3 dB | schematic | 4.603 dB | 3.54 dB | 7.275 dB | met |
+| Output range of the gain stage within 1 dB of its small-signal incremental gain, above its PRBS7 output through the channel, worst CTLE code (own row) | ≥ 1 dB | schematic | 3.043 dB | 1.176 dB | 1.88 dB | met |
+| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 55.28 | 33.74 | 55.62 | met |
+| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 1.783 kHz | 0.9561 kHz | 3.066 kHz | met |
+| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 98.02 % | 96.56 % | 98.06 % | met |
+| Reset CAL_WAIT of the logic, in words of 16 UI at 12.5 Gb/s, over the offset loop's time to 1/e after cal is set (own row) | ≥ 5 | schematic | 19.33 | 10.48 | 33.06 | met |
+| Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 62.08 mV | 64.45 mV | 28.99 mV | met |
+| Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.587 UI | 0.549 UI | 0.519 UI | met |
 | Tap 1 step at the summer output at code 32, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | schematic | 1.304 mV | 1.272 mV | 1.326 mV | met |
 | Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
 | Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
 | div_rst_n not released on the second ckdiv edge, or the word resets not released together two enabled edges later (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
+| Worst gap between the ck180 rise after the ck0 rise and half of the 160 ps period, ckinn 3 ps late at two thirds of the swing (own row) | ≤ 1 ps | schematic | 0.261 ps | 0.029 ps | 0.037 ps | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
-| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 94.11 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.6 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 53.3 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.616 UI |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 42.9 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.552 UI |  | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.034 mV |  | met |
+| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 110.5 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.28 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 70.25 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.596 UI |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 58.98 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.54 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.026 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
 | Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
 | Error-slicer ones paired with a data zero after the demux at 16 Gb/s (own row) | ≤ 0 bits | schematic | 0 bits |  |  | met (stretch) |
-| Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 3 % |  |  | met |
+| Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 2.39 % |  |  | met |
 | Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
-The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). The varactors widen the gain stage by 28.1%, 21.5% and 32.2% at tt, ss and ff against cells without them, short of the 25% stretch goal at ss (doc/notes/gain_cell-varactor-widening.rst).
+The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). The varactors widen the gain stage by 28.1%, 21.6% and 32.4% at tt, ss and ff against cells without them (CI run of 8fb52d5), short of the 25% stretch goal at ss (doc/notes/gain_cell-varactor-widening.rst).
 
-Since that run, the data slicers take their reference from a trim-only cell and the error slicers' references run at a third of their current, so the lane takes 0.6973 pJ/bit at tt against the table's 0.7344 with the same eye, errors and cursors (`signoff sim` of `lane` at tt on commit e5e2fc4). The own row `energy_close` holds the lane at 0.70 pJ/bit or less at tt.
+The data slicers take their reference from a trim-only cell (`slicer_trim`) and the error slicers' references run at a third of their former current, which alone brought the lane from 0.7344 to 0.6973 pJ/bit at tt (`signoff sim` of `lane` at tt on commit e5e2fc4). With the differential clk_buf (0.885 mA against 0.789) and tap 2 trained to -9, whose unit sources now draw current, the lane takes 0.7059 pJ/bit in the CI run, so the own row `energy_close` (0.70 pJ/bit at tt) is missed and stands on the pending list. The scanned eye at ss reads 2.54 steps below the model's in the same run, against 0.24 steps on the signed tap 2 alone, and `scan_agreement` stands on the pending list until its cause is found.
 
 ### Training
 
-Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of 651974d trained these codes and printed the cursors below. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back, so they compare with the model's, which have no taps:
+Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of 8fb52d5 trained these codes and printed the cursors below. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back, so they compare with the model's, which have no taps:
 
 | Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h(-1), h0, h1, h2 (model) | h(-1), h0, h1, h2 (lane fit) | Model eye | Lane eye | Model error | Lane's eye peak |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 0 | 0 | 22 | 0, 0, 0, 0 | 1.1, 66.0, -1.8, -6.2 mV | 0.8, 66.1, -0.6, -6.4 mV | 102.7 mV | 104.5 mV | 1.75% | -1 ps |
-| ss | 2 | 5 | 0 | 20 | 0, 0, 0, 0 | 2.8, 60.1, 6.2, -3.2 mV | 2.4, 60.6, 5.9, -3.1 mV | 99.5 mV | 101.1 mV | 1.54% | -1 ps |
-| ff | 4 | 0 | 0 | 16 | 0, 0, 0, 0 | 0.7, 51.7, -0.4, -0.1 mV | 0.6, 51.4, -0.3, -0.3 mV | 84.7 mV | 84.5 mV | 0.22% | +1 ps |
+| tt | 4 | 0 | -9 | 21 | 0, 0, 0, 0 | 1.0, 65.6, -1.1, -6.4 mV | 0.7, 65.8, 0.2, -6.5 mV | 114.5 mV | 117.1 mV | 2.19% | 0 ps |
+| ss | 5 | 0 | -18 | 22 | 0, 0, 0, 0 | 2.7, 67.4, -0.7, -11.7 mV | 2.1, 67.6, 0.8, -10.8 mV | 117.0 mV | 118.1 mV | 0.89% | +1 ps |
+| ff | 4 | 0 | 0 | 17 | 0, 0, 0, 0 | 0.8, 51.8, -0.5, -0.1 mV | 0.6, 51.5, -0.3, -0.3 mV | 84.8 mV | 84.7 mV | 0.18% | +1 ps |
 
-The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at every corner, so tap 2 takes either sign: a static bit, `tap2_neg`, swaps the decision that drives it through transmission gates in `dfe_half` (doc/notes/dfe-tap2-sign.rst). With the signed tap the model's widest eye moves to CTLE code 5 at tt and ss, where the logic trains tap 2 to -12 and -18 against an h2 of -7.8 and -11.6 mV. At ff the code stays 4 and h2 is -0.1 mV, less than half a step, so tap 2 trains to 0. The lane's fit leaves 0.03, 0.73 and 0.28 mV of h2 after the tap at tt, ss and ff (own row `h2_cancelled`), and its eye is 114.8, 118.5 and 84.5 mV with 0 errors (lane bench, hand runs at each corner after the CI run above). The largest gap between the lane's h(-1), h0 and h1 and the model's is 1.27, 0.52 and 0.29 mV at tt, ss and ff (`cursor_gap_mv`, own row `cursor_agreement`). The block simulations put the data slicer's offset at -0.078, -0.150 and -0.154 mV at tt, ss and ff, with every input tried after a lead of the other sign (kalvex/slicer.py), and no trim moves at any corner. The slicer's grid search before that change gave -0.75 mV at ss, where a small input left the latch holding its previous decision, and trimmed the odd slicers by one code there (doc/notes/slicer-sensitivity-search.rst).
+The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at every corner, so tap 2 takes either sign: a static bit, `tap2_neg`, swaps the decision that drives it through transmission gates in `dfe_half` (doc/notes/dfe-tap2-sign.rst). In the CI run the logic trains tap 2 to -9 and -18 at tt and ss against an h2 of -6.4 and -11.7 mV, the model's widest eye moving to CTLE code 5 at ss. At ff h2 is -0.1 mV, less than half a step, so tap 2 trains to 0. The lane's fit leaves 0.63, 0.61 and 0.30 mV of h2 after the tap at tt, ss and ff (own row `h2_cancelled`). The largest gap between the lane's h(-1), h0 and h1 and the model's is 1.35, 1.56 and 0.32 mV at tt, ss and ff (`cursor_gap_mv`, own row `cursor_agreement`). The block simulations put the data slicer's offset at 0.020, 0.150 and 0.030 mV at tt, ss and ff on the trim-only reference (-0.078, -0.150 and -0.154 mV on the former reference in the CI run of 651974d), with every input tried after a lead of the other sign (kalvex/slicer.py), and no trim moves at any corner. The slicer's grid search before that change gave -0.75 mV at ss, where a small input left the latch holding its previous decision, and trimmed the odd slicers by one code there (doc/notes/slicer-sensitivity-search.rst).
 
-The plots come from the folders of the CI run of 651974d, each drawn by its script in doc/plots, except the routed logic, whose picture is from an earlier run of the same RTL because the CI's flow folder keeps no final layout: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
+The plots come from the folders of the CI run of 8fb52d5, each drawn by its script in doc/plots, except the routed logic, whose picture is from an earlier run of the same RTL because the CI's flow folder keeps no final layout: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
 
 ![Eye at the summer output, transistor lane at tt](doc/plots/lane_eye_tt.png)
 
@@ -123,27 +127,27 @@ No analog block is drawn on ASAP7, so every wire load is doubled instead. The `w
 
 ### 16 Gb/s
 
-The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run it made no error in 254 compared bits, with an eye of 84.2 mV, trained CTLE code 4 and tap 1 at 1. The model's eye is 3.00% from the lane's there, its h(-1), h0 and h1 are within 1.15 mV of the lane's fit, and the lane's eye peaks 1 ps before the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate, and `cursor_agreement`, `eye_peak_phase` and `model_agreement_close` hold its cursors within 3 mV, its phase within 3 ps and its eye within 5% at 12.5 Gb/s at every corner.
+The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run it made no error in 254 compared bits, with an eye of 99.6 mV, trained CTLE code 7, tap 1 at 0 and tap 2 at -18. The model's eye is 2.39% from the lane's there, its h(-1), h0 and h1 are within 1.68 mV of the lane's fit, and the lane's eye peaks at the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate, and `cursor_agreement`, `eye_peak_phase` and `model_agreement_close` hold its cursors within 3 mV, its phase within 3 ps and its eye within 5% at 12.5 Gb/s at every corner.
 
 ### Noise
 
-The lane bench runs an ngspice noise analysis of the channel, the termination, the CTLE at the trained code, the gain stage and both summers with their slicers, with the sparse solver because KLU breaks the noise analysis, and integrates the density at the even summer's output from 1 MHz to 1 THz (kalvex/noise.py). It prints the rms noise, each block's share of its power and the model's trained main cursor over it, which the own row `main_cursor_over_noise` holds at 50 or more. The analysis costs about one CPU second. In the CI run the noise is 2.08, 1.94 and 2.18 mV rms at tt, ss and ff and the ratio 31.7, 30.9 and 23.7, so the row is missed and stands on the pending list. The first gain cell makes about 45% of the noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each. The CTLE now takes its input at the pad, but the gain stage's linear range caps the main cursor that it may pass on, so the ratio did not rise (doc/notes/ctle-pad-input.rst and noise-main-cursor.rst). Three attempts on the first gain cell raised it to at most 37.2 at tt, and only by adding gain that the stage's linear range could not take at ss (doc/notes/gain_cell-noise.rst).
+The lane bench runs an ngspice noise analysis of the channel, the termination, the CTLE at the trained code, the gain stage and both summers with their slicers, with the sparse solver because KLU breaks the noise analysis, and integrates the density at the even summer's output from 1 MHz to 1 THz (kalvex/noise.py). It prints the rms noise, each block's share of its power and the model's trained main cursor over it, which the own row `main_cursor_over_noise` holds at 50 or more. The analysis costs about one CPU second. In the CI run the noise is 2.10, 1.96 and 2.20 mV rms at tt, ss and ff and the ratio 31.3, 34.4 and 23.5, so the row is missed and stands on the pending list. The first gain cell makes about 45% of the noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each. The CTLE now takes its input at the pad, but the gain stage's linear range caps the main cursor that it may pass on, so the ratio did not rise (doc/notes/ctle-pad-input.rst and noise-main-cursor.rst). Three attempts on the first gain cell raised it to at most 37.2 at tt, and only by adding gain that the stage's linear range could not take at ss (doc/notes/gain_cell-noise.rst).
 
 The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_trim and rx_bias, each driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density (a noise analysis with the clock high and the integrating nodes held at vdd/2, doc/notes/strongarm-noise-operating-point.rst), with 128 decisions at each of six levels around the offset and a probit fit whose standard error is printed (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its crossing (the two differential stages balanced, each inverter held at vdd/2) over the slew there, stages in quadrature, the worse of ck0 and ck180 (kalvex/clock_jitter.py and doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature, and the model takes each noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
 
 | Figure | tt | ss | ff | ss, doubled wire loads |
 | --- | --- | --- | --- | --- |
-| Front-end noise at the summer output (mV rms) | 2.080 | 1.944 | 2.184 | 1.733 |
-| Slicer input-referred noise (mV rms) | 1.171 ± 0.075 | 1.440 ± 0.087 | 1.254 ± 0.094 | 1.625 ± 0.104 |
-| Noise in quadrature (mV rms) | 2.387 | 2.419 | 2.518 | 2.376 |
-| Clock jitter, worse phase (ps rms) | 0.111 | 0.149 | 0.127 | 0.157 |
-| Vertical margin, specification's noise and jitter (mV) | 62.27 | 57.97 | 42.57 | 53.30 |
-| Vertical margin, simulated noise and jitter (mV) | 50.20 | 47.12 | 28.34 | 42.90 |
-| Timing margin, specification's noise and jitter (UI) | 0.616 | 0.635 | 0.607 | 0.616 |
-| Timing margin, simulated noise and jitter (UI) | 0.567 | 0.571 | 0.517 | 0.552 |
-| CPU seconds of the three analyses | 69.8 | 56.1 | 60.0 | 74.4 |
+| Front-end noise at the summer output (mV rms) | 2.095 | 1.960 | 2.201 | 1.747 |
+| Slicer input-referred noise (mV rms) | 1.128 ± 0.069 | 1.422 ± 0.086 | 1.123 ± 0.073 | 1.664 ± 0.108 |
+| Noise in quadrature (mV rms) | 2.379 | 2.421 | 2.471 | 2.413 |
+| Clock jitter, worse phase (ps rms) | 0.211 | 0.314 | 0.155 | 0.328 |
+| Vertical margin, specification's noise and jitter (mV) | 73.83 | 76.49 | 42.57 | 70.25 |
+| Vertical margin, simulated noise and jitter (mV) | 62.08 | 64.45 | 28.99 | 58.98 |
+| Timing margin, specification's noise and jitter (UI) | 0.634 | 0.599 | 0.605 | 0.596 |
+| Timing margin, simulated noise and jitter (UI) | 0.587 | 0.549 | 0.519 | 0.540 |
+| CPU seconds of the three analyses | 50.5 | 53.8 | 57.9 | 49.1 |
 
-The figures are from the CI run of f980ded, whose eight benches ran at once, so the CPU seconds are above the 48 to 52 s of hand runs on a quieter machine. The CI run of 651974d gave the same noise, jitter and margins, with the three analyses taking 60.8, 52.6 and 57.2 CPU seconds at tt, ss and ff. The simulated jitter is a tenth of the specification's 1 ps, so the timing margin moves only with the noise. The whole budget bench took 236.9, 200.7 and 241.9 CPU seconds at tt, ss and ff in the CI run of 651974d, against 91 s before the noise analyses, the longer pulse window and the slicer's closer search were added.
+The figures are from the CI run of 8fb52d5, with the signed tap 2, the differential clk_buf and the trim-only data references. The simulated jitter is a third of the specification's 1 ps or less, so the timing margin moves only with the noise. The whole budget bench took 185.9, 186.3 and 219.3 CPU seconds at tt, ss and ff in the CI run of 8fb52d5, against 91 s before the noise analyses, the longer pulse window and the slicer's closer search were added.
 
 ### Crossed corners
 
@@ -151,9 +155,9 @@ The figures are from the CI run of f980ded, whose eight benches ran at once, so 
 
 ### Logic layout
 
-The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI, with ckdiv at 640 ps, a 5% derate and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv, and the word logic on gated copies of it from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design, then times it with OpenSTA one corner at a time on the extracted parasitics. In the CI run it routed 14,216 cells with 1,481 flops and no violation, with a worst setup slack of 11.3 ps and hold slack of 31.8 ps at the slow corner, and 347.7 ps and 12.0 ps at the fast corner. The worst path at the slow corner is 8 cells deep. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row. The layout is doc/plots/flow_layout.png, drawn by doc/plots/plot_layout.py from the CI run's flow folder.
+The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI, with ckdiv at 640 ps, a 5% derate and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv, and the word logic on gated copies of it from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design, then times it with OpenSTA one corner at a time on the extracted parasitics. In the CI run it routed 13,889 cells with 1,491 flops and no violation, with a worst setup slack of 9.6 ps and hold slack of 40.8 ps at the slow corner, and 348.9 ps and 17.7 ps at the fast corner. The worst path at the slow corner is 9 cells deep. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row. The layout is doc/plots/flow_layout.png, drawn by doc/plots/plot_layout.py from the CI run's flow folder.
 
-The flow took 1018 s of wall time and 3041 CPU seconds in the CI run of 651974d (1055 s in that of f980ded, its detailed route alone 35 CPU minutes on four threads), and it is the longest bench of CI. In the CI run of 44aead9 it took 832 s and 2598 CPU seconds, and beside the lanes in an earlier CI run 2666 s. Five attempts to shorten it, recorded in doc/notes/flow-run-time.rst, brought a run to 1,385 to 1,892 s but left too little hold slack at the outputs, so the flow keeps its earlier settings. The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
+The flow took 1015 s of wall time and 3079 CPU seconds in the CI run of 8fb52d5 (1055 s in that of f980ded, its detailed route alone 35 CPU minutes on four threads), and it is the longest bench of CI. In the CI run of 44aead9 it took 832 s and 2598 CPU seconds, and beside the lanes in an earlier CI run 2666 s. Five attempts to shorten it, recorded in doc/notes/flow-run-time.rst, brought a run to 1,385 to 1,892 s but left too little hold slack at the outputs, so the flow keeps its earlier settings. The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
 
 ## Use
 
@@ -181,7 +185,7 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 
 ## Sign-off
 
-The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 1715 s (28.6 minutes) of wall time on 8 cores, 1553 s of it in the specification's benches (the flow 1018 s of it), 38 s in the faults check and 104 s in the pytest tests, and 9,279 CPU seconds (9,059 s user, 220 s system, from `/usr/bin/time` around `.ci/run`), so it holds both the specification's 30 minutes and the 10,800 CPU seconds. The run of f980ded had taken 2307 s and 11,865 CPU seconds, and the dfe and demux decks at 1 ps steps and the two front-end faults on short benches of their own brought it down (doc/notes/ci-cpu-time.rst). It was not run on two cores, where the flow alone needs at least 3041 / 2 s, about 25 minutes, against its 100. The lane's CPU time depends on what runs beside it: 462, 416 and 470 CPU seconds at tt, ss and ff in that run, 522, 469 and 519 s in the CI run of f980ded with eight benches at once, 281, 270 and 287 s in the CI run of 44aead9, when the benches beside it were lighter, and 339 to 436 s at the crossings in two runs of `make crossings` with six lanes and up to four other simulations on 8 cores, block simulations, training and the noise analysis included.
+The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 1760 s (29.3 minutes) of wall time on 8 cores, 1562 s of it in the specification's benches (the flow 1015 s of it), 47 s in the faults check and 131 s in the pytest tests, and 9,314 CPU seconds (9,096 s user, 218 s system, from `/usr/bin/time` around `.ci/run`), so it holds both the specification's 30 minutes and the 10,800 CPU seconds. The CI run of 651974d, before the offset loop, clock, reference and tap-2 changes, took 1715 s and 9,279 CPU seconds. The run of f980ded had taken 2307 s and 11,865 CPU seconds, and the dfe and demux decks at 1 ps steps and the two front-end faults on short benches of their own brought it down (doc/notes/ci-cpu-time.rst). It was not run on two cores, where the flow alone needs at least 3079 / 2 s, about 26 minutes, against its 100. The lane's CPU time depends on what runs beside it: 418, 410 and 465 CPU seconds at tt, ss and ff in that run, 462, 416 and 470 s in the CI run of 651974d, 522, 469 and 519 s in the CI run of f980ded with eight benches at once, 281, 270 and 287 s in the CI run of 44aead9, when the benches beside it were lighter, and 339 to 436 s at the crossings in two runs of `make crossings` with six lanes and up to four other simulations on 8 cores, block simulations, training and the noise analysis included.
 
 ## Cells
 

@@ -10,10 +10,10 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 |---|---|
 | Command | `signoff run signoff/kalvex.toml` |
 | signoff | 1.6c |
-| Commit | 651974df143372c67fecc25c7da4cea52d0a243e |
+| Commit | 8fb52d54c6d5ca3b93edeb17599bb82ad378efba |
 | Tree | a clean clone, no file changed or added |
 | Verdict | SIGNOFF OPEN |
-| Rows met | 67 of 68, and 6 stretch rows |
+| Rows met | 69 of 72, and 6 stretch rows |
 
 | Bench | Corners | Command |
 |---|---|---|
@@ -25,6 +25,7 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | `ctle` | ff, ss, tt | `ngspice -b benches/blocks/ctle.sp` |
 | `gainstage` | ff, ss, tt | `ngspice -b benches/gainstage.sp` |
 | `offset_loop` | ff, ss, tt | `ngspice -b benches/offset_loop.sp` |
+| `cal_settling` | ff, ss, tt | `.venv/bin/python benches/cal_settling.py` |
 | `budget` | ff, ss, tt | `.venv/bin/python benches/budget.py` |
 | `summer` | ff, ss, tt | `ngspice -b benches/blocks/summer.sp` |
 | `logic` | tt | `.venv/bin/python benches/logic.py` |
@@ -33,6 +34,7 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | `slicer` | ff, ss, tt | `.venv/bin/python benches/slicer.py` |
 | `threshold` | ff, ss, tt | `.venv/bin/python benches/threshold.py` |
 | `dfe` | ff, ss, tt | `ngspice -b benches/dfe.sp` |
+| `clock` | ff, ss, tt | `ngspice -b benches/blocks/clk_buf.sp` |
 | `wireload` | ss | `.venv/bin/python benches/wireload.py` |
 | `lane16` | tt | `.venv/bin/python benches/lane.py --rate 16e9` |
 | `demux` | ff, ss, tt | `.venv/bin/python flow/launch_check.py` |
@@ -44,76 +46,80 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | PRBS7 errors at 12.5 Gb/s, typical corner (transistors) | ≤ 0 errors | schematic | 0 errors |  |  | met |
 | PRBS7 errors at 12.5 Gb/s at every corner (transistors) | ≤ 0 errors | schematic | 0 errors | 0 errors | 0 errors | met |
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
-| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 104.5 mV | 101.1 mV | 84.47 mV | met |
-| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7344 pJ/bit |  |  | met |
-| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 1.75 % | 1.54 % | 0.22 % | met |
+| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 117.1 mV | 118.1 mV | 84.67 mV | met |
+| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7059 pJ/bit |  |  | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 2.19 % | 0.89 % | 0.18 % | met |
 | PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic | 0 errors |  |  | met (stretch) |
-| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.53 dB | 8.803 dB | 11.19 dB | met |
-| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 20.59 GHz | 15.58 GHz | 26.43 GHz | met |
-| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 625.4 mVppd | 578.2 mVppd | 649.8 mVppd | met |
-| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 28.06 % | 21.52 % | 32.23 % | missed (stretch) |
+| Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.53 dB | 8.802 dB | 11.19 dB | met |
+| Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 20.83 GHz | 15.77 GHz | 26.77 GHz | met |
+| Gain stage output 1 dB compression | ≥ 500 mVppd | schematic | 625.2 mVppd | 578.3 mVppd | 649.7 mVppd | met |
+| Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 28.06 % | 21.62 % | 32.38 % | missed (stretch) |
 | Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.03 dB | -13.49 dB | -15.13 dB | met |
 | Channel differential insertion loss at 6.25 GHz, pads excluded | ≥ 14 and ≤ 14.5 dB | schematic | 14.25 dB |  |  | met |
-| Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.756 mV | 0.911 mV | 1.583 mV | met |
+| Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 2.016 mV | 1.526 mV | 2.197 mV | met |
 | Seeded mismatch samples in the slicer run | ≥ 20 samples | schematic | 20 samples | 20 samples | 20 samples | met |
-| Worst slicer offset before trim, over the mismatch run | printed | schematic | 33.15 mV | 32.88 mV | 33.4 mV | measured (stretch) |
-| Standard deviation of slicer offset before trim | printed | schematic | 14.07 mV | 14.05 mV | 14.19 mV | measured (stretch) |
-| Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.047 mV | 3.035 mV | 3.078 mV | met |
-| Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0163 LSB | 0.0096 LSB | 0.0389 LSB | met |
-| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5046 UI | 0.7185 UI | 0.3815 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 62.27 mV | 57.97 mV | 42.57 mV | met |
-| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.616 UI | 0.635 UI | 0.607 UI | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.048 mV | 0.034 mV | 0.059 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 1.88 steps | 0.41 steps | 0.85 steps | met |
+| Worst slicer offset before trim, over the mismatch run | printed | schematic | 36.1 mV | 35 mV | 36.87 mV | measured (stretch) |
+| Standard deviation of slicer offset before trim | printed | schematic | 15.38 mV | 15.19 mV | 15.66 mV | measured (stretch) |
+| Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.068 mV | 3.062 mV | 3.094 mV | met |
+| Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0265 LSB | 0.0068 LSB | 0.0527 LSB | met |
+| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.507 UI | 0.7161 UI | 0.3828 UI | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 73.83 mV | 76.49 mV | 42.57 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.634 UI | 0.599 UI | 0.605 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.042 mV | 0.024 mV | 0.057 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.32 steps | 2.54 steps | 0.04 steps | missed, pending |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
-| Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 23 cases |  |  | met |
+| Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 25 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic | 0 violations |  |  | met |
-| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 11.3 ps |  |  | met |
-| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 31.81 ps |  |  | met |
-| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 347.7 ps |  |  | met |
-| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 12.03 ps |  |  | met |
+| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 9.568 ps |  |  | met |
+| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 40.76 ps |  |  | met |
+| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 348.9 ps |  |  | met |
+| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 17.7 ps |  |  | met |
 | On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic | 5 % |  |  | met |
 | Period of ckdiv in the flow's constraints, 1.5625 GHz (own row) | ≤ 640 ps | constraints of the logic | 640 ps |  |  | met |
 | Period of the word clock in the flow's constraints, 781.25 MHz (own row) | ≤ 1280 ps | constraints of the logic | 1280 ps |  |  | met |
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
-| Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | model and schematic | 31.74 ratio | 30.92 ratio | 23.68 ratio | missed, pending |
-| Largest gap between the lane's least-squares h(-1), h0 and h1 at the summer output and the model's (own row) | ≤ 3 mV | model against schematic | 1.27 mV | 0.52 mV | 0.29 mV | met |
-| Sampling phase of the lane's highest eye against the model's phase, from a 1 ps scan (own row) | ≥ -3 and ≤ 3 ps | model against schematic | -1 ps | -1 ps | 1 ps | met |
-| Model eye height against the transistor lane's, held closer than the locked row (own row) | ≤ 5 % | model against schematic | 1.75 % | 1.54 % | 0.22 % | met |
-| CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | model | 4 code | 2 code | 4 code | met |
+| Energy per bit with clock buffers, held below the locked row (own row) | ≤ 0.7 pJ/bit | schematic | 0.7059 pJ/bit |  |  | missed, pending |
+| Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | model and schematic | 31.32 ratio | 34.4 ratio | 23.53 ratio | missed, pending |
+| Largest gap between the lane's least-squares h(-1), h0 and h1 at the summer output and the model's (own row) | ≤ 3 mV | model against schematic | 1.35 mV | 1.56 mV | 0.32 mV | met |
+| Second post-cursor left at the summer output after tap 2, from the lane's least-squares fit (own row) | ≤ 2 mV | schematic | 0.63 mV | 0.61 mV | 0.3 mV | met |
+| Sampling phase of the lane's highest eye against the model's phase, from a 1 ps scan (own row) | ≥ -3 and ≤ 3 ps | model against schematic | 0 ps | 1 ps | 1 ps | met |
+| Model eye height against the transistor lane's, held closer than the locked row (own row) | ≤ 5 % | model against schematic | 2.19 % | 0.89 % | 0.18 % | met |
+| CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | model | 4 code | 5 code | 4 code | met |
 | Worst CTLE tail VDS less its saturation voltage, at rest and on the longest PRBS7 runs through the channel (own row) | ≥ 0 mV | schematic | 94.98 mV | 45.7 mV | 134.9 mV | met |
 | Code 7 peaking of the CTLE below that of the same cell with ideal tails (own row) | ≤ 3 dB | schematic | 1.989 dB | 2.463 dB | 1.818 dB | met |
-| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 49.8 mV | 3.373 mV | 85.01 mV | met |
-| Output of the gain stage on PRBS7 through the channel at 450 mVppd, below its 1 dB compression point, worst CTLE code (own row) | ≥ 3 dB | schematic | 4.613 dB | 3.548 dB | 7.28 dB | met |
-| Output range of the gain stage within 1 dB of its small-signal incremental gain, above its PRBS7 output through the channel, worst CTLE code (own row) | ≥ 1 dB | schematic | 3.051 dB | 1.181 dB | 1.884 dB | met |
-| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 41.14 | 28.4 | 42.74 | met |
-| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 2.014 kHz | 0.9788 kHz | 3.267 kHz | met |
-| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 97.38 % | 96.18 % | 97.49 % | met |
-| Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 50.2 mV | 47.12 mV | 28.34 mV | met |
-| Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.567 UI | 0.571 UI | 0.517 UI | met |
+| Worst tail VDS less its saturation voltage in the gain stage, up to the compression point (own row) | ≥ 0 mV | schematic | 49.81 mV | 3.374 mV | 85.01 mV | met |
+| Output of the gain stage on PRBS7 through the channel at 450 mVppd, below its 1 dB compression point, worst CTLE code (own row) | ≥ 3 dB | schematic | 4.603 dB | 3.54 dB | 7.275 dB | met |
+| Output range of the gain stage within 1 dB of its small-signal incremental gain, above its PRBS7 output through the channel, worst CTLE code (own row) | ≥ 1 dB | schematic | 3.043 dB | 1.176 dB | 1.88 dB | met |
+| Offset loop gain, so the loop removes at least 95% of the stage's offset (own row) | ≥ 20 | schematic | 55.28 | 33.74 | 55.62 | met |
+| Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 1.783 kHz | 0.9561 kHz | 3.066 kHz | met |
+| Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 98.02 % | 96.56 % | 98.06 % | met |
+| Reset CAL_WAIT of the logic, in words of 16 UI at 12.5 Gb/s, over the offset loop's time to 1/e after cal is set (own row) | ≥ 5 | schematic | 19.33 | 10.48 | 33.06 | met |
+| Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 62.08 mV | 64.45 mV | 28.99 mV | met |
+| Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.587 UI | 0.549 UI | 0.519 UI | met |
 | Tap 1 step at the summer output at code 32, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | schematic | 1.304 mV | 1.272 mV | 1.326 mV | met |
 | Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
 | Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
 | div_rst_n not released on the second ckdiv edge, or the word resets not released together two enabled edges later (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
+| Worst gap between the ck180 rise after the ck0 rise and half of the 160 ps period, ckinn 3 ps late at two thirds of the swing (own row) | ≤ 1 ps | schematic | 0.261 ps | 0.029 ps | 0.037 ps | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
-| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 94.11 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.6 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 53.3 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.616 UI |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 42.9 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.552 UI |  | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.034 mV |  | met |
+| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 110.5 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.28 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 70.25 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.596 UI |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 58.98 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.54 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.026 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
 | Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
 | Error-slicer ones paired with a data zero after the demux at 16 Gb/s (own row) | ≤ 0 bits | schematic | 0 bits |  |  | met (stretch) |
-| Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 3 % |  |  | met |
+| Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 2.39 % |  |  | met |
 | Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
 ## Supply current by block
@@ -123,17 +129,18 @@ Every leaf cell instance in the transistor lane draws its supply through its own
 | Cell | Current (mA) | Energy (pJ/bit) | Share of the lane's energy |
 |---|---|---|---|
 | `rx_term` | 0.05 | 0.0028 | 0.4 % |
-| `rx_bias` | 0.1613 | 0.00903 | 1.2 % |
-| `ctle` | 2.231 | 0.125 | 17.0 % |
-| `gain_cell` | 3.905 | 0.2187 | 29.8 % |
-| `doc` | 0.1186 | 0.00664 | 0.9 % |
-| `summer` | 4.026 | 0.2255 | 30.7 % |
-| `strongarm` | 0.598 | 0.03349 | 4.6 % |
-| `slicer_ref` | 0.8813 | 0.04936 | 6.7 % |
-| `clk_buf` | 0.7891 | 0.04419 | 6.0 % |
+| `rx_bias` | 0.1513 | 0.00847 | 1.2 % |
+| `ctle` | 2.231 | 0.125 | 17.7 % |
+| `gain_cell` | 3.905 | 0.2187 | 31.0 % |
+| `doc` | 0.0776 | 0.00435 | 0.6 % |
+| `summer` | 4.113 | 0.2303 | 32.6 % |
+| `strongarm` | 0.6107 | 0.0342 | 4.8 % |
+| `slicer_ref` | 0.1509 | 0.00845 | 1.2 % |
+| `slicer_trim` | 0.0772 | 0.00432 | 0.6 % |
+| `clk_buf` | 0.8849 | 0.04956 | 7.0 % |
 | `clk_div` | 0.1254 | 0.00702 | 1.0 % |
-| `demux` | 0.2285 | 0.0128 | 1.7 % |
-| lane | 13.11 | 0.7344 | 100 % |
+| `demux` | 0.2285 | 0.0128 | 1.8 % |
+| lane | 12.61 | 0.7059 | 100 % |
 
 ## Wire loads
 
@@ -177,7 +184,8 @@ The lane and the model's budget are run again by `make wireload` with every wire
 | `bus_rdata[31:0]` | out | read data, registered, valid one `ckword` cycle after the address |
 | `ckword` | out | word clock, 781.25 MHz, which also clocks the register bus |
 | `ctle[2:0]` | out | CTLE code |
-| `tap1[5:0]`, `tap2[5:0]` | out | DFE tap codes, unsigned |
+| `tap1[5:0]`, `tap2[5:0]` | out | DFE tap codes, tap 1 unsigned, tap 2 a magnitude |
+| `tap2_neg` | out | tap 2 negative, which swaps the decision that drives tap 2 |
 | `trim_de`, `trim_ee`, `trim_do`, `trim_eo` (each `[5:0]`) | out | slicer trims, sign and magnitude, bit 5 set for a negative trim |
 | `thr[5:0]`, `thr_neg` | out | error-slicer threshold magnitude and sign |
 | `cal` | out | steers the CTLE current into its dummy pair during offset calibration |
@@ -200,10 +208,11 @@ The lane and the model's budget are run again by `make wireload` with every wire
 | 0x09 | `ADAPT_TIMEOUT` | RW | 1,048,576 | longest adaptation |
 | 0x0A | `LEVEL_INIT` | RW | 16 | data level at the start of adaptation, in threshold codes |
 | 0x0B | `SCAN_BITS` | RW | 100,000 | bits counted at each scan step, at least 256 |
+| 0x0C | `TAP2_INIT` | RW | 0 | tap 2 at the start of adaptation, magnitude in bits 5:0 and bit 6 set for a negative code |
 | 0x10 | `STATUS` | R | 0 | bits 3:0 status code, bit 4 ready, bit 5 scan running, bit 6 scan done, bit 7 checker locked, bit 8 data level at full scale, bit 9 checker lost its lock since the last clear, bit 10 the last adaptation window held no usable data |
 | 0x11 | `CAL_FLAGS` | R | 0 | out-of-range flags of `de`, `ee`, `do` and `eo` in bits 0 to 3 |
 | 0x12 | `TRIMS` | R | 0 | trims of `de`, `ee`, `do` and `eo` in bits 5:0, 11:6, 17:12 and 23:18, as on the ports |
-| 0x13 | `TAPS` | R | 0 | tap 1 in bits 5:0, tap 2 in bits 11:6, data level in bits 17:12 |
+| 0x13 | `TAPS` | R | 0 | tap 1 in bits 5:0, the magnitude of tap 2 in bits 11:6, data level in bits 17:12, bit 18 set for a negative tap 2 |
 | 0x14 | `SCAN_RESULT` | R | 0 | last clean code above the centre in bits 5:0 and below it in bits 11:6, last code scanned above and below in bits 17:12 and 23:18 |
 | 0x15 | `PRBS_ERRORS` | R | 0 | checker errors since the last clear, saturating, and held once the bit count saturates. Reading it copies the bit count for `PRBS_BITS` and `PRBS_BITS_HIGH`. |
 | 0x16 | `PRBS_BITS` | R | 0 | bits 31:0 of the 48-bit count of bits compared, as copied at the last read of `PRBS_ERRORS`, saturating |
@@ -220,23 +229,23 @@ Every item that is not met or not built stands on the pending list with its reas
 |---|---|
 | `los_detector` | later work: loss-of-signal detector from full-wave rectifiers on the gain cells |
 | `cdr` | later work: CDR with a phase interpolator and timing scan |
-| `crossed_corners` | make crossings ran the lane, gainstage, dfe and slicer benches at the six crossings on commit 1f08344 (doc/crossed_corners.rst): the lane made no error anywhere, with eyes of 134.4, 61.1, 148.1, 64.6, 40.2 and 190.3 mV at slow and cold, fast and hot, passives high, passives low, slow with passives low and fast with passives high, so slow with passives low misses 60 mV, training its top code there; three recorded attempts on the CTLE's bit 2 lifted it from 37.3 to at most 40.2 mV (doc/notes/ctle-low-passive-crossings.rst), and more boost at the top code takes the gain stage past its linear range at ss; the gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high (margins -0.46, -4.5 and -7.7 dB against 1); at slow with passives low, where the bench now runs to its end (doc/notes/gainstage-plot-destroy.rst), the gain stage gives 5.4 dB against 7, a 1 dB compression of 467 mVppd against 500, an offset loop gain of 18.8 against 20, 94.4% of the offset removed against 95 and a tail headroom of -26.9 mV; every dfe and slicer row is met; the main cursor over the noise misses 50 at every crossing (kalvex:spec:main_cursor_over_noise) |
+| `crossed_corners` | make crossings ran the lane, gainstage, dfe and slicer benches at the six crossings on commit 1f08344 (doc/crossed_corners.rst): the lane made no error anywhere, with eyes of 134.4, 61.1, 148.1, 64.6, 40.2 and 190.3 mV at slow and cold, fast and hot, passives high, passives low, slow with passives low and fast with passives high, so slow with passives low misses 60 mV, training its top code there; three recorded attempts on the CTLE's bit 2 lifted it from 37.3 to at most 40.2 mV (doc/notes/ctle-low-passive-crossings.rst), and more boost at the top code takes the gain stage past its linear range at ss; the gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high (margins -0.46, -4.5 and -7.7 dB against 1); at slow with passives low, where the bench now runs to its end (doc/notes/gainstage-plot-destroy.rst), the gain stage gives 5.4 dB against 7, a 1 dB compression of 467 mVppd against 500, an offset loop gain of 18.8 against 20, 94.4% of the offset removed against 95 and a tail headroom of -26.9 mV; every dfe and slicer row is met; the main cursor over the noise misses 50 at every crossing (kalvex:spec:main_cursor_over_noise); make crossings has not been run on the cells that came after (the active integrator of the offset loop, the differential clk_buf, the trim-only data references and the signed tap 2), and neither the clock nor the cal_settling bench is among its benches; with the active integrator, hand runs of the offset_loop bench at the crossings give a loop gain of 21.8 and 94.87% of the offset removed at slow with passives low and 25.1 and 95.4% at fast and hot, with a settling constant after cal of at most 131 us |
 | `demux_review` | demux and clk_div use the project's own static master-slave flops instead of the kit's standard cells that the architecture names (CPU time); that change has had no review of its own |
 | `strongarm_speed_ss` | clock to both outputs at 15 mV was 49.9 ps at ss before the output drivers were doubled (strongarm deck not rerun since) (50.9 ps at a 0.45 V common mode) with the lane's own 32 fF load, against the 35 ps of the timing plan; the tap-1 loop still closes in 62.1 ps (dfe bench, hand run at ss) |
 | `ctle_peak_corners` | the CTLE's codes now tilt its response (each bit shunts the input divider as it lowers the zero), so the trained code moves with the passives: code 3, 2 and 5 at tt, ss and ff, which peak at 12.5, 8.9 and 17.7 GHz (ctle bench, hand runs on the CTLE at the pad), because every zero is an RC product that follows rscale times cscale; a code bit that tracks the passive spread is not built |
 | `gain_cell_common_mode` | gain-cell output common mode is 0.534 V at tt, not 0.45 to 0.50 V, because vdd less half of an I.R of 330 mV cannot go lower with resistor loads |
 | `strongarm_small_input_ss` | at ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck) |
 | `summer_main_pair_taps` | with both taps at full scale adding to the input and 450 mVppd out, which needs about 800 mVppd in at the summer's gain of 0.57, the summer's main pair is 35 mV (ss) and 54 mV (ff models, 0.665 V, 95 degC) below its saturation voltage (summer design deck) |
-| `negative_post_cursors` | h2 is negative at every corner (model -6.2, -3.2 and -0.1 mV at the trained CTLE codes 4, 2 and 4, least-squares fit of the lane -6.4, -3.1 and -0.3 mV, CI run of f980ded) while the taps are unsigned, so tap 2 rests at 0 and h2 stays uncancelled |
 | `varactor_widening_stretch` | the varactors widen the gain stage by 28.1%, 21.5% and 32.2% at tt, ss and ff against cells with no varactors (gainstage bench, hand runs with half of the gain cells' bias from the constant-gm core, which raised ss from 19.8%), with degenerated input and feedback pairs in the gain cell; before that change they gave 24.8%, 20.3% and 27.4%, 8-fin varactors on the first cell sizing gave 1.4%, 1.3% and 1.1%, and 104-fin varactors peaked the response by 1.2 to 1.5 dB, so 80 fins stay (doc/notes/gain_cell-varactor-widening.rst) |
-| `review_d8` | the offset loop's 56 Mohm and 60 pF per side cannot be built and the loop and wander rows rest on those ideal values, and a loop with no resistor above 2 Mohm and no capacitor above 10 pF per side is not built yet (review finding D8) |
-| `review_d9` | the summers' tap DACs now switch cleared unit sources off (doc/notes/summer-gain-and-current.rst), but the data slicers' threshold DACs in slicer_ref are still biased while tied off, and their removal is not built yet (review finding D9) |
-| `review_d10` | clk_buf makes ck0 and ck180 in separate single-ended chains, so skew and unequal amplitude on ckinn move ck180 to 85.0 ps after ck0 at ss while the tap-1 loop at doubled loads has 8.8 ps to spare, and the differential receiver or skew trim on ck180 is not built yet (review finding D10) |
-| `ci_time` | the whole CI run on a clean clone of f980ded with nothing else running took 2307 s (38.4 minutes) on 8 cores, 1738 s in the specification's benches (the flow 1055 s of it, its detailed route alone 35 CPU minutes on four threads), 444 s in the faults check (the budget bench at three corners for tap1_polarity) and 105 s in pytest, and 11,865 CPU seconds (user and system, /usr/bin/time around .ci/run), so it misses both the 30 minutes and the 10,800 CPU seconds; the CI run of 44aead9 took 1496 s and 7379 CPU s, and the noise analyses (about 60 CPU s a budget run), the slicer's closer search and the longer pulse window in every block simulation raised the budget bench from 91 to 230 to 290 CPU s and the lane from about 280 to 470 to 520 CPU s with the flow beside them; run by hand with only each other beside them on commit 97ab30f, the lane took 424 CPU s at tt (block simulations 139 s, transient 236 s) and the budget 220 s (noise analyses 53 s), so the benches' own growth and the load of the run beside them each account for part; it has not been run on a machine with two cores, and the flow's hold repair at both corners in one session (review finding F8) is not changed |
+| `ci_time` | the whole CI run on a clean clone of 651974d with nothing else running took 1715 s (28.6 minutes) on 8 cores, 1553 s in the specification's benches (the flow 1018 s and 3041 CPU s of it), 38 s in the faults check and 104 s in pytest, and 9,279 CPU seconds (user and system, /usr/bin/time around .ci/run), so both the 30 minutes and the 10,800 CPU seconds hold on this machine; it has not been run on a machine with two cores, the flow still repairs hold at both corners in one session with four threads whatever the machine has (review finding F8), and the row stays until a CI run on the cells and benches that the energy, clock and offset-loop work leaves holds both bounds |
 | `flow_bench_relative_folder` | benches/flow.py run by hand with a relative SIGNOFF_DIR starts OpenSTA inside that folder on a script path that no longer resolves, so its timing step fails; signoff and CI give an absolute folder, and the bench should resolve the folder before it starts the flow |
 | `kalvex:spec:main_cursor_over_noise` | the main cursor over the rms noise at the summer output is 31.7, 30.9 and 23.7 at tt, ss and ff (CI run of f980ded), against 50; the first gain cell makes about 45% of that noise and the summers about a fifth, and the gain stage's linear range caps the main cursor that the CTLE may hand it, so the CTLE at the pad left the ratio near 30; four recorded attempts on the CTLE's divider and codes reached at most 41.9 at tt while taking the gain stage past its linear range at ss (doc/notes/ctle-pad-input.rst); three recorded attempts on the first gain cell (a wider input pair, smaller varactors, and a wider pair with smaller loads, doc/notes/gain_cell-noise.rst) reached 37.2 at tt only by adding gain that the linear margin could not take at ss, or 30.1, 31.0 and 22.5 with every row met; a gain cell with less noise of its own or a wider linear range is the next step |
+| `kalvex:spec:energy_close` | the lane takes 0.7059 pJ/bit at tt against 0.70 (signoff sim of lane at tt on the merged cells, build/final): the trim-only data references and the error references at a third of their current brought it from 0.7344 to 0.6973, but the differential clk_buf draws 0.885 mA against 0.789, and tap 2, now trained to -9 where it cancels h2, draws its unit sources (the summers 4.113 mA against 4.026), while the active integrator of the offset loop saves 0.04 mA; one recorded attempt (doc/notes/slicer_ref-reduced-current.rst); the strongarm's current sets the tap-1 loop and the demux and divider draw switching current, so the next cut is in clk_buf's tails |
+| `kalvex:spec:scan_agreement` | the scanned eye at ss is 94.77 mV against the model's 102.56 mV at 1e-5, 2.54 steps against 2 (signoff sim of scan at ss on the cells of this work together, build/final), where the branch with the signed tap 2 alone gave 101.58 against 102.32 mV, 0.24 steps, and tt and ff give 0.32 and 0.04 steps; beside the references at a third of their current the error slicer's threshold ratio moved from 0.909 to 0.888 and the data slicer's offset in the block simulations from -0.150 to +0.150 mV at ss, so the references are the first suspect; the cause is not yet found and no attempt is recorded |
 | `review_f4` | the reset test does not check that every gated pulse after the divider's release falls on an edge that raises ckword, and a planted fault that inverts the enable is not built yet (review finding F4) |
 | `review_f5` | the logic bench drives the register bus at the fall of ckword while the constraints assume 256 to 512 ps after the rise, and one launch edge for both is not built yet (review finding F5) |
-| `review_f7` | the cursor gap, the slicer offsets, the lane's CPU time and the datasheet's naming of a clean clone's run are restated from the CI run of f980ded, but the calibration wait's basis in the README still cites a 0.45 kHz loop corner and an 8.8 mV jump settling in 541 us at ss, where that run gives a corner of 0.98 kHz (gainstage) or 1.01 kHz (budget), a 6.0 mV jump and 545 us; the basis is to be restated with the offset loop that can be built (review_d8) (review finding F7) |
 | `review_f8` | the logic's counts, tallies and settings are wider than their use (1,481 flops where about 950 would serve), and the flow repairs hold at both corners in its clock-tree step with four threads whatever the machine has; narrower logic and hold repaired one corner at a time are not built yet (review finding F8) |
 | `constant_gm_share` | only half of the gain cells' bias comes from the constant-gm core and none of the CTLE's: a larger share took the first gain cell's input tails out of saturation at ss (3.4 mV of headroom left with half), because constant gm raises the current 27% from 25 to 95 degC, and the CTLE's output common mode, which sets those tails, moves with its current (doc/notes/rx_bias-constant-gm.rst); gain cells with more headroom at 0.665 V and a CTLE whose output common mode is held apart from its current are not built |
+| `clk_buf_early_ckinn` | the own row clock_phase_spacing holds ckinn 3 ps late; with ckinn 3 ps early at the same two thirds of the swing, ck180 follows ck0 by 79.14, 78.20 and 79.78 ps at tt, ss and ff (hand runs of the clk_buf deck), so ss is 1.8 ps short, and a cell that holds both signs of skew is not built (doc/notes/clk_buf-phase-spacing.rst) |
+| `clk_buf_runs` | with the differential clk_buf, make crossings has not been run, so doc/crossed_corners.rst still reports the old cell at the six crossings, and the clk_div design deck has not been run at ff (hand runs at tt and ss give ck4 and ck2 periods of 640 and 320 ps); every bench of signoff/kalvex.toml has run on it at tt, ss and ff |
+| `slicer_ref_crossing_eye` | the lane's eye at slow with passives low is 38.77 mV with the reduced slicer references against 40.18 mV on 651974d, where the crossing already misses 60 mV (crossed_corners), while at tt, ss and ff the eye moves by at most 0.1 mV; both are hand runs of signoff sim of lane at that crossing through the configuration that make crossings writes, and the cause of the 1.4 mV is not yet found (the reference's common mode at that crossing and the kickback of the slower error reference onto the summer output are to be checked) |
