@@ -37,8 +37,8 @@ RESET = 0.8e-9
 # each side holds both at CLOCK_MID through the operating point and lets go
 # within KICK, because source stepping failed on the differential clk_buf
 # where the inputs differed there
-CLOCK_MID = 0.35
-CLOCK_AMPLITUDE = 0.15
+CLOCK_MID = blocks.CLOCK_MID
+CLOCK_AMPLITUDE = blocks.CLOCK_SWING
 KICK = 10e-12
 
 # the receivers of clk_buf start from their dc bias, so the clock run reads ck0
