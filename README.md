@@ -2,7 +2,7 @@
 
 Kalvex is the host-side NRZ receiver lane of an optical module's retimer. It receives 12.5 Gb/s data through a host board trace and the module edge connector, equalizes it with a source-degenerated CTLE, an inductorless two-cell gain stage and a two-tap DFE, and samples it at half rate with StrongARM slicers. The design is pre-layout, at transistor level on the ASAP7 predictive kit (low-threshold FinFETs, 0.70 V ±5%, 0 to 95 °C).
 
-The gain stage sets the design apart. Each of its two cells is an active-feedback amplifier whose bandwidth is widened by negative Miller capacitance from cross-coupled MOS varactor pairs, after section 2.1 of "Design of 15 Gb/s inductorless limiting amplifier with RSSI and LOS indication in 65nm CMOS" (High Technology Letters, 2014). A DC-offset-cancellation loop integrates the stage output in an active integrator, a two-stage amplifier with Miller capacitors, and subtracts the offset at the stage input, after section 2.3 of the same paper with its RC low-pass replaced. The input and feedback pairs of each cell are degenerated on split tails, so the stage neither expands nor compresses at the lane's swing, and the CTLE takes half of the pad swing at a tap of the termination. The chain is then linear up to the summer, and the lane's cursors agree with the model's small-signal pulse responses (doc/notes/gain_cell-expansion.rst, doc/notes/ctle-tail-headroom.rst).
+The gain stage sets the design apart. Each of its two cells is an active-feedback amplifier whose bandwidth is widened by negative Miller capacitance from cross-coupled MOS varactor pairs, after section 2.1 of "Design of 15 Gb/s inductorless limiting amplifier with RSSI and LOS indication in 65nm CMOS" (High Technology Letters, 2014). A DC-offset-cancellation loop integrates the stage output in an active integrator and subtracts the offset at the stage input, after section 2.3 of the same paper. The paper's RC low-pass is replaced by a two-stage amplifier with Miller capacitors. The input and feedback pairs of each cell are degenerated on split tails, so the stage neither expands nor compresses at the lane's swing. The CTLE takes its input at the pad through a divider whose bypass capacitors pass the whole pad swing above about 1 GHz. The chain is linear up to the summer, so the lane's cursors agree with the model's small-signal pulse responses (doc/notes/gain_cell-expansion.rst, doc/notes/ctle-pad-input.rst).
 
 ```
 bench TX      channel           rx_term    ctle      gain stage                      dfe_half x2           demux x2
@@ -14,11 +14,17 @@ bench clock 6.25 GHz ---> clk_buf ---> ck0, ck180 ---> slicers, demux, clk_div -
                                                                  kalvex_logic (rtl/) <--- dout, eout, ckdiv
 ```
 
-The lane trains itself as the product will. Logic on the same die (`kalvex_logic`, synthesizable SystemVerilog) calibrates each slicer's offset with the CTLE's current steered into a dummy pair, adapts both DFE taps and the data level by sign-sign LMS, checks PRBS7 and PRBS31, and scans the vertical margin with the error slicer. A numpy model built from block simulations at each corner gives the statistical eye, the margins and the slicer decisions that the logic is trained on.
+## Training
+
+The lane trains itself as the product will. Logic on the same die (`kalvex_logic`, synthesizable SystemVerilog) calibrates each slicer's offset with the CTLE's current steered into a dummy pair. It then adapts both DFE taps and the data level by sign-sign LMS, checks PRBS7 and PRBS31, and scans the vertical margin with the error slicer. A numpy model built from block simulations at each corner gives the statistical eye, the margins and the slicer decisions that the logic is trained on.
+
+Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions. Offset calibration runs first with `cal` set. Sign-sign LMS then adapts both taps and the data level at the CTLE code of the model's widest eye. The transistor lane runs with those codes, with ck0 on the model's best phase and the error threshold at half the trained data level.
+
+Each bit of the CTLE code shunts the CTLE's input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at every corner, so tap 2 takes either sign. A static bit, `tap2_neg`, swaps the decision that drives tap 2 through transmission gates in `dfe_half` (doc/notes/dfe-tap2-sign.rst). Training and the logic bench divide the model's `loop_tau` by 100 for CPU time, and the reset `CAL_WAIT` with it, so every bring-up on the model waits the reset value against the corner's own settling.
 
 ## Results
 
-All figures are from the whole `signoff run` that `bash .ci/run` made on a clean clone of commit 8fb52d5 with an empty HOME, in 1760 s of wall time and 9,314 CPU seconds (user and system) on 8 cores with nothing else running, inside both the specification's 30 minutes and the 10,800 CPU seconds that CI may take. It ended in SIGNOFF OPEN: 69 of the 72 specification items are met, and the three missed stand on the pending list: the own rows `main_cursor_over_noise` and `energy_close` and the locked row `scan_agreement` at ss. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt, and the pending list as that commit held it; signoff/pending holds the list restated from the run.
+The figures below are from the CI run of 8fb52d5, the whole `signoff run` that `bash .ci/run` made on a clean clone of that commit with an empty HOME, on 8 cores with nothing else running. The run ended in SIGNOFF OPEN, with 69 of the 72 specification items met. The three items missed stand on the pending list. They are the own rows `main_cursor_over_noise` and `energy_close` and the locked row `scan_agreement` at ss. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt and the pending list as that commit held it. signoff/pending holds the list restated from the run.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -101,39 +107,33 @@ All figures are from the whole `signoff run` that `bash .ci/run` made on a clean
 | Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 2.39 % |  |  | met |
 | Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
-The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures. The scanned eye height is the sum of each sign's edge, fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). The varactors widen the gain stage by 28.1%, 21.6% and 32.4% at tt, ss and ff against cells without them (CI run of 8fb52d5), short of the 25% stretch goal at ss (doc/notes/gain_cell-varactor-widening.rst).
+The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures.
 
-The data slicers take their reference from a trim-only cell (`slicer_trim`) and the error slicers' references run at a third of their former current, which alone brought the lane from 0.7344 to 0.6973 pJ/bit at tt (`signoff sim` of `lane` at tt on commit e5e2fc4). With the differential clk_buf (0.885 mA against 0.789) and tap 2 trained to -9, whose unit sources now draw current, the lane takes 0.7059 pJ/bit in the CI run, so the own row `energy_close` (0.70 pJ/bit at tt) is missed and stands on the pending list. The scanned eye at ss reads 2.54 steps below the model's in the same run, against 0.24 steps on the signed tap 2 alone, and `scan_agreement` stands on the pending list until its cause is found.
+The lane takes 0.7059 pJ/bit at tt, above the 0.70 pJ/bit of the own row `energy_close`. The summers draw 4.113 mA of it, including the unit sources of tap 2, which trains to -9 at tt. The differential clk_buf draws 0.885 mA (doc/datasheet.md, Supply current by block).
 
-### Training
+The scanned eye height is the sum of the edges of both signs, each fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). At ss the scanned eye is 2.54 steps below the model's, against the 2 steps of `scan_agreement`, and the cause is not yet found.
 
-Each corner's `lane` run simulates the blocks, builds the model and trains the codes with the logic in Verilator on the model's slicer decisions: offset calibration with `cal` set, then sign-sign LMS on both taps and the data level, at the CTLE code of the model's widest eye. The transistor lane then runs with those codes, ck0 on the model's best phase and the error threshold at half the trained data level. The CI run of 8fb52d5 trained these codes and printed the cursors below. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back, so they compare with the model's, which have no taps:
+The varactors miss their 25% stretch goal at ss only (doc/notes/gain_cell-varactor-widening.rst).
 
-| Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h(-1), h0, h1, h2 (model) | h(-1), h0, h1, h2 (lane fit) | Model eye | Lane eye | Model error | Lane's eye peak |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 0 | -9 | 21 | 0, 0, 0, 0 | 1.0, 65.6, -1.1, -6.4 mV | 0.7, 65.8, 0.2, -6.5 mV | 114.5 mV | 117.1 mV | 2.19% | 0 ps |
-| ss | 5 | 0 | -18 | 22 | 0, 0, 0, 0 | 2.7, 67.4, -0.7, -11.7 mV | 2.1, 67.6, 0.8, -10.8 mV | 117.0 mV | 118.1 mV | 0.89% | +1 ps |
-| ff | 4 | 0 | 0 | 17 | 0, 0, 0, 0 | 0.8, 51.8, -0.5, -0.1 mV | 0.6, 51.5, -0.3, -0.3 mV | 84.8 mV | 84.7 mV | 0.18% | +1 ps |
+### Trained codes and cursors
 
-The lane's eye peak is where its inner eye is widest when the sampling instants are moved by up to half a UI, against the model's phase. Before the gain cells were degenerated, the stage's gain rose at data swing and the lane's h1 at tt was 18 mV against the model's 1.5 mV, so tap 1 trained too low and the lane's eye peaked 12 ps late (doc/notes/gain_cell-expansion.rst). The CTLE takes its input at the pad, and each code bit shunts its input divider as it lowers the zero, so a higher code trades low-frequency gain for boost and training stops inside the code range (own row `ctle_trained_below_top`). The second post-cursor is negative at every corner, so tap 2 takes either sign: a static bit, `tap2_neg`, swaps the decision that drives it through transmission gates in `dfe_half` (doc/notes/dfe-tap2-sign.rst). In the CI run the logic trains tap 2 to -9 and -18 at tt and ss against an h2 of -6.4 and -11.7 mV, the model's widest eye moving to CTLE code 5 at ss. At ff h2 is -0.1 mV, less than half a step, so tap 2 trains to 0. The lane's fit leaves 0.63, 0.61 and 0.30 mV of h2 after the tap at tt, ss and ff (own row `h2_cancelled`). The largest gap between the lane's h(-1), h0 and h1 and the model's is 1.35, 1.56 and 0.32 mV at tt, ss and ff (`cursor_gap_mv`, own row `cursor_agreement`). The block simulations put the data slicer's offset at 0.020, 0.150 and 0.030 mV at tt, ss and ff on the trim-only reference (-0.078, -0.150 and -0.154 mV on the former reference in the CI run of 651974d), with every input tried after a lead of the other sign (kalvex/slicer.py), and no trim moves at any corner. The slicer's grid search before that change gave -0.75 mV at ss, where a small input left the latch holding its previous decision, and trimmed the odd slicers by one code there (doc/notes/slicer-sensitivity-search.rst).
+The CI run of 8fb52d5 trained the codes below and printed the cursors. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back. They therefore compare with the model's, which have no taps. The lane's eye peak is the shift of the sampling instants, up to half a UI, that gives the widest inner eye, taken against the model's phase. The data slicer's offset is that of the block simulations, which try every input after a lead of the other sign (kalvex/slicer.py).
 
-The plots come from the folders of the CI run of 8fb52d5, each drawn by its script in doc/plots, except the routed logic, whose picture is from an earlier run of the same RTL because the CI's flow folder keeps no final layout: the eye of the transistor lane at tt (doc/plots/lane_eye_tt.png, below), the model's bathtub at ss (bathtub_ss.png), the training trace at ss (training_ss.png, training again on the parameters of that budget run), the margin scan against the model's error probability at ss (scan_ss.png), the gain stage's response with and without its varactors at ss (gainstage_ss.png) and the routed logic (flow_layout.png). The channel's loss, from the channel model, is in channel_loss.png.
+| Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h(-1), h0, h1, h2 (model) | h(-1), h0, h1, h2 (lane fit) | Model eye | Lane eye | Model error | Lane's eye peak | Data slicer offset |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 0 | -9 | 21 | 0, 0, 0, 0 | 1.0, 65.6, -1.1, -6.4 mV | 0.7, 65.8, 0.2, -6.5 mV | 114.5 mV | 117.1 mV | 2.19% | 0 ps | 0.020 mV |
+| ss | 5 | 0 | -18 | 22 | 0, 0, 0, 0 | 2.7, 67.4, -0.7, -11.7 mV | 2.1, 67.6, 0.8, -10.8 mV | 117.0 mV | 118.1 mV | 0.89% | +1 ps | 0.150 mV |
+| ff | 4 | 0 | 0 | 17 | 0, 0, 0, 0 | 0.8, 51.8, -0.5, -0.1 mV | 0.6, 51.5, -0.3, -0.3 mV | 84.8 mV | 84.7 mV | 0.18% | +1 ps | 0.030 mV |
 
-![Eye at the summer output, transistor lane at tt](doc/plots/lane_eye_tt.png)
-
-### Wire loads
-
-No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its rows above hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its last run, by hand on the cells of the CI run, gave no error at either scale, a lane eye of 101.1 and 94.1 mV, a vertical margin of 58.7 and 54.0 mV, a timing margin of 0.638 and 0.619 UI, a first-tap loop of 0.718 and 0.892 UI, and a gain-stage bandwidth of 15.6 and 13.6 GHz. The eyes at ss at both scales are doc/plots/lane_eye_ss.png and lane_eye_ss_wirescale2.png. The repairs that doubled loads called for (the clock buffer's settling and the StrongARM's output drivers) are in the design review table.
-
-### 16 Gb/s
-
-The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run it made no error in 254 compared bits, with an eye of 99.6 mV, trained CTLE code 7, tap 1 at 0 and tap 2 at -18. The model's eye is 2.39% from the lane's there, its h(-1), h0 and h1 are within 1.68 mV of the lane's fit, and the lane's eye peaks at the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate, and `cursor_agreement`, `eye_peak_phase` and `model_agreement_close` hold its cursors within 3 mV, its phase within 3 ps and its eye within 5% at 12.5 Gb/s at every corner.
+Tap 2 trains to -9 and -18 at tt and ss, against an h2 of -6.4 and -11.7 mV. The model's widest eye is at CTLE code 5 at ss. At ff h2 is -0.1 mV, less than half a step, so tap 2 trains to 0. No trim moves at any corner. The h2 left after tap 2 and the gap between the lane's cursors and the model's are the own rows `h2_cancelled` and `cursor_agreement` of the results table.
 
 ### Noise
 
-The lane bench runs an ngspice noise analysis of the channel, the termination, the CTLE at the trained code, the gain stage and both summers with their slicers, with the sparse solver because KLU breaks the noise analysis, and integrates the density at the even summer's output from 1 MHz to 1 THz (kalvex/noise.py). It prints the rms noise, each block's share of its power and the model's trained main cursor over it, which the own row `main_cursor_over_noise` holds at 50 or more. The analysis costs about one CPU second. In the CI run the noise is 2.10, 1.96 and 2.20 mV rms at tt, ss and ff and the ratio 31.3, 34.4 and 23.5, so the row is missed and stands on the pending list. The first gain cell makes about 45% of the noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each. The CTLE now takes its input at the pad, but the gain stage's linear range caps the main cursor that it may pass on, so the ratio did not rise (doc/notes/ctle-pad-input.rst and noise-main-cursor.rst). Three attempts on the first gain cell raised it to at most 37.2 at tt, and only by adding gain that the stage's linear range could not take at ss (doc/notes/gain_cell-noise.rst).
+The lane bench runs an ngspice noise analysis of the channel, the termination, the CTLE at the trained code, the gain stage and both summers with their slicers. It uses the sparse solver, because KLU breaks the noise analysis. The density at the even summer's output is integrated from 1 MHz to 1 THz (kalvex/noise.py). The bench prints the rms noise, each block's share of its power and the model's trained main cursor over the noise, which the own row `main_cursor_over_noise` holds at 50 or more. The analysis costs about one CPU second.
 
-The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_trim and rx_bias, each driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density (a noise analysis with the clock high and the integrating nodes held at vdd/2, doc/notes/strongarm-noise-operating-point.rst), with 128 decisions at each of six levels around the offset and a probit fit whose standard error is printed (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its crossing (the two differential stages balanced, each inverter held at vdd/2) over the slew there, stages in quadrature, the worse of ck0 and ck180 (kalvex/clock_jitter.py and doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature, and the model takes each noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
+The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_trim and rx_bias. Each is driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density, taken from a noise analysis with the clock high and the integrating nodes held at vdd/2 (doc/notes/strongarm-noise-operating-point.rst). The run makes 128 decisions at each of six levels around the offset, and a probit fit gives the noise with its standard error (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its crossing over the slew there, with the stages in quadrature and the worse of ck0 and ck180 taken. The two differential stages are balanced and each inverter is held at vdd/2 for this analysis (kalvex/clock_jitter.py, doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature. The model takes each simulated noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
+
+The table is from the CI run of 8fb52d5.
 
 | Figure | tt | ss | ff | ss, doubled wire loads |
 | --- | --- | --- | --- | --- |
@@ -147,17 +147,94 @@ The budget bench runs its own noise and jitter analyses at each corner, since be
 | Timing margin, simulated noise and jitter (UI) | 0.587 | 0.549 | 0.519 | 0.540 |
 | CPU seconds of the three analyses | 50.5 | 53.8 | 57.9 | 49.1 |
 
-The figures are from the CI run of 8fb52d5, with the signed tap 2, the differential clk_buf and the trim-only data references. The simulated jitter is a third of the specification's 1 ps or less, so the timing margin moves only with the noise. The whole budget bench took 185.9, 186.3 and 219.3 CPU seconds at tt, ss and ff in the CI run of 8fb52d5, against 91 s before the noise analyses, the longer pulse window and the slicer's closer search were added.
+The first gain cell makes about 45% of the front end's noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each (CI run of 8fb52d5). The gain stage's linear range caps the main cursor that the CTLE may hand it, so the ratio stays near 30. The recorded attempts to raise it are in doc/notes/ctle-pad-input.rst, doc/notes/noise-main-cursor.rst and doc/notes/gain_cell-noise.rst. The simulated jitter is a third of the specification's 1 ps or less, so the timing margin moves only with the noise.
+
+### Wire loads
+
+No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its own rows hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its last run was made by hand on the cells of commit 44aead9, before the active integrator, the differential clk_buf, the trim-only data references and the signed tap 2, and it gave the figures below.
+
+| Figure at ss | `wirescale` 1 | `wirescale` 2 |
+|---|---|---|
+| Lane errors in 254 bits | 0 | 0 |
+| Lane eye (mV) | 101.1 | 94.1 |
+| Vertical margin (mV) | 58.7 | 54.0 |
+| Timing margin (UI) | 0.638 | 0.619 |
+| First-tap loop (UI) | 0.718 | 0.892 |
+| Gain-stage bandwidth (GHz) | 15.6 | 13.6 |
+
+The repairs that doubled loads called for, in the clock buffer's settling and the StrongARM's output drivers, are in the design review table.
+
+### 16 Gb/s
+
+The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run of 8fb52d5 it made no error in 254 compared bits, with an eye of 99.6 mV. It trained CTLE code 7, tap 1 at 0 and tap 2 at -18. The model's eye is 2.39% from the lane's, its h(-1), h0 and h1 are within 1.68 mV of the lane's fit, and the lane's eye peaks at the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate.
 
 ### Crossed corners
 
-`make crossings` runs the lane, gainstage, offset_loop, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. Its last run, by hand on commit 1f08344, when the gainstage bench still printed the offset loop's figures, made no lane error anywhere and met every dfe and slicer row. The lane's eye is 134.4, 61.1, 148.1, 64.6 and 190.3 mV at slow and cold, fast and hot, passives high, passives low and fast with passives high, but 40.2 mV with slow transistors and passives at ×0.8, where the passives put every zero of the CTLE 1.56 times higher and training takes its top code. Bit 2 of the CTLE code carries 105 fF a side so that the other low-passive crossings keep their eye, and a larger step takes the gain stage past its linear range at ss (doc/notes/ctle-low-passive-crossings.rst). The gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high. At slow with passives low the gainstage bench now runs to its end (doc/notes/gainstage-plot-destroy.rst), and there the gain stage misses its gain, compression, offset loop gain, offset removed and tail headroom. At fast with passives high the dfe bench first missed its 15 mV overdrive by more than 1 mV, because its calibration assumed a linear summer, and it now reruns such a loop on a secant from its own samples (doc/notes/dfe-overdrive-calibration.rst). These misses stand on the pending list as `crossed_corners`.
+`make crossings` runs the lane, gainstage, offset_loop, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. The clock and cal_settling benches are not among its benches. Its last run was made by hand on commit 1f08344, when the gainstage bench still printed the offset loop's figures. It has not been run on the active integrator, the differential clk_buf, the trim-only data references or the signed tap 2.
+
+| Crossing | Lane errors | Lane eye (mV) |
+|---|---|---|
+| slow and cold | 0 | 134.4 |
+| fast and hot | 0 | 61.1 |
+| passives high | 0 | 148.1 |
+| passives low | 0 | 64.6 |
+| slow with passives low | 0 | 40.2 |
+| fast with passives high | 0 | 190.3 |
+
+With slow transistors and passives at ×0.8, every zero of the CTLE lies 1.56 times higher, training takes the top code, and the eye misses 60 mV. Bit 2 of the CTLE code carries 105 fF a side so that the other low-passive crossings keep their eye, and a larger step takes the gain stage past its linear range at ss (doc/notes/ctle-low-passive-crossings.rst). The gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high. At slow with passives low the gain stage misses its gain, compression, offset loop gain, offset removed and tail headroom (doc/notes/gainstage-plot-destroy.rst). Every dfe and slicer row is met, and the dfe bench reruns a loop whose overdrive misses 15 mV by more than 1 mV on a secant from its own samples (doc/notes/dfe-overdrive-calibration.rst). These misses stand on the pending list as `crossed_corners`.
 
 ### Logic layout
 
-The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI, with ckdiv at 640 ps, a 5% derate and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv, and the word logic on gated copies of it from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design, then times it with OpenSTA one corner at a time on the extracted parasitics. In the CI run it routed 13,889 cells with 1,491 flops and no violation, with a worst setup slack of 9.6 ps and hold slack of 40.8 ps at the slow corner, and 348.9 ps and 17.7 ps at the fast corner. The worst path at the slow corner is 9 cells deep. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row. The layout is doc/plots/flow_layout.png, drawn by doc/plots/plot_layout.py from the CI run's flow folder.
+The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI. The constraints put ckdiv at 640 ps with a 5% derate, and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv. The word logic runs on gated copies of ckdiv from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design and then times it with OpenSTA one corner at a time on the extracted parasitics. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row.
 
-The flow took 1015 s of wall time and 3079 CPU seconds in the CI run of 8fb52d5 (1055 s in that of f980ded, its detailed route alone 35 CPU minutes on four threads), and it is the longest bench of CI. In the CI run of 44aead9 it took 832 s and 2598 CPU seconds, and beside the lanes in an earlier CI run 2666 s. Five attempts to shorten it, recorded in doc/notes/flow-run-time.rst, brought a run to 1,385 to 1,892 s but left too little hold slack at the outputs, so the flow keeps its earlier settings. The repairs that closed the word logic, and the failures on the way, are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst, flow-adder-chains.rst and flow-run-time.rst.
+| Figure | CI run of 8fb52d5 |
+|---|---|
+| Cells routed | 13,889 |
+| Flops | 1,491 |
+| Routing violations | 0 |
+| Worst path at the slow corner | 9 cells deep |
+
+The slack at each corner is in the results table. The flow's settings and the attempts to shorten it are in doc/notes/flow-run-time.rst. The repairs that closed the word logic are in doc/notes/flow-word-logic-timing.rst, flow-word-enable-fanout.rst and flow-adder-chains.rst.
+
+### Plots
+
+Each plot is drawn by its script in doc/plots. The routed logic's picture was drawn from the flow folder of the CI run of 08f0f71, before the RTL took the signed tap 2, and the flow folder of the CI run of 8fb52d5 keeps no final layout.
+
+| Plot | Contents | From |
+|---|---|---|
+| doc/plots/lane_eye_tt.png | eye at the summer output, transistor lane at tt | CI run of 8fb52d5 |
+| doc/plots/bathtub_ss.png | the model's bathtub at ss | CI run of 8fb52d5 |
+| doc/plots/training_ss.png | the training trace at ss, trained again on the parameters of that run's budget bench | CI run of 8fb52d5 |
+| doc/plots/scan_ss.png | the margin scan against the model's error probability at ss | CI run of 8fb52d5 |
+| doc/plots/gainstage_ss.png | the gain stage's response with and without its varactors at ss | CI run of 8fb52d5 |
+| doc/plots/lane_eye_ss.png, lane_eye_ss_wirescale2.png | the lane's eye at ss at `wirescale` 1 and 2 | `make wireload` on commit 44aead9 |
+| doc/plots/flow_layout.png | the routed logic | CI run of 08f0f71 |
+| doc/plots/channel_loss.png | the channel's loss | the channel model |
+
+![Eye at the summer output, transistor lane at tt](doc/plots/lane_eye_tt.png)
+
+## Sign-off
+
+The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list.
+
+CI aims at the specification's 30 minutes of wall time and may take 10,800 CPU seconds. The CI run of 8fb52d5 held both, with the times below on 8 cores. The whole run was timed by `/usr/bin/time` around `.ci/run`.
+
+| Part | Wall time (s) | CPU time (s) | User (s) | System (s) |
+|---|---|---|---|---|
+| Whole CI run | 1760 | 9,314 | 9,096 | 218 |
+| Specification's benches | 1562 | not recorded | not recorded | not recorded |
+| `flow` bench, within the benches | 1015 | 3079 | not recorded | not recorded |
+| Faults check | 47 | not recorded | not recorded | not recorded |
+| pytest tests | 131 | not recorded | not recorded | not recorded |
+
+The lane and budget benches took the CPU times below at each corner in the same run. The lane's figure includes its block simulations, training and noise analysis. A bench's CPU time grows with what runs beside it (doc/notes/lane-cpu-time.rst).
+
+| Bench | tt (CPU s) | ss (CPU s) | ff (CPU s) |
+|---|---|---|---|
+| `lane` | 418 | 410 | 465 |
+| `budget` | 185.9 | 186.3 | 219.3 |
+
+CI has not been run on a machine with two cores, where the flow alone would take at least half of its 3079 CPU seconds, about 26 minutes. Earlier CI runs and their times are recorded in doc/notes/run-history.rst.
 
 ## Use
 
@@ -183,26 +260,22 @@ bash .ci/run            # every test, then signoff run on signoff/kalvex.toml
 
 `.ci/run` calls `make test`, the project's test command. The tools `ngspice`, `xschem`, `verilator`, `iverilog` and `signoff` and the ASAP7 kit under `$PDK_ROOT` must be on the machine.
 
-## Sign-off
-
-The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list. The CI run above took 1760 s (29.3 minutes) of wall time on 8 cores, 1562 s of it in the specification's benches (the flow 1015 s of it), 47 s in the faults check and 131 s in the pytest tests, and 9,314 CPU seconds (9,096 s user, 218 s system, from `/usr/bin/time` around `.ci/run`), so it holds both the specification's 30 minutes and the 10,800 CPU seconds. The CI run of 651974d, before the offset loop, clock, reference and tap-2 changes, took 1715 s and 9,279 CPU seconds. The run of f980ded had taken 2307 s and 11,865 CPU seconds, and the dfe and demux decks at 1 ps steps and the two front-end faults on short benches of their own brought it down (doc/notes/ci-cpu-time.rst). It was not run on two cores, where the flow alone needs at least 3079 / 2 s, about 26 minutes, against its 100. The lane's CPU time depends on what runs beside it: 418, 410 and 465 CPU seconds at tt, ss and ff in that run, 462, 416 and 470 s in the CI run of 651974d, 522, 469 and 519 s in the CI run of f980ded with eight benches at once, 281, 270 and 287 s in the CI run of 44aead9, when the benches beside it were lighter, and 339 to 436 s at the crossings in two runs of `make crossings` with six lanes and up to four other simulations on 8 cores, block simulations, training and the noise analysis included.
-
 ## Cells
 
-Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's symbols in xschem/devices. Every device carries a comment with the reason for its size, every net an estimated wire load (`wirescale` scales them), and resistors and capacitors scale with the corner parameters `rscale` and `cscale`. The levels above the leaf cells are hand-written SPICE in spice/.
+Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's symbols in xschem/devices. Every device carries a comment with the reason for its size, and every net an estimated wire load, which `wirescale` scales. Resistors and capacitors scale with the corner parameters `rscale` and `cscale`. The levels above the leaf cells are hand-written SPICE in spice/.
 
 | Cell | Function |
 |---|---|
 | `rx_term` | 50 Ω per side to a decoupled centre tap at 0.86 VDD, 150 fF of pad and ESD per side, and 40 Ω secondary ESD resistors from the pads to the CTLE |
 | `rx_bias` | reference current vbg / 20 kΩ, mirrored into one gate voltage per block, and a constant-gm beta multiplier with start-up that gives half of the gain cells' bias, so their gain follows the passives in part |
-| `ctle` | input divider at the pad whose bypass capacitors pass the whole pad swing above about 1 GHz, then a source-degenerated pair; each bit of the 3-bit code shunts the divider as it adds degeneration capacitance (15, 30 and 105 fF a side), so a higher code lowers the zero and the low-frequency gain together and training stops inside the range; a dummy pair takes the current during `cal` |
+| `ctle` | input divider at the pad whose bypass capacitors pass the whole pad swing above about 1 GHz, then a source-degenerated pair. Each bit of the 3-bit code shunts the divider as it adds degeneration capacitance (15, 30 and 105 fF a side), so a higher code lowers the zero and the low-frequency gain together. A dummy pair takes the current during `cal`. |
 | `gain_cell` | active-feedback cell whose input and feedback pairs are degenerated on split tails, so its gain neither expands nor compresses at data swing, with 80-fin cross-coupled varactor pairs across its second stage, which cancel a quarter of the first-stage node that sets the bandwidth |
 | `doc` | active integrator of the offset loop (2 MΩ in, 10 pF Miller capacitor per side, two-stage amplifier) and its subtracting pair |
 | `summer` | main pair degenerated to a gain of about 0.57, which leaves room above the largest trained main cursor within the error threshold's range, and two 6-bit tap DACs into one load pair whose cleared unit sources are switched off |
 | `strongarm` | StrongARM latch with a reference pair, an SR latch and buffered output drivers for the tap load |
 | `slicer_ref` | the error slicer's reference: signed trim and threshold DACs into a resistor pair on a common resistor that sets the common mode |
 | `slicer_trim` | the data slicer's reference: the trim DAC of `slicer_ref` alone, with the same trim step and range and common mode |
-| `clk_buf` | one differential receiver for both phases (two self-biased complementary pairs whose tails follow their outputs' common mode), then an inverter chain each for ck0 and ck180, with a spare inverter that gives ck180 the gate load of ck0, so ck180 follows ck0 by half a period on a skewed and unbalanced bench clock |
+| `clk_buf` | one differential receiver for both phases (two self-biased complementary pairs whose tails follow their outputs' common mode), then an inverter chain each for ck0 and ck180, with a spare inverter that gives ck180 the gate load of ck0, so ck180 follows ck0 by half a period on a skewed and unbalanced bench clock (own row `clock_phase_spacing`) |
 | `clk_div` | divide-by-2 and divide-by-4 with reset, of static master-slave flops, clocking both demuxes |
 | `demux` | 2:8 deserializer of static master-slave flops, so no node floats while the clocks stand still |
 
@@ -258,11 +331,29 @@ Addresses are word addresses on the 32-bit bus. A write takes effect on the risi
 | 0x19 | `SCAN_MISSES_LAST` | R | 0 | misses at the last code scanned, above the centre in bits 15:0 and below it in bits 31:16, saturating |
 | 0x1A | `PRBS_BITS_HIGH` | R | 0 | bits 47:32 of the copied bit count in bits 15:0 |
 
-The `CAL_WAIT` reset value of 1,406,250 words is 1.8 ms at 12.5 Gb/s. The `cal_settling` bench sets `cal` on the CTLE, gain stage and loaded summers with the loop held at its state with `cal` released, and measures the time for the offset at the summer output to come within 1/e of its jump. It gave 93.1, 171.7 and 54.4 µs at tt, ss and ff for jumps of 8.3, 6.0 and 9.4 mV (`signoff sim` of `cal_settling` at each corner), within 7% of the loop's small-signal time constants of 87.9, 161 and 51.5 µs, because the integrator takes the sense through 2 MΩ into a node that its amplifier holds still, so nothing clips on the jump. The wait is therefore 10.5 settling constants at ss, which leaves under 0.01 mV of a 6 mV jump, and the own row `cal_wait_settling` holds it to at least five at every corner. Training and the logic bench divide the model's `loop_tau` by 100 for CPU time and the reset `CAL_WAIT` with it, so every bring-up on the model waits the reset value against the corner's own settling.
+### Calibration wait
+
+The `CAL_WAIT` reset value of 1,406,250 words is 1.8 ms at 12.5 Gb/s. The `cal_settling` bench sets `cal` on the CTLE, the gain stage and the loaded summers, with the offset loop held at its state with `cal` released. It measures the time for the offset at the summer output to come within 1/e of its jump. The settling stays within 7% of the loop's small-signal time constant, because the integrator takes the sense through 2 MΩ into a node that its amplifier holds still, so nothing clips on the jump. The own row `cal_wait_settling` holds the reset wait to at least five settling times at every corner. At ss the wait is 10.5 settling times, which leaves under 0.01 mV of a 6 mV jump. The jumps and settling times below are from `signoff sim` of `cal_settling` at each corner, and the ratio is from the CI run of 8fb52d5.
+
+| Corner | Offset jump (mV) | Settling to 1/e (µs) | Small-signal time constant (µs) | `CAL_WAIT` over the settling |
+|---|---|---|---|---|
+| tt | 8.3 | 93.1 | 87.9 | 19.33 |
+| ss | 6.0 | 171.7 | 161 | 10.48 |
+| ff | 9.4 | 54.4 | 51.5 | 33.06 |
 
 ## Model
 
-kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations at a corner in ngspice and writes its parameters: the pulse response at the slicer input for every CTLE code with both summers on the gain stage, the signed tap steps, the threshold and trim steps at the slicer input (from the error slicer's decision points at full-scale codes), the slicer's offset and sensitivity, the AC coupling's and the offset loop's corners, the offset jump and settling when `cal` changes, the data left during `cal`, and the ck0 to ck180 spacing. The slicer's deck, its ngspice session and its searches, shared with the slicer and threshold benches, are in kalvex/slicer.py. The sensitivity search tries every input after a lead of the other sign and stops with an error when every input resolves. The model keeps post-cursors until the pulse's tail stays below 0.05 mV, at most 64 of them. The model picks the CTLE code and phase of the widest eye at 1e-12, and gives the peak-distortion eye, the statistical eye with 1.5 mV rms noise and 1 ps rms jitter, the bathtub, the margins and the wander. Its slicer view gives each bit's data and error decisions, bit by bit, to the logic benches. Every weight keeps the sign that it was measured with.
+kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations at a corner in ngspice and writes the model's parameters:
+
+- the pulse response at the slicer input for every CTLE code, with both summers on the gain stage
+- the signed tap steps
+- the threshold and trim steps at the slicer input, from the error slicer's decision points at full-scale codes
+- the slicer's offset and sensitivity
+- the corners of the AC coupling and the offset loop
+- the offset jump and settling when `cal` changes, and the data left during `cal`
+- the ck0 to ck180 spacing
+
+The slicer's deck, its ngspice session and its searches are in kalvex/slicer.py, shared with the slicer and threshold benches. The sensitivity search tries every input after a lead of the other sign, and it stops with an error when every input resolves. The model keeps post-cursors until the pulse's tail stays below 0.05 mV, at most 64 of them. It picks the CTLE code and phase of the widest eye at 1e-12. It gives the peak-distortion eye, the statistical eye with 1.5 mV rms noise and 1 ps rms jitter, the bathtub, the margins and the wander. Its slicer view gives each bit's data and error decisions to the logic benches. Every weight keeps the sign that it was measured with.
 
 ## Conventions
 
@@ -282,9 +373,9 @@ kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations 
 | xschem/ | leaf-cell schematics and the project's device symbols |
 | spice/ | hand-written levels above the leaf cells |
 | channel/ | the channel netlist, generated by `python -m kalvex.channel` |
-| benches/ | signoff benches; benches/blocks holds each cell's design deck, run by `make sim DECK=... CORNER=...` |
+| benches/ | signoff benches, and in benches/blocks each cell's design deck, run by `make sim DECK=... CORNER=...` |
 | kalvex/ | channel model, numpy model, block simulations, training, PRBS, measurement code, the ngspice runner, and the generators of doc/wireload.md and doc/datasheet.md |
 | rtl/ | the logic, one SystemVerilog module a file |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review table, notes on each design failure, the plots, and the generated doc/wireload.md and doc/datasheet.md |
+| doc/ | design review table, notes on each design failure and the run history in doc/notes, the plots, and the generated doc/wireload.md and doc/datasheet.md |
 | tests/ | pytest tests, and tests/logic with the cocotb and Icarus benches of the logic; tests/cases holds inputs the project writes itself |
