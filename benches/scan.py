@@ -1,11 +1,9 @@
 import json
-import math
 import os
 import sys
 from pathlib import Path
 
-import numpy as np
-from scipy.optimize import brentq
+from scipy.special import ndtri
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -17,40 +15,43 @@ from logic_runner import run  # noqa: E402
 PROBABILITY = 1e-5
 CODES = 63
 TALLY_FULL = 65535
-# clean steps below the first miss that join the fit
-CLEAN_IN_FIT = 4
-STEEPEST = 30.0
+# the logic counts a step in whole words, at least WINDOW_MIN of them
+WORD = 16
+WINDOW_MIN = 16
+
+
+def counted_bits(bits):
+    """Bits of both halves over which the logic counts the misses of one step."""
+    return WORD * max(-(-bits // WORD), WINDOW_MIN)
 
 
 def edge_code(clean, stop, misses, bits, probability=PROBABILITY):
     """Threshold code at which the miss rate reaches the probability, from one sign of the scan.
 
-    The miss count grows about exponentially with the code near the eye's
-    edge, so lambda(k) = exp(a + b k) is fitted by maximum likelihood to the
-    Poisson counts of the last clean steps (zero) and the steps from the
-    first miss to the stop. The edge is where lambda reaches bits times the
-    probability, which the last clean code alone reads half a step low on
-    average and more where the first miss comes early.
+    Near a noise-limited edge the inverse normal of the miss rate is about
+    straight in the threshold, while its logarithm is curved. The line
+    through the inverse normal of the rates at the first missed code and
+    the next is followed to the inverse normal of the probability.
     """
     if not 0 < clean < CODES or stop != min(clean + 3, CODES):
         raise ValueError(f"a scan that stops at {stop} with {clean} clean has no edge to fit")
     counts = [int(count) for count in misses[:stop - clean]]
-    if len(counts) != stop - clean or counts[0] < 1 or min(counts) < 0:
-        raise ValueError(f"miss counts {misses} do not fit a first miss at code {clean + 1}")
+    if len(counts) != stop - clean or len(counts) < 2:
+        raise ValueError(f"miss counts {misses} give no two codes past the last clean code {clean}")
     if max(counts) >= TALLY_FULL:
-        raise ValueError(f"a miss count saturated in {misses}")
-    low = max(clean - CLEAN_IN_FIT + 1, 1)
-    x = np.arange(low, stop + 1, dtype=float)
-    y = np.concatenate([np.zeros(clean + 1 - low), counts]).astype(float)
-
-    # the profile likelihood in b is concave, its slope falls through zero once
-    def slope(b):
-        weights = np.exp(b * (x - x.max()))
-        return float(np.dot(y, x) - y.sum() * np.dot(weights, x) / weights.sum())
-
-    b = STEEPEST if slope(STEEPEST) > 0 else brentq(slope, 1e-6, STEEPEST)
-    a = math.log(y.sum()) - b * x.max() - math.log(float(np.exp(b * (x - x.max())).sum()))
-    return (math.log(bits * probability) - a) / b
+        raise ValueError(f"a miss count saturated in {counts}")
+    first, second = counts[:2]
+    total = counted_bits(bits)
+    if first < 1:
+        raise ValueError(f"miss counts {counts} hold no miss at the first missed code {clean + 1}")
+    if second == 0:
+        raise ValueError(f"miss counts {counts} fall to zero at code {clean + 2}")
+    if second <= first:
+        raise ValueError(f"miss counts {counts} do not rise from code {clean + 1} to {clean + 2}")
+    if second >= total:
+        raise ValueError(f"miss counts {counts} reach the {total} bits of a step")
+    low, high = ndtri(first / total), ndtri(second / total)
+    return clean + 1 + (ndtri(probability) - low) / (high - low)
 
 
 def scanned_codes(result):
@@ -92,8 +93,8 @@ def explain(params, result):
         f"scan: receiver view on the model's parameters, CTLE code {params['ctle']}, taps frozen at the"
         f" trained codes {result['tap1']} and {result['tap2']}, threshold stepped outward from code 0 in each sign,"
         f" misses (error decision unlike its data decision) counted over {result['bits']} bits of both halves a"
-        f" step, each sign's edge where a Poisson fit of the misses from {CLEAN_IN_FIT} clean steps below the"
-        f" first miss to the stop reaches {PROBABILITY:g} of the bits, height as both edges added",
+        f" step, each sign's edge where the line through the inverse normal of the miss rates at the first"
+        f" missed code and the next reaches the inverse normal of {PROBABILITY:g}, height as both edges added",
         f"scan: even half sampled at {1e12 * even:.2f} ps and odd half at {1e12 * odd:.2f} ps (phase plus"
         f" ck0 to ck180 spacing less one UI), each with its own cursors, {1e3 * params['noise_rms']:.1f} mV rms"
         f" noise and {1e12 * params['jitter_rms']:.1f} ps rms jitter through its pulse slopes",

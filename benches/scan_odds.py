@@ -3,7 +3,8 @@
 Each code's misses over a step are drawn as Poisson counts at the model's
 own miss rate, so the run shows how often the scan's reading lands more than
 two steps from the model's eye at 1e-5, for the fitted edges and for the
-last clean codes alone.
+last clean codes alone. A drawn scan whose counts the fit refuses is
+counted as such and left out of the fitted figures.
 """
 import argparse
 import importlib.util
@@ -35,7 +36,7 @@ def miss_rates(params, taps, bits):
 
 
 def draws(rates, bits, trials, seed):
-    """Fitted and last-clean heights in codes, one pair a simulated scan."""
+    """Fitted and last-clean heights in codes, one pair a simulated scan, the fitted one NaN where refused."""
     generator = np.random.default_rng(seed)
     fitted, clean = np.zeros(trials), np.zeros(trials)
     for trial in range(trials):
@@ -44,7 +45,10 @@ def draws(rates, bits, trials, seed):
             first = int(np.argmax(counts > 0))
             if counts[first] == 0 or first == 0 or first > scan.CODES - 3:
                 raise ValueError("a drawn scan has no edge inside the threshold range")
-            fitted[trial] += scan.edge_code(first, first + 3, list(counts[first:first + 3]), bits)
+            try:
+                fitted[trial] += scan.edge_code(first, first + 3, list(counts[first:first + 3]), bits)
+            except ValueError:
+                fitted[trial] = np.nan
             clean[trial] += first
     return fitted, clean
 
@@ -62,10 +66,15 @@ def main():
         expected = scan.model_codes(params, taps)
         fitted, clean = draws(miss_rates(params, taps, result["bits"]), result["bits"], args.trials, args.seed)
         print(f"{folder}: model eye {expected:.2f} codes")
-        for name, heights in (("fitted edges", fitted), ("last clean codes", clean)):
+        refused = int(np.isnan(fitted).sum())
+        if refused == args.trials:
+            sys.exit(f"{folder}: the fit refused every one of {args.trials} drawn scans")
+        for name, heights in (("fitted edges", fitted[~np.isnan(fitted)]), ("last clean codes", clean)):
             error = heights - expected
-            print(f"  {name}: mean error {error.mean():+.2f} steps, rms {error.std():.2f},"
-                  f" beyond two steps in {np.mean(np.abs(error) > 2):.3f} of {args.trials} scans")
+            print(f"  {name}: mean error {error.mean():+.2f} steps, rms error {np.sqrt(np.mean(error ** 2)):.2f},"
+                  f" spread {error.std():.2f}, beyond two steps in {np.mean(np.abs(error) > 2):.3f}"
+                  f" of {error.size} scans")
+        print(f"  fit refused the counts of {refused} of {args.trials} scans")
 
 
 if __name__ == "__main__":

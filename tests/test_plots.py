@@ -185,9 +185,10 @@ def test_pooled_errors_of_a_known_eye():
 
 def test_fitted_edges_keep_their_sign_in_both_orders():
     plot = plot_module("plot_scan")
-    assert plot.fitted_edges(scan_result()) == pytest.approx((-17.0, 20.0), abs=0.1)
+    # decade counts put each edge 0.132 codes past its last clean code
+    assert plot.fitted_edges(scan_result()) == pytest.approx((-17.132, 20.132), abs=0.002)
     swapped = scan_result(clean_pos=17, stop_pos=20, clean_neg=20, stop_neg=23)
-    assert plot.fitted_edges(swapped) == pytest.approx((-20.0, 17.0), abs=0.1)
+    assert plot.fitted_edges(swapped) == pytest.approx((-20.132, 17.132), abs=0.002)
 
 
 def test_scan_plot_of_a_missing_run_exits(tmp_path, monkeypatch):

@@ -1,12 +1,15 @@
 import importlib.util
+import json
 from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.special import ndtri
 
 from kalvex import model
 
 ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "scan"
 UI = 80e-12
 STEP = 10e-12
 
@@ -39,8 +42,12 @@ def params(main=0.1, post=0.03):
 
 
 def decade_misses():
-    """Misses ten times larger a step, one per step's bits at the last clean code."""
+    """Misses ten times larger a step, from ten times the probability at the first missed code."""
     return [10, 100, 1000]
+
+
+# 1e-4 and 1e-3 lie 3.719 and 3.090 sigma out and 1e-5 lies 4.265 out, 0.868 codes below the first missed code
+DECADE_EDGE = 0.132
 
 
 def scanned(positive, negative, **changes):
@@ -52,8 +59,8 @@ def scanned(positive, negative, **changes):
 
 def test_scanned_height_adds_both_sides():
     scan = scan_bench()
-    assert scan.scanned_codes(scanned(20, 17)) == pytest.approx(37, abs=0.1)
-    assert scan.scanned_codes(scanned(17, 20)) == pytest.approx(37, abs=0.1)
+    assert scan.scanned_codes(scanned(20, 17)) == pytest.approx(37 + 2 * DECADE_EDGE, abs=0.002)
+    assert scan.scanned_codes(scanned(17, 20)) == pytest.approx(37 + 2 * DECADE_EDGE, abs=0.002)
 
 
 @pytest.mark.parametrize("result", [{"stop_neg": None}, {"clean_pos": 0, "stop_pos": 3},
@@ -65,24 +72,39 @@ def test_scan_result_that_is_cut_or_closed_fails(result):
         scan_bench().scanned_codes(broken)
 
 
-def test_edge_of_a_known_exponential_rate():
-    # 5, 50 and 501 misses put a rate of 1e-5 at code 40.3
-    assert scan_bench().edge_code(40, 43, [5, 50, 501], 100000) == pytest.approx(40.3, abs=0.05)
+def test_edge_of_a_noise_limited_rate():
+    # a normal tail of one sigma a code, 1e-5 at code 40.3, gives 18.2 and 516 misses at codes 41 and 42
+    assert scan_bench().edge_code(40, 43, [18, 516, 5000], 100000) == pytest.approx(40.3, abs=0.02)
 
 
 def test_edge_follows_the_rate_not_the_first_miss():
     scan = scan_bench()
-    early = scan.edge_code(38, 41, [1, 3, 12], 100000)
-    late = scan.edge_code(38, 41, [40, 300, 2000], 100000)
-    assert 39.0 < early < 40.5
-    assert 37.0 < late < 39.0
+    # one miss in 1e5 bits is the probability itself, so the edge lies on the first missed code
+    assert scan.edge_code(38, 41, [1, 3, 12], 100000) == pytest.approx(39.0, abs=1e-9)
+    assert 37.0 < scan.edge_code(38, 41, [40, 300, 2000], 100000) < 38.0
 
 
 def test_edge_scales_with_the_bits_of_a_step():
     scan = scan_bench()
-    assert scan.edge_code(30, 33, decade_misses(), 100000) == pytest.approx(30.0, abs=0.1)
-    # the same counts over twice the bits are half the rate, so 1e-5 lies further out
-    assert scan.edge_code(30, 33, decade_misses(), 200000) == pytest.approx(30.0 + np.log10(2), abs=0.1)
+    assert scan.edge_code(30, 33, decade_misses(), 100000) == pytest.approx(30 + DECADE_EDGE, abs=0.002)
+    # the same counts over twice the bits lie 3.891 and 3.291 sigma out, so 1e-5 lies further out
+    assert scan.edge_code(30, 33, decade_misses(), 200000) == pytest.approx(30.377, abs=0.002)
+
+
+def test_bits_counted_in_whole_words():
+    scan = scan_bench()
+    assert scan.counted_bits(100000) == 100000
+    assert scan.counted_bits(100001) == 100016
+    assert scan.counted_bits(100) == 256
+
+
+@pytest.mark.parametrize("counts, words", [([50, 50, 400], "do not rise"), ([50, 20, 400], "do not rise"),
+                                           ([5, 0, 400], "fall to zero"), ([50, 65535, 65535], "saturated"),
+                                           ([50, 400, 65535], "saturated"), ([0, 20, 400], "no miss")])
+def test_edge_of_counts_that_do_not_rise_fails(counts, words):
+    with pytest.raises(ValueError, match=words) as error:
+        scan_bench().edge_code(30, 33, counts, 100000)
+    assert str(counts) in str(error.value)
 
 
 def test_scan_at_full_scale_has_no_edge():
@@ -114,13 +136,14 @@ def figures(text):
 def test_report_states_both_eyes_and_their_difference():
     text = scan_bench().report(raw_params(), result())
     values = figures(text)
-    # edges at the last clean codes, 65 codes of 3 mV against the model's 200 mV
-    assert values["scan_height_mv"] == pytest.approx(195.0, abs=0.2)
+    # edges just past the last clean codes, 65.26 codes of 3 mV against the model's 200 mV
+    assert values["scan_height_mv"] == pytest.approx(3 * (65 + 2 * DECADE_EDGE), abs=0.01)
     assert values["model_height_mv"] == pytest.approx(200.0, abs=1.0)
-    assert values["error_steps"] == pytest.approx(5 / 3, abs=0.3)
+    assert values["error_steps"] == pytest.approx(200 / 3 - 65 - 2 * DECADE_EDGE, abs=0.35)
     assert values["scan_bits_per_step"] == 100000
     assert values["scan_misses_pos_2"] == 1000 and values["scan_misses_neg_0"] == 10
     assert "worse of the two halves" in text and "100000 bits of both halves" in text
+    assert "inverse normal" in text
 
 
 def test_report_takes_the_worse_half_in_either_order():
@@ -138,3 +161,97 @@ def test_report_fails_on_a_result_without_its_codes(change):
     broken = {key: value for key, value in result(**change).items() if value is not None}
     with pytest.raises(ValueError):
         scan_bench().report(raw_params(), broken)
+
+
+# edges drawn from the model's own receiver
+
+
+def receiver_case(**changes):
+    raw = json.loads((CASES / "receiver.json").read_text())
+    raw.update(changes)
+    return model.check_params(raw), tuple(raw["taps"])
+
+
+def pooled_rate(params, taps, codes, sign):
+    """Misses a bit at each code, both halves pooled as the logic counts them."""
+    budget = scan_bench().trained(params, taps)
+    even, odd = budget.half_errors(params["phase"], sign * np.asarray(codes) * params["threshold_lsb"])
+    return (even + odd) / 2
+
+
+def model_edge(params, taps, sign, probability=1e-5):
+    """Code at which the model's pooled rate first rises through the probability, outward from code 1."""
+    codes = np.arange(1, 40, 0.01)
+    rate = pooled_rate(params, taps, codes, sign)
+    above = int(np.argmax(rate > probability))
+    assert above > 0 and rate[above] > probability
+    low, high = ndtri(rate[above - 1]), ndtri(rate[above])
+    return codes[above - 1] + 0.01 * (ndtri(probability) - low) / (high - low)
+
+
+def drawn_errors(params, taps, trials, seed, bits=100000):
+    """Fitted edge less the model's own edge, over seeded Poisson scans of both signs, and the scans refused."""
+    scan = scan_bench()
+    generator = np.random.default_rng(seed)
+    codes = np.arange(1, scan.CODES + 1)
+    errors, refused = [], 0
+    for sign in (1, -1):
+        expected = bits * pooled_rate(params, taps, codes, sign)
+        edge = model_edge(params, taps, sign)
+        for _ in range(trials):
+            counts = generator.poisson(expected)
+            first = int(np.argmax(counts > 0))
+            assert 0 < first < scan.CODES - 3 and counts[first] > 0
+            try:
+                errors.append(scan.edge_code(first, first + 3, list(counts[first:first + 3]), bits) - edge)
+            except ValueError:
+                refused += 1
+    return np.array(errors), refused
+
+
+# the threshold steps move the edge across one whole code, at the slow corner's noise and twice it
+@pytest.mark.parametrize("noise_rms", [1.5e-3, 3e-3])
+@pytest.mark.parametrize("lsb", [3.0e-3, 3.04e-3, 3.08e-3, 3.12e-3, 3.16e-3])
+def test_fit_lands_on_the_model_edge(noise_rms, lsb):
+    params, taps = receiver_case(noise_rms=noise_rms, threshold_lsb=lsb)
+    trials = 1000
+    errors, refused = drawn_errors(params, taps, trials, seed=7)
+
+    # the row allows 2 steps on two edges added: 0.35 codes rms a side keeps that past four sigma,
+    # and a bias of 0.2 codes a side is half the least bias of the one-exponential fit
+    assert abs(errors.mean()) < 0.2
+    assert np.sqrt(np.mean(errors ** 2)) < 0.35
+
+    # a lone miss two codes early followed by a clean code is refused, a few in a hundred at most
+    assert refused < 0.03 * 2 * trials
+
+
+def recorded_counts(path):
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# made by hand")
+    values = {}
+    for line in lines[1:]:
+        name, equals, value = line.partition(" = ")
+        assert equals, f"unparsed line {line!r}"
+        values[name] = float(value) if "." in value else int(value)
+    result = {"bits": values["scan_bits_per_step"]}
+    for sign in ("pos", "neg"):
+        clean = values[f"scan_clean_{sign}"]
+        result[f"clean_{sign}"] = clean
+        result[f"stop_{sign}"] = clean + 3
+        result[f"misses_{sign}"] = [values[f"scan_misses_{sign}_{past}"] for past in range(3)]
+    return result, values["threshold_lsb_mv"]
+
+
+def test_fit_of_the_recorded_slow_corner_scan():
+    scan = scan_bench()
+    result, lsb_mv = recorded_counts(CASES / "ss_counts.txt")
+
+    # the model's receiver over 1e6 bits a code puts both edges at 17.07 (review finding G1)
+    for sign in ("pos", "neg"):
+        edge = scan.edge_code(result[f"clean_{sign}"], result[f"stop_{sign}"], result[f"misses_{sign}"],
+                              result["bits"])
+        assert edge == pytest.approx(17.07, abs=0.3)
+
+    # against the model's 104.50 mV on a converged grid
+    assert scan.scanned_codes(result) * lsb_mv == pytest.approx(104.50, abs=0.5)
