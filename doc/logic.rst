@@ -234,7 +234,7 @@ The ``logic`` bench (benches/logic.py) builds tests/logic/logic_harness.sv aroun
 
 The slow-corner channel has h0 = 80 mV, h1 = 46 mV and h2 = 27 mV at CTLE code 3, a pre-cursor of −6 mV, tap steps of 1.2 mV and 1.5 mV rms of noise. Its CTLE code 0 is less equalized, so a CTLE register that failed to reach the model would move the taps.
 
-The ``scan`` bench (benches/scan.py) runs the block simulations of its corner through kalvex/blocks.py and takes the model's parameters from them. It trains the lane in the same harness, with the model's ``loop_tau`` and ``CAL_WAIT`` both divided by 100 and the other settings at their reset values, and then scans at 100,000 bits a step. The scanned eye height is the sum of the edges of both signs. Each edge is the code at which a log-linear fit of the miss counts reaches one miss in the bits of a step, a rate of 1e-5. The fit is a Poisson maximum likelihood over four clean codes below the first miss (zero misses each) and the three codes from the first miss. The last clean code alone reads 1.3 to 1.6 steps below the model's eye on average, as the note on the scan's edge reading shows. ``error_steps`` is the magnitude of its difference from the model's eye height at 1e-5, in threshold steps, with the model's eye taken at the tap codes that the logic found.
+The ``scan`` bench (benches/scan.py) runs the block simulations of its corner through kalvex/blocks.py and takes the model's parameters from them. It trains the lane in the same harness, with the model's ``loop_tau`` and ``CAL_WAIT`` both divided by 100 and the other settings at their reset values, and then scans at 100,000 bits a step. The scanned eye height is the sum of the edges of both signs. Each edge is the code at which a straight line through the inverse normal of the miss rates at the first missed code and the next reaches the inverse normal of 1e-5, where each rate is the count over the bits that the step counts. Counts that do not rise between those two codes, or a saturated count, fail the bench, as the note on the scan's edge fit describes. The last clean code alone reads 1.3 to 1.6 steps below the model's eye on average, as the note on the scan's edge reading shows. ``error_steps`` is the magnitude of its difference from the model's eye height at 1e-5, in threshold steps, with the model's eye taken at the tap codes that the logic found.
 
 The ``reset`` bench (benches/reset.py) compiles tests/logic/reset_tb.sv with Icarus Verilog (``-g2012``). The testbench holds ``rstb`` low with ``ckdiv`` running, releases it between clock edges, and later repeats the reset with ``ckdiv`` stopped at the release. It counts every output bit that is x or z in reset or after either release, the outputs that are off their reset value, the failures of ``ckword`` to start by the third rising ``ckdiv`` edge at half the ``ckdiv`` rate, and the failures of the release order. Each count has its own row, and doc/notes/reset-test.rst gives the checks.
 

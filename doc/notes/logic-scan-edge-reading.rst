@@ -46,3 +46,5 @@ Fix
      - 23.9%
 
 The fitted edges still read 0.5 to 0.95 steps low on average in the draws, because the miss rate rises faster than exponentially below the edge at ff, but none of the three corners comes near two steps.
+
+The exponential fit was later replaced by a fit on a probit scale, as the note on the scan's edge fit describes.
