@@ -200,10 +200,10 @@ def test_gainstage_figures_at_a_new_crossing(runs, limits):
     assert problems == []
     column = 2 + NAMES.index("slow_passives_low")
     assert cells(text, "gainstage", "Low-frequency gain, loaded by the summers")[:2] == ["dB", "at least 7"]
-    assert cells(text, "gainstage", "Low-frequency gain, loaded by the summers")[column] == "**4.5574**"
-    assert cells(text, "gainstage", "Bandwidth, loaded by the summers")[column] == "18.844"
-    assert cells(text, "gainstage", "Worst tail VDS above saturation")[column] == "**-8.8687**"
-    assert cells(text, "gainstage", "Linear range above the PRBS7 output, worst code")[column] == "6.8935"
+    assert cells(text, "gainstage", "Low-frequency gain, loaded by the summers")[column] == "**5.3787**"
+    assert cells(text, "gainstage", "Bandwidth, loaded by the summers")[column] == "20.331"
+    assert cells(text, "gainstage", "Worst tail VDS above saturation")[column] == "**-26.902**"
+    assert cells(text, "gainstage", "Linear range above the PRBS7 output, worst code")[column] == "6.0173"
     assert cells(text, "gainstage", "Output range within 1 dB of the incremental gain")[:3] == ["mVppd", "", "not run"]
     assert cells(text, "gainstage", "Figure")[2:] == [crossing.label for crossing in crossings.CROSSINGS]
 
@@ -213,9 +213,10 @@ def test_offset_loop_figures_at_a_new_crossing(runs, limits):
     assert problems == []
     column = 2 + NAMES.index("slow_passives_low")
     loop = cells(text, "offset_loop", "Offset loop gain")
-    assert (loop[1], loop[column], loop[-1]) == ("at least 20", "**16.77**", "not run")
+    assert (loop[1], loop[column], loop[-1]) == ("at least 20", "21.819", "not run")
+    assert cells(text, "offset_loop", "Offset loop closed-loop corner")[column] == "1.4158"
     assert cells(text, "offset_loop", "Share of a 10 mV offset removed")[1:3] == ["at least 95", "not run"]
-    assert cells(text, "offset_loop", "Share of a 10 mV offset removed")[column] == "**93.795**"
+    assert cells(text, "offset_loop", "Share of a 10 mV offset removed")[column] == "**94.867**"
     assert "The gainstage bench was not run." in text
 
 

@@ -1,1 +1,1 @@
-cd /work/wt-crossings/build/crossings/slow_passives_low/spec/offset_loop/slow_passives_low && stdbuf -oL ngspice -b /work/wt-crossings/build/crossings/slow_passives_low/spec/offset_loop/slow_passives_low/run.sp
+cd /work/wt/records/build/records_crossings/slow_passives_low/spec/offset_loop/slow_passives_low && stdbuf -oL ngspice -b /work/wt/records/build/records_crossings/slow_passives_low/spec/offset_loop/slow_passives_low/run.sp
