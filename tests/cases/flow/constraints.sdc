@@ -1,3 +1,4 @@
+# made by hand in the form of the flow's written SDC, not from a flow run
 create_clock -name ckdiv -period 640.0000 [get_ports {ckdiv}]
 create_generated_clock -name ckword -source [get_ports {ckdiv}] -divide_by 2 [get_pins {ckword_root/Y}]
 set_propagated_clock [all_clocks]

@@ -1,3 +1,5 @@
+Made by hand: every file under this folder is a made-up project and run for the datasheet tests, not a real run.
+
 # Tiny
 
 ## Logic
