@@ -126,9 +126,9 @@ def test_a_row_that_no_label_names_is_still_shown():
 def test_measured_run_gives_every_printed_figure(runs, limits):
     run = crossings.Run(runs, "slow_cold", limits)
     values = run.figures("slicer")
-    assert values["residual_offset_mv"] == [1.6785]
+    assert values["residual_offset_mv"] == [1.7247]
     assert values["samples"] == [20]
-    assert values["cpu_seconds"] == [461.3]
+    assert values["cpu_seconds"] == [215.3]
 
 
 def test_voided_run_fails_with_signoff_reason(runs, limits):
@@ -145,10 +145,19 @@ def test_voided_run_without_signoff_log_names_its_rows(runs, limits):
         run.figures("dfe")
 
 
-def test_reasons_are_those_of_the_rows_not_measured(runs):
+def test_reasons_are_those_of_the_rows_not_measured(runs, limits):
     reasons = crossings.signoff_reasons(runs / "slow_cold.log", "slow_cold")
-    assert list(reasons) == ["tap1_loop"]
+    lane = {bound.row for figure, found in limits.items() if figure.startswith("lane.") for bound in found}
+    assert set(reasons) == lane | {"tap1_loop"}
     assert reasons["tap1_loop"].startswith("ngspice: Error: Transient op failed")
+    assert reasons["eye_height"].startswith("the command of bench lane exited with 1: lane bench failed")
+    assert "residual_offset" not in reasons
+
+
+def test_bench_that_stopped_fails_with_signoff_reason(runs, limits):
+    run = crossings.Run(runs, "slow_cold", limits)
+    with pytest.raises(crossings.Failed, match="the command of bench lane exited with 1: lane bench failed"):
+        run.figures("lane")
 
 
 def test_missing_values_file_fails_every_bench(runs, limits):
@@ -166,7 +175,7 @@ def test_wall_time_runs_from_the_command_record_to_the_log(runs, limits):
 
 def test_table_keeps_failures_figures_and_columns_not_run(runs, limits):
     text, problems = section(runs, limits)
-    assert cells(text, "slicer", "Worst residual offset after trim") == ["mV", "at most 5", "1.6785"] + \
+    assert cells(text, "slicer", "Worst residual offset after trim") == ["mV", "at most 5", "1.7247"] + \
         ["not run"] * (len(NAMES) - 1)
     assert cells(text, "slicer", "Mismatch samples")[2] == "20"
     assert cells(text, "dfe", "First-tap loop, 15 mV overdrive", "UI") == ["UI", "at most 1", "failed"] + \
@@ -178,21 +187,33 @@ def test_table_keeps_failures_figures_and_columns_not_run(runs, limits):
     assert "``make crossings`` on commit 0000000" in text
 
 
-def test_lane_figures_and_their_limits(runs, limits, monkeypatch):
-    # the recorded runs predate the h2 left after tap 2
-    limits = {figure: bounds for figure, bounds in limits.items() if figure != "lane.h2_left_mv"}
-    monkeypatch.setitem(crossings.FIGURES, "lane",
-                        tuple(figure for figure in crossings.FIGURES["lane"] if figure.name != "h2_left_mv"))
-    text, problems = section(runs, limits, benches=("lane", "slicer"))
+def test_lane_figures_and_their_limits(runs, limits):
+    text, problems = section(runs, limits, ("passives_high",), ("lane",))
     assert problems == []
-    assert cells(text, "lane", "PRBS7 errors")[:3] == ["errors", "at most 0", "0"]
-    assert cells(text, "lane", "Inner eye height at the data slicer input")[2] == "118.54"
-    assert cells(text, "lane", "Model eye height against the lane's")[1:3] == ["at most 5; at most 20", "1.41"]
+    column = 2 + NAMES.index("passives_high")
+    assert cells(text, "lane", "PRBS7 errors")[:2] == ["errors", "at most 0"]
+    assert cells(text, "lane", "PRBS7 errors")[column] == "0"
+    assert cells(text, "lane", "Inner eye height at the data slicer input")[column] == "170.28"
+    assert cells(text, "lane", "Model eye height against the lane's")[1] == "at most 5; at most 20"
+    assert cells(text, "lane", "Model eye height against the lane's")[column] == "1.36"
     gap = cells(text, "lane", "Largest gap in h(-1), h0 and h1, lane's fit against the model")
-    assert gap[:3] == ["mV", "at most 3", "**3.78**"]
-    assert cells(text, "lane", "Energy per bit with clock buffers")[1:3] == ["at most 0.7 (tt); at most 1.5 (tt)", "0.6428"]
-    assert cells(text, "lane", "Tap 1 code")[:3] == ["", "", "7"]
+    assert (gap[:2], gap[column]) == (["mV", "at most 3"], "**8.7**")
+    assert cells(text, "lane", "Second post-cursor left after tap 2, lane's least-squares fit")[column] == "1.15"
+    energy = cells(text, "lane", "Energy per bit with clock buffers")
+    assert (energy[1], energy[column]) == ("at most 0.7 (tt); at most 1.5 (tt)", "0.6264")
+    assert cells(text, "lane", "Tap 2 code")[:2] == ["", ""]
+    assert cells(text, "lane", "Tap 2 code")[column] == "-27"
+    assert cells(text, "lane", "Main cursor over the rms noise at the summer output")[column] == "**42.72**"
+    assert cells(text, "lane", "PRBS7 errors")[2] == "not run"
     assert "The dfe bench was not run." in text
+
+
+def test_lane_that_stopped_is_a_failed_column(runs, limits):
+    text, problems = section(runs, limits, ("slow_cold", "passives_high"), ("lane",))
+    assert cells(text, "lane", "PRBS7 errors")[2] == "failed"
+    assert cells(text, "lane", "PRBS7 errors")[2 + NAMES.index("passives_high")] == "0"
+    assert len(problems) == 1
+    assert problems[0].startswith("The lane bench failed at slow and cold: the command of bench lane exited with 1")
 
 
 def test_gainstage_figures_at_a_new_crossing(runs, limits):
@@ -277,7 +298,7 @@ def test_table_command_writes_the_page_and_lists_failures(runs, tmp_path):
                              "--failures", str(failures)])
     assert status == 0
     assert page.read_text().startswith("Crossed corners\n\nDesign text.\n\n")
-    assert "1.6785" in page.read_text()
+    assert "1.7247" in page.read_text()
     assert failures.read_text().startswith("The dfe bench failed at slow and cold")
 
 

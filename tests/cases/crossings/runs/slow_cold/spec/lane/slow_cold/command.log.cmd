@@ -1,1 +1,1 @@
-cd /work/main && bash -e -o pipefail -c '.venv/bin/python benches/lane.py'
+cd /work/wt/records && bash -e -o pipefail -c '.venv/bin/python benches/lane.py'

@@ -1,1 +1,1 @@
-cd /work/wt-crossings && bash -e -o pipefail -c '.venv/bin/python benches/slicer.py'
+cd /work/wt/records && bash -e -o pipefail -c '.venv/bin/python benches/slicer.py'
