@@ -43,7 +43,9 @@ def write_dfe(runs, corner, loop_ui):
     folder.mkdir(parents=True)
     figures = {"summer_gain": 0.6, "overdrive_mv": 14.8, "tap1_steps": 6, "clock_to_latch_ps": 30,
                "sr_latch_ps": 12, "tap_settling_ps": 20, "tap1_loop_rise_ps": 60, "tap1_loop_fall_ps": 62,
-               "tap1_loop_ps": 80 * loop_ui, "tap1_loop_ui": loop_ui}
+               "tap1_loop_ps": 80 * loop_ui, "tap1_loop_ui": loop_ui, "tap1_loop_slack_late_ps": 79.9 - 80 * loop_ui,
+               "tap1_loop_slack_early_ps": 78.1 - 80 * loop_ui, "ck180_after_ck0_early_ps": 78.1,
+               "tap1_loop_slack_ps": 78.1 - 80 * loop_ui}
     lines = [f"{name:<20}=  {value:.6e}" for name, value in figures.items() if name.startswith("tap1_loop")]
     lines += [f"{name} = {value}" for name, value in figures.items()]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
@@ -56,6 +58,7 @@ def write_dfe(runs, corner, loop_ui):
         values.write_text("row,where,value,unit,netlist\n")
     with open(values, "a") as handle:
         handle.write(f"tap1_loop,{corner},{loop_ui},UI,schematic\n")
+        handle.write(f"tap1_loop_slack,{corner},{78.1 - 80 * loop_ui},ps,schematic\n")
 
 
 def section(runs, limits, requested=("slow_cold",), benches=("dfe", "slicer")):
