@@ -27,4 +27,4 @@ tap1_loop_ui               2.38       0.82
 
 The loop is 43.7 ps (0.55 UI) at tt and 31.9 ps (0.40 UI) at ff. The overdrive at the even slicer came out between 14.1 and 15.7 mV over the corners, because the calibration assumes a linear summer.
 
-The output drivers were later doubled for doubled wire loads (see StrongARM output drivers at doubled wire loads). The loop is now 62.1 ps (0.78 UI) at ss, 41.9 ps (0.52 UI) at tt and 31.3 ps (0.39 UI) at ff.
+The output drivers were later doubled for doubled wire loads (see StrongARM output drivers at doubled wire loads). The loop was then 62.1 ps (0.78 UI) at ss, 41.9 ps (0.52 UI) at tt and 31.3 ps (0.39 UI) at ff. With the differential ``clk_buf`` it is 40.56, 57.29 and 30.63 ps at tt, ss and ff (``signoff sim`` of ``dfe`` at each corner on commit a765023), and the bench runs the steps a second time with ``ckinn`` 3 ps early for the slack to the other half's edge (see Tap-1 loop timing).
