@@ -77,6 +77,8 @@ FIGURES = (
     budget("Eye height lost to PRBS31 wander", "mV", "wander_mv", "wander"),
     deck("dfe", "First-tap loop, 15 mV overdrive", "UI", "tap1_loop_ui", "tap1_loop"),
     deck("dfe", "First-tap loop, 15 mV overdrive", "ps", "tap1_loop_ps"),
+    deck("dfe", "Tap 1 settled before the other half's edge, worse clock", "ps", "tap1_loop_slack_ps",
+         "tap1_loop_slack"),
     deck("gainstage", "Gain stage -3 dB bandwidth", "GHz", "bandwidth_ghz", "bandwidth"),
     deck("gainstage", "Gain stage low-frequency gain", "dB", "gain_db", "gain"),
     code("CTLE code", "ctle_code"),

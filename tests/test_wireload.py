@@ -53,15 +53,19 @@ def figures_text(values):
     return "".join(f"{name} = {value}\n" for name, value in values.items())
 
 
+def dfe_figures(loop_ui):
+    return {"tap1_loop_ps": loop_ui * 80, "tap1_loop_ui": loop_ui, "tap1_loop_slack_ps": 78 - 80 * loop_ui}
+
+
 def nominal_run(root, lane=LANE, budget=BUDGET, loop_ui=0.8161, bandwidth=23.77):
     run = root / "nominal"
     write_bench(run, "ss", "lane", "command.log", "0 errors in 254 compared bits\n" + figures_text(lane), 1.0)
     write_bench(run, "ss", "budget", "command.log", figures_text(budget), 1.0)
-    write_bench(run, "ss", "dfe", "run.log", deck_log({"tap1_loop_ps": loop_ui * 80, "tap1_loop_ui": loop_ui}), 1)
+    write_bench(run, "ss", "dfe", "run.log", deck_log(dfe_figures(loop_ui)), 1)
     write_bench(run, "ss", "gainstage", "run.log", deck_log({"gain_db": 8.2153, "bandwidth_ghz": bandwidth}), 1)
     rows = {row: lane[name] for row, name in LANE_ROWS.items()}
     rows.update({row: budget[name] for row, name in BUDGET_ROWS.items()})
-    rows.update({"tap1_loop": loop_ui, "bandwidth": bandwidth, "gain": 8.2153})
+    rows.update({"tap1_loop": loop_ui, "tap1_loop_slack": 78 - 80 * loop_ui, "bandwidth": bandwidth, "gain": 8.2153})
     write_values(run, "ss", rows)
     return run
 
@@ -72,12 +76,12 @@ def doubled_run(root, lane=LANE, budget=BUDGET, loop_ui=0.9, bandwidth=19.56):
     merged = bench.merge({"lane": {name: str(value) for name, value in lane.items()},
                           "budget": {name: str(value) for name, value in budget.items()}})
     write_bench(run, place, "wireload", "command.log", figures_text(merged), 2.0)
-    write_bench(run, place, "dfe", "run.log", deck_log({"tap1_loop_ps": loop_ui * 80, "tap1_loop_ui": loop_ui}), 2.0)
+    write_bench(run, place, "dfe", "run.log", deck_log(dfe_figures(loop_ui)), 2.0)
     write_bench(run, place, "gainstage", "run.log", deck_log({"gain_db": 8.2153, "bandwidth_ghz": bandwidth}), 2.0)
     doubled_rows = dict(LANE_ROWS, prbs7_corners=None, prbs7_bits=None, energy=None, errors="errors", bits="bits")
     rows = {f"wireload_{row}": lane[name] for row, name in doubled_rows.items() if name}
     rows.update({f"wireload_{row}": budget[name] for row, name in BUDGET_ROWS.items()})
-    rows.update({"tap1_loop": loop_ui, "bandwidth": bandwidth, "gain": 8.2153})
+    rows.update({"tap1_loop": loop_ui, "tap1_loop_slack": 78 - 80 * loop_ui, "bandwidth": bandwidth, "gain": 8.2153})
     write_values(run, place, rows)
     return run
 
@@ -107,6 +111,8 @@ def test_known_changes(runs):
     assert table_row(text, "Vertical margin, eye at 1e-12 less 10 mV")[3:] == ["120.5", "100", "-20.5 (-17.0%)"]
     assert table_row(text, "First-tap loop, 15 mV overdrive", "UI")[3:] == ["0.8161", "0.9", "+0.0839 (+10.3%)"]
     assert table_row(text, "First-tap loop, 15 mV overdrive", "ps")[3:] == ["65.288", "72", "+6.712 (+10.3%)"]
+    assert table_row(text, "Tap 1 settled before the other half's edge, worse clock")[3:] == \
+        ["12.712", "6", "-6.712 (-52.8%)"]
     assert table_row(text, "Gain stage -3 dB bandwidth")[3:] == ["23.77", "19.56", "-4.21 (-17.7%)"]
     assert table_row(text, "Energy per bit with clock buffers")[3:] == ["0.6557", "0.7", "+0.0443 (+6.8%)"]
     assert table_row(text, "Tap 1 code")[3:] == ["16", "20", "+4"]
@@ -151,7 +157,7 @@ def test_voided_deck_run_fails_on_its_row(runs):
     values.write_text("".join(line + "\n" for line in values.read_text().splitlines()
                               if not line.startswith("tap1_loop,")))
     text, missing = wireload.document("ss", "make", *runs)
-    assert len(missing) == 2 and all("row tap1_loop" in line for line in missing)
+    assert len(missing) == 3 and all("row tap1_loop" in line for line in missing)
     assert table_row(text, "First-tap loop, 15 mV overdrive", "UI")[4] == "not measured"
     # the loop in ps has no row of its own and still comes from the voided run's log
     assert table_row(text, "First-tap loop, 15 mV overdrive", "ps")[4] == "not measured"
