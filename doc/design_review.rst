@@ -368,3 +368,73 @@ The lane with its linear chain and the logic on one clock was read as a design r
      - medium
      - Narrower counts and settings, hold repaired one corner at a time after global routing, threads from the machine.
      - not built yet; pending as ``ci_time`` and ``review_f8``
+
+Review of the signed tap and the active integrator
+--------------------------------------------------
+
+The lane with the CTLE at the pad, half of the gain cells' bias from a constant-gm core, the offset loop as an active integrator, a signed tap 2, trim-only data references and a differential clock buffer was read as a design review over the clean-clone CI run of 8fb52d5. The lane, scan, dfe and constraints benches were run again, the front end's noise and pulse decks were run with changed loads and at slow transistors with passives ×0.8, the model's receiver was run for 1e6 bits a code around the eye's edge, and the synthesised logic was given OpenSTA's power report at tt. The findings are numbered G. A finding whose repair is not built stands on the pending list under the key in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The scan's edge fit reads the eye low, and the locked ``scan_agreement`` missed at ss with 94.77 mV scanned against the model's 102.56 mV (2.54 steps). The logarithm of the miss rate is curved near the edge, so one exponential fitted to the counts follows the large counts and reads each edge 0.4 to 1.4 codes low.
+     - high
+     - Each edge is fitted on a probit scale, through the inverse normal of the miss rate at the first missed code and the next, which is straight for a noise-limited edge. Counts that are equal, falling, zero at the second code or saturated stop the bench with an error (doc/notes/scan-edge-fit.rst).
+     - ``tests/logic/test_scan.py`` draws 1,000 seeded Poisson scans a sign from the model's statistical eye on a case made by hand, at 1.5 and 3 mV of noise and five threshold steps that move the edge across one code, and holds each edge within 0.2 codes mean and 0.35 codes rms of the model's own crossing of 1e-5. The one-exponential fit fails all ten of these cases. The recorded ss counts of the CI run of 8fb52d5 fit at 17.05 and 17.06 codes, against 17.07 from the model's receiver. ``benches/scan_odds.py`` prints the fit's mean and rms error over 2,000 seeded draws. ``scan_agreement`` at tt, ss and ff.
+   * - G2
+     - The model's statistical eye is built on a grid of a third of the noise, and splitting each cursor's two points between neighbouring bins adds variance for each of its 38 cursors. At ss the eye at 1e-5 is 102.56, 104.31 and 104.50 mV on grids of noise/3, /10 and /30.
+     - medium
+     - G2_FIX
+     - G2_TEST
+   * - G3
+     - The listed miss ``large_main_cursor`` ends in ``ADAPT_TIMEOUT`` with ``INPUT_DEAD`` set, not as its note says, and the logic bench drops every failure of a listed case.
+     - medium
+     - A status of its own for an input too strong for the threshold range, and a listed miss that asserts the failure it lists.
+     - not built yet; pending as ``review_g3``
+   * - G4
+     - A scan command outside READY is dropped while ``scan_done`` and ``SCAN_RESULT`` still hold the last scan.
+     - medium
+     - ``scan_done`` cleared on START and on an aborted scan, and a flag for a refused scan.
+     - not built yet; pending as ``review_g4``
+   * - G5
+     - The main cursor over the noise cannot reach 50 in this gain plan. The CTLE gives −13.5 dB at 100 MHz and −3.4 dB at 6.25 GHz at ss ahead of the first gain cell, which makes 46% of the noise.
+     - high
+     - A gain plan with the gain ahead of the noise.
+     - not built yet; pending as ``review_g5`` and ``kalvex:spec:main_cursor_over_noise``
+   * - G6
+     - At slow transistors with passives ×0.8 the gain stage falls to 5.38 dB against 7 dB and the lane's eye misses 60 mV, because half of the gain cells' bias is a voltage over a resistor.
+     - high
+     - Gains set by ratios of like resistors, or a bias wholly from the constant-gm core.
+     - not built yet; pending as ``review_g6`` and ``crossed_corners``
+   * - G7
+     - Current buys bandwidth that the data does not need. The gain stage is 16 to 27 GHz wide against the 8 GHz row and 61% of the noise power lies above 9.4 GHz.
+     - medium
+     - Cells sized for the lane's bandwidth, with the CTLE's peak near 6.25 GHz.
+     - not built yet; pending as ``review_g7`` and ``ctle_peak_corners``
+   * - G8
+     - The lane's energy per bit leaves out the logic on the same die, and every clock gate opens on the word enable alone.
+     - medium
+     - Each module clocked only in the states where it works, and the logic's power printed from the routed netlist.
+     - not built yet; pending as ``review_g8``
+   * - G9
+     - A recorded run under tests/cases was made by hand. The offset-loop figures of the slow, passives-low crossing had been cut from the gainstage bench's log into an offset_loop log with a command file that named a run that never happened.
+     - medium
+     - Every recorded crossing case is a run's own output copied whole, and every case made by hand says so in its first line.
+     - ``tests/test_crossings.py`` on cases from runs through the configuration that ``make crossings`` writes, on commit 141f5fe, each with signoff's output, values.csv, logs and command records copied whole: ``gainstage`` and ``offset_loop`` at slow with passives low (offset loop gain 21.82, 94.87% of the offset removed, gain 5.38 dB), ``lane``, ``dfe`` and ``slicer`` at slow and cold, and ``lane`` at passives high. Every other case under tests/cases says in its first line that it was made by hand.
+   * - G10
+     - The pending row ``strongarm_speed_ss`` gave figures of an older cell. The StrongARM takes 49.9 ps from the clock to both outputs at ss, against the plan's 35 ps for the decision and 10 ps for the SR latch. With ckinn early ck180 comes 78.2 ps after ck0 at ss. The demux launch check held the bench against a table made from the same bench, and its test read only the table's header and corners.
+     - medium
+     - The dfe bench runs the tap-1 loop a second time with ckinn 3 ps early at two thirds of the swing and prints the time from 90% settling at the other summer to the ck180 rise that follows. The timing plan (doc/timing.rst) carries the slicer's measured 50 ps. The launch table's test runs its generator on recorded demux runs.
+     - Own row ``tap1_loop_slack`` at tt, ss and ff, with the spacing of the early case printed. ``tests/test_dfe_bench.py`` checks both clock cases of the deck. ``tests/test_flow_bench.py`` runs flow/make_launch_table.py on demux runs at tt, ss and ff recorded whole in tests/cases/flow/demux_runs and compares its output with flow/demux_launch.txt line for line. The table was generated again from those runs, and ``flow_input_window`` is met at every corner.
+   * - G11
+     - The data slicers' trim step around the trimmed code runs from 0.42 to 4.6 mV over the bench's own 20 samples, and to 8.0 mV over 20 other seeds, where the residual reached 3.59 mV. The trim DAC's own units mismatch.
+     - medium
+     - G11_FIX
+     - G11_TEST
