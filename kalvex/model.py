@@ -20,6 +20,9 @@ HALF_TABLES = ("cursors_odd", "slopes", "slopes_odd")
 TAIL_FLOOR = 0.05e-3
 POST_BOUND = 64
 
+# the noise's transform must fall below double precision by the grid's highest frequency
+TRANSFORM_FLOOR = 1e-16
+
 
 class ParameterError(ValueError):
     pass
@@ -252,31 +255,50 @@ def peak_distortion_eye(h, pre, weights):
     return float(2 * (h[pre] - np.abs(residual(h, pre, weights)).sum()))
 
 
+def grid_step(noise_rms):
+    """Voltage step of the statistical eye: a third of the noise, and at least a third of 1 mV."""
+    return max(noise_rms, 1e-3) / 3
+
+
 def voltage_grid(span, step):
     count = int(math.ceil(span / step))
     return np.arange(-count, count + 1) * step
 
 
-def isi_pdf(residual_cursors, grid):
-    """Density of sum r_k s_k with s_k = +1 or -1 equally likely, as probability per grid bin.
+def isi_pdf(residual_cursors, grid, noise_rms=0.0):
+    """Density of sum r_k s_k + n, with s_k = +1 or -1 equally likely and n normal noise, as probability per grid bin.
 
-    The density is the convolution of every cursor's two-point density, each
-    point split between its two nearest bins so that the mean stays exact.
-    The convolutions are taken as a product of transforms. Leading axes of
-    the cursors are separate densities.
+    Its transform at the grid's frequencies is the product of every cursor's
+    two-point transform cos(omega r_k), the noise's exp(-(omega sigma)^2 / 2)
+    and the bin's sinc, so no point is moved onto the grid and each bin holds
+    the probability of its whole width. Leading axes of the cursors are
+    separate densities.
     """
     residual_cursors = np.atleast_2d(np.asarray(residual_cursors, dtype=float))
     step = grid[1] - grid[0]
     if np.abs(residual_cursors).sum(axis=1).max() + step > -grid[0]:
         raise ParameterError("the voltage grid is narrower than the intersymbol interference")
-    frequency = 2 * np.pi * np.fft.rfftfreq(grid.size)
+    frequency = 2 * np.pi * np.fft.rfftfreq(grid.size, step)
+    noise = np.exp(-(frequency * noise_rms) ** 2 / 2)
     transform = np.ones((residual_cursors.shape[0], frequency.size))
+    if noise[-1] < TRANSFORM_FLOOR:
+        for cursor in residual_cursors.T:
+            transform *= np.cos(np.outer(cursor, frequency))
+        return _density(transform * noise * np.sinc(frequency * step / (2 * np.pi)), grid)
+
+    # noise narrower than about three bins would leave the exact product ringing, so
+    # each point is split between its two nearest bins instead, which keeps the mean
+    # but adds variance, and the noise is convolved bin by bin
     for cursor in residual_cursors.T:
-        # the two points +r and -r, split between neighbouring bins, transform to two cosines
         shift = np.abs(cursor) / step
         whole = np.floor(shift)
         fraction = (shift - whole)[:, None]
-        transform *= (1 - fraction) * np.cos(np.outer(whole, frequency)) + fraction * np.cos(np.outer(whole + 1, frequency))
+        transform *= ((1 - fraction) * np.cos(np.outer(whole * step, frequency))
+                      + fraction * np.cos(np.outer((whole + 1) * step, frequency)))
+    return convolve(_density(transform, grid), gaussian(grid, noise_rms))
+
+
+def _density(transform, grid):
     density = np.fft.irfft(transform, n=grid.size)
     return np.maximum(np.roll(density, grid.size // 2, axis=1), 0.0)
 
@@ -348,7 +370,7 @@ def statistical_eye(h, slope, pre, weights, noise_rms, jitter_rms, resolution, t
     moved = h[None, :] + offsets[:, None] * slope[None, :]
     left = residual(moved, pre, weights)
     grid = voltage_grid(np.abs(left).sum(axis=1).max() + 12 * noise_rms + 2 * resolution, resolution)
-    density = convolve(isi_pdf(left, grid), gaussian(grid, noise_rms))
+    density = isi_pdf(left, grid, noise_rms)
     errors = np.zeros(np.size(thresholds))
     for row, share in enumerate(shares):
         errors += share * ber(density[row], grid, moved[row, pre], thresholds)
@@ -447,7 +469,7 @@ class Budget:
         self.peak = self.step * int(np.argmax(self.pulse))
         self.codes = [0, 0]
         self.weights = [0.0, 0.0]
-        self.resolution = max(self.noise_rms, 1e-3) / 3
+        self.resolution = grid_step(self.noise_rms)
 
     def taps(self, phase):
         h = cursors(self.step, self.pulse, phase, self.ui, self.pre, self.post)
