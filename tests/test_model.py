@@ -1,4 +1,5 @@
 import copy
+import itertools
 import json
 from pathlib import Path
 
@@ -374,12 +375,69 @@ def test_isi_pdf_of_two_cursors():
     assert density.sum() == pytest.approx(1.0)
     for level in (-0.014, -0.006, 0.006, 0.014):
         assert density[np.argmin(np.abs(grid - level))] == pytest.approx(0.25, abs=1e-9)
-    # a point between bins is split so that the mean stays put
+    # without noise a point between bins is split so that the mean stays put
     density = model.isi_pdf([[0.00125]], grid)[0]
     assert (grid * density).sum() == pytest.approx(0.0, abs=1e-12)
     assert (grid ** 2 * density).sum() == pytest.approx(0.00125 ** 2, rel=0.1)
     with pytest.raises(model.ParameterError):
         model.isi_pdf([[0.03, 0.03]], grid)
+
+
+def test_isi_pdf_with_noise_keeps_every_cursor_exact():
+    # each bin holds its whole width, so the variance gains a twelfth of a bin squared and nothing per cursor
+    grid = model.voltage_grid(0.05, 0.5e-3)
+    cursors = [0.00125, 0.0031, -0.0007]
+    density = model.isi_pdf([cursors], grid, 1.5e-3)[0]
+    assert density.sum() == pytest.approx(1.0, abs=1e-12)
+    assert (grid * density).sum() == pytest.approx(0.0, abs=1e-12)
+    expected = sum(value ** 2 for value in cursors) + 1.5e-3 ** 2 + 0.5e-3 ** 2 / 12
+    assert (grid ** 2 * density).sum() == pytest.approx(expected, rel=1e-9)
+
+
+def cursor_case():
+    return json.loads((CASES / "budget_ss_cursors.json").read_text())
+
+
+def case_weights(case):
+    return [case["tap1"] * case["tap_lsb"][0], case["tap2"] * case["tap_lsb"][1]]
+
+
+def test_isi_pdf_tail_agrees_with_every_pattern():
+    # the 14 largest cursors that the trained taps leave at ss, each of their 16384 patterns with its noise
+    case = cursor_case()
+    left = model.residual(case["cursors"], case["pre"], case_weights(case))
+    largest = left[np.argsort(-np.abs(left))[:14]]
+    noise = case["noise_rms"]
+    step = model.grid_step(noise)
+    grid = model.voltage_grid(np.abs(largest).sum() + 12 * noise + 2 * step, step)
+    density = model.isi_pdf([largest], grid, noise)[0]
+    patterns = np.array(list(itertools.product((-1.0, 1.0), repeat=largest.size))) @ largest
+    edges = grid + step / 2
+    exact = norm.cdf((edges[:, None] - patterns[None, :]) / noise).mean(axis=1)
+    tail = (exact > 1e-13) & (exact < 1e-2)
+    assert tail.sum() > 10
+    assert np.cumsum(density)[tail] == pytest.approx(exact[tail], rel=1e-3)
+
+
+def case_eye(case, noise, jitter, step, probability):
+    """Eye height of the worse half on a grid of the given step, with thresholds half a step apart as in Budget."""
+    reach = max(np.abs(case["cursors"]).max(), np.abs(case["cursors_odd"]).max()) + 0.01
+    thresholds = np.arange(-reach, reach, step / 2)
+    errors = [model.statistical_eye(case[h], case[slope], case["pre"], case_weights(case), noise, jitter, step,
+                                    thresholds) for h, slope in (("cursors", "slopes"), ("cursors_odd", "slopes_odd"))]
+    return model.eye_height(thresholds, np.maximum(*errors), probability)
+
+
+@pytest.mark.parametrize("simulated", [False, True])
+def test_statistical_eye_has_converged_on_its_grid(simulated):
+    # the budget bench's cursors at ss, with the specification's noise and with the corner's simulated noise
+    case = cursor_case()
+    noise = 1e-3 * max(case["noise_sim_mv"], 1e3 * case["noise_rms"]) if simulated else case["noise_rms"]
+    jitter = 1e-12 * max(case["jitter_sim_ps"], 1e12 * case["jitter_rms"]) if simulated else case["jitter_rms"]
+    step = model.grid_step(noise)
+    for probability in (1e-5, 1e-12):
+        normal = case_eye(case, noise, jitter, step, probability)
+        assert normal == pytest.approx(case_eye(case, noise, jitter, step / 3, probability), abs=0.2e-3)
 
 
 def two_sided(probability):
