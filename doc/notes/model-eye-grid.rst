@@ -9,7 +9,7 @@ The statistical eye was built on a voltage grid whose step is a third of the noi
 Fix
 ---
 
-``isi_pdf`` takes the noise and forms the density in its transform. At the grid's frequencies the transform is the product of each cursor's exact two-point transform cos(ωr), the noise's exp(−(ωσ)²/2) and the bin's sinc, so no point is moved onto the grid, and each bin holds the probability of its whole width. One inverse transform gives the density, so the separate convolution with the noise is gone. The product rings where the noise's transform has not fallen below 1e-16 by the grid's highest frequency, which takes noise of about 2.7 bins. The grid step of a third of the noise keeps every bench well inside that, and the wander only widens the noise. With less noise (below about 0.91 mV, where the grid stays at a third of 1 mV, as in tests of a noise-free eye) the model keeps the old split and the convolution.
+``isi_pdf`` takes the noise and forms the density in its transform. At the grid's frequencies the transform is the product of each cursor's exact two-point transform cos(ωr), the noise's exp(−(ωσ)²/2) and the bin's sinc, so no point is moved onto the grid, and each bin holds the probability of its whole width. One inverse transform gives the density, so the separate convolution with the noise is gone. The product rings where the noise's transform has not fallen below 1e-16 by the grid's highest frequency, which takes noise of about 2.7 bins. On the grid of a third of the noise that every bench uses, the noise's transform there is 5e-20, and the wander only widens the noise. With less noise (below about 0.91 mV, where the grid stays at a third of 1 mV, as in tests of a noise-free eye) the model keeps the old split and the convolution.
 
 The density's only negative values come from rounding, at most 1.5e-17 a bin against a peak of 0.044 on the ss cursors, and are clipped at zero as before. The cumulative tails at the bin edges, which ``ber`` interpolates in their logarithm, agree with the enumeration of the 14 largest cursors within 1.4e-4 of their value at 1e-12 and 0.9% at 1e-14. On the grid of a third of the noise the eye at 1e-5 and at 1e-12 is within 0.012 mV of the same eye on grids three and ten times finer, at both noise figures. The test ``test_statistical_eye_has_converged_on_its_grid`` holds the eye at 1e-5 and 1e-12 within 0.2 mV of a grid three times finer on these cursors (tests/cases/model/budget_ss_cursors.json), where the split grid missed by 1.7 to 5.4 mV. ``test_isi_pdf_tail_agrees_with_every_pattern`` holds the tail against the enumeration.
 
@@ -99,3 +99,41 @@ The model still picks CTLE codes 4, 5 and 4 at tt, ss and ff at the same samplin
      - 0.576
 
 The figures before are those of the CI run of 8fb52d5, which ``signoff sim signoff/kalvex.toml budget --corner C -j 1`` on commit 141f5fe gave again at tt and ss. The figures after are from the same command on commit 26685a8 at each corner (run folders build/modelgrid_budget_tt, _ss and _ff).
+
+The lane bench at tt, ss and ff on commit 26685a8 (``signoff sim signoff/kalvex.toml lane --corner C -j 1``, run folders build/modelgrid_lane_tt, _ss and _ff) gave every figure of the CI run of 8fb52d5 again, among them the model's error of 2.19, 0.89 and 0.18% and the cursor gap of 1.35, 1.56 and 0.32 mV, because the model's eye against the lane's is the noiseless eye on the same bits and the code and phase did not move.
+
+The margin scan compares its scanned eye with the model's eye at 1e-5, which rose by about 2 mV, so ``scan_agreement`` moved while the scanned heights stayed as they were (``signoff sim signoff/kalvex.toml scan --corner C -j 1`` on commit 26685a8, run folders build/modelgrid_scan_tt, _ss and _ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scan
+     - tt
+     - ss
+     - ff
+   * - model's eye at 1e-5 (mV)
+     - 102.53
+     - 104.53
+     - 71.06
+   * - scanned, fitted edges (mV)
+     - 99.35
+     - 94.77
+     - 68.56
+   * - scanned, last clean codes (mV)
+     - 98.17
+     - 104.11
+     - 64.97
+   * - ``error_steps`` before, CI run of 8fb52d5
+     - 0.32
+     - 2.54
+     - 0.04
+   * - ``error_steps`` after
+     - 1.04
+     - 3.19
+     - 0.81
+
+The row was already missed at ss, where the scan's edge fit reads the eye low (review finding G1), and it is still met at tt and ff. At 16 Gb/s (``signoff sim signoff/kalvex.toml lane16 --corner tt -j 1`` on commit 26685a8, run folder build/modelgrid_lane16_tt) the model now picks CTLE code 5 instead of 7, the logic trains tap 2 to -14 instead of -18, and the lane makes no error with an eye of 100.31 mV (99.6 mV in the CI run) and the model's eye 2.01% from it (2.39%).
+
+With every wire load doubled at ss (``signoff sim signoff/kalvex.toml wireload --corner ss -j 1`` on commit 26685a8, run folder build/modelgrid_wireload_ss) the vertical margin is 74.03 mV (70.25 mV in the CI run of 8fb52d5), the timing margin 0.611 UI (0.596), with the simulated noise and jitter 64.98 mV (58.98) and 0.573 UI (0.540), and the wander 0.030 mV (0.026). The lane's figures there stayed as they were, with the model 1.28% from the lane's eye of 110.53 mV.
+
+The exact transform takes one cosine a cursor where the split took two, and no separate convolution. On the parameters of the ss run, ``parameters`` (the code and phase search) fell from 2.52 to 1.33 CPU seconds and ``margins`` from 3.20 to 1.95. The budget bench at ss, run before and after the change side by side on the same machine (commit 141f5fe from a copy of the tree, and commit 26685a8), took 174.9 and 172.4 CPU seconds (user and system of ``signoff sim``).
