@@ -391,8 +391,8 @@ The lane with the CTLE at the pad, half of the gain cells' bias from a constant-
    * - G2
      - The model's statistical eye is built on a grid of a third of the noise, and splitting each cursor's two points between neighbouring bins adds variance for each of its 38 cursors. At ss the eye at 1e-5 is 102.56, 104.31 and 104.50 mV on grids of noise/3, /10 and /30.
      - medium
-     - G2_FIX
-     - G2_TEST
+     - The density is the inverse transform of the product of every residual cursor's exact two-point transform, cos(ωr), the noise's Gaussian and the bin's own width, so no cursor is moved onto the grid. At ss the split had added 62% of the variance of 1.5 mV of noise (doc/notes/model-eye-grid.rst).
+     - ``test_statistical_eye_has_converged_on_its_grid`` in ``tests/test_model.py``, on the budget bench's cursors at ss at 1.5 mV and at the simulated 2.42 mV of noise, holds the eye at 1e-5 and 1e-12 within 0.2 mV of a grid three times finer (the split missed by 1.7 to 5.4 mV). ``test_isi_pdf_tail_agrees_with_every_pattern`` holds the tail against every pattern of the 14 largest cursors. The margin and agreement rows at tt, ss and ff.
    * - G3
      - The listed miss ``large_main_cursor`` ends in ``ADAPT_TIMEOUT`` with ``INPUT_DEAD`` set, not as its note says, and the logic bench drops every failure of a listed case.
      - medium
