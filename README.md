@@ -111,7 +111,9 @@ The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor li
 
 The lane takes 0.7059 pJ/bit at tt, above the 0.70 pJ/bit of the own row `energy_close`. The summers draw 4.113 mA of it, including the unit sources of tap 2, which trains to -9 at tt. The differential clk_buf draws 0.885 mA (doc/datasheet.md, Supply current by block).
 
-The scanned eye height is the sum of the edges of both signs, each fitted to the miss counts of the last steps, because the last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). At ss the scanned eye is 2.54 steps below the model's, against the 2 steps of `scan_agreement`, and the cause is not yet found.
+The scanned eye height is the sum of the edges of both signs. Each edge is the code where a straight line through the inverse normal of the miss rates at the first missed code and the next reaches the inverse normal of 1e-5 (doc/notes/scan-edge-fit.rst). The last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). Counts that are equal, falling, zero at the second code or saturated stop the scan bench with an error.
+
+The dfe bench runs the tap-1 loop twice with the lane's loads, with the bench clock's ckinn 3 ps late and then 3 ps early at two thirds of the swing. The own row `tap1_loop_slack` holds the time from the tap's 90% settling at the other summer to the ck180 rise that follows, in the worse of the two cases. doc/timing.rst gives the loop's budget against the measured delays.
 
 The varactors miss their 25% stretch goal at ss only (doc/notes/gain_cell-varactor-widening.rst).
 
@@ -353,7 +355,7 @@ kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations 
 - the offset jump and settling when `cal` changes, and the data left during `cal`
 - the ck0 to ck180 spacing
 
-The slicer's deck, its ngspice session and its searches are in kalvex/slicer.py, shared with the slicer and threshold benches. The sensitivity search tries every input after a lead of the other sign, and it stops with an error when every input resolves. The model keeps post-cursors until the pulse's tail stays below 0.05 mV, at most 64 of them. It picks the CTLE code and phase of the widest eye at 1e-12. It gives the peak-distortion eye, the statistical eye with 1.5 mV rms noise and 1 ps rms jitter, the bathtub, the margins and the wander. Its slicer view gives each bit's data and error decisions to the logic benches. Every weight keeps the sign that it was measured with.
+The slicer's deck, its ngspice session and its searches are in kalvex/slicer.py, shared with the slicer and threshold benches. The sensitivity search tries every input after a lead of the other sign, and it stops with an error when every input resolves. The model keeps post-cursors until the pulse's tail stays below 0.05 mV, at most 64 of them. It picks the CTLE code and phase of the widest eye at 1e-12. It gives the peak-distortion eye, the statistical eye with 1.5 mV rms noise and 1 ps rms jitter, the bathtub, the margins and the wander. The statistical eye is the inverse transform of the product of every residual cursor's two-point transform cos(ωr), the noise's Gaussian and the bin's width, on a voltage grid of a third of the noise, so no cursor is moved onto the grid (doc/notes/model-eye-grid.rst). Its slicer view gives each bit's data and error decisions to the logic benches. Every weight keeps the sign that it was measured with.
 
 ## Conventions
 
