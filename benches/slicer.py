@@ -18,6 +18,9 @@ SEEDS = tuple(range(1, 21))
 SIGMA_ONE_FIN = 15e-3
 SESSIONS = 2
 
+# decision points that bound a trim step, so a step reads to 40 uV in 2 mV
+STEP_TOLERANCE = 20e-6
+
 
 def statements(netlist, cell):
     """Lines of one subcircuit, continuation lines joined."""
@@ -206,18 +209,58 @@ def sample_figures(seed, base, cells, common, resistance, folder, vdd):
         for code, guess in ((high, 0.5e-3), (low, -0.5e-3)):
             if code is not None:
                 slicer.codes(trim_code=code)
-                flips[code] = flip(slicer, guess=guess + spread / 2)
+                flips[code] = flip(slicer, guess=guess + spread / 2, tolerance=STEP_TOLERANCE)
         chosen = nearest(flips, spread)
+        step = flips[high] - flips[low] if low is not None and high is not None else float("nan")
+
+        # the neighbour on the far side of the chosen code, after a one like the others
+        other = chosen + 1 if chosen == high else chosen - 1
+        if abs(other) <= TRIM_LIMIT and math.isfinite(step):
+            slicer.codes(trim_code=other)
+            flips[other] = flip(slicer, guess=flips[chosen] + (other - chosen) * step, around=NEAR,
+                                tolerance=STEP_TOLERANCE)
         slicer.codes(trim_code=chosen)
         slicer.previous(0)
         after = (flip(slicer, guess=flips[chosen] - spread, around=NEAR), flips[chosen])
-        step = flips[high] - flips[low] if low is not None and high is not None else float("nan")
         return {"seed": seed, "before": before, "code": chosen, "after": after,
                 "out_of_range": low is None or high is None, "step": step,
+                "neighbours": neighbour_steps(flips, chosen),
                 "evaluations": slicer.evaluations, "retries": slicer.retries, "devices": len(names)}
 
 
-def run(corner):
+def neighbour_steps(flips, chosen):
+    """Steps in the decision point from the chosen code to each neighbour that was measured."""
+    return [abs(flips[code] - flips[chosen]) for code in (chosen - 1, chosen + 1) if code in flips]
+
+
+def nominal_step(base, cells, common, resistance, folder, vdd):
+    """Mean trim step of the cells without mismatch, from the decision points at both full-scale codes."""
+    strongarm = statements(cells, "strongarm")
+    reference = statements(cells, "slicer_trim")
+    text = base + mismatched(strongarm, "strongarm_sample", [0.0] * len(devices(strongarm)))
+    text += mismatched(reference, "slicer_trim_sample", [0.0] * len(devices(reference)))
+    with Session(deck("slicer without mismatch", text, "strongarm_sample", "slicer_trim_sample", common, resistance),
+                 folder) as session:
+        slicer = Slicer(session, vdd)
+        slicer.previous(1)
+        points = {}
+        for code in (TRIM_LIMIT, -TRIM_LIMIT):
+            slicer.codes(trim_code=code)
+            points[code] = flip(slicer, guess=code * 2.0e-3, tolerance=STEP_TOLERANCE)
+        return (points[TRIM_LIMIT] - points[-TRIM_LIMIT]) / (2 * TRIM_LIMIT), slicer.evaluations
+
+
+def largest_step(samples, nominal):
+    """Largest step from a trimmed code to a neighbour over the run, and its ratio to the nominal step."""
+    steps = [step for sample in samples for step in sample["neighbours"]]
+    if not steps:
+        raise measure.MeasurementError("no trim step around a trimmed code was measured")
+    if not nominal > 0:
+        raise measure.MeasurementError(f"nominal trim step of {1e3 * nominal:.3f} mV does not rise with the code")
+    return max(steps), max(steps) / nominal
+
+
+def run(corner, seeds=SEEDS):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "slicer" / "bench" / corner))
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corners.vdd(corner)
@@ -225,25 +268,29 @@ def run(corner):
     common, resistance = source(base, folder / "source")
 
     with ThreadPoolExecutor(max_workers=SESSIONS) as pool:
+        nominal_job = pool.submit(nominal_step, base, cells, common, resistance, folder / "nominal", vdd)
         jobs = [pool.submit(measure_sample, seed, base, cells, common, resistance, folder / f"seed{seed}", vdd)
-                for seed in SEEDS]
+                for seed in seeds]
         try:
             samples = [job.result() for job in jobs]
+            nominal, nominal_evaluations = nominal_job.result()
         except Exception:
-            for job in jobs:
+            for job in jobs + [nominal_job]:
                 job.cancel()
             raise
 
     figures = summary(samples)
+    largest, ratio = largest_step(samples, nominal)
     steps = [sample["step"] for sample in samples if math.isfinite(sample["step"])]
     print(f"summer output {1e3 * common:.1f} mV common mode, {resistance:.1f} ohm a side")
     print(f"{samples[0]['devices']} devices drawn a sample, {SIGMA_ONE_FIN * 1e3:.0f} mV for one fin")
-    print("seed  offset_mV  window_mV  code  after_zero_mV  after_one_mV  runs")
+    print("seed  offset_mV  window_mV  code  after_zero_mV  after_one_mV  steps_mV       runs")
     for sample in samples:
         flag = "  out of range" if sample["out_of_range"] else ""
         before, after = sample["before"], sample["after"]
+        neighbours = " ".join(f"{1e3 * step:6.3f}" for step in sample["neighbours"])
         print(f"{sample['seed']:4d}  {1e3 * sum(before) / 2:9.3f}  {1e3 * (before[1] - before[0]):9.3f}"
-              f"  {sample['code']:4d}  {1e3 * after[0]:13.3f}  {1e3 * after[1]:12.3f}"
+              f"  {sample['code']:4d}  {1e3 * after[0]:13.3f}  {1e3 * after[1]:12.3f}  {neighbours:13s}"
               f"  {sample['evaluations']:4d}{flag}")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
@@ -251,19 +298,32 @@ def run(corner):
         print(f"trim_step_mean_mv = {1e3 * float(np.mean(steps)):.4f}")
         print(f"trim_step_min_mv = {1e3 * float(np.min(steps)):.4f}")
         print(f"trim_step_max_mv = {1e3 * float(np.max(steps)):.4f}")
+    print(f"trim_step_nominal_mv = {1e3 * nominal:.4f}")
+    print(f"trim_step_largest_mv = {1e3 * largest:.4f}")
+    print(f"trim_step_ratio = {ratio:.4f}")
     print(f"summer_common_mode_mv = {1e3 * common:.2f}")
-    print(f"decisions = {sum(sample['evaluations'] for sample in samples)}")
+    print(f"decisions = {sum(sample['evaluations'] for sample in samples) + nominal_evaluations}")
     print(f"repeated_runs = {sum(sample['retries'] for sample in samples)}")
     print(f"cpu_seconds = {ngspice.cpu_seconds():.1f}")
     return 0
 
 
+def seed_range(text):
+    first, _, last = text.partition("-")
+    seeds = tuple(range(int(first), int(last or first) + 1))
+    if not seeds:
+        raise argparse.ArgumentTypeError(f"no seed in {text}")
+    return seeds
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--seeds", type=seed_range, default=SEEDS,
+                        help="first and last seed, as 21-40, for a run beside the bench's own seeds")
     args = parser.parse_args()
     try:
-        status = run(args.corner)
+        status = run(args.corner, args.seeds)
     except (ngspice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
         print(f"slicer bench failed: {error}", file=sys.stderr)
         status = 1

@@ -168,6 +168,34 @@ def test_summary_known_answer_in_either_order():
         slicer.summary([{"before": (float("nan"), 0.0), "after": (0.0, 0.0), "out_of_range": False}])
 
 
+def test_neighbour_steps_from_the_chosen_code():
+    flips = {4: 7.1e-3, 5: 9.3e-3, 6: 12.6e-3}
+    assert slicer.neighbour_steps(flips, 5) == pytest.approx([2.2e-3, 3.3e-3])
+    assert slicer.neighbour_steps({-31: -60e-3, -30: -58e-3}, -31) == pytest.approx([2e-3])
+    assert slicer.neighbour_steps({0: 0.1e-3}, 0) == []
+
+
+def test_largest_step_over_the_run():
+    samples = [{"neighbours": [2.0e-3, 2.4e-3]}, {"neighbours": []}, {"neighbours": [3.3e-3, 1.1e-3]}]
+    for order in (samples, samples[::-1]):
+        largest, ratio = slicer.largest_step(order, 2.2e-3)
+        assert largest == pytest.approx(3.3e-3)
+        assert ratio == pytest.approx(1.5)
+    with pytest.raises(measure.MeasurementError):
+        slicer.largest_step([{"neighbours": []}], 2.2e-3)
+    with pytest.raises(measure.MeasurementError):
+        slicer.largest_step(samples, -2.2e-3)
+    with pytest.raises(measure.MeasurementError):
+        slicer.largest_step(samples, float("nan"))
+
+
+def test_seed_range():
+    assert slicer.seed_range("21-40") == tuple(range(21, 41))
+    assert slicer.seed_range("7") == (7,)
+    with pytest.raises(Exception):
+        slicer.seed_range("40-21")
+
+
 def test_threshold_referred_through_the_pair_ratio():
     differences = {code: 3.1e-3 * code for code in range(-63, 64)}
     flips = {code: 0.9 * differences[code] - 0.2e-3 for code in threshold.FLIP_CODES}
