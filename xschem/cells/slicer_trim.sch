@@ -18,7 +18,7 @@ C {iopin.sym} -400 400 0 0 {name=p11 lab=vss}
 C {res.sym} 0 0 0 0 {name=R1 value=3660.0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=top}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=refp}
-T {3660 ohm: 0.6 mV per unit fin at 0.17 uA a fin, so about 2 mV a trim step at the slicer input} 40 10 0 0 0.15 0.15 {}
+T {3660 ohm: 2.25 mV in refp - refn for the 0.31 uA that a step moves, about 2 mV at the slicer input} 40 10 0 0 0.15 0.15 {}
 C {res.sym} 300 0 0 0 {name=R2 value=3660.0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=top}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=refn}
