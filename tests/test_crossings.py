@@ -18,6 +18,21 @@ def limits():
     return crossings.bounds(crossings.load_specs(CONFIG))
 
 
+# the recorded slicer run predates the trim steps next to the trimmed code
+PREDATED = ("trim_step_nominal_mv", "trim_step_largest_mv", "trim_step_ratio")
+
+
+@pytest.fixture
+def recorded(limits, monkeypatch):
+    """Limits and labels without the figures that the recorded runs predate."""
+    monkeypatch.setitem(crossings.FIGURES, "slicer",
+                        tuple(figure for figure in crossings.FIGURES["slicer"] if figure.name not in PREDATED))
+    load_specs = crossings.load_specs
+    monkeypatch.setattr(crossings, "load_specs", lambda *args, **keywords: [
+        spec for spec in load_specs(*args, **keywords) if spec["figure"] not in [f"slicer.{name}" for name in PREDATED]])
+    return {figure: bounds for figure, bounds in limits.items() if figure.partition(".")[2] not in PREDATED}
+
+
 @pytest.fixture
 def runs(tmp_path):
     folder = tmp_path / "runs"
@@ -123,8 +138,8 @@ def test_a_row_that_no_label_names_is_still_shown():
     assert figures[-1].name == "tap2_loop_ui"
 
 
-def test_measured_run_gives_every_printed_figure(runs, limits):
-    run = crossings.Run(runs, "slow_cold", limits)
+def test_measured_run_gives_every_printed_figure(runs, recorded):
+    run = crossings.Run(runs, "slow_cold", recorded)
     values = run.figures("slicer")
     assert values["residual_offset_mv"] == [1.6785]
     assert values["samples"] == [20]
@@ -164,8 +179,8 @@ def test_wall_time_runs_from_the_command_record_to_the_log(runs, limits):
     assert crossings.Run(runs, "fast_hot", limits).seconds("lane") is None
 
 
-def test_table_keeps_failures_figures_and_columns_not_run(runs, limits):
-    text, problems = section(runs, limits)
+def test_table_keeps_failures_figures_and_columns_not_run(runs, recorded):
+    text, problems = section(runs, recorded)
     assert cells(text, "slicer", "Worst residual offset after trim") == ["mV", "at most 5", "1.6785"] + \
         ["not run"] * (len(NAMES) - 1)
     assert cells(text, "slicer", "Mismatch samples")[2] == "20"
@@ -178,9 +193,9 @@ def test_table_keeps_failures_figures_and_columns_not_run(runs, limits):
     assert "``make crossings`` on commit 0000000" in text
 
 
-def test_lane_figures_and_their_limits(runs, limits, monkeypatch):
+def test_lane_figures_and_their_limits(runs, recorded, monkeypatch):
     # the recorded runs predate the h2 left after tap 2
-    limits = {figure: bounds for figure, bounds in limits.items() if figure != "lane.h2_left_mv"}
+    limits = {figure: bounds for figure, bounds in recorded.items() if figure != "lane.h2_left_mv"}
     monkeypatch.setitem(crossings.FIGURES, "lane",
                         tuple(figure for figure in crossings.FIGURES["lane"] if figure.name != "h2_left_mv"))
     text, problems = section(runs, limits, benches=("lane", "slicer"))
@@ -228,18 +243,18 @@ def test_figure_beyond_its_limit_is_bold(runs, limits):
     assert len(problems) == 1
 
 
-def test_figure_left_out_is_a_problem(runs, limits):
+def test_figure_left_out_is_a_problem(runs, recorded):
     log = runs / "slow_cold" / "spec" / "slicer" / "slow_cold" / "command.log"
     log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if "hysteresis" not in line))
-    text, problems = section(runs, limits, benches=("slicer",))
+    text, problems = section(runs, recorded, benches=("slicer",))
     assert cells(text, "slicer", "Worst hysteresis")[2] == "not printed"
     assert len(problems) == 1 and "hysteresis_mv" in problems[0]
 
 
-def test_figure_printed_twice_with_different_values_is_a_problem(runs, limits):
+def test_figure_printed_twice_with_different_values_is_a_problem(runs, recorded):
     log = runs / "slow_cold" / "spec" / "slicer" / "slow_cold" / "command.log"
     log.write_text(log.read_text() + "samples = 19\n")
-    text, problems = section(runs, limits, benches=("slicer",))
+    text, problems = section(runs, recorded, benches=("slicer",))
     assert cells(text, "slicer", "Mismatch samples")[2] == "not printed"
     assert "different values" in problems[0]
 
@@ -267,7 +282,7 @@ def test_committed_page_has_the_marker():
     assert crossings.MARKER in PAGE.read_text()
 
 
-def test_table_command_writes_the_page_and_lists_failures(runs, tmp_path):
+def test_table_command_writes_the_page_and_lists_failures(runs, tmp_path, recorded):
     page = tmp_path / "page.rst"
     page.write_text(f"Crossed corners\n\nDesign text.\n\n{crossings.MARKER}\n")
     failures = tmp_path / "failures.txt"
