@@ -29,7 +29,7 @@ Results
 
 Design deck ``benches/blocks/slicer_trim.sp`` at tt, by hand: step 2.254 mV in ``refp - refn`` against 2.257 mV, DNL 0.0004 LSB against 0.0028 LSB, common mode 534.4 to 536.2 mV against 532.7 to 536.0 mV, kickback 0.42 mV peak to peak with a mean of -0.021 mV against 0.54 mV and -0.013 mV.
 
-``signoff sim`` of ``slicer`` at each corner (branch trimdac, commit fba6f3a), 20 seeds each:
+``signoff sim`` of ``slicer`` at each corner (branch trimdac, commit fba6f3a; bbcceae differs from it in one schematic comment), 20 seeds each:
 
 ======  =============  ============  ===================  ==========  ========  ==========
 Corner  Nominal step   Largest step  Ratio (at most 1.5)  Residual    Out of    CPU time
@@ -40,14 +40,19 @@ ss      2.044 mV       2.518 mV      1.232                0.883 mV    0         
 ff      2.031 mV       2.681 mV      1.320                0.979 mV    0         445.8 s
 ======  =============  ============  ===================  ==========  ========  ==========
 
-The same bench run by hand on the former cell at tt (``benches/slicer.py --corner tt`` with the cell of commit 141f5fe) gives a largest step of 4.64 mV and a ratio of 2.28, so the row would have failed it. The steps around the trimmed codes now run from 1.61 to 2.62 mV at tt against 0.42 to 4.64 mV. Over seeds 21 to 40, which the bench does not use, the new cell gives a largest step of 2.37 mV, a ratio of 1.16, a residual of 0.94 mV and no sample out of range (``benches/slicer.py --corner tt --seeds 21-40`` by hand, commit fba6f3a), so the sizes are not fitted to the bench's own seeds. The residual is 1.03, 0.88 and 0.98 mV at tt, ss and ff against 2.02, 1.53 and 2.20 mV. The worst offset before trim is 31.5 mV at tt against 36.1 mV, because the reference's own share of the offset fell with its spread. The bench took 169.9 CPU seconds at tt before the change (``signoff sim`` of ``slicer`` at tt on commit 141f5fe, 742 decisions) and 328.9 s after it (919 decisions). The third decision point and the closer tolerance add the decisions, 995 with the former cell, whose neighbour lay farther from its guess (255.0 s by hand), and the sample deck's 44 more devices make each decision about 40% longer. Over the three corners the bench takes about 560 CPU seconds more than before.
+The same bench run by hand on the former cell at tt (``benches/slicer.py --corner tt`` with the cell of commit 141f5fe) gives a largest step of 4.64 mV and a ratio of 2.28, so the row would have failed it. The steps around the trimmed codes now run from 1.61 to 2.62 mV at tt against 0.42 to 4.64 mV. Over seeds 21 to 40, which the bench does not use, the new cell gives a largest step of 2.37 mV, a ratio of 1.16, a residual of 0.94 mV and no sample out of range (``benches/slicer.py --corner tt --seeds 21-40`` by hand, commit bbcceae), so the sizes are not fitted to the bench's own seeds. The residual is 1.03, 0.88 and 0.98 mV at tt, ss and ff against 2.02, 1.53 and 2.20 mV. The worst offset before trim is 31.5 mV at tt against 36.1 mV, because the reference's own share of the offset fell with its spread. The bench took 169.9 CPU seconds at tt before the change (``signoff sim`` of ``slicer`` at tt on commit 141f5fe, 742 decisions) and 328.9 s after it (919 decisions). The third decision point and the closer tolerance add the decisions, 995 with the former cell, whose neighbour lay farther from its guess (255.0 s by hand), and the sample deck's 44 more devices make each decision about 40% longer. Over the three corners the bench takes about 560 CPU seconds more than before.
 
-The ``threshold`` bench at ss gives a step of 3.062 mV and a DNL of 0.0068 LSB, as before, since ``slicer_ref`` is unchanged (``signoff sim`` of ``threshold`` at ss, commit fba6f3a). The ``lane`` at tt makes no error in 254 bits with an eye of 117.1 mV and 0.7057 pJ/bit against 0.7059 pJ/bit; the two data references draw 0.0735 mA against 0.0772 mA, 0.00411 pJ/bit (``signoff sim`` of ``lane`` at tt, commit fba6f3a, 443.7 CPU seconds).
+The ``threshold`` bench at ss gives a step of 3.062 mV and a DNL of 0.0068 LSB, as before, since ``slicer_ref`` is unchanged (``signoff sim`` of ``threshold`` at ss, commit bbcceae). The ``lane`` at tt makes no error in 254 bits with an eye of 117.1 mV and 0.7057 pJ/bit against 0.7059 pJ/bit; the two data references draw 0.0735 mA against 0.0772 mA, 0.00411 pJ/bit (``signoff sim`` of ``lane`` at tt, commit bbcceae, 443.7 CPU seconds).
 
 Settling and kickback
 ---------------------
 
 The larger sinks load the steered nodes, so the reference settles more slowly after a code change. After a jump from code 0 to 16 the difference comes within half a step of its final value in 8.0 ns at tt and 11.0 ns at ss against 5.3 and 7.6 ns before. After the one-step change from 15 to 16, which switches the most cells, it takes 3.6 and 4.9 ns against 1.1 and 1.7 ns (the cell beside ``rx_bias`` with a StrongARM reference pair, code changed at 1 ns, hand runs). The calibration counts from two words (2.6 ns) after a trim change over a window of 256 words, so the slower settling touches at most the first two words of a trial. The unit gate moves by 0.4 mV on such a jump against 5.3 mV before, because it now carries the sinks' large gate.
+
+Error reference
+---------------
+
+``slicer_ref`` keeps its binary trim DAC, with the same nominal step, range and common mode as the new ``slicer_trim`` (2.257 and 2.254 mV a step in ``refp - refn`` at tt). Its trim cells share the unit gate of the threshold DAC at 0.11 µA a fin, so cells at about 1.2 nA a fin need a second unit reference and follower, about 10 µA more in each error reference, or a threshold DAC at the same low density, about 48,000 fins. Neither was built, and no bench draws mismatch on the error reference, so its trim steps under mismatch are not covered.
 
 Review of the bench
 -------------------
