@@ -40,7 +40,7 @@ ss      2.044 mV       2.518 mV      1.232                0.883 mV    0         
 ff      2.031 mV       2.681 mV      1.320                0.979 mV    0         445.8 s
 ======  =============  ============  ===================  ==========  ========  ==========
 
-The same bench run by hand on the former cell at tt (``benches/slicer.py --corner tt`` with the cell of commit 141f5fe) gives a largest step of 4.64 mV and a ratio of 2.28, so the row would have failed it. The steps around the trimmed codes now run from 1.61 to 2.62 mV at tt against 0.42 to 4.64 mV. Over seeds 21 to 40, which the bench does not use, the new cell gives a largest step of 2.37 mV, a ratio of 1.16, a residual of 0.94 mV and no sample out of range (``benches/slicer.py --corner tt --seeds 21-40`` by hand, commit bbcceae), so the sizes are not fitted to the bench's own seeds. The residual is 1.03, 0.88 and 0.98 mV at tt, ss and ff against 2.02, 1.53 and 2.20 mV. The worst offset before trim is 31.5 mV at tt against 36.1 mV, because the reference's own share of the offset fell with its spread. The bench took 169.9 CPU seconds at tt before the change (``signoff sim`` of ``slicer`` at tt on commit 141f5fe, 742 decisions) and 328.9 s after it (919 decisions). The third decision point and the closer tolerance add the decisions, 995 with the former cell, whose neighbour lay farther from its guess (255.0 s by hand), and the sample deck's 44 more devices make each decision about 40% longer. Over the three corners the bench takes about 560 CPU seconds more than before.
+The same bench run by hand on the former cell at tt (``benches/slicer.py --corner tt`` with the cell of commit 141f5fe) gives a largest step of 4.64 mV and a ratio of 2.28, so the row would have failed it. The steps around the trimmed codes now run from 1.61 to 2.62 mV at tt against 0.42 to 4.64 mV. Over seeds 21 to 40, which the bench does not use, the new cell gives a largest step of 2.37 mV, a ratio of 1.16, a residual of 0.94 mV and no sample out of range (``benches/slicer.py --corner tt --seeds 21-40`` by hand, commit bbcceae), so the sizes are not fitted to the bench's own seeds. The residual is 1.03, 0.88 and 0.98 mV at tt, ss and ff against 2.02, 1.53 and 2.20 mV. The worst offset before trim is 31.5 mV at tt against 36.1 mV, because the reference's own share of the offset fell with its spread. The bench took 169.9 CPU seconds at tt before the change (``signoff sim`` of ``slicer`` at tt on commit 141f5fe, 742 decisions) and 328.9 s after it (919 decisions). The third decision point and the closer tolerance add the decisions, 995 with the former cell, whose neighbour lay farther from its guess (255.0 s by hand), and the sample deck's 44 more devices make each decision about 40% longer. The three corners took 1072.5 CPU seconds together. The former bench was run at tt alone in this work, so its ss and ff times are not known here.
 
 The ``threshold`` bench at ss gives a step of 3.062 mV and a DNL of 0.0068 LSB, as before, since ``slicer_ref`` is unchanged (``signoff sim`` of ``threshold`` at ss, commit bbcceae). The ``lane`` at tt makes no error in 254 bits with an eye of 117.1 mV and 0.7057 pJ/bit against 0.7059 pJ/bit; the two data references draw 0.0735 mA against 0.0772 mA, 0.00411 pJ/bit (``signoff sim`` of ``lane`` at tt, commit bbcceae, 443.7 CPU seconds).
 
