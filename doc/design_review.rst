@@ -436,5 +436,5 @@ The lane with the CTLE at the pad, half of the gain cells' bias from a constant-
    * - G11
      - The data slicers' trim step around the trimmed code runs from 0.42 to 4.6 mV over the bench's own 20 samples, and to 8.0 mV over 20 other seeds, where the residual reached 3.59 mV. The trim DAC's own units mismatch.
      - medium
-     - G11_FIX
-     - G11_TEST
+     - The data reference's upper two trim bits drive three equal cells of weight 8, so no step switches more than 15 unit cells. Every trim cell and the unit reference are two devices in series at about 1.2 nA a fin, and the mirror that sets the unit current is on stacks of six (doc/notes/slicer_trim-unit-mismatch.rst). The error reference's trim DAC is unchanged.
+     - Own row ``trim_step_mismatch`` of the ``slicer`` bench, the largest step next to a trimmed code over the mismatch run against the nominal step, at most 1.5 at tt, ss and ff. The former cell gives 2.28 on the same bench at tt. A hand run over seeds 21 to 40, which the bench does not use, gave 1.16 at tt. ``residual_offset`` at tt, ss and ff. The error reference's steps under mismatch are not covered and stand on the pending list as ``slicer_ref_trim_mismatch``.

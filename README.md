@@ -276,7 +276,7 @@ Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's
 | `summer` | main pair degenerated to a gain of about 0.57, which leaves room above the largest trained main cursor within the error threshold's range, and two 6-bit tap DACs into one load pair whose cleared unit sources are switched off |
 | `strongarm` | StrongARM latch with a reference pair, an SR latch and buffered output drivers for the tap load |
 | `slicer_ref` | the error slicer's reference: signed trim and threshold DACs into a resistor pair on a common resistor that sets the common mode |
-| `slicer_trim` | the data slicer's reference: the trim DAC of `slicer_ref` alone, with the same trim step and range and common mode |
+| `slicer_trim` | the data slicer's reference: a trim DAC with the trim step, range and common mode of `slicer_ref`'s, whose upper two bits drive three equal cells and whose cells run at low current density on stacks of two, so that its steps hold under mismatch |
 | `clk_buf` | one differential receiver for both phases (two self-biased complementary pairs whose tails follow their outputs' common mode), then an inverter chain each for ck0 and ck180, with a spare inverter that gives ck180 the gate load of ck0, so ck180 follows ck0 by half a period on a skewed and unbalanced bench clock (own row `clock_phase_spacing`) |
 | `clk_div` | divide-by-2 and divide-by-4 with reset, of static master-slave flops, clocking both demuxes |
 | `demux` | 2:8 deserializer of static master-slave flops, so no node floats while the clocks stand still |
