@@ -153,16 +153,17 @@ The first gain cell makes about 45% of the front end's noise power, the summers 
 
 ### Wire loads
 
-No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its own rows hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its last run was made by hand on the cells of commit 44aead9, before the active integrator, the differential clk_buf, the trim-only data references and the signed tap 2, and it gave the figures below.
+No analog block is drawn on ASAP7, so every wire load is doubled instead. The `wireload` bench runs the lane and the budget at ss with `wirescale` 2 in CI, and its own rows hold them to the limits of the locked rows. `make wireload` runs the lane, budget, dfe and gainstage benches at ss at both scales and writes doc/wireload.md. Its last run was made by hand on commit 4acd97c, and it gave the figures below. Its signoff sim at `wirescale` 1 ends in a miss of the pending own row `main_cursor_over_noise`, so the target reports that step as failed while the table keeps every figure.
 
 | Figure at ss | `wirescale` 1 | `wirescale` 2 |
 |---|---|---|
 | Lane errors in 254 bits | 0 | 0 |
-| Lane eye (mV) | 101.1 | 94.1 |
-| Vertical margin (mV) | 58.7 | 54.0 |
-| Timing margin (UI) | 0.638 | 0.619 |
-| First-tap loop (UI) | 0.718 | 0.892 |
-| Gain-stage bandwidth (GHz) | 15.6 | 13.6 |
+| Lane eye (mV) | 118.06 | 110.54 |
+| Vertical margin (mV) | 80.59 | 74.03 |
+| Timing margin (UI) | 0.613 | 0.611 |
+| First-tap loop (UI) | 0.715 | 0.883 |
+| Tap 1 settled before the other half's edge, worse clock (ps) | 20.9 | 6.0 |
+| Gain-stage bandwidth (GHz) | 15.77 | 13.72 |
 
 The repairs that doubled loads called for, in the clock buffer's settling and the StrongARM's output drivers, are in the design review table.
 
@@ -209,7 +210,7 @@ Each plot is drawn by its script in doc/plots. The routed logic's picture was dr
 | doc/plots/training_ss.png | the training trace at ss, trained again on the parameters of that run's budget bench | CI run of 8fb52d5 |
 | doc/plots/scan_ss.png | the margin scan against the model's error probability at ss | CI run of 8fb52d5 |
 | doc/plots/gainstage_ss.png | the gain stage's response with and without its varactors at ss | CI run of 8fb52d5 |
-| doc/plots/lane_eye_ss.png, lane_eye_ss_wirescale2.png | the lane's eye at ss at `wirescale` 1 and 2 | `make wireload` on commit 44aead9 |
+| doc/plots/lane_eye_ss.png, lane_eye_ss_wirescale2.png | the lane's eye at ss at `wirescale` 1 and 2 | `make wireload` on commit 4acd97c |
 | doc/plots/flow_layout.png | the routed logic | CI run of 08f0f71 |
 | doc/plots/channel_loss.png | the channel's loss | the channel model |
 

@@ -8,25 +8,26 @@ Every estimated wire capacitance of the cells and benches scales with `wirescale
 |---|---|---|---|---|---|
 | PRBS7 errors over the compared bits | schematic | errors | 0 | 0 | +0 |
 | Bits compared after settling | schematic | bits | 254 | 254 | +0 |
-| Inner eye height at the data slicer input | schematic | mV | 101.07 | 94.11 | -6.96 (-6.9%) |
-| Model eye on the lane's bits and codes | model | mV | 99.62 | 95.73 | -3.89 (-3.9%) |
-| Model eye height against the lane's | model against schematic | % | 1.44 | 1.72 | +0.28 |
-| Energy per bit with clock buffers | schematic | pJ/bit | 0.6008 | 0.6459 | +0.0451 (+7.5%) |
+| Inner eye height at the data slicer input | schematic | mV | 118.06 | 110.54 | -7.52 (-6.4%) |
+| Model eye on the lane's bits and codes | model | mV | 117.01 | 111.94 | -5.07 (-4.3%) |
+| Model eye height against the lane's | model against schematic | % | 0.89 | 1.27 | +0.38 |
+| Energy per bit with clock buffers | schematic | pJ/bit | 0.5781 | 0.6204 | +0.0423 (+7.3%) |
 | Error-slicer ones paired with a data zero | schematic | bits | 0 | 0 | +0 |
 | Error-slicer ones in the compared window | schematic | bits | 128 | 128 | +0 |
-| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 58.74 | 54 | -4.74 (-8.1%) |
-| Timing margin, eye width at 1e-12 | model | UI | 0.638 | 0.619 | -0.019 (-3.0%) |
-| Eye height lost to PRBS31 wander | model | mV | 0.034 | 0.034 | +0 (+0.0%) |
-| First-tap loop, 15 mV overdrive | schematic | UI | 0.71826 | 0.89168 | +0.1734 (+24.1%) |
-| First-tap loop, 15 mV overdrive | schematic | ps | 57.461 | 71.334 | +13.87 (+24.1%) |
-| Gain stage -3 dB bandwidth | schematic | GHz | 15.585 | 13.583 | -2.002 (-12.8%) |
-| Gain stage low-frequency gain | schematic | dB | 8.8027 | 8.8027 | +2e-06 (+0.0%) |
-| CTLE code | logic on the model |  | 2 | 2 | +0 |
-| Tap 1 code | logic on the model |  | 5 | 6 | +1 |
-| Tap 2 code | logic on the model |  | 0 | 0 | +0 |
-| Data level code | logic on the model |  | 19 | 19 | +0 |
-| Error threshold code | logic on the model |  | 9 | 9 | +0 |
+| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 80.59 | 74.03 | -6.56 (-8.1%) |
+| Timing margin, eye width at 1e-12 | model | UI | 0.613 | 0.611 | -0.002 (-0.3%) |
+| Eye height lost to PRBS31 wander | model | mV | 0.028 | 0.03 | +0.002 (+7.1%) |
+| First-tap loop, 15 mV overdrive | schematic | UI | 0.71534 | 0.88301 | +0.1677 (+23.4%) |
+| First-tap loop, 15 mV overdrive | schematic | ps | 57.227 | 70.641 | +13.41 (+23.4%) |
+| Tap 1 settled before the other half's edge, worse clock | schematic | ps | 20.935 | 6.0027 | -14.93 (-71.3%) |
+| Gain stage -3 dB bandwidth | schematic | GHz | 15.77 | 13.721 | -2.049 (-13.0%) |
+| Gain stage low-frequency gain | schematic | dB | 8.8023 | 8.8023 | +8e-06 (+0.0%) |
+| CTLE code | logic on the model |  | 5 | 4 | -1 |
+| Tap 1 code | logic on the model |  | 0 | 2 | +2 |
+| Tap 2 code | logic on the model |  | -18 | -15 | +3 |
+| Data level code | logic on the model |  | 22 | 21 | -1 |
+| Error threshold code | logic on the model |  | 11 | 10 | -1 |
 | Trim de | logic on the model |  | 0 | 0 | +0 |
 | Trim ee | logic on the model |  | 0 | 0 | +0 |
-| Trim do | logic on the model |  | 1 | 1 | +0 |
-| Trim eo | logic on the model |  | 1 | 1 | +0 |
+| Trim do | logic on the model |  | 0 | 0 | +0 |
+| Trim eo | logic on the model |  | 0 | 0 | +0 |
