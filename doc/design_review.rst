@@ -387,12 +387,12 @@ The lane with the CTLE at the pad, half of the gain cells' bias from a constant-
      - The scan's edge fit reads the eye low, and the locked ``scan_agreement`` missed at ss with 94.77 mV scanned against the model's 102.56 mV (2.54 steps). The logarithm of the miss rate is curved near the edge, so one exponential fitted to the counts follows the large counts and reads each edge 0.4 to 1.4 codes low.
      - high
      - Each edge is fitted on a probit scale, through the inverse normal of the miss rate at the first missed code and the next, which is straight for a noise-limited edge. Counts that are equal, falling, zero at the second code or saturated stop the bench with an error (doc/notes/scan-edge-fit.rst).
-     - ``tests/logic/test_scan.py`` draws 1,000 seeded Poisson scans a sign from the model's statistical eye on a case made by hand, at 1.5 and 3 mV of noise and five threshold steps that move the edge across one code, and holds each edge within 0.2 codes mean and 0.35 codes rms of the model's own crossing of 1e-5. The one-exponential fit fails all ten of these cases. The recorded ss counts of the CI run of 8fb52d5 fit at 17.05 and 17.06 codes, against 17.07 from the model's receiver. ``benches/scan_odds.py`` prints the fit's mean and rms error over 2,000 seeded draws. ``scan_agreement`` at tt, ss and ff.
+     - ``tests/logic/test_scan.py`` draws 1,000 seeded Poisson scans a sign from the model's statistical eye on a case made by hand, at 1.5 and 3 mV of noise and five threshold steps that move the edge across one code, and holds each edge within 0.2 codes mean and 0.35 codes rms of the model's own crossing of 1e-5. The one-exponential fit fails all ten of these cases. The recorded ss counts of the CI run of 8fb52d5 fit at 17.05 and 17.06 codes, against 17.07 from the model's receiver. ``benches/scan_odds.py`` prints the fit's mean and rms error over 2,000 seeded draws, -0.24, -0.05 and -0.32 steps mean and 0.37, 0.28 and 0.39 steps rms at tt, ss and ff on the scan runs of commit 815fd42, against -1.21, -1.20 and -1.23 steps mean for the exponential. ``scan_agreement`` is 0.09, 0.11 and 1.11 steps at tt, ss and ff in the CI run of 0d53b65.
    * - G2
      - The model's statistical eye is built on a grid of a third of the noise, and splitting each cursor's two points between neighbouring bins adds variance for each of its 38 cursors. At ss the eye at 1e-5 is 102.56, 104.31 and 104.50 mV on grids of noise/3, /10 and /30.
      - medium
      - The density is the inverse transform of the product of every residual cursor's exact two-point transform, cos(ωr), the noise's Gaussian and the bin's own width, so no cursor is moved onto the grid. At ss the split had added 62% of the variance of 1.5 mV of noise (doc/notes/model-eye-grid.rst).
-     - ``test_statistical_eye_has_converged_on_its_grid`` in ``tests/test_model.py``, on the budget bench's cursors at ss at 1.5 mV and at the simulated 2.42 mV of noise, holds the eye at 1e-5 and 1e-12 within 0.2 mV of a grid three times finer (the split missed by 1.7 to 5.4 mV). ``test_isi_pdf_tail_agrees_with_every_pattern`` holds the tail against every pattern of the 14 largest cursors. The margin and agreement rows at tt, ss and ff.
+     - ``test_statistical_eye_has_converged_on_its_grid`` in ``tests/test_model.py``, on the budget bench's cursors at ss at 1.5 mV and at the simulated 2.42 mV of noise, holds the eye at 1e-5 and 1e-12 within 0.2 mV of a grid three times finer (the split missed by 1.7 to 5.4 mV). ``test_isi_pdf_tail_agrees_with_every_pattern`` holds the tail against every pattern of the 14 largest cursors. In the CI run of 0d53b65 the vertical margin is 77.98, 80.59 and 47.91 mV at tt, ss and ff against 73.83, 76.49 and 42.57 mV in that of 8fb52d5, and 69.50, 71.12 and 36.95 mV with the simulated noise against 62.08, 64.45 and 28.99 mV.
    * - G3
      - The listed miss ``large_main_cursor`` ends in ``ADAPT_TIMEOUT`` with ``INPUT_DEAD`` set, not as its note says, and the logic bench drops every failure of a listed case.
      - medium
@@ -432,9 +432,9 @@ The lane with the CTLE at the pad, half of the gain cells' bias from a constant-
      - The pending row ``strongarm_speed_ss`` gave figures of an older cell. The StrongARM takes 49.9 ps from the clock to both outputs at ss, against the plan's 35 ps for the decision and 10 ps for the SR latch. With ckinn early ck180 comes 78.2 ps after ck0 at ss. The demux launch check held the bench against a table made from the same bench, and its test read only the table's header and corners.
      - medium
      - The dfe bench runs the tap-1 loop a second time with ckinn 3 ps early at two thirds of the swing and prints the time from 90% settling at the other summer to the ck180 rise that follows. The timing plan (doc/timing.rst) carries the slicer's measured 50 ps. The launch table's test runs its generator on recorded demux runs.
-     - Own row ``tap1_loop_slack`` at tt, ss and ff, with the spacing of the early case printed. ``tests/test_dfe_bench.py`` checks both clock cases of the deck. ``tests/test_flow_bench.py`` runs flow/make_launch_table.py on demux runs at tt, ss and ff recorded whole in tests/cases/flow/demux_runs and compares its output with flow/demux_launch.txt line for line. The table was generated again from those runs, and ``flow_input_window`` is met at every corner.
+     - Own row ``tap1_loop_slack``: 38.61, 20.94 and 49.25 ps at tt, ss and ff in the CI run of 0d53b65, with ``ck180`` 79.13, 78.12 and 79.86 ps after ``ck0`` in the early case, and 6.0 ps at ss with every wire load doubled (``make wireload`` on commit 4acd97c). ``tests/test_dfe_bench.py`` checks both clock cases of the deck. ``tests/test_flow_bench.py`` runs flow/make_launch_table.py on demux runs at tt, ss and ff recorded whole in tests/cases/flow/demux_runs and compares its output with flow/demux_launch.txt line for line. The table was generated again from those runs, and ``flow_input_window`` is met at every corner.
    * - G11
      - The data slicers' trim step around the trimmed code runs from 0.42 to 4.6 mV over the bench's own 20 samples, and to 8.0 mV over 20 other seeds, where the residual reached 3.59 mV. The trim DAC's own units mismatch.
      - medium
      - The data reference's upper two trim bits drive three equal cells of weight 8, so no step switches more than 15 unit cells. Every trim cell and the unit reference are two devices in series at about 1.2 nA a fin, and the mirror that sets the unit current is on stacks of six (doc/notes/slicer_trim-unit-mismatch.rst). The error reference's trim DAC is unchanged.
-     - Own row ``trim_step_mismatch`` of the ``slicer`` bench, the largest step next to a trimmed code over the mismatch run against the nominal step, at most 1.5 at tt, ss and ff. The former cell gives 2.28 on the same bench at tt. A hand run over seeds 21 to 40, which the bench does not use, gave 1.16 at tt. ``residual_offset`` at tt, ss and ff. The error reference's steps under mismatch are not covered and stand on the pending list as ``slicer_ref_trim_mismatch``.
+     - Own row ``trim_step_mismatch`` of the ``slicer`` bench, the largest step next to a trimmed code over the mismatch run against the nominal step, at most 1.5: 1.284, 1.232 and 1.32 at tt, ss and ff in the CI run of 0d53b65. The former cell gives 2.28 on the same bench at tt. A hand run over seeds 21 to 40, which the bench does not use, gave 1.16 at tt. ``residual_offset`` is 1.025, 0.883 and 0.979 mV at tt, ss and ff in the same run, against 2.016, 1.526 and 2.197 mV in that of 8fb52d5. The error reference's steps under mismatch are not covered and stand on the pending list as ``slicer_ref_trim_mismatch``.

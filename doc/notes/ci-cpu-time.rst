@@ -26,3 +26,5 @@ Not changed: the flow, whose hold repair and thread count are the subject of rev
 The CI run on a clean clone of 651974d, with nothing else running, then took 1715 s of wall time and 9,279 CPU seconds (9,059 user, 220 system), against 2,307 s and 11,865 s before. In that run the dfe bench took 195, 176 and 199 s of wall time at tt, ss and ff, the demux 128, 114 and 124 s, the offset_loop and summer benches 2 to 5 s each, and the faults check 38 s in all. The flow took 3,041 CPU seconds and is now a third of the whole.
 
 With the active integrator of the offset loop, the differential clk_buf, the trim-only data references and the signed tap 2, the CI run on a clean clone of 8fb52d5 took 1760 s and 9,314 CPU seconds. The dfe bench there took 288, 189 and 302 s of wall time at tt, ss and ff, more than on 651974d. The deck now drives the imperfect bench clock through the new clk_buf and holds the clock inputs level through the operating point, and which of these costs the time was not measured.
+
+With the probit edge fit of the scan, the model's exact statistical eye, the segmented trim DAC of the data references and the dfe bench's second tap-1 loop run, the CI run on a clean clone of 0d53b65 took 1929 s and 10,676 CPU seconds (10,448 user, 228 system). The slicer bench took 388.5, 313.0 and 461.4 CPU seconds at tt, ss and ff, about twice its former time, because it now finds the decision point at the trimmed code and both neighbours to 20 µV and its sample deck holds 44 more devices. The dfe bench's early-ckinn run adds about 70 CPU seconds a corner. The flow took 1058 s of wall time and 3,206 CPU seconds, started 685 s after the first bench, and ended last, so the run is 129 s over the 30 minutes that CI aims at.

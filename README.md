@@ -24,16 +24,16 @@ Each bit of the CTLE code shunts the CTLE's input divider as it lowers the zero,
 
 ## Results
 
-The figures below are from the CI run of 8fb52d5, the whole `signoff run` that `bash .ci/run` made on a clean clone of that commit with an empty HOME, on 8 cores with nothing else running. The run ended in SIGNOFF OPEN, with 69 of the 72 specification items met. The three items missed stand on the pending list. They are the own rows `main_cursor_over_noise` and `energy_close` and the locked row `scan_agreement` at ss. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt and the pending list as that commit held it. signoff/pending holds the list restated from the run.
+The figures below are from the CI run of 0d53b65, the whole `signoff run` that `bash .ci/run` made on a clean clone of that commit with an empty HOME, on 8 cores with nothing else running. The run ended in SIGNOFF OPEN, with 72 of the 74 specification items met. Every locked row that gates is met at its corners. The two items missed are the own rows `main_cursor_over_noise` and `energy_close`, which stand on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt and the pending list as that commit held it. signoff/pending holds the list restated from the run.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors at 12.5 Gb/s, typical corner (transistors) | ≤ 0 errors | schematic | 0 errors |  |  | met |
 | PRBS7 errors at 12.5 Gb/s at every corner (transistors) | ≤ 0 errors | schematic | 0 errors | 0 errors | 0 errors | met |
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
-| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 117.1 mV | 118.1 mV | 84.67 mV | met |
-| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7059 pJ/bit |  |  | met |
-| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 2.19 % | 0.89 % | 0.18 % | met |
+| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 117.1 mV | 118.1 mV | 84.66 mV | met |
+| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7057 pJ/bit |  |  | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 2.19 % | 0.89 % | 0.19 % | met |
 | PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic | 0 errors |  |  | met (stretch) |
 | Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.53 dB | 8.802 dB | 11.19 dB | met |
 | Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 20.83 GHz | 15.77 GHz | 26.77 GHz | met |
@@ -41,17 +41,17 @@ The figures below are from the CI run of 8fb52d5, the whole `signoff run` that `
 | Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 28.06 % | 21.62 % | 32.38 % | missed (stretch) |
 | Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.03 dB | -13.49 dB | -15.13 dB | met |
 | Channel differential insertion loss at 6.25 GHz, pads excluded | ≥ 14 and ≤ 14.5 dB | schematic | 14.25 dB |  |  | met |
-| Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 2.016 mV | 1.526 mV | 2.197 mV | met |
+| Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.025 mV | 0.8833 mV | 0.9787 mV | met |
 | Seeded mismatch samples in the slicer run | ≥ 20 samples | schematic | 20 samples | 20 samples | 20 samples | met |
-| Worst slicer offset before trim, over the mismatch run | printed | schematic | 36.1 mV | 35 mV | 36.87 mV | measured (stretch) |
-| Standard deviation of slicer offset before trim | printed | schematic | 15.38 mV | 15.19 mV | 15.66 mV | measured (stretch) |
+| Worst slicer offset before trim, over the mismatch run | printed | schematic | 31.53 mV | 31.19 mV | 31.94 mV | measured (stretch) |
+| Standard deviation of slicer offset before trim | printed | schematic | 14.26 mV | 14.05 mV | 14.64 mV | measured (stretch) |
 | Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.068 mV | 3.062 mV | 3.094 mV | met |
 | Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0265 LSB | 0.0068 LSB | 0.0527 LSB | met |
-| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.507 UI | 0.7161 UI | 0.3828 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 73.83 mV | 76.49 mV | 42.57 mV | met |
-| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.634 UI | 0.599 UI | 0.605 UI | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.042 mV | 0.024 mV | 0.057 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.32 steps | 2.54 steps | 0.04 steps | missed, pending |
+| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5068 UI | 0.7153 UI | 0.3831 UI | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 77.98 mV | 80.59 mV | 47.91 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.648 UI | 0.613 UI | 0.634 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.046 mV | 0.028 mV | 0.07 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.09 steps | 0.11 steps | 1.11 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 25 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
@@ -66,12 +66,12 @@ The figures below are from the CI run of 8fb52d5, the whole `signoff run` that `
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
-| Energy per bit with clock buffers, held below the locked row (own row) | ≤ 0.7 pJ/bit | schematic | 0.7059 pJ/bit |  |  | missed, pending |
+| Energy per bit with clock buffers, held below the locked row (own row) | ≤ 0.7 pJ/bit | schematic | 0.7057 pJ/bit |  |  | missed, pending |
 | Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | model and schematic | 31.32 ratio | 34.4 ratio | 23.53 ratio | missed, pending |
-| Largest gap between the lane's least-squares h(-1), h0 and h1 at the summer output and the model's (own row) | ≤ 3 mV | model against schematic | 1.35 mV | 1.56 mV | 0.32 mV | met |
-| Second post-cursor left at the summer output after tap 2, from the lane's least-squares fit (own row) | ≤ 2 mV | schematic | 0.63 mV | 0.61 mV | 0.3 mV | met |
+| Largest gap between the lane's least-squares h(-1), h0 and h1 at the summer output and the model's (own row) | ≤ 3 mV | model against schematic | 1.4 mV | 1.56 mV | 0.32 mV | met |
+| Second post-cursor left at the summer output after tap 2, from the lane's least-squares fit (own row) | ≤ 2 mV | schematic | 0.64 mV | 0.61 mV | 0.3 mV | met |
 | Sampling phase of the lane's highest eye against the model's phase, from a 1 ps scan (own row) | ≥ -3 and ≤ 3 ps | model against schematic | 0 ps | 1 ps | 1 ps | met |
-| Model eye height against the transistor lane's, held closer than the locked row (own row) | ≤ 5 % | model against schematic | 2.19 % | 0.89 % | 0.18 % | met |
+| Model eye height against the transistor lane's, held closer than the locked row (own row) | ≤ 5 % | model against schematic | 2.19 % | 0.89 % | 0.19 % | met |
 | CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | model | 4 code | 5 code | 4 code | met |
 | Worst CTLE tail VDS less its saturation voltage, at rest and on the longest PRBS7 runs through the channel (own row) | ≥ 0 mV | schematic | 94.98 mV | 45.7 mV | 134.9 mV | met |
 | Code 7 peaking of the CTLE below that of the same cell with ideal tails (own row) | ≤ 3 dB | schematic | 1.989 dB | 2.463 dB | 1.818 dB | met |
@@ -82,34 +82,36 @@ The figures below are from the CI run of 8fb52d5, the whole `signoff run` that `
 | Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 1.783 kHz | 0.9561 kHz | 3.066 kHz | met |
 | Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 98.02 % | 96.56 % | 98.06 % | met |
 | Reset CAL_WAIT of the logic, in words of 16 UI at 12.5 Gb/s, over the offset loop's time to 1/e after cal is set (own row) | ≥ 5 | schematic | 19.33 | 10.48 | 33.06 | met |
-| Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 62.08 mV | 64.45 mV | 28.99 mV | met |
-| Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.587 UI | 0.549 UI | 0.519 UI | met |
+| Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 69.5 mV | 71.12 mV | 36.95 mV | met |
+| Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.618 UI | 0.577 UI | 0.572 UI | met |
 | Tap 1 step at the summer output at code 32, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | schematic | 1.304 mV | 1.272 mV | 1.326 mV | met |
 | Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
 | Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
 | div_rst_n not released on the second ckdiv edge, or the word resets not released together two enabled edges later (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
+| Largest trim step from a trimmed code to either neighbour over the mismatch run, over the nominal step (own row) | ≤ 1.5 ratio | schematic | 1.284 ratio | 1.232 ratio | 1.32 ratio | met |
+| Time from 90% settling of tap 1 at the other summer to the ck180 rise that follows the sampling ck0 rise, worse of ckinn 3 ps late and 3 ps early at two thirds of the swing (own row) | ≥ 0 ps | schematic | 38.61 ps | 20.94 ps | 49.25 ps | met |
 | Worst gap between the ck180 rise after the ck0 rise and half of the 160 ps period, ckinn 3 ps late at two thirds of the swing (own row) | ≤ 1 ps | schematic | 0.261 ps | 0.029 ps | 0.037 ps | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
 | Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 110.5 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.28 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 70.25 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.596 UI |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 58.98 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.54 UI |  | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.026 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.27 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 74.03 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.611 UI |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 65.33 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.575 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.03 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
 | Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
 | Error-slicer ones paired with a data zero after the demux at 16 Gb/s (own row) | ≤ 0 bits | schematic | 0 bits |  |  | met (stretch) |
-| Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 2.39 % |  |  | met |
+| Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 2.01 % |  |  | met |
 | Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
 The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures.
 
-The lane takes 0.7059 pJ/bit at tt, above the 0.70 pJ/bit of the own row `energy_close`. The summers draw 4.113 mA of it, including the unit sources of tap 2, which trains to -9 at tt. The differential clk_buf draws 0.885 mA (doc/datasheet.md, Supply current by block).
+The lane takes 0.7057 pJ/bit at tt, above the 0.70 pJ/bit of the own row `energy_close`. Each cell's supply current and energy are in doc/datasheet.md (Supply current by block).
 
 The scanned eye height is the sum of the edges of both signs. Each edge is the code where a straight line through the inverse normal of the miss rates at the first missed code and the next reaches the inverse normal of 1e-5 (doc/notes/scan-edge-fit.rst). The last clean code alone reads 1.3 to 1.6 steps low (doc/notes/logic-scan-edge-reading.rst). Counts that are equal, falling, zero at the second code or saturated stop the scan bench with an error.
 
@@ -119,13 +121,13 @@ The varactors miss their 25% stretch goal at ss only (doc/notes/gain_cell-varact
 
 ### Trained codes and cursors
 
-The CI run of 8fb52d5 trained the codes below and printed the cursors. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back. They therefore compare with the model's, which have no taps. The lane's eye peak is the shift of the sampling instants, up to half a UI, that gives the widest inner eye, taken against the model's phase. The data slicer's offset is that of the block simulations, which try every input after a lead of the other sign (kalvex/slicer.py).
+The CI run of 0d53b65 trained the codes below and printed the cursors. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back. They therefore compare with the model's, which have no taps. The lane's eye peak is the shift of the sampling instants, up to half a UI, that gives the widest inner eye, taken against the model's phase. The data slicer's offset is that of the block simulations, which try every input after a lead of the other sign (kalvex/slicer.py).
 
 | Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h(-1), h0, h1, h2 (model) | h(-1), h0, h1, h2 (lane fit) | Model eye | Lane eye | Model error | Lane's eye peak | Data slicer offset |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 0 | -9 | 21 | 0, 0, 0, 0 | 1.0, 65.6, -1.1, -6.4 mV | 0.7, 65.8, 0.2, -6.5 mV | 114.5 mV | 117.1 mV | 2.19% | 0 ps | 0.020 mV |
-| ss | 5 | 0 | -18 | 22 | 0, 0, 0, 0 | 2.7, 67.4, -0.7, -11.7 mV | 2.1, 67.6, 0.8, -10.8 mV | 117.0 mV | 118.1 mV | 0.89% | +1 ps | 0.150 mV |
-| ff | 4 | 0 | 0 | 17 | 0, 0, 0, 0 | 0.8, 51.8, -0.5, -0.1 mV | 0.6, 51.5, -0.3, -0.3 mV | 84.8 mV | 84.7 mV | 0.18% | +1 ps | 0.030 mV |
+| tt | 4 | 0 | -9 | 21 | 0, 0, 0, 0 | 1.0, 65.6, -1.1, -6.4 mV | 0.7, 65.8, 0.2, -6.5 mV | 114.5 mV | 117.1 mV | 2.19% | 0 ps | -0.077 mV |
+| ss | 5 | 0 | -18 | 22 | 0, 0, 0, 0 | 2.7, 67.4, -0.7, -11.7 mV | 2.1, 67.6, 0.8, -10.8 mV | 117.0 mV | 118.1 mV | 0.89% | +1 ps | -0.150 mV |
+| ff | 4 | 0 | 0 | 17 | 0, 0, 0, 0 | 0.8, 51.8, -0.5, -0.1 mV | 0.6, 51.5, -0.3, -0.3 mV | 84.8 mV | 84.7 mV | 0.19% | +1 ps | -0.134 mV |
 
 Tap 2 trains to -9 and -18 at tt and ss, against an h2 of -6.4 and -11.7 mV. The model's widest eye is at CTLE code 5 at ss. At ff h2 is -0.1 mV, less than half a step, so tap 2 trains to 0. No trim moves at any corner. The h2 left after tap 2 and the gap between the lane's cursors and the model's are the own rows `h2_cancelled` and `cursor_agreement` of the results table.
 
@@ -135,21 +137,21 @@ The lane bench runs an ngspice noise analysis of the channel, the termination, t
 
 The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_trim and rx_bias. Each is driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density, taken from a noise analysis with the clock high and the integrating nodes held at vdd/2 (doc/notes/strongarm-noise-operating-point.rst). The run makes 128 decisions at each of six levels around the offset, and a probit fit gives the noise with its standard error (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its crossing over the slew there, with the stages in quadrature and the worse of ck0 and ck180 taken. The two differential stages are balanced and each inverter is held at vdd/2 for this analysis (kalvex/clock_jitter.py, doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature. The model takes each simulated noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
 
-The table is from the CI run of 8fb52d5.
+The table is from the CI run of 0d53b65.
 
 | Figure | tt | ss | ff | ss, doubled wire loads |
 | --- | --- | --- | --- | --- |
 | Front-end noise at the summer output (mV rms) | 2.095 | 1.960 | 2.201 | 1.747 |
-| Slicer input-referred noise (mV rms) | 1.128 ± 0.069 | 1.422 ± 0.086 | 1.123 ± 0.073 | 1.664 ± 0.108 |
-| Noise in quadrature (mV rms) | 2.379 | 2.421 | 2.471 | 2.413 |
+| Slicer input-referred noise (mV rms) | 1.143 ± 0.071 | 1.403 ± 0.085 | 1.230 ± 0.087 | 1.617 ± 0.105 |
+| Noise in quadrature (mV rms) | 2.386 | 2.410 | 2.521 | 2.380 |
 | Clock jitter, worse phase (ps rms) | 0.211 | 0.314 | 0.155 | 0.328 |
-| Vertical margin, specification's noise and jitter (mV) | 73.83 | 76.49 | 42.57 | 70.25 |
-| Vertical margin, simulated noise and jitter (mV) | 62.08 | 64.45 | 28.99 | 58.98 |
-| Timing margin, specification's noise and jitter (UI) | 0.634 | 0.599 | 0.605 | 0.596 |
-| Timing margin, simulated noise and jitter (UI) | 0.587 | 0.549 | 0.519 | 0.540 |
-| CPU seconds of the three analyses | 50.5 | 53.8 | 57.9 | 49.1 |
+| Vertical margin, specification's noise and jitter (mV) | 77.98 | 80.59 | 47.91 | 74.03 |
+| Vertical margin, simulated noise and jitter (mV) | 69.50 | 71.12 | 36.95 | 65.33 |
+| Timing margin, specification's noise and jitter (UI) | 0.648 | 0.613 | 0.634 | 0.611 |
+| Timing margin, simulated noise and jitter (UI) | 0.618 | 0.577 | 0.572 | 0.575 |
+| CPU seconds of the three analyses | 60.8 | 59.4 | 69.9 | 60.3 |
 
-The first gain cell makes about 45% of the front end's noise power, the summers about a fifth, and the second gain cell and the CTLE about a sixth each (CI run of 8fb52d5). The gain stage's linear range caps the main cursor that the CTLE may hand it, so the ratio stays near 30. The recorded attempts to raise it are in doc/notes/ctle-pad-input.rst, doc/notes/noise-main-cursor.rst and doc/notes/gain_cell-noise.rst. The simulated jitter is a third of the specification's 1 ps or less, so the timing margin moves only with the noise.
+The first gain cell makes 44 to 46% of the front end's noise power, the summers 19 to 24%, the second gain cell 15 to 19% and the CTLE 11 to 18% at the three corners (CI run of 0d53b65). The gain stage's linear range caps the main cursor that the CTLE may hand it, so the ratio stays near 30. The recorded attempts to raise it are in doc/notes/ctle-pad-input.rst, doc/notes/noise-main-cursor.rst and doc/notes/gain_cell-noise.rst. The simulated jitter is a third of the specification's 1 ps or less, so the timing margin moves only with the noise.
 
 ### Wire loads
 
@@ -169,11 +171,11 @@ The repairs that doubled loads called for, in the clock buffer's settling and th
 
 ### 16 Gb/s
 
-The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run of 8fb52d5 it made no error in 254 compared bits, with an eye of 99.6 mV. It trained CTLE code 7, tap 1 at 0 and tap 2 at -18. The model's eye is 2.39% from the lane's, its h(-1), h0 and h1 are within 1.68 mV of the lane's fit, and the lane's eye peaks at the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate.
+The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run of 0d53b65 it made no error in 254 compared bits, with an eye of 100.31 mV. It trained CTLE code 5, tap 1 at 0 and tap 2 at -14. The model's eye is 2.01% from the lane's, its h(-1), h0 and h1 are within 1.46 mV of the lane's fit, and the lane's eye peaks at the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate.
 
 ### Crossed corners
 
-`make crossings` runs the lane, gainstage, offset_loop, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. The clock and cal_settling benches are not among its benches. Its last run was made by hand on commit 1f08344, when the gainstage bench still printed the offset loop's figures. It has not been run on the active integrator, the differential clk_buf, the trim-only data references or the signed tap 2.
+`make crossings` runs the lane, gainstage, offset_loop, dfe and slicer benches at six crossings of process, supply, temperature and passives outside the locked corners, and writes doc/crossed_corners.rst. The clock and cal_settling benches are not among its benches. Its last run was made by hand on commit 1f08344, when the gainstage bench still printed the offset loop's figures. It has not been run on the active integrator, the differential clk_buf, the trim-only data references or the signed tap 2. Single benches at three crossings on commit 141f5fe, through the configuration that `make crossings` writes and recorded whole under tests/cases/crossings, found two new misses. At slow and cold the clock bench misses its phase spacing by 11.5 ps and the dfe and lane decks find no operating point (doc/notes/clk_buf-slow-cold.rst). At passives high the lane makes no error with a 170.3 mV eye, but its fitted h1 lies 8.7 mV from the model's (doc/notes/lane-passives-high-cursor-gap.rst).
 
 | Crossing | Lane errors | Lane eye (mV) |
 |---|---|---|
@@ -190,7 +192,7 @@ With slow transistors and passives at ×0.8, every zero of the CTLE lies 1.56 ti
 
 The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI. The constraints put ckdiv at 640 ps with a 5% derate, and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv. The word logic runs on gated copies of ckdiv from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design and then times it with OpenSTA one corner at a time on the extracted parasitics. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row.
 
-| Figure | CI run of 8fb52d5 |
+| Figure | CI run of 0d53b65 |
 |---|---|
 | Cells routed | 13,889 |
 | Flops | 1,491 |
@@ -201,15 +203,15 @@ The slack at each corner is in the results table. The flow's settings and the at
 
 ### Plots
 
-Each plot is drawn by its script in doc/plots. The routed logic's picture was drawn from the flow folder of the CI run of 08f0f71, before the RTL took the signed tap 2, and the flow folder of the CI run of 8fb52d5 keeps no final layout.
+Each plot is drawn by its script in doc/plots. The routed logic's picture was drawn from the flow folder of the CI run of 08f0f71, before the RTL took the signed tap 2, and the flow folder of the CI run of 0d53b65 keeps no final layout.
 
 | Plot | Contents | From |
 |---|---|---|
-| doc/plots/lane_eye_tt.png | eye at the summer output, transistor lane at tt | CI run of 8fb52d5 |
-| doc/plots/bathtub_ss.png | the model's bathtub at ss | CI run of 8fb52d5 |
-| doc/plots/training_ss.png | the training trace at ss, trained again on the parameters of that run's budget bench | CI run of 8fb52d5 |
-| doc/plots/scan_ss.png | the margin scan against the model's error probability at ss | CI run of 8fb52d5 |
-| doc/plots/gainstage_ss.png | the gain stage's response with and without its varactors at ss | CI run of 8fb52d5 |
+| doc/plots/lane_eye_tt.png | eye at the summer output, transistor lane at tt | CI run of 0d53b65 |
+| doc/plots/bathtub_ss.png | the model's bathtub at ss | CI run of 0d53b65 |
+| doc/plots/training_ss.png | the training trace at ss, trained again on the parameters of that run's budget bench | CI run of 0d53b65 |
+| doc/plots/scan_ss.png | the margin scan against the model's error probability at ss | CI run of 0d53b65 |
+| doc/plots/gainstage_ss.png | the gain stage's response with and without its varactors at ss | CI run of 0d53b65 |
 | doc/plots/lane_eye_ss.png, lane_eye_ss_wirescale2.png | the lane's eye at ss at `wirescale` 1 and 2 | `make wireload` on commit 4acd97c |
 | doc/plots/flow_layout.png | the routed logic | CI run of 08f0f71 |
 | doc/plots/channel_loss.png | the channel's loss | the channel model |
@@ -220,24 +222,25 @@ Each plot is drawn by its script in doc/plots. The routed logic's picture was dr
 
 The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list.
 
-CI aims at the specification's 30 minutes of wall time and may take 10,800 CPU seconds. The CI run of 8fb52d5 held both, with the times below on 8 cores. The whole run was timed by `/usr/bin/time` around `.ci/run`.
+CI aims at the specification's 30 minutes of wall time and may take 10,800 CPU seconds. The CI run of 0d53b65 took 1929 s, 129 s over the 30 minutes, and 10,676 CPU seconds, 124 s inside the limit, with the times below on 8 cores. The whole run was timed by `/usr/bin/time` around `.ci/run`. The wall time of the benches and checks is signoff's, and the flow's CPU time is the sum of the CPU times that its steps log.
 
 | Part | Wall time (s) | CPU time (s) | User (s) | System (s) |
 |---|---|---|---|---|
-| Whole CI run | 1760 | 9,314 | 9,096 | 218 |
-| Specification's benches | 1562 | not recorded | not recorded | not recorded |
-| `flow` bench, within the benches | 1015 | 3079 | not recorded | not recorded |
-| Faults check | 47 | not recorded | not recorded | not recorded |
-| pytest tests | 131 | not recorded | not recorded | not recorded |
+| Whole CI run | 1929 | 10,676 | 10,448 | 228 |
+| Specification's benches | 1757 | not recorded | not recorded | not recorded |
+| `flow` bench, within the benches | 1058 | 3,206 | 3,059 | 147 |
+| Faults check | 41 | not recorded | not recorded | not recorded |
+| pytest tests | 108 | not recorded | not recorded | not recorded |
 
-The lane and budget benches took the CPU times below at each corner in the same run. The lane's figure includes its block simulations, training and noise analysis. A bench's CPU time grows with what runs beside it (doc/notes/lane-cpu-time.rst).
+The lane, budget and slicer benches print their CPU times, and took those below at each corner in the same run. The lane's figure includes its block simulations, training and noise analysis. A bench's CPU time grows with what runs beside it (doc/notes/lane-cpu-time.rst).
 
 | Bench | tt (CPU s) | ss (CPU s) | ff (CPU s) |
 |---|---|---|---|
-| `lane` | 418 | 410 | 465 |
-| `budget` | 185.9 | 186.3 | 219.3 |
+| `lane` | 455.1 | 412.2 | 485.1 |
+| `budget` | 221.0 | 191.9 | 240.0 |
+| `slicer` | 388.5 | 313.0 | 461.4 |
 
-CI has not been run on a machine with two cores, where the flow alone would take at least half of its 3079 CPU seconds, about 26 minutes. Earlier CI runs and their times are recorded in doc/notes/run-history.rst.
+The slicer bench measures every trim step next to the trimmed code and its sample deck holds the larger trim DAC, so it takes about twice its former CPU time, and the dfe bench's second run of the tap-1 loop adds about 70 CPU seconds a corner. The flow started 685 s after the first bench, and its 1058 s set the wall time. CI has not been run on a machine with two cores, where the flow alone would take at least half of its 3,206 CPU seconds, about 27 minutes. Earlier CI runs and their times are recorded in doc/notes/run-history.rst.
 
 ## Use
 
@@ -336,7 +339,7 @@ Addresses are word addresses on the 32-bit bus. A write takes effect on the risi
 
 ### Calibration wait
 
-The `CAL_WAIT` reset value of 1,406,250 words is 1.8 ms at 12.5 Gb/s. The `cal_settling` bench sets `cal` on the CTLE, the gain stage and the loaded summers, with the offset loop held at its state with `cal` released. It measures the time for the offset at the summer output to come within 1/e of its jump. The settling stays within 7% of the loop's small-signal time constant, because the integrator takes the sense through 2 MΩ into a node that its amplifier holds still, so nothing clips on the jump. The own row `cal_wait_settling` holds the reset wait to at least five settling times at every corner. At ss the wait is 10.5 settling times, which leaves under 0.01 mV of a 6 mV jump. The jumps and settling times below are from `signoff sim` of `cal_settling` at each corner, and the ratio is from the CI run of 8fb52d5.
+The `CAL_WAIT` reset value of 1,406,250 words is 1.8 ms at 12.5 Gb/s. The `cal_settling` bench sets `cal` on the CTLE, the gain stage and the loaded summers, with the offset loop held at its state with `cal` released. It measures the time for the offset at the summer output to come within 1/e of its jump. The settling stays within 7% of the loop's small-signal time constant, because the integrator takes the sense through 2 MΩ into a node that its amplifier holds still, so nothing clips on the jump. The own row `cal_wait_settling` holds the reset wait to at least five settling times at every corner. At ss the wait is 10.5 settling times, which leaves under 0.01 mV of a 6 mV jump. The jumps and settling times below are from `signoff sim` of `cal_settling` at each corner, and the settling times and the ratio are the same in the CI run of 0d53b65.
 
 | Corner | Offset jump (mV) | Settling to 1/e (µs) | Small-signal time constant (µs) | `CAL_WAIT` over the settling |
 |---|---|---|---|---|

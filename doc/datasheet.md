@@ -10,10 +10,10 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 |---|---|
 | Command | `signoff run signoff/kalvex.toml` |
 | signoff | 1.6c |
-| Commit | 8fb52d54c6d5ca3b93edeb17599bb82ad378efba |
+| Commit | 0d53b65d22e2aff0e65a121e861ca90cf6be6eb5 |
 | Tree | a clean clone, no file changed or added |
 | Verdict | SIGNOFF OPEN |
-| Rows met | 69 of 72, and 6 stretch rows |
+| Rows met | 72 of 74, and 6 stretch rows |
 
 | Bench | Corners | Command |
 |---|---|---|
@@ -46,9 +46,9 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | PRBS7 errors at 12.5 Gb/s, typical corner (transistors) | ≤ 0 errors | schematic | 0 errors |  |  | met |
 | PRBS7 errors at 12.5 Gb/s at every corner (transistors) | ≤ 0 errors | schematic | 0 errors | 0 errors | 0 errors | met |
 | Bits compared after settling, two PRBS7 periods (transistors) | ≥ 254 bits | schematic | 254 bits | 254 bits | 254 bits | met |
-| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 117.1 mV | 118.1 mV | 84.67 mV | met |
-| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7059 pJ/bit |  |  | met |
-| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 2.19 % | 0.89 % | 0.18 % | met |
+| Inner eye height at the data slicer input at the sampling instant (transistors) | ≥ 60 mV | schematic | 117.1 mV | 118.1 mV | 84.66 mV | met |
+| Energy per bit with clock buffers (transistors) | ≤ 1.5 pJ/bit | schematic | 0.7057 pJ/bit |  |  | met |
+| Model eye height against the transistor lane's | ≤ 20 % | model against schematic | 2.19 % | 0.89 % | 0.19 % | met |
 | PRBS7 errors at 16 Gb/s, typical corner (transistors, stretch) | ≤ 0 errors | schematic | 0 errors |  |  | met (stretch) |
 | Gain stage low-frequency gain, loaded by the summers | ≥ 7 dB | schematic | 10.53 dB | 8.802 dB | 11.19 dB | met |
 | Gain stage -3 dB bandwidth, loaded by the summers | ≥ 8 GHz | schematic | 20.83 GHz | 15.77 GHz | 26.77 GHz | met |
@@ -56,17 +56,17 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Bandwidth gained by the negative Miller varactors (stretch) | ≥ 25 % | schematic | 28.06 % | 21.62 % | 32.38 % | missed (stretch) |
 | Worst differential return loss to 6.25 GHz, with pad and ESD capacitance | ≤ -10 dB | schematic | -16.03 dB | -13.49 dB | -15.13 dB | met |
 | Channel differential insertion loss at 6.25 GHz, pads excluded | ≥ 14 and ≤ 14.5 dB | schematic | 14.25 dB |  |  | met |
-| Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 2.016 mV | 1.526 mV | 2.197 mV | met |
+| Worst residual offset at the slicer input after trim, over the mismatch run | ≤ 5 mV | schematic | 1.025 mV | 0.8833 mV | 0.9787 mV | met |
 | Seeded mismatch samples in the slicer run | ≥ 20 samples | schematic | 20 samples | 20 samples | 20 samples | met |
-| Worst slicer offset before trim, over the mismatch run | printed | schematic | 36.1 mV | 35 mV | 36.87 mV | measured (stretch) |
-| Standard deviation of slicer offset before trim | printed | schematic | 15.38 mV | 15.19 mV | 15.66 mV | measured (stretch) |
+| Worst slicer offset before trim, over the mismatch run | printed | schematic | 31.53 mV | 31.19 mV | 31.94 mV | measured (stretch) |
+| Standard deviation of slicer offset before trim | printed | schematic | 14.26 mV | 14.05 mV | 14.64 mV | measured (stretch) |
 | Error-slicer threshold step, referred to the slicer input | ≥ 2.7 and ≤ 3.3 mV | schematic | 3.068 mV | 3.062 mV | 3.094 mV | met |
 | Worst differential nonlinearity of the threshold DAC | ≤ 0.5 LSB | schematic | 0.0265 LSB | 0.0068 LSB | 0.0527 LSB | met |
-| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.507 UI | 0.7161 UI | 0.3828 UI | met |
-| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 73.83 mV | 76.49 mV | 42.57 mV | met |
-| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.634 UI | 0.599 UI | 0.605 UI | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.042 mV | 0.024 mV | 0.057 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.32 steps | 2.54 steps | 0.04 steps | missed, pending |
+| First-tap loop from sampling edge to 90% settling at the other summer, 15 mV overdrive | ≤ 1 UI | schematic | 0.5068 UI | 0.7153 UI | 0.3831 UI | met |
+| Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 77.98 mV | 80.59 mV | 47.91 mV | met |
+| Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.648 UI | 0.613 UI | 0.634 UI | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.046 mV | 0.028 mV | 0.07 mV | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.09 steps | 0.11 steps | 1.11 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 25 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
@@ -81,12 +81,12 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
-| Energy per bit with clock buffers, held below the locked row (own row) | ≤ 0.7 pJ/bit | schematic | 0.7059 pJ/bit |  |  | missed, pending |
+| Energy per bit with clock buffers, held below the locked row (own row) | ≤ 0.7 pJ/bit | schematic | 0.7057 pJ/bit |  |  | missed, pending |
 | Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | model and schematic | 31.32 ratio | 34.4 ratio | 23.53 ratio | missed, pending |
-| Largest gap between the lane's least-squares h(-1), h0 and h1 at the summer output and the model's (own row) | ≤ 3 mV | model against schematic | 1.35 mV | 1.56 mV | 0.32 mV | met |
-| Second post-cursor left at the summer output after tap 2, from the lane's least-squares fit (own row) | ≤ 2 mV | schematic | 0.63 mV | 0.61 mV | 0.3 mV | met |
+| Largest gap between the lane's least-squares h(-1), h0 and h1 at the summer output and the model's (own row) | ≤ 3 mV | model against schematic | 1.4 mV | 1.56 mV | 0.32 mV | met |
+| Second post-cursor left at the summer output after tap 2, from the lane's least-squares fit (own row) | ≤ 2 mV | schematic | 0.64 mV | 0.61 mV | 0.3 mV | met |
 | Sampling phase of the lane's highest eye against the model's phase, from a 1 ps scan (own row) | ≥ -3 and ≤ 3 ps | model against schematic | 0 ps | 1 ps | 1 ps | met |
-| Model eye height against the transistor lane's, held closer than the locked row (own row) | ≤ 5 % | model against schematic | 2.19 % | 0.89 % | 0.18 % | met |
+| Model eye height against the transistor lane's, held closer than the locked row (own row) | ≤ 5 % | model against schematic | 2.19 % | 0.89 % | 0.19 % | met |
 | CTLE code trained by the logic on the model, below the top code of 7 (own row) | ≤ 6 code | model | 4 code | 5 code | 4 code | met |
 | Worst CTLE tail VDS less its saturation voltage, at rest and on the longest PRBS7 runs through the channel (own row) | ≥ 0 mV | schematic | 94.98 mV | 45.7 mV | 134.9 mV | met |
 | Code 7 peaking of the CTLE below that of the same cell with ideal tails (own row) | ≤ 3 dB | schematic | 1.989 dB | 2.463 dB | 1.818 dB | met |
@@ -97,29 +97,31 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Offset loop closed-loop corner, from the CTLE input to the stage output (own row) | ≤ 4 kHz | schematic | 1.783 kHz | 0.9561 kHz | 3.066 kHz | met |
 | Share of a 10 mV offset on a first-stage input device that the offset loop removes at the stage output (own row) | ≥ 95 % | schematic | 98.02 % | 96.56 % | 98.06 % | met |
 | Reset CAL_WAIT of the logic, in words of 16 UI at 12.5 Gb/s, over the offset loop's time to 1/e after cal is set (own row) | ≥ 5 | schematic | 19.33 | 10.48 | 33.06 | met |
-| Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 62.08 mV | 64.45 mV | 28.99 mV | met |
-| Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.587 UI | 0.549 UI | 0.519 UI | met |
+| Eye height at 1e-12 less 10 mV offset, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model | 69.5 mV | 71.12 mV | 36.95 mV | met |
+| Eye width at 1e-12, with the corner's simulated front-end and slicer noise and clock jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model | 0.618 UI | 0.577 UI | 0.572 UI | met |
 | Tap 1 step at the summer output at code 32, of the sign that cancels a positive first post-cursor (own row) | ≥ 1 mV | schematic | 1.304 mV | 1.272 mV | 1.326 mV | met |
 | Cases of tests/logic/lane_cases.py that left no result (own row) | ≤ 0 cases | logic | 0 cases |  |  | met |
 | Outputs off their reset value while rstb is low or before the word logic leaves reset (own row) | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | ckword not started by the third rising ckdiv edge after rstb rises, or not at half the ckdiv rate (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
 | div_rst_n not released on the second ckdiv edge, or the word resets not released together two enabled edges later (own row) | ≤ 0 errors | logic | 0 errors |  |  | met |
 | Mismatch samples whose offset lies beyond the trim range (own row) | ≤ 0 samples | schematic | 0 samples | 0 samples | 0 samples | met |
+| Largest trim step from a trimmed code to either neighbour over the mismatch run, over the nominal step (own row) | ≤ 1.5 ratio | schematic | 1.284 ratio | 1.232 ratio | 1.32 ratio | met |
+| Time from 90% settling of tap 1 at the other summer to the ck180 rise that follows the sampling ck0 rise, worse of ckinn 3 ps late and 3 ps early at two thirds of the swing (own row) | ≥ 0 ps | schematic | 38.61 ps | 20.94 ps | 49.25 ps | met |
 | Worst gap between the ck180 rise after the ck0 rise and half of the 160 ps period, ckinn 3 ps late at two thirds of the swing (own row) | ≤ 1 ps | schematic | 0.261 ps | 0.029 ps | 0.037 ps | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
 | Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 110.5 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.28 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 70.25 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.596 UI |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 58.98 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.54 UI |  | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.026 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.27 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 74.03 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.611 UI |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 65.33 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.575 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.03 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
 | Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
 | Error-slicer ones paired with a data zero after the demux at 16 Gb/s (own row) | ≤ 0 bits | schematic | 0 bits |  |  | met (stretch) |
-| Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 2.39 % |  |  | met |
+| Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 2.01 % |  |  | met |
 | Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
 ## Supply current by block
@@ -134,13 +136,13 @@ Every leaf cell instance in the transistor lane draws its supply through its own
 | `gain_cell` | 3.905 | 0.2187 | 31.0 % |
 | `doc` | 0.0776 | 0.00435 | 0.6 % |
 | `summer` | 4.113 | 0.2303 | 32.6 % |
-| `strongarm` | 0.6107 | 0.0342 | 4.8 % |
+| `strongarm` | 0.6108 | 0.0342 | 4.8 % |
 | `slicer_ref` | 0.1509 | 0.00845 | 1.2 % |
-| `slicer_trim` | 0.0772 | 0.00432 | 0.6 % |
-| `clk_buf` | 0.8849 | 0.04956 | 7.0 % |
+| `slicer_trim` | 0.0735 | 0.00411 | 0.6 % |
+| `clk_buf` | 0.885 | 0.04956 | 7.0 % |
 | `clk_div` | 0.1254 | 0.00702 | 1.0 % |
 | `demux` | 0.2285 | 0.0128 | 1.8 % |
-| lane | 12.61 | 0.7059 | 100 % |
+| lane | 12.6 | 0.7057 | 100 % |
 
 ## Wire loads
 
@@ -150,28 +152,29 @@ The lane and the model's budget are run again by `make wireload` with every wire
 |---|---|---|---|---|---|
 | PRBS7 errors over the compared bits | schematic | errors | 0 | 0 | +0 |
 | Bits compared after settling | schematic | bits | 254 | 254 | +0 |
-| Inner eye height at the data slicer input | schematic | mV | 101.07 | 94.11 | -6.96 (-6.9%) |
-| Model eye on the lane's bits and codes | model | mV | 99.62 | 95.73 | -3.89 (-3.9%) |
-| Model eye height against the lane's | model against schematic | % | 1.44 | 1.72 | +0.28 |
-| Energy per bit with clock buffers | schematic | pJ/bit | 0.6008 | 0.6459 | +0.0451 (+7.5%) |
+| Inner eye height at the data slicer input | schematic | mV | 118.06 | 110.54 | -7.52 (-6.4%) |
+| Model eye on the lane's bits and codes | model | mV | 117.01 | 111.94 | -5.07 (-4.3%) |
+| Model eye height against the lane's | model against schematic | % | 0.89 | 1.27 | +0.38 |
+| Energy per bit with clock buffers | schematic | pJ/bit | 0.5781 | 0.6204 | +0.0423 (+7.3%) |
 | Error-slicer ones paired with a data zero | schematic | bits | 0 | 0 | +0 |
 | Error-slicer ones in the compared window | schematic | bits | 128 | 128 | +0 |
-| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 58.74 | 54 | -4.74 (-8.1%) |
-| Timing margin, eye width at 1e-12 | model | UI | 0.638 | 0.619 | -0.019 (-3.0%) |
-| Eye height lost to PRBS31 wander | model | mV | 0.034 | 0.034 | +0 (+0.0%) |
-| First-tap loop, 15 mV overdrive | schematic | UI | 0.71826 | 0.89168 | +0.1734 (+24.1%) |
-| First-tap loop, 15 mV overdrive | schematic | ps | 57.461 | 71.334 | +13.87 (+24.1%) |
-| Gain stage -3 dB bandwidth | schematic | GHz | 15.585 | 13.583 | -2.002 (-12.8%) |
-| Gain stage low-frequency gain | schematic | dB | 8.8027 | 8.8027 | +2e-06 (+0.0%) |
-| CTLE code | logic on the model |  | 2 | 2 | +0 |
-| Tap 1 code | logic on the model |  | 5 | 6 | +1 |
-| Tap 2 code | logic on the model |  | 0 | 0 | +0 |
-| Data level code | logic on the model |  | 19 | 19 | +0 |
-| Error threshold code | logic on the model |  | 9 | 9 | +0 |
+| Vertical margin, eye at 1e-12 less 10 mV | model | mV | 80.59 | 74.03 | -6.56 (-8.1%) |
+| Timing margin, eye width at 1e-12 | model | UI | 0.613 | 0.611 | -0.002 (-0.3%) |
+| Eye height lost to PRBS31 wander | model | mV | 0.028 | 0.03 | +0.002 (+7.1%) |
+| First-tap loop, 15 mV overdrive | schematic | UI | 0.71534 | 0.88301 | +0.1677 (+23.4%) |
+| First-tap loop, 15 mV overdrive | schematic | ps | 57.227 | 70.641 | +13.41 (+23.4%) |
+| Tap 1 settled before the other half's edge, worse clock | schematic | ps | 20.935 | 6.0027 | -14.93 (-71.3%) |
+| Gain stage -3 dB bandwidth | schematic | GHz | 15.77 | 13.721 | -2.049 (-13.0%) |
+| Gain stage low-frequency gain | schematic | dB | 8.8023 | 8.8023 | +8e-06 (+0.0%) |
+| CTLE code | logic on the model |  | 5 | 4 | -1 |
+| Tap 1 code | logic on the model |  | 0 | 2 | +2 |
+| Tap 2 code | logic on the model |  | -18 | -15 | +3 |
+| Data level code | logic on the model |  | 22 | 21 | -1 |
+| Error threshold code | logic on the model |  | 11 | 10 | -1 |
 | Trim de | logic on the model |  | 0 | 0 | +0 |
 | Trim ee | logic on the model |  | 0 | 0 | +0 |
-| Trim do | logic on the model |  | 1 | 1 | +0 |
-| Trim eo | logic on the model |  | 1 | 1 | +0 |
+| Trim do | logic on the model |  | 0 | 0 | +0 |
+| Trim eo | logic on the model |  | 0 | 0 | +0 |
 
 ## Ports
 
@@ -229,23 +232,30 @@ Every item that is not met or not built stands on the pending list with its reas
 |---|---|
 | `los_detector` | later work: loss-of-signal detector from full-wave rectifiers on the gain cells |
 | `cdr` | later work: CDR with a phase interpolator and timing scan |
-| `crossed_corners` | make crossings ran the lane, gainstage, dfe and slicer benches at the six crossings on commit 1f08344 (doc/crossed_corners.rst): the lane made no error anywhere, with eyes of 134.4, 61.1, 148.1, 64.6, 40.2 and 190.3 mV at slow and cold, fast and hot, passives high, passives low, slow with passives low and fast with passives high, so slow with passives low misses 60 mV, training its top code there; three recorded attempts on the CTLE's bit 2 lifted it from 37.3 to at most 40.2 mV (doc/notes/ctle-low-passive-crossings.rst), and more boost at the top code takes the gain stage past its linear range at ss; the gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high (margins -0.46, -4.5 and -7.7 dB against 1); at slow with passives low, where the bench now runs to its end (doc/notes/gainstage-plot-destroy.rst), the gain stage gives 5.4 dB against 7, a 1 dB compression of 467 mVppd against 500, an offset loop gain of 18.8 against 20, 94.4% of the offset removed against 95 and a tail headroom of -26.9 mV; every dfe and slicer row is met; the main cursor over the noise misses 50 at every crossing (kalvex:spec:main_cursor_over_noise); make crossings has not been run on the cells that came after (the active integrator of the offset loop, the differential clk_buf, the trim-only data references and the signed tap 2), and neither the clock nor the cal_settling bench is among its benches; with the active integrator, hand runs of the offset_loop bench at the crossings give a loop gain of 21.8 and 94.87% of the offset removed at slow with passives low and 25.1 and 95.4% at fast and hot, with a settling constant after cal of at most 131 us |
-| `demux_review` | demux and clk_div use the project's own static master-slave flops instead of the kit's standard cells that the architecture names (CPU time); that change has had no review of its own |
-| `strongarm_speed_ss` | clock to both outputs at 15 mV was 49.9 ps at ss before the output drivers were doubled (strongarm deck not rerun since) (50.9 ps at a 0.45 V common mode) with the lane's own 32 fF load, against the 35 ps of the timing plan; the tap-1 loop still closes in 62.1 ps (dfe bench, hand run at ss) |
-| `ctle_peak_corners` | the CTLE's codes now tilt its response (each bit shunts the input divider as it lowers the zero), so the trained code moves with the passives: code 3, 2 and 5 at tt, ss and ff, which peak at 12.5, 8.9 and 17.7 GHz (ctle bench, hand runs on the CTLE at the pad), because every zero is an RC product that follows rscale times cscale; a code bit that tracks the passive spread is not built |
-| `gain_cell_common_mode` | gain-cell output common mode is 0.534 V at tt, not 0.45 to 0.50 V, because vdd less half of an I.R of 330 mV cannot go lower with resistor loads |
-| `strongarm_small_input_ss` | at ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck) |
-| `summer_main_pair_taps` | with both taps at full scale adding to the input and 450 mVppd out, which needs about 800 mVppd in at the summer's gain of 0.57, the summer's main pair is 35 mV (ss) and 54 mV (ff models, 0.665 V, 95 degC) below its saturation voltage (summer design deck) |
-| `varactor_widening_stretch` | the varactors widen the gain stage by 28.1%, 21.5% and 32.2% at tt, ss and ff against cells with no varactors (gainstage bench, hand runs with half of the gain cells' bias from the constant-gm core, which raised ss from 19.8%), with degenerated input and feedback pairs in the gain cell; before that change they gave 24.8%, 20.3% and 27.4%, 8-fin varactors on the first cell sizing gave 1.4%, 1.3% and 1.1%, and 104-fin varactors peaked the response by 1.2 to 1.5 dB, so 80 fins stay (doc/notes/gain_cell-varactor-widening.rst) |
-| `ci_time` | the whole CI run on a clean clone of 651974d with nothing else running took 1715 s (28.6 minutes) on 8 cores, 1553 s in the specification's benches (the flow 1018 s and 3041 CPU s of it), 38 s in the faults check and 104 s in pytest, and 9,279 CPU seconds (user and system, /usr/bin/time around .ci/run), so both the 30 minutes and the 10,800 CPU seconds hold on this machine; it has not been run on a machine with two cores, the flow still repairs hold at both corners in one session with four threads whatever the machine has (review finding F8), and the row stays until a CI run on the cells and benches that the energy, clock and offset-loop work leaves holds both bounds |
-| `flow_bench_relative_folder` | benches/flow.py run by hand with a relative SIGNOFF_DIR starts OpenSTA inside that folder on a script path that no longer resolves, so its timing step fails; signoff and CI give an absolute folder, and the bench should resolve the folder before it starts the flow |
-| `kalvex:spec:main_cursor_over_noise` | the main cursor over the rms noise at the summer output is 31.7, 30.9 and 23.7 at tt, ss and ff (CI run of f980ded), against 50; the first gain cell makes about 45% of that noise and the summers about a fifth, and the gain stage's linear range caps the main cursor that the CTLE may hand it, so the CTLE at the pad left the ratio near 30; four recorded attempts on the CTLE's divider and codes reached at most 41.9 at tt while taking the gain stage past its linear range at ss (doc/notes/ctle-pad-input.rst); three recorded attempts on the first gain cell (a wider input pair, smaller varactors, and a wider pair with smaller loads, doc/notes/gain_cell-noise.rst) reached 37.2 at tt only by adding gain that the linear margin could not take at ss, or 30.1, 31.0 and 22.5 with every row met; a gain cell with less noise of its own or a wider linear range is the next step |
-| `kalvex:spec:energy_close` | the lane takes 0.7059 pJ/bit at tt against 0.70 (signoff sim of lane at tt on the merged cells, build/final): the trim-only data references and the error references at a third of their current brought it from 0.7344 to 0.6973, but the differential clk_buf draws 0.885 mA against 0.789, and tap 2, now trained to -9 where it cancels h2, draws its unit sources (the summers 4.113 mA against 4.026), while the active integrator of the offset loop saves 0.04 mA; one recorded attempt (doc/notes/slicer_ref-reduced-current.rst); the strongarm's current sets the tap-1 loop and the demux and divider draw switching current, so the next cut is in clk_buf's tails |
-| `kalvex:spec:scan_agreement` | the scanned eye at ss is 94.77 mV against the model's 102.56 mV at 1e-5, 2.54 steps against 2 (signoff sim of scan at ss on the cells of this work together, build/final), where the branch with the signed tap 2 alone gave 101.58 against 102.32 mV, 0.24 steps, and tt and ff give 0.32 and 0.04 steps; beside the references at a third of their current the error slicer's threshold ratio moved from 0.909 to 0.888 and the data slicer's offset in the block simulations from -0.150 to +0.150 mV at ss, so the references are the first suspect; the cause is not yet found and no attempt is recorded |
-| `review_f4` | the reset test does not check that every gated pulse after the divider's release falls on an edge that raises ckword, and a planted fault that inverts the enable is not built yet (review finding F4) |
-| `review_f5` | the logic bench drives the register bus at the fall of ckword while the constraints assume 256 to 512 ps after the rise, and one launch edge for both is not built yet (review finding F5) |
-| `review_f8` | the logic's counts, tallies and settings are wider than their use (1,481 flops where about 950 would serve), and the flow repairs hold at both corners in its clock-tree step with four threads whatever the machine has; narrower logic and hold repaired one corner at a time are not built yet (review finding F8) |
-| `constant_gm_share` | only half of the gain cells' bias comes from the constant-gm core and none of the CTLE's: a larger share took the first gain cell's input tails out of saturation at ss (3.4 mV of headroom left with half), because constant gm raises the current 27% from 25 to 95 degC, and the CTLE's output common mode, which sets those tails, moves with its current (doc/notes/rx_bias-constant-gm.rst); gain cells with more headroom at 0.665 V and a CTLE whose output common mode is held apart from its current are not built |
-| `clk_buf_early_ckinn` | the own row clock_phase_spacing holds ckinn 3 ps late; with ckinn 3 ps early at the same two thirds of the swing, ck180 follows ck0 by 79.14, 78.20 and 79.78 ps at tt, ss and ff (hand runs of the clk_buf deck), so ss is 1.8 ps short, and a cell that holds both signs of skew is not built (doc/notes/clk_buf-phase-spacing.rst) |
-| `clk_buf_runs` | with the differential clk_buf, make crossings has not been run, so doc/crossed_corners.rst still reports the old cell at the six crossings, and the clk_div design deck has not been run at ff (hand runs at tt and ss give ck4 and ck2 periods of 640 and 320 ps); every bench of signoff/kalvex.toml has run on it at tt, ss and ff |
-| `slicer_ref_crossing_eye` | the lane's eye at slow with passives low is 38.77 mV with the reduced slicer references against 40.18 mV on 651974d, where the crossing already misses 60 mV (crossed_corners), while at tt, ss and ff the eye moves by at most 0.1 mV; both are hand runs of signoff sim of lane at that crossing through the configuration that make crossings writes, and the cause of the 1.4 mV is not yet found (the reference's common mode at that crossing and the kickback of the slower error reference onto the summer output are to be checked) |
+| `crossed_corners` | make crossings ran the lane, gainstage, dfe and slicer benches at the six crossings by hand on commit 1f08344 (doc/crossed_corners.rst). The lane made no error anywhere, with eyes of 134.4, 61.1, 148.1, 64.6, 40.2 and 190.3 mV at slow and cold, fast and hot, passives high, passives low, slow with passives low and fast with passives high. Slow with passives low misses 60 mV because training takes its top CTLE code there, and more boost at the top code takes the gain stage past its linear range at ss (three recorded attempts, doc/notes/ctle-low-passive-crossings.rst). The gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high, with margins of -0.46, -4.5 and -7.7 dB against 1. At slow with passives low the gain stage gives 5.4 dB against 7, a 1 dB compression of 467 mVppd against 500, an offset loop gain of 18.8 against 20, 94.4% of the offset removed against 95 and a tail headroom of -26.9 mV (doc/notes/gainstage-plot-destroy.rst). Every dfe and slicer row is met, and the main cursor over the noise misses 50 at every crossing (kalvex:spec:main_cursor_over_noise). make crossings has not been run on the active integrator of the offset loop, the differential clk_buf, the trim-only data references or the signed tap 2, and neither the clock nor the cal_settling bench is among its benches. With the active integrator, hand runs of the offset_loop bench at the crossings give a loop gain of 21.8 and 94.87% of the offset removed at slow with passives low and 25.1 and 95.4% at fast and hot, with a settling constant after cal of at most 131 us. Single benches run on 141f5fe through the configuration that make crossings writes, and recorded whole under tests/cases/crossings, give the following. At passives high the lane makes no error with a 170.28 mV eye, but cursor_agreement misses with 8.70 mV against 3, because the lane's fitted h1 is 5.66 mV against the model's -3.04 mV and tap 1 trains to 0 (doc/notes/lane-passives-high-cursor-gap.rst). At slow with passives low the gain stage gives 5.38 dB, 467.1 mVppd and -26.90 mV of tail headroom, and the offset loop gives a gain of 21.82 with 94.87% of the offset removed. At slow and cold the lane and dfe decks find no operating point (clk_buf_slow_cold). |
+| `demux_review` | demux and clk_div use the project's own static master-slave flops instead of the kit's standard cells that the architecture names, to save CPU time. That change has had no review of its own. |
+| `strongarm_speed_ss` | The slicer takes 49.89 ps from the clock to both outputs at ss with 15 mV and the lane's loads, 34.11 ps to the latch and 15.78 ps through the SR latch (signoff sim of dfe at ss on a765023). The strongarm design deck at ss gives 47.98 ps, and 49.08 ps at a 0.45 V common mode. The architecture's budget gives the decision 35 ps and the SR latch 10 ps, so the SR latch is 5.8 ps over its share. The timing plan in doc/timing.rst carries the measured 50 ps for the slicer as a whole, and the tap-1 loop still closes in 57.29 ps with 20.87 ps to spare before the other half's edge with ckinn early (own row tap1_loop_slack). A faster SR latch is not built. |
+| `ctle_peak_corners` | The trained CTLE code moves with the passives: code 3, 2 and 5 at tt, ss and ff, which peak at 12.5, 8.9 and 17.7 GHz (ctle bench, hand runs on the CTLE at the pad). Each code bit shunts the input divider as it lowers the zero, so the codes tilt the response, and every zero is an RC product that follows rscale times cscale. A code bit that tracks the passive spread is not built. |
+| `gain_cell_common_mode` | The gain cell's output common mode is 0.534 V at tt, against the architecture's 0.45 to 0.50 V. With resistor loads it cannot go lower, because it is vdd less half of an I.R of 330 mV. |
+| `strongarm_small_input_ss` | At ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck). |
+| `summer_main_pair_taps` | With both taps at full scale adding to the input and 450 mVppd out, the summer needs about 800 mVppd in at its gain of 0.57. Its main pair is then 35 mV below its saturation voltage at ss, and 54 mV below it with the ff models at 0.665 V and 95 degC (summer design deck). |
+| `varactor_widening_stretch` | The varactors widen the gain stage by 28.1%, 21.6% and 32.4% at tt, ss and ff against cells with no varactors (CI run of 8fb52d5), so the 25% stretch goal is missed at ss. The gain cell's input and feedback pairs are degenerated, and its varactors stay at 80 fins because 104 fins peaked the response by 1.2 to 1.5 dB (doc/notes/gain_cell-varactor-widening.rst). |
+| `ci_time` | The whole CI run on a clean clone of 8fb52d5 with nothing else running took 1760 s (29.3 minutes) on 8 cores and 9,314 CPU seconds (user and system, /usr/bin/time around .ci/run), so both the 30 minutes and the 10,800 CPU seconds hold on this machine, the wall time by 40 s. Of the wall time, 1562 s went to the specification's benches (the flow 1015 s and 3079 CPU s of it), 47 s to the faults check and 131 s to pytest. CI has not been run on a machine with two cores, and the flow still repairs hold at both corners in one session with four threads whatever the machine has (review finding F8). |
+| `flow_bench_relative_folder` | benches/flow.py run by hand with a relative SIGNOFF_DIR starts OpenSTA inside that folder on a script path that no longer resolves, so its timing step fails. signoff and CI give an absolute folder. The bench should resolve the folder before it starts the flow. |
+| `kalvex:spec:main_cursor_over_noise` | The main cursor over the rms noise at the summer output is 31.3, 34.4 and 23.5 at tt, ss and ff against 50 (CI run of 8fb52d5). The first gain cell makes about 45% of that noise and the summers about a fifth. The gain stage's linear range caps the main cursor that the CTLE may hand it, so the CTLE at the pad left the ratio near 30. Four recorded attempts on the CTLE's divider and codes reached at most 41.9 at tt while taking the gain stage past its linear range at ss (doc/notes/ctle-pad-input.rst). Three recorded attempts on the first gain cell (a wider input pair, smaller varactors, and a wider pair with smaller loads) reached 37.2 at tt only by adding gain that the linear margin could not take at ss, or 30.1, 31.0 and 22.5 with every row met (doc/notes/gain_cell-noise.rst). A gain cell with less noise of its own or a wider linear range is the next step. |
+| `kalvex:spec:energy_close` | The lane takes 0.7059 pJ/bit at tt against 0.70 (CI run of 8fb52d5, and the same in a signoff sim of lane at tt before it). The differential clk_buf draws 0.885 mA, and tap 2, trained to -9 where it cancels h2, draws its unit sources, so the summers take 4.113 mA. One attempt, the slicer references at reduced current, is recorded (doc/notes/slicer_ref-reduced-current.rst). The strongarm's current sets the tap-1 loop and the demux and divider draw switching current, so the next cut is in clk_buf's tails. |
+| `review_f4` | The reset test does not check that every gated pulse after the divider's release falls on an edge that raises ckword. A planted fault that inverts the enable is not built yet (review finding F4). |
+| `review_f5` | The logic bench drives the register bus at the fall of ckword, while the constraints assume 256 to 512 ps after the rise. One launch edge for both is not built yet (review finding F5). |
+| `review_f8` | The logic's counts, tallies and settings are wider than their use, with 1,481 flops where about 950 would serve. The flow repairs hold at both corners in its clock-tree step with four threads whatever the machine has. Narrower logic and hold repaired one corner at a time are not built yet (review finding F8). |
+| `constant_gm_share` | Only half of the gain cells' bias comes from the constant-gm core, and none of the CTLE's. A larger share took the first gain cell's input tails out of saturation at ss, where half leaves 3.4 mV of headroom, because constant gm raises the current 27% from 25 to 95 degC and the CTLE's output common mode, which sets those tails, moves with its current (doc/notes/rx_bias-constant-gm.rst). Gain cells with more headroom at 0.665 V and a CTLE whose output common mode is held apart from its current are not built. |
+| `clk_buf_early_ckinn` | The own row clock_phase_spacing holds ckinn 3 ps late. With ckinn 3 ps early at the same two thirds of the swing, ck180 follows ck0 by 79.13, 78.12 and 79.86 ps at tt, ss and ff at the tap-1 steps of the dfe bench (signoff sim of dfe at each corner on a765023), against 80 ps, so ss is 1.9 ps short. The tap still settles 38.59, 20.87 and 49.27 ps before that edge (own row tap1_loop_slack), and 5.94 ps before it at ss with every wire load doubled. A cell that holds both signs of skew is not built (doc/notes/clk_buf-phase-spacing.rst). |
+| `clk_buf_runs` | make crossings has not been run on the differential clk_buf, so doc/crossed_corners.rst still reports the old cell at the six crossings. The clk_div design deck has not been run at ff, and hand runs at tt and ss give ck4 and ck2 periods of 640 and 320 ps. Every bench of signoff/kalvex.toml has run on the cell at tt, ss and ff. |
+| `slicer_ref_crossing_eye` | The lane's eye at slow with passives low is 38.77 mV with the reduced slicer references against 40.18 mV on 651974d, where the crossing already misses 60 mV (crossed_corners). At tt, ss and ff the eye moves by at most 0.1 mV. Both figures are hand runs of signoff sim of lane at that crossing through the configuration that make crossings writes. The cause of the 1.4 mV is not yet found, and the reference's common mode at that crossing and the kickback of the slower error reference onto the summer output are to be checked. |
+| `clk_buf_slow_cold` | At slow and cold (ss models, 0.665 V, 0 degC, passives x1.2) the clock bench gives a phase spacing error of 11.52 ps against 1, with ck180 68.47 ps after ck0 and duty cycles of 40.3% and 55.0% (signoff sim of clock at that crossing on 141f5fe). The dfe and lane decks find no operating point there, with source or gmin stepping, where commit 1f08344 met every dfe row and gave a 134.4 mV lane eye with the single-ended clk_buf. The cause is not yet found (doc/notes/clk_buf-slow-cold.rst). |
+| `review_g3` | The listed miss large_main_cursor ends in ADAPT_TIMEOUT with the dead-input flag set, not as its note says, and the logic bench drops every failure of a listed case. A status for an input too strong for the threshold range, and a listed miss that asserts its own failure, are not built yet (review finding G3). |
+| `review_g4` | A scan command outside READY is dropped while scan_done and the last SCAN_RESULT stand. Clearing scan_done on START and on an aborted scan, and a flag for a refused scan, are not built yet (review finding G4). |
+| `review_g5` | The main cursor over the noise cannot reach 50 in the present gain plan, where the CTLE gives -13.5 dB at 100 MHz and -3.4 dB at 6.25 GHz at ss ahead of the first gain cell, which makes 46% of the noise. A gain plan with the gain ahead of the noise is not built yet (review finding G5, kalvex:spec:main_cursor_over_noise). |
+| `review_g6` | At slow transistors with passives x0.8 the gain stage gives 5.38 dB against 7 and the lane's eye misses 60 mV, because half of the gain cells' bias is a voltage over a resistor. Gains set by ratios of like resistors or a bias wholly from the constant-gm core are not built yet (review finding G6, crossed_corners). |
+| `review_g7` | The gain stage is 15.8 to 26.8 GHz wide against the 8 GHz row and the CTLE peaks at 8.9 to 17.7 GHz, so current buys bandwidth that the data does not need. Cells sized for the lane's bandwidth are not built yet (review finding G7, ctle_peak_corners). |
+| `review_g8` | The lane's energy per bit leaves out the logic on the same die, which OpenSTA puts at 0.10 to 0.40 pJ/bit at tt on the synthesised netlist, and every clock gate opens on the word enable alone. The logic's power from the routed netlist, and clocking each module only in the states where it works, are not built yet (review finding G8). |
+| `slicer_ref_trim_mismatch` | The error slicer's reference keeps its binary trim DAC, whose cells share the threshold DAC's unit gate at 0.11 uA a fin, so its trim steps under mismatch are not held as the data reference's are. No bench draws mismatch on the error reference, so its steps are not measured. Low-density trim cells there need a second unit reference and follower, about 10 uA more in each error reference, or a threshold DAC at the same density (doc/notes/slicer_trim-unit-mismatch.rst). |
