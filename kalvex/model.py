@@ -7,6 +7,9 @@ from scipy.special import ndtr
 from kalvex import measure
 
 SLICERS = ("de", "ee", "do", "eo")
+# the demux puts the ck0 half (de, ee) at the odd word positions and the
+# ck180 half (do, eo) at the even ones, bit 0 earliest
+CK0_PARITY = 1
 TAP_CODES = 64
 # tap 1 is unsigned, tap 2 takes either sign
 TAP_LOWEST = (0, 1 - TAP_CODES)
@@ -134,13 +137,15 @@ def _codes(codes, cursors):
 class Receiver:
     """Slicer decisions of both halves, bit by bit, with state kept across calls.
 
-    Decisions come out `latency` bits after their own bit, because a
-    pre-cursor needs bits that arrive later. The latency is the pre-cursor
-    count rounded up to even, so every decision stays in its own half.
-    Odd bits take `cursors_odd` and jitter moves each sample along the
-    half's `slopes`, where the parameters hold them. Without them both
-    halves take `cursors` and no jitter is drawn, so the noise sequence of
-    a seed stays the same.
+    Each call takes whole words, so the bits at CK0_PARITY of a call go to
+    the ck0 half (slicers de and ee) and the others to the ck180 half (do
+    and eo), as the demux delivers them. Decisions come out `latency` bits
+    after their own bit, because a pre-cursor needs bits that arrive later.
+    The latency is the pre-cursor count rounded up to even, so every
+    decision stays in its own half. The ck180 half takes `cursors_odd` and
+    jitter moves each sample along the half's `slopes`, where the
+    parameters hold them. Without them both halves take `cursors` and no
+    jitter is drawn, so the noise sequence of a seed stays the same.
     """
 
     def __init__(self, params, seed=1):
@@ -174,7 +179,7 @@ class Receiver:
 
         def sampled(tables):
             values = np.empty(count)
-            for start, table in enumerate(tables):
+            for start, table in zip((CK0_PARITY, 1 - CK0_PARITY), tables):
                 values[start::2] = np.convolve(history, table[ctle])[first + pre:last + pre + 1][start::2]
             return values
 
@@ -207,7 +212,7 @@ class Receiver:
         error = np.zeros(count, dtype=np.int8)
         previous, before = self.decisions
         for index, sample in enumerate(y.tolist()):
-            half = "e" if index % 2 == 0 else "o"
+            half = "e" if index % 2 == CK0_PARITY else "o"
             sample -= w1 * previous + w2 * before
             decision = 1 if sample > points["d" + half] else 0
             data[index] = decision

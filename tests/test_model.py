@@ -14,6 +14,10 @@ from kalvex.prbs import prbs
 CASES = Path(__file__).parent / "cases" / "model"
 UI = 80e-12
 
+# word positions of each half's decisions
+CK0 = model.CK0_PARITY
+CK180 = 1 - CK0
+
 
 def raw_params(**changes):
     raw = json.loads((CASES / "single_cursor.json").read_text())
@@ -123,8 +127,8 @@ def test_positive_trim_gives_fewer_ones():
     trims = {"de": 1, "ee": 0, "do": -1, "eo": 0}
     data, error = receiver(noise_rms=1.5e-3).run(bits, codes(cal=True, trim=trims))
     # 1 mV against 1.5 mV rms of noise
-    assert data[0::2].mean() == pytest.approx(norm.sf(1 / 1.5), abs=0.01)
-    assert data[1::2].mean() == pytest.approx(norm.cdf(1 / 1.5), abs=0.01)
+    assert data[CK0::2].mean() == pytest.approx(norm.sf(1 / 1.5), abs=0.01)
+    assert data[CK180::2].mean() == pytest.approx(norm.cdf(1 / 1.5), abs=0.01)
     assert error.mean() == pytest.approx(0.5, abs=0.01)
 
 
@@ -132,17 +136,27 @@ def test_signed_trim_weight_is_kept():
     bits = np.zeros(40000, dtype=np.int8)
     lsb = {"de": -1e-3, "ee": 1e-3, "do": 1e-3, "eo": 1e-3}
     data, _ = receiver(noise_rms=1.5e-3, trim_lsb=lsb).run(bits, codes(cal=True, trim={"de": 1, "ee": 0, "do": 1, "eo": 0}))
-    assert data[0::2].mean() > 0.7
-    assert data[1::2].mean() < 0.3
+    assert data[CK0::2].mean() > 0.7
+    assert data[CK180::2].mean() < 0.3
 
 
 def test_slicer_offsets_are_per_slicer():
     bits = prbs(7, 254)
     offsets = {"de": 0.12, "ee": 0.0, "do": -0.12, "eo": 0.0}
     data, error = receiver(offset=offsets).run(bits, codes())
-    assert not data[0::2].any()
-    assert data[1::2].all()
+    assert not data[CK0::2].any()
+    assert data[CK180::2].all()
     assert np.array_equal(error, bits)
+
+
+def test_ck0_half_takes_the_odd_word_positions():
+    # the demux delivers the ck180 half first in every word
+    assert model.CK0_PARITY == 1
+    bits = prbs(7, 16)
+    offsets = {"de": 0.12, "ee": -0.12, "do": -0.12, "eo": 0.12}
+    data, error = receiver(offset=offsets).run(bits, codes())
+    assert data.tolist() == [1, 0] * 8
+    assert error.tolist() == [0, 1] * 8
 
 
 def test_cal_without_leak_gives_only_offset_and_noise():
@@ -226,16 +240,16 @@ def test_odd_half_takes_its_own_cursors():
     for even, odd in ((0.1, 0.05), (0.05, 0.1)):
         data, error = receiver(cursors={"0": [even]}, cursors_odd={"0": [odd]}).run(bits, codes(threshold=25))
         assert np.array_equal(data, bits)
-        assert np.array_equal(error[0::2], bits[0::2] if even > odd else np.zeros(127))
-        assert np.array_equal(error[1::2], bits[1::2] if odd > even else np.zeros(127))
+        assert np.array_equal(error[CK0::2], bits[CK0::2] if even > odd else np.zeros(127))
+        assert np.array_equal(error[CK180::2], bits[CK180::2] if odd > even else np.zeros(127))
 
 
 def test_odd_half_post_cursor_is_cancelled_by_its_tap():
     bits = prbs(7, 254)
     late = receiver(cursors={"0": [0.1, 0.0]}, cursors_odd={"0": [0.1, 0.03]})
     _, error = late.run(bits, codes(threshold=33))
-    assert np.array_equal(error[0::2], bits[0::2])
-    assert 0 < error[1::2].sum() < bits[1::2].sum()
+    assert np.array_equal(error[CK0::2], bits[CK0::2])
+    assert 0 < error[CK180::2].sum() < bits[CK180::2].sum()
 
 
 def test_jitter_moves_samples_along_the_slope():
@@ -245,7 +259,7 @@ def test_jitter_moves_samples_along_the_slope():
         jittered = receiver(seed=4, cursors={"0": [0.099]}, jitter_rms=1e-12, slopes={"0": slopes},
                             slopes_odd={"0": slopes_odd}, threshold_lsb=2e-3)
         _, error = jittered.run(ones, codes(threshold=50))
-        moving = 0 if slopes[0] else 1
+        moving = CK0 if slopes[0] else CK180
         assert error[moving::2].mean() == pytest.approx(norm.sf(1.0), abs=0.01)
         assert not error[1 - moving::2].any()
 
