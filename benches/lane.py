@@ -66,6 +66,23 @@ TAP_BITS = 6
 # the lane's eye is read again with the sampling instants moved by up to half a UI
 SCAN_STEP = 1e-12
 
+# each slicer's clock and outputs, the ck0 half first
+SLICER_NETS = {
+    "de": ("ck0", "edp", "edn"),
+    "ee": ("ck0", "eep", "een"),
+    "do": ("ck180", "odp", "odn"),
+    "eo": ("ck180", "eop", "eon"),
+}
+CK0_SLICERS = ("de", "ee")
+
+# decisions are read 1.5 UI after their clock edge, in the low phase, where
+# the SR latch holds them and the next evaluation is half a UI away
+READ_AFTER = 1.5
+
+# at tt the demux words carry decisions 3 to 7 back from the last one before
+# ckdiv rises, so a later ckdiv at ss or at 16 Gb/s stays within the lags
+LAGS = 12
+
 CURSOR_NAMES = (("hm1", -1), ("h0", 0), ("h1", 1), ("h2", 2))
 
 # the ammeter in each leaf cell's supply, by cell, as the levels in spice/ name them
@@ -185,6 +202,7 @@ def lane(library_text, folder, vdd, codes, delay, bits, ui=UI):
     stop = IDLE + (len(bits) + 2) * ui
     probes = ["v(xlane.xeven.yp)", "v(xlane.xeven.yn)", "v(xlane.xodd.yp)", "v(xlane.xodd.yn)",
               "v(xlane.ck0)", "v(xlane.ck180)", "v(ckdiv)", "v(rstb)", "i(vdd)"]
+    probes += [f"v(xlane.{net})" for _, plus, minus in SLICER_NETS.values() for net in (plus, minus)]
     probes += [f"v(dout{bit})" for bit in range(8)] + [f"v(eout{bit})" for bit in range(8)]
     probes += [f"i(v.{path})" for paths in SUPPLIES.values() for path in paths]
     deck.append(".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -213,15 +231,83 @@ def transient_seconds(log):
     raise measure.MeasurementError("the lane run printed no transient analysis time")
 
 
+def capture_edges(table, vdd):
+    """Rising edges of ckdiv after IDLE, one a demux word."""
+    edges = measure.crossings(table["time"], table["v(ckdiv)"], vdd / 2, rising=True)
+    return edges[edges > IDLE]
+
+
 def words(table, vdd, name):
     """Demux words captured on the rising edges of ckdiv, bit 0 earliest."""
-    edges = measure.crossings(table["time"], table["v(ckdiv)"], vdd / 2, rising=True)
-    edges = edges[edges > IDLE]
     stream = []
-    for edge in edges:
+    for edge in capture_edges(table, vdd):
         values = [measure.sample(table["time"], table[f"v({name}{bit})"], [edge])[0] for bit in range(8)]
         stream.extend(measure.levels(values, vdd).tolist())
     return np.array(stream, dtype=np.int8)
+
+
+def slicer_decisions(table, vdd, ui=UI):
+    """Each slicer's clock edges after IDLE and its decision at each, read while the SR latch holds it."""
+    time = table["time"]
+    decisions = {}
+    for slicer, (clock, plus, minus) in SLICER_NETS.items():
+        edges = measure.crossings(time, table[f"v(xlane.{clock})"], vdd / 2, rising=True)
+        edges = edges[(edges > IDLE) & (edges + READ_AFTER * ui <= time[-1])]
+        if edges.size == 0:
+            raise measure.MeasurementError(f"{clock} never rose after {1e9 * IDLE:.1f} ns")
+        high = measure.levels(measure.sample(time, table[f"v(xlane.{plus})"], edges + READ_AFTER * ui), vdd)
+        low = measure.levels(measure.sample(time, table[f"v(xlane.{minus})"], edges + READ_AFTER * ui), vdd)
+
+        # outputs that are not complements hold no decision
+        decided = np.where(high == 1 - low, high, measure.UNDECIDED).astype(np.int8)
+        decisions[slicer] = edges, decided
+    return decisions
+
+
+def carries(bits, made, decided, lags=LAGS):
+    """Whether every bit equals one decision, the same lag back from the last made before its word."""
+    index = made[:, None] - 1 - np.arange(lags + 1)
+    agree = (index >= 0) & (decided[np.maximum(index, 0)] == bits[:, None]) & (bits[:, None] != measure.UNDECIDED)
+    return bool(np.any(np.all(agree, axis=0)))
+
+
+def position_slicers(streams, captures, decisions, start, compared):
+    """Slicers whose decisions each word position carries over the whole words of the window.
+
+    A position carries a slicer when its bits match that slicer's decisions
+    in every word at one lag. The data and error slicers of a half both
+    match where they decided alike over the window, as they do when every
+    one fires the error slicer. Slicers of both halves, or none, fail the
+    measurement, because then the position's half is not decided.
+    """
+    captured = np.arange(math.ceil(start / 8), (start + compared) // 8)
+    shortest = min(stream.size // 8 for stream in streams.values())
+    if captured.size == 0 or captured[-1] >= min(shortest, captures.size):
+        raise measure.MeasurementError(f"the window of {compared} bits at {start} holds no whole captured word")
+    made = {slicer: np.searchsorted(edges, captures[captured]) for slicer, (edges, _) in decisions.items()}
+    carried = {}
+    for name, stream in streams.items():
+        table = stream[:8 * shortest].reshape(-1, 8)[captured]
+        for position in range(8):
+            slicers = tuple(slicer for slicer, (_, decided) in decisions.items()
+                            if carries(table[:, position], made[slicer], decided))
+            halves = {slicer in CK0_SLICERS for slicer in slicers}
+            if len(halves) != 1:
+                raise measure.MeasurementError(
+                    f"{name}{position} carries {' and '.join(slicers) or 'no slicer'} over the window")
+            carried[(name, position)] = slicers
+    return carried
+
+
+def model_slicer(name, position):
+    """Slicer that the model's slicer view puts at a word position of dout or eout."""
+    kind = "d" if name == "dout" else "e"
+    return kind + ("e" if position % 2 == model.CK0_PARITY else "o")
+
+
+def position_mismatches(carried):
+    """Positions that do not carry the model's slicer."""
+    return sum(model_slicer(name, position) not in slicers for (name, position), slicers in carried.items())
 
 
 def slicer_samples(table, vdd):
@@ -354,6 +440,10 @@ def run(corner, wirescale, rate=RATE):
     errors = words(table, vdd, "eout")
     error_ones, misplaced = measure.misplaced_errors(data, errors, SETTLE + result["latency"], COMPARED)
 
+    # slicer at each word position
+    carried = position_slicers({"dout": data, "eout": errors}, capture_edges(table, vdd),
+                               slicer_decisions(table, vdd, ui), SETTLE + result["latency"], COMPARED)
+
     # eye at the data slicer inputs, energy over the same bits
     instants, values, halves = slicer_samples(table, vdd)
     eye = measure.half_eyes(instants, values, halves, bits, SETTLE, COMPARED, SEARCH)
@@ -407,6 +497,10 @@ def run(corner, wirescale, rate=RATE):
     print(f"latency_bits = {result['latency']}")
     print(f"error_slicer_ones = {error_ones}")
     print(f"misplaced_error_bits = {misplaced}")
+    for (name, position), slicers in carried.items():
+        print(f"{name}{position}_ck0 = {int(slicers[0] in CK0_SLICERS)}")
+    print(f"demux_position_mismatches = {position_mismatches(carried)}")
+    print(f"demux_positions_both_kinds = {sum(len(slicers) > 1 for slicers in carried.values())}")
     print(f"ctle_code = {codes['ctle']}")
     print(f"tap1_code = {codes['tap1']}")
     print(f"tap2_code = {codes['tap2']}")

@@ -61,6 +61,7 @@ FIGURES = {
         Figure("energy_split_error_pct", "Cells' energies against the lane's", "%"),
         Figure("misplaced_error_bits", "Error-slicer ones paired with a data zero", "bits"),
         Figure("error_slicer_ones", "Error-slicer ones in the compared window", "bits"),
+        Figure("demux_position_mismatches", "Word positions off the model's slicer order", "positions"),
         Figure("ctle_code", "CTLE code"),
         Figure("tap1_code", "Tap 1 code"),
         Figure("tap2_code", "Tap 2 code"),

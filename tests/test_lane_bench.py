@@ -92,6 +92,185 @@ def test_clock_spacing_and_duty_known_answer():
     assert spacing.mean() == pytest.approx(84e-12, abs=0.2e-12)
 
 
+# slicer decisions and demux positions
+
+SENT = prbs(7, 256)
+
+
+def demux_table(ck0_parity=1, sent=SENT, errors=None, vdd=0.7):
+    """Lane table whose slicers decide the sent bits, ck0 the even ones, and whose demux puts ck0 at ck0_parity.
+
+    Each decision shows 30 ps after its clock edge, and each word 60 ps
+    before the ckdiv edge that captures it. The error slicers fire on a one
+    after a one unless errors gives their decisions.
+    """
+    time = np.arange(0, 16e-9, 2e-12)
+    table = {
+        "time": time,
+        "v(xlane.ck0)": square(time, 160e-12, 20e-12, 80e-12),
+        "v(xlane.ck180)": square(time, 160e-12, 100e-12, 80e-12),
+        "v(ckdiv)": square(time, 640e-12, 130e-12, 320e-12),
+    }
+    decided = {"d": sent, "e": sent & np.roll(sent, 1) if errors is None else errors}
+
+    # slicer outputs, held until the next decision
+    for slicer, (clock, plus, minus) in lane.SLICER_NETS.items():
+        edges = lane.measure.crossings(time, table[f"v(xlane.{clock})"], vdd / 2)
+        bits = decided[slicer[0]][np.round((edges - 25e-12) / 80e-12).astype(int)]
+        held = np.searchsorted(edges + 30e-12, time, side="right") - 1
+        value = np.where(held >= 0, bits[np.maximum(held, 0)], 0)
+        table[f"v(xlane.{plus})"] = vdd * value
+        table[f"v(xlane.{minus})"] = vdd * (1 - value)
+
+    # word w, position p holds bit 8 w + p + 16 + ck0_parity, so ck0's even bits land at ck0_parity
+    captures = lane.capture_edges(table, vdd)
+    word = np.searchsorted(captures - 60e-12, time, side="right") - 1
+    for name, kind in (("dout", "d"), ("eout", "e")):
+        for position in range(8):
+            index = 8 * np.maximum(word, 0) + position + 16 + ck0_parity
+            table[f"v({name}{position})"] = vdd * np.where(word >= 0, decided[kind][index], 0)
+    return table
+
+
+def carried_slicers(table, vdd=0.7, streams=None):
+    if streams is None:
+        streams = {name: lane.words(table, vdd, name) for name in ("dout", "eout")}
+    return lane.position_slicers(streams, lane.capture_edges(table, vdd), lane.slicer_decisions(table, vdd),
+                                 16, 128)
+
+
+def test_slicer_decisions_read_each_slicer_once_an_edge_of_its_clock():
+    decisions = lane.slicer_decisions(demux_table(), 0.7)
+    assert set(decisions) == {"de", "ee", "do", "eo"}
+    for slicer, first in (("de", 2105e-12), ("do", 2025e-12)):
+        edges, bits = decisions[slicer]
+        assert edges[0] == pytest.approx(first, abs=0.5e-12)
+        assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 160e-12), abs=0.5e-12)
+        # the last edge whose reading instant, 1.5 UI on, still lies in the table
+        assert edges[-1] + 1.5 * lane.UI <= 16e-9 < edges[-1] + 160e-12 + 1.5 * lane.UI
+        assert bits.tolist() == SENT[np.round((edges - 25e-12) / 80e-12).astype(int)].tolist()
+    index = np.round((decisions["eo"][0] - 25e-12) / 80e-12).astype(int)
+    assert decisions["eo"][1].tolist() == (SENT & np.roll(SENT, 1))[index].tolist()
+
+
+def test_slicer_decisions_of_outputs_that_are_not_complements_are_undecided():
+    table = demux_table()
+    table["v(xlane.edn)"] = table["v(xlane.edp)"].copy()
+    table["v(xlane.eop)"] = np.where(table["time"] > 3e-9, 0.35, table["v(xlane.eop)"])
+    decisions = lane.slicer_decisions(table, 0.7)
+    assert np.all(decisions["de"][1] == lane.measure.UNDECIDED)
+    edges, bits = decisions["eo"]
+    assert np.all(bits[edges + 1.5 * lane.UI > 3e-9] == lane.measure.UNDECIDED)
+    assert np.all(bits[edges + 1.5 * lane.UI < 3e-9] != lane.measure.UNDECIDED)
+    assert np.all(decisions["do"][1] != lane.measure.UNDECIDED)
+
+
+def test_demux_order_puts_the_ck180_half_at_the_even_positions():
+    carried = carried_slicers(demux_table(ck0_parity=1))
+    for position in range(8):
+        odd = position % 2 == 1
+        assert carried[("dout", position)] == (("de",) if odd else ("do",))
+        assert carried[("eout", position)] == (("ee",) if odd else ("eo",))
+        assert lane.model_slicer("dout", position) == ("de" if odd else "do")
+        assert lane.model_slicer("eout", position) == ("ee" if odd else "eo")
+    assert lane.position_mismatches(carried) == 0
+
+
+def test_swapped_demux_order_mismatches_every_position():
+    carried = carried_slicers(demux_table(ck0_parity=0))
+    assert carried[("dout", 0)] == ("de",) and carried[("eout", 7)] == ("eo",)
+    assert lane.position_mismatches(carried) == 16
+
+
+def test_an_error_slicer_on_dout_is_a_mismatch():
+    table = demux_table()
+    streams = {"dout": lane.words(table, 0.7, "eout"), "eout": lane.words(table, 0.7, "dout")}
+    carried = carried_slicers(table, streams=streams)
+    assert carried[("dout", 1)] == ("ee",) and carried[("eout", 0)] == ("do",)
+    assert lane.position_mismatches(carried) == 16
+
+
+def test_data_and_error_slicers_deciding_alike_leave_the_half_decided():
+    # every one fires the error slicer, so it decides exactly as the data slicer of its half
+    carried = carried_slicers(demux_table(errors=SENT))
+    assert carried[("dout", 0)] == ("do", "eo") and carried[("eout", 1)] == ("de", "ee")
+    assert lane.position_mismatches(carried) == 0
+    assert lane.position_mismatches(carried_slicers(demux_table(ck0_parity=0, errors=SENT))) == 16
+
+
+def test_a_position_matching_no_slicer_fails():
+    table = demux_table()
+    data = lane.words(table, 0.7, "dout")
+    data[8 * 10 + 3] ^= 1
+    with pytest.raises(lane.measure.MeasurementError, match="dout3 carries no slicer"):
+        carried_slicers(table, streams={"dout": data, "eout": lane.words(table, 0.7, "eout")})
+
+
+def test_a_position_matching_slicers_of_both_halves_fails():
+    table = demux_table(sent=np.ones(256, dtype=np.int8), errors=np.ones(256, dtype=np.int8))
+    with pytest.raises(lane.measure.MeasurementError, match="dout0 carries de and ee and do and eo"):
+        carried_slicers(table)
+
+
+def test_a_window_too_short_for_the_lags_fails():
+    table = demux_table()
+    streams = {name: lane.words(table, 0.7, name) for name in ("dout", "eout")}
+    captures = lane.capture_edges(table, 0.7)
+    decisions = lane.slicer_decisions(table, 0.7)
+    # the first word's bits need four decisions of the ck180 half before it, the slicers hold two
+    decisions = {slicer: (edges[edges > captures[0] - 400e-12], bits[edges > captures[0] - 400e-12])
+                 for slicer, (edges, bits) in decisions.items()}
+    with pytest.raises(lane.measure.MeasurementError, match="no slicer"):
+        lane.position_slicers(streams, captures, decisions, 0, 64)
+    with pytest.raises(lane.measure.MeasurementError, match="no whole captured word"):
+        lane.position_slicers(streams, captures, decisions, 1, 8)
+    with pytest.raises(lane.measure.MeasurementError, match="no whole captured word"):
+        lane.position_slicers(streams, captures, decisions, 8 * captures.size, 8)
+
+
+def test_undecided_bits_never_match():
+    table = demux_table()
+    capture = lane.capture_edges(table, 0.7)[9]
+    table["v(dout5)"] = np.where(abs(table["time"] - capture) < 100e-12, 0.35, table["v(dout5)"])
+    with pytest.raises(lane.measure.MeasurementError, match="dout5 carries no slicer"):
+        carried_slicers(table)
+
+    # a decision the ck180 error slicer did not make
+    table = demux_table()
+    for net in ("eop", "eon"):
+        table[f"v(xlane.{net})"] = np.where(abs(table["time"] - 8e-9) < 100e-12, 0.7, table[f"v(xlane.{net})"])
+    with pytest.raises(lane.measure.MeasurementError, match=r"eout[0246] carries no slicer"):
+        carried_slicers(table)
+
+    # an undecided bit against an undecided decision is no match either
+    undecided = lane.measure.UNDECIDED
+    decided = np.array([0, 1, undecided, 1], dtype=np.int8)
+    assert not lane.carries(np.array([1, undecided], dtype=np.int8), np.array([2, 3]), decided)
+    assert not lane.carries(np.array([1, undecided], dtype=np.int8), np.array([2, 4]), decided)
+    assert lane.carries(np.array([1, 1], dtype=np.int8), np.array([2, 4]), decided)
+    assert lane.carries(np.array([0, 1], dtype=np.int8), np.array([2, 3]), decided, lags=1)
+    assert not lane.carries(np.array([0, 1], dtype=np.int8), np.array([2, 3]), decided, lags=0)
+
+
+def test_lane_deck_writes_the_slicer_outputs(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder):
+        decks.append(deck)
+        raise lane.ngspice.SimulationError("stop")
+
+    monkeypatch.setattr(lane.ngspice, "run", run)
+    codes = {"ctle": 5, "tap1": 0, "tap2": 0, "threshold": 20, "trim": {"de": 0, "ee": 0, "do": 0, "eo": 0}}
+    with pytest.raises(lane.ngspice.SimulationError):
+        lane.lane("", tmp_path, 0.7, codes, 10e-12, np.array([1, 0] * 8))
+    written = next(line for line in decks[0].splitlines() if line.startswith("wrdata")).split()
+    for net in ("edp", "edn", "odp", "odn", "eep", "een", "eop", "eon"):
+        assert f"v(xlane.{net})" in written
+    text = (lane.ROOT / "spice" / "rx_lane.sp").read_text()
+    assert "xeven sp sn ck0 odp odn edp edn eep een" in text
+    assert "xodd sp sn ck180 edp edn odp odn eop eon" in text
+
+
 def supply_table(currents, total=None):
     """Lane table with a constant current in each cell ammeter, and 5 mA everywhere before 1 ns."""
     time = np.linspace(0, 4e-9, 401)
