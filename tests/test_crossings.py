@@ -18,19 +18,23 @@ def limits():
     return crossings.bounds(crossings.load_specs(CONFIG))
 
 
-# the recorded slicer run predates the trim steps next to the trimmed code
-PREDATED = ("trim_step_nominal_mv", "trim_step_largest_mv", "trim_step_ratio")
+# the recorded slicer run predates the trim steps next to the trimmed code,
+# and the recorded lane runs the reading of each demux position's slicer
+PREDATED = {"slicer": ("trim_step_nominal_mv", "trim_step_largest_mv", "trim_step_ratio"),
+            "lane": ("demux_position_mismatches",)}
 
 
 @pytest.fixture
 def recorded(limits, monkeypatch):
     """Limits and labels without the figures that the recorded runs predate."""
-    monkeypatch.setitem(crossings.FIGURES, "slicer",
-                        tuple(figure for figure in crossings.FIGURES["slicer"] if figure.name not in PREDATED))
+    for bench, names in PREDATED.items():
+        monkeypatch.setitem(crossings.FIGURES, bench,
+                            tuple(figure for figure in crossings.FIGURES[bench] if figure.name not in names))
+    predated = [f"{bench}.{name}" for bench, names in PREDATED.items() for name in names]
     load_specs = crossings.load_specs
     monkeypatch.setattr(crossings, "load_specs", lambda *args, **keywords: [
-        spec for spec in load_specs(*args, **keywords) if spec["figure"] not in [f"slicer.{name}" for name in PREDATED]])
-    return {figure: bounds for figure, bounds in limits.items() if figure.partition(".")[2] not in PREDATED}
+        spec for spec in load_specs(*args, **keywords) if spec["figure"] not in predated])
+    return {figure: bounds for figure, bounds in limits.items() if figure not in predated}
 
 
 @pytest.fixture
@@ -163,9 +167,9 @@ def test_voided_run_without_signoff_log_names_its_rows(runs, limits):
         run.figures("dfe")
 
 
-def test_reasons_are_those_of_the_rows_not_measured(runs, limits):
+def test_reasons_are_those_of_the_rows_not_measured(runs, recorded):
     reasons = crossings.signoff_reasons(runs / "slow_cold.log", "slow_cold")
-    lane = {bound.row for figure, found in limits.items() if figure.startswith("lane.") for bound in found}
+    lane = {bound.row for figure, found in recorded.items() if figure.startswith("lane.") for bound in found}
     assert set(reasons) == lane | {"tap1_loop"}
     assert reasons["tap1_loop"].startswith("ngspice: Error: Transient op failed")
     assert reasons["eye_height"].startswith("the command of bench lane exited with 1: lane bench failed")
@@ -205,8 +209,8 @@ def test_table_keeps_failures_figures_and_columns_not_run(runs, recorded):
     assert "``make crossings`` on commit 0000000" in text
 
 
-def test_lane_figures_and_their_limits(runs, limits):
-    text, problems = section(runs, limits, ("passives_high",), ("lane",))
+def test_lane_figures_and_their_limits(runs, recorded):
+    text, problems = section(runs, recorded, ("passives_high",), ("lane",))
     assert problems == []
     column = 2 + NAMES.index("passives_high")
     assert cells(text, "lane", "PRBS7 errors")[:2] == ["errors", "at most 0"]
@@ -226,8 +230,8 @@ def test_lane_figures_and_their_limits(runs, limits):
     assert "The dfe bench was not run." in text
 
 
-def test_lane_that_stopped_is_a_failed_column(runs, limits):
-    text, problems = section(runs, limits, ("slow_cold", "passives_high"), ("lane",))
+def test_lane_that_stopped_is_a_failed_column(runs, recorded):
+    text, problems = section(runs, recorded, ("slow_cold", "passives_high"), ("lane",))
     assert cells(text, "lane", "PRBS7 errors")[2] == "failed"
     assert cells(text, "lane", "PRBS7 errors")[2 + NAMES.index("passives_high")] == "0"
     assert len(problems) == 1
