@@ -3,7 +3,7 @@ Lane logic
 
 The lane logic trains the receiver, checks PRBS data and scans the vertical margin. It is synthesizable SystemVerilog in rtl/, one module a file, with ``kalvex_logic`` as the top. The demuxes deliver 8 data and 8 error bits on every ``ckdiv`` cycle (1.5625 GHz). ``deser`` captures them on the rising edge of ``ckdiv`` and joins two bytes into a 16-bit word. Every other module runs on that word at 781.25 MHz. Every flop is clocked by ``ckdiv``, and the word logic loads only on the edges that raise ``ckword``, which is ``ckdiv`` divided by 2 inside ``deser``.
 
-Bit 0 of every byte and word is the earliest. Even bit positions come from the ck0 half and odd positions from the ck180 half, so slicer ``de`` and ``ee`` decisions sit at even positions and ``do`` and ``eo`` decisions at odd ones.
+Bit 0 of every byte and word is the earliest. The demuxes deliver the ck180 half's decision first in every byte, so even bit positions come from the ck180 half and odd positions from the ck0 half. Slicer ``do`` and ``eo`` decisions therefore sit at even positions and ``de`` and ``ee`` decisions at odd ones, and offset calibration counts each slicer's ones at its own positions.
 
 Every code to the analog blocks comes straight from a flop, so no decode glitch reaches a DAC.
 
@@ -170,7 +170,7 @@ The ``logic`` bench (benches/logic.py) builds tests/logic/logic_harness.sv aroun
      - a line stuck at zero never locks the checker, in PRBS7 and in PRBS31
    * - ``offsets_both_signs``
      - offsets_both_signs
-     - with no data leaking during ``cal``, every trim within one step of the settled offset and of the sign expected of each slicer
+     - with offsets of +12.4, −9.3, −20.6 and +17.1 mV on ``de``, ``ee``, ``do`` and ``eo`` and no data leaking during ``cal``, every trim within one step of the settled offset and of the sign expected of each slicer
    * - ``offset_out_of_range``
      - offset_out_of_range
      - only ``eo`` flagged, trim at −31, status 10 and ``cal`` released

@@ -63,14 +63,15 @@ module offset_cal
   logic [ONES_WIDTH-1:0]         miss [SLICERS];
   logic [ONES_WIDTH-1:0]         miss_low [SLICERS];
 
-  // ones a word, even bits from the ck0 half
+  // ones a word. The demux delivers the ck180 half first, so the ck0
+  // slicers de and ee sit at the odd bits and do and eo at the even ones.
   always_comb begin
     for (int slicer = 0; slicer < SLICERS; slicer++) word_ones[slicer] = '0;
     for (int index = 0; index < HALF; index++) begin
-      word_ones[0] = word_ones[0] + SAMPLE_WIDTH'(data_word[2*index]);
-      word_ones[1] = word_ones[1] + SAMPLE_WIDTH'(error_word[2*index]);
-      word_ones[2] = word_ones[2] + SAMPLE_WIDTH'(data_word[2*index+1]);
-      word_ones[3] = word_ones[3] + SAMPLE_WIDTH'(error_word[2*index+1]);
+      word_ones[0] = word_ones[0] + SAMPLE_WIDTH'(data_word[2*index+1]);
+      word_ones[1] = word_ones[1] + SAMPLE_WIDTH'(error_word[2*index+1]);
+      word_ones[2] = word_ones[2] + SAMPLE_WIDTH'(data_word[2*index]);
+      word_ones[3] = word_ones[3] + SAMPLE_WIDTH'(error_word[2*index]);
     end
   end
 

@@ -9,7 +9,7 @@ The margin scan runs on the decisions of the model's receiver view, and its eye 
 Fix
 ---
 
-The parameters that ``kalvex/blocks.py`` writes now hold the cursors and the pulse slopes of each half at its own phase. The receiver view takes the odd half's cursors for odd bits and moves every sample by a Gaussian timing error of ``jitter_rms`` along the slopes of its half, drawn from the receiver's own seeded generator after the noise. A parameter file without these keys gives exactly the decisions that it gave before, with the same noise sequence for a seed.
+The parameters that ``kalvex/blocks.py`` writes now hold the cursors and the pulse slopes of each half at its own phase. The receiver view takes the odd half's cursors for the bits of the odd (ck180) half and moves every sample by a Gaussian timing error of ``jitter_rms`` along the slopes of its half, drawn from the receiver's own seeded generator after the noise. A parameter file without these keys gives exactly the decisions that it gave before, with the same noise sequence for a seed.
 
 .. list-table::
    :header-rows: 1

@@ -370,7 +370,7 @@ The slicer's deck, its ngspice session and its searches are in kalvex/slicer.py,
 | Threshold | refp − refn is the slicer threshold. A positive threshold raises the decision point, so fewer ones. |
 | Trim | A positive trim raises the decision point. trim5 set gives a negative trim, trim[4:0] about 2 mV a step at the slicer input. |
 | Error threshold | thr[5:0] about 3 mV a step, negative with thr_neg set. |
-| Words | dout and eout change on the falling edge of ckdiv and are captured on its rising edge, bit 0 earliest. |
+| Words | dout and eout change on the falling edge of ckdiv and are captured on its rising edge, bit 0 earliest. Even positions carry the ck180 half (slicers do and eo) and odd positions the ck0 half (de and ee). |
 
 ## Repository
 
