@@ -359,7 +359,7 @@ kalvex/model.py is the numpy model. kalvex/blocks.py runs the block simulations 
 - the offset jump and settling when `cal` changes, and the data left during `cal`
 - the ck0 to ck180 spacing
 
-The slicer's deck, its ngspice session and its searches are in kalvex/slicer.py, shared with the slicer and threshold benches. The sensitivity search tries every input after a lead of the other sign, and it stops with an error when every input resolves. The model keeps post-cursors until the pulse's tail stays below 0.05 mV, at most 64 of them. It picks the CTLE code and phase of the widest eye at 1e-12. It gives the peak-distortion eye, the statistical eye with 1.5 mV rms noise and 1 ps rms jitter, the bathtub, the margins and the wander. The statistical eye is the inverse transform of the product of every residual cursor's two-point transform cos(ωr), the noise's Gaussian and the bin's width, on a voltage grid of a third of the noise, so no cursor is moved onto the grid (doc/notes/model-eye-grid.rst). Its slicer view gives each bit's data and error decisions to the logic benches. Every weight keeps the sign that it was measured with.
+The slicer's deck, its ngspice session and its searches are in kalvex/slicer.py, shared with the slicer and threshold benches. The sensitivity search tries every input after a lead of the other sign, and it stops with an error when every input resolves. The model keeps post-cursors until the pulse's tail stays below 0.05 mV, at most 64 of them. It picks the CTLE code and phase of the widest eye at 1e-12. It gives the peak-distortion eye, the statistical eye with 1.5 mV rms noise and 1 ps rms jitter, the bathtub, the margins and the wander. The statistical eye is the inverse transform of the product of every residual cursor's two-point transform cos(ωr), the noise's Gaussian and the bin's width, on a voltage grid of a third of the noise, so no cursor is moved onto the grid (doc/notes/model-eye-grid.rst). Its slicer view gives each bit's data and error decisions to the logic benches, in the demux's order (`CK0_PARITY`). The lane bench matches the bits of every `dout` and `eout` position with each slicer's own decisions, and the own row `demux_positions` holds each position to the slicer that the view puts there. Every weight keeps the sign that it was measured with.
 
 ## Conventions
 
