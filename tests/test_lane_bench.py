@@ -252,7 +252,8 @@ def test_undecided_bits_never_match():
     assert not lane.carries(np.array([0, 1], dtype=np.int8), np.array([2, 3]), decided, lags=0)
 
 
-def test_lane_deck_writes_the_slicer_outputs(monkeypatch, tmp_path):
+def lane_decks(monkeypatch, tmp_path, bits, uis=(80e-12,)):
+    """The lane decks written for each UI, with ngspice stopped before it runs."""
     decks = []
 
     def run(deck, folder):
@@ -261,8 +262,14 @@ def test_lane_deck_writes_the_slicer_outputs(monkeypatch, tmp_path):
 
     monkeypatch.setattr(lane.ngspice, "run", run)
     codes = {"ctle": 5, "tap1": 0, "tap2": 0, "threshold": 20, "trim": {"de": 0, "ee": 0, "do": 0, "eo": 0}}
-    with pytest.raises(lane.ngspice.SimulationError):
-        lane.lane("", tmp_path, 0.7, codes, 10e-12, np.array([1, 0] * 8))
+    for ui in uis:
+        with pytest.raises(lane.ngspice.SimulationError):
+            lane.lane("", tmp_path, 0.7, codes, 10e-12, bits, ui)
+    return decks
+
+
+def test_lane_deck_writes_the_slicer_outputs(monkeypatch, tmp_path):
+    decks = lane_decks(monkeypatch, tmp_path, np.array([1, 0] * 8))
     written = next(line for line in decks[0].splitlines() if line.startswith("wrdata")).split()
     for net in ("edp", "edn", "odp", "odn", "eep", "een", "eop", "eon"):
         assert f"v(xlane.{net})" in written
@@ -610,18 +617,7 @@ def test_lane_instance_drives_tap2_as_sign_and_magnitude():
 
 
 def test_lane_deck_runs_the_bits_at_the_rate(monkeypatch, tmp_path):
-    decks = []
-
-    def run(deck, folder):
-        decks.append(deck)
-        raise lane.ngspice.SimulationError("stop")
-
-    monkeypatch.setattr(lane.ngspice, "run", run)
-    codes = {"ctle": 5, "tap1": 0, "tap2": 0, "threshold": 20, "trim": {"de": 0, "ee": 0, "do": 0, "eo": 0}}
-    bits = np.array([1, 0] * 50)
-    for ui in (80e-12, FAST):
-        with pytest.raises(lane.ngspice.SimulationError):
-            lane.lane("", tmp_path, 0.7, codes, 10e-12, bits, ui)
+    decks = lane_decks(monkeypatch, tmp_path, np.array([1, 0] * 50), (80e-12, FAST))
     for deck, ui in zip(decks, (80e-12, FAST)):
         stop = float(deck.split(f"tran {lane.LANE_STEP:.1e} ")[1].split()[0])
         assert stop == pytest.approx(lane.IDLE + 102 * ui, rel=1e-4)
