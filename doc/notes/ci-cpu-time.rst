@@ -28,3 +28,5 @@ The CI run on a clean clone of 651974d, with nothing else running, then took 171
 With the active integrator of the offset loop, the differential clk_buf, the trim-only data references and the signed tap 2, the CI run on a clean clone of 8fb52d5 took 1760 s and 9,314 CPU seconds. The dfe bench there took 288, 189 and 302 s of wall time at tt, ss and ff, more than on 651974d. The deck now drives the imperfect bench clock through the new clk_buf and holds the clock inputs level through the operating point, and which of these costs the time was not measured.
 
 With the probit edge fit of the scan, the model's exact statistical eye, the segmented trim DAC of the data references and the dfe bench's second tap-1 loop run, the CI run on a clean clone of 0d53b65 took 1929 s and 10,676 CPU seconds (10,448 user, 228 system). The slicer bench took 388.5, 313.0 and 461.4 CPU seconds at tt, ss and ff, about twice its former time, because it now finds the decision point at the trimmed code and both neighbours to 20 µV and its sample deck holds 44 more devices. The dfe bench's early-ckinn run adds about 70 CPU seconds a corner. The flow took 1058 s of wall time and 3,206 CPU seconds, started 685 s after the first bench, and ended last, so the run is 129 s over the 30 minutes that CI aims at.
+
+The CI run on a clean clone of a6bf902, which adds the lane's reading of each demux position and the offset calibration at the demux's positions, took 2110 s and 11,424 CPU seconds (11,183 user, 241 system), over both bounds. The slicer bench, with its code and cells unchanged, took 402.1, 353.5 and 545.7 CPU seconds at tt, ss and ff against 388.5, 313.0 and 461.4 in the run of 0d53b65, the lane 510.3, 476.9 and 541.7 against 455.1, 412.2 and 485.1, and the flow 1181 s and 3,500 CPU seconds against 1058 s and 3,206. The 124 s that the run of 0d53b65 left under the CPU bound is smaller than the spread between two runs of the same benches, so the bound needs a cut in the benches or the flow that is larger than that spread.

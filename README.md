@@ -24,7 +24,7 @@ Each bit of the CTLE code shunts the CTLE's input divider as it lowers the zero,
 
 ## Results
 
-The figures below are from the CI run of 0d53b65, the whole `signoff run` that `bash .ci/run` made on a clean clone of that commit with an empty HOME, on 8 cores with nothing else running. The run ended in SIGNOFF OPEN, with 72 of the 74 specification items met. Every locked row that gates is met at its corners. The two items missed are the own rows `main_cursor_over_noise` and `energy_close`, which stand on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt and the pending list as that commit held it. signoff/pending holds the list restated from the run.
+The figures below are from the CI run of a6bf902, the whole `signoff run` that `bash .ci/run` made on a clean clone of that commit with an empty HOME, on 8 cores with nothing else running. The run ended in SIGNOFF OPEN, with 74 of the 76 specification items met. Every locked row that gates is met at its corners. The two items missed are the own rows `main_cursor_over_noise` and `energy_close`, which stand on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt and the pending list as that commit held it. signoff/pending holds the list restated from the run.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -51,20 +51,21 @@ The figures below are from the CI run of 0d53b65, the whole `signoff run` that `
 | Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 77.98 mV | 80.59 mV | 47.91 mV | met |
 | Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.648 UI | 0.613 UI | 0.634 UI | met |
 | Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.046 mV | 0.028 mV | 0.07 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.09 steps | 0.11 steps | 1.11 steps | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.09 steps | 0.16 steps | 1.11 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 25 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic | 0 violations |  |  | met |
-| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 9.568 ps |  |  | met |
-| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 40.76 ps |  |  | met |
-| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 348.9 ps |  |  | met |
-| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 17.7 ps |  |  | met |
+| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 14.47 ps |  |  | met |
+| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 37.33 ps |  |  | met |
+| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 345.3 ps |  |  | met |
+| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 14.6 ps |  |  | met |
 | On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic | 5 % |  |  | met |
 | Period of ckdiv in the flow's constraints, 1.5625 GHz (own row) | ≤ 640 ps | constraints of the logic | 640 ps |  |  | met |
 | Period of the word clock in the flow's constraints, 781.25 MHz (own row) | ≤ 1280 ps | constraints of the logic | 1280 ps |  |  | met |
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
+| dout and eout positions whose slicer differs from the model's slicer view's order (own row) | ≤ 0 positions | schematic | 0 positions | 0 positions | 0 positions | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
 | Energy per bit with clock buffers, held below the locked row (own row) | ≤ 0.7 pJ/bit | schematic | 0.7057 pJ/bit |  |  | missed, pending |
 | Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | model and schematic | 31.32 ratio | 34.4 ratio | 23.53 ratio | missed, pending |
@@ -95,18 +96,20 @@ The figures below are from the CI run of 0d53b65, the whole `signoff run` that `
 | Worst gap between the ck180 rise after the ck0 rise and half of the 160 ps period, ckinn 3 ps late at two thirds of the swing (own row) | ≤ 1 ps | schematic | 0.261 ps | 0.029 ps | 0.037 ps | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
-| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 110.5 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.27 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 74.03 mV |  | met |
+| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 110.2 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 2.17 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 74.74 mV |  | met |
 | Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.611 UI |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 65.33 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.575 UI |  | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.03 mV |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 65.79 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.574 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.031 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
+| dout and eout positions whose slicer differs from the model's slicer view's order, every wire load doubled (own row) | ≤ 0 positions | schematic |  | 0 positions |  | met |
 | Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
 | Error-slicer ones paired with a data zero after the demux at 16 Gb/s (own row) | ≤ 0 bits | schematic | 0 bits |  |  | met (stretch) |
 | Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 2.01 % |  |  | met |
+| dout and eout positions whose slicer differs from the model's slicer view's order at 16 Gb/s (own row) | ≤ 0 positions | schematic | 0 positions |  |  | met (stretch) |
 | Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
 The logic bench keeps one listed miss, `large_main_cursor`, whose main cursor lies beyond the error threshold's full scale by construction. It is printed on every run and counted apart from the failures.
@@ -121,13 +124,13 @@ The varactors miss their 25% stretch goal at ss only (doc/notes/gain_cell-varact
 
 ### Trained codes and cursors
 
-The CI run of 0d53b65 trained the codes below and printed the cursors. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back. They therefore compare with the model's, which have no taps. The lane's eye peak is the shift of the sampling instants, up to half a UI, that gives the widest inner eye, taken against the model's phase. The data slicer's offset is that of the block simulations, which try every input after a lead of the other sign (kalvex/slicer.py).
+The CI run of a6bf902 trained the codes below and printed the cursors. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back. They therefore compare with the model's, which have no taps. The lane's eye peak is the shift of the sampling instants, up to half a UI, that gives the widest inner eye, taken against the model's phase. The data slicer's offset is that of the block simulations, which try every input after a lead of the other sign (kalvex/slicer.py).
 
 | Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h(-1), h0, h1, h2 (model) | h(-1), h0, h1, h2 (lane fit) | Model eye | Lane eye | Model error | Lane's eye peak | Data slicer offset |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 4 | 0 | -9 | 21 | 0, 0, 0, 0 | 1.0, 65.6, -1.1, -6.4 mV | 0.7, 65.8, 0.2, -6.5 mV | 114.5 mV | 117.1 mV | 2.19% | 0 ps | -0.077 mV |
 | ss | 5 | 0 | -18 | 22 | 0, 0, 0, 0 | 2.7, 67.4, -0.7, -11.7 mV | 2.1, 67.6, 0.8, -10.8 mV | 117.0 mV | 118.1 mV | 0.89% | +1 ps | -0.150 mV |
-| ff | 4 | 0 | 0 | 17 | 0, 0, 0, 0 | 0.8, 51.8, -0.5, -0.1 mV | 0.6, 51.5, -0.3, -0.3 mV | 84.8 mV | 84.7 mV | 0.19% | +1 ps | -0.134 mV |
+| ff | 4 | 0 | 0 | 16 | 0, 0, 0, 0 | 0.8, 51.8, -0.5, -0.1 mV | 0.6, 51.5, -0.3, -0.3 mV | 84.8 mV | 84.7 mV | 0.19% | +1 ps | -0.134 mV |
 
 Tap 2 trains to -9 and -18 at tt and ss, against an h2 of -6.4 and -11.7 mV. The model's widest eye is at CTLE code 5 at ss. At ff h2 is -0.1 mV, less than half a step, so tap 2 trains to 0. No trim moves at any corner. The h2 left after tap 2 and the gap between the lane's cursors and the model's are the own rows `h2_cancelled` and `cursor_agreement` of the results table.
 
@@ -137,7 +140,7 @@ The lane bench runs an ngspice noise analysis of the channel, the termination, t
 
 The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_trim and rx_bias. Each is driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density, taken from a noise analysis with the clock high and the integrating nodes held at vdd/2 (doc/notes/strongarm-noise-operating-point.rst). The run makes 128 decisions at each of six levels around the offset, and a probit fit gives the noise with its standard error (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its crossing over the slew there, with the stages in quadrature and the worse of ck0 and ck180 taken. The two differential stages are balanced and each inverter is held at vdd/2 for this analysis (kalvex/clock_jitter.py, doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature. The model takes each simulated noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
 
-The table is from the CI run of 0d53b65.
+The table is from the CI run of a6bf902.
 
 | Figure | tt | ss | ff | ss, doubled wire loads |
 | --- | --- | --- | --- | --- |
@@ -145,13 +148,13 @@ The table is from the CI run of 0d53b65.
 | Slicer input-referred noise (mV rms) | 1.143 ± 0.071 | 1.403 ± 0.085 | 1.230 ± 0.087 | 1.617 ± 0.105 |
 | Noise in quadrature (mV rms) | 2.386 | 2.410 | 2.521 | 2.380 |
 | Clock jitter, worse phase (ps rms) | 0.211 | 0.314 | 0.155 | 0.328 |
-| Vertical margin, specification's noise and jitter (mV) | 77.98 | 80.59 | 47.91 | 74.03 |
-| Vertical margin, simulated noise and jitter (mV) | 69.50 | 71.12 | 36.95 | 65.33 |
+| Vertical margin, specification's noise and jitter (mV) | 77.98 | 80.59 | 47.91 | 74.74 |
+| Vertical margin, simulated noise and jitter (mV) | 69.50 | 71.12 | 36.95 | 65.79 |
 | Timing margin, specification's noise and jitter (UI) | 0.648 | 0.613 | 0.634 | 0.611 |
-| Timing margin, simulated noise and jitter (UI) | 0.618 | 0.577 | 0.572 | 0.575 |
-| CPU seconds of the three analyses | 60.8 | 59.4 | 69.9 | 60.3 |
+| Timing margin, simulated noise and jitter (UI) | 0.618 | 0.577 | 0.572 | 0.574 |
+| CPU seconds of the three analyses | 58.4 | 50.9 | 65.0 | 60.1 |
 
-The first gain cell makes 44 to 46% of the front end's noise power, the summers 19 to 24%, the second gain cell 15 to 19% and the CTLE 11 to 18% at the three corners (CI run of 0d53b65). The gain stage's linear range caps the main cursor that the CTLE may hand it, so the ratio stays near 30. The recorded attempts to raise it are in doc/notes/ctle-pad-input.rst, doc/notes/noise-main-cursor.rst and doc/notes/gain_cell-noise.rst. The simulated jitter is a third of the specification's 1 ps or less, so the timing margin moves only with the noise.
+The first gain cell makes 44 to 46% of the front end's noise power, the summers 19 to 24%, the second gain cell 15 to 19% and the CTLE 11 to 18% at the three corners (CI run of a6bf902). The gain stage's linear range caps the main cursor that the CTLE may hand it, so the ratio stays near 30. The recorded attempts to raise it are in doc/notes/ctle-pad-input.rst, doc/notes/noise-main-cursor.rst and doc/notes/gain_cell-noise.rst. The simulated jitter is a third of the specification's 1 ps or less, so the timing margin moves only with the noise.
 
 ### Wire loads
 
@@ -171,7 +174,7 @@ The repairs that doubled loads called for, in the clock buffer's settling and th
 
 ### 16 Gb/s
 
-The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run of 0d53b65 it made no error in 254 compared bits, with an eye of 100.31 mV. It trained CTLE code 5, tap 1 at 0 and tap 2 at -14. The model's eye is 2.01% from the lane's, its h(-1), h0 and h1 are within 1.46 mV of the lane's fit, and the lane's eye peaks at the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate.
+The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run of a6bf902 it made no error in 254 compared bits, with an eye of 100.31 mV. It trained CTLE code 5, tap 1 at 0 and tap 2 at -14. The model's eye is 2.01% from the lane's, its h(-1), h0 and h1 are within 1.46 mV of the lane's fit, and the lane's eye peaks at the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate.
 
 ### Crossed corners
 
@@ -192,9 +195,9 @@ With slow transistors and passives at ×0.8, every zero of the CTLE lies 1.56 ti
 
 The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI. The constraints put ckdiv at 640 ps with a 5% derate, and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv. The word logic runs on gated copies of ckdiv from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design and then times it with OpenSTA one corner at a time on the extracted parasitics. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row.
 
-| Figure | CI run of 0d53b65 |
+| Figure | CI run of a6bf902 |
 |---|---|
-| Cells routed | 13,889 |
+| Cells routed | 13,858 |
 | Flops | 1,491 |
 | Routing violations | 0 |
 | Worst path at the slow corner | 9 cells deep |
@@ -203,15 +206,15 @@ The slack at each corner is in the results table. The flow's settings and the at
 
 ### Plots
 
-Each plot is drawn by its script in doc/plots. The routed logic's picture was drawn from the flow folder of the CI run of 08f0f71, before the RTL took the signed tap 2, and the flow folder of the CI run of 0d53b65 keeps no final layout.
+Each plot is drawn by its script in doc/plots. The routed logic's picture was drawn from the flow folder of the CI run of 08f0f71, before the RTL took the signed tap 2, and the flow folder of the CI run of a6bf902 keeps no final layout.
 
 | Plot | Contents | From |
 |---|---|---|
-| doc/plots/lane_eye_tt.png | eye at the summer output, transistor lane at tt | CI run of 0d53b65 |
-| doc/plots/bathtub_ss.png | the model's bathtub at ss | CI run of 0d53b65 |
-| doc/plots/training_ss.png | the training trace at ss, trained again on the parameters of that run's budget bench | CI run of 0d53b65 |
-| doc/plots/scan_ss.png | the margin scan against the model's error probability at ss | CI run of 0d53b65 |
-| doc/plots/gainstage_ss.png | the gain stage's response with and without its varactors at ss | CI run of 0d53b65 |
+| doc/plots/lane_eye_tt.png | eye at the summer output, transistor lane at tt | CI run of a6bf902 |
+| doc/plots/bathtub_ss.png | the model's bathtub at ss | CI run of a6bf902 |
+| doc/plots/training_ss.png | the training trace at ss, trained again on the parameters of that run's budget bench | CI run of a6bf902 |
+| doc/plots/scan_ss.png | the margin scan against the model's error probability at ss | CI run of a6bf902 |
+| doc/plots/gainstage_ss.png | the gain stage's response with and without its varactors at ss | CI run of a6bf902 |
 | doc/plots/lane_eye_ss.png, lane_eye_ss_wirescale2.png | the lane's eye at ss at `wirescale` 1 and 2 | `make wireload` on commit 4acd97c |
 | doc/plots/flow_layout.png | the routed logic | CI run of 08f0f71 |
 | doc/plots/channel_loss.png | the channel's loss | the channel model |
@@ -222,25 +225,25 @@ Each plot is drawn by its script in doc/plots. The routed logic's picture was dr
 
 The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list.
 
-CI aims at the specification's 30 minutes of wall time and may take 10,800 CPU seconds. The CI run of 0d53b65 took 1929 s, 129 s over the 30 minutes, and 10,676 CPU seconds, 124 s inside the limit, with the times below on 8 cores. The whole run was timed by `/usr/bin/time` around `.ci/run`. The wall time of the benches and checks is signoff's, and the flow's CPU time is the sum of the CPU times that its steps log.
+CI aims at the specification's 30 minutes of wall time and may take 10,800 CPU seconds. The CI run of a6bf902 took 2110 s, 310 s over the 30 minutes, and 11,424 CPU seconds, 624 s over the limit, with the times below on 8 cores. Both misses stand on the pending list as `ci_time`. The whole run was timed by `/usr/bin/time` around `.ci/run`. The wall time of the benches and checks is signoff's, and the flow's CPU time is the sum of the CPU times that its steps log.
 
 | Part | Wall time (s) | CPU time (s) | User (s) | System (s) |
 |---|---|---|---|---|
-| Whole CI run | 1929 | 10,676 | 10,448 | 228 |
-| Specification's benches | 1757 | not recorded | not recorded | not recorded |
-| `flow` bench, within the benches | 1058 | 3,206 | 3,059 | 147 |
-| Faults check | 41 | not recorded | not recorded | not recorded |
-| pytest tests | 108 | not recorded | not recorded | not recorded |
+| Whole CI run | 2110 | 11,424 | 11,183 | 241 |
+| Specification's benches | 1918 | not recorded | not recorded | not recorded |
+| `flow` bench, within the benches | 1181 | 3,500 | 3,342 | 158 |
+| Faults check | 55 | not recorded | not recorded | not recorded |
+| pytest tests | 116 | not recorded | not recorded | not recorded |
 
 The lane, budget and slicer benches print their CPU times, and took those below at each corner in the same run. The lane's figure includes its block simulations, training and noise analysis. A bench's CPU time grows with what runs beside it (doc/notes/lane-cpu-time.rst).
 
 | Bench | tt (CPU s) | ss (CPU s) | ff (CPU s) |
 |---|---|---|---|
-| `lane` | 455.1 | 412.2 | 485.1 |
-| `budget` | 221.0 | 191.9 | 240.0 |
-| `slicer` | 388.5 | 313.0 | 461.4 |
+| `lane` | 510.3 | 476.9 | 541.7 |
+| `budget` | 219.8 | 180.8 | 217.7 |
+| `slicer` | 402.1 | 353.5 | 545.7 |
 
-The slicer bench measures every trim step next to the trimmed code and its sample deck holds the larger trim DAC, so it takes about twice its former CPU time, and the dfe bench's second run of the tap-1 loop adds about 70 CPU seconds a corner. The flow started 685 s after the first bench, and its 1058 s set the wall time. CI has not been run on a machine with two cores, where the flow alone would take at least half of its 3,206 CPU seconds, about 27 minutes. Earlier CI runs and their times are recorded in doc/notes/run-history.rst.
+Against the CI run of 0d53b65 (1929 s and 10,676 CPU seconds), the slicer bench, whose code and cells did not change, took 1,301 CPU seconds over the three corners against 1,163, the lane bench 1,529 against 1,352 and the flow 3,500 against 3,206, while the budget bench took 618 against 653. The lane's deck now writes eight more columns and runs the same transient, and the logic's RTL differs only in which word bits the offset calibration counts, so most of the rise is the load of the benches beside each other. That was not measured apart, because CI was run once. The flow started 736 s after the first bench, and its 1181 s set the wall time. CI has not been run on a machine with two cores, where the flow alone would take at least half of its 3,500 CPU seconds, about 29 minutes. Earlier CI runs and their times are recorded in doc/notes/run-history.rst.
 
 ## Use
 
@@ -339,7 +342,7 @@ Addresses are word addresses on the 32-bit bus. A write takes effect on the risi
 
 ### Calibration wait
 
-The `CAL_WAIT` reset value of 1,406,250 words is 1.8 ms at 12.5 Gb/s. The `cal_settling` bench sets `cal` on the CTLE, the gain stage and the loaded summers, with the offset loop held at its state with `cal` released. It measures the time for the offset at the summer output to come within 1/e of its jump. The settling stays within 7% of the loop's small-signal time constant, because the integrator takes the sense through 2 MΩ into a node that its amplifier holds still, so nothing clips on the jump. The own row `cal_wait_settling` holds the reset wait to at least five settling times at every corner. At ss the wait is 10.5 settling times, which leaves under 0.01 mV of a 6 mV jump. The jumps and settling times below are from `signoff sim` of `cal_settling` at each corner, and the settling times and the ratio are the same in the CI run of 0d53b65.
+The `CAL_WAIT` reset value of 1,406,250 words is 1.8 ms at 12.5 Gb/s. The `cal_settling` bench sets `cal` on the CTLE, the gain stage and the loaded summers, with the offset loop held at its state with `cal` released. It measures the time for the offset at the summer output to come within 1/e of its jump. The settling stays within 7% of the loop's small-signal time constant, because the integrator takes the sense through 2 MΩ into a node that its amplifier holds still, so nothing clips on the jump. The own row `cal_wait_settling` holds the reset wait to at least five settling times at every corner. At ss the wait is 10.5 settling times, which leaves under 0.01 mV of a 6 mV jump. The jumps and settling times below are from `signoff sim` of `cal_settling` at each corner, and the settling times and the ratio are the same in the CI run of a6bf902.
 
 | Corner | Offset jump (mV) | Settling to 1/e (µs) | Small-signal time constant (µs) | `CAL_WAIT` over the settling |
 |---|---|---|---|---|

@@ -10,10 +10,10 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 |---|---|
 | Command | `signoff run signoff/kalvex.toml` |
 | signoff | 1.6c |
-| Commit | 0d53b65d22e2aff0e65a121e861ca90cf6be6eb5 |
+| Commit | a6bf902d33d8f0d3ec0c2c5b8bc6e491868cfe9c |
 | Tree | a clean clone, no file changed or added |
 | Verdict | SIGNOFF OPEN |
-| Rows met | 72 of 74, and 6 stretch rows |
+| Rows met | 74 of 76, and 7 stretch rows |
 
 | Bench | Corners | Command |
 |---|---|---|
@@ -66,20 +66,21 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Eye height at 1e-12 less 10 mV offset (model) | ≥ 15 mV | model | 77.98 mV | 80.59 mV | 47.91 mV | met |
 | Eye width at 1e-12 (model) | ≥ 0.2 UI | model | 0.648 UI | 0.613 UI | 0.634 UI | met |
 | Eye height at 1e-12 lost to PRBS31 wander from the offset loop, beyond that of the channel's AC coupling (model) | ≤ 1 mV | model | 0.046 mV | 0.028 mV | 0.07 mV | met |
-| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.09 steps | 0.11 steps | 1.11 steps | met |
+| Scanned eye height, 1e5 bits a step, against the model's eye at 1e-5 | ≤ 2 steps | model | 0.09 steps | 0.16 steps | 1.11 steps | met |
 | Self-checking logic bench failures, loops closed around the model | ≤ 0 failures | logic | 0 failures |  |  | met |
 | Logic bench cases run, one with calibration out of range | ≥ 8 cases | logic | 25 cases |  |  | met |
 | Outputs unknown after reset | ≤ 0 outputs | logic | 0 outputs |  |  | met |
 | Routing violations in the stock OpenROAD flow | ≤ 0 violations | layout of the logic | 0 violations |  |  | met |
-| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 9.568 ps |  |  | met |
-| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 40.76 ps |  |  | met |
-| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 348.9 ps |  |  | met |
-| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 17.7 ps |  |  | met |
+| Worst setup slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 14.47 ps |  |  | met |
+| Worst hold slack at the slow corner, 5% derate | ≥ 0 ps | layout of the logic | 37.33 ps |  |  | met |
+| Worst setup slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 345.3 ps |  |  | met |
+| Worst hold slack at the fast corner, 5% derate | ≥ 0 ps | layout of the logic | 14.6 ps |  |  | met |
 | On-chip variation derate applied in the flow's timing | ≥ 5 % | layout of the logic | 5 % |  |  | met |
 | Period of ckdiv in the flow's constraints, 1.5625 GHz (own row) | ≤ 640 ps | constraints of the logic | 640 ps |  |  | met |
 | Period of the word clock in the flow's constraints, 781.25 MHz (own row) | ≤ 1280 ps | constraints of the logic | 1280 ps |  |  | met |
 | Error-slicer ones paired with a data zero after the demux (own row) | ≤ 0 bits | schematic | 0 bits | 0 bits | 0 bits | met |
 | Error-slicer ones in the compared window, so the alignment check can fail (own row) | ≥ 20 bits | schematic | 128 bits | 128 bits | 128 bits | met |
+| dout and eout positions whose slicer differs from the model's slicer view's order (own row) | ≤ 0 positions | schematic | 0 positions | 0 positions | 0 positions | met |
 | Cells' energies per bit against the lane's, from the ammeter in each cell's supply (own row) | ≤ 1 % | schematic | 0 % | 0 % | 0 % | met |
 | Energy per bit with clock buffers, held below the locked row (own row) | ≤ 0.7 pJ/bit | schematic | 0.7057 pJ/bit |  |  | missed, pending |
 | Model's trained main cursor over the rms noise at the even summer's output, 1 MHz to 1 THz (own row) | ≥ 50 ratio | model and schematic | 31.32 ratio | 34.4 ratio | 23.53 ratio | missed, pending |
@@ -110,18 +111,20 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 | Worst gap between the ck180 rise after the ck0 rise and half of the 160 ps period, ckinn 3 ps late at two thirds of the swing (own row) | ≤ 1 ps | schematic | 0.261 ps | 0.029 ps | 0.037 ps | met |
 | PRBS7 errors at 12.5 Gb/s with every wire load doubled (transistors) (own row) | ≤ 0 errors | schematic |  | 0 errors |  | met |
 | Bits compared after settling with every wire load doubled (transistors) (own row) | ≥ 254 bits | schematic |  | 254 bits |  | met |
-| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 110.5 mV |  | met |
-| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 1.27 % |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 74.03 mV |  | met |
+| Inner eye height at the data slicer input with every wire load doubled (transistors) (own row) | ≥ 60 mV | schematic |  | 110.2 mV |  | met |
+| Model eye height against the transistor lane's with every wire load doubled (own row) | ≤ 20 % | model against schematic |  | 2.17 % |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled (model) (own row) | ≥ 15 mV | model |  | 74.74 mV |  | met |
 | Eye width at 1e-12 with every wire load doubled (model) (own row) | ≥ 0.2 UI | model |  | 0.611 UI |  | met |
-| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 65.33 mV |  | met |
-| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.575 UI |  | met |
-| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.03 mV |  | met |
+| Eye height at 1e-12 less 10 mV offset with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 15 mV | model |  | 65.79 mV |  | met |
+| Eye width at 1e-12 with every wire load doubled, with the corner's simulated noise and jitter where they exceed 1.5 mV and 1 ps rms (model) (own row) | ≥ 0.2 UI | model |  | 0.574 UI |  | met |
+| Eye height at 1e-12 lost to PRBS31 wander from the offset loop with every wire load doubled (model) (own row) | ≤ 1 mV | model |  | 0.031 mV |  | met |
 | Error-slicer ones paired with a data zero after the demux, every wire load doubled (own row) | ≤ 0 bits | schematic |  | 0 bits |  | met |
 | Error-slicer ones in the compared window with every wire load doubled, so the alignment check can fail (own row) | ≥ 20 bits | schematic |  | 128 bits |  | met |
+| dout and eout positions whose slicer differs from the model's slicer view's order, every wire load doubled (own row) | ≤ 0 positions | schematic |  | 0 positions |  | met |
 | Bits compared after settling at 16 Gb/s, two PRBS7 periods (transistors) (own row) | ≥ 254 bits | schematic | 254 bits |  |  | met (stretch) |
 | Error-slicer ones paired with a data zero after the demux at 16 Gb/s (own row) | ≤ 0 bits | schematic | 0 bits |  |  | met (stretch) |
 | Model eye height against the transistor lane's at 16 Gb/s (own row) | ≤ 5 % | model against schematic | 2.01 % |  |  | met |
+| dout and eout positions whose slicer differs from the model's slicer view's order at 16 Gb/s (own row) | ≤ 0 positions | schematic | 0 positions |  |  | met (stretch) |
 | Demux launch after the fall of ckdiv outside the window of the flow's input delay table (own row) | ≤ 0 ps | schematic | 0 ps | 0 ps | 0 ps | met |
 
 ## Supply current by block
@@ -234,21 +237,21 @@ Every item that is not met or not built stands on the pending list with its reas
 | `cdr` | later work: CDR with a phase interpolator and timing scan |
 | `crossed_corners` | make crossings ran the lane, gainstage, dfe and slicer benches at the six crossings by hand on commit 1f08344 (doc/crossed_corners.rst). The lane made no error anywhere, with eyes of 134.4, 61.1, 148.1, 64.6, 40.2 and 190.3 mV at slow and cold, fast and hot, passives high, passives low, slow with passives low and fast with passives high. Slow with passives low misses 60 mV because training takes its top CTLE code there, and more boost at the top code takes the gain stage past its linear range at ss (three recorded attempts, doc/notes/ctle-low-passive-crossings.rst). The gain stage's PRBS7 output runs past its linear range at slow and cold, passives high and fast with passives high, with margins of -0.46, -4.5 and -7.7 dB against 1. At slow with passives low the gain stage gives 5.4 dB against 7, a 1 dB compression of 467 mVppd against 500, an offset loop gain of 18.8 against 20, 94.4% of the offset removed against 95 and a tail headroom of -26.9 mV (doc/notes/gainstage-plot-destroy.rst). Every dfe and slicer row is met, and the main cursor over the noise misses 50 at every crossing (kalvex:spec:main_cursor_over_noise). make crossings has not been run on the active integrator of the offset loop, the differential clk_buf, the trim-only data references or the signed tap 2, and neither the clock nor the cal_settling bench is among its benches. With the active integrator, hand runs of the offset_loop bench at the crossings give a loop gain of 21.8 and 94.87% of the offset removed at slow with passives low and 25.1 and 95.4% at fast and hot, with a settling constant after cal of at most 131 us. Single benches run on 141f5fe through the configuration that make crossings writes, and recorded whole under tests/cases/crossings, give the following. At passives high the lane makes no error with a 170.28 mV eye, but cursor_agreement misses with 8.70 mV against 3, because the lane's fitted h1 is 5.66 mV against the model's -3.04 mV and tap 1 trains to 0 (doc/notes/lane-passives-high-cursor-gap.rst). At slow with passives low the gain stage gives 5.38 dB, 467.1 mVppd and -26.90 mV of tail headroom, and the offset loop gives a gain of 21.82 with 94.87% of the offset removed. At slow and cold the lane and dfe decks find no operating point (clk_buf_slow_cold). |
 | `demux_review` | demux and clk_div use the project's own static master-slave flops instead of the kit's standard cells that the architecture names, to save CPU time. That change has had no review of its own. |
-| `strongarm_speed_ss` | The slicer takes 49.89 ps from the clock to both outputs at ss with 15 mV and the lane's loads, 34.11 ps to the latch and 15.78 ps through the SR latch (signoff sim of dfe at ss on a765023). The strongarm design deck at ss gives 47.98 ps, and 49.08 ps at a 0.45 V common mode. The architecture's budget gives the decision 35 ps and the SR latch 10 ps, so the SR latch is 5.8 ps over its share. The timing plan in doc/timing.rst carries the measured 50 ps for the slicer as a whole, and the tap-1 loop still closes in 57.29 ps with 20.87 ps to spare before the other half's edge with ckinn early (own row tap1_loop_slack). A faster SR latch is not built. |
+| `strongarm_speed_ss` | The slicer takes 49.82 ps from the clock to both outputs at ss with 15 mV and the lane's loads, 33.99 ps to the latch and 15.83 ps through the SR latch (dfe bench in the CI run of 0d53b65). The strongarm design deck at ss gives 47.98 ps, and 49.08 ps at a 0.45 V common mode. The architecture's budget gives the decision 35 ps and the SR latch 10 ps, so the SR latch is 5.8 ps over its share. The timing plan in doc/timing.rst carries the measured 50 ps for the slicer as a whole, and the tap-1 loop still closes in 57.23 ps with 20.94 ps to spare before the other half's edge with ckinn early (own row tap1_loop_slack, CI run of 0d53b65). A faster SR latch is not built. |
 | `ctle_peak_corners` | The trained CTLE code moves with the passives: code 3, 2 and 5 at tt, ss and ff, which peak at 12.5, 8.9 and 17.7 GHz (ctle bench, hand runs on the CTLE at the pad). Each code bit shunts the input divider as it lowers the zero, so the codes tilt the response, and every zero is an RC product that follows rscale times cscale. A code bit that tracks the passive spread is not built. |
 | `gain_cell_common_mode` | The gain cell's output common mode is 0.534 V at tt, against the architecture's 0.45 to 0.50 V. With resistor loads it cannot go lower, because it is vdd less half of an I.R of 330 mV. |
 | `strongarm_small_input_ss` | At ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck). |
 | `summer_main_pair_taps` | With both taps at full scale adding to the input and 450 mVppd out, the summer needs about 800 mVppd in at its gain of 0.57. Its main pair is then 35 mV below its saturation voltage at ss, and 54 mV below it with the ff models at 0.665 V and 95 degC (summer design deck). |
-| `varactor_widening_stretch` | The varactors widen the gain stage by 28.1%, 21.6% and 32.4% at tt, ss and ff against cells with no varactors (CI run of 8fb52d5), so the 25% stretch goal is missed at ss. The gain cell's input and feedback pairs are degenerated, and its varactors stay at 80 fins because 104 fins peaked the response by 1.2 to 1.5 dB (doc/notes/gain_cell-varactor-widening.rst). |
-| `ci_time` | The whole CI run on a clean clone of 8fb52d5 with nothing else running took 1760 s (29.3 minutes) on 8 cores and 9,314 CPU seconds (user and system, /usr/bin/time around .ci/run), so both the 30 minutes and the 10,800 CPU seconds hold on this machine, the wall time by 40 s. Of the wall time, 1562 s went to the specification's benches (the flow 1015 s and 3079 CPU s of it), 47 s to the faults check and 131 s to pytest. CI has not been run on a machine with two cores, and the flow still repairs hold at both corners in one session with four threads whatever the machine has (review finding F8). |
+| `varactor_widening_stretch` | The varactors widen the gain stage by 28.1%, 21.6% and 32.4% at tt, ss and ff against cells with no varactors (CI run of 0d53b65), so the 25% stretch goal is missed at ss. The gain cell's input and feedback pairs are degenerated, and its varactors stay at 80 fins because 104 fins peaked the response by 1.2 to 1.5 dB (doc/notes/gain_cell-varactor-widening.rst). |
+| `ci_time` | The whole CI run on a clean clone of 0d53b65 with nothing else running took 1929 s (32.2 minutes) on 8 cores, 129 s over the specification's aim of 30 minutes, and 10,676 CPU seconds (user and system, /usr/bin/time around .ci/run), 124 s inside the 10,800. Of the wall time, 1757 s went to the specification's benches, 41 s to the faults check and 108 s to pytest. The flow took 1058 s and 3,206 CPU seconds, and it started 685 s after the first bench, so it set the wall time. The slicer bench's trim-step measurement and larger sample deck and the dfe bench's second tap-1 loop run added about 800 CPU seconds against the run of 8fb52d5. CI has not been run on a machine with two cores, and the flow still repairs hold at both corners in one session with four threads whatever the machine has (review finding F8). |
 | `flow_bench_relative_folder` | benches/flow.py run by hand with a relative SIGNOFF_DIR starts OpenSTA inside that folder on a script path that no longer resolves, so its timing step fails. signoff and CI give an absolute folder. The bench should resolve the folder before it starts the flow. |
-| `kalvex:spec:main_cursor_over_noise` | The main cursor over the rms noise at the summer output is 31.3, 34.4 and 23.5 at tt, ss and ff against 50 (CI run of 8fb52d5). The first gain cell makes about 45% of that noise and the summers about a fifth. The gain stage's linear range caps the main cursor that the CTLE may hand it, so the CTLE at the pad left the ratio near 30. Four recorded attempts on the CTLE's divider and codes reached at most 41.9 at tt while taking the gain stage past its linear range at ss (doc/notes/ctle-pad-input.rst). Three recorded attempts on the first gain cell (a wider input pair, smaller varactors, and a wider pair with smaller loads) reached 37.2 at tt only by adding gain that the linear margin could not take at ss, or 30.1, 31.0 and 22.5 with every row met (doc/notes/gain_cell-noise.rst). A gain cell with less noise of its own or a wider linear range is the next step. |
-| `kalvex:spec:energy_close` | The lane takes 0.7059 pJ/bit at tt against 0.70 (CI run of 8fb52d5, and the same in a signoff sim of lane at tt before it). The differential clk_buf draws 0.885 mA, and tap 2, trained to -9 where it cancels h2, draws its unit sources, so the summers take 4.113 mA. One attempt, the slicer references at reduced current, is recorded (doc/notes/slicer_ref-reduced-current.rst). The strongarm's current sets the tap-1 loop and the demux and divider draw switching current, so the next cut is in clk_buf's tails. |
+| `kalvex:spec:main_cursor_over_noise` | The main cursor over the rms noise at the summer output is 31.3, 34.4 and 23.5 at tt, ss and ff against 50 (CI run of 0d53b65). The first gain cell makes about 45% of that noise and the summers about a fifth. The gain stage's linear range caps the main cursor that the CTLE may hand it, so the CTLE at the pad left the ratio near 30. Four recorded attempts on the CTLE's divider and codes reached at most 41.9 at tt while taking the gain stage past its linear range at ss (doc/notes/ctle-pad-input.rst). Three recorded attempts on the first gain cell (a wider input pair, smaller varactors, and a wider pair with smaller loads) reached 37.2 at tt only by adding gain that the linear margin could not take at ss, or 30.1, 31.0 and 22.5 with every row met (doc/notes/gain_cell-noise.rst). A gain cell with less noise of its own or a wider linear range is the next step. |
+| `kalvex:spec:energy_close` | The lane takes 0.7057 pJ/bit at tt against 0.70 (CI run of 0d53b65). The differential clk_buf draws 0.885 mA, and tap 2, trained to -9 where it cancels h2, draws its unit sources, so the summers take 4.11 mA (doc/datasheet.md, Supply current by block). One attempt, the slicer references at reduced current, is recorded (doc/notes/slicer_ref-reduced-current.rst). The strongarm's current sets the tap-1 loop and the demux and divider draw switching current, so the next cut is in clk_buf's tails. |
 | `review_f4` | The reset test does not check that every gated pulse after the divider's release falls on an edge that raises ckword. A planted fault that inverts the enable is not built yet (review finding F4). |
 | `review_f5` | The logic bench drives the register bus at the fall of ckword, while the constraints assume 256 to 512 ps after the rise. One launch edge for both is not built yet (review finding F5). |
 | `review_f8` | The logic's counts, tallies and settings are wider than their use, with 1,481 flops where about 950 would serve. The flow repairs hold at both corners in its clock-tree step with four threads whatever the machine has. Narrower logic and hold repaired one corner at a time are not built yet (review finding F8). |
 | `constant_gm_share` | Only half of the gain cells' bias comes from the constant-gm core, and none of the CTLE's. A larger share took the first gain cell's input tails out of saturation at ss, where half leaves 3.4 mV of headroom, because constant gm raises the current 27% from 25 to 95 degC and the CTLE's output common mode, which sets those tails, moves with its current (doc/notes/rx_bias-constant-gm.rst). Gain cells with more headroom at 0.665 V and a CTLE whose output common mode is held apart from its current are not built. |
-| `clk_buf_early_ckinn` | The own row clock_phase_spacing holds ckinn 3 ps late. With ckinn 3 ps early at the same two thirds of the swing, ck180 follows ck0 by 79.13, 78.12 and 79.86 ps at tt, ss and ff at the tap-1 steps of the dfe bench (signoff sim of dfe at each corner on a765023), against 80 ps, so ss is 1.9 ps short. The tap still settles 38.59, 20.87 and 49.27 ps before that edge (own row tap1_loop_slack), and 5.94 ps before it at ss with every wire load doubled. A cell that holds both signs of skew is not built (doc/notes/clk_buf-phase-spacing.rst). |
+| `clk_buf_early_ckinn` | The own row clock_phase_spacing holds ckinn 3 ps late. With ckinn 3 ps early at the same two thirds of the swing, ck180 follows ck0 by 79.13, 78.12 and 79.86 ps at tt, ss and ff at the tap-1 steps of the dfe bench (signoff sim of dfe at each corner on a765023), against 80 ps, so ss is 1.9 ps short. The tap still settles 38.61, 20.94 and 49.25 ps before that edge (own row tap1_loop_slack, CI run of 0d53b65), with the same spacing in that run, and 5.94 ps before it at ss with every wire load doubled. A cell that holds both signs of skew is not built (doc/notes/clk_buf-phase-spacing.rst). |
 | `clk_buf_runs` | make crossings has not been run on the differential clk_buf, so doc/crossed_corners.rst still reports the old cell at the six crossings. The clk_div design deck has not been run at ff, and hand runs at tt and ss give ck4 and ck2 periods of 640 and 320 ps. Every bench of signoff/kalvex.toml has run on the cell at tt, ss and ff. |
 | `slicer_ref_crossing_eye` | The lane's eye at slow with passives low is 38.77 mV with the reduced slicer references against 40.18 mV on 651974d, where the crossing already misses 60 mV (crossed_corners). At tt, ss and ff the eye moves by at most 0.1 mV. Both figures are hand runs of signoff sim of lane at that crossing through the configuration that make crossings writes. The cause of the 1.4 mV is not yet found, and the reference's common mode at that crossing and the kickback of the slower error reference onto the summer output are to be checked. |
 | `clk_buf_slow_cold` | At slow and cold (ss models, 0.665 V, 0 degC, passives x1.2) the clock bench gives a phase spacing error of 11.52 ps against 1, with ck180 68.47 ps after ck0 and duty cycles of 40.3% and 55.0% (signoff sim of clock at that crossing on 141f5fe). The dfe and lane decks find no operating point there, with source or gmin stepping, where commit 1f08344 met every dfe row and gave a 134.4 mV lane eye with the single-ended clk_buf. The cause is not yet found (doc/notes/clk_buf-slow-cold.rst). |
