@@ -209,7 +209,7 @@ Training the lane with the logic on the model exposed faults that the reviews ha
      - Both summers, their slicers and the lane's routes load the gain stage in the pulse and offset-loop simulations (doc/notes/model-pulse-load.rst). The lane's eye still peaks about 10 ps after the model's best phase at tt.
      - ``model_agreement`` and the own rows ``model_agreement_close`` and ``eye_peak_phase`` at every corner (the lane's eye peaks -1, -1 and +1 ps from the model's phase at tt, ss and ff, ``signoff sim`` of ``lane``).
    * - T6
-     - Offset calibration counted each slicer at the other half's word positions, so trim searches ran to a rail.
+     - Offset calibration counted each slicer at the other half's positions, so trim searches ran to a rail.
      - high
      - ``offset_cal`` reads the demux's order (doc/notes/logic-offset-cal-demux-order.rst).
      - Own row ``demux_positions``, 0 at every corner (CI run of a6bf902); ``logic`` case ``offsets_both_signs``.
