@@ -73,7 +73,7 @@ SLICER_NETS = {
     "do": ("ck180", "odp", "odn"),
     "eo": ("ck180", "eop", "eon"),
 }
-CK0_SLICERS = ("de", "ee")
+CK0_SLICERS = tuple(slicer for slicer, (clock, _, _) in SLICER_NETS.items() if clock == "ck0")
 
 # decisions are read 1.5 UI after their clock edge, in the low phase, where
 # the SR latch holds them and the next evaluation is half a UI away
