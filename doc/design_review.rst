@@ -212,7 +212,7 @@ Training the lane with the logic on the model exposed faults that the reviews ha
      - Offset calibration counted each slicer at the other half's positions, so trim searches ran to a rail.
      - high
      - ``offset_cal`` reads the demux's order (doc/notes/logic-offset-cal-demux-order.rst).
-     - Own row ``demux_positions``, 0 at every corner (CI run of a6bf902); ``logic`` case ``offsets_both_signs``.
+     - Own row ``demux_positions``, 0 at every corner (CI run of 5b2990b); ``logic`` case ``offsets_both_signs``.
 
 Doubled wire loads
 ------------------

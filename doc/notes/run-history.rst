@@ -41,6 +41,11 @@ Each CI run below is ``bash .ci/run`` on a clean clone of its commit, timed by `
      - 10,676
      - 10,448
      - 228
+   * - a6bf902
+     - 2110
+     - 11,424
+     - 11,183
+     - 241
 
 The CI run of 44aead9 spent 1224 s in the specification's benches, 216 s in the faults check and 40 s in the pytest tests. The CI run of f980ded was over both the 30 minutes and the 10,800 CPU seconds. Its dfe and demux decks at 1 ps steps and the two front-end faults on short benches of their own brought the CI run of 651974d inside both (note "CI over its CPU bound"). The CI run of 651974d came before the active integrator of the offset loop, the differential clk_buf, the reference changes and the signed tap 2, which the CI run of 8fb52d5 carries.
 

@@ -24,7 +24,7 @@ Each bit of the CTLE code shunts the CTLE's input divider as it lowers the zero,
 
 ## Results
 
-The figures below are from the CI run of a6bf902, the whole `signoff run` that `bash .ci/run` made on a clean clone of that commit with an empty HOME, on 8 cores with nothing else running. The run ended in SIGNOFF OPEN, with 74 of the 76 specification items met. Every locked row that gates is met at its corners. The two items missed are the own rows `main_cursor_over_noise` and `energy_close`, which stand on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt and the pending list as that commit held it. signoff/pending holds the list restated from the run.
+The figures below are from the CI run of 5b2990b, the whole `signoff run` that `bash .ci/run` made on a clean clone of that commit with an empty HOME, on 8 cores with nothing else running. The run ended in SIGNOFF OPEN, with 74 of the 76 specification items met. Every locked row that gates is met at its corners. The two items missed are the own rows `main_cursor_over_noise` and `energy_close`, which stand on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt and the pending list as that commit held it. signoff/pending holds the list restated from the run.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -124,7 +124,7 @@ The varactors miss their 25% stretch goal at ss only (doc/notes/gain_cell-varact
 
 ### Trained codes and cursors
 
-The CI run of a6bf902 trained the codes below and printed the cursors. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back. They therefore compare with the model's, which have no taps. The lane's eye peak is the shift of the sampling instants, up to half a UI, that gives the widest inner eye, taken against the model's phase. The data slicer's offset is that of the block simulations, which try every input after a lead of the other sign (kalvex/slicer.py).
+The CI run of 5b2990b trained the codes below and printed the cursors. The lane's cursors are a least-squares fit of the summer output at the data slicers' sampling instants to the sent bits, with the taps' weights added back. They therefore compare with the model's, which have no taps. The lane's eye peak is the shift of the sampling instants, up to half a UI, that gives the widest inner eye, taken against the model's phase. The data slicer's offset is that of the block simulations, which try every input after a lead of the other sign (kalvex/slicer.py).
 
 | Corner | CTLE | Tap 1 | Tap 2 | Data level | Trims | h(-1), h0, h1, h2 (model) | h(-1), h0, h1, h2 (lane fit) | Model eye | Lane eye | Model error | Lane's eye peak | Data slicer offset |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -140,7 +140,7 @@ The lane bench runs an ngspice noise analysis of the channel, the termination, t
 
 The budget bench runs its own noise and jitter analyses at each corner, since benches share no results, and holds the model's margins a second time with them. The front end's noise is the lane's analysis above, at the budget's trained CTLE code. The data slicer's input-referred noise comes from eight StrongARMs on one slicer_trim and rx_bias. Each is driven through 200 Ω by a seeded noise sequence shaped like the StrongARM's own input-referred density, taken from a noise analysis with the clock high and the integrating nodes held at vdd/2 (doc/notes/strongarm-noise-operating-point.rst). The run makes 128 decisions at each of six levels around the offset, and a probit fit gives the noise with its standard error (kalvex/slicer_noise.py). The clock jitter is each clk_buf stage's own output noise at its crossing over the slew there, with the stages in quadrature and the worse of ck0 and ck180 taken. The two differential stages are balanced and each inverter is held at vdd/2 for this analysis (kalvex/clock_jitter.py, doc/notes/clk_buf-noise-operating-point.rst). The front end and the slicer add in quadrature. The model takes each simulated noise and jitter figure or the specification's 1.5 mV and 1 ps rms, whichever is larger. The locked margin rows keep the specification's figures, and the own rows `vertical_margin_sim_noise` and `timing_margin_sim_jitter` hold the margins with the simulated ones to the same limits.
 
-The table is from the CI run of a6bf902.
+The table is from the CI run of 5b2990b.
 
 | Figure | tt | ss | ff | ss, doubled wire loads |
 | --- | --- | --- | --- | --- |
@@ -152,9 +152,9 @@ The table is from the CI run of a6bf902.
 | Vertical margin, simulated noise and jitter (mV) | 69.50 | 71.12 | 36.95 | 65.79 |
 | Timing margin, specification's noise and jitter (UI) | 0.648 | 0.613 | 0.634 | 0.611 |
 | Timing margin, simulated noise and jitter (UI) | 0.618 | 0.577 | 0.572 | 0.574 |
-| CPU seconds of the three analyses | 58.4 | 50.9 | 65.0 | 60.1 |
+| CPU seconds of the three analyses | 55.4 | 58.7 | 57.6 | 49.6 |
 
-The first gain cell makes 44 to 46% of the front end's noise power, the summers 19 to 24%, the second gain cell 15 to 19% and the CTLE 11 to 18% at the three corners (CI run of a6bf902). The gain stage's linear range caps the main cursor that the CTLE may hand it, so the ratio stays near 30. The recorded attempts to raise it are in doc/notes/ctle-pad-input.rst, doc/notes/noise-main-cursor.rst and doc/notes/gain_cell-noise.rst. The simulated jitter is a third of the specification's 1 ps or less, so the timing margin moves only with the noise.
+The first gain cell makes 44 to 46% of the front end's noise power, the summers 19 to 24%, the second gain cell 15 to 19% and the CTLE 11 to 18% at the three corners (CI run of 5b2990b). The gain stage's linear range caps the main cursor that the CTLE may hand it, so the ratio stays near 30. The recorded attempts to raise it are in doc/notes/ctle-pad-input.rst, doc/notes/noise-main-cursor.rst and doc/notes/gain_cell-noise.rst. The simulated jitter is a third of the specification's 1 ps or less, so the timing margin moves only with the noise.
 
 ### Wire loads
 
@@ -174,7 +174,7 @@ The repairs that doubled loads called for, in the clock buffer's settling and th
 
 ### 16 Gb/s
 
-The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run of a6bf902 it made no error in 254 compared bits, with an eye of 100.31 mV. It trained CTLE code 5, tap 1 at 0 and tap 2 at -14. The model's eye is 2.01% from the lane's, its h(-1), h0 and h1 are within 1.46 mV of the lane's fit, and the lane's eye peaks at the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate.
+The `lane16` bench runs the same lane at 16 Gb/s at tt, with the bench clock at 8 GHz and the block simulations, the model and the training at that rate (`make lane16`). In the CI run of 5b2990b it made no error in 254 compared bits, with an eye of 100.31 mV. It trained CTLE code 5, tap 1 at 0 and tap 2 at -14. The model's eye is 2.01% from the lane's, its h(-1), h0 and h1 are within 1.46 mV of the lane's fit, and the lane's eye peaks at the model's phase. The own row `lane16_model_agreement` holds the model within 5% of the lane at that rate.
 
 ### Crossed corners
 
@@ -195,7 +195,7 @@ With slow transistors and passives at ×0.8, every zero of the CTLE lies 1.56 ti
 
 The `flow` bench runs the logic through the stock OpenROAD flow for ASAP7 (flow/) in CI. The constraints put ckdiv at 640 ps with a 5% derate, and input delays on dout and eout from the transistor demux at the slow and fast corners, launched on the falling edge of ckdiv. Every flop runs on ckdiv. The word logic runs on gated copies of ckdiv from the kit's integrated clock gate, which pulse on the edges that raise ckword, so the paths between word registers are two-cycle paths. ckword is a generated clock only at its port, where it times the register bus and the codes (doc/logic.rst, Clocks and reset). The bench routes the design and then times it with OpenSTA one corner at a time on the extracted parasitics. The `constraints` bench reads the same constraints on the synthesised netlist in about a minute, and its own rows hold ckdiv to 640 ps and the word clock to 1280 ps. The planted fault `flow_period` loosens ckdiv to 700 ps and fails the ckdiv row.
 
-| Figure | CI run of a6bf902 |
+| Figure | CI run of 5b2990b |
 |---|---|
 | Cells routed | 13,858 |
 | Flops | 1,491 |
@@ -206,15 +206,15 @@ The slack at each corner is in the results table. The flow's settings and the at
 
 ### Plots
 
-Each plot is drawn by its script in doc/plots. The routed logic's picture was drawn from the flow folder of the CI run of 08f0f71, before the RTL took the signed tap 2, and the flow folder of the CI run of a6bf902 keeps no final layout.
+Each plot is drawn by its script in doc/plots. The routed logic's picture was drawn from the flow folder of the CI run of 08f0f71, before the RTL took the signed tap 2, and the flow folder of the CI run of 5b2990b keeps no final layout.
 
 | Plot | Contents | From |
 |---|---|---|
-| doc/plots/lane_eye_tt.png | eye at the summer output, transistor lane at tt | CI run of a6bf902 |
-| doc/plots/bathtub_ss.png | the model's bathtub at ss | CI run of a6bf902 |
-| doc/plots/training_ss.png | the training trace at ss, trained again on the parameters of that run's budget bench | CI run of a6bf902 |
-| doc/plots/scan_ss.png | the margin scan against the model's error probability at ss | CI run of a6bf902 |
-| doc/plots/gainstage_ss.png | the gain stage's response with and without its varactors at ss | CI run of a6bf902 |
+| doc/plots/lane_eye_tt.png | eye at the summer output, transistor lane at tt | CI run of 5b2990b |
+| doc/plots/bathtub_ss.png | the model's bathtub at ss | CI run of 5b2990b |
+| doc/plots/training_ss.png | the training trace at ss, trained again on the parameters of that run's budget bench | CI run of 5b2990b |
+| doc/plots/scan_ss.png | the margin scan against the model's error probability at ss | CI run of 5b2990b |
+| doc/plots/gainstage_ss.png | the gain stage's response with and without its varactors at ss | CI run of 5b2990b |
 | doc/plots/lane_eye_ss.png, lane_eye_ss_wirescale2.png | the lane's eye at ss at `wirescale` 1 and 2 | `make wireload` on commit 4acd97c |
 | doc/plots/flow_layout.png | the routed logic | CI run of 08f0f71 |
 | doc/plots/channel_loss.png | the channel's loss | the channel model |
@@ -225,25 +225,25 @@ Each plot is drawn by its script in doc/plots. The routed logic's picture was dr
 
 The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list.
 
-CI aims at the specification's 30 minutes of wall time and may take 10,800 CPU seconds. The CI run of a6bf902 took 2110 s, 310 s over the 30 minutes, and 11,424 CPU seconds, 624 s over the limit, with the times below on 8 cores. Both misses stand on the pending list as `ci_time`. The whole run was timed by `/usr/bin/time` around `.ci/run`. The wall time of the benches and checks is signoff's, and the flow's CPU time is the sum of the CPU times that its steps log.
+CI aims at the specification's 30 minutes of wall time and may take 10,800 CPU seconds. The CI run of 5b2990b took 1904 s, 104 s over the 30 minutes, and 10,364 CPU seconds, 436 s inside the limit, with the times below on 8 cores. The wall time stands on the pending list as `ci_time`. The whole run was timed by `/usr/bin/time` around `.ci/run`. The wall time of the benches and checks is signoff's, and the flow's CPU time is the sum of the CPU times that its steps log.
 
 | Part | Wall time (s) | CPU time (s) | User (s) | System (s) |
 |---|---|---|---|---|
-| Whole CI run | 2110 | 11,424 | 11,183 | 241 |
-| Specification's benches | 1918 | not recorded | not recorded | not recorded |
-| `flow` bench, within the benches | 1181 | 3,500 | 3,342 | 158 |
-| Faults check | 55 | not recorded | not recorded | not recorded |
-| pytest tests | 116 | not recorded | not recorded | not recorded |
+| Whole CI run | 1904 | 10,364 | 10,146 | 218 |
+| Specification's benches | 1707 | not recorded | not recorded | not recorded |
+| `flow` bench, within the benches | 1039 | 3,058 | 2,918 | 140 |
+| Faults check | 46 | not recorded | not recorded | not recorded |
+| pytest tests | 126 | not recorded | not recorded | not recorded |
 
 The lane, budget and slicer benches print their CPU times, and took those below at each corner in the same run. The lane's figure includes its block simulations, training and noise analysis. A bench's CPU time grows with what runs beside it (doc/notes/lane-cpu-time.rst).
 
 | Bench | tt (CPU s) | ss (CPU s) | ff (CPU s) |
 |---|---|---|---|
-| `lane` | 510.3 | 476.9 | 541.7 |
-| `budget` | 219.8 | 180.8 | 217.7 |
-| `slicer` | 402.1 | 353.5 | 545.7 |
+| `lane` | 472.6 | 427.4 | 486.1 |
+| `budget` | 208.4 | 188.3 | 220.3 |
+| `slicer` | 367.0 | 306.6 | 465.4 |
 
-Against the CI run of 0d53b65 (1929 s and 10,676 CPU seconds), the slicer bench, whose code and cells did not change, took 1,301 CPU seconds over the three corners against 1,163, the lane bench 1,529 against 1,352 and the flow 3,500 against 3,206, while the budget bench took 618 against 653. The lane's deck now writes eight more columns and runs the same transient, and the logic's RTL differs only in which word bits the offset calibration counts, so most of the rise is the load of the benches beside each other. That was not measured apart, because CI was run once. The flow started 736 s after the first bench, and its 1181 s set the wall time. CI has not been run on a machine with two cores, where the flow alone would take at least half of its 3,500 CPU seconds, about 29 minutes. Earlier CI runs and their times are recorded in doc/notes/run-history.rst.
+The CI run of a6bf902, whose benches and cells differ from those of 5b2990b only in how one constant of the lane bench is written, took 2110 s and 11,424 CPU seconds, over both bounds, with the flow at 1181 s and 3,500 CPU seconds and the slicer bench at 1,301 CPU seconds over the three corners against 1,139 here. The CPU time of the same benches therefore moves by about 1,000 s from one run to the next, more than the margin under the limit (doc/notes/ci-cpu-time.rst). The flow started 666 s after the first bench, and its 1039 s set the wall time. CI has not been run on a machine with two cores, where the flow alone would take at least half of its 3,058 CPU seconds, about 26 minutes. Earlier CI runs and their times are recorded in doc/notes/run-history.rst.
 
 ## Use
 
@@ -342,7 +342,7 @@ Addresses are word addresses on the 32-bit bus. A write takes effect on the risi
 
 ### Calibration wait
 
-The `CAL_WAIT` reset value of 1,406,250 words is 1.8 ms at 12.5 Gb/s. The `cal_settling` bench sets `cal` on the CTLE, the gain stage and the loaded summers, with the offset loop held at its state with `cal` released. It measures the time for the offset at the summer output to come within 1/e of its jump. The settling stays within 7% of the loop's small-signal time constant, because the integrator takes the sense through 2 MΩ into a node that its amplifier holds still, so nothing clips on the jump. The own row `cal_wait_settling` holds the reset wait to at least five settling times at every corner. At ss the wait is 10.5 settling times, which leaves under 0.01 mV of a 6 mV jump. The jumps and settling times below are from `signoff sim` of `cal_settling` at each corner, and the settling times and the ratio are the same in the CI run of a6bf902.
+The `CAL_WAIT` reset value of 1,406,250 words is 1.8 ms at 12.5 Gb/s. The `cal_settling` bench sets `cal` on the CTLE, the gain stage and the loaded summers, with the offset loop held at its state with `cal` released. It measures the time for the offset at the summer output to come within 1/e of its jump. The settling stays within 7% of the loop's small-signal time constant, because the integrator takes the sense through 2 MΩ into a node that its amplifier holds still, so nothing clips on the jump. The own row `cal_wait_settling` holds the reset wait to at least five settling times at every corner. At ss the wait is 10.5 settling times, which leaves under 0.01 mV of a 6 mV jump. The jumps and settling times below are from `signoff sim` of `cal_settling` at each corner, and the settling times and the ratio are the same in the CI run of 5b2990b.
 
 | Corner | Offset jump (mV) | Settling to 1/e (µs) | Small-signal time constant (µs) | `CAL_WAIT` over the settling |
 |---|---|---|---|---|

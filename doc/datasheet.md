@@ -10,7 +10,7 @@ Kalvex is a 12.5 Gb/s half-rate NRZ receiver lane on the ASAP7 predictive kit, p
 |---|---|
 | Command | `signoff run signoff/kalvex.toml` |
 | signoff | 1.6c |
-| Commit | a6bf902d33d8f0d3ec0c2c5b8bc6e491868cfe9c |
+| Commit | 5b2990bb608c608f40dc0a397e0220556e1dbbd5 |
 | Tree | a clean clone, no file changed or added |
 | Verdict | SIGNOFF OPEN |
 | Rows met | 74 of 76, and 7 stretch rows |
@@ -243,7 +243,7 @@ Every item that is not met or not built stands on the pending list with its reas
 | `strongarm_small_input_ss` | At ss, inputs of 0.5 mV and below (1 mV at a 0.45 V common mode) are unresolved 75 ps after the edge, so the outputs still hold the previous decision in that cycle (strongarm design deck). |
 | `summer_main_pair_taps` | With both taps at full scale adding to the input and 450 mVppd out, the summer needs about 800 mVppd in at its gain of 0.57. Its main pair is then 35 mV below its saturation voltage at ss, and 54 mV below it with the ff models at 0.665 V and 95 degC (summer design deck). |
 | `varactor_widening_stretch` | The varactors widen the gain stage by 28.1%, 21.6% and 32.4% at tt, ss and ff against cells with no varactors (CI run of 0d53b65), so the 25% stretch goal is missed at ss. The gain cell's input and feedback pairs are degenerated, and its varactors stay at 80 fins because 104 fins peaked the response by 1.2 to 1.5 dB (doc/notes/gain_cell-varactor-widening.rst). |
-| `ci_time` | The whole CI run on a clean clone of 0d53b65 with nothing else running took 1929 s (32.2 minutes) on 8 cores, 129 s over the specification's aim of 30 minutes, and 10,676 CPU seconds (user and system, /usr/bin/time around .ci/run), 124 s inside the 10,800. Of the wall time, 1757 s went to the specification's benches, 41 s to the faults check and 108 s to pytest. The flow took 1058 s and 3,206 CPU seconds, and it started 685 s after the first bench, so it set the wall time. The slicer bench's trim-step measurement and larger sample deck and the dfe bench's second tap-1 loop run added about 800 CPU seconds against the run of 8fb52d5. CI has not been run on a machine with two cores, and the flow still repairs hold at both corners in one session with four threads whatever the machine has (review finding F8). |
+| `ci_time` | The whole CI run on a clean clone of a6bf902 with nothing else running took 2110 s (35.2 minutes) on 8 cores, 310 s over the specification's aim of 30 minutes, and 11,424 CPU seconds (user and system, /usr/bin/time around .ci/run), 624 s over the 10,800. Of the wall time, 1918 s went to the specification's benches, 55 s to the faults check and 116 s to pytest. The flow took 1181 s and 3,500 CPU seconds, and it started 736 s after the first bench, so it set the wall time. The run of 0d53b65 took 1929 s and 10,676 CPU seconds. Against it the slicer bench, unchanged, took 1,301 CPU seconds over three corners against 1,163, the lane 1,529 against 1,352 and the flow 3,500 against 3,206, so the CPU time moves by several hundred seconds with the load of the benches beside each other and the limit does not hold with a margin. CI has not been run on a machine with two cores, and the flow still repairs hold at both corners in one session with four threads whatever the machine has (review finding F8). |
 | `flow_bench_relative_folder` | benches/flow.py run by hand with a relative SIGNOFF_DIR starts OpenSTA inside that folder on a script path that no longer resolves, so its timing step fails. signoff and CI give an absolute folder. The bench should resolve the folder before it starts the flow. |
 | `kalvex:spec:main_cursor_over_noise` | The main cursor over the rms noise at the summer output is 31.3, 34.4 and 23.5 at tt, ss and ff against 50 (CI run of 0d53b65). The first gain cell makes about 45% of that noise and the summers about a fifth. The gain stage's linear range caps the main cursor that the CTLE may hand it, so the CTLE at the pad left the ratio near 30. Four recorded attempts on the CTLE's divider and codes reached at most 41.9 at tt while taking the gain stage past its linear range at ss (doc/notes/ctle-pad-input.rst). Three recorded attempts on the first gain cell (a wider input pair, smaller varactors, and a wider pair with smaller loads) reached 37.2 at tt only by adding gain that the linear margin could not take at ss, or 30.1, 31.0 and 22.5 with every row met (doc/notes/gain_cell-noise.rst). A gain cell with less noise of its own or a wider linear range is the next step. |
 | `kalvex:spec:energy_close` | The lane takes 0.7057 pJ/bit at tt against 0.70 (CI run of 0d53b65). The differential clk_buf draws 0.885 mA, and tap 2, trained to -9 where it cancels h2, draws its unit sources, so the summers take 4.11 mA (doc/datasheet.md, Supply current by block). One attempt, the slicer references at reduced current, is recorded (doc/notes/slicer_ref-reduced-current.rst). The strongarm's current sets the tap-1 loop and the demux and divider draw switching current, so the next cut is in clk_buf's tails. |
