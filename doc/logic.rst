@@ -124,7 +124,7 @@ The main cursor must lie within the threshold range (63 codes, about 190 mV). A 
 
 The step and the window are copied when the adaptation starts. A step of 0 is raised to 1. The window is raised to at least 16 words and four steps, because a window shorter than a few steps sees the codes still while the level is finding the data and would report them settled at once.
 
-The adaptation has settled when a whole ``LMS_SETTLE`` window of live data leaves tap 1, tap 2 and the level within two codes of their values at its start. The first window after start is not judged, because the taps barely move until the level has found the data. A window counts as live data when at least an eighth of its bits were data ones and at least an eighth were zeros, and the error slicer fired on 10% to 90% of the data ones. A dead input or a line stuck at either level moves no code, or drives every code to a rail, so without this judgement it would settle. Each window is judged in the word after it ends, and bit 10 of ``STATUS`` shows whether the last one failed. On an input that never carries data the adaptation runs to ``ADAPT_TIMEOUT`` with that bit set, and never reports ``READY``.
+The adaptation has settled when a whole ``LMS_SETTLE`` window of live data leaves tap 1, tap 2 and the level within two codes of their values at its start. The first window after start is not judged, because the taps barely move until the level has found the data. A window counts as live data when at least an eighth of its bits were data ones and at least an eighth were zeros, and the error slicer fired on 10% to 90% of the data ones. A line stuck low moves no code and a line stuck high drives every code to a rail, so without this judgement either would settle. Each window is judged in the word after it ends, and bit 10 of ``STATUS`` shows whether the last one failed. On a line stuck at either level the adaptation runs to ``ADAPT_TIMEOUT`` with that bit set, and never reports ``READY``. An input with no signal, where the slicers decide on their own noise, passes this judgement: about half its bits are ones, and the level trains to where the error slicer fires on about half of those, so it is taken as live and reaches ``READY``. Only the PRBS checker, which does not lock, shows that no data arrives.
 
 Margin scan
 -----------

@@ -276,7 +276,7 @@ Each leaf cell is one xschem schematic in xschem/cells, drawn with the project's
 | Cell | Function |
 |---|---|
 | `rx_term` | 50 Ω per side to a decoupled centre tap at 0.86 VDD, 150 fF of pad and ESD per side, and 40 Ω secondary ESD resistors from the pads to the CTLE |
-| `rx_bias` | reference current vbg / 20 kΩ, mirrored into one gate voltage per block, and a constant-gm beta multiplier with start-up that gives half of the gain cells' bias, so their gain follows the passives in part |
+| `rx_bias` | reference current vbg / 20 kΩ, mirrored into one gate voltage per block, and a constant-gm beta multiplier with start-up that gives half of the gain cells' bias, so their gain follows the passives in part. `vbg` is a 0.40 V reference, fed through 1 kΩ in every bench that holds `rx_bias`; every bias current, and with it the threshold and trim steps, scales with it |
 | `ctle` | input divider at the pad whose bypass capacitors pass the whole pad swing above about 1 GHz, then a source-degenerated pair. Each bit of the 3-bit code shunts the divider as it adds degeneration capacitance (15, 30 and 105 fF a side), so a higher code lowers the zero and the low-frequency gain together. A dummy pair takes the current during `cal`. |
 | `gain_cell` | active-feedback cell whose input and feedback pairs are degenerated on split tails, so its gain neither expands nor compresses at data swing, with 80-fin cross-coupled varactor pairs across its second stage, which cancel a quarter of the first-stage node that sets the bandwidth |
 | `doc` | active integrator of the offset loop (2 MΩ in, 10 pF Miller capacitor per side, two-stage amplifier) and its subtracting pair |
