@@ -46,6 +46,11 @@ Each CI run below is ``bash .ci/run`` on a clean clone of its commit, timed by `
      - 11,424
      - 11,183
      - 241
+   * - 5b2990b
+     - 1904
+     - 10,364
+     - 10,146
+     - 218
 
 The CI run of 44aead9 spent 1224 s in the specification's benches, 216 s in the faults check and 40 s in the pytest tests. The CI run of f980ded was over both the 30 minutes and the 10,800 CPU seconds. Its dfe and demux decks at 1 ps steps and the two front-end faults on short benches of their own brought the CI run of 651974d inside both (note "CI over its CPU bound"). The CI run of 651974d came before the active integrator of the offset loop, the differential clk_buf, the reference changes and the signed tap 2, which the CI run of 8fb52d5 carries.
 
@@ -81,18 +86,22 @@ The lane bench's CPU time depends on what runs beside it. Its figures include th
      - 455.1
      - 412.2
      - 485.1
+   * - CI run of 5b2990b
+     - 472.6
+     - 427.4
+     - 486.1
 
 Two runs of ``make crossings`` before the CI run of f980ded, with six lanes and up to four other simulations on 8 cores, gave 339 to 436 s a lane at the crossings.
 
 Flow time
 ---------
 
-The flow took 2666 s of wall time on four threads in the CI run of d23a095, 1661 s of it in detailed routing, when it ran beside the lanes. It took 832 s and 2598 CPU seconds in the CI run of 44aead9, and 1055 s in the CI run of f980ded, where its detailed route alone took 35 CPU minutes on four threads. In the CI run of 8fb52d5 it took 1015 s and 3079 CPU seconds, and in that of 0d53b65 1058 s and 3,206 CPU seconds, starting 685 s after the first bench. The five attempts to shorten it are in note "Flow run time".
+The flow took 2666 s of wall time on four threads in the CI run of d23a095, 1661 s of it in detailed routing, when it ran beside the lanes. It took 832 s and 2598 CPU seconds in the CI run of 44aead9, and 1055 s in the CI run of f980ded, where its detailed route alone took 35 CPU minutes on four threads. In the CI run of 8fb52d5 it took 1015 s and 3079 CPU seconds, in that of 0d53b65 1058 s and 3,206 CPU seconds, starting 685 s after the first bench, and in that of 5b2990b 1039 s and 3,058 CPU seconds, starting 666 s after it. The five attempts to shorten it are in note "Flow run time".
 
 Budget bench CPU time
 ---------------------
 
-The whole budget bench took 290.6, 231.0 and 243.9 CPU seconds at tt, ss and ff in the CI run of f980ded, whose eight benches ran at once, 185.9, 186.3 and 219.3 s in the CI run of 8fb52d5, and 221.0, 191.9 and 240.0 s in that of 0d53b65. The budget bench had been recorded at 91 s before the noise analyses, the longer pulse window and the slicer's closer search were added, and the run of that figure is not named in the record.
+The whole budget bench took 290.6, 231.0 and 243.9 CPU seconds at tt, ss and ff in the CI run of f980ded, whose eight benches ran at once, 185.9, 186.3 and 219.3 s in the CI run of 8fb52d5, 221.0, 191.9 and 240.0 s in that of 0d53b65, and 208.4, 188.3 and 220.3 s in that of 5b2990b. The budget bench had been recorded at 91 s before the noise analyses, the longer pulse window and the slicer's closer search were added, and the run of that figure is not named in the record.
 
 Lane energy
 -----------

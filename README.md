@@ -24,7 +24,7 @@ Each bit of the CTLE code shunts the CTLE's input divider as it lowers the zero,
 
 ## Results
 
-The figures below are from the CI run of 5b2990b, the whole `signoff run` that `bash .ci/run` made on a clean clone of that commit with an empty HOME, on 8 cores with nothing else running. The run ended in SIGNOFF OPEN, with 74 of the 76 specification items met. Every locked row that gates is met at its corners. The two items missed are the own rows `main_cursor_over_noise` and `energy_close`, which stand on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt and the pending list as that commit held it. signoff/pending holds the list restated from the run.
+The figures below are from the CI run of 5b2990b, the whole `signoff run` that `bash .ci/run` made on a clean clone of that commit with an empty HOME, on 8 cores with nothing else running. The run ended in SIGNOFF OPEN, with 74 of the 76 specification items met. Every locked row that gates is met at its corners. The two items missed are the own rows `main_cursor_over_noise` and `energy_close`, which stand on the pending list. The faults check caught all four planted faults. The stretch rows are printed and gate nothing. doc/datasheet.md collects every figure of the same run (`make datasheet` in that clone), with each cell's supply current and energy at tt and the pending list as that commit held it. signoff/pending holds the list restated from the run. The CI run of 4b837b3, whose only changes are to the logic document and the README, ended the same way, and the datasheet that `make datasheet` wrote in its clone differs from doc/datasheet.md only in the commit and the pending list's `ci_time` row (compared with `diff`). Its times are given under Sign-off.
 
 | Row | Limit | From | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -225,25 +225,25 @@ Each plot is drawn by its script in doc/plots. The routed logic's picture was dr
 
 The project needs the `signoff` command. It runs every bench of signoff/kalvex.toml at the typical, slow and fast corners and holds each figure to the locked limits in signoff/kalvex.limits.toml, which are copied unchanged from the specification's lock. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met, a run ends in SIGNOFF OPEN, and every row, cell, bench and fault that is not met or not built stands in signoff/pending with its reason. CI prints that list.
 
-CI aims at the specification's 30 minutes of wall time and may take 10,800 CPU seconds. The CI run of 5b2990b took 1904 s, 104 s over the 30 minutes, and 10,364 CPU seconds, 436 s inside the limit, with the times below on 8 cores. The wall time stands on the pending list as `ci_time`. The whole run was timed by `/usr/bin/time` around `.ci/run`. The wall time of the benches and checks is signoff's, and the flow's CPU time is the sum of the CPU times that its steps log.
+CI aims at the specification's 30 minutes of wall time and may take 10,800 CPU seconds. The CI run of 4b837b3 took 1964 s, 164 s over the 30 minutes, and 10,675 CPU seconds, 125 s inside the limit, with the times below on 8 cores. The wall time stands on the pending list as `ci_time`. The whole run was timed by `/usr/bin/time` around `.ci/run`. The wall time of the benches and checks is signoff's, and the flow's CPU time is the sum of the CPU times that its steps log.
 
 | Part | Wall time (s) | CPU time (s) | User (s) | System (s) |
 |---|---|---|---|---|
-| Whole CI run | 1904 | 10,364 | 10,146 | 218 |
-| Specification's benches | 1707 | not recorded | not recorded | not recorded |
-| `flow` bench, within the benches | 1039 | 3,058 | 2,918 | 140 |
-| Faults check | 46 | not recorded | not recorded | not recorded |
-| pytest tests | 126 | not recorded | not recorded | not recorded |
+| Whole CI run | 1964 | 10,675 | 10,446 | 229 |
+| Specification's benches | 1744 | not recorded | not recorded | not recorded |
+| `flow` bench, within the benches | 1053 | 3,064 | 2,915 | 149 |
+| Faults check | 50 | not recorded | not recorded | not recorded |
+| pytest tests | 144 | not recorded | not recorded | not recorded |
 
 The lane, budget and slicer benches print their CPU times, and took those below at each corner in the same run. The lane's figure includes its block simulations, training and noise analysis. A bench's CPU time grows with what runs beside it (doc/notes/lane-cpu-time.rst).
 
 | Bench | tt (CPU s) | ss (CPU s) | ff (CPU s) |
 |---|---|---|---|
-| `lane` | 472.6 | 427.4 | 486.1 |
-| `budget` | 208.4 | 188.3 | 220.3 |
-| `slicer` | 367.0 | 306.6 | 465.4 |
+| `lane` | 474.5 | 439.5 | 505.0 |
+| `budget` | 209.2 | 177.0 | 210.5 |
+| `slicer` | 380.1 | 321.1 | 492.2 |
 
-The CI run of a6bf902, whose benches and cells differ from those of 5b2990b only in how one constant of the lane bench is written, took 2110 s and 11,424 CPU seconds, over both bounds, with the flow at 1181 s and 3,500 CPU seconds and the slicer bench at 1,301 CPU seconds over the three corners against 1,139 here. The CPU time of the same benches therefore moves by about 1,000 s from one run to the next, more than the margin under the limit (doc/notes/ci-cpu-time.rst). The flow started 666 s after the first bench, and its 1039 s set the wall time. CI has not been run on a machine with two cores, where the flow alone would take at least half of its 3,058 CPU seconds, about 26 minutes. Earlier CI runs and their times are recorded in doc/notes/run-history.rst.
+The CI run of 5b2990b, whose benches and cells are those of 4b837b3, took 1904 s and 10,364 CPU seconds, and the CI run of a6bf902, whose benches differ from them only in how one constant of the lane bench is written, took 2110 s and 11,424 CPU seconds, over both bounds, with the flow at 1181 s and 3,500 CPU seconds. The CPU time of the same benches therefore moves by about 1,000 s from one run to the next, more than the margin under the limit (doc/notes/ci-cpu-time.rst). The flow started 689 s after the first bench, and its 1053 s set the wall time. CI has not been run on a machine with two cores, where the flow alone would take at least half of its 3,064 CPU seconds, about 26 minutes. Earlier CI runs and their times are recorded in doc/notes/run-history.rst.
 
 ## Use
 
