@@ -29,4 +29,4 @@ With the active integrator of the offset loop, the differential clk_buf, the tri
 
 With the probit edge fit of the scan, the model's exact statistical eye, the segmented trim DAC of the data references and the dfe bench's second tap-1 loop run, the CI run on a clean clone of 0d53b65 took 1929 s and 10,676 CPU seconds (10,448 user, 228 system). The slicer bench took 388.5, 313.0 and 461.4 CPU seconds at tt, ss and ff, about twice its former time, because it now finds the decision point at the trimmed code and both neighbours to 20 µV and its sample deck holds 44 more devices. The dfe bench's early-ckinn run adds about 70 CPU seconds a corner. The flow took 1058 s of wall time and 3,206 CPU seconds, started 685 s after the first bench, and ended last, so the run is 129 s over the 30 minutes that CI aims at.
 
-The CI run on a clean clone of a6bf902, which adds the lane's reading of each demux position and the offset calibration at the demux's positions, took 2110 s and 11,424 CPU seconds (11,183 user, 241 system), over both bounds. The slicer bench, with its code and cells unchanged, took 402.1, 353.5 and 545.7 CPU seconds at tt, ss and ff against 388.5, 313.0 and 461.4 in the run of 0d53b65, the lane 510.3, 476.9 and 541.7 against 455.1, 412.2 and 485.1, and the flow 1181 s and 3,500 CPU seconds against 1058 s and 3,206. The 124 s that the run of 0d53b65 left under the CPU bound is smaller than the spread between two runs of the same benches, so the bound needs a cut in the benches or the flow that is larger than that spread. The next CI run, on a clean clone of 5b2990b, whose benches differ from those of a6bf902 only in how one constant of the lane bench is written, took 1904 s and 10,364 CPU seconds (10,146 user, 218 system), with the slicer bench at 367.0, 306.6 and 465.4 CPU seconds, the lane at 472.6, 427.4 and 486.1 and the flow at 1039 s and 3,058 CPU seconds. The same benches thus took about 1,060 CPU seconds less than in the run before. The CI run on a clean clone of 4b837b3, whose benches and cells are those of 5b2990b, took 1964 s and 10,675 CPU seconds (10,446 user, 229 system), with the slicer bench at 380.1, 321.1 and 492.2 CPU seconds, the lane at 474.5, 439.5 and 505.0 and the flow at 1053 s and 3,064 CPU seconds, 311 CPU seconds more than the run of 5b2990b and 125 s inside the bound.
+The CI run on a clean clone of a6bf902, which adds the lane's reading of each demux position and the offset calibration at the demux's positions, took 2110 s and 11,424 CPU seconds (11,183 user, 241 system), over both bounds. The slicer bench, with its code and cells unchanged, took 402.1, 353.5 and 545.7 CPU seconds at tt, ss and ff against 388.5, 313.0 and 461.4 in the run of 0d53b65, the lane 510.3, 476.9 and 541.7 against 455.1, 412.2 and 485.1, and the flow 1181 s and 3,500 CPU seconds against 1058 s and 3,206. The 124 s that the run of 0d53b65 left under the CPU bound is smaller than the spread between two runs of the same benches, so the bound needs a cut in the benches or the flow that is larger than that spread. The next CI run, on a clean clone of 5b2990b, whose benches differ from those of a6bf902 only in how one constant of the lane bench is written, took 1904 s and 10,364 CPU seconds (10,146 user, 218 system), with the slicer bench at 367.0, 306.6 and 465.4 CPU seconds, the lane at 472.6, 427.4 and 486.1 and the flow at 1039 s and 3,058 CPU seconds. The same benches thus took about 1,060 CPU seconds less than in the run before. The CI run on a clean clone of 4b837b3, whose benches and cells are those of 5b2990b, took 1964 s and 10,675 CPU seconds (10,446 user, 229 system), with the slicer bench at 380.1, 321.1 and 492.2 CPU seconds, the lane at 474.5, 439.5 and 505.0 and the flow at 1053 s and 3,064 CPU seconds. The whole run took 311 CPU seconds more than that of 5b2990b and stayed 125 s inside the bound.
