@@ -231,10 +231,15 @@ def transient_seconds(log):
     raise measure.MeasurementError("the lane run printed no transient analysis time")
 
 
+def rising_edges(table, net, vdd):
+    """Rising crossings of a net through vdd/2 after IDLE."""
+    edges = measure.crossings(table["time"], table[f"v({net})"], vdd / 2, rising=True)
+    return edges[edges > IDLE]
+
+
 def capture_edges(table, vdd):
     """Rising edges of ckdiv after IDLE, one a demux word."""
-    edges = measure.crossings(table["time"], table["v(ckdiv)"], vdd / 2, rising=True)
-    return edges[edges > IDLE]
+    return rising_edges(table, "ckdiv", vdd)
 
 
 def words(table, vdd, name):
@@ -251,8 +256,8 @@ def slicer_decisions(table, vdd, ui=UI):
     time = table["time"]
     decisions = {}
     for slicer, (clock, plus, minus) in SLICER_NETS.items():
-        edges = measure.crossings(time, table[f"v(xlane.{clock})"], vdd / 2, rising=True)
-        edges = edges[(edges > IDLE) & (edges + READ_AFTER * ui <= time[-1])]
+        edges = rising_edges(table, f"xlane.{clock}", vdd)
+        edges = edges[edges + READ_AFTER * ui <= time[-1]]
         if edges.size == 0:
             raise measure.MeasurementError(f"{clock} never rose after {1e9 * IDLE:.1f} ns")
         high = measure.levels(measure.sample(time, table[f"v(xlane.{plus})"], edges + READ_AFTER * ui), vdd)
@@ -314,8 +319,7 @@ def slicer_samples(table, vdd):
     """Summer output of each half at the rising edges of its own clock."""
     instants, values, halves = [], [], []
     for half, clock in (("even", "ck0"), ("odd", "ck180")):
-        edges = measure.crossings(table["time"], table[f"v(xlane.{clock})"], vdd / 2, rising=True)
-        edges = edges[edges > IDLE]
+        edges = rising_edges(table, f"xlane.{clock}", vdd)
         wave = table[f"v(xlane.x{half}.yp)"] - table[f"v(xlane.x{half}.yn)"]
         instants.extend(edges)
         values.extend(measure.sample(table["time"], wave, edges))
